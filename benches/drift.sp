@@ -9,7 +9,7 @@ xdut iin outp outn ibias vdd 0 kotia
 save v(outp) v(outn)
 foreach celsius -40 27 105
   option temp = $celsius
-  optran 0 0 0 1n 8u 0
+  optran 0 0 0 1n 16u 0
   tran 1n 2.5u 0 1n
   * the tone is fitted jointly with the window's mean and linear trend, phase from the window's centre
   let vdiff = v(outp) - v(outn)

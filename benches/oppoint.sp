@@ -5,7 +5,7 @@ KOTIA operating point for the datasheet: gate drive, pumped rail, feedback MOSFE
 iph iin 0 dc 0
 xdut iin outp outn ibias vdd 0 kotia
 .control
-optran 0 0 0 1n 8u 0
+optran 0 0 0 1n 16u 0
 op
 let vgfb_v = v(xdut.vgfb)
 let vpump_v = v(xdut.xtop.vpump)

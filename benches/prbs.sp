@@ -9,17 +9,21 @@ KOTIA PRBS7 at 155.52 Mb/s: whole TIA on transistors, 0-10 uA photocurrent from 
 xphoto iin 0 prbs_source
 xdut iin outp outn ibias vdd 0 kotia
 .control
-save v(outp) v(outn) i(vdd)
-* Operating point: the end of an 8 us transient from power-up, so the pump and the tracking loop have settled.
-optran 0 0 0 1n 8u 0
+save v(outp) v(outn) i(vdd) v(iin) v(xdut.xtop.xcore.vgb)
+* Operating point: the end of a 16 us transient from power-up, so the pump and the tracking loop have settled.
+optran 0 0 0 1n 16u 0
 tran 20p 2.75u 0 20p
 let vdiff = v(outp) - v(outn)
 meas tran offset_v avg vdiff from=0.1u to=0.29u
 meas tran idd_a avg i(vdd) from=1.1u to=2.75u
+* Mfb's gate follows the output through its bootstrap, so its Vgs peaks on the ones
+let vgs_fb = v(xdut.xtop.xcore.vgb) - v(iin)
+meas tran mfb_vgs_max_v max vgs_fb from=1.1u to=2.75u
 let offset_mv = offset_v*1000
 let idd_ma = -idd_a*1000
 echo "offset_mv = $&offset_mv"
 echo "idd_ma = $&idd_ma"
+echo "mfb_vgs_max_v = $&mfb_vgs_max_v"
 wrdata prbs.dat vdiff
 .endc
 .end

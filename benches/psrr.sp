@@ -13,7 +13,7 @@ iph iin 0 dc 0
 xdut iin outp outn ibias vdd 0 kotia
 .control
 save v(outp) v(outn)
-optran 0 0 0 1n 8u 0
+optran 0 0 0 1n 16u 0
 tran 0.5n 5u 0 0.5n
 * 1 MHz component over four whole periods, which also averages out the pump's ripple
 let vdiff = v(outp) - v(outn)

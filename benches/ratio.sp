@@ -1,26 +1,43 @@
-KOTIA replica ratio: feedback MOSFET resistance from +-0.5 uA at the input, against a bench copy of Rref
+KOTIA replica ratio: feedback MOSFET resistance from a 0.5 uA, 4 MHz tone at the input, against a bench copy of Rref
 .include ../cells/kotia.spice
 .include common.spice
 .param vdd=1.8
-iph iin 0 pwl(0 0 0.1u 0 0.12u 0.5u 0.6u 0.5u 0.62u -0.5u)
+* Mfb's resistance at Vds = 0 is the in-phase part of Vds over a 4 MHz tone. Its gate follows the drain above
+* 155 kHz (Cboot), which moves the current only at second order: that lands on the tone's harmonics, where a
+* stepped input would leave a bias from the gate's recovery. Cf's current is in quadrature (w R Cf = 0.02).
+iph iin 0 dc 0 sin(0 0.5u 4meg)
 xdut iin outp outn ibias vdd 0 kotia
-* Bench copy of Rref, the two 80 kOhm halves of track_ref, fed the design Iref of 2.5 uA. In a mismatch run it
+* Bench copy of Rref, the two halves of track_ref, fed the design Iref of 2.5 uA. In a mismatch run it
 * draws its own sample, so its deviation adds to the error printed.
 iref_copy 0 rcopy 2.5u
-xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=330
-xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=330
+xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=325
+xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=325
 .control
-save v(iin) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vpump) v(rcopy)
-optran 0 0 0 1n 8u 0
-tran 1n 1.1u 0 1n
+save v(iin) v(xdut.out) v(xdut.xtop.xcore.vgb) v(xdut.xtop.vpump) v(rcopy)
+* 12 us of settling: the tracking loop has brought vgfb within 6 mV of its end by then at ff_hot, its slowest
+* corner (0.3 % of Vov); vref, which this bench does not use, takes longer.
+optran 0 0 0 1n 12u 0
+tran 1n 1.25u 0 1n
 let vfb = v(xdut.out) - v(iin)
-let vgs_fb = v(xdut.vgfb) - v(iin)
-meas tran vfb_pos avg vfb from=0.4u to=0.58u
-meas tran vfb_neg avg vfb from=0.9u to=1.08u
-meas tran vrcopy avg v(rcopy) from=0.1u to=1.08u
-meas tran vgs_fb_dark avg vgs_fb from=0.02u to=0.09u
-meas tran vpump_avg avg v(xdut.xtop.vpump) from=0.02u to=1.08u
-let r_fb = (vfb_pos - vfb_neg)/1e-6
+let vgs_fb = v(xdut.xtop.xcore.vgb) - v(iin)
+* The tone's in-phase part, fitted over four periods with the window's mean and trend; the phase is taken
+* from the window's centre at 0.75 us, three whole periods in, so the tone and the trend are both odd there.
+let tau = time - 0.75e-6
+let odd = sin(2*pi*4e6*tau)
+let v_tau = vfb*tau
+let tau_sq = tau^2
+let v_odd = vfb*odd
+let tau_odd = tau*odd
+let odd_sq = odd^2
+meas tran vtau_int integ v_tau from=0.25u to=1.25u
+meas tran tau2_int integ tau_sq from=0.25u to=1.25u
+meas tran vodd_int integ v_odd from=0.25u to=1.25u
+meas tran tauodd_int integ tau_odd from=0.25u to=1.25u
+meas tran odd2_int integ odd_sq from=0.25u to=1.25u
+meas tran vrcopy avg v(rcopy) from=0.25u to=1.25u
+meas tran vgs_fb_dark avg vgs_fb from=0.25u to=1.25u
+meas tran vpump_avg avg v(xdut.xtop.vpump) from=0.25u to=1.25u
+let r_fb = (tau2_int*vodd_int - tauodd_int*vtau_int)/(tau2_int*odd2_int - tauodd_int^2)/0.5e-6
 let r_set = vrcopy/2.5e-6/8
 let err_pct = 100*abs(r_fb/r_set - 1)
 let r_fb_kohm = r_fb/1000

@@ -12,8 +12,8 @@ iz_dummy 0 y_dummy 0
 vz_track y_track x_track 0
 iz_track 0 y_track 0
 .control
-* Operating point: the end of an 8 us transient, so the pump and tracking loop are settled (clock frozen).
-optran 0 0 0 1n 8u 0
+* Operating point: the end of a 16 us transient, so the pump and tracking loop are settled (clock frozen).
+optran 0 0 0 1n 16u 0
 foreach loop tia dummy track
   alter vz_$loop ac = 1
   ac dec 20 1e3 3e9

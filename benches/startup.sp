@@ -11,14 +11,15 @@ cloadn outn 0 150f
 iph iin 0 1u
 xdut iin outp outn ibias vdd 0 kotia
 iref_copy 0 rcopy 2.5u
-xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=330
-xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=330
+xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=325
+xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=325
 .control
-save v(iin) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vpump) v(rcopy)
+save v(iin) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.xcore.vgb) v(xdut.xtop.vpump) v(rcopy)
 * From all nodes at 0 (uic): the power-up itself.
 tran 1n 20u 0 1n uic
 let vfb = v(xdut.out) - v(iin)
-let vgs_fb = v(xdut.vgfb) - v(iin)
+* Mfb's own gate, behind its bootstrap, is the one that can overshoot
+let vgs_fb = v(xdut.xtop.xcore.vgb) - v(iin)
 meas tran vfb_end avg vfb from=19.5u to=20u
 meas tran vrcopy avg v(rcopy) from=19.5u to=20u
 meas tran vgs_fb_max max vgs_fb from=0 to=20u

@@ -62,10 +62,10 @@ C {lab_pin.sym} 1620 340 0 1 {name=l28 lab=vdd}
 T {MPIBNOTA: ibn_ota source 10 uA, x1} 1520 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 340 0 0 {name=MPIBNPUMP L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 370 0 1 {name=l29 lab=ibn_pump}
-C {lab_pin.sym} 2280 340 0 0 {name=l30 lab=pref}
+C {lab_pin.sym} 2280 340 0 0 {name=l30 lab=pref_pump}
 C {lab_pin.sym} 2320 310 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 2320 340 0 1 {name=l32 lab=vdd}
-T {MPIBNPUMP: ibn_pump source 10 uA, x1} 2220 390 0 0 0.2 0.2 {}
+T {MPIBNPUMP: ibn_pump source 10 uA, x1 of its own diode MPPUMP} 2220 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 680 0 0 {name=MPCAS L=2 W=32 nf=8 mult=1 ad=4.64 as=5.8 pd=34.32 ps=42.9 nrd=0.009062 nrs=0.009062 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 710 0 1 {name=l33 lab=vcas}
 C {lab_pin.sym} 180 680 0 0 {name=l34 lab=pref}
@@ -101,3 +101,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 950 0 0 {name=CVBP model=cap_mim_m3_1 W=5
 C {lab_pin.sym} 1100 920 0 1 {name=l904 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 980 0 1 {name=l905 sig_type=std_logic lab=vbp}
 T {CVBP: 5 pF MIM to vdd (M3's source), so the filter holds Vsg, not the gate, against supply ripple} 1140 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1020 0 0 {name=MNPPUMP L=4 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 990 0 1 {name=l906 lab=pref_pump}
+C {lab_pin.sym} 180 1020 0 0 {name=l907 lab=ibias}
+C {lab_pin.sym} 220 1050 0 1 {name=l908 lab=vss}
+C {lab_pin.sym} 220 1020 0 1 {name=l909 lab=vss}
+T {MNPPUMP: 10 uA into the pump's own PMOS diode, x0.5} 120 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1020 0 0 {name=MPPUMP L=2 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1050 0 1 {name=l910 lab=pref_pump}
+C {lab_pin.sym} 880 1020 0 0 {name=l911 lab=pref_pump}
+C {lab_pin.sym} 920 990 0 1 {name=l912 lab=vdd}
+C {lab_pin.sym} 920 1020 0 1 {name=l913 lab=vdd}
+T {MPPUMP: the pump's PMOS diode, as MPREF: the ring's edges kick ibn_pump through MPIBNPUMP's Cgd, and
+on a line of their own they reach neither the OTA's tail nor the cascode bias} 820 1070 0 0 0.2 0.2 {}

@@ -685,10 +685,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 3480 -480 3460 -480 {lab=fb}
 C {lab_pin.sym} 3460 -480 0 0 {name=l113 sig_type=std_logic lab=fb}
-N 3520 -480 3540 -480 {lab=vpump}
-C {lab_pin.sym} 3540 -480 0 1 {name=l114 sig_type=std_logic lab=vpump}
-N 3520 -510 3520 -530 {lab=vpump}
-C {lab_pin.sym} 3520 -530 0 1 {name=l115 sig_type=std_logic lab=vpump}
+N 3520 -480 3540 -480 {lab=vpraw}
+C {lab_pin.sym} 3540 -480 0 1 {name=l114 sig_type=std_logic lab=vpraw}
+N 3520 -510 3520 -530 {lab=vpraw}
+C {lab_pin.sym} 3520 -530 0 1 {name=l115 sig_type=std_logic lab=vpraw}
 N 3520 -450 3520 -390 {lab=fa}
 N 3520 -420 3570 -420 {lab=fa}
 C {lab_pin.sym} 3570 -420 0 1 {name=l116 sig_type=std_logic lab=fa}
@@ -731,10 +731,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 3920 -480 3900 -480 {lab=fa}
 C {lab_pin.sym} 3900 -480 0 0 {name=l122 sig_type=std_logic lab=fa}
-N 3960 -480 3980 -480 {lab=vpump}
-C {lab_pin.sym} 3980 -480 0 1 {name=l123 sig_type=std_logic lab=vpump}
-N 3960 -510 3960 -530 {lab=vpump}
-C {lab_pin.sym} 3960 -530 0 1 {name=l124 sig_type=std_logic lab=vpump}
+N 3960 -480 3980 -480 {lab=vpraw}
+C {lab_pin.sym} 3980 -480 0 1 {name=l123 sig_type=std_logic lab=vpraw}
+N 3960 -510 3960 -530 {lab=vpraw}
+C {lab_pin.sym} 3960 -530 0 1 {name=l124 sig_type=std_logic lab=vpraw}
 N 3960 -450 3960 -390 {lab=fb}
 N 3960 -420 4010 -420 {lab=fb}
 C {lab_pin.sym} 4010 -420 0 1 {name=l125 sig_type=std_logic lab=fb}
@@ -764,7 +764,36 @@ N 4160 -390 4160 -370 {lab=clkb}
 C {lab_pin.sym} 4160 -370 0 1 {name=l130 sig_type=std_logic lab=clkb}
 T {Reservoir} 4380 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4420 -420 0 0 {name=C3 model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
-N 4420 -450 4420 -470 {lab=vpump}
-C {lab_pin.sym} 4420 -470 0 1 {name=l131 sig_type=std_logic lab=vpump}
+N 4420 -450 4420 -470 {lab=vpraw}
+C {lab_pin.sym} 4420 -470 0 1 {name=l131 sig_type=std_logic lab=vpraw}
 N 4420 -390 4420 -370 {lab=vss}
 C {lab_pin.sym} 4420 -370 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 4700 -420 0 0 {name=Mbleed
+L=20
+W=0.42
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69 nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 4680 -420 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 -450 0 1 {name=l134 sig_type=std_logic lab=vpraw}
+C {lab_pin.sym} 4720 -420 0 1 {name=l135 sig_type=std_logic lab=vpraw}
+C {lab_pin.sym} 4720 -390 0 1 {name=l136 sig_type=std_logic lab=vdd}
+T {Mbleed: 0.1-0.3 uA from vpraw to vdd (5 V PMOS, W/L 1/48, gate on vdd): vpump has a DC path when the
+pump stops, and a defined level in every linearised bench, where the frozen doubler leaves it floating} 4640 -560 0 0 0.2 0.2 {}
+T {Ripple filter} 4900 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 4960 -480 0 0 {name=Rf W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4960 -510 0 0 {name=l137 sig_type=std_logic lab=vpraw}
+C {lab_pin.sym} 4960 -450 0 0 {name=l138 sig_type=std_logic lab=vpump}
+C {lab_pin.sym} 4940 -480 0 0 {name=l139 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5160 -420 0 0 {name=Cfl model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
+C {lab_pin.sym} 5160 -450 0 1 {name=l140 sig_type=std_logic lab=vpump}
+C {lab_pin.sym} 5160 -390 0 1 {name=l141 sig_type=std_logic lab=vss}
+T {Rf, Cfl: 100 kOhm and 2 pF, 0.8 MHz: the OTA's rail sees the doubler's 30-50 MHz ripple 35 dB down, and the
+OTA's 1.5 uA drops 0.15 V; in a linearised bench they keep the frozen ring's edge out of the tracking loop} 4900 -300 0 0 0.2 0.2 {}

@@ -6,12 +6,24 @@ lassign $argv run out
 file mkdir $out
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
-# zt_tones.dat, written by the ac bench: tone in MHz, Zt in kOhm
+# zt_tones.dat, written by the ac bench: DC light in uA, tone in MHz, Zt in kOhm; dark solid, lit dashed
 set curves {}
+set colour 1
 foreach corner $corners {
     set data [file join $run spec ac $corner zt_tones.dat]
     if {![file exists $data]} { fail "no $data" }
-    lappend curves "'$data' using 1:2 with linespoints lw 2 title '$corner'"
+    set stream [open $data]
+    set lights {}
+    foreach line [split [read $stream] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "*"} continue
+        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} { fail "$data: unreadable line '$line'" }
+        if {[lindex $line 0] ni $lights} { lappend lights [lindex $line 0] }
+    }
+    close $stream
+    if {[llength $lights] != 2} { fail "$data: tones for [llength $lights] light levels, not 2" }
+    lappend curves "'$data' using 2:(\$1 == 0 ? \$3 : 1/0) with linespoints lw 2 lc $colour title '$corner dark'"
+    lappend curves "'$data' using 2:(\$1 > 0 ? \$3 : 1/0) with linespoints lw 2 dt 2 lc $colour title '$corner 5 uA'"
+    incr colour
 }
 set script [open [file join $run zt.gp] w]
 puts $script "set terminal pngcairo size 640,420 font ',10' noenhanced
@@ -21,7 +33,7 @@ set xrange \[0.8:500\]
 set xlabel 'frequency (MHz)'
 set ylabel '|Zt| (kOhm)'
 set grid
-set key bottom left
+set key bottom left font ',8'
 set title 'KOTIA differential transimpedance, 0.5 pF photodiode (schematic, ac bench tones)'
 plot [join $curves {, }]"
 close $script
