@@ -6,13 +6,17 @@ low-noise shunt-feedback TIA ("A Wideband Low-Noise Variable-Gain BiCMOS Transim
 Meyer and Mack, sections II-III) to CMOS. Its feedback resistor is a small triode `nfet_01v8_lvt` in deep
 n-well, body on the input, whose gate a replica loop sets so that eight matched units in series equal a
 `res_high_po` reference: a small, low-capacitance feedback element that follows the poly over supply and
-temperature.
+temperature. Its gate is bootstrapped from its drain above 155 kHz, so light, which raises its Vds, hardly
+raises its resistance.
 
 ```
                   Cf (MIM)                                          out_stage
               +----||-----+                                   nfet level shift, split-tail
               |   Mfb     |  (lvt, own DNW island, body = iin) pfet_01v8_lvt pair, R loads,
  photodiode   +--[=====]--+ fb                                 PMOS followers
+              |     | vgb |
+              |     +-||--+  Cboot 2 pF: the gate follows the drain above 155 kHz
+              |     +-Riso 500 kOhm- vgfb (DC)
  0.5 pF  iin -+-- M1 (lvt CS) -- M2 cascode --+-- out ------->+ inp        outp ----> 150 fF
               |              M3 PMOS load ----+               |            outn ----> 150 fF
               |                                    vref ----->+ inn
@@ -20,36 +24,39 @@ temperature.
               |   track_ref: Iref -> rtop -[Rref/2]- rmid (= din) -[Rref/2]- rbot <- I_s through
               |              the 8 replica units from stop; rbot sinks I_s + Iref
               |   track_ota: 5T OTA on vpump, inp = stop, inn = rtop, out = vgfb (Mfb, dummy, units)
-              |   gate_pump: current-starved ring + cross-coupled MIM doubler -> vpump (~2 vdd)
+              |   gate_pump: current-starved ring + cross-coupled MIM doubler, RC filter -> vpump (~2 vdd)
               |   bias_gen:  ibias pin (20 uA through 1 MOhm || 1 pF) -> every block's bias
 ```
 
 ## Results
 
 Schematic simulation of the whole TIA, every analog block on transistors, by `signoff run signoff/kotia.toml`
-(the CI run of this revision; worst corner named). Nothing is drawn or extracted yet, and the Verilog-A model
-does not exist yet: see `signoff/pending`.
+(the CI run of this revision, on a clean clone; worst corner named). The ac and noise rows hold both the dark
+state and 5 uA of DC light, the PRBS's mean; the project's own lit rows are listed below them. Nothing is
+drawn or extracted yet, and the Verilog-A model does not exist yet: see `signoff/pending`.
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
 | PRBS7 bit errors, tt / every corner | 0 | 0 | all five corners | met, schematic |
-| Zt at 1 MHz | 15-26 kOhm | 15.8 kOhm (22.9 at ss_cold) | ff_hot | met, schematic |
-| -3 dB bandwidth, 0.5 pF source | >= 100 MHz | 182 MHz | ss_hot | met, schematic |
-| peaking | <= 1 dB | 0.62 dB | ss_cold | met, schematic |
-| input noise, 1 Hz-120 MHz (.noise estimate) | <= 40 nA | 29.7 nA | tt | met, schematic |
-| linearity, 0-5 uA | <= 4 % | 1.23 % | ss_cold | met, schematic |
-| duty-cycle distortion | <= 5 % UI | 0.52 % UI | ss_cold | met, schematic |
-| Mfb against Rref/8, untrimmed | <= 6 % | 2.08 % | ff_cold | met, schematic |
-| the same, 30 mismatch samples a corner | <= 6 % | 5.36 % | ff_cold, sample 19 | met, schematic |
-| supply current, tt | <= 5.2 mA | 1.62 mA | tt | met, schematic |
-| phase margin: TIA / dummy / tracking loop | >= 45 / 45 / 55 deg | 76.1 / 80.6 / 90.0 deg | ff_cold / ff_cold / ss_cold | met, schematic |
-| ratio 20 us after a cold start | <= 6 % | 0.77 % | ff_cold | met, schematic |
+| Zt at 1 MHz, dark and lit | 15-26 kOhm | 15.2 kOhm (25.6 lit at ss_cold) | ff_hot, dark | met, schematic |
+| -3 dB bandwidth, 0.5 pF source | >= 100 MHz | 147 MHz | ss_hot, lit | met, schematic |
+| peaking | <= 1 dB | 0.20 dB | ff_cold, dark | met, schematic |
+| input noise, 1 Hz-120 MHz (.noise estimate) | <= 40 nA | 33.5 nA (dark: 25.4 nA, ff_hot) | ss_hot, lit | met, schematic |
+| linearity, 0-5 uA | <= 4 % | 2.11 % | ss_cold | met, schematic |
+| duty-cycle distortion | <= 5 % UI | 0.79 % UI | ss_cold | met, schematic |
+| Mfb against Rref/8, untrimmed | <= 6 % | 1.90 % | ff_cold | met, schematic |
+| the same, 30 mismatch samples a corner | <= 6 % | 5.33 % | ff_cold, sample 4 | met, schematic |
+| supply current, tt | <= 5.2 mA | 1.63 mA | tt | met, schematic |
+| phase margin: TIA / dummy / tracking loop (estimates) | >= 45 / 45 / 55 deg | 80.6 / 80.4 / 97.3 deg | ff_hot | met, schematic |
+| ratio 20 us after a cold start | <= 6 % | 2.73 % | ss_cold | met, schematic |
 | model bandwidth against the transistors | <= 10 % | not built | | open |
 | Zt drift, -40 to 105 C (stretch) | <= 6 % | 4.8 % | tt | met, schematic |
-| supply rejection at 1 MHz (stretch) | >= 30 dB | 30.1 dB | ss_cold | met, schematic |
+| supply rejection at 1 MHz (stretch) | >= 30 dB | 38.6 dB | ss_cold | met, schematic |
+| project rows, 5 uA of light: Zt / bandwidth / peaking / noise | as above | 25.6 kOhm / 147 MHz / 0.0004 dB / 33.5 nA | ss_cold / ss_hot / ff_cold / ss_hot | met, schematic |
 
-Also open: Mfb's Vgs reaches 2.10 V at ff_hot (limit 1.8 V); layout, model, two of the planted faults and the
-gain control are not built.
+Also open: Mfb's Vgs reaches 2.14 V dark and 2.28 V on the PRBS's ones at ff_hot (limit 1.8 V); layout,
+model, two of the planted faults and the gain control are not built. CI's wall time on this 8-core machine
+was 1794 s.
 
 ## Tools
 

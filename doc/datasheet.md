@@ -13,7 +13,7 @@ multiple of a precision resistor, with a noise filter on its gate, of section II
 | original (BiCMOS, 5 V) | KOTIA (SKY130 CMOS, 1.8 V) |
 |---|---|
 | Darlington input stage | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15, 400 uA) with a PMOS current-source load |
-| MOSFET feedback resistor set by a bipolar tracking loop | triode `nfet_01v8_lvt` (W 1.2 L 5) in its own deep-n-well island, body on the input, gate from a five-transistor CMOS OTA |
+| MOSFET feedback resistor set by a bipolar tracking loop, noise filter on its gate | triode `nfet_01v8_lvt` (W 1.2 L 5) in its own deep-n-well island, body on the input, gate from a five-transistor CMOS OTA through 500 kOhm, and bootstrapped from its drain through 2 pF so that its resistance holds under light |
 | 5 V supply, gate drive inside the rail | 1.8 V supply; the feedback gate needs 1.8-2.7 V, so the OTA runs from a pumped rail (ring oscillator and MIM doubler, about 2 vdd) |
 | replica resistor against a diffused reference | eight body-to-own-source replica units in series against a split `res_high_po` reference, its midpoint on the dummy TIA's input |
 | single-ended output | dummy TIA at half scale gives the reference; resistively loaded `pfet_01v8_lvt` pair of unity gain with PMOS followers |
@@ -34,23 +34,25 @@ are in `signoff/kotia.limits.toml`; every figure is schematic.
 
 ## Operating point
 
-`signoff sim signoff/kotia.toml oppoint --corner tt,ss_cold`, schematic, dark, after the 8 us settling transient.
-Isat is the triode device's Vov/(2 n r) with n = 1.25.
+`signoff sim signoff/kotia.toml oppoint --corner tt,ss_cold`, schematic, dark, at the end of the 16 us settling
+transient. Isat is the triode device's Vov/(2 n r) with n = 1.25; the bootstrap keeps the signal's
+conductance from falling towards it, but the DC light level must stay under it.
 
 | quantity | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) |
 |---|---|---|
 | input (and dark output) level | 0.647 V | 0.721 V |
-| vgfb, Mfb gate | 2.036 V | 1.815 V |
-| Mfb Vgs / Vth / Vov | 1.388 / 0.443 / 0.946 V | 1.095 / 0.520 / 0.574 V |
-| Mfb small-signal resistance | 18.5 kOhm | 20.3 kOhm |
-| Mfb Isat | 20.4 uA | 11.3 uA |
-| vpump | 3.49 V | 3.14 V |
-| output pair tail Vsd (p / n side) | 0.848 / 0.848 V | 0.565 / 0.559 V |
+| vgfb, Mfb's gate at DC | 2.052 V | 1.824 V |
+| Mfb Vgs / Vth / Vov | 1.405 / 0.443 / 0.962 V | 1.103 / 0.520 / 0.583 V |
+| Mfb small-signal resistance | 18.3 kOhm | 20.0 kOhm |
+| Mfb Isat | 21.1 uA | 11.7 uA |
+| vpump, the OTA's rail after its filter | 3.21 V | 2.87 V |
+| output pair tail Vsd (p / n side) | 0.848 / 0.848 V | 0.567 / 0.567 V |
 | cascode node n1 | 0.268 V | 0.301 V |
-| supply current | 1.60 mA | 1.53 mA |
+| supply current | 1.73 mA | 1.47 mA |
 
-Over corners (ratio and startup benches): Mfb Vgs 1.09 V (ss_cold) to 2.01 V dark and 2.10 V in start-up
-(ff_hot); vgfb up to 2.67 V; vpump 3.13-3.88 V.
+Over corners (ratio, startup and prbs benches of the CI sign-off run): Mfb's Vgs runs from 1.10 V dark at
+ss_cold to 2.14 V dark and in start-up at ff_hot, and to 2.28 V on the PRBS's ones there, since the bootstrap
+lifts the gate with the output; vgfb reaches 2.72 V; the OTA's rail, vpump after its filter, is 2.81-3.62 V.
 
 ## Curves
 
@@ -63,10 +65,34 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), schematic
 
 ## Notes on the figures
 
-- The pump switches at about 28-52 MHz (its block bench over the five corners). ngspice holds no DC state for it, so every bench takes its operating point
-  from an 8 us transient from power-up (`optran`); AC and noise are then linearised with the pump's clock
-  frozen. The noise figure is therefore an estimate from `.noise`, not a periodic noise analysis, and the
-  pump's own noise is taken as stationary. Supply rejection is a transient with 10 mV of 1 MHz ripple.
+- The pump switches at about 28-52 MHz (its block bench over the five corners). ngspice holds no DC state for
+  it, so every bench takes its operating point from a transient from power-up (`optran`, 16 us; 12 us for the
+  ratio bench, which does not use vref). Zt, bandwidth, peaking, drift, supply rejection, the ratio and the
+  PRBS run are transients with the pump running. Noise and loop stability are linearised with the pump's
+  clock frozen at the end of that transient: the noise figure is therefore an estimate from `.noise`, not a
+  periodic noise analysis, and the pump's own noise is taken as stationary.
+- The frozen pump gives a fair linearisation only since the pump has its own bias diode, a bleeder and an RC
+  filter to the OTA's rail (design notes), and even so not an exact one. As a check, the noise bench prints the frozen circuit's Zt at
+  1 MHz; the table sets it beside the transient figure of the ac bench (CI sign-off run, schematic):
+
+  | corner | Zt, transient, dark / lit | Zt, frozen pump, dark / lit |
+  |---|---|---|
+  | tt | 19.54 / 20.42 kOhm | 19.73 / 20.19 kOhm |
+  | ss_cold | 23.84 / 25.56 kOhm | 23.98 / 23.77 kOhm |
+  | ss_hot | 22.49 / 23.87 kOhm | 22.43 / 20.78 kOhm |
+  | ff_cold | 16.57 / 17.21 kOhm | 16.80 / 16.84 kOhm |
+  | ff_hot | 15.23 / 15.78 kOhm | 15.30 / 15.58 kOhm |
+
+  Dark, the two agree within 1.4 %. Lit, the frozen circuit reads up to 13 % low (ss_hot), so the lit noise
+  figures, referred through that gain, lean high there. Tian's margins at ss_cold (110 and 122 degrees for
+  the TIA and dummy loops, against 80-88 degrees at the other corners) stand apart; they were not repeated at
+  another instant.
+
+- The ac and noise benches run twice, dark and with 5 uA of DC light (the PRBS's mean), each state settled
+  from power-up; both print under the specification's names, and the project's rows zt_lit, bw_lit,
+  peaking_lit and noise_lit hold the lit state alone.
+- The PRBS run's scored window starts 0.8 us after the light comes on, about one time constant of Mfb's gate
+  bootstrap (1 us), so its eye and DCD include the gate's return to vgfb.
 - The mismatch row draws 30 fixed-seed samples at each corner; the bench copy of Rref draws its own sample,
   so its deviation is included in the error printed.
 
@@ -79,3 +105,11 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), schematic
 - Zt, bandwidth, peaking and drift are measured with photocurrent tones in transients, not in AC, because AC
   around the frozen pump was not repeatable (design notes).
 - The gate pump's ring and phase logic are 5 V devices: thin-oxide versions overshot the rails.
+- Mfb's gate is not on vgfb directly: it reaches it through Riso (500 kOhm) and follows Mfb's drain through
+  Cboot (2 pF), so that light, which raises Mfb's Vds, does not raise its incremental resistance (design
+  notes). The MIM Cf is 20 fF, since the bootstrap makes Mfb's input-side gate charge feedback too.
+- The pump's bias has a PMOS diode of its own in bias_gen, its raw output a 0.1-0.3 uA bleeder, and the
+  OTA's rail an RC filter (100 kOhm, 2 pF) from it; the OTA's tail is 3 uA, not 1.5 uA, so that the hot
+  corners settle within the benches' 16 us.
+- The ratio bench reads Mfb's resistance from the in-phase part of a 0.5 uA, 2 MHz tone, not from DC steps:
+  with the bootstrap, a step leaves the gate recovering for microseconds.

@@ -59,7 +59,8 @@ simulations at tt unless a corner is named.
   pair's 1/gm is about 90 % of its degeneration rather than 10 %, so the gain follows mobility.
 - Attempt 1: load resistors 5 % longer (L 4.46 to 4.70 um) to centre the window. At ff_hot Zt fell to
   12.2 kOhm while the DC slope rose to 17.1 kOhm: the pair's drain ran out of headroom there (0.35 V across
-  R_L). Reverted. A gain set by poly ratio alone needs more pair headroom; not done in this cut.
+  R_L). Reverted. A gain set by poly ratio alone needs more pair headroom; not done in this cut. With Rref
+  1.5 % shorter (the lit Zt note below), the margin at ff_hot is now 1.5 % (15.2 kOhm).
 
 ## AC around a frozen pump was not repeatable
 - Symptom: the drift bench, AC at 1 MHz around the state left by an 8 us optran, read Zt 12.1 kOhm at -40 C;
@@ -70,8 +71,8 @@ simulations at tt unless a corner is named.
 - Fix: Zt, bandwidth, peaking and drift come from transients with the pump running: photocurrent tones of
   0.2 uA at whole MHz (1 to 400 MHz), each fitted over whole periods together with the window's mean and
   linear trend (a plain correlation over one period of the 1 MHz tone took the settling drift for signal and
-  read 12.5 kOhm at ss_cold). Noise and loop stability still need a linearisation and use the 8 us state;
-  both are estimates, and neither was repeated at other instants.
+  read 12.5 kOhm at ss_cold). Noise and loop stability still need a linearisation; both are estimates (see
+  the frozen pump's note below).
 
 ## Ratio missed the 6 % bound in one mismatch sample
 - Symptom: the 30-sample ratio run at tt gave 6.13 % in sample 19 (sigma of r(Mfb) 1.75 %, systematic -1.85 %).
@@ -79,3 +80,48 @@ simulations at tt unless a corner is named.
   rmid, with a native pair of 20 um2, a 5 V mirror of 8 um2 at L = 2 and a sink mirror of 100 um2.
 - Fix: native pair W 20 L 4 (80 um2), 5 V mirror W 8 L 4, sink mirror W 40 L 10 (400 um2): worst 4.44 % at tt
   and 5.36 % over all 150 samples (ff_cold); the tracking loop's phase margin stays 90 degrees at ss_cold.
+
+## Zt rose with the working photocurrent
+- Symptom: with 5 uA of DC light, the PRBS's mean, the ac bench read Zt 32.8 kOhm at ss_cold and 26.2 kOhm
+  at ss_hot (24.1 and 22.7 kOhm dark), over the 26 kOhm bound, and the bandwidth at ss_cold fell from 212 to
+  140 MHz; the dark-only bench had passed.
+- Cause: Mfb's triode conductance k (Vov - n Vds) falls as the light raises its Vds (0.12 V at 5 uA). At
+  ss_cold Vov is 0.57 V, so the incremental resistance rose by about 35 %. More overdrive there would raise
+  Mfb's Vgs at ff_hot, already over 1.8 V.
+- Fix: Mfb's gate is bootstrapped. It reaches vgfb through Riso (500 kOhm res_high_po) and follows the
+  drain through Cboot (2 pF MIM) above 155 kHz, so for the signal the conductance is
+  k (Vov - (n - 0.95) Vds); DC, and so the tracking, is unchanged. The input-side half of Mfb's gate charge
+  becomes feedback capacitance with it, so the MIM Cf went from 34 to 20 fF. The dc bench holds each level
+  3 us, three of the gate's time constants, and the ratio bench reads Mfb's resistance from the in-phase part
+  of a 4 MHz tone, which the gate's second-order effect does not reach. Both Rref halves went from 330 to
+  325 um, 1.5 % down, to share the window's margin between ss_cold lit and ff_hot dark. CI sign-off run:
+  Zt 23.8 kOhm dark and 25.6 kOhm lit at ss_cold, 15.2 kOhm dark at ff_hot; bandwidth 147 MHz worst (ss_hot,
+  lit). What is left of the rise is the body effect, n - 1, which a passive bootstrap cannot reach.
+
+## The power-up outlasted the 8 us settling transient
+- Symptom: at the end of the 8 us optran, vref was 12.5 mV above its final value at ss_cold and vgfb about
+  100 mV low at ss_hot and ff_hot; the dc bench, started there, read vref's tail as curvature.
+- Cause: the OTA slews vgfb at 1.5 uA into 4 pF (0.4 V/us), the dummy's output sits near vdd until its Mfb
+  turns on, and vref's 0.7 us filter then comes down from 1.6 V. At hot the tracking loop's crossover
+  falls to 12 kHz (ss_hot), and its last 100 mV take several microseconds.
+- Fix: the OTA's tail went from 1.5 to 3 uA (slew 0.75 V/us; crossover 19-157 kHz, phase margin 97 degrees
+  or more), and every bench settles for 16 us (vref within 0.1 mV by 12 us at ss_cold, vgfb within 6 mV by
+  12 us at ff_hot); the ratio bench, which does not use vref, settles for 12 us.
+
+## The frozen pump upset every linearised bench
+- Symptom: with the light on, .noise read 380 nA at tt, nearly all of it the 1/f noise of the OTA's tail;
+  Tian's probe at tt read 134 and 158 degrees of phase margin for the TIA and dummy loops; the frozen
+  circuit's Zt at 1 MHz read 11-16 kOhm at tt against 19.8 kOhm in the transient.
+- Cause: in a DC or AC analysis the doubler's switches are frozen, so the pumped node is joined to
+  capacitors only and floats at low frequency; and the ring, frozen with a stage mid-edge (a starved stage
+  is away from its rails about 60 % of the time), is a high-gain network. It reached the OTA through its
+  rail, and through its bias: the ring's edges kick ibn_pump through the bias mirror's Cgd onto the gate line
+  that also set the OTA's tail and the cascode bias. An ideal stand-in for the pump on the OTA rail, or an
+  ideal current into ibn_pump, each brought the frozen Zt back to 19.6-19.8 kOhm (diagnostic runs, not
+  kept).
+- Fix: the pump's bias mirror has a PMOS diode of its own in bias_gen; a bleeder (5 V PMOS, W/L 1/48,
+  0.1-0.3 uA) gives the raw pumped node a DC path; an RC filter (100 kOhm, 2 pF) feeds the OTA's rail, which
+  also takes the pump's ripple 35 dB down. In the CI sign-off run the frozen Zt at 1 MHz is within 1.4 % of
+  the transient figure dark and up to 13 % low lit (ss_hot); the noise bench prints it beside its estimate.
+  The residue is not gone: Tian's margins at ss_cold (110 and 122 degrees) stand apart from the other
+  corners' 80-88.
