@@ -785,7 +785,7 @@ C {lab_pin.sym} 4680 -420 0 0 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 4720 -450 0 1 {name=l134 sig_type=std_logic lab=vpraw}
 C {lab_pin.sym} 4720 -420 0 1 {name=l135 sig_type=std_logic lab=vpraw}
 C {lab_pin.sym} 4720 -390 0 1 {name=l136 sig_type=std_logic lab=vdd}
-T {Mbleed: 0.1-0.3 uA from vpraw to vdd (5 V PMOS, W/L 1/48, gate on vdd): vpump has a DC path when the
+T {Mbleed: 0.1-0.3 uA from vpraw to vdd (5 V PMOS, W/L 1/48, gate on vdd): the pumped node has a DC path when the
 pump stops, and a defined level in every linearised bench, where the frozen doubler leaves it floating} 4640 -560 0 0 0.2 0.2 {}
 T {Ripple filter} 4900 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 4960 -480 0 0 {name=Rf W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
@@ -796,4 +796,4 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 5160 -420 0 0 {name=Cfl model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 5160 -450 0 1 {name=l140 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 5160 -390 0 1 {name=l141 sig_type=std_logic lab=vss}
 T {Rf, Cfl: 100 kOhm and 2 pF, 0.8 MHz: the OTA's rail sees the doubler's 30-50 MHz ripple 35 dB down, and the
-OTA's 1.5 uA drops 0.15 V; in a linearised bench they keep the frozen ring's edge out of the tracking loop} 4900 -300 0 0 0.2 0.2 {}
+OTA's 3 uA drops 0.3 V; in a linearised bench they keep the frozen ring's edge out of the tracking loop} 4900 -300 0 0 0.2 0.2 {}

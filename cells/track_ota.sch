@@ -49,4 +49,4 @@ C {lab_pin.sym} 520 -250 0 1 {name=l24 sig_type=std_logic lab=vpump}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 800 30 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {Cc: 4 pF MIM: dominant pole; crossover 23-194 kHz over corners, well under the string pole at stop: PM 98-102 deg} 840 -20 0 0 0.2 0.2 {}
+T {Cc: 4 pF MIM: dominant pole; crossover 19-157 kHz over corners, well under the string pole at stop: PM 97-102 deg} 840 -20 0 0 0.2 0.2 {}
