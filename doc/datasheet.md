@@ -70,7 +70,9 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), schematic
   ratio bench, which does not use vref). Zt, bandwidth, peaking, drift, supply rejection, the ratio and the
   PRBS run are transients with the pump running. Noise and loop stability are linearised with the pump's
   clock frozen at the end of that transient: the noise figure is therefore an estimate from `.noise`, not a
-  periodic noise analysis, and the pump's own noise is taken as stationary.
+  periodic noise analysis, and the pump's own noise is taken as stationary. `signoff` notes of every bench
+  that its operating point came only from ngspice's transient method: here that is the method, chosen since
+  the pump holds no DC state.
 - The frozen pump gives a fair linearisation only since the pump has its own bias diode, a bleeder and an RC
   filter to the OTA's rail (design notes), and even so not an exact one. As a check, the noise bench prints the frozen circuit's Zt at
   1 MHz; the table sets it beside the transient figure of the ac bench (CI sign-off run, schematic):
