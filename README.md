@@ -56,7 +56,7 @@ drawn or extracted yet, and the Verilog-A model does not exist yet: see `signoff
 
 Also open: Mfb's Vgs reaches 2.14 V dark and 2.28 V on the PRBS's ones at ff_hot (limit 1.8 V); layout,
 model, two of the planted faults and the gain control are not built. CI's wall time on this 8-core machine
-was 1794 s and 1742 s in two runs on clean clones.
+was 1553-1794 s in three runs on clean clones.
 
 ## Tools
 

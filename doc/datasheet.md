@@ -74,8 +74,9 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), schematic
   that its operating point came only from ngspice's transient method: here that is the method, chosen since
   the pump holds no DC state.
 - The frozen pump gives a fair linearisation only since the pump has its own bias diode, a bleeder and an RC
-  filter to the OTA's rail (design notes), and even so not an exact one. As a check, the noise bench prints the frozen circuit's Zt at
-  1 MHz; the table sets it beside the transient figure of the ac bench (CI sign-off run, schematic):
+  filter to the OTA's rail (design notes), and even so not an exact one. As a check, the noise bench prints
+  the frozen circuit's Zt at 1 MHz; the table sets it beside the transient figure of the ac bench (CI
+  sign-off run, schematic):
 
   | corner | Zt, transient, dark / lit | Zt, frozen pump, dark / lit |
   |---|---|---|
