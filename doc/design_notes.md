@@ -98,6 +98,15 @@ simulations at tt unless a corner is named.
   Zt 23.8 kOhm dark and 25.6 kOhm lit at ss_cold, 15.2 kOhm dark at ff_hot; bandwidth 147 MHz worst (ss_hot,
   lit). What is left of the rise is the body effect, n - 1, which a passive bootstrap cannot reach.
 
+## The lit Zt read low while Mfb's gate recovered
+- Symptom: the first lit measurement, with the light stepped to 5 uA inside the ac bench's transient and its
+  window 150 ns after the step, read 22.7 kOhm at ss_cold, below the dark 24.2 kOhm; the frozen circuit read
+  26.5 kOhm lit.
+- Cause: the step lifts Mfb's gate through Cboot by about 0.1 V, and Riso brings it back to vgfb with a 1 us
+  time constant, so through the window the gate was still high and Mfb's resistance low.
+- Fix: each light state settles from power-up with its own 16 us transient; lit, ss_cold then read
+  25.98 kOhm against 26.04 kOhm frozen (before Rref was shortened).
+
 ## The power-up outlasted the 8 us settling transient
 - Symptom: at the end of the 8 us optran, vref was 12.5 mV above its final value at ss_cold and vgfb about
   100 mV low at ss_hot and ff_hot; the dc bench, started there, read vref's tail as curvature.
