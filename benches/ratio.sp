@@ -13,13 +13,13 @@ iref_copy 0 rcopy 2.5u
 xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=325
 xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=325
 .control
-save v(iin) v(xdut.out) v(xdut.xtop.xcore.vgb) v(xdut.xtop.vpump) v(rcopy)
+save v(iin) v(xdut.out) v(xdut.xtop.vgb) v(xdut.xtop.vpump) v(rcopy)
 * 12 us of settling: the tracking loop has brought vgfb within 6 mV of its end by then at ff_hot, its slowest
 * corner (0.3 % of Vov); vref, which this bench does not use, takes longer.
 optran 0 0 0 1n 12u 0
 tran 1n 1.25u 0 1n
 let vfb = v(xdut.out) - v(iin)
-let vgs_fb = v(xdut.xtop.xcore.vgb) - v(iin)
+let vgs_fb = v(xdut.xtop.vgb) - v(iin)
 * The tone's in-phase part, fitted over four periods with the window's mean and trend; the phase is taken
 * from the window's centre at 0.75 us, three whole periods in, so the tone and the trend are both odd there.
 let tau = time - 0.75e-6

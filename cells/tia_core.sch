@@ -8,16 +8,16 @@ C {iopin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=fb}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=out}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=vgfb}
+C {iopin.sym} -400 -200 0 0 {name=p11 lab=vgb}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=stop}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=rbot}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vcas}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
-T {tia_core: cascoded nfet_01v8_lvt common-source TIA with triode-MOSFET feedback (Mfb, in its own
-p-well island in deep n-well, body on the input, gate bootstrapped from its drain by Cboot and fed
-from vgfb through Riso), MIM Cf across it, and the eight body-to-own-source replica units of Mfb
-that the tracking loop matches to the poly reference.} -400 -520 0 0 0.3 0.3 {}
+T {tia_core: the drawn core. Cascoded nfet_01v8_lvt common-source TIA with triode-MOSFET feedback (Mfb, in its
+own p-well island in deep n-well, body on the input, gate vgb driven from fb_gate), MIM Cf across it, and the
+eight body-to-own-source replica units of Mfb that the tracking loop matches to the poly reference.} -400 -520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.15 W=80 nf=16 mult=1 ad=11.6 as=13.05 pd=84.64 ps=95.22 nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=n1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=in}
@@ -36,64 +36,54 @@ C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {M3: 400 uA load, 20:1 from the vbp diode (W=2 L=0.5); Vov 0.45 V keeps its noise low} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mfb L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mfb L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 420 -70 0 1 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 -100 0 1 {name=l16 sig_type=std_logic lab=in}
-T {Mfb: Rf 20 kOhm at Vov 0.9 V (tt); DC Isat = Vov/(2 n r) = 18 uA > 5 uA mean light; 6 um2 for dVt/Vov} 460 -120 0 0 0.2 0.2 {}
+T {Mfb: W/L 0.32: Rf = Rref/8 at Vgs 1.47 V at ff_hot (W 1.2: 2.10 V, over the oxide's 1.98 V) and 0.93 V at ss_cold; 8 um2 for dVt/Vov} 460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=Cf model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l17 sig_type=std_logic lab=in}
 C {lab_pin.sym} 700 -70 0 1 {name=l18 sig_type=std_logic lab=fb}
 T {Cf: 20 fF MIM (top plate on in); the bootstrap makes Mfb's input-side gate charge (~25 fF) feedback too} 740 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=R8 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=R8 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=l19 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -370 0 1 {name=l21 sig_type=std_logic lab=s7}
 C {lab_pin.sym} 1120 -400 0 1 {name=l22 sig_type=std_logic lab=s7}
-T {R1-R8: replica units, Mfb's W/L; in series 160 kOhm = 8 Rf; each body on its own source} 1160 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -280 0 0 {name=R7 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {R1-R8: replica units, Mfb's size; in series 150 kOhm = 8 Rf; each body on its own source; the bottom one sees the largest Vgs} 1160 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -280 0 0 {name=R7 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -310 0 1 {name=l23 sig_type=std_logic lab=s7}
 C {lab_pin.sym} 1080 -280 0 0 {name=l24 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -250 0 1 {name=l25 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1120 -280 0 1 {name=l26 sig_type=std_logic lab=s6}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 0 {name=R6 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 0 {name=R6 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -190 0 1 {name=l27 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1080 -160 0 0 {name=l28 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -130 0 1 {name=l29 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1120 -160 0 1 {name=l30 sig_type=std_logic lab=s5}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -40 0 0 {name=R5 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -40 0 0 {name=R5 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -70 0 1 {name=l31 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1080 -40 0 0 {name=l32 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -10 0 1 {name=l33 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1120 -40 0 1 {name=l34 sig_type=std_logic lab=s4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 80 0 0 {name=R4 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 80 0 0 {name=R4 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 50 0 1 {name=l35 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1080 80 0 0 {name=l36 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 110 0 1 {name=l37 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1120 80 0 1 {name=l38 sig_type=std_logic lab=s3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=R3 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=R3 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l39 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1080 200 0 0 {name=l40 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 230 0 1 {name=l41 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1120 200 0 1 {name=l42 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=R2 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=R2 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 1 {name=l43 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1080 320 0 0 {name=l44 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 350 0 1 {name=l45 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1120 320 0 1 {name=l46 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 440 0 0 {name=R1 L=5 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 440 0 0 {name=R1 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 410 0 1 {name=l47 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1080 440 0 0 {name=l48 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 470 0 1 {name=l49 sig_type=std_logic lab=rbot}
 C {lab_pin.sym} 1120 440 0 1 {name=l50 sig_type=std_logic lab=rbot}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=Cboot model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 170 0 1 {name=l51 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 400 230 0 1 {name=l52 sig_type=std_logic lab=fb}
-T {Cboot: 2 pF MIM (top plate on vgb): Mfb's gate follows out by 0.95 above 155 kHz, so its conductance
-k (Vov - (n - 0.95) Vds) hardly falls with light; DC still set by vgfb} 440 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 200 0 0 {name=Riso W=0.35 L=514 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 700 170 0 0 {name=l53 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 700 230 0 0 {name=l54 sig_type=std_logic lab=vgfb}
-C {lab_pin.sym} 680 200 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {Riso: 500 kOhm res_high_po; with Cboot 1 us, well under the PRBS7 line at 1.2 MHz; no DC current} 740 180 0 0 0.2 0.2 {}

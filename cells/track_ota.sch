@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {MNb: diode for the 10 uA from bias_gen; L=2 for matching to MNt} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNt L=2 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNt L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 320 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {MNt: 3 uA tail (weak inversion): slews vgfb at 0.75 V/us into Cc and keeps the hot corners settled by 14 us; thin oxide is fine, the tail sits at 0.5-0.7 V} 360 180 0 0 0.2 0.2 {}
+T {MNt: 6 uA tail: slews vgfb at 1.5 V/us into Cc, so vgfb is set early enough at start-up for Mfb's bootstrapped gate to recover by 20 us (ss_cold); thin oxide is fine, the tail sits at 0.5-0.7 V} 360 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 200 0 0 0 {name=MNp L=4 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 180 0 0 0 {name=l10 sig_type=std_logic lab=inp}
