@@ -1,10 +1,11 @@
 # PRBS7 (x^7 + x^6 + 1) photocurrent stimulus: writes an ngspice PWL current
 # source OUTDIR/NAME.spice and the sent bits OUTDIR/NAME.bits for prbs_measure.tcl.
+# -cid N inserts N consecutive ones, then N zeros, before bit -cid_at (SDH/SONET's CID test).
 
 namespace eval prbs {
     variable defaults {
         -seed 0x7f -bits 508 -rate 155.52e6 -edge 200e-12 -low 0 -high 10e-6
-        -t0 4e-6 -score_from 254 -name prbs7
+        -t0 4e-6 -score_from 254 -name prbs7 -cid 0 -cid_at 0
     }
     variable pairs_per_line 8
 }
@@ -40,7 +41,7 @@ proc prbs::parse_options {arglist} {
         dict set opts $key $value
     }
     dict with opts {}
-    foreach key {-seed -bits -score_from} {
+    foreach key {-seed -bits -score_from -cid -cid_at} {
         if {![string is entier -strict [dict get $opts $key]]} {
             error "$key [dict get $opts $key] is not an integer"
         }
@@ -65,6 +66,12 @@ proc prbs::parse_options {arglist} {
     }
     if {${-t0} < ${-edge} / 2.0} {
         error "-t0 ${-t0} must be at least half the edge, the first ramp starts edge/2 early"
+    }
+    if {${-cid} < 0} {
+        error "-cid ${-cid} must not be negative"
+    }
+    if {${-cid_at} < 0 || ${-cid_at} > ${-bits}} {
+        error "-cid_at ${-cid_at} must be from 0 to -bits (${-bits})"
     }
     if {${-score_from} < 0 || ${-score_from} >= ${-bits}} {
         error "-score_from ${-score_from} must be from 0 to -bits - 1 ([expr {${-bits} - 1}])"
@@ -143,6 +150,10 @@ proc prbs::generate {outdir arglist} {
     dict with opts {}
     set ui [expr {1.0 / ${-rate}}]
     set bits [prbs7 ${-seed} ${-bits}]
+    if {${-cid}} {
+        set run [string repeat 1 ${-cid}][string repeat 0 ${-cid}]
+        set bits [string range $bits 0 ${-cid_at}-1]$run[string range $bits ${-cid_at} end]
+    }
     set points [pwl_points $bits ${-t0} $ui ${-edge} ${-low} ${-high}]
     file mkdir $outdir
     write_file [file join $outdir ${-name}.spice] [spice_text $points $opts]

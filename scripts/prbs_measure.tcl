@@ -1,5 +1,6 @@
 # PRBS figures of the TIA from an ngspice wrdata waveform of the differential
-# output against the sent bits: bit errors, delay, duty-cycle distortion, swing.
+# output against the sent bits: bit errors, delay, duty-cycle distortion, swing,
+# and the creep across long runs of identical digits where the bits hold any.
 
 namespace eval prbs {
     variable bits_keys {ui t0 edge low high score_from bits}
@@ -7,6 +8,8 @@ namespace eval prbs {
     variable fine_steps 100   ;# delay resolution, steps per UI
     variable coarse_stride 10 ;# fine steps per coarse step
     variable min_corr_bits 10 ;# bits correlated when the waveform ends early
+    variable long_run 16      ;# a run of at least this many equal bits is scored for creep
+    variable creep_from 2     ;# creep is read from this bit of the run (0-based): past the edge's settling
 }
 
 proc prbs::is_number {x} {
@@ -398,6 +401,44 @@ proc prbs::dcd {times values bitsinfo delay level} {
     expr {max($dcd, 50.0 * $missing / ($count(0) + $count(1)))}
 }
 
+# Creep across each long run of equal scored bits, % of the swing: the output's
+# move from the centre of the run's bit creep_from to the centre of its last bit,
+# signed so that a move away from the slicer (up on ones, down on zeros) is
+# positive. Returns {largest magnitude, runs scored}; runs that end past the
+# waveform are left out.
+proc prbs::creep {times values bitsinfo delay swing} {
+    variable long_run
+    variable creep_from
+    dict with bitsinfo {}
+    if {$swing == 0} {
+        error "zero swing: creep has no scale"
+    }
+    set tend [lindex $times end]
+    set worst 0.0
+    set runs 0
+    set n [string length $bits]
+    set k $score_from
+    while {$k < $n} {
+        set b [string index $bits $k]
+        set last $k
+        while {$last + 1 < $n && [string index $bits $last+1] eq $b} {
+            incr last
+        }
+        set t_end [expr {$t0 + ($last + 0.5) * $ui + $delay}]
+        if {$last - $k + 1 >= $long_run && $t_end <= $tend} {
+            set t_from [expr {$t0 + ($k + $creep_from + 0.5) * $ui + $delay}]
+            set move [expr {[value_at $times $values $t_end] - [value_at $times $values $t_from]}]
+            set share [expr {100.0 * ($b ? $move : -$move) / abs($swing)}]
+            if {abs($share) > abs($worst)} {
+                set worst $share
+            }
+            incr runs
+        }
+        set k [expr {$last + 1}]
+    }
+    list $worst $runs
+}
+
 # All figures as a dict, in print order.
 proc prbs::measure {wave bitsinfo} {
     lassign $wave times values
@@ -416,12 +457,20 @@ proc prbs::measure {wave bitsinfo} {
     set level [slice_level $times $values $bitsinfo $delay]
     set counted [count_errors $times $values $bitsinfo $delay $level]
     set distortion [dcd $times $values $bitsinfo $delay $level]
-    return [dict create \
+    set figures [dict create \
         bit_errors [dict get $counted errors] \
         dcd_pct [format %.3f $distortion] \
         delay_ns [format %.4f [expr {$delay * 1e9}]] \
         scored_bits [dict get $counted scored] \
         swing_mv [format %.3f [expr {[dict get $counted swing] * 1e3}]]]
+    lassign [creep $times $values $bitsinfo $delay [dict get $counted swing]] worst runs
+    if {$runs} {
+        # magnitude for the row; the signed figure says which way it moved
+        dict set figures creep_pct [format %.3f [expr {abs($worst)}]]
+        dict set figures creep_signed_pct [format %.3f $worst]
+        dict set figures long_runs $runs
+    }
+    return $figures
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {

@@ -237,12 +237,22 @@ test gen-1.7 {default ramps start 100 ps before the boundary} -body {
         [within [lindex $points 4] [expr {$boundary + 100e-12}] 1e-16] [lindex $points 5]
 } -result {1 0.000000e+00 1 1.000000e-05}
 
+test gen-1.8 {-cid 72 puts 72 ones, then 72 zeros, before bit -cid_at; the rest is PRBS7} -body {
+    run_generator [file join $scratch cid] -t0 20e-9 -bits 300 -score_from 127 -cid 72 -cid_at 190 -name cid
+    set sent [dict get [prbs::read_bits [file join $scratch cid cid.bits]] bits]
+    set plain [prbs::prbs7 0x7f 300]
+    list [string length $sent] [string range $sent 190 261] [string range $sent 262 333] \
+        [expr {[string range $sent 0 189] eq [string range $plain 0 189]}] \
+        [expr {[string range $sent 334 end] eq [string range $plain 190 end]}]
+} -result [list 444 [string repeat 1 72] [string repeat 0 72] 1 1]
+
 test gen-2.0 {bad options fail with one line on stderr} -body {
     set out [file join $scratch bad]
     set results {}
     foreach options {
         {-seed 0} {-seed 128} {-seed abc} {-bits 1.5} {-foo 1} {-rate x} {-edge 6.5e-9}
         {-edge 0} {-score_from 508} {-bits 100} {-high} {-low nan} {-name a/b}
+        {-cid -1} {-cid 2.5} {-cid_at 509}
     } {
         set message [failure $::generator $out {*}$options]
         lappend results [expr {[string match "prbs.tcl: *" $message]
@@ -338,6 +348,84 @@ test measure-3.5 {output settling before score_from does not move the slicing le
     set figures [prbs::measure [list $times $values] $info]
     list [dict get $figures bit_errors] [expr {[dict get $figures dcd_pct] < 0.5}]
 } -result {0 1}
+
+# ---- creep across long runs --------------------------------------------------
+
+# PRBS7 with a run of n1 ones and then n0 zeros (or the zeros first) put where the
+# neighbours end the runs, so each run is exactly as inserted; returns {bits first_bit}.
+proc long_run_bits {n1 n0 {zeros_first 0}} {
+    set plain [prbs::prbs7 0x7f 508]
+    if {$zeros_first} {
+        set runs [string repeat 0 $n0][string repeat 1 $n1]
+        set edge 10
+    } else {
+        set runs [string repeat 1 $n1][string repeat 0 $n0]
+        set edge 01
+    }
+    for {set k 300} {[string range $plain $k-1 $k] ne $edge} {incr k} {}
+    list "[string range $plain 0 $k-1]$runs[string range $plain $k end]" $k
+}
+
+# The wave plus a ramp of rate V per UI from the start of bit first to the end of bit last, after delay.
+proc add_ramp {wave first last rate delay} {
+    lassign $wave times values
+    set ts [expr {$::t0 + $first * $::ui + $delay}]
+    set te [expr {$::t0 + ($last + 1) * $::ui + $delay}]
+    set out {}
+    foreach t $times v $values {
+        if {$t >= $ts && $t <= $te} {
+            set v [expr {$v + $rate * ($t - $ts) / $::ui}]
+        }
+        lappend out $v
+    }
+    list $times $out
+}
+
+# Figures of a wave with 40 ones then 30 zeros; rate1 on the ones, rate0 on the zeros (V/UI).
+proc creep_case {rate1 rate0 {zeros_first 0}} {
+    lassign [long_run_bits 40 30 $zeros_first] cidbits k
+    set info [dict create ui $::ui t0 $::t0 edge 2e-10 low 0 high 1e-5 score_from 254 bits $cidbits]
+    set ones [expr {$zeros_first ? $k + 30 : $k}]
+    set zeros [expr {$zeros_first ? $k : $k + 40}]
+    set wave [synth_wave $cidbits $::delay 0]
+    set wave [add_ramp $wave $ones [expr {$ones + 39}] $rate1 $::delay]
+    set wave [add_ramp $wave $zeros [expr {$zeros + 29}] $rate0 $::delay]
+    prbs::measure $wave $info
+}
+
+test creep-1.0 {ones creeping up 0.2 mV a bit: 37 bits from bit 2 to the last, 7.4 % of 100 mV} -body {
+    set figures [creep_case 2e-4 0]
+    dict with figures {}
+    list [within $creep_pct 7.4 0.3] [within $creep_signed_pct 7.4 0.3] $long_runs $bit_errors
+} -result {1 1 2 0}
+
+test creep-1.1 {twice the rate, twice the creep} -body {
+    set double [dict get [creep_case 4e-4 0] creep_pct]
+    within [expr {$double / [dict get [creep_case 2e-4 0] creep_pct]}] 2 0.05
+} -result 1
+
+test creep-1.2 {the larger run's creep is taken whichever run comes first} -body {
+    # zeros creeping down 0.3 mV a bit over 27 bits: 8.1 %; ones 0.1 mV over 37: 3.7 %
+    set ones_first [dict get [creep_case 1e-4 -3e-4] creep_pct]
+    set zeros_first [dict get [creep_case 1e-4 -3e-4 1] creep_pct]
+    set ones_larger [dict get [creep_case 3e-4 -1e-4 1] creep_pct]
+    list [within $ones_first 8.1 0.3] [within $zeros_first 8.1 0.3] [within $ones_larger 11.1 0.4]
+} -result {1 1 1}
+
+test creep-1.3 {a move towards the slicer is negative, its magnitude the row's figure} -body {
+    set figures [creep_case -2e-4 0]
+    list [within [dict get $figures creep_signed_pct] -7.4 0.3] [within [dict get $figures creep_pct] 7.4 0.3]
+} -result {1 1}
+
+test creep-1.4 {plain PRBS7 has no run of 16: no creep figure} -body {
+    dict exists [prbs::measure [synth_wave $bits $delay 0] $info] creep_pct
+} -result 0
+
+test creep-2.0 {zero swing has no scale and fails} -body {
+    lassign [long_run_bits 40 30] cidbits k
+    set cidinfo [dict create ui $ui t0 $t0 edge 2e-10 low 0 high 1e-5 score_from 254 bits $cidbits]
+    prbs::creep {0 1e-5} {0.0 0.0} $cidinfo 0.0 0.0
+} -returnCodes error -result {zero swing: creep has no scale}
 
 test measure-4.0 {parse_wave skips a header, ignores extra columns} -body {
     prbs::parse_wave "time v(out)\n 1e-9  2e-3  7 8\n\n2e-9\t-3e-3\n"
