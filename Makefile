@@ -3,12 +3,12 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-LEAVES := tia_core tia_dummy track_ref track_ota gate_pump out_stage bias_gen
+LEAVES := tia_core fb_gate tia_dummy track_ref track_ota gate_pump out_stage bias_gen
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim test prbs-tt signoff plots clean
-all: setup netlists stim
+.PHONY: all setup netlists stim layout layout-plot test prbs-tt signoff plots clean
+all: setup netlists stim layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
 setup:
@@ -25,10 +25,27 @@ build/xschem/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
 # 381 bits: dark until 0.3 us (offset), one PRBS7 period to settle the data path, two periods scored.
-stim: build/stim/prbs7.spice
+stim: build/stim/prbs7.spice build/stim/cid.spice
 build/stim/prbs7.spice: scripts/prbs.tcl
 	@mkdir -p build/stim
 	tclsh scripts/prbs.tcl build/stim -name prbs7 -bits 381 -score_from 127 -t0 0.3e-6
+
+# 72 ones then 72 zeros inside the scored part of the second PRBS7 period: 398 bits in all.
+build/stim/cid.spice: scripts/prbs.tcl
+	@mkdir -p build/stim
+	tclsh scripts/prbs.tcl build/stim -name cid -bits 254 -score_from 127 -t0 0.3e-6 -cid 72 -cid_at 190
+
+# tia_core's layout from its Magic Tcl script, with Magic's DRC count (a few seconds); signoff judges it.
+layout:
+	@mkdir -p build/gds; rm -f build/gds/tia_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/tia_core.tcl > build/gds/tia_core.log 2>&1
+	@grep "Magic DRC" build/gds/tia_core.log; test -s build/gds/tia_core.gds
+
+# Datasheet picture of that layout, doc/plots/tia_core_layout.png (ImageMagick's convert renders the SVG).
+layout-plot: layout
+	@mkdir -p build/plot
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/plot_tia_core.tcl > build/plot/tia_core_layout.log 2>&1
+	@grep "tia_core layout" build/plot/tia_core_layout.log
 
 test: setup
 	tclsh tests/prbs.test
