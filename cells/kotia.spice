@@ -1,9 +1,11 @@
 * kotia: 20 kOhm differential TIA top level. kotia_wired holds the leaf cells, estimated wire loads and the
-* p-well/deep-n-well junctions of the feedback MOSFETs' and replica units' islands;
+* junctions of the feedback MOSFETs', the replica units' and out_stage's wells;
 * the three feedback wires (out-fb, dummy out-fb, OTA out-vgfb) are ports, so the stability bench can cut them.
-* Corner multipliers of the kit's pw-DNW junction model, from the library's pw-DNW corner values.
+* Corner multipliers of the kit's pw-DNW and n-well junction models, from the library's corner values.
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/0.00038945}
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = {sw_nw_pw_cj/9.155e-05}
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = {sw_func_nw_pw_cj}
 .subckt kotia_wired iin outp outn ibias vdd vss out fb outd fbd vota vgfb
 xcore iin fb out vgfb vgb stop rbot vcas vbp vdd vss tia_core
 xgate vgfb vgb fb vss fb_gate
@@ -27,12 +29,21 @@ disl_r6 xcore.s5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area
 disl_r7 xcore.s6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
 disl_r8 xcore.s7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
 disl_dummy din vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-* Estimated wire loads, 0.1 fF/um of route.
-cw_in iin vss 20f
-cw_out out vss 10f
+* out_stage's wells, from the kit generators' outlines with their guard rings: the level shifters' p-well islands
+* in deep n-well on vdd (17.27 x 7.34 um), on their sources
+dwell_lsp xout.lsp vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=126.8 pj=49.2
+dwell_lsn xout.lsn vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=126.8 pj=49.2
+* and the n-wells not on vdd, to the substrate: the pair's and the K device's (17.47 x 6.69 um), the followers'
+* on the outputs (14.31 x 7.19 um)
+dwell_sp vss xout.sp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=116.9 pj=48.3
+dwell_sn vss xout.sn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=116.9 pj=48.3
+dwell_nk vss xout.nk sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=116.9 pj=48.3
+dwell_outp vss outp sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=102.9 pj=43.0
+dwell_outn vss outn sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=102.9 pj=43.0
+* Estimated wire loads of the routes between blocks, 0.1 fF/um. tia_core's own wiring comes from its extracted
+* layout, so its input, output and string-top nets carry no estimate.
 cw_vref vref vss 10f
 cw_vgfb vgfb vss 30f
-cw_stop stop vss 8f
 cw_rtop rtop vss 8f
 cw_din din vss 10f
 cw_outp outp vss 15f
