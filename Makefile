@@ -12,7 +12,7 @@ all: setup netlists stim layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
 setup:
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "$$tool is needed and is not on PATH"; exit 1; }; done
+	@for tool in ngspice xschem magic signoff; do command -v $$tool >/dev/null || { echo "$$tool is needed and is not on PATH"; exit 1; }; done
 	@command -v tclsh >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl; }
 
 netlists: $(NETLISTS)

@@ -11,9 +11,11 @@ let vgfb_v = v(xdut.vgfb)
 let vpump_v = v(xdut.xtop.vpump)
 let vin_v = v(iin)
 let mfb_vgs_v = v(xdut.vgfb) - v(iin)
-let mfb_vth_v = @m.xdut.xtop.xcore.xmfb.msky130_fd_pr__nfet_01v8_lvt[vth]
+* Vth and the small-signal resistance from the dummy's Mfb: the same device on the same gate at the dark level
+* (the main one sits in the drawn core, whose extracted devices have other names)
+let mfb_vth_v = @m.xdut.xtop.xdummy.xmfb.msky130_fd_pr__nfet_01v8_lvt[vth]
 let mfb_vov_v = mfb_vgs_v - mfb_vth_v
-let mfb_r_kohm = 1/@m.xdut.xtop.xcore.xmfb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let mfb_r_kohm = 1/@m.xdut.xtop.xdummy.xmfb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
 * saturation current of a triode device with its body on the source, n = 1.25 as in the plan
 let mfb_isat_ua = mfb_vov_v/(2*1.25*mfb_r_kohm*1000)*1e6
 let pair_tail_vsd_p = v(vdd) - v(xdut.xtop.xout.sp)

@@ -13,7 +13,7 @@ iref_copy 0 rcopy 2.5u
 xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=325
 xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=325
 .control
-save v(iin) v(xdut.out) v(xdut.xtop.vgb) v(xdut.xtop.vpump) v(rcopy)
+save v(iin) v(xdut.out) v(xdut.xtop.vgb) v(xdut.xtop.vpump) v(rcopy) v(xdut.xtop.din)
 * 12 us of settling: the tracking loop has brought vgfb within 6 mV of its end by then at ff_hot, its slowest
 * corner (0.3 % of Vov); vref, which this bench does not use, takes longer.
 optran 0 0 0 1n 12u 0
@@ -37,6 +37,10 @@ meas tran odd2_int integ odd_sq from=0.25u to=1.25u
 meas tran vrcopy avg v(rcopy) from=0.25u to=1.25u
 meas tran vgs_fb_dark avg vgs_fb from=0.25u to=1.25u
 meas tran vpump_avg avg v(xdut.xtop.vpump) from=0.25u to=1.25u
+* The string's mean level is the dummy's input: its offset from the main input moves the ratio by din_offset/Vov
+let din_off = v(xdut.xtop.din) - v(iin)
+meas tran din_offset_v avg din_off from=0.25u to=1.25u
+let din_offset_mv = din_offset_v*1000
 let r_fb = (tau2_int*vodd_int - tauodd_int*vtau_int)/(tau2_int*odd2_int - tauodd_int^2)/0.5e-6
 let r_set = vrcopy/2.5e-6/8
 let err_pct = 100*abs(r_fb/r_set - 1)
@@ -47,5 +51,6 @@ echo "r_fb_kohm = $&r_fb_kohm"
 echo "r_set_kohm = $&r_set_kohm"
 echo "mfb_vgs_v = $&vgs_fb_dark"
 echo "vpump_v = $&vpump_avg"
+echo "din_offset_mv = $&din_offset_mv"
 .endc
 .end

@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 230 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {MNb: diode for the 10 uA from bias_gen; L=2 for matching to MNt} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNt L=2 W=6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.04833 nrs=0.04833 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNt L=2 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 200 0 0 {name=l6 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 320 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 320 200 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {MNt: 6 uA tail: slews vgfb at 1.5 V/us into Cc, so vgfb is set early enough at start-up for Mfb's bootstrapped gate to recover by 20 us (ss_cold); thin oxide is fine, the tail sits at 0.5-0.7 V} 360 180 0 0 0.2 0.2 {}
+T {MNt: 3 uA tail (weak inversion): its 0.3 V drop in the rail filter keeps the mirror's Vsd near the diode's, which holds the OTA's systematic offset down (6 uA: ratio 3.1 % at ss_cold); thin oxide is fine, the tail sits at 0.5-0.7 V} 360 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 200 0 0 0 {name=MNp L=4 W=20 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=nfet_05v0_nvt spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 180 0 0 0 {name=l10 sig_type=std_logic lab=inp}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 520 -280 0 1 {name=l21 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 480 -250 0 0 {name=l22 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 520 -220 0 1 {name=l23 sig_type=std_logic lab=out}
 C {lab_pin.sym} 520 -250 0 1 {name=l24 sig_type=std_logic lab=vpump}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=Cc model=cap_mim_m3_1 W=22.3 L=22.3 MF=4 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 800 30 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {Cc: 4 pF MIM: dominant pole; crossover 19-157 kHz over corners, well under the string pole at stop: PM 97-102 deg} 840 -20 0 0 0.2 0.2 {}
+T {Cc: 4 pF MIM as four 1 pF units: dominant pole; crossover well under the string pole at stop (at 2 pF the loop, running with the pump, rang at 70 mV p-p at ff_cold)} 840 -20 0 0 0.2 0.2 {}

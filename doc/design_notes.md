@@ -134,3 +134,102 @@ simulations at tt unless a corner is named.
   the transient figure dark and up to 13 % low lit (ss_hot); the noise bench prints it beside its estimate.
   The residue is not gone: Tian's margins at ss_cold (110 and 122 degrees) stand apart from the other
   corners' 80-88.
+
+## Thin oxide over its rating at the hot corners
+- Symptom: at ff_hot, settled and dark, vgfb 2.72 V; Mfb's Vgs 2.15 V (2.28 V on the PRBS's ones, the
+  bootstrap lifting the gate with the output); the bottom replica unit's Vgs 2.31 V; the dummy's Mfb 2.15 V.
+  The thin oxide's rating is the supply's maximum, 1.98 V.
+- Cause: with W/L 1.2/5, hot mobility and the large overdrive's own mobility degradation make Rf = Rref/8
+  need Vgs 2.10 V at ff_hot. A device run (build/explore, Rf = Rref/8 at Vds = 10 mV, source at 0.55 V)
+  gave the Vgs needed for W 1.2 / 1.5 / 1.8 um at L 5: 2.10 / 1.57 / 1.31 V at ff_hot, 1.09 / 0.96 / 0.88 V
+  at ss_cold; mobility degradation makes the hot figure fall much faster than 1/W. The price is the DC
+  capacity at ss_cold: Isat 12.1 / 9.5 / 8.0 uA.
+- Fix: Mfb, the eight units and the dummy's Mfb at W 1.6 L 5 (8 um2). Largest voltage across any two
+  terminals of those devices (new rows oxide_prbs, oxide_startup, oxide_cid): 1.66 V (ff_hot, PRBS7 and
+  start-up) in `signoff sim signoff/kotia.toml prbs startup cid --samples 0` (run build/runA).
+
+## Start-up ratio missed after the resize
+- Symptom: with W 1.6 the start-up bench read 6.82 % at ss_cold (limit 6 %); the other corners 0.5-1.2 %.
+- Cause: Mfb's gate vgb lagged vgfb by 20 mV at 20 us (waveform of that run): the TIA's output sits near
+  1.4 V until Mfb conducts, and its fall from there drags vgb down through Cboot, which Riso (1 us) must
+  restore; vgfb itself came up only at 12 us, slewing at 0.4 V/us. At ss_cold's 0.41 V overdrive 20 mV is
+  5 %; the figure also holds the triode's compression at the bench's 1 uA of light, about +3 %.
+- Fix: the OTA's tail from 3 to 6 uA, so vgfb is up sooner and the gate recovers earlier: 3.0 % at ss_cold,
+  0.04-1.4 % elsewhere (run build/runA). A 1 pF Cboot (0.5 us) gave 0.9 % but 14 % of creep (below).
+
+## Creep across long runs of identical digits
+- Symptom: across 72 ones at 10 uA the output creeps away from the slicer (cid bench, creep from the run's
+  third bit to its last, share of the swing): 8.5 % at ss_cold, 5.2 % at tt, 2.6 % at ff_hot with W 1.6
+  (run build/cid16); the aim is 5 %. No bit errors.
+- Cause: the bootstrap is AC-coupled (Riso Cboot = 1 us). Over a long run the gate relaxes from following
+  the drain (conductance k (Vov - (n - 0.95) Vds)) towards the plain triode (k (Vov - n Vds)), whose DC
+  capacity at ss_cold (8.8 uA at W 1.6) is under the run's 10 uA. The resize for the oxide lowered it from
+  12 uA, so the two findings pull Mfb's overdrive in opposite directions: the overdrive needed at ff_hot is
+  about three times that at ss_cold.
+- Attempts (ss_cold, Riso 500 kOhm, 6 uA OTA tail unless said; variant netlists in build/var_*):
+
+  | attempt | tau | creep | start-up ratio |
+  |---|---|---|---|
+  | Cboot 2 pF (kept) | 1 us | 8.5 % | 3.0 % |
+  | Cboot 3 pF | 1.5 us | 6.2 % | 34 % |
+  | Cboot 4 pF | 2 us | 4.8 % | 159 % |
+  | Cboot 1 pF, 3 uA tail | 0.5 us | 14.4 % | 0.9 % |
+
+  A longer time constant lowers the creep but the start-up's recovery of the gate grows with it, past the
+  6 % row at 1.5 us. A one-way catch from vgfb to vgb (native 5 V nfet, W 1 L 4, as a diode) was looked at
+  for the start-up and dropped: at ss_cold it conducts 1 nA only at 0.45 V, above the 0.25-0.4 V dip.
+- Analysis of the way out (not built): couple the gate partly at DC, alpha ~ 0.3, so that the DC path is
+  linearised, I = k [Vov Vds - (n/2 - alpha) Vds^2], with a DC capacity at ss_cold of about 13.7 uA. Divider
+  resistors straight on the OTA's output would load it with 1-2 uA, which a 5T OTA of 3-6 uA tail sources
+  only with tens of mV of input offset against the 0.38 V string span (over 10 % of ratio error); so a
+  native follower of vgfb would feed two matched dividers, one to fb (Mfb) and one to the dummy's output
+  (the units and the dummy's Mfb), and the divider ratio's mismatch then costs about 0.5 mV. The creep
+  aim stays open (signoff/pending, cid_creep_aim).
+
+## Output stage gain ran 0.87-1.17 over corners
+- Symptom: Zt sat 1.5 % inside each end of 15-26 kOhm (ff_hot dark, ss_cold lit); the stage's gain followed
+  mobility from about 0.87 (ff_hot) to 1.17 (ss_cold).
+- Cause: the pfet pair's 1/gm was of the order of its degeneration R_s/2, so the gain R_L/(R_s/2 + 1/gm)
+  followed gm, which a fixed bias current leaves to mobility and Vt.
+- Fix: a constant-gm bias inside out_stage (beta multiplier, K = 4, R_B of the loads' poly and width, with a
+  start-up leg) sets the pair's tails, so gm R_B and the pair gain are ratios of the same poly. The changed
+  plan was reviewed before it was built (design review, R2-1 to R2-9). Failures met while building it, each
+  from the block benches out_gain and out_start (build/outstage, five corners):
+  - the level-shift sink in triode with a W80/L0.5 level shifter (gain 0.80 at ff_hot): the pair's gate
+    sat at 0.08-0.13 V; level shifters at L 0.15 like the TIA's M1, 0.5 uA/um, sinks W160/L1;
+  - 0.3-0.7 dB of peaking with a W40 pair, gone with the pair scaled to W90 and the resistors down (the
+    mechanism was not separated);
+  - 220 uV of noise at ss_hot against the old stage's 199 uV: pair, unit, tails and resistors scaled about
+    2.4x, now 191 uV;
+  - large-signal gain 0.93 of small-signal at ss_cold (the low side dropped to a third of its tail):
+    R_s raised from about 1/gm to 2.6/gm;
+  - expansion of 3-4 % at ss_hot, the p-side tail entering triode: tails at W/L 280;
+  - gain sigma 1.03 % with lvt tails and a 5-finger unit: standard-Vt tails, 10-finger unit, 0.65 % over 40
+    samples;
+  - the lvt pair of the plan: pair margin -0.17 V at ff_hot, gain 0.46 (rejected); a flipped-voltage-follower
+    level shifter: gain 0.83-0.90 (rejected); one common tail: triode at ss_cold (rejected);
+  - the start-up bench first read a settled current of 0: its operating point took the ramps' values at
+    t = 0; the ramp sources now have DC values. With the start-up leg tied off no corner started by 20 us.
+  Result: gain 0.994-1.008, large-signal ratio 0.989-1.004, bandwidth 535-868 MHz with no peaking, stage
+  current 1.13-1.97 mA.
+
+## out_stage's wells were not modelled
+- Symptom: the level shifters' isolated p-wells and the followers' and pair's own n-wells had no junction in
+  the netlist.
+- Cause: the kit's device models carry no well junction; the first cut wrote only the feedback islands'.
+- Fix: the p-well islands (pw-DNW, on the level shifters' sources) and the n-wells off vdd (n-well to
+  substrate, on sp, sn, nk, outp, outn) are written in kotia from the kit generators' outlines with guard
+  rings, as the islands are; the block benches carry the same lines.
+
+## Ratio's mismatch worst went over 6 % after the resize
+- Symptom: with W 1.6 and the OTA's tail at 6 uA, the 30-sample ratio run read 6.61 % (ss_cold, sample 23)
+  and 6.97 % (ff_cold); the untrimmed systematic error was -0.7 % (ss_hot) to -3.6 % (ff_cold), sigma
+  1.0-1.7 % (run build/runB).
+- Cause: two systematic terms. The 6 uA tail drops 0.6 V in the OTA's rail filter (vpump 2.47 V at ss_cold),
+  so the mirror's output and diode sides sit at different Vsd and the native pair's drains at different
+  Vds: a systematic offset over the 0.38 V string (ratio -3.1 % at ss_cold on the schematic core, -1.6 % with
+  the 3 uA tail). And the string's square-law departure reads the units' resistance 1.0-2.7 % high.
+- Fix: the tail back to 3 uA, with Cc halved to 2 pF so that start-up keeps its slew (3.8 % at ss_cold in the
+  variant run build/var_F); I_s 1.9 % under Iref (MPs W 9.81 against MPr's 10, MPk = MPs + MPr), so Mfb lands
+  on Rref/8. Systematic -1.0 % (ff_cold) to +0.9 % (ss_hot), mismatch worst 4.56 % (ff_cold) over 150
+  samples (run build/runC).
