@@ -25,28 +25,28 @@ istring vdd stop 2.5u
 vrbot rbot 0 dc 0.4
 * Bench copy of Rref (track_ref's two halves) at Iref = 2.5 uA: Vref is its drop.
 iref_copy 0 rcopy 2.5u
-xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=325
-xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=325
+xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=345
+xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=345
 * Next stage: out_stage's input pair, inn at out's dark level, 150 fF on each output.
 xout out vinn outp outn ibp_out vdd 0 out_stage
 vinn vinn 0 dc 0.6
 cloadp outp 0 150f
 cloadn outn 0 150f
-* p-well/deep-n-well junctions (DNW on vdd) of the layout's islands, 7.2 x (W + 2.34) um, so 28.37 um2 and
-* 22.28 um at W = 1.6 um: Mfb's on in, each replica unit's on its own source. The kit's junction without series
+* p-well/deep-n-well junctions (DNW on vdd) of the layout's islands, 7.2 x (W + 2.34) um, so 27.29 um2 and
+* 21.98 um at W = 1.45 um: Mfb's on in, each replica unit's on its own source. The kit's junction without series
 * resistance, with its corner multipliers from the library's pw-DNW corner values. Magic's extraction already
 * holds 3.4 fF of p-well over deep n-well per island, which this counts a second time.
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/0.00038945}
 .param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
-disl_fb in vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r1 rbot vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r2 xcore.s1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r3 xcore.s2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r4 xcore.s3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r5 xcore.s4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r6 xcore.s5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r7 xcore.s6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
-disl_r8 xcore.s7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.37 pj=22.28
+disl_fb in vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r1 rbot vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r2 xcore.s1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r3 xcore.s2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r4 xcore.s3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r5 xcore.s4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r6 xcore.s5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r7 xcore.s6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
+disl_r8 xcore.s7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.29 pj=21.98
 .control
 save v(in) v(out) v(stop) v(rbot) v(rcopy)
 * rbot at V(in) - Vref/2 from a first operating point: the string does not load the input, and in the dark

@@ -11,8 +11,8 @@ cloadn outn 0 150f
 iph iin 0 1u
 xdut iin outp outn ibias vdd 0 kotia
 iref_copy 0 rcopy 2.5u
-xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=325
-xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=325
+xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l=345
+xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l=345
 .control
 save v(iin) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vgb) v(xdut.xtop.vpump) v(rcopy) v(xdut.xtop.rbot) v(xdut.xtop.stop) v(xdut.xtop.din) v(xdut.outd)
 * From all nodes at 0 (uic): the power-up itself.

@@ -15,20 +15,20 @@ xota stop rtop vota ibn_ota vpump vss track_ota
 xpump vpump ibn_pump vdd vss gate_pump
 xout out vref outp outn ibp_out vdd vss out_stage
 xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd vss bias_gen
-* p-well/deep-n-well junctions (DNW on vdd) of the islands 3.94 x 7.2 um (28.4 um2, 22.3 um), as drawn: Mfb's on iin, each
+* p-well/deep-n-well junctions (DNW on vdd) of the islands 3.79 x 7.2 um (27.3 um2, 22.0 um), as drawn: Mfb's on iin, each
 * replica unit's on its own source, and the dummy feedback MOSFET's on din. The kit's junction model without its
 * series resistance: the subcircuit form, at um2 areas, gives ngspice a near-zero rs that leaks a false uA at a
 * resistively driven node and loads it in AC. Its corner multipliers follow the library's pw-DNW corner values.
-disl_fb iin vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r1 rbot vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r2 xcore.s1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r3 xcore.s2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r4 xcore.s3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r5 xcore.s4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r6 xcore.s5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r7 xcore.s6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_r8 xcore.s7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
-disl_dummy din vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=28.4 pj=22.3
+disl_fb iin vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r1 rbot vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r2 xcore.s1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r3 xcore.s2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r4 xcore.s3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r5 xcore.s4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r6 xcore.s5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r7 xcore.s6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_r8 xcore.s7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
+disl_dummy din vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.3 pj=22.0
 * out_stage's wells, from the kit generators' outlines with their guard rings: the level shifters' p-well islands
 * in deep n-well on vdd (17.27 x 7.34 um), on their sources
 dwell_lsp xout.lsp vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=126.8 pj=49.2

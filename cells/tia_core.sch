@@ -36,7 +36,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {M3: 400 uA load, 20:1 from the vbp diode (W=2 L=0.5); Vov 0.45 V keeps its noise low} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mfb L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mfb L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 420 -70 0 1 {name=l15 sig_type=std_logic lab=in}
@@ -46,43 +46,43 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=Cf model=cap_mim_m3_1 W=3 L
 C {lab_pin.sym} 700 -130 0 1 {name=l17 sig_type=std_logic lab=in}
 C {lab_pin.sym} 700 -70 0 1 {name=l18 sig_type=std_logic lab=fb}
 T {Cf: 20 fF MIM (top plate on in); the bootstrap makes Mfb's input-side gate charge (~25 fF) feedback too} 740 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=R8 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=R8 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=l19 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -370 0 1 {name=l21 sig_type=std_logic lab=s7}
 C {lab_pin.sym} 1120 -400 0 1 {name=l22 sig_type=std_logic lab=s7}
 T {R1-R8: replica units, Mfb's size; in series 150 kOhm = 8 Rf; each body on its own source; the bottom one sees the largest Vgs} 1160 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -280 0 0 {name=R7 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -280 0 0 {name=R7 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -310 0 1 {name=l23 sig_type=std_logic lab=s7}
 C {lab_pin.sym} 1080 -280 0 0 {name=l24 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -250 0 1 {name=l25 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1120 -280 0 1 {name=l26 sig_type=std_logic lab=s6}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 0 {name=R6 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 0 {name=R6 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -190 0 1 {name=l27 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1080 -160 0 0 {name=l28 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -130 0 1 {name=l29 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1120 -160 0 1 {name=l30 sig_type=std_logic lab=s5}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -40 0 0 {name=R5 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -40 0 0 {name=R5 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -70 0 1 {name=l31 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1080 -40 0 0 {name=l32 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 -10 0 1 {name=l33 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1120 -40 0 1 {name=l34 sig_type=std_logic lab=s4}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 80 0 0 {name=R4 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 80 0 0 {name=R4 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 50 0 1 {name=l35 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1080 80 0 0 {name=l36 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 110 0 1 {name=l37 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1120 80 0 1 {name=l38 sig_type=std_logic lab=s3}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=R3 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=R3 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l39 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1080 200 0 0 {name=l40 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 230 0 1 {name=l41 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1120 200 0 1 {name=l42 sig_type=std_logic lab=s2}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=R2 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=R2 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 1 {name=l43 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1080 320 0 0 {name=l44 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 350 0 1 {name=l45 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1120 320 0 1 {name=l46 sig_type=std_logic lab=s1}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 440 0 0 {name=R1 L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 440 0 0 {name=R1 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 410 0 1 {name=l47 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1080 440 0 0 {name=l48 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 1120 470 0 1 {name=l49 sig_type=std_logic lab=rbot}

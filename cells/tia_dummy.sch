@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -370 0 1 {name=l11 sig_type=std_logic lab=out}
 C {lab_pin.sym} 20 -400 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {M3: 200 uA, 10:1 from the vbp diode} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mfb L=5 W=1.6 nf=1 mult=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.1813 nrs=0.1813 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=Mfb L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -130 0 1 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 sig_type=std_logic lab=vgfb}
 C {lab_pin.sym} 420 -70 0 1 {name=l15 sig_type=std_logic lab=din}

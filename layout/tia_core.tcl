@@ -3,7 +3,7 @@
 # Writes build/gds/tia_core.gds.
 
 # Mfb and replica unit size (um): the schematic's Mfb and R1..R8.
-set unit_w 1.6
+set unit_w 1.45
 set unit_l 5
 
 drc off
