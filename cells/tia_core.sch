@@ -41,7 +41,7 @@ C {lab_pin.sym} 420 -130 0 1 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 420 -70 0 1 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 -100 0 1 {name=l16 sig_type=std_logic lab=in}
-T {Mfb: W/L 0.32: Rf = Rref/8 at Vgs 1.47 V at ff_hot (W 1.2: 2.10 V, over the oxide's 1.98 V) and 0.93 V at ss_cold; 8 um2 for dVt/Vov} 460 -120 0 0 0.2 0.2 {}
+T {Mfb: W/L 0.29: Rf = Rref/8 needs Vgs about 1.6 V at ff_hot (W 1.2: 2.10 V, over the oxide's 1.98 V), 1.0 V at ss_cold; wider would cut the DC linearity at ss_cold (Vds/Vov); 7 um2 for dVt/Vov} 460 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=Cf model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l17 sig_type=std_logic lab=in}
 C {lab_pin.sym} 700 -70 0 1 {name=l18 sig_type=std_logic lab=fb}

@@ -6,7 +6,9 @@ loop and feedback MOSFET; verification and CI), by reading and hand analysis. Th
 circuit. "Run" is the bench of ``signoff run signoff/kotia.toml`` (schematic, every corner unless named);
 the operating-point figures are from ``signoff sim signoff/kotia.toml oppoint --corner tt,ss_cold``.
 Cases 21 and 22 came from a second reading of the plan and the specification, also without simulation;
-both held, and the runs named with them showed it.
+both held, and the runs named with them showed it. Cases 23 to 26 came from a review of the first cut's
+netlists, benches and waveforms, with runs of its own; the changes that fixed them were reviewed as a changed
+plan before they were built (the second table).
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +153,152 @@ both held, and the runs named with them showed it.
        transient, lit noise 380 nA; after it, noise prints the frozen Zt: within 1.4 % of the ac bench's
        transient dark and up to 13 % low lit (datasheet). Zt and ratio are transients with the pump
        running; the model's block runs, not built, carry the rule (signoff/pending, model)
+   * - 23
+     - thin oxide over its rating: at ff_hot Mfb's Vgs 2.15 V dark and 2.28 V on the PRBS's ones, the bottom
+       replica unit 2.31 V, against the supply's 1.98 V maximum
+     - high
+     - Mfb, the eight units and the dummy's Mfb from W 1.2 to W 1.45 (L 5): hot mobility degradation makes
+       the needed Vgs fall much faster than 1/W; new rows on the largest voltage across any two terminals
+       of those devices in the PRBS, start-up and CID runs
+     - prbs, startup, cid: oxide_prbs, oxide_startup, oxide_cid (CI sign-off run)
+   * - 24
+     - Zt window with no room for layout: 15.2 kOhm (ff_hot, dark) to 25.6 kOhm (ss_cold, lit), since the
+       output stage's gain ran 0.87-1.17
+     - high
+     - out_stage's pair biased by a constant-gm loop on the loads' poly (R2 rows below); Rref halves 325 to
+       345 um and Mfb W 1.45 so that Zt centres without the DC linearity at ss_cold passing 4 %
+     - out_gain: 0.97-1.03 at every corner and in 12 mismatch samples; ac: Zt dark and lit at every corner
+       (CI sign-off run)
+   * - 25
+     - long runs of identical digits: across 72 ones the output creeps 12.7 % (tt) and 30 % (ss_cold) of
+       its swing over a 3.2 us run, since the gate bootstrap is AC-coupled and below it Mfb is a plain
+       triode near its DC Isat
+     - high
+     - cid bench (PRBS7 with 72 ones and 72 zeros inserted, every corner): bit errors as a row, the creep as
+       a stretch row at the 5 % aim. The oxide fix lowers the DC capacity, so the creep rose; a longer
+       bootstrap time constant lowers it but breaks the start-up row (design notes: three attempts and the
+       analysis of a partly DC-coupled gate, not built)
+     - cid: 0 bit errors; creep aim missed and open (signoff/pending, cid_creep_aim)
+   * - 26
+     - out_stage's well junctions not modelled (level shifters' isolated p-wells, followers' and pair's own
+       n-wells)
+     - medium
+     - written in kotia from the kit generators' outlines with guard rings (pw-DNW and n-well junctions
+       without series resistance), and in the stage's block benches
+     - ac, noise, prbs and out_gain include them (CI sign-off run)
+
+Review of the changed plan
+--------------------------
+
+Two reviewers with no part in the change, each given the specification and the changed plan only (change 1:
+the feedback MOSFET's size, its gate drive in a leaf of its own, the OTA's tail for start-up, the CID analysis
+and a partly DC-coupled gate; change 2: the output stage's gain setting by a constant-gm bias), worked cases
+at the worst corners by hand and with device runs of their own. Their findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 26 33
+
+   * - #
+     - failing case
+     - sev.
+     - fix in KOTIA
+     - covered by, and what it showed
+   * - R1-1
+     - DC linearity at ss_cold with W 1.6: the device alone deviates 4.42 % over 0-5 uA (limit 4 %)
+     - high
+     - W 1.45, Rref trimmed for Zt only as far as linearity allows (design notes, Zt window against DC
+       linearity); the partly DC-coupled gate was not built
+     - dc: 3.77 % at ss_cold in the W 1.45 run (build/runF); CI sign-off run
+   * - R1-2
+     - tracking loop's margin at risk: the string's gain per volt of gate rises 1.5-2.6x with W, the OTA's
+       gm with a doubled tail
+     - high
+     - tail back to 3 uA and Cc kept at 4 pF; a 2 pF Cc was tried and rang at ff_cold with the pump running
+       (design notes)
+     - stability at every corner (CI sign-off run); ac at ff_cold, 4 pF against 2 pF (design notes)
+   * - R1-3
+     - partly DC-coupled gate: the native follower leaves no headroom under the pumped rail (vgfb 2.58 V at
+       ss_cold, 2.97 V at ss_hot needed)
+     - high
+     - not built; recorded with the analysis (design notes, creep)
+     - none: the creep aim stays open
+   * - R1-4
+     - the divider's pole inside the tracking loop (partly DC-coupled gate)
+     - medium
+     - not built
+     - none
+   * - R1-5
+     - the start-up fix only moved the reading point on the gate's recovery
+     - medium
+     - held: the 6 uA tail was undone for the ratio's systematic offset (design notes); start-up now rests on
+       Cboot 1.5 pF (0.78 us) with the 3 uA tail
+     - startup at every corner (CI sign-off run); the margin to 6 % is the figure's own
+   * - R1-6
+     - a 10 us run of light at ss_cold leaves the zeros after it high for microseconds (Isat under 10 uA)
+     - medium
+     - W 1.45 raises the DC capacity over W 1.6; no DC coupling
+     - cid (72-bit runs): 0 bit errors; longer runs not benched
+   * - R1-7
+     - the output's mean drifts after the pattern starts while the gate recovers: up to 1.7-3.3 % UI of DCD
+     - medium
+     - none: the PRBS bench's DCD figure includes it
+     - prbs, cid: DCD at every corner (CI sign-off run)
+   * - R1-8
+     - feedback capacitance grows with Mfb's gate area (bandwidth -15 % in the reviewer's model)
+     - low
+     - W 1.45 (7 um2), MIM Cf kept at 20 fF
+     - ac bw and bw_lit, core_ac (extracted) at every corner
+   * - R1-9
+     - the first cut's 30 % creep was not explained by the device alone (5 %)
+     - low
+     - it was read over a 3.2 us run, the cid bench over the 72 bits from the run's third: the same device
+       gives about 5 % there at W 1.2
+     - cid (W 1.6: 8.5 % at ss_cold, run build/cid16)
+   * - R2-1
+     - a gain of 1.00 +- 3 % leaves Zt only 1.5 % above 15 kOhm at the low-poly corners
+     - high
+     - the stage centred on 1.00 and Zt centred by Rref instead (24, R1-1)
+     - ac: Zt at ff_cold, dark (CI sign-off run)
+   * - R2-2
+     - the plan's lvt pair at the multiplier's ff_hot current goes into triode (gain 0.79 of tt)
+     - high
+     - standard-Vt pfet_01v8 pair, each device in its own well, gm/Id 7-12
+     - out_gain: gain and pair margin at ff_hot
+   * - R2-3
+     - gm R_B is no pure poly ratio (the K device's Vsd, body effect of a pair on the vdd well, the tail
+       copy)
+     - high
+     - pair and unit of one type, each in its own well, K device in its own well, NMOS mirrors L 4, tails L 1
+     - out_gain: 0.994-1.008 over the five corners (block run build/outstage)
+   * - R2-4
+     - the followers' gains are not 0.97 each (level-shift sink near triode at ss_cold)
+     - medium
+     - level shifters at L 0.15 like M1 and 0.5 uA/um, sinks W160 L1; measured follower gains in the budget
+     - out_gain prints each part's gain
+   * - R2-5
+     - large-signal gain at 0.22 V falls to 0.82-0.86 at ss_cold with the multiplier's least current
+     - medium
+     - R_s raised to 2.6/gm, pair W 90
+     - out_gain: large_ratio row 0.97-1.03
+   * - R2-6
+     - the multiplier's mismatch widens the gain's spread (sigma 1.23 %)
+     - medium
+     - 10-finger unit, standard-Vt tails
+     - out_gain_mismatch: 12 samples at tt
+   * - R2-7
+     - the multiplier has a zero-current state; a hot-only test starts by leakage
+     - low
+     - start-up leg (leaks at most 7 pA)
+     - out_start at every corner
+   * - R2-8
+     - the stage's noise at the hot corners slightly over its 10 nA share
+     - low
+     - pair, unit, tails and resistors scaled 2.4x: lower than the old stage at every corner
+     - out_gain: noise row at 200 uV; noise (the whole TIA)
+   * - R2-9
+     - the wells' junctions only at the top level miss the block bench
+     - low
+     - the block benches carry the same lines
+     - out_gain, out_start
+

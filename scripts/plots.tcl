@@ -34,7 +34,7 @@ set xlabel 'frequency (MHz)'
 set ylabel '|Zt| (kOhm)'
 set grid
 set key bottom left font ',8'
-set title 'KOTIA differential transimpedance, 0.5 pF photodiode (schematic, ac bench tones)'
+set title 'KOTIA differential transimpedance, 0.5 pF photodiode (tia_core extracted, ac bench tones)'
 plot [join $curves {, }]"
 close $script
 
@@ -66,7 +66,7 @@ set output '[file join $out eye.png]'
 set xlabel 'time (UI)'
 set ylabel 'outp - outn (mV)'
 set grid
-set title 'KOTIA PRBS7 eye at 155.52 Mb/s, 10 uA p-p, tt (schematic, prbs bench)'
+set title 'KOTIA PRBS7 eye at 155.52 Mb/s, 10 uA p-p, tt (tia_core extracted, prbs bench)'
 plot '$wave' using ((\$1 > $start) ? (\$1 - $t0 - $delay)/$ui - 2*floor((\$1 - $t0 - $delay)/$ui/2) : 1/0):(\$2*1e3) with dots lc rgb '#1f5fa0' notitle"
 close $script
 

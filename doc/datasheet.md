@@ -1,8 +1,10 @@
-# KOTIA datasheet (first cut, schematic)
+# KOTIA datasheet
 
 20 kOhm differential transimpedance front end for 155 Mb/s fibre receivers, SKY130, 1.62-1.98 V, -40 to 105 C.
-Every figure here is from a schematic simulation (leaf cells from their xschem netlists, estimated wire loads,
-the islands' junctions); nothing is drawn or extracted yet. The run that made each figure is named.
+tia_core (input stage, feedback MOSFET, its ring of eight replicas, Cf) is drawn and every whole-TIA figure
+runs it from its extracted layout (capacitance only): those figures are marked extracted. The other leaf cells
+are schematics with their well junctions and estimated wire loads between blocks. The run that made each
+figure is named.
 
 ## Port from the BiCMOS original
 
@@ -13,10 +15,10 @@ multiple of a precision resistor, with a noise filter on its gate, of section II
 | original (BiCMOS, 5 V) | KOTIA (SKY130 CMOS, 1.8 V) |
 |---|---|
 | Darlington input stage | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15, 400 uA) with a PMOS current-source load |
-| MOSFET feedback resistor set by a bipolar tracking loop, noise filter on its gate | triode `nfet_01v8_lvt` (W 1.2 L 5) in its own deep-n-well island, body on the input, gate from a five-transistor CMOS OTA through 500 kOhm, and bootstrapped from its drain through 2 pF so that its resistance holds under light |
+| MOSFET feedback resistor set by a bipolar tracking loop, noise filter on its gate | triode `nfet_01v8_lvt` (W 1.45 L 5) in its own deep-n-well island, body on the input, gate from a five-transistor CMOS OTA through 500 kOhm, and bootstrapped from its drain through 1.5 pF so that its resistance holds under light |
 | 5 V supply, gate drive inside the rail | 1.8 V supply; the feedback gate needs 1.8-2.7 V, so the OTA runs from a pumped rail (ring oscillator and MIM doubler, about 2 vdd) |
 | replica resistor against a diffused reference | eight body-to-own-source replica units in series against a split `res_high_po` reference, its midpoint on the dummy TIA's input |
-| single-ended output | dummy TIA at half scale gives the reference; resistively loaded `pfet_01v8_lvt` pair of unity gain with PMOS followers |
+| single-ended output | dummy TIA at half scale gives the reference; resistively loaded pfet pair of unity gain (standard-Vt pair for its headroom, its gm held to the loads' poly by a constant-gm bias) with `pfet_01v8_lvt` followers |
 
 ## Pins
 
@@ -53,6 +55,19 @@ conductance from falling towards it, but the DC light level must stay under it.
 Over corners (ratio, startup and prbs benches of the CI sign-off run): Mfb's Vgs runs from 1.10 V dark at
 ss_cold to 2.14 V dark and in start-up at ff_hot, and to 2.28 V on the PRBS's ones there, since the bootstrap
 lifts the gate with the output; vgfb reaches 2.72 V; the OTA's rail, vpump after its filter, is 2.81-3.62 V.
+
+## Layout of tia_core
+
+![tia_core layout](plots/tia_core_layout.png)
+
+40.5 x 24.5 um, 994 um2 (`make layout`, layout/tia_core.tcl, drawn with the kit's Magic device generators;
+picture by `make layout-plot`). Left: M1 (16 fingers, bottom), the cascode M2 and the PMOS load M3 in its
+n-well (top). Right: one deep n-well holding a 3 x 3 array of p-well islands, Mfb in the centre and the eight
+replica units around it in string order, each island tapped to its own device's source (Mfb's to the input),
+inside an n-well ring on vdd. Below it the 3 x 3 um MIM Cf. Each island is 7.2 x 3.79 um (27.3 um2, 21.98 um),
+the figure the island junctions in cells/kotia.spice use. `signoff run signoff/tia_core.toml`: zero errors in
+the kit's KLayout deck and in Magic's full rules, LVS match, the core's closed loop on its extracted netlist
+(core_bw), and the layout fault caught by LVS (CI sign-off run).
 
 ## Curves
 
@@ -109,10 +124,15 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), schematic
   around the frozen pump was not repeatable (design notes).
 - The gate pump's ring and phase logic are 5 V devices: thin-oxide versions overshot the rails.
 - Mfb's gate is not on vgfb directly: it reaches it through Riso (500 kOhm) and follows Mfb's drain through
-  Cboot (2 pF), so that light, which raises Mfb's Vds, does not raise its incremental resistance (design
-  notes). The MIM Cf is 20 fF, since the bootstrap makes Mfb's input-side gate charge feedback too.
+  Cboot (1.5 pF, in the leaf fb_gate), so that light, which raises Mfb's Vds, does not raise its incremental
+  resistance (design notes). The MIM Cf is 20 fF, since the bootstrap makes Mfb's input-side gate charge
+  feedback too.
+- The output pair is standard-Vt `pfet_01v8`, not `pfet_01v8_lvt`: at the constant-gm bias's ff_hot current
+  an lvt pair's drain leaves saturation (design review, R2-2).
+- I_s is 1.9 % under Iref, so that Mfb lands on Rref/8 against the string's square-law departure.
 - The pump's bias has a PMOS diode of its own in bias_gen, its raw output a 0.1-0.3 uA bleeder, and the
   OTA's rail an RC filter (100 kOhm, 2 pF) from it; the OTA's tail is 3 uA, not 1.5 uA, so that the hot
-  corners settle within the benches' 16 us.
+  corners settle within the benches' 16 us. A 6 uA tail, tried for start-up, drops 0.6 V in that filter and
+  gives the OTA a systematic offset (design notes).
 - The ratio bench reads Mfb's resistance from the in-phase part of a 0.5 uA, 2 MHz tone, not from DC steps:
   with the bootstrap, a step leaves the gate recovering for microseconds.

@@ -1,7 +1,8 @@
 # KOTIA design notes
 
-Each design failure met while building the first cut: symptom, cause, fix. Figures are schematic
-simulations at tt unless a corner is named.
+Each design failure met: symptom, cause, fix. Figures are simulations at tt unless a corner is named. A run
+named build/NAME is a `signoff sim` run made while designing (single benches, some on variant netlists); those
+folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean clone.
 
 ## Tracking loop oscillated
 - Symptom: vgfb rang and grew at about 1.4 MHz after a 100 nA step into `stop`; Tian's probe gave a
@@ -233,3 +234,33 @@ simulations at tt unless a corner is named.
   variant run build/var_F); I_s 1.9 % under Iref (MPs W 9.81 against MPr's 10, MPk = MPs + MPr), so Mfb lands
   on Rref/8. Systematic -1.0 % (ff_cold) to +0.9 % (ss_hot), mismatch worst 4.56 % (ff_cold) over 150
   samples (run build/runC).
+
+## Tracking loop rang with a 2 pF Cc
+- Symptom: with Cc halved to 2 pF for a faster start-up, the ac bench at ff_cold read Zt 12.8 kOhm dark at
+  1 MHz and 1.39 dB of peaking against 15.1 kOhm at 50 MHz (run build/runD), and a rerun 13.2 kOhm; the
+  stability bench gave no TIA or dummy margin there.
+- Cause: vgfb swung 70 mV peak to peak through the ac bench's window (a probe copy of that deck); with 4 pF
+  it moved 0.7 mV and the deck read 14.9 kOhm and 0.11 dB. The linearised loop (Tian, pump frozen) still read
+  105 degrees at ff_cold, so the ringing involves the running pump; it was not traced further.
+- Fix: Cc back to 4 pF (four 1 pF units); start-up's slew from the gate network instead (Cboot 1.5 pF,
+  below): start-up 4.9 % at ss_cold (run build/runE).
+
+## Zt window against DC linearity
+- Symptom: with the new output stage (gain 1.00) Zt ran from 14.93 kOhm (ff_cold, dark: under the 15 kOhm
+  row) to 23.2 kOhm (ss_hot, lit); lengthening Rref 5 % to centre it raised the dc bench's linearity at
+  ss_cold from 3.81 % to 4.47 %, over the 4 % row (runs build/runE, build/var_R).
+- Cause: Zt follows Rf, and the triode's DC deviation follows Vds/Vov, that is I k Rf^2: at a fixed W/L a
+  longer Rref raises the deviation twice as fast as Zt. The range itself, 1.55:1, is the poly's 1.42 over
+  corners, the lit rise at ss_hot (5 %), the ratio's systematic spread (2 %) and the stage's gain (1.4 %),
+  against 1.57:1 for the window with 5 % margins. A longer PMOS load (M3 L 1, W 80) to raise the loop gain
+  added only 0.3 % to Zt (schematic run build/var_M3) and was dropped.
+- Fix: W 1.45 (Vov up 7 %) and Rref halves 325 to 345 um: dc 3.77 % at ss_cold; Zt 15.7 kOhm at ff_cold
+  dark to 24.3 kOhm at ss_hot lit with Rref at 343 um (run build/runF), oxide 1.71 V worst (ff_hot, PRBS7).
+
+## The ratio fault no longer reached the simulation
+- Symptom: the planted fault on tia_core's schematic (the units' bodies on vss) no longer applied after the
+  resize, and once the core runs from its extracted layout a schematic patch of it cannot move a figure.
+- Cause: the kotia configuration now simulates tia_core from its GDS.
+- Fix: the circuit fault moved to a schematic leaf, track_ref: the string current source drawn with two
+  fingers, so I_s is twice Iref and the ratio row must fail; the ring's own slip is the layout fault of the
+  tia_core configuration (a unit's body tap on its drain, caught by LVS).
