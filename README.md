@@ -43,7 +43,7 @@ light, the PRBS's mean. The Verilog-A model is not built yet: see `signoff/pendi
 | Zt at 1 MHz, dark and lit | 15-26 kOhm | 15.84 / 24.47 kOhm | ff_cold dark / ss_hot lit | 5.6 % / 5.9 % | extracted core |
 | -3 dB bandwidth, 0.5 pF source | >= 100 MHz | 115.9 MHz | ss_hot, lit | 16 % | extracted core |
 | peaking | <= 1 dB | 0.11 dB | ff_cold, dark | | extracted core |
-| input noise, 1 Hz-120 MHz (.noise estimate) | <= 40 nA | 33.7 nA | ss_cold, lit | 16 % | extracted core |
+| input noise, 1 Hz-120 MHz (.noise estimate; ss_cold's linearisation is off, see below) | <= 40 nA | 33.7 nA | ss_cold, lit | 16 % | extracted core |
 | linearity, 0-5 uA | <= 4 % | 3.84 % | ss_cold | 4 % | extracted core |
 | duty-cycle distortion | <= 5 % UI | 1.56 % UI | ss_cold | 69 % | extracted core |
 | Mfb against Rref/8, untrimmed | <= 6 % | 0.82 % | ff_cold | 86 % | extracted core |
@@ -65,8 +65,9 @@ light, the PRBS's mean. The Verilog-A model is not built yet: see `signoff/pendi
 tia_core.toml: zero DRC errors (KLayout deck and Magic's full rules), LVS match, core_bw met, the layout fault
 caught: SIGNOFF PASS. kotia.toml: SIGNOFF OPEN, only model_bw failing (not built). Still open, in
 `signoff/pending`: the model, its row model_bw and its PRBS15 target, the doubled-Cf circuit fault, the gain
-control (later per the specification), and the CID creep aim (10.5 % at ss_cold against 5 %, a stretch row;
-three attempts in the design notes). CI's wall time on this 8-core machine was 3296 s; the slowest bench
+control (later per the specification), the CID creep aim (10.5 % at ss_cold against 5 %, a stretch row;
+three attempts in the design notes), and the frozen-pump linearisation at ss_cold, which reads Zt 2.5 times
+low there, so that corner's noise and phase-margin estimates are not reliable (datasheet, design notes). CI's wall time on this 8-core machine was 3296 s; the slowest bench
 runs were the stability bench at ff_cold and ff_hot (about 720 s each), and the 150 mismatch runs of the
 ratio bench take the most CPU.
 

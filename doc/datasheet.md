@@ -32,29 +32,35 @@ multiple of a precision resistor, with a noise filter on its gate, of section II
 ## Specification table
 
 The same table as the README's, from the CI sign-off run: see [README](../README.md#results). The locked rows
-are in `signoff/kotia.limits.toml`; every figure is schematic.
+are in `signoff/kotia.limits.toml`; whole-TIA figures run tia_core extracted, the output stage's block rows
+are schematic.
 
 ## Operating point
 
-`signoff sim signoff/kotia.toml oppoint --corner tt,ss_cold`, schematic, dark, at the end of the 16 us settling
-transient. Isat is the triode device's Vov/(2 n r) with n = 1.25; the bootstrap keeps the signal's
-conductance from falling towards it, but the DC light level must stay under it.
+`signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted), dark, at the end of
+the 16 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's copy, the same
+device on the same gate at the dark level. Isat is the triode device's Vov/(2 n r) with n = 1.25: the
+bootstrap keeps the signal's conductance from falling towards it, but the DC light level must stay under it.
+The thin-oxide and output-stage rows are from the CI sign-off run (rows oxide_prbs, oxide_startup, oxide_cid,
+out_gain).
 
-| quantity | tt (1.8 V, 27 C) | ss_cold (1.62 V, -40 C) |
-|---|---|---|
-| input (and dark output) level | 0.647 V | 0.721 V |
-| vgfb, Mfb's gate at DC | 2.052 V | 1.824 V |
-| Mfb Vgs / Vth / Vov | 1.405 / 0.443 / 0.962 V | 1.103 / 0.520 / 0.583 V |
-| Mfb small-signal resistance | 18.3 kOhm | 20.0 kOhm |
-| Mfb Isat | 21.1 uA | 11.7 uA |
-| vpump, the OTA's rail after its filter | 3.21 V | 2.87 V |
-| output pair tail Vsd (p / n side) | 0.848 / 0.848 V | 0.567 / 0.567 V |
-| cascode node n1 | 0.268 V | 0.301 V |
-| supply current | 1.73 mA | 1.47 mA |
+| quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| input (and dark output) level, V | 0.648 | 0.724 | 0.649 | 0.642 | 0.573 |
+| vgfb, Mfb's gate at DC, V | 1.778 | 1.668 | 1.964 | 1.641 | 2.091 |
+| Mfb Vgs / Vth / Vov, V | 1.131 / 0.443 / 0.688 | 0.944 / 0.520 / 0.424 | 1.315 / 0.397 / 0.917 | 0.999 / 0.479 / 0.520 | 1.517 / 0.356 / 1.161 |
+| Mfb small-signal resistance, kOhm | 19.8 | 21.7 | 23.6 | 16.5 | 17.9 |
+| Mfb Isat, uA | 13.9 | 7.8 | 15.6 | 12.6 | 26.0 |
+| vpump, the OTA's rail after its filter, V | 3.21 | 2.87 | 2.81 | 3.62 | 3.56 |
+| output pair tail Vsd (p / n side), V | 0.458 / 0.458 | 0.238 / 0.239 | 0.375 / 0.377 | 0.549 / 0.549 | 0.675 / 0.675 |
+| cascode node n1, V | 0.268 | 0.299 | 0.320 | 0.220 | 0.223 |
+| supply current (dark), mA | 2.17 | 1.74 | 2.14 | 2.37 | 2.65 |
+| largest thin-oxide voltage, PRBS7 / start-up / CID, V | 1.33 / 1.44 / 1.33 | 1.15 / 1.58 / 1.15 | 1.55 / 1.54 / 1.56 | 1.16 / 1.45 / 1.16 | 1.70 / 1.69 / 1.71 |
+| output stage gain at 1 MHz (block bench) | 1.005 | 1.002 | 1.008 | 0.998 | 0.994 |
 
-Over corners (ratio, startup and prbs benches of the CI sign-off run): Mfb's Vgs runs from 1.10 V dark at
-ss_cold to 2.14 V dark and in start-up at ff_hot, and to 2.28 V on the PRBS's ones there, since the bootstrap
-lifts the gate with the output; vgfb reaches 2.72 V; the OTA's rail, vpump after its filter, is 2.81-3.62 V.
+The thin-oxide figure is the largest voltage across any two terminals of Mfb, the eight replica units and the
+dummy's Mfb over the run; the rating is the supply's maximum, 1.98 V. At ss_cold the DC Isat (7.8 uA) is under
+the 10 uA of a long run of ones: the creep on such runs (cid bench) is largest there.
 
 ## Layout of tia_core
 
@@ -76,7 +82,7 @@ the kit's KLayout deck and in Magic's full rules, LVS match, the core's closed l
 ![PRBS7 eye](plots/eye.png)
 
 Drawn by scripts/plots.tcl (gnuplot) from a run folder of the ac and prbs benches: `make plots` makes one, and
-these two are from the CI sign-off run's folder (build/signoff/kotia), schematic.
+these two are from the CI sign-off run's folder (build/signoff/kotia), tia_core extracted.
 
 ## Notes on the figures
 
@@ -95,16 +101,17 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), schematic
 
   | corner | Zt, transient, dark / lit | Zt, frozen pump, dark / lit |
   |---|---|---|
-  | tt | 19.54 / 20.42 kOhm | 19.73 / 20.19 kOhm |
-  | ss_cold | 23.84 / 25.56 kOhm | 23.98 / 23.77 kOhm |
-  | ss_hot | 22.49 / 23.87 kOhm | 22.43 / 20.78 kOhm |
-  | ff_cold | 16.57 / 17.21 kOhm | 16.80 / 16.84 kOhm |
-  | ff_hot | 15.23 / 15.78 kOhm | 15.30 / 15.58 kOhm |
+  | tt | 19.39 / 20.41 kOhm | 18.24 / 16.24 kOhm |
+  | ss_cold | 21.34 / 23.41 kOhm | 8.69 / 7.58 kOhm |
+  | ss_hot | 23.17 / 24.47 kOhm | 19.69 / 21.64 kOhm |
+  | ff_cold | 15.84 / 16.76 kOhm | 14.71 / 16.05 kOhm |
+  | ff_hot | 17.14 / 17.81 kOhm | 15.97 / 14.49 kOhm |
 
-  Dark, the two agree within 1.4 %. Lit, the frozen circuit reads up to 13 % low (ss_hot), so the lit noise
-  figures, referred through that gain, lean high there. Tian's margins at ss_cold (110 and 122 degrees for
-  the TIA and dummy loops, against 80-88 degrees at the other corners) stand apart; they were not repeated at
-  another instant.
+  In this revision the frozen circuit reads 4-20 % low at four corners and 2.5 to 3 times low at ss_cold,
+  where the previous revision agreed within 1.4 % dark. The cause was not traced. The noise figure refers the
+  frozen circuit's output noise through the frozen circuit's own gain, so at ss_cold it rests on a
+  linearisation that is plainly wrong, and so do Tian's margins there; that corner's 29.9 / 33.7 nA is not a
+  figure to rely on (signoff/pending, frozen_pump_ss_cold).
 
 - The ac and noise benches run twice, dark and with 5 uA of DC light (the PRBS's mean), each state settled
   from power-up; both print under the specification's names, and the project's rows zt_lit, bw_lit,

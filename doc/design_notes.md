@@ -264,3 +264,12 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Fix: the circuit fault moved to a schematic leaf, track_ref: the string current source drawn with two
   fingers, so I_s is twice Iref and the ratio row must fail; the ring's own slip is the layout fault of the
   tia_core configuration (a unit's body tap on its drain, caught by LVS).
+
+## The frozen-pump linearisation went wrong at ss_cold (open)
+- Symptom: in the CI sign-off run of this revision the noise bench's frozen circuit reads Zt 8.7 / 7.6 kOhm
+  (dark / lit) at 1 MHz at ss_cold, against 21.3 / 23.4 kOhm in the ac bench's transient; 4-20 % low at the
+  other corners. In the first cut's last CI run the two agreed within 1.4 % dark.
+- Cause: not traced. Between the two runs the output stage gained its constant-gm bias loop, the core its
+  extracted layout, Mfb its new width and the bootstrap 1.5 pF.
+- Fix: none yet. The noise figure and Tian's margins at ss_cold rest on this linearisation and are not
+  reliable there; the item stands in signoff/pending (frozen_pump_ss_cold).
