@@ -3,7 +3,7 @@ KOTIA linearity: 0 to 5 uA photocurrent in 0.5 uA steps, differential output aga
 .include common.spice
 .param vdd=1.8
 * Level k (0..10) starts at 3 us * k with a 20 ns ramp and is sampled over its last 0.4 us. Mfb's gate follows
-* each step through Cboot and returns to vgfb with a 1 us time constant, so a level is held three of them.
+* each step through Cboot and returns to vgfb with a 0.78 us time constant, so a level is held near four of them.
 iph iin 0 pwl(0 0 3u 0 3.02u 0.5u 6u 0.5u 6.02u 1.0u 9u 1.0u 9.02u 1.5u 12u 1.5u 12.02u 2.0u
 + 15u 2.0u 15.02u 2.5u 18u 2.5u 18.02u 3.0u 21u 3.0u 21.02u 3.5u 24u 3.5u 24.02u 4.0u 27u 4.0u 27.02u 4.5u
 + 30u 4.5u 30.02u 5.0u)

@@ -3,7 +3,7 @@ KOTIA replica ratio: feedback MOSFET resistance from a 0.5 uA, 4 MHz tone at the
 .include common.spice
 .param vdd=1.8
 * Mfb's resistance at Vds = 0 is the in-phase part of Vds over a 4 MHz tone. Its gate follows the drain above
-* 155 kHz (Cboot), which moves the current only at second order: that lands on the tone's harmonics, where a
+* 200 kHz (Cboot), which moves the current only at second order: that lands on the tone's harmonics, where a
 * stepped input would leave a bias from the gate's recovery. Cf's current is in quadrature (w R Cf = 0.02).
 iph iin 0 dc 0 sin(0 0.5u 4meg)
 xdut iin outp outn ibias vdd 0 kotia

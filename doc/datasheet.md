@@ -117,7 +117,7 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), tia_core 
   from power-up; both print under the specification's names, and the project's rows zt_lit, bw_lit,
   peaking_lit and noise_lit hold the lit state alone.
 - The PRBS run's scored window starts 0.8 us after the light comes on, about one time constant of Mfb's gate
-  bootstrap (1 us), so its eye and DCD include the gate's return to vgfb.
+  bootstrap (0.78 us), so its eye and DCD include the gate's return to vgfb.
 - The mismatch row draws 30 fixed-seed samples at each corner; the bench copy of Rref draws its own sample,
   so its deviation is included in the error printed.
 
