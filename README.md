@@ -100,7 +100,7 @@ in `signoff/`, prints `signoff/pending` and runs `make test`.
 | `cells/kotia.spice` | top level: wiring, estimated wire loads between blocks, the well junctions |
 | `layout/tia_core.tcl` | tia_core drawn with the kit's Magic device generators; `layout/plot_tia_core.tcl` draws its picture |
 | `benches/*.sp` | ngspice decks, one a bench; `common.spice` is their shared fixture |
-| `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 stimulus and the bit-error and DCD measurement |
+| `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 stimulus (with inserted runs of identical digits) and the bit-error, DCD and creep measurement |
 | `signoff/kotia.toml` | sign-off of the whole TIA; `kotia.limits.toml` is the locked specification part |
 | `signoff/tia_core.toml` | sign-off of the drawn core (kind analog); `tia_core.limits.toml` is locked |
 | `signoff/pending` | every row, cell and fault not yet met or built, with its reason |
