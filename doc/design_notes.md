@@ -269,7 +269,10 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Symptom: in the CI sign-off run of this revision the noise bench's frozen circuit reads Zt 8.7 / 7.6 kOhm
   (dark / lit) at 1 MHz at ss_cold, against 21.3 / 23.4 kOhm in the ac bench's transient; 4-20 % low at the
   other corners. In the first cut's last CI run the two agreed within 1.4 % dark.
-- Cause: not traced. Between the two runs the output stage gained its constant-gm bias loop, the core its
-  extracted layout, Mfb its new width and the bootstrap 1.5 pF.
+- Cause: not traced to a net. The extracted core is involved: the same bench at ss_cold with tia_core from
+  its schematic (`signoff sim signoff/kotia.toml noise --corner ss_cold --schematic`, run build/x_noise_sch)
+  reads the frozen Zt 19.5 / 17.2 kOhm and 15.6 / 17.9 nA, against 8.7 / 7.6 kOhm and 29.9 / 33.7 nA
+  extracted, while the transient Zt is right with either. A coupling capacitance of the drawn core into a node
+  that the frozen pump leaves at high gain (the string or the OTA's rail) would do it; not checked.
 - Fix: none yet. The noise figure and Tian's margins at ss_cold rest on this linearisation and are not
   reliable there; the item stands in signoff/pending (frozen_pump_ss_cold).
