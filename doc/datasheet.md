@@ -108,7 +108,9 @@ these two are from the CI sign-off run's folder (build/signoff/kotia), tia_core 
   | ff_hot | 17.14 / 17.81 kOhm | 15.97 / 14.49 kOhm |
 
   In this revision the frozen circuit reads 4-20 % low at four corners and 2.5 to 3 times low at ss_cold,
-  where the previous revision agreed within 1.4 % dark. The cause was not traced. The noise figure refers the
+  where the previous revision agreed within 1.4 % dark. With tia_core's schematic in place of its extraction
+  the same bench reads 19.5 / 17.2 kOhm and 15.6 / 17.9 nA at ss_cold (design notes), so the drawn core's
+  coupling is involved; the net was not found. The noise figure refers the
   frozen circuit's output noise through the frozen circuit's own gain, so at ss_cold it rests on a
   linearisation that is plainly wrong, and so do Tian's margins there; that corner's 29.9 / 33.7 nA is not a
   figure to rely on (signoff/pending, frozen_pump_ss_cold).
