@@ -3,25 +3,40 @@ KOTIA operating point for the datasheet: gate drive, pumped rail, feedback MOSFE
 .include common.spice
 .param vdd=1.8
 iph iin 0 dc 0
-xdut iin outp outn ibias vdd 0 kotia
+* The top level with each block's supply through a 0 V probe.
+xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb vdd_core vdd_dummy vdd_ref vdd_pump vdd_out vdd_bias
++ kotia_wired
+vprobe_core vdd vdd_core 0
+vprobe_dummy vdd vdd_dummy 0
+vprobe_ref vdd vdd_ref 0
+vprobe_pump vdd vdd_pump 0
+vprobe_out vdd vdd_out 0
+vprobe_bias vdd vdd_bias 0
 .control
 optran 0 0 0 1n 16u 0
 op
-let vgfb_v = v(xdut.vgfb)
-let vpump_v = v(xdut.xtop.vpump)
+let vgfb_v = v(vgfb)
+let vpump_v = v(xdut.vpump)
 let vin_v = v(iin)
-let mfb_vgs_v = v(xdut.vgfb) - v(iin)
+let mfb_vgs_v = v(vgfb) - v(iin)
 * Vth and the small-signal resistance from the dummy's Mfb: the same device on the same gate at the dark level
 * (the main one sits in the drawn core, whose extracted devices have other names)
-let mfb_vth_v = @m.xdut.xtop.xdummy.xmfb.msky130_fd_pr__nfet_01v8_lvt[vth]
+let mfb_vth_v = @m.xdut.xdummy.xmfb.msky130_fd_pr__nfet_01v8_lvt[vth]
 let mfb_vov_v = mfb_vgs_v - mfb_vth_v
-let mfb_r_kohm = 1/@m.xdut.xtop.xdummy.xmfb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let mfb_r_kohm = 1/@m.xdut.xdummy.xmfb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
 * saturation current of a triode device with its body on the source, n = 1.25 as in the plan
 let mfb_isat_ua = mfb_vov_v/(2*1.25*mfb_r_kohm*1000)*1e6
-let pair_tail_vsd_p = v(vdd) - v(xdut.xtop.xout.sp)
-let pair_tail_vsd_n = v(vdd) - v(xdut.xtop.xout.sn)
-let cascode_node_v = v(xdut.xtop.xcore.n1)
+let pair_tail_vsd_p = v(vdd) - v(xdut.xout.sp)
+let pair_tail_vsd_n = v(vdd) - v(xdut.xout.sn)
+let cascode_node_v = v(xdut.xcore.n1)
 let idd_ma = -i(vdd)*1000
+* supply current by block, mA (track_ota runs from the pump's rail, so its share is in the pump's)
+let idd_core_ma = i(vprobe_core)*1000
+let idd_dummy_ma = i(vprobe_dummy)*1000
+let idd_ref_ma = i(vprobe_ref)*1000
+let idd_pump_ma = i(vprobe_pump)*1000
+let idd_out_ma = i(vprobe_out)*1000
+let idd_bias_ma = i(vprobe_bias)*1000
 echo "vgfb_v = $&vgfb_v"
 echo "vpump_v = $&vpump_v"
 echo "vin_v = $&vin_v"
@@ -34,5 +49,11 @@ echo "pair_tail_vsd_p = $&pair_tail_vsd_p"
 echo "pair_tail_vsd_n = $&pair_tail_vsd_n"
 echo "cascode_node_v = $&cascode_node_v"
 echo "idd_ma = $&idd_ma"
+echo "idd_core_ma = $&idd_core_ma"
+echo "idd_dummy_ma = $&idd_dummy_ma"
+echo "idd_ref_ma = $&idd_ref_ma"
+echo "idd_pump_ma = $&idd_pump_ma"
+echo "idd_out_ma = $&idd_out_ma"
+echo "idd_bias_ma = $&idd_bias_ma"
 .endc
 .end

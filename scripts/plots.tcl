@@ -1,5 +1,5 @@
-# Datasheet curves: |Zt| against frequency at every corner and the PRBS7 eye at tt, from a signoff sim run
-# folder (make plots); writes the gnuplot scripts into the run folder and the PNGs into the output folder.
+# Datasheet curves: |Zt| against frequency at every corner (transistors' tones and the model's AC) and the PRBS7
+# eye at tt, from a signoff run folder (make plots); writes the gnuplot scripts there and the PNGs into OUTFOLDER.
 proc fail {message} { puts stderr "plots: $message"; exit 1 }
 if {[llength $argv] != 2} { fail "usage: tclsh scripts/plots.tcl RUNFOLDER OUTFOLDER" }
 lassign $argv run out
@@ -21,8 +21,14 @@ foreach corner $corners {
     }
     close $stream
     if {[llength $lights] != 2} { fail "$data: tones for [llength $lights] light levels, not 2" }
-    lappend curves "'$data' using 2:(\$1 == 0 ? \$3 : 1/0) with linespoints lw 2 lc $colour title '$corner dark'"
-    lappend curves "'$data' using 2:(\$1 > 0 ? \$3 : 1/0) with linespoints lw 2 dt 2 lc $colour title '$corner 5 uA'"
+    lappend curves "'$data' using 2:(\$1 == 0 ? \$3 : 1/0) with points pt 7 ps 0.8 lc $colour title '$corner dark'"
+    lappend curves "'$data' using 2:(\$1 > 0 ? \$3 : 1/0) with points pt 6 ps 0.8 lc $colour title '$corner 5 uA'"
+    # the model bench's AC of the Verilog-A model at the same corner: frequency, Re and Im of Zt in Ohm
+    foreach state {dark lit} dash {1 2} {
+        set model [file join $run spec model $corner model_$state.ac]
+        if {![file exists $model]} { fail "no $model" }
+        lappend curves "'$model' using (\$1/1e6):(sqrt(\$2**2 + \$3**2)/1e3) every ::1 with lines lw 1 dt $dash lc $colour notitle"
+    }
     incr colour
 }
 set script [open [file join $run zt.gp] w]
@@ -34,7 +40,7 @@ set xlabel 'frequency (MHz)'
 set ylabel '|Zt| (kOhm)'
 set grid
 set key bottom left font ',8'
-set title 'KOTIA differential transimpedance, 0.5 pF photodiode (tia_core extracted, ac bench tones)'
+set title \"KOTIA |Zt|, 0.5 pF photodiode\\npoints: transistors (tia_core extracted, ac bench tones); lines: model (solid dark, dashed 5 uA)\"
 plot [join $curves {, }]"
 close $script
 
