@@ -11,8 +11,10 @@ xdut iin outp outn ibias vdd 0 kotia
 .control
 save v(outp) v(outn)
 * Quasi-static sweep in a transient, since the pump holds vgfb only while it runs; settled by a 16 us optran.
-optran 0 0 0 1n 16u 0
-tran 1n 33u 0 1n
+* The pump's edges, not the step caps, set the step: 2 ns and 4 ns caps move lin_dev_pct by at most 0.005
+* points (ff_cold) and 0.0002 at ss_cold, where it is nearest its limit.
+optran 0 0 0 2n 16u 0
+tran 1n 33u 0 4n
 let vdiff = v(outp) - v(outn)
 let level_ua = vector(11)*0.5
 let out_v = vector(11)

@@ -30,13 +30,6 @@ let pair_tail_vsd_p = v(vdd) - v(xdut.xout.sp)
 let pair_tail_vsd_n = v(vdd) - v(xdut.xout.sn)
 let cascode_node_v = v(xdut.xcore.n1)
 let idd_ma = -i(vdd)*1000
-* supply current by block, mA (track_ota runs from the pump's rail, so its share is in the pump's)
-let idd_core_ma = i(vprobe_core)*1000
-let idd_dummy_ma = i(vprobe_dummy)*1000
-let idd_ref_ma = i(vprobe_ref)*1000
-let idd_pump_ma = i(vprobe_pump)*1000
-let idd_out_ma = i(vprobe_out)*1000
-let idd_bias_ma = i(vprobe_bias)*1000
 echo "vgfb_v = $&vgfb_v"
 echo "vpump_v = $&vpump_v"
 echo "vin_v = $&vin_v"
@@ -49,11 +42,29 @@ echo "pair_tail_vsd_p = $&pair_tail_vsd_p"
 echo "pair_tail_vsd_n = $&pair_tail_vsd_n"
 echo "cascode_node_v = $&cascode_node_v"
 echo "idd_ma = $&idd_ma"
+* Supply current by block, mA, averaged over 0.2 us (6-10 pump cycles) of a transient from the same settled
+* state, since the pump's ring has no DC current; track_ota runs from the pump's rail, so its share is the pump's.
+tran 0.2n 0.2u 0 0.2n
+meas tran i_core avg i(vprobe_core) from=0 to=0.2u
+let idd_core_ma = i_core*1000
 echo "idd_core_ma = $&idd_core_ma"
+meas tran i_dummy avg i(vprobe_dummy) from=0 to=0.2u
+let idd_dummy_ma = i_dummy*1000
 echo "idd_dummy_ma = $&idd_dummy_ma"
+meas tran i_ref avg i(vprobe_ref) from=0 to=0.2u
+let idd_ref_ma = i_ref*1000
 echo "idd_ref_ma = $&idd_ref_ma"
+meas tran i_pump avg i(vprobe_pump) from=0 to=0.2u
+let idd_pump_ma = i_pump*1000
 echo "idd_pump_ma = $&idd_pump_ma"
+meas tran i_out avg i(vprobe_out) from=0 to=0.2u
+let idd_out_ma = i_out*1000
 echo "idd_out_ma = $&idd_out_ma"
+meas tran i_bias avg i(vprobe_bias) from=0 to=0.2u
+let idd_bias_ma = i_bias*1000
 echo "idd_bias_ma = $&idd_bias_ma"
+meas tran i_total avg i(vdd) from=0 to=0.2u
+let idd_avg_ma = -i_total*1000
+echo "idd_avg_ma = $&idd_avg_ma"
 .endc
 .end

@@ -276,3 +276,37 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   that the frozen pump leaves at high gain (the string or the OTA's rail) would do it; not checked.
 - Fix: none yet. The noise figure and Tian's margins at ss_cold rest on this linearisation and are not
   reliable there; the item stands in signoff/pending (frozen_pump_ss_cold).
+
+## The model's tone bandwidth landed on a tone
+- Symptom: the first model runs read bw_dark_mhz = 175 and bw_lit_mhz = 150 exactly, two of the ac bench's
+  tone frequencies.
+- Cause: the interpolation between tones divided the two integer tone frequencies (175/150) in Tcl's integer
+  arithmetic, so log(1) = 0 and the crossing snapped to the lower tone.
+- Fix: the division in floating point in scripts/model_fit.tcl, with the test tones-1.1 (a 160 MHz pole
+  read between the 150 and 175 MHz tones) in tests/model_fit.test. tt then read 187.0 / 150.2 MHz.
+
+## A symmetric clip squeezed the model's lit transimpedance
+- Symptom: the model's Zt at 1 MHz with 5 uA of light read 19.59 kOhm at tt against the 20.36 kOhm fitted.
+- Cause: the swing limit was vsw tanh(w/vsw) with vsw the smaller of the output stage's two swings, 0.197 V:
+  the stage clips at 0.51 V towards light and 0.20 V the other way, and a tanh already bends the gain by
+  4.5 % at the 0.1 V that 5 uA gives.
+- Fix: a clip of each side at its own measured swing (vsw_l, vsw_d), of the form w / (1 + (w/vsw)^6)^(1/6),
+  which bends the gain by 1e-5 at a fifth of vsw. Lit Zt then 20.56 kOhm (model_fit, tt).
+
+## The output stage's swing read differently from run to run
+- Symptom: vecmax and vecmin of the stage's DC sweep gave 0.511 / -0.197 V in one run and 0.502 / -0.215 V in a
+  rerun of the same deck, though the end points of the sweep agreed.
+- Cause: not traced; the interior of the sweep passes through the stage's overload, where the DC solution
+  follows the previous point.
+- Fix: the clip levels are read at the sweep's end points (1 V either side of the dark input level).
+
+## The model's dark bandwidth reads 7-10 % over the transistors'
+- Symptom: model bench, five corners: the lit bandwidth within 2.1 %, the dark one 6.7-9.5 % high
+  (tt: 187.0 against 171.1 MHz), close to the 10 % limit.
+- Cause, measured at tt: the tone method of the ac bench reads the core block 2.9 % under its AC response in
+  the dark (5.0 % over it lit); the whole TIA's core output reads 3.4 % under the core block by the same
+  tones, 1.2 % of it from the dummy on the shared cascode and load bias lines, left out of the core run;
+  the output stage takes 5 % off in the whole TIA against 4 % in the blocks' product. The remaining 2 % was
+  not traced.
+- Fix: none built; the row is met at every corner (doc/model.md). Adding the dummy to the core run would
+  take 1.2 % off.
