@@ -7,7 +7,7 @@ LEAVES := tia_core fb_gate tia_dummy track_ref track_ota gate_pump out_stage bia
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim layout layout-plot test prbs-tt signoff plots clean
+.PHONY: all setup netlists stim layout layout-plot test prbs-tt signoff plots clean sweeps eye15
 all: setup netlists stim layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -47,8 +47,9 @@ layout-plot: layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/plot_tia_core.tcl > build/plot/tia_core_layout.log 2>&1
 	@grep "tia_core layout" build/plot/tia_core_layout.log
 
+# Every suite runs, and the target fails if any did.
 test: setup
-	tclsh tests/prbs.test
+	@status=0; for suite in tests/*.test; do echo "== $$suite"; tclsh $$suite || status=1; done; exit $$status
 
 # The main job: the PRBS7 run of the whole TIA at the typical corner, with its figures.
 prbs-tt: all
@@ -63,5 +64,26 @@ clean:
 # Datasheet curves (committed in doc/plots with their generator, scripts/plots.tcl).
 plots: all
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
-	signoff sim $(CONFIG) ac prbs --samples 0 --out build/plots-run
+	signoff sim $(CONFIG) ac prbs model --samples 0 --out build/plots-run
 	tclsh scripts/plots.tcl build/plots-run doc/plots
+
+# Records too long for CI (scripts/sweeps.tcl): linearity to 10 uA at the corners, Zt against temperature from
+# the model, input noise to 1 GHz; tables in build/sweeps, PNGs in doc/plots, figures against their limits.
+sweeps: all
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh tests/sweeps.test
+	tclsh scripts/sweeps.tcl
+
+# The Verilog-A model through all of PRBS15 at tt, ss_cold and ff_hot, parameters fitted from this run's block
+# runs, with its .noise density added as a seeded current: eye figures per corner, doc/plots/eye15.png.
+# Two corners at a time; build/eye15/CORNER holds each corner's decks, logs and waveform.
+EYE15_CORNERS := tt ss_cold ff_hot
+eye15: all
+	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh tests/eye.test
+	rm -rf build/eye15
+	$(MAKE) --no-print-directory -j2 $(EYE15_CORNERS:%=build/eye15/%/figures.txt)
+	tclsh scripts/eye15.tcl plot build/eye15 doc/plots/eye15.png $(EYE15_CORNERS)
+
+build/eye15/%/figures.txt:
+	tclsh scripts/eye15.tcl corner $* build/eye15/$*

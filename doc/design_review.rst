@@ -97,13 +97,18 @@ plan before they were built (the second table).
    * - 14
      - model agreement circular; no row catches a model fault
      - medium
-     - planned: fit from block runs only, doubled-Cf fault
-     - not built: signoff/pending (model, model_bw, fault_cf_doubled); the ratio fault is in place
+     - the fit takes block runs only (drawn tia_core, schematic tia_dummy and out_stage), never the whole
+       TIA's figure it is compared with; the second circuit fault, out_stage's degeneration resistor at twice
+       its length, moves the model's fitted Zt and is caught by the project's row model_zt (the doubled Cf
+       first planned would not leave the drawn core's extraction)
+     - model: bw_err 6.7-9.5 % over the five corners, dark the worse (doc/model.md); the fault: model_fit at
+       tt reads 13.96 kOhm against 15-26 (a planted copy); both again in the CI sign-off run's faults
    * - 15
      - OpenVAF is continuous-time only
      - medium
-     - planned: PWL bits and noise written by Tcl
-     - not built: signoff/pending (model)
+     - model/kotia.va uses ddt() and noise functions only; the PRBS15 bits and the noise are PWL sources
+       written by Tcl (make eye15)
+     - openvaf compiles it in every model run; make eye15 (datasheet)
    * - 16
      - slicing at the mean cannot see a dead dummy reference
      - low
@@ -152,7 +157,8 @@ plan before they were built (the second table).
      - before the fix the frozen circuit's Zt at 1 MHz read 11-16 kOhm at tt against 19.8 kOhm in
        transient, lit noise 380 nA; after it, noise prints the frozen Zt: within 1.4 % of the ac bench's
        transient dark and up to 13 % low lit (datasheet). Zt and ratio are transients with the pump
-       running; the model's block runs, not built, carry the rule (signoff/pending, model)
+       running; the model's block runs hold no pump (Mfb's gate on a bench source set where the replica string
+       equals Vref, the core_ac fixture), so their AC analyses linearise a true DC state
    * - 23
      - thin oxide over its rating: at ff_hot Mfb's Vgs 2.15 V dark and 2.28 V on the PRBS's ones, the bottom
        replica unit 2.31 V, against the supply's 1.98 V maximum

@@ -8,17 +8,25 @@ figure is named.
 
 ## Port from the BiCMOS original
 
-The design follows "A Wideband Low-Noise Variable-Gain BiCMOS Transimpedance Amplifier" (Meyer and Mack):
-the shunt-feedback topology of section II and the replica loop that sets a MOSFET's on-resistance as a
-multiple of a precision resistor, with a noise filter on its gate, of section III (Fig. 5).
+KOTIA ports "A Wideband Low-Noise Variable-Gain BiCMOS Transimpedance Amplifier" (Meyer and Mack): the
+shunt-feedback topology of its section II and the replica loop of its section III (Fig. 5), which sets a
+MOSFET's on-resistance as a multiple of a precision resistor with a noise filter on its gate. The Darlington
+became a cascoded MOSFET stage, 5 V became 1.8 V, and the bipolar tracking loop became a CMOS OTA. The
+original's figures are the paper's; KOTIA's are named by run below (tt unless a range is given).
 
-| original (BiCMOS, 5 V) | KOTIA (SKY130 CMOS, 1.8 V) |
-|---|---|
-| Darlington input stage | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15, 400 uA) with a PMOS current-source load |
-| MOSFET feedback resistor set by a bipolar tracking loop, noise filter on its gate | triode `nfet_01v8_lvt` (W 1.45 L 5) in its own deep-n-well island, body on the input, gate from a five-transistor CMOS OTA through 500 kOhm, and bootstrapped from its drain through 1.5 pF so that its resistance holds under light |
-| 5 V supply, gate drive inside the rail | 1.8 V supply; the feedback gate needs 1.8-2.7 V, so the OTA runs from a pumped rail (ring oscillator and MIM doubler, about 2 vdd) |
-| replica resistor against a diffused reference | eight body-to-own-source replica units in series against a split `res_high_po` reference, its midpoint on the dummy TIA's input |
-| single-ended output | dummy TIA at half scale gives the reference; resistively loaded pfet pair of unity gain (standard-Vt pair for its headroom, its gm held to the loads' poly by a constant-gm bias) with `pfet_01v8_lvt` followers |
+| | original (BiCMOS, 5 V) | KOTIA (SKY130 CMOS, 1.62-1.98 V) |
+|---|---|---|
+| input stage | Darlington Q1-Q4 (1 mA in Q4, 140 uA in Q1), load R1 10 kOhm, open-loop gain about 125 (section II, eq. 2) | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15) with a PMOS current-source load, 0.36 mA |
+| feedback element | diffused R_F1 28 kOhm with C2 32 fF, f-3dB = 1/(2 pi R_F1 C2) = 160 MHz (section II, eq. 1) | triode `nfet_01v8_lvt` Mfb (W 1.45 L 5) in its own deep-n-well island, body on the input, about 20 kOhm, with a 3 x 3 um MIM Cf |
+| setting the feedback resistance | M8's rds held at 3 x 8 x 1180 Ohm = 28.3 kOhm by a bipolar loop (Q33-Q35) against precision R20, R151/C44 filtering its gate (section III, Fig. 5) | eight replica units in series held at a split `res_high_po` Rref by a five-transistor CMOS OTA on a pumped rail (about 2 vdd), I_s 1.9 % under Iref; Mfb's gate through 500 kOhm, bootstrapped from its drain by 1.5 pF |
+| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.15 mA at tt (1.75-2.66 mA over the corners, operating-point bench) |
+| transimpedance | 98 kOhm differential measured, 100 kOhm simulated (sections VI-VII) | 20 kOhm differential (15.8-24.5 kOhm over corners and light, ac bench) |
+| bandwidth | 128 MHz measured in its package; 160 MHz simulated at 1 pF source (sections VI-VII) | at least 116 MHz from 0.5 pF at every corner (ac bench) |
+| input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
+| single-ended to differential | identical dummy stage with on-chip filtering of V_REF1 (section II) | half-scale dummy TIA, its output through a 200 kOhm / 3.3 pF low-pass to the output pair's inn |
+| output | emitter followers with 50 Ohm back-termination (section II, Fig. 2) | resistively loaded `pfet_01v8` pair of unity gain (constant-gm bias) with `pfet_01v8_lvt` source followers, for 150 fF |
+| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | not built (signoff/pending, gain_control; the specification puts it later) |
+| supply bypass | active supply bypass (section V, Fig. 7) | none; supply rejection at 1 MHz 40 dB (psrr bench) |
 
 ## Pins
 
