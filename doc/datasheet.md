@@ -62,13 +62,37 @@ out_gain).
 | vpump, the OTA's rail after its filter, V | 3.21 | 2.87 | 2.81 | 3.62 | 3.56 |
 | output pair tail Vsd (p / n side), V | 0.458 / 0.458 | 0.238 / 0.239 | 0.375 / 0.377 | 0.549 / 0.549 | 0.675 / 0.675 |
 | cascode node n1, V | 0.268 | 0.299 | 0.320 | 0.220 | 0.223 |
-| supply current (dark), mA | 2.17 | 1.74 | 2.14 | 2.37 | 2.65 |
+| supply current (dark, 0.2 us average), mA | 2.150 | 1.748 | 2.112 | 2.192 | 2.663 |
 | largest thin-oxide voltage, PRBS7 / start-up / CID, V | 1.33 / 1.44 / 1.33 | 1.15 / 1.58 / 1.15 | 1.55 / 1.54 / 1.56 | 1.16 / 1.45 / 1.16 | 1.70 / 1.69 / 1.71 |
 | output stage gain at 1 MHz (block bench) | 1.005 | 1.002 | 1.008 | 0.998 | 0.994 |
 
 The thin-oxide figure is the largest voltage across any two terminals of Mfb, the eight replica units and the
 dummy's Mfb over the run; the rating is the supply's maximum, 1.98 V. At ss_cold the DC Isat (7.8 uA) is under
 the 10 uA of a long run of ones: the creep on such runs (cid bench) is largest there.
+
+### Supply current by block
+
+The same bench, each block's supply pin through a 0 V probe (cells/kotia.spice brings them out of
+kotia_wired), averaged over 0.2 us of a transient from the settled state, since the pump's ring draws no
+DC current; track_ota runs from the pump's rail, so its current is in the pump's. mA, dark:
+
+| block | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tia_core (input stage) | 0.356 | 0.337 | 0.362 | 0.347 | 0.370 |
+| tia_dummy | 0.176 | 0.167 | 0.179 | 0.170 | 0.182 |
+| track_ref (string and reference currents) | 0.019 | 0.018 | 0.019 | 0.019 | 0.020 |
+| gate_pump (with track_ota) | 0.031 | 0.020 | 0.026 | 0.035 | 0.040 |
+| out_stage | 1.492 | 1.131 | 1.449 | 1.543 | 1.973 |
+| bias_gen | 0.077 | 0.075 | 0.077 | 0.077 | 0.079 |
+| total | 2.150 | 1.748 | 2.112 | 2.192 | 2.663 |
+
+The output stage takes 70 %. Its constant-gm bias holds the pair's gm against the loads' poly, not its
+current, so its current moves most over the corners (1.13-1.97 mA).
+
+### Area
+
+Only tia_core is drawn: 40.5 x 24.5 um, 994 um2 (`signoff run signoff/tia_core.toml`, figure
+tia_core.area_um2). The other blocks are schematics and have no area yet.
 
 ## Layout of tia_core
 
