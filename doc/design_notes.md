@@ -310,3 +310,12 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   not traced.
 - Fix: none built; the row is met at every corner (doc/model.md). Adding the dummy to the core run would
   take 1.2 % off.
+
+## The fine-step linearity at ss_cold is over its limit (open)
+- Symptom: make sweeps' staircase of 0.25 uA steps reads 4.19 % from the best-fit line over 0-5 uA at ss_cold,
+  against the specification's 4 %; the CI dc bench, at 0.5 uA steps, reads 3.84 % (and the staircase's own
+  points at those levels 3.92 %). Over 0-10 uA the output stage clips near 8.75 uA at ss_cold (7.08 %).
+- Cause: the least-squares line of the finer record sits differently against the triode's bend; the bend is
+  Vds/Vov with Vov 0.42 V at ss_cold (DC Isat 7.8 uA). The CI row's margin is the coarse steps'.
+- Fix: none yet (signoff/pending, linearity_fine_ss_cold). It is the same trade as the two notes above: a
+  shorter Rref or a narrower Mfb wins linearity at the cost of the ff_cold Zt margin or the ff_hot oxide.
