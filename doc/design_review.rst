@@ -101,13 +101,14 @@ plan before they were built (the second table).
        TIA's figure it is compared with; the second circuit fault, out_stage's degeneration resistor at twice
        its length, moves the model's fitted Zt and is caught by the project's row model_zt (the doubled Cf
        first planned would not leave the drawn core's extraction)
-     - model: bw_err 6.7-9.5 % over the five corners, dark the worse (doc/model.md); the fault: model_fit at
-       tt reads 13.96 kOhm against 15-26 (a planted copy); both again in the CI sign-off run's faults
+     - model (CI sign-off run): bw_err 6.7-9.5 % over the five corners, dark the worse (doc/model.md); the
+       fault: model_fit at tt reads 13.96 kOhm against 15-26 in a planted copy, and the CI sign-off run's
+       fault check caught it
    * - 15
      - OpenVAF is continuous-time only
      - medium
-     - model/kotia.va uses ddt() and noise functions only; the PRBS15 bits and the noise are PWL sources
-       written by Tcl (make eye15)
+     - model/kotia.va uses ddt() and noise functions only; make eye15's PRBS15 bits are a PWL source and its
+       noise a seeded record played by an XSPICE filesource, both written by Tcl
      - openvaf compiles it in every model run; make eye15 (datasheet)
    * - 16
      - slicing at the mean cannot see a dead dummy reference

@@ -86,9 +86,13 @@ proc datasheet::table {pairs} {
             set name [lindex $names 0]; set names [lrange $names 1 end]
             set numbers [lmap pair [dict get $values $name] {lindex $pair 1}]
             set typical [lmap pair [dict get $values $name] {expr {[lindex $pair 0] eq "tt" ? [lindex $pair 1] : [continue]}}]
-            set typ [expr {[llength $typical] == 1 ? [fmt [lindex $typical 0]] : "-"}]
+            # a bench that prints a row twice at tt (dark, then lit) gives both; mismatch samples give none
+            set typ [expr {[llength $typical] in {1 2} ? [join [lmap x $typical {fmt $x}] " / "] : "-"}]
             set low [tcl::mathfunc::min {*}$numbers]; set high [tcl::mathfunc::max {*}$numbers]
-            if {[fmt $low] ne [fmt [expr {min($low, [dict get $row worst])}]] || [fmt $high] ne [fmt [expr {max($high, [dict get $row worst])}]]} {
+            # table.md prints the worst to 5 figures
+            set worst [dict get $row worst]
+            set slack [expr {1e-4*max(abs($low), abs($high)) + 1e-12}]
+            if {$worst < $low - $slack || $worst > $high + $slack} {
                 error "datasheet: $folder: row $name's worst [dict get $row worst] lies outside its values"
             }
             lappend out [format "| %s | %s | %s | %s | %s | %s | %s | %s | %s | %s |" $name [fmt $low] $typ [fmt $high] \

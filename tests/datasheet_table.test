@@ -31,12 +31,12 @@ test margin-1.2 {a limit with no bound fails} -body {
     datasheet::margin "none" {1}
 } -returnCodes error -match glob -result {*no bound*}
 
-test table-1.0 {min, typical at tt, max, corner, limit, margin and source of each row; an unmeasured row stays listed} -body {
+test table-1.0 {min, typical at tt (both of a dark and a lit value), max, corner, limit, margin and source of each row; an unmeasured row stays listed} -body {
     split [datasheet::table [list $cases kotia]] \n
 } -result [list "| row | min | typ (tt) | max | unit | worst at | limit | margin | source | status |" \
     "|---|---|---|---|---|---|---|---|---|---|" \
     "| zt | 15.8 | 20.4 | 23.4 | kOhm | ff_cold | at least 15, at most 26 | 0.8 | extracted core | met |" \
-    "| bw | 116 | 151 | 151 | MHz | ss_hot | at least 100 | 16 | extracted core | met |" \
+    "| bw | 116 | 171 / 151 | 171 | MHz | ss_hot | at least 100 | 16 | extracted core | met |" \
     "| (not run here) | | | | dB | | at most 1 | | | not measured |" \
     "| ratio_mismatch | 0.8 | - | 4.2 | % | tt, sample 2 | at most 6 | 1.8 | extracted core | met |"]
 

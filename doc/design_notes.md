@@ -319,3 +319,11 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   Vds/Vov with Vov 0.42 V at ss_cold (DC Isat 7.8 uA). The CI row's margin is the coarse steps'.
 - Fix: none yet (signoff/pending, linearity_fine_ss_cold). It is the same trade as the two notes above: a
   shorter Rref or a narrower Mfb wins linearity at the cost of the ff_cold Zt margin or the ff_hot oxide.
+
+## The PRBS15 noise record stalled ngspice
+- Symptom: with the model's noise as a 524k-point PWL current, 20 us of the PRBS15 transient took 127 s;
+  the whole 226 us would have taken about 24 minutes a corner.
+- Cause: ngspice's PWL source searches its point list from the start at every time step.
+- Fix: the same record written as a time-value file and played by an XSPICE `filesource` with linear
+  interpolation (1.1 s for the 20 us). An XSPICE device makes ngspice set trtol to 1, which doubled the
+  steps; `.options xtrtol=7` restores its normal value (make eye15: about 3 minutes a corner).

@@ -45,6 +45,30 @@ out_stage's inn; the output stage between the core's dark output and the dummy's
 (a known doublet and pole pair fitted back within 1 %, half the natural frequency told apart, a third pole's
 effect on the -3 dB point under 3 %, known noise terms fitted back, missing, garbled and NaN tables failing).
 
+## Fitted parameters
+
+CI sign-off run, the model bench's fit at each corner (Zt in kOhm through the output stage; noise as
+densities):
+
+| parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| vin0, V | 0.648 | 0.724 | 0.649 | 0.642 | 0.573 |
+| Zt_d / Zt_l, kOhm | 19.44 / 20.36 | 21.16 / 22.94 | 23.03 / 24.07 | 16.09 / 16.90 | 17.28 / 17.83 |
+| r_lf dark / lit | 1.000 / 1.168 | 1.000 / 1.453 | 1.000 / 1.129 | 1.000 / 1.209 | 1.000 / 1.063 |
+| tau_d, us | 0.95 | 1.42 | 1.19 | 0.75 | 0.71 |
+| fn dark / lit, MHz | 240.8 / 229.8 | 244.5 / 228.8 | 202.5 / 194.8 | 281.3 / 267.0 | 230.2 / 222.4 |
+| q dark / lit | 0.591 / 0.522 | 0.519 / 0.454 | 0.556 / 0.491 | 0.630 / 0.557 | 0.666 / 0.595 |
+| fo, MHz | 799 | 970 | 585 | 1092 | 673 |
+| vcm, V | 0.887 | 0.984 | 0.892 | 0.869 | 0.791 |
+| voff, mV | 0.33 | 2.74 | 2.80 | -2.16 | -2.00 |
+| vsw_l / vsw_d, V | 0.511 / 0.197 | 0.318 / 0.159 | 0.512 / 0.204 | 0.473 / 0.200 | 0.702 / 0.243 |
+| sqrt(s_w), pA/rtHz | 1.31 | 1.06 | 1.33 | 1.29 | 1.66 |
+| f_c, kHz | 187 | 186 | 164 | 229 | 188 |
+| fit's rms, 1 Hz-120 MHz, nA | 20.3 | 16.8 | 22.0 | 18.9 | 25.4 |
+
+In the dark r_lf is 1: at Vds = 0 the triode's current does not depend on its gate to first order, so the
+gate's bootstrap makes no doublet; with light it does, most at ss_cold, where Mfb's overdrive is lowest.
+
 ## What the model leaves out
 
 - The gate pump's ripple and clock feed-through, the tracking loop's dynamics (power-up, settling, its
@@ -63,8 +87,8 @@ effect on the -3 dB point under 3 %, known noise terms fitted back, missing, gar
 The transistors' figures are the ac bench's deck (photocurrent tones in a transient with the pump running,
 16 us of settling, tia_core extracted), run inside the model bench at the same corner; the model's are its
 AC response read at the same tones with the same interpolation. `bw_err_pct` is the larger of the dark and
-the lit errors. From `signoff sim signoff/kotia.toml model --samples 0` over the five corners (development
-run before the CI run of this revision; the CI run's figures are in the datasheet):
+the lit errors. From the CI sign-off run (row model_bw; a development run of `signoff sim signoff/kotia.toml
+model --samples 0` gave the same figures to the last digit):
 
 | corner | Zt dark, model / transistors | Zt lit | BW dark, MHz | BW lit, MHz | error dark / lit |
 |---|---|---|---|---|---|
