@@ -19,8 +19,9 @@ proc run_deck {name body params outputs} {
     set fh [open [file join $root benches $body]]
     set lines [lrange [split [read $fh] \n] 1 end]
     close $fh
-    set deck [list "KOTIA model bench: $name" ".control" "set num_threads=1" "pre_osdi [file join $dir kotia.osdi]" ".endc"]
-    if {$name ne "model"} { set deck [lrange $deck 0 2]; lappend deck ".endc" }
+    set deck [list "KOTIA model bench: $name" ".control" "set num_threads=1"]
+    if {$name eq "model"} { lappend deck "pre_osdi [file join $dir kotia.osdi]" }
+    lappend deck ".endc"
     lappend deck ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
     foreach line $lines {
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> path] && [file pathtype $path] eq "relative"

@@ -70,7 +70,7 @@ proc model_fit::pole_pair {f fn q} {
     return [cdiv {1.0 0.0} [list [expr {1 - $u*$u}] [expr {$u/$q}]]]
 }
 
-# Core fit from rows {f re im} of Zt(f): dict zt (plateau above the doublet), r_lf, tau, fn, q, bw.
+# Core fit from rows {f re im} of Zt(f): dict zt (plateau above the doublet), r_lf, tau, fn, q.
 # The doublet comes from the response below 3 MHz, the pole pair from a least-squares fit of
 # 1/G = 1 + a1 s + a2 s^2 to the rest, G = H/(zt D), from 1 MHz to 1.5 times G's -3 dB frequency.
 proc model_fit::fit_core {rows} {

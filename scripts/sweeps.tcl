@@ -147,23 +147,8 @@ file mkdir $out $plots
 set failures {}
 proc fail_check {message} { lappend ::failures $message }
 
-# signoff/kotia.toml with the sweeps' benches: no row reads them, so they stay out of the sign-off itself.
-set config [file join $out kotia_sweeps.toml]
-set benches {
-# make sweeps: records too long for CI, run and read by scripts/sweeps.tcl; no row reads them.
-[[bench]]
-name = "sweep_linearity"
-deck = "benches/sweep_linearity.sp"
-minutes = 30
-
-[[bench]]
-name = "sweep_noise"
-deck = "benches/sweep_noise.sp"
-}
-set stream [open signoff/kotia.toml]; set text [read $stream]; close $stream
-# once signoff/kotia.toml holds them, the copy adds nothing (a name may not be listed twice)
-if {[regexp {name\s*=\s*"sweep_linearity"} $text]} { set benches "" }
-set stream [open $config w]; puts -nonewline $stream "$text\n$benches"; close $stream
+# signoff/kotia.toml lists the sweeps' benches; no row reads them, so the sign-off itself does not run them.
+set config signoff/kotia.toml
 
 # Two lanes, three simulations at most: the linearity staircases two at a time, and one at a time the drift
 # bench, the noise and the fits at the corners, and the fit at each temperature.
