@@ -2,6 +2,7 @@
 * bootstrap, bias generator and next stage, Mfb's gate on a bench source that core_vgfb.spice sets where the
 * replica string's drop equals Vref. The deck includes the leaf cells and sets vdd.
 .include ../cells/dimensions.spice
+.include ../cells/junctions.spice
 vdd vdd 0 {vdd}
 * Bias current through its source impedance, as the TIA's benches feed it; the unused mirror outputs
 * terminate on the rail they would sink from or source to.
@@ -37,17 +38,15 @@ vinn vinn 0 dc 0.6
 cloadp outp 0 150f
 cloadn outn 0 150f
 * p-well/deep-n-well junctions (DNW on vdd) of the layout's islands (size in cells/dimensions.spice): Mfb's on in,
-* each replica unit's on its own source. The kit's junction without series
-* resistance, with its corner multipliers from the library's pw-DNW corner values. Magic's extraction already
-* holds 3.4 fF of p-well over deep n-well per island, which this counts a second time.
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/0.00038945}
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
-disl_fb in vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r1 rbot vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r2 xcore.s1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r3 xcore.s2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r4 xcore.s3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r5 xcore.s4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r6 xcore.s5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r7 xcore.s6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r8 xcore.s7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
+* each replica unit's on its own source, as at the top level: each its kit junction's capacitance at its reverse
+* bias (cells/junctions.spice). Magic's extraction already holds 3.4 fF of p-well over deep n-well per island,
+* which this counts a second time.
+xisl_fb in vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.15
+xisl_r1 rbot vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.35
+xisl_r2 xcore.s1 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.31
+xisl_r3 xcore.s2 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.27
+xisl_r4 xcore.s3 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.22
+xisl_r5 xcore.s4 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.18
+xisl_r6 xcore.s5 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.13
+xisl_r7 xcore.s6 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.08
+xisl_r8 xcore.s7 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.03

@@ -4,10 +4,12 @@ KOTIA model's core run: tia_core's Zt from 1 kHz to 3 GHz dark and at 5 uA of li
 .include core_fixture.spice
 .include core_vgfb.spice
 xdummy din outd outd vref_dummy vgu vcas vbp vdd 0 tia_dummy
-disl_dummy din vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
+xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16
 cw_vref vref_dummy 0 10f
 cw_din din 0 10f
-.include out_wells.spice
+* out_stage's wells as out_wells.spice places them (core_fixture.spice has read junctions.spice already)
+.include ../cells/out_stage_wells.spice
+xout_wells xdut.lsp xdut.lsn xdut.sp xdut.sn xdut.nk outp outn vdd 0 out_stage_wells
 cw_outp outp 0 15f
 cw_outn outn 0 15f
 .control

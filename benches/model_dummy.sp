@@ -3,6 +3,7 @@ KOTIA model's dummy run: tia_dummy's reference level vref and its noise, loaded 
 * come from the core run (parameters vgu_set, vout_core); track_ref, whose mid-point ties to din and carries no
 * net current there, is left out.
 .include ../cells/dimensions.spice
+.include ../cells/junctions.spice
 .param vgu_set=1.6 vout_core=0.6
 vdd vdd 0 {vdd}
 ibias 0 ibias 20u
@@ -16,9 +17,7 @@ vterm_pump ibn_pump 0 0
 xdummy din outd outd vref vgu vcas vbp vdd 0 tia_dummy
 vgu vgu 0 dc {vgu_set}
 * Its feedback MOSFET's p-well island in deep n-well on vdd, and the top level's wire loads.
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/0.00038945}
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
-disl_dummy din vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
+xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16
 cw_vref vref 0 10f
 cw_din din 0 10f
 * Next stage: out_stage, inp at the core's dark output (a noiseless bench source), inn on vref.

@@ -20,8 +20,8 @@ cpark park 0 0.1p
 * An estimate: ngspice has no periodic noise, so the circuit is linearised with the pump parked 0.15 us after
 * a power-up transient's park edge, in a defined static state, and the devices' noise is taken as stationary.
 * Each state also fits Zt at 1 MHz in a transient with the pump running, the ac bench's method, against the
-* parked circuit's: the check on the linearisation (kotia's junction diodes upset it after optran,
-* doc/design_notes.md). Dark, then at 5 uA of DC light, the PRBS's mean.
+* parked circuit's: the check on the linearisation (a diode element would upset it after optran, so kotia's
+* well junctions are capacitors, cells/junctions.spice). Dark, then at 5 uA of DC light, the PRBS's mean.
 foreach light 0 5e-6
   alter iph dc = $light
   let light_ua = $light*1e6

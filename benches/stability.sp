@@ -51,8 +51,8 @@ set zt_tran = "$&zt_tran_kohm"
 let park_half = v(vdd)[0]/2
 meas tran t_park when v(park)=park_half rise=1
 * Operating point of every AC run below: the same power-up to 0.15 us after the park edge, the pump parked in
-* a defined static state; the Zt pair checks the linearisation (kotia's junction diodes upset it after optran,
-* doc/design_notes.md).
+* a defined static state; the Zt pair checks the linearisation (a diode element would upset it after optran, so
+* kotia's well junctions are capacitors, cells/junctions.spice).
 let t_freeze = 16e-6 + t_park + 0.15e-6
 optran 0 0 0 1n $&t_freeze 0
 alter iph ac = 1

@@ -2,13 +2,9 @@
 * junctions of the feedback MOSFETs', the replica units' and out_stage's wells;
 * the three feedback wires (out-fb, dummy out-fb, OTA out-vgfb) are ports, so the stability bench can cut them, and
 * each block's supply pin is a port of its own, so the operating-point bench can read the supply current by block.
-* Corner multipliers of the kit's pw-DNW and n-well junction models, from the library's corner values.
 .include dimensions.spice
+.include junctions.spice
 .include out_stage_wells.spice
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult = {sw_pw_dnw_cj/0.00038945}
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult = {sw_func_pw_dnw_cj}
-.param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = {sw_nw_pw_cj/9.155e-05}
-.param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = {sw_func_nw_pw_cj}
 .subckt kotia_wired iin outp outn ibias vdd vss out fb outd fbd vota vgfb park vdd_core vdd_dummy vdd_ref vdd_pump
 + vdd_out vdd_bias
 * tia_core's port vgfb is the units' gate line, now driven from fb_gate's vgu
@@ -22,25 +18,24 @@ xpump vpump ibn_pump vdd_pump vss park gate_pump
 xout out vref outp outn ibp_out vdd_out vss out_stage
 xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd_bias vss bias_gen
 * p-well/deep-n-well junctions (DNW on vdd) of the islands, as drawn (size in cells/dimensions.spice): Mfb's on iin, each
-* replica unit's on its own source, and the dummy feedback MOSFET's on din. The kit's junction model without its
-* series resistance: the subcircuit form, at um2 areas, gives ngspice a near-zero rs that leaks a false uA at a
-* resistively driven node and loads it in AC. Its corner multipliers follow the library's pw-DNW corner values.
-disl_fb iin vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r1 rbot vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r2 xcore.s1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r3 xcore.s2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r4 xcore.s3 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r5 xcore.s4 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r6 xcore.s5 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r7 xcore.s6 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_r8 xcore.s7 vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
-disl_dummy din vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={island_area} pj={island_perim}
+* replica unit's on its own source, and the dummy feedback MOSFET's on din: each its kit junction's capacitance at
+* its reverse bias vr (cells/junctions.spice; vdd less the node's level at the typical corner's operating point).
+xisl_fb iin vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.15
+xisl_r1 rbot vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.35
+xisl_r2 xcore.s1 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.31
+xisl_r3 xcore.s2 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.27
+xisl_r4 xcore.s3 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.22
+xisl_r5 xcore.s4 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.18
+xisl_r6 xcore.s5 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.13
+xisl_r7 xcore.s6 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.08
+xisl_r8 xcore.s7 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.03
+xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16
 * out_stage's well junctions (cells/out_stage_wells.spice, shared with the stage's block benches)
 xout_wells xout.lsp xout.lsn xout.sp xout.sn xout.nk outp outn vdd vss out_stage_wells
 * gate_buf's n-wells off vdd, to the substrate: the follower's on vgs and the level-shift diode's on fdr (about
 * 5 x 6 um each with the generator's guard)
-dwell_vgs vss vgs sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=30 pj=22
-dwell_fdr vss xbuf.fdr sky130_fd_pr__model__parasitic__diode_ps2nw_noresistor area=30 pj=22
+xwell_vgs vss vgs junction_ps2nw area=30 pj=22 vr=2.05
+xwell_fdr vss xbuf.fdr junction_ps2nw area=30 pj=22 vr=1.07
 * Estimated wire loads of the routes between blocks, 0.1 fF/um. tia_core's own wiring comes from its extracted
 * layout, so its input, output and string-top nets carry no estimate.
 cw_vref vref vss 10f

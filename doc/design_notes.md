@@ -265,7 +265,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   fingers, so I_s is twice Iref and the ratio row must fail; the ring's own slip is the layout fault of the
   tia_core configuration (a unit's body tap on its drain, caught by LVS).
 
-## The frozen-pump linearisation went wrong at ss_cold (open)
+## The frozen-pump linearisation went wrong at ss_cold
 - Symptom: in the CI sign-off run of this revision the noise bench's frozen circuit reads Zt 8.7 / 7.6 kOhm
   (dark / lit) at 1 MHz at ss_cold, against 21.3 / 23.4 kOhm in the ac bench's transient; 4-20 % low at the
   other corners. In the first cut's last CI run the two agreed within 1.4 % dark.
@@ -274,8 +274,9 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   reads the frozen Zt 19.5 / 17.2 kOhm and 15.6 / 17.9 nA, against 8.7 / 7.6 kOhm and 29.9 / 33.7 nA
   extracted, while the transient Zt is right with either. A coupling capacitance of the drawn core into a node
   that the frozen pump leaves at high gain (the string or the OTA's rail) would do it; not checked.
-- Fix: none yet. The noise figure and Tian's margins at ss_cold rest on this linearisation and are not
-  reliable there; the item stands in signoff/pending (frozen_pump_ss_cold).
+- Fix: the cause was later traced to the junction diodes' stored conductance after optran, and the fix built
+  (the note "The linearisation's error traced to the junction diodes"). Why the schematic core read nearer was
+  not looked into again.
 
 ## The model's tone bandwidth landed on a tone
 - Symptom: the first model runs read bw_dark_mhz = 175 and bw_lit_mhz = 150 exactly, two of the ac bench's
@@ -424,7 +425,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   small at tt and ss_cold. A photodiode forward-biases there; the bench now carries its junction (input held near
   -0.45 V until the TIA powers up).
 
-## The linearised benches still disagree with the running circuit (open)
+## The linearised benches still disagreed with the running circuit
 - Symptom: with the pump parked (gate_pump's park input, driven by the bench 0.15 us before its optran ends),
   the noise bench's frozen Zt at 1 MHz reads 5-36 % under the same deck's transient tone dark and up to 59 %
   lit (ff_hot: 11.4 / 7.5 kOhm against 17.7 / 18.2), and Tian's probe finds the tracking loop's crossover at
@@ -437,9 +438,9 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   block bench at a true DC state reads 1.00, and the core's own Zt at 1 MHz (v(out)/i, 16.0 kOhm) is plausible.
   So the parked pump's DC state is right and the linearisation goes wrong elsewhere: the junction diodes (the
   next note).
-- Fix: not built in this revision. The rows linear_noise and linear_stability stand in signoff/pending with
-  their figures, and stability_track with them; the tracking loop's margin is the transient loop_steps rows'.
-  The noise figures, referred through the parked circuit's low gain, read high (safe side).
+- Fix: the junctions written as capacitors (the next note, its last two points); until then the rows
+  linear_noise, linear_stability and stability_track stood in signoff/pending, and the noise figures, referred
+  through the parked circuit's low gain, read high (safe side).
 
 ## The linearisation's error traced to the junction diodes
 - Symptom: before the park input, the noise bench's frozen circuit read Zt at 1 MHz 8.7 / 7.6 kOhm (dark / lit) at
@@ -481,10 +482,17 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
     timer RC from a DC source and a triggered 2 ns edge through 10 kOhm, since only DC sources act during optran)
     and fit the running circuit's Zt at 1 MHz in the same deck; rows linear_noise and linear_stability hold the
     two within 3 %.
-  - Not built: the junctions in a form without the stored conductance, for example capacitors at their
-    reverse-bias value from the kit's cj, mj, pb, cjsw, mjsw and php with the corner multipliers (their leakage is
-    under 1 fA). Until then the parked benches read Zt 5-59 % off (noise, dark and lit) and 8-33 % off (stability)
-    over the five corners, and the linearised tracking loop finds no crossover at ss_hot (run build/park_final);
-    written as capacitors, 0.02 % dark and 0.06 % lit at ss_cold, 0.001 % and 0.02 % at ff_hot (noise 24.1 / 23.9
-    nA against 28.5 / 36.8 nA), and 0.01 % at ss_hot, where the tracking loop then crosses at 71 kHz with 59.4
-    deg.
+  - The junctions written as their bias-point capacitance (cells/junctions.spice): each of the 19 is a plain
+    capacitor with the kit's depletion equation and numbers (the pw-DNW and n-well models' cj, mj, pb, cjsw,
+    mjsw, php, their tlevc 1 temperature terms and the library's corner multipliers) at the node's reverse bias at
+    the typical corner's operating point, its value at 27 C and tc1, tc2 through the equation's values at -40
+    and 105 C. Against the kit's own diode at a plain DC point (.ac at 1 MHz, no optran) at tt, ss and ff and at
+    -40, 27 and 105 C: within 0.3 % (scratch deck, 27.3 um2 / 22 um island and 116.9 um2 / 48.3 um well at 1.2
+    V). Their leakage (under 1 fA) and their forward branch are left out: at the five corners' operating points
+    (optran, 16 us) each is reverse biased by 0.6-2.4 V; a forward excursion during power-up was not looked for. The
+    first form, the equation on temper inside the capacitor's value, made ngspice build it from controlled
+    sources, and the optran stopped at its first step ("timestep too small" on the capacitor's branch).
+  - Result (`signoff sim signoff/kotia.toml noise|stability --corner C`, runs build/jn): linear_noise 0.008-0.072
+    % over the five corners dark and lit (noise 15.6 / 16.1 nA at ss_cold, 24.0 / 23.9 nA at ff_hot, 19.0 / 19.2
+    nA at tt), linear_stability 0.03 % (ss_cold) and 0.05 % (ss_hot); Tian's tracking margin 65.3 deg at 282 kHz
+    (ss_cold) and 59.7 deg at 71 kHz (ss_hot), the TIA loop 75.3 / 75.2 deg, the dummy's 83.8 / 86.4 deg.
