@@ -7,15 +7,8 @@ iph iin 0 dc 0 ac 1
 itone iin 0 dc 0 sin(0 0.2u 1meg)
 * kotia's leaves with the top's wiring, the park input brought out
 xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
-* Park drive, bench parts: a timer RC from a DC source (only DC sources act during optran, so the timer runs
-* alike there and in tran), the pulse generator's trigger at half the source (tau ln 2 = 18.26 us from
-* power-up, a 2 ns edge), 10 kOhm into the pin with 0.1 pF of wire.
-vtimer timer_src 0 dc {vdd}
-rtimer timer_src timer 1meg
-ctimer timer 0 26.34p
-bpark park_drv 0 v = {vdd}/2*(1 + tanh((v(timer) - {vdd}/2)/({vdd}*2e-5)))
-rpark park_drv park 10k
-cpark park 0 0.1p
+* the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
+.include park_drive.spice
 .control
 * An estimate: ngspice has no periodic noise, so the circuit is linearised with the pump parked 0.15 us after
 * a power-up transient's park edge, in a defined static state, and the devices' noise is taken as stationary.

@@ -14,15 +14,8 @@ iz_track 0 y_track 0
 * photocurrent: AC for the parked circuit's Zt, a 0.2 uA tone at 1 MHz for the running circuit's
 iph iin 0 dc 0 ac 0
 itone iin 0 dc 0 sin(0 0.2u 1meg)
-* Park drive, bench parts: a timer RC from a DC source (only DC sources act during optran, so the timer runs
-* alike there and in tran), the pulse generator's trigger at half the source (tau ln 2 = 18.26 us from
-* power-up, a 2 ns edge), 10 kOhm into the pin with 0.1 pF of wire.
-vtimer timer_src 0 dc {vdd}
-rtimer timer_src timer 1meg
-ctimer timer 0 26.34p
-bpark park_drv 0 v = {vdd}/2*(1 + tanh((v(timer) - {vdd}/2)/({vdd}*2e-5)))
-rpark park_drv park 10k
-cpark park 0 0.1p
+* the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
+.include park_drive.spice
 .control
 save v(outp) v(outn) v(park) v(vdd)
 save v(x_tia) v(y_tia) v(x_dummy) v(y_dummy) v(x_track) v(y_track) i(vz_tia) i(vz_dummy) i(vz_track)

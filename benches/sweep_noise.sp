@@ -7,14 +7,8 @@ iph iin 0 dc 5u ac 1
 itone iin 0 dc 0 sin(0 0.2u 1meg)
 * kotia's leaves with the top's wiring, the park input brought out
 xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
-* Park drive as in the noise bench: timer RC from a DC source, trigger at tau ln 2 = 18.26 us, 2 ns edge,
-* 10 kOhm into the pin with 0.1 pF of wire.
-vtimer timer_src 0 dc {vdd}
-rtimer timer_src timer 1meg
-ctimer timer 0 26.34p
-bpark park_drv 0 v = {vdd}/2*(1 + tanh((v(timer) - {vdd}/2)/({vdd}*2e-5)))
-rpark park_drv park 10k
-cpark park 0 0.1p
+* the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
+.include park_drive.spice
 .control
 * The noise bench's estimate at 5 uA of DC light, swept on to 1 GHz: linearised with the pump parked 0.15 us
 * after the park edge, the devices' noise taken as stationary. From 1 Hz so that scripts/sweeps.tcl can

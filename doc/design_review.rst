@@ -333,18 +333,18 @@ user would, showed four cases that CI could not see; each is now a row or a benc
        tail's slew kept), vgfb buffered from the gate network by gate_buf (design notes: three attempts)
      - loop_steps (new; rows loop_steps_*, every corner, and 12 mismatch samples at ss_cold): tracking overshoot
        0-3.6 % at every corner, 2.2-3.7 % over the samples (runs build/lead/r_ls, build/steps/mc); a DC-point
-       diagnostic 65.6 degrees at ss_cold. Tian around the parked pump is not yet valid (signoff/pending,
-       stability_track)
+       diagnostic 65.6 degrees at ss_cold; Tian around the parked pump, with the junctions as capacitors, 65.3
+       (ss_cold), 74.2 (tt), 59.7 (ss_hot), 79.5 (ff_hot) degrees (runs build/jn; row stability_track)
    * - 28
      - noise at ss_cold: 33.7 nA, where a DC-point linearisation reads 15.5 / 16.1 nA dark / lit; the frozen
        circuit's Zt at 1 MHz 8.7 / 7.6 kOhm against 21.3 / 23.4 kOhm in transient
      - medium
      - gate_pump's park input: the linearised benches stop the ring in a static state just before their
        optran ends, and each prints its frozen and transient Zt at 1 MHz
-     - noise and stability print zt_err_pct; rows linear_noise and linear_stability (3 %) still miss, 5-59 %:
-       the cause traced to the junction diodes, which keep their integration conductance after optran; a variant
-       with the junctions as capacitors agreed within 0.06 % and read 15.5 / 16.1 nA at ss_cold (design notes;
-       signoff/pending)
+     - noise and stability print zt_err_pct; rows linear_noise and linear_stability (3 %) missed at 5-59 % until
+       the cause, the junction diodes keeping their integration conductance after optran, was fixed by writing
+       the junctions as capacitors (cells/junctions.spice): 0.008-0.072 % at five corners dark and lit, noise
+       15.6 / 16.1 nA at ss_cold (runs build/jn; design notes)
    * - 29
      - DC linearity at ss_cold: 4.19 % on a 0.25 uA grid against 4 % (CI's 0.5 uA grid read 3.84 %); the DC
        transfer flattens above 8 uA, inside the PRBS's 0-10 uA; creep 10.5 % over 72 identical digits
@@ -417,7 +417,8 @@ Their findings (R3: tracking loop, start-up and ratio; R4: signal path, headroom
        at ss_hot
      - medium
      - park 0.15 us before the freeze; gate_buf's MPfs keeps 0.22 V settled at ss_hot
-     - the linearised benches (their agreement with the running circuit is still open, signoff/pending)
+     - the linearised benches: their Zt within 0.08 % of the running circuit's (rows linear_noise and
+       linear_stability)
    * - R3-7, R4-3
      - the 0-10 uA row of 6 % at ss_cold: 8-10 % at a = 0.2 in the device alone
      - high

@@ -37,7 +37,7 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-19): the same
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20): the same
 table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -50,63 +50,62 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 15.95 | 19.55 / 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 0.9485 | tia_core extracted, other leaves schematic | met |
-| bw | 122.4 | 175.6 / 158.9 | 225 | MHz | ss_hot | at least 100 | 22.39 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0.01318 / 0 | 0.1463 | dB | ff_cold | at most 1 | 0.8537 | tia_core extracted, other leaves schematic | met |
-| noise | 15.96 | 19.92 / 19.54 | 36.76 | nA | ff_hot | at most 40 | 3.244 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.5961 | 1.135 | 2.386 | % | ss_cold | at most 4 | 1.614 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.207 | 0.679 | 1.292 | % UI | ss_cold | at most 5 | 3.708 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07737 | 0.07737 | 1.097 | % | ss_hot | at most 6 | 4.903 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.01086 | - | 3.248 | % | ff_cold sample 8 | at most 6 | 2.752 | tia_core extracted, other leaves schematic | met |
+| zt | 15.96 | 19.55 / 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 0.9605 | tia_core extracted, other leaves schematic | met |
+| bw | 122.4 | 175.5 / 158.9 | 224.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0.01123 / 0 | 0.14 | dB | ff_cold | at most 1 | 0.86 | tia_core extracted, other leaves schematic | met |
+| noise | 15.58 | 18.95 / 19.17 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6024 | 1.131 | 2.394 | % | ss_cold | at most 4 | 1.606 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.207 | 0.674 | 1.276 | % UI | ss_cold | at most 5 | 3.724 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07711 | 0.07711 | 1.091 | % | ss_hot | at most 6 | 4.909 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.01493 | - | 3.255 | % | ff_cold sample 8 | at most 6 | 2.745 | tia_core extracted, other leaves schematic | met |
 | idd | 2.152 | 2.152 | 2.152 | mA | tt | at most 5.2 | 3.048 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 77.02 | 77.02 | 84.31 | deg | tt | at least 45 | 32.02 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 82 | 83.44 | 93.22 | deg | ff_cold | at least 45 | 37 | tia_core extracted, other leaves schematic | met |
-| stability_track | 0 | 93.87 | 102.5 | deg | ss_hot | at least 55 | -55 | tia_core extracted, other leaves schematic | missed |
-| startup | 0.2595 | 1.258 | 2.588 | % | ss_cold | at most 6 | 3.412 | tia_core extracted, other leaves schematic | met |
-| model_bw | 1.495 | 1.933 | 2.32 | % | ss_cold | at most 10 | 7.68 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.986 | 4.986 | 4.986 | % | tt | at most 6 | 1.014 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 40.56 | 41.96 | 41.96 | dB | ff_cold | at least 30 | 10.56 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.142 | 3.222 | 4.07 | % | ff_cold | at most 13 | 8.93 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.6953 | 1.28 | 1.772 | % | ff_hot | at most 13 | 11.23 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.5697 | 3.634 | % | ss_cold | at most 13 | 9.366 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.765 | - | 4.067 | % | ss_cold sample 4 | at most 13 | 8.933 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.34 | 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 1.344 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 122.4 | 158.9 | 203.8 | MHz | ss_hot | at least 100 | 22.39 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 75.15 | 75.15 | 75.99 | deg | tt | at least 45 | 30.15 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 79.81 | 81.49 | 86.42 | deg | ff_cold | at least 45 | 34.81 | tia_core extracted, other leaves schematic | met |
+| stability_track | 59.7 | 74.23 | 79.47 | deg | ss_hot | at least 55 | 4.703 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2592 | 1.258 | 2.587 | % | ss_cold | at most 6 | 3.413 | tia_core extracted, other leaves schematic | met |
+| model_bw | 1.506 | 2.008 | 2.302 | % | ss_cold | at most 10 | 7.698 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 5.025 | 5.025 | 5.025 | % | tt | at most 6 | 0.9752 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 40.55 | 41.96 | 41.96 | dB | ff_cold | at least 30 | 10.55 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.14 | 3.222 | 4.069 | % | ff_cold | at most 13 | 8.931 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.3704 | 1.227 | 1.977 | % | ff_cold | at most 13 | 11.02 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.6963 | 3.473 | % | ss_cold | at most 13 | 9.527 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.681 | - | 3.972 | % | ss_cold sample 4 | at most 13 | 9.028 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.34 | 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 1.343 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 122.4 | 158.9 | 203.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 17.2 | 19.54 | 36.76 | nA | ff_hot | at most 40 | 3.244 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 4.743 | 14.97 / 7.628 | 58.81 | % | ff_hot | at most 3 | -55.81 | tia_core extracted, other leaves schematic | missed |
-| linear_stability | 8.109 | 8.109 | 32.78 | % | ss_hot | at most 3 | -29.78 | tia_core extracted, other leaves schematic | missed |
-| dc_range | 1.177 | 2.457 | 4.415 | % | ss_cold | at most 6 | 1.585 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7599 | 0.8736 | 0.932 |  | ss_cold | at least 0 | 0.7599 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 16.13 | 19.17 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.008282 | 0.01996 / 0.008282 | 0.07242 | % | ss_cold | at most 3 | 2.928 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.005948 | 0.01693 | 0.0508 | % | ss_hot | at most 3 | 2.949 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.172 | 2.455 | 4.415 | % | ss_cold | at most 6 | 1.585 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.76 | 0.8732 | 0.9313 |  | ss_cold | at least 0 | 0.76 | tia_core extracted, other leaves schematic | met |
 | oxide_prbs | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.184 | 1.324 | 1.69 | V | ff_hot | at most 1.98 | 0.2901 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.183 | 1.324 | 1.69 | V | ff_hot | at most 1.98 | 0.2899 | tia_core extracted, other leaves schematic | met |
 | oxide_cid | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.465 | 4.984 | 7.946 | % | ss_cold | at most 5 | -2.946 | tia_core extracted, other leaves schematic | missed (stretch) |
+| cid_creep | 2.466 | 4.984 | 7.946 | % | ss_cold | at most 5 | -2.946 | tia_core extracted, other leaves schematic | missed (stretch) |
 | out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
 | out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
-| out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01873 | schematic | met |
-| out_bw | 535.2 | 679.6 | 868 | MHz | ss_hot | at least 400 | 135.2 | schematic | met |
+| out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
+| out_bw | 536.3 | 679.4 | 867.1 | MHz | ss_hot | at least 400 | 136.3 | schematic | met |
 | out_peaking | 0 | 0 | 0 | dB | tt | at most 0.1 | 0.1 | schematic | met |
-| out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.206 | schematic | met |
+| out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
 | out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.588 | model | met |
-| model_bw_lit | 120 | 153.7 | 193.2 | MHz | ss_hot | at least 100 | 19.97 | model | met |
-| core_bw | 150.3 | 193 | 242.2 | MHz | ss_hot | at least 100 | 50.32 | extracted | met |
+| model_bw_lit | 120 | 153.7 | 193.2 | MHz | ss_hot | at least 100 | 20 | model | met |
+| core_bw | 129.8 | 193 | 242.1 | MHz | ss_hot | at least 100 | 29.75 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF OPEN (38 of 41 spec items met, both circuit faults caught; the three open rows are in signoff/pending). Open in `signoff/pending`:
-**kotia:spec:linear_noise** and **kotia:spec:linear_stability** (the linearised benches' frozen Zt at 1 MHz reads
-5-59 % under the running circuit's: traced to ngspice's junction diodes, which keep their integration
-conductance after an optran; a variant with the 19 junctions as capacitors agreed within 0.06 %, not yet built),
-**kotia:spec:stability_track** (Tian's tracking-loop figure rests on that linearisation and finds no crossing at
-ss_hot; the loop's margin is the loop_steps rows', 0-3.6 % overshoot with the pump running), and, none a signoff
-item, **gain_control** (not built; the specification puts it later) and **cid_creep_aim** (7.9 % at ss_cold
-against the 5 % aim of the stretch row, down from 10.5 %). The long runs are in the datasheet (`make eye15` run on
-this revision; `make sweeps` not). CI on this 8-core machine, run beside other work for its first 40 minutes:
-5679 s wall, 35,100 CPU-seconds (bash times: the script and everything it ran), against the 10,000 aimed at;
-the ratio bench's 155 runs and the stability bench's seven optrans a corner are the largest shares.
+core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (41 of 41 spec items met, both circuit faults
+caught). Open in `signoff/pending`, none a signoff item: **gain_control** (not built; the specification puts it
+later), **cid_creep_aim** (7.9 % at ss_cold against the 5 % aim of the stretch row, down from 10.5 %) and
+**track_margin_aim** (the tracking loop's phase margin 59.7 degrees at ss_hot against the aim of 65; the
+specification's 55 is met at every corner). The long runs are in the datasheet (`make eye15` and `make sweeps`
+run on this revision). CI on this 8-core machine (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of
+the revision before the final documentation commit, run beside `make sweeps` for its first 70 minutes): 5412 s
+wall, about 33,200 CPU-seconds (bash times: 549 min user and 3 min system for the script and everything it
+ran), against the 10,000 aimed at; the ratio bench's 155 runs and the stability bench's seven optrans a corner
+are the largest shares. On a two-core machine that is some 4.6 hours, over CI's limit.
 
 ## Tools
 
@@ -140,6 +139,7 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 |---|---|
 | `cells/*.sch` | leaf cells, xschem; netlisted by make into `build/xschem/` |
 | `cells/kotia.spice` | top level: wiring, estimated wire loads between blocks, the well junctions |
+| `cells/junctions.spice` | the well and island junctions as capacitors at their bias point, from the kit's depletion equation and corner multipliers |
 | `cells/dimensions.spice`, `cells/out_stage_wells.spice` | dimensions that several files read (Rref's half length, the core's island size) and out_stage's well junctions, each held in one place |
 | `layout/tia_core.tcl` | tia_core drawn with the kit's Magic device generators; `layout/plot_tia_core.tcl` draws its picture |
 | `model/kotia.va` | the Verilog-A model (OpenVAF); `doc/model.md` says where each parameter comes from |

@@ -44,7 +44,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-19): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -59,64 +59,64 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 15.95 | 19.55 / 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 0.9485 | tia_core extracted, other leaves schematic | met |
-| bw | 122.4 | 175.6 / 158.9 | 225 | MHz | ss_hot | at least 100 | 22.39 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0.01318 / 0 | 0.1463 | dB | ff_cold | at most 1 | 0.8537 | tia_core extracted, other leaves schematic | met |
-| noise | 15.96 | 19.92 / 19.54 | 36.76 | nA | ff_hot | at most 40 | 3.244 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.5961 | 1.135 | 2.386 | % | ss_cold | at most 4 | 1.614 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.207 | 0.679 | 1.292 | % UI | ss_cold | at most 5 | 3.708 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07737 | 0.07737 | 1.097 | % | ss_hot | at most 6 | 4.903 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.01086 | - | 3.248 | % | ff_cold sample 8 | at most 6 | 2.752 | tia_core extracted, other leaves schematic | met |
+| zt | 15.96 | 19.55 / 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 0.9605 | tia_core extracted, other leaves schematic | met |
+| bw | 122.4 | 175.5 / 158.9 | 224.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0.01123 / 0 | 0.14 | dB | ff_cold | at most 1 | 0.86 | tia_core extracted, other leaves schematic | met |
+| noise | 15.58 | 18.95 / 19.17 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6024 | 1.131 | 2.394 | % | ss_cold | at most 4 | 1.606 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.207 | 0.674 | 1.276 | % UI | ss_cold | at most 5 | 3.724 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07711 | 0.07711 | 1.091 | % | ss_hot | at most 6 | 4.909 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.01493 | - | 3.255 | % | ff_cold sample 8 | at most 6 | 2.745 | tia_core extracted, other leaves schematic | met |
 | idd | 2.152 | 2.152 | 2.152 | mA | tt | at most 5.2 | 3.048 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 77.02 | 77.02 | 84.31 | deg | tt | at least 45 | 32.02 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 82 | 83.44 | 93.22 | deg | ff_cold | at least 45 | 37 | tia_core extracted, other leaves schematic | met |
-| stability_track | 0 | 93.87 | 102.5 | deg | ss_hot | at least 55 | -55 | tia_core extracted, other leaves schematic | missed |
-| startup | 0.2595 | 1.258 | 2.588 | % | ss_cold | at most 6 | 3.412 | tia_core extracted, other leaves schematic | met |
-| model_bw | 1.495 | 1.933 | 2.32 | % | ss_cold | at most 10 | 7.68 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.986 | 4.986 | 4.986 | % | tt | at most 6 | 1.014 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 40.56 | 41.96 | 41.96 | dB | ff_cold | at least 30 | 10.56 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.142 | 3.222 | 4.07 | % | ff_cold | at most 13 | 8.93 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.6953 | 1.28 | 1.772 | % | ff_hot | at most 13 | 11.23 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.5697 | 3.634 | % | ss_cold | at most 13 | 9.366 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.765 | - | 4.067 | % | ss_cold sample 4 | at most 13 | 8.933 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.34 | 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 1.344 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 122.4 | 158.9 | 203.8 | MHz | ss_hot | at least 100 | 22.39 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 75.15 | 75.15 | 75.99 | deg | tt | at least 45 | 30.15 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 79.81 | 81.49 | 86.42 | deg | ff_cold | at least 45 | 34.81 | tia_core extracted, other leaves schematic | met |
+| stability_track | 59.7 | 74.23 | 79.47 | deg | ss_hot | at least 55 | 4.703 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2592 | 1.258 | 2.587 | % | ss_cold | at most 6 | 3.413 | tia_core extracted, other leaves schematic | met |
+| model_bw | 1.506 | 2.008 | 2.302 | % | ss_cold | at most 10 | 7.698 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 5.025 | 5.025 | 5.025 | % | tt | at most 6 | 0.9752 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 40.55 | 41.96 | 41.96 | dB | ff_cold | at least 30 | 10.55 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.14 | 3.222 | 4.069 | % | ff_cold | at most 13 | 8.931 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.3704 | 1.227 | 1.977 | % | ff_cold | at most 13 | 11.02 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.6963 | 3.473 | % | ss_cold | at most 13 | 9.527 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.681 | - | 3.972 | % | ss_cold sample 4 | at most 13 | 9.028 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.34 | 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 1.343 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 122.4 | 158.9 | 203.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 17.2 | 19.54 | 36.76 | nA | ff_hot | at most 40 | 3.244 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 4.743 | 14.97 / 7.628 | 58.81 | % | ff_hot | at most 3 | -55.81 | tia_core extracted, other leaves schematic | missed |
-| linear_stability | 8.109 | 8.109 | 32.78 | % | ss_hot | at most 3 | -29.78 | tia_core extracted, other leaves schematic | missed |
-| dc_range | 1.177 | 2.457 | 4.415 | % | ss_cold | at most 6 | 1.585 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7599 | 0.8736 | 0.932 |  | ss_cold | at least 0 | 0.7599 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 16.13 | 19.17 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.008282 | 0.01996 / 0.008282 | 0.07242 | % | ss_cold | at most 3 | 2.928 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.005948 | 0.01693 | 0.0508 | % | ss_hot | at most 3 | 2.949 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.172 | 2.455 | 4.415 | % | ss_cold | at most 6 | 1.585 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.76 | 0.8732 | 0.9313 |  | ss_cold | at least 0 | 0.76 | tia_core extracted, other leaves schematic | met |
 | oxide_prbs | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.184 | 1.324 | 1.69 | V | ff_hot | at most 1.98 | 0.2901 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.183 | 1.324 | 1.69 | V | ff_hot | at most 1.98 | 0.2899 | tia_core extracted, other leaves schematic | met |
 | oxide_cid | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.465 | 4.984 | 7.946 | % | ss_cold | at most 5 | -2.946 | tia_core extracted, other leaves schematic | missed (stretch) |
+| cid_creep | 2.466 | 4.984 | 7.946 | % | ss_cold | at most 5 | -2.946 | tia_core extracted, other leaves schematic | missed (stretch) |
 | out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
 | out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
-| out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01873 | schematic | met |
-| out_bw | 535.2 | 679.6 | 868 | MHz | ss_hot | at least 400 | 135.2 | schematic | met |
+| out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
+| out_bw | 536.3 | 679.4 | 867.1 | MHz | ss_hot | at least 400 | 136.3 | schematic | met |
 | out_peaking | 0 | 0 | 0 | dB | tt | at most 0.1 | 0.1 | schematic | met |
-| out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.206 | schematic | met |
+| out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
 | out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.588 | model | met |
-| model_bw_lit | 120 | 153.7 | 193.2 | MHz | ss_hot | at least 100 | 19.97 | model | met |
-| core_bw | 150.3 | 193 | 242.2 | MHz | ss_hot | at least 100 | 50.32 | extracted | met |
+| model_bw_lit | 120 | 153.7 | 193.2 | MHz | ss_hot | at least 100 | 20 | model | met |
+| core_bw | 129.8 | 193 | 242.1 | MHz | ss_hot | at least 100 | 29.75 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone, 2026-12-19, 5679 s wall, about 35,100 CPU-seconds): tia_core.toml
-SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, core_bw, the layout
-fault caught); kotia.toml SIGNOFF OPEN (38 of 41 items met, both circuit faults caught: the string current
-doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt). Open in `signoff/pending`:
-linear_noise and linear_stability (the linearised benches' Zt against the running circuit's, traced to the junction
-diodes after optran, fix not yet built) and stability_track (Tian's tracking figure rests on that linearisation;
-the loop's margin is the loop_steps rows'); and, not signoff items, gain control (not built; the specification
-puts it later) and the CID creep aim (stretch row cid_creep, 7.9 % at ss_cold).
+Verdicts of that run (`.ci/run` on a clean clone, 2026-12-20, 5412 s wall beside `make sweeps`, about 33,200
+CPU-seconds): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS
+match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (41 of 41 items met, both circuit faults
+caught: the string current doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt).
+Open in `signoff/pending`, none a signoff item: gain control (not built; the specification puts it later), the
+CID creep aim (stretch row cid_creep, 7.9 % at ss_cold) and the tracking loop's margin aim of 65 degrees (59.7
+at ss_hot, 65.3-79.5 elsewhere; the specification's 55 is met at every corner).
 
 ## Operating point
 
-`signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted; run build/lead/r_op),
-dark, at the end of the 16 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
+`signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted; run build/r_op2 on
+this revision, the same levels and currents to the table's digits as the run before the junctions became
+capacitors), dark, at the end of the 16 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
 copy, the same device on an equal gate (vgu = vgb in the dark) at the dark level. Isat is the plain triode's
 Vov/(2 n r) with n = 1.25; with a fifth of Vds on the gate at DC the DC capacity is Vov/(2 (n - 2/5) r), 1.47
 times more. The bootstrap keeps the signal's conductance from falling towards it, but the DC light level must stay
@@ -194,7 +194,7 @@ model_bw, model_zt and model_bw_lit, and doc/model.md's per-corner table.
 Records too long for CI, from the model where the transistors would take too long. Each was run once on this
 revision; its command and result:
 
-`make eye15` (this revision, 2026-12-19; about 12 minutes wall beside other runs; passed): the model through all
+`make eye15` (this revision, 2026-12-20; about 19 minutes wall beside other runs; passed): the model through all
 32767 bits of PRBS15 at 155.52 Mb/s, 0-10 uA from the 0.5 pF photodiode, after 2048 lead-in bits, its parameters
 fitted from block runs at each corner. ngspice's devices, the model's too, are silent in transient, so the
 model's own .noise density at 5 uA (up to 1 GHz) is added as a seeded current (2^19 points, 0.43 ns apart, from
@@ -204,37 +204,37 @@ the pattern's spread.
 
 | corner | eye height | eye width | DCD (limit 5 % UI) | creep (aim 5 %) | Q | BER | bit errors |
 |---|---|---|---|---|---|---|---|
-| tt | 188.8 mV | 0.973 UI | 0.008 % UI | 2.13 % | 63.4 | 7e-877 | 0 of 32767 |
-| ss_cold | 182.5 mV | 0.944 UI | 1.29 % UI | 3.12 % | 29.0 | 2e-185 | 0 of 32767 |
-| ff_hot | 171.7 mV | 0.982 UI | 0.016 % UI | 1.89 % | 63.9 | 2e-889 | 0 of 32767 |
+| tt | 188.8 mV | 0.973 UI | 0.008 % UI | 2.13 % | 63.4 | 2e-876 | 0 of 32767 |
+| ss_cold | 182.5 mV | 0.944 UI | 1.29 % UI | 3.13 % | 29.0 | 3e-185 | 0 of 32767 |
+| ff_hot | 171.7 mV | 0.982 UI | 0.016 % UI | 1.91 % | 63.8 | 3e-887 | 0 of 32767 |
 
 At ss_cold the model's low-frequency gain at the 5 uA mean is 1.28 times its midband gain (the gate's doublet,
 r_lf; 1.45 before the DC share on Mfb's gate; 1.12 at tt, 1.05 at ff_hot), which took its ss_cold creep from 4.5 %
 to 3.1 %; the transistors' cid bench, on 72-bit runs, reads more (CI sign-off run, row cid_creep;
 signoff/pending, cid_creep_aim).
 
-`make sweeps` was **not run on this revision**: a run was started and stopped part-way to leave the machine
-to the CI sign-off run. The figures and the three sweep curves below (noise density, linearity staircase, Zt
-against temperature) are the previous revision's, before the gate drive's DC share and the tracking loop's
-degeneration; the dc bench's slow ramp now gives the 0-5 and 0-10 uA figures at every corner (table above).
-Previous revision (19 min 8 s wall; failed on one check, below): tables in build/sweeps, figures against the
-specification's limits.
+`make sweeps` (this revision, 2026-12-20, about 70 minutes wall beside the CI sign-off run; every check passed):
+tables in build/sweeps, figures against the specification's limits.
 
 - Linearity, whole TIA on transistors, 0.25 uA steps (bench sweep_linearity), deviation from the best-fit
-  line as a share of the output span. Over 0-5 uA, the specification's range (limit 4 %): 1.70 % tt,
-  **4.19 % ss_cold (failed)**, 1.46 % ss_hot, 1.99 % ff_cold, 0.78 % ff_hot. The CI dc bench's 0.5 uA steps
-  read 3.84 % at ss_cold; the staircase's own points at those levels 3.92 %: the CI row's margin is its coarse
-  steps' (signoff/pending, linearity_fine_ss_cold). Over 0-10 uA, beyond the specified range and with no
-  limit: 4.70 / 7.08 / 3.80 / 6.24 / 1.71 %; at ss_cold the output stage clips near 8.75 uA.
+  line as a share of the output span. Over 0-5 uA, the specification's range (limit 4 %): 1.09 % tt,
+  2.31 % ss_cold, 1.00 % ss_hot, 1.22 % ff_cold, 0.57 % ff_hot; the CI dc bench's slow ramp reads 2.39 % at
+  ss_cold (table above). Over 0-10 uA (the project's dc_range row holds it at 6 % on the ramp): 2.43 / 4.35 /
+  2.21 / 2.95 / 1.15 %. The staircase's DC slope is the low-frequency Zt with the gate's DC share: 22.9 kOhm at
+  tt, 29.0 kOhm at ss_cold.
 - Zt against temperature, -40 to 105 C in 5 C steps at tt, from the model fitted at each temperature
-  (`signoff sim ... model_fit --at temp=...`): 18.81 kOhm (-40 C, dark) to 21.25 kOhm (105 C, lit), inside
-  15-26 kOhm at all 30; the transistors' drift bench: 19.12 / 19.77 / 20.69 kOhm at -40 / 27 / 105 C, dark.
-- Input noise density, 1 kHz to 1 GHz at 5 uA: the transistors' .noise with the pump frozen (bench
-  sweep_noise, an estimate) and the model's. Integrated 1 Hz-120 MHz, transistors / model: 21.9 / 18.3 nA tt,
-  34.3 / 14.7 nA ss_cold, 22.4 / 19.9 nA ss_hot, 19.2 / 17.0 nA ff_cold, 27.0 / 23.3 nA ff_hot (limit 40 nA).
-  At ss_cold the frozen circuit's Zt is 7.6 kOhm against about 23 kOhm in transient, so its 34.3 nA is not
-  to be relied on (signoff/pending, frozen_pump_ss_cold); the model, from block runs without the pump, reads
-  14.7 nA there.
+  (`signoff sim ... model_fit --at temp=...`): 19.33 kOhm (-40 C, dark) to 21.53 kOhm (105 C, lit), inside
+  15-26 kOhm at all 30; the transistors' drift bench: 19.24 / 19.94 / 20.94 kOhm at -40 / 27 / 105 C, dark
+  (5.0 % from 27 C, against the stretch row's 6 %).
+- Input noise density, 1 kHz to 1 GHz at 5 uA: the transistors' .noise with the pump parked (bench
+  sweep_noise) and the model's. Integrated 1 Hz-120 MHz, transistors / model: 20.2 / 18.6 nA tt, 16.9 / 15.4 nA
+  ss_cold, 21.6 / 20.1 nA ss_hot, 19.0 / 17.4 nA ff_cold, 25.3 / 23.3 nA ff_hot (limit 40 nA). The parked
+  circuit's Zt at 1 MHz there is 20.5 / 22.7 / 24.7 / 16.7 / 18.2 kOhm, as the noise bench's transient reads it.
+  Between about 30 kHz and 1 MHz the transistors' density carries a shoulder of 4-5 pA/rtHz that the model
+  lacks. The model's block runs hold Mfb's gate on a noiseless bench source, so the likely source is the
+  tracking loop's and the gate network's noise onto the gate (near the loop's 70-280 kHz crossover); the
+  transistors' noise was not broken down by source to show it. Taken in quadrature
+  over that band it is some 2-3 nA, which adds a fraction of a nA to the 16-25 nA totals (the curve below).
 
 ## Curves
 
@@ -269,18 +269,32 @@ eye is `make eye15`.
   that the ring stops in a static state 0.15 us before the optran that sets their operating point ends. The
   noise figure is an estimate from `.noise`, not a periodic noise analysis. Each of those benches also fits Zt
   at 1 MHz in a transient with the pump running and prints the difference (rows linear_noise and
-  linear_stability, 3 %). In this revision they do not agree: the parked circuit reads 5-36 % low dark and up to
-  59 % low lit, although its DC levels sit within 1 mV of the running circuit's; the out_stage's AC gain reads
-  0.47 there against 1.00 in its block bench (design notes, signoff/pending). So the noise figures below read
-  high (they refer the parked circuit's output noise through its low gain), and Tian's tracking-loop figures
-  are not the loop's margin: that is the loop_steps bench's, a step in each feedback wire with the pump running.
+  linear_stability, 3 %): they agree within 0.08 % at every corner, dark and lit (table above). That needs the
+  well junctions written as capacitors (cells/junctions.spice, the kit's depletion equation at each junction's
+  bias): after an optran ngspice's diode element keeps its capacitance's integration conductance in the
+  small-signal model, which had read the parked circuit's Zt 5-59 % low and put the tracking loop's Tian
+  crossover at 4-22 kHz (design notes). The loop_steps bench (a step in each feedback wire with the pump
+  running) is the second measure of each loop's margin.
   `signoff` notes of every bench that its operating point came only from ngspice's transient method: here
   that is the method, chosen since the pump holds no DC state.
 - Overshoot of a second-order loop against phase margin: 13 % at 55 degrees, 9 % at 60, 5 % at 65. The DC-point
   diagnostic (a deck with an ideal rail in the pump's place, not a bench: an ideal source may not stand in for a
   block) gave the tracking loop 65.6 degrees at ss_cold (crossover 283 kHz), 74.4 at tt (132 kHz), 78.4 at ss_hot
   (76 kHz), 70.5 at ff_cold (214 kHz), 79.4 at ff_hot (59 kHz) (runs build/lead/r_tl3, r_tln2); the steps agree
-  with it (loop_steps rows).
+  with it (loop_steps rows), and so does Tian's probe around the parked pump (row stability_track) but at ss_hot.
+  Both measures per corner, CI sign-off run (stability bench: Tian around the parked pump, degrees at the
+  crossover; loop_steps: overshoot with the pump running):
+
+  | loop | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | TIA: Tian / step | 75.2 deg at 343 MHz / 3.2 % | 75.3 / 2.1 % | 75.2 / 2.1 % | 76.0 / 4.1 % | 75.9 / 3.9 % |
+  | dummy: Tian / step | 81.5 deg at 289 MHz / 1.2 % | 83.8 / 0.9 % | 86.4 / 0.4 % | 79.8 / 2.0 % | 80.1 / 1.4 % |
+  | tracking: Tian / step | 74.2 deg at 131 kHz / 0.7 % | 65.3 at 282 kHz / 3.5 % | 59.7 at 71 kHz / 1.0 % | 69.9 at 217 kHz / 1.7 % | 79.5 at 58 kHz / 0 % |
+
+  They tell the same story but at ss_hot, where Tian's 59.7 degrees would give a second-order loop about 9 %
+  overshoot and the step with the pump running gives 1.0 % (about 70 degrees; the DC-point diagnostic read 78.4):
+  the parked pump's rail may take phase there that the running pump's does not; not traced (signoff/pending,
+  track_margin_aim, since the aim was 65).
 - The model's block runs hold no pump (Mfb's gate network on a bench source), so its noise fit is a linearisation
   of a true DC state (make sweeps, below).
 - The ac and noise benches run twice, dark and with 5 uA of DC light (the PRBS's mean), each state settled
@@ -297,8 +311,14 @@ eye is `make eye15`.
   so that rmid carries only the array's mismatch current.
 - Ten island junctions are written in `kotia`, not nine: the dummy's feedback MOSFET has its own island on
   din, and a cell netlist cannot hold the kit's primitive junction model.
+- The well and island junctions are capacitors at their bias point (cells/junctions.spice), not the kit's diode
+  element: the kit's equation and numbers with its corner multipliers, exact at -40, 27 and 105 C and within 0.3 %
+  of the kit's diode (its value at a plain DC point), but without the voltage dependence over a signal swing, the
+  fA leakage or a forward branch. The diode element's stored conductance after optran made every linearised
+  figure wrong (design notes).
 - Zt, bandwidth, peaking and drift are measured with photocurrent tones in transients, not in AC, because AC
-  around the frozen pump was not repeatable (design notes).
+  around the frozen pump was not repeatable (design notes; the cause was later traced to the junction diodes,
+  and the tone benches were kept).
 - The gate pump's ring and phase logic are 5 V devices: thin-oxide versions overshot the rails.
 - Mfb's gate is not on vgfb directly. The OTA's output drives a low-Vt PMOS follower (gate_buf, in its own
   n-well, its drain held near 1 V by a 5 V PMOS diode so that its thin oxide sees at most 1.6 V), whose output

@@ -41,7 +41,9 @@ The core deck is the core_ac bench's fixture (`benches/core_fixture.spice`): Mfb
 where the replica string's drop equals the bench copy of Vref (`benches/core_vgfb.spice`) with the string fed
 track_ref's I_s (9.81/10 of Iref), the gate bootstrap leaf, bias_gen, out_stage's input as its load and the
 islands' junctions. To it the core run adds what the TIA hangs on the same nets: the dummy on the shared
-cascode and load bias lines, out_stage's well junctions (`benches/out_wells.spice`) and the 15 fF output wires.
+cascode and load bias lines, out_stage's well junctions (`cells/out_stage_wells.spice`, placed as
+`benches/out_wells.spice` places them; each junction a capacitor at its bias point, `cells/junctions.spice`) and
+the 15 fF output wires.
 In the dark Mfb sits at Vds = 0, where BSIM4's small-signal response differs on the two sides (the core's Zt at
 175 MHz 9 % apart at tt) and an AC run at exactly 0 takes one of them, while a signal of any size swings across
 both; the dark response is the mean of AC runs at 1 nA of light either way (Vds 20 uV), which a transient's tones
