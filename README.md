@@ -101,11 +101,14 @@ caught). Open in `signoff/pending`, none a signoff item: **gain_control** (not b
 later), **cid_creep_aim** (7.9 % at ss_cold against the 5 % aim of the stretch row, down from 10.5 %) and
 **track_margin_aim** (the tracking loop's phase margin 59.7 degrees at ss_hot against the aim of 65; the
 specification's 55 is met at every corner). The long runs are in the datasheet (`make eye15` and `make sweeps`
-run on this revision). CI on this 8-core machine (`CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of
-the revision before the final documentation commit, run beside `make sweeps` for its first 70 minutes): 5412 s
-wall, about 33,200 CPU-seconds (bash times: 549 min user and 3 min system for the script and everything it
-ran), against the 10,000 aimed at; the ratio bench's 155 runs and the stability bench's seven optrans a corner
-are the largest shares. On a two-core machine that is some 4.6 hours, over CI's limit.
+run on this revision). CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of
+the revision before the final documentation commit (its own, alone on the machine): exit 0, both verdicts as
+above and every figure of the table the same; 4505 s wall, about 32,800 CPU-seconds (bash times: 544 min user and
+3 min system for the script and everything it ran), against the 10,000 aimed at. The table's own run, on the
+revision before (a bench fixture's lines moved into one file since, the assembled decks the same but for
+comments), ran beside `make sweeps`: 5412 s, about 33,200 CPU-seconds. The ratio bench's 155 runs and the
+stability bench's seven optrans a corner are the largest shares; on a two-core machine CI would take some 4.5
+hours, over its limit.
 
 ## Tools
 
@@ -143,7 +146,7 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 | `cells/dimensions.spice`, `cells/out_stage_wells.spice` | dimensions that several files read (Rref's half length, the core's island size) and out_stage's well junctions, each held in one place |
 | `layout/tia_core.tcl` | tia_core drawn with the kit's Magic device generators; `layout/plot_tia_core.tcl` draws its picture |
 | `model/kotia.va` | the Verilog-A model (OpenVAF); `doc/model.md` says where each parameter comes from |
-| `benches/*.sp` | ngspice decks, one a bench; `common.spice`, `core_fixture.spice` and `out_wells.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
+| `benches/*.sp` | ngspice decks, one a bench; `common.spice`, `core_fixture.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
 | `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 / PRBS15 stimulus (with inserted runs of identical digits) and the bit-error, DCD and creep measurement |
 | `scripts/model_bench.tcl`, `scripts/model_fit.tcl` | the model bench (block runs, fit, model, transistors) and the fit |
 | `scripts/eye15.tcl`, `scripts/eye_measure.tcl`, `scripts/sweeps.tcl` | `make eye15` and `make sweeps` |

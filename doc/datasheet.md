@@ -105,7 +105,7 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 <!-- end of generated table -->
 
 Verdicts of that run (`.ci/run` on a clean clone, 2026-12-20, 5412 s wall beside `make sweeps`, about 33,200
-CPU-seconds): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS
+CPU-seconds; a second run on the next revision, alone, gave the same verdicts and figures in 4505 s): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS
 match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (41 of 41 items met, both circuit faults
 caught: the string current doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt).
 Open in `signoff/pending`, none a signoff item: gain control (not built; the specification puts it later), the

@@ -489,10 +489,21 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
     and 105 C. Against the kit's own diode at a plain DC point (.ac at 1 MHz, no optran) at tt, ss and ff and at
     -40, 27 and 105 C: within 0.3 % (scratch deck, 27.3 um2 / 22 um island and 116.9 um2 / 48.3 um well at 1.2
     V). Their leakage (under 1 fA) and their forward branch are left out: at the five corners' operating points
-    (optran, 16 us) each is reverse biased by 0.6-2.4 V; a forward excursion during power-up was not looked for. The
-    first form, the equation on temper inside the capacitor's value, made ngspice build it from controlled
-    sources, and the optran stopped at its first step ("timestep too small" on the capacitor's branch).
+    (optran, 16 us) each is reverse biased by 0.8-2.4 V; a forward excursion during power-up was not looked for.
+    A first form failed (the note "A temperature-dependent junction capacitor stopped the optran").
   - Result (`signoff sim signoff/kotia.toml noise|stability --corner C`, runs build/jn): linear_noise 0.008-0.072
     % over the five corners dark and lit (noise 15.6 / 16.1 nA at ss_cold, 24.0 / 23.9 nA at ff_hot, 19.0 / 19.2
     nA at tt), linear_stability 0.03 % (ss_cold) and 0.05 % (ss_hot); Tian's tracking margin 65.3 deg at 282 kHz
     (ss_cold) and 59.7 deg at 71 kHz (ss_hot), the TIA loop 75.3 / 75.2 deg, the dummy's 83.8 / 86.4 deg.
+
+## A temperature-dependent junction capacitor stopped the optran
+- Symptom: the first cells/junctions.spice, each junction's capacitance written as the kit's equation with
+  ngspice's temper inside the capacitor's value, stopped every noise and stability run at the optran's first
+  step: "timestep too small; initial timepoint: trouble with node e.xdut.xwell_vgs.ecj#branch" (ss_cold,
+  ff_hot, ss_hot; runs build/jn before their rerun).
+- Cause: ngspice builds a capacitor whose value holds temper from a controlled source with a branch of its own
+  (the "e." prefix of the node), not a plain capacitor; a small deck's .ac read the right value, but the
+  transient operating point from all-zero nodes did not start with it.
+- Fix: a plain capacitor with its value at 27 C and ngspice's tc1 and tc2 through the same equation at -40 and
+  105 C, exact at the three corner temperatures (`show c` lists it as a fixed capacitor). Within 0.3 % of the
+  kit's diode at tt, ss and ff, -40, 27 and 105 C.

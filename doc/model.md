@@ -55,24 +55,24 @@ noise terms fitted back, the mean of two tables and its refusals, missing, garbl
 
 ## Fitted parameters
 
-Development run of `signoff sim signoff/kotia.toml model --samples 0` (five corners), the model bench's fit
+The CI sign-off run's model bench (five corners; its folder's command logs), the model bench's fit
 at each corner (Zt in kOhm through the output stage; noise as densities):
 
 | parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| vin0, V | 0.648 | 0.724 | 0.649 | 0.642 | 0.573 |
-| Zt_d / Zt_l, kOhm | 19.81 / 20.78 | 21.57 / 23.47 | 23.47 / 24.57 | 16.41 / 17.26 | 17.62 / 18.19 |
-| r_lf dark / lit | 1.000 / 1.178 | 1.000 / 1.491 | 1.000 / 1.137 | 1.000 / 1.221 | 1.000 / 1.067 |
-| tau_d, us | 0.96 | 1.46 | 1.20 | 0.76 | 0.71 |
-| fn dark / lit, MHz | 239.3 / 230.7 | 243.4 / 228.6 | 200.4 / 194.6 | 280.8 / 269.1 | 229.8 / 224.0 |
-| q dark / lit | 0.547 / 0.509 | 0.485 / 0.444 | 0.519 / 0.482 | 0.576 / 0.538 | 0.608 / 0.575 |
-| fo, MHz | 799 | 970 | 585 | 1092 | 673 |
+| vin0, V | 0.648 | 0.724 | 0.650 | 0.642 | 0.573 |
+| Zt_d / Zt_l, kOhm | 19.98 / 20.47 | 21.75 / 22.45 | 23.67 / 24.32 | 16.55 / 16.91 | 17.77 / 18.17 |
+| r_lf dark / lit | 1.000 / 1.121 | 1.000 / 1.280 | 1.000 / 1.096 | 1.000 / 1.147 | 1.000 / 1.049 |
+| tau_d, us | 0.96 | 1.31 | 1.21 | 0.75 | 0.74 |
+| fn dark / lit, MHz | 220.5 / 215.6 | 220.9 / 215.3 | 182.2 / 178.8 | 262.4 / 256.0 | 215.1 / 211.0 |
+| q dark / lit | 0.593 / 0.554 | 0.534 / 0.495 | 0.570 / 0.533 | 0.617 / 0.578 | 0.649 / 0.614 |
+| fo, MHz | 799 | 975 | 587 | 1090 | 672 |
 | vcm, V | 0.887 | 0.984 | 0.892 | 0.869 | 0.791 |
-| voff, mV | 0.33 | 2.74 | 2.80 | -2.16 | -2.00 |
+| voff, mV | 0.38 | 2.78 | 2.87 | -2.11 | -1.91 |
 | vsw_l / vsw_d, V | 0.511 / 0.197 | 0.318 / 0.159 | 0.512 / 0.204 | 0.473 / 0.200 | 0.702 / 0.243 |
-| sqrt(s_w), pA/rtHz | 1.29 | 1.05 | 1.31 | 1.27 | 1.64 |
-| f_c, kHz | 185 | 182 | 162 | 225 | 185 |
-| fit's rms, 1 Hz-120 MHz, nA | 20.1 | 16.7 | 21.8 | 18.7 | 25.3 |
+| sqrt(s_w), pA/rtHz | 1.31 | 1.07 | 1.32 | 1.29 | 1.64 |
+| f_c, kHz | 196 | 206 | 169 | 243 | 190 |
+| fit's rms, 1 Hz-120 MHz, nA | 20.2 | 16.8 | 21.7 | 18.8 | 25.3 |
 
 In the dark r_lf is 1: at Vds = 0 the triode's current does not depend on its gate to first order, so the
 gate's bootstrap makes no doublet; with light it does, most at ss_cold, where Mfb's overdrive is lowest.
@@ -95,20 +95,20 @@ gate's bootstrap makes no doublet; with light it does, most at ss_cold, where Mf
 The transistors' figures are the ac bench's deck (photocurrent tones in a transient with the pump running,
 16 us of settling, tia_core extracted), run inside the model bench at the same corner. The model's are the
 same deck with the model in place of the TIA, so both are read by the same tones and the same per-tone fit:
-at tt that fit reads the model 4.1 / 4.0 % (dark / lit) above its AC response and the TIA's waveform
-3.0 / 3.5 % above a joint least-squares fit of all tones with the window's mean and trend, which reads a
+at tt that fit reads the model 3.1 / 3.2 % (dark / lit) above its AC response (CI sign-off run) and, in the trace's
+run (design notes), the TIA's waveform 3.0 / 3.5 % above a joint least-squares fit of all tones with the window's mean and trend, which reads a
 linear model's AC response exactly (the per-tone fit's trend term takes up part of the other tones).
 `bw_err_pct` is the larger of the dark and the lit errors. The model's own figures (model_zt, model_bw_lit)
 stay its AC response.
-Development run of `signoff sim signoff/kotia.toml model --samples 0`, five corners:
+The CI sign-off run's model bench, five corners (its folder's command logs):
 
 | corner | Zt dark, model / transistors | Zt lit | BW dark, MHz | BW lit, MHz | error dark / lit | model's AC BW dark / lit |
 |---|---|---|---|---|---|---|
-| tt | 19.34 / 19.39 kOhm | 20.52 / 20.41 | 174.8 / 170.8 | 150.5 / 151.1 | 2.4 / 0.4 % | 167.9 / 144.7 |
-| ss_cold | 21.06 / 21.33 | 22.94 / 23.40 | 152.3 / 151.1 | 122.1 / 119.7 | 0.8 / 1.9 % | 146.5 / 116.3 |
-| ss_hot | 22.99 / 23.15 | 24.24 / 24.47 | 134.1 / 133.1 | 116.8 / 115.7 | 0.7 / 1.0 % | 129.8 / 112.8 |
-| ff_cold | 15.96 / 15.84 | 17.11 / 16.74 | 219.8 / 221.0 | 189.3 / 193.7 | 0.5 / 2.3 % | 212.1 / 181.7 |
-| ff_hot | 17.20 / 17.14 | 17.87 / 17.81 | 188.8 / 185.8 | 171.3 / 171.3 | 1.6 / 0.0 % | 183.0 / 165.4 |
+| tt | 19.51 / 19.55 kOhm | 20.14 / 20.08 | 179.0 / 175.5 | 158.6 / 158.9 | 2.0 / 0.2 % | 173.6 / 153.7 |
+| ss_cold | 21.25 / 21.49 | 22.05 / 22.31 | 157.6 / 155.7 | 135.6 / 132.5 | 1.2 / 2.3 % | 152.6 / 130.5 |
+| ss_hot | 23.19 / 23.43 | 23.94 / 24.26 | 138.5 / 136.7 | 124.5 / 122.4 | 1.3 / 1.7 % | 134.4 / 120.0 |
+| ff_cold | 16.11 / 15.96 | 16.67 / 16.34 | 223.6 / 224.8 | 200.7 / 203.8 | 0.5 / 1.5 % | 216.4 / 193.2 |
+| ff_hot | 17.35 / 17.36 | 17.82 / 17.83 | 191.6 / 187.9 | 176.3 / 175.7 | 2.0 / 0.4 % | 186.2 / 170.9 |
 
 Before these fixes the dark state read 6.7-9.5 % high. At tt the gap was taken apart from the core block's AC
 runs and from the waveforms of the block and of the whole TIA, read by the joint fit (design notes, "The
@@ -117,5 +117,5 @@ dark AC 191.7 MHz, the mean of the two sides 178.3 MHz, its transient 177.0 MHz)
 fixture fed I_s = Iref, track_ref feeds 0.981 Iref: Mfb 1.9 % under the TIA's, the core's Zt 19.30 against
 the TIA's 19.75 kOhm at 1 MHz); the dummy on the bias lines (-1.8 %) and out_stage's wells and output wires (+1.0 %). With all of
 them the blocks' product reads 167.0 / 146.6 MHz (dark / lit) against the whole TIA's 166.4 / 146.2 MHz by
-the joint fit. What is left at tt (2.4 % dark) is the fit's own error (0.5 %), the blocks' product against
+the joint fit. What was left at tt in that trace's run (2.4 % dark; 2.0 % in the CI sign-off run above) is the fit's own error (0.5 %), the blocks' product against
 the TIA (0.4 %) and the per-tone fit reading the two differently (about 1.4 %).
