@@ -37,16 +37,6 @@ xdut out vinn outp outn ibp_out vdd 0 out_stage
 vinn vinn 0 dc 0.6
 cloadp outp 0 150f
 cloadn outn 0 150f
-* p-well/deep-n-well junctions (DNW on vdd) of the layout's islands (size in cells/dimensions.spice): Mfb's on in,
-* each replica unit's on its own source, as at the top level: each its kit junction's capacitance at its reverse
-* bias (cells/junctions.spice). Magic's extraction already holds 3.4 fF of p-well over deep n-well per island,
-* which this counts a second time.
-xisl_fb in vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.15
-xisl_r1 rbot vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.35
-xisl_r2 xcore.s1 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.31
-xisl_r3 xcore.s2 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.27
-xisl_r4 xcore.s3 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.22
-xisl_r5 xcore.s4 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.18
-xisl_r6 xcore.s5 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.13
-xisl_r7 xcore.s6 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.08
-xisl_r8 xcore.s7 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.03
+* p-well/deep-n-well junctions (DNW on vdd) of the layout's islands, as at the top level (cells/junctions.spice).
+* Magic's extraction already holds 3.4 fF of p-well over deep n-well per island, which this counts a second time.
+xislands in rbot xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5 xcore.s6 xcore.s7 vdd tia_core_islands

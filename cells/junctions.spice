@@ -43,3 +43,18 @@ cj pw dnw {c27} tc1={tc1_fit(gm, gp)} tc2={tc2_fit(gm, gp)}
 .param gp = {c_ps2nw(area, pj, vr, 105)/c27 - 1}
 cj ps nw {c27} tc1={tc1_fit(gm, gp)} tc2={tc2_fit(gm, gp)}
 .ends junction_ps2nw
+
+* tia_core's p-well islands in deep n-well on vdd, as drawn (size in cells/dimensions.spice, which the including
+* deck reads): Mfb's on the input, each replica unit's on its own source (rbot, then the string's taps s1-s7), at
+* the reverse bias of each node at the typical corner's operating point (vdd less its level).
+.subckt tia_core_islands in rbot s1 s2 s3 s4 s5 s6 s7 vdd
+xisl_fb in vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.15
+xisl_r1 rbot vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.35
+xisl_r2 s1 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.31
+xisl_r3 s2 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.27
+xisl_r4 s3 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.22
+xisl_r5 s4 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.18
+xisl_r6 s5 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.13
+xisl_r7 s6 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.08
+xisl_r8 s7 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.03
+.ends tia_core_islands

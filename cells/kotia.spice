@@ -7,7 +7,7 @@
 .include out_stage_wells.spice
 .subckt kotia_wired iin outp outn ibias vdd vss out fb outd fbd vota vgfb park vdd_core vdd_dummy vdd_ref vdd_pump
 + vdd_out vdd_bias
-* tia_core's port vgfb is the units' gate line, now driven from fb_gate's vgu
+* tia_core's port vgu is the units' gate line, driven from fb_gate's vgu
 xcore iin fb out vgu vgb stop rbot vcas vbp vdd_core vss tia_core
 xbuf vgfb vgs ibn_ota vpump vss gate_buf
 xgate vgs vgb vgu fb outd vss fb_gate
@@ -17,18 +17,9 @@ xota stop rtop vota ibn_ota vpump vss track_ota
 xpump vpump ibn_pump vdd_pump vss park gate_pump
 xout out vref outp outn ibp_out vdd_out vss out_stage
 xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd_bias vss bias_gen
-* p-well/deep-n-well junctions (DNW on vdd) of the islands, as drawn (size in cells/dimensions.spice): Mfb's on iin, each
-* replica unit's on its own source, and the dummy feedback MOSFET's on din: each its kit junction's capacitance at
-* its reverse bias vr (cells/junctions.spice; vdd less the node's level at the typical corner's operating point).
-xisl_fb iin vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.15
-xisl_r1 rbot vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.35
-xisl_r2 xcore.s1 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.31
-xisl_r3 xcore.s2 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.27
-xisl_r4 xcore.s3 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.22
-xisl_r5 xcore.s4 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.18
-xisl_r6 xcore.s5 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.13
-xisl_r7 xcore.s6 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.08
-xisl_r8 xcore.s7 vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.03
+* p-well/deep-n-well junctions (DNW on vdd) of the islands, as drawn: tia_core's ten (cells/junctions.spice) and the
+* dummy feedback MOSFET's on din, each its kit junction's capacitance at its reverse bias vr at the typical corner.
+xislands iin rbot xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5 xcore.s6 xcore.s7 vdd tia_core_islands
 xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16
 * out_stage's well junctions (cells/out_stage_wells.spice, shared with the stage's block benches)
 xout_wells xout.lsp xout.lsn xout.sp xout.sn xout.nk outp outn vdd vss out_stage_wells

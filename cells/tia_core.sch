@@ -7,7 +7,7 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=in}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=fb}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=out}
-C {iopin.sym} -400 -340 0 0 {name=p4 lab=vgfb}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=vgu}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=vgb}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=stop}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=rbot}
@@ -48,42 +48,42 @@ C {lab_pin.sym} 700 -70 0 1 {name=l18 sig_type=std_logic lab=fb}
 T {Cf: 20 fF MIM (top plate on in); the bootstrap makes Mfb's input-side gate charge (~25 fF) feedback too} 740 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=R8 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=l19 sig_type=std_logic lab=stop}
-C {lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 -370 0 1 {name=l21 sig_type=std_logic lab=s7}
 C {lab_pin.sym} 1120 -400 0 1 {name=l22 sig_type=std_logic lab=s7}
 T {R1-R8: replica units, Mfb's size; in series 150 kOhm = 8 Rf; each body on its own source; the bottom one sees the largest Vgs} 1160 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -280 0 0 {name=R7 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -310 0 1 {name=l23 sig_type=std_logic lab=s7}
-C {lab_pin.sym} 1080 -280 0 0 {name=l24 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 -280 0 0 {name=l24 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 -250 0 1 {name=l25 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1120 -280 0 1 {name=l26 sig_type=std_logic lab=s6}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -160 0 0 {name=R6 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -190 0 1 {name=l27 sig_type=std_logic lab=s6}
-C {lab_pin.sym} 1080 -160 0 0 {name=l28 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 -160 0 0 {name=l28 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 -130 0 1 {name=l29 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1120 -160 0 1 {name=l30 sig_type=std_logic lab=s5}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -40 0 0 {name=R5 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -70 0 1 {name=l31 sig_type=std_logic lab=s5}
-C {lab_pin.sym} 1080 -40 0 0 {name=l32 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 -40 0 0 {name=l32 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 -10 0 1 {name=l33 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1120 -40 0 1 {name=l34 sig_type=std_logic lab=s4}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 80 0 0 {name=R4 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 50 0 1 {name=l35 sig_type=std_logic lab=s4}
-C {lab_pin.sym} 1080 80 0 0 {name=l36 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 80 0 0 {name=l36 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 110 0 1 {name=l37 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1120 80 0 1 {name=l38 sig_type=std_logic lab=s3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 200 0 0 {name=R3 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 170 0 1 {name=l39 sig_type=std_logic lab=s3}
-C {lab_pin.sym} 1080 200 0 0 {name=l40 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 200 0 0 {name=l40 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 230 0 1 {name=l41 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1120 200 0 1 {name=l42 sig_type=std_logic lab=s2}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 320 0 0 {name=R2 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 290 0 1 {name=l43 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 1080 320 0 0 {name=l44 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 320 0 0 {name=l44 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 350 0 1 {name=l45 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1120 320 0 1 {name=l46 sig_type=std_logic lab=s1}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 440 0 0 {name=R1 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 410 0 1 {name=l47 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1080 440 0 0 {name=l48 sig_type=std_logic lab=vgfb}
+C {lab_pin.sym} 1080 440 0 0 {name=l48 sig_type=std_logic lab=vgu}
 C {lab_pin.sym} 1120 470 0 1 {name=l49 sig_type=std_logic lab=rbot}
 C {lab_pin.sym} 1120 440 0 1 {name=l50 sig_type=std_logic lab=rbot}

@@ -139,7 +139,7 @@ m2_line $xl [Y 1] $xl $ymid; m2_line $xl $ymid $xr $ymid; m2_line $xr $ymid $xr 
 set xl [expr {[X 0] - $sd}]
 via1 $xl [Y 0]; via1 $xl [Y 1]; m2_line $xl [Y 0] $xl [Y 1]               ;# R2 s1 R1
 
-# Replica gates (vgfb) on third metal: a line along the top and bottom rows, stubs for R1 and R5, and a spine
+# Replica gates (vgu) on third metal: a line along the top and bottom rows, stubs for R1 and R5, and a spine
 # on each side over the n-tap ring.
 foreach unit $ring {
     lassign $unit c r name
@@ -157,7 +157,7 @@ m3_line -$tx [expr {[Y 1] + $gy}] [expr {[X 0] + $gx}] [expr {[Y 1] + $gy}]
 m3_line [expr {[X 2] + $gx}] [expr {[Y 1] + $gy}] $tx [expr {[Y 1] + $gy}]
 m3_line -$tx [expr {[Y 0] + $gy}] -$tx [expr {[Y 2] + $gy}]
 m3_line $tx [expr {[Y 0] + $gy}] $tx [expr {[Y 2] + $gy}]
-port_label vgfb m3 -$tx [Y 1]
+port_label vgu m3 -$tx [Y 1]
 
 # Ports leaving the ring on second metal: stop up, rbot and vgb down (in and fb go down to Cf below).
 set ytop [expr {$ey + 2.5}]
