@@ -7,8 +7,8 @@ LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim layout layout-plot test prbs-tt signoff plots clean sweeps eye15
-all: setup netlists stim layout
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15
+all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
 setup:
@@ -23,6 +23,13 @@ build/xschem/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+# The thin-oxide check of the prbs, cid and startup benches: every 1.8 V device on a net of the pumped rail's
+# domain, found in the netlists, so that a device added to the circuit is checked without a list to keep.
+OXIDE_SOURCES := cells/kotia.spice cells/junctions.spice cells/out_stage_wells.spice $(NETLISTS)
+oxide: build/oxide/oxide_meas.inc
+build/oxide/oxide_meas.inc: scripts/oxide_list.tcl $(OXIDE_SOURCES)
+	tclsh scripts/oxide_list.tcl build/oxide $(OXIDE_SOURCES)
 
 # 381 bits: dark until 0.3 us (offset), one PRBS7 period to settle the data path, two periods scored.
 stim: build/stim/prbs7.spice build/stim/cid.spice
