@@ -58,9 +58,12 @@ layout-plot: layout
 test: setup
 	@status=0; for suite in tests/*.test; do echo "== $$suite"; tclsh $$suite || status=1; done; exit $$status
 
-# The main job: the PRBS7 run of the whole TIA at the typical corner, with its figures.
+# The main job: the PRBS7 run of the whole TIA at the typical corner, with its figures. signoff sim words its rows
+# "on the schematic" because the other leaves are schematics; the line after it says what tia_core ran from.
 prbs-tt: all
-	signoff sim $(CONFIG) prbs --corner tt
+	@started=$$(date +%s); signoff sim $(CONFIG) prbs --corner tt --out build/prbs-tt || exit 1; \
+	grep -q 'extracted by Magic' build/prbs-tt/netlists/tia_core.spice || { echo "prbs-tt: tia_core did not run from its layout"; exit 1; }; \
+	echo "prbs-tt: tia_core from its extracted layout (build/prbs-tt/netlists/tia_core.spice), the other leaves schematic; $$(( $$(date +%s) - started )) s"
 
 signoff: all
 	signoff run $(CONFIG)

@@ -9,14 +9,21 @@ C {iopin.sym} -400 -380 0 0 {name=p2 lab=vgs}
 C {iopin.sym} -400 -360 0 0 {name=p3 lab=ibn}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=vpump}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vss}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 T {gate_buf: buffer between the tracking OTA's output vgfb and the feedback gates' dividers (fb_gate): a low-Vt PMOS
 source follower, vgs = vgfb + 0.5-0.65 V, biased at 2 uA from vpump, so the dividers' DC current never loads the OTA.} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNf L=8 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=nfd}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=nfc}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {MNf: 0.5 uA leg off the OTA's bias diode (MNb W10 L2, 10 uA); L 8, not a narrow W, so the ratio holds} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -250 0 0 {name=MNc L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 -280 0 1 {name=l21 sig_type=std_logic lab=nfd}
+C {lab_pin.sym} -20 -250 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -220 0 1 {name=l23 sig_type=std_logic lab=nfc}
+C {lab_pin.sym} 20 -250 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {MNc: 5 V cascode, gate on vdd: holds MNf's drain under vdd - Vt while nfd, a Vsg under vpump, reaches 2 V at the fast corners} 40 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MPfd L=8 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=nfd}

@@ -9,7 +9,7 @@
 + vdd_out vdd_bias
 * tia_core's port vgu is the units' gate line, driven from fb_gate's vgu
 xcore iin fb out vgu vgb stop rbot vcas vbp vdd_core vss tia_core
-xbuf vgfb vgs ibn_ota vpump vss gate_buf
+xbuf vgfb vgs ibn_ota vpump vss vdd_pump gate_buf
 xgate vgs vgb vgu fb outd vss fb_gate
 xdummy din fbd outd vref vgu vcas vbp vdd_dummy vss tia_dummy
 xref stop rtop din rbot ibp_ref vdd_ref vss track_ref

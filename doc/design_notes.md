@@ -507,3 +507,42 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Fix: a plain capacitor with its value at 27 C and ngspice's tc1 and tc2 through the same equation at -40 and
   105 C, exact at the three corner temperatures (`show c` lists it as a fixed capacitor). Within 0.3 % of the
   kit's diode at tt, ss and ff, -40, 27 and 105 C.
+
+## The power-up could not be brought to 5 us
+- Symptom: from all nodes at 0 with a lighter pump (ring caps x10, flying caps x3, reservoir x3; a scratch stand-in),
+  vgb came within 2 mV of its end only 8.2 us (tt), 11.2 us (ss_cold), 13.1 us (ss_hot) and 10.6 us (ff_hot)
+  after power-up, vref within 0.5 mV at 6.4 / 9.0 / 8.9 / 4.6 us (runs build/runs/base_settle_*, a helper's copy).
+  The aim was about 5 us at every corner, so that each bench could settle that long.
+- Causes, one a corner:
+  - At ss_cold and ss_hot the OTA slews at about 0.3 V/us, not the tail's 0.75: with the string still off, stop
+    sits at 1.5-1.8 V while the mirror diode's gate pm is vpump less a 1.46-1.58 V Vsg (0.75 V at ss_cold), so the
+    input device's drain sits near its source, it starves, and the output gets 1.2-1.8 uA of the 3 uA.
+  - Mfb's gate follows vgs through its divider and Cboot with one 0.93 us pole, which also holds the bootstrap:
+    while vgs rises, fb falls 0.35 V through Cboot. A shorter time constant brings the creep back (the note
+    "Creep across long runs of identical digits").
+  - At ff_hot the OTA never slews: the string's gain of 0.3 keeps the loop linear, and vgfb settles with the
+    loop's own 1.4-1.8 us time constant (its 59-71 kHz crossover at the hot corners).
+- Attempts (settle times of vgfb / vgb / vref in us, tt / ss_cold / ff_hot):
+  | attempt | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | none (stand-in pump) | 4.7 / 8.2 / 6.4 | 8.6 / 11.2 / 9.0 | 10.0 / 10.6 / 4.6 |
+  | power-on timer (2.1 pF from 0.3 uA, about 5 us) bypassing vref's filter and tying vgb to vgu | 8.4 / 9.9 / 5.3 | 8.2 / 10.5 / 9.4 | 11.8 / 12.2 / 5.5 |
+  | the same with the OTA's tail at 5 uA and its mirror W 24 L 8 | 8.0 / 9.9 / 5.0 | 8.4 / 10.7 / 9.5 | 13.5 / 14.1 / 4.8 |
+  | the timer's vref bypass alone | 5.1 / 8.2 / 4.1 | 8.6 / 11.2 / 8.8 | 10.0 / 10.6 / 5.1 |
+  Tying vgb to vgu loaded the units' compensated divider with Cboot and Mfb's gate (0.6 of vgs at high frequency
+  against 0.8 at DC), a doublet in the tracking loop: vgu overshot 50 mV with a 2 us tail. The larger tail pulled
+  the stand-in's vpump down 0.25 V and overshot vgfb 34 mV (tt) to 135 mV (ff_hot).
+- Not fixed; none of these was taken into the design. The hot corners need a higher tracking crossover, the slow
+  corners the OTA's common-mode headroom during power-up, and Mfb's gate a start-up drive that loads neither the
+  units' divider nor the bootstrap. The benches instead settle as long as each figure needs (the datasheet's
+  power-up table), on a pump that costs less to simulate.
+
+## gate_buf's bias leg stood at 1.96 V on a thin oxide
+- Symptom: once the thin-oxide check covered every 1.8 V device on the pumped rail's nets (scripts/oxide_list.tcl),
+  the startup bench at ff_cold read 1.959 V across gate_buf's MNf (nfet_01v8), drain nfd to ground, against the
+  1.98 V rating (run build/runs/ox_startup_ffc); the hand-kept list had named only the feedback devices and the
+  follower, so this was never measured.
+- Cause: MNf's drain is nfd, one 5 V PMOS Vsg under vpump, which reaches 3.3 V at the fast corners.
+- Fix: a 5 V cascode MNc (nfet_g5v0d10v5, W 2 L 0.5) between nfd and MNf, gate on vdd (a new gate_buf pin):
+  MNf's drain sits under vdd - Vt. startup at ff_cold (stand-in pump): largest thin-oxide voltage 1.789 V, now the
+  output stage's level shifter during the supply ramp; ratio 0.256 % against 0.259 % (run build/runs/ox2_startup_ffc).
