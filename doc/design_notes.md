@@ -546,3 +546,20 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Fix: a 5 V cascode MNc (nfet_g5v0d10v5, W 2 L 0.5) between nfd and MNf, gate on vdd (a new gate_buf pin):
   MNf's drain sits under vdd - Vt. startup at ff_cold (stand-in pump): largest thin-oxide voltage 1.789 V, now the
   output stage's level shifter during the supply ramp; ratio 0.256 % against 0.259 % (run build/runs/ox2_startup_ffc).
+
+## The well junctions through the power-up, with the kit's diodes (a comparison)
+- Question: the 19 well and island junctions are capacitors at their bias point (cells/junctions.spice), which
+  cannot conduct; does any forward-bias while the supply and bias ramp from 0 in 10 us (startup bench)?
+- Run: the startup bench at the five corners twice, once with each junction subcircuit holding the kit's own
+  junction diode (sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor and _ps2nw_noresistor, area in um2 and pj
+  in um, the same corner multipliers; their capacitance within 0.3 % of the capacitors' at 1.15-1.36 V reverse at
+  tt, ss_cold, ff_hot), once with the capacitors, saving every junction's two nodes (scratch decks in a helper's
+  copy, runs build/runs/wells_diode, wells_cap; the revision with gate_buf's cascode, today's 45 MHz pump).
+- Result: 17 of the 19 stay reverse biased through the whole 20 us at every corner (the closest to zero bias
+  after 2 us: the string's islands, 0.08-0.10 V reverse, 7-9 us in). gate_buf's follower well on vgs goes 0.131 V
+  forward at ff_cold (0.112 at ss_cold, 0.050 at tt, 0.001 at the hot corners) and its fdr well 12 mV, for about 4
+  us: at -40 C the photodiode holds iin near -0.63 V until the TIA powers up, out follows it through Mfb, and
+  fb_gate's dividers pull vgs to a third of the way from outd to out while vpump is still near 0. The largest
+  conducted current (diode current less its charging current) is 0.15 pA. startup with diodes against capacitors:
+  1.2582 / 1.2582 % (tt), 2.587 / 2.583 (ss_cold), 2.364 / 2.334 (ss_hot), 0.247 / 0.253 (ff_cold), 1.003 / 1.004
+  (ff_hot); oxide the same within 1 mV. No junction conducts; the capacitors stand.
