@@ -1,101 +1,107 @@
-KOTIA transimpedance: tones of photocurrent through the 0.5 pF photodiode, dark and at 5 uA of DC light
+KOTIA transimpedance: .ac of the parked circuit, dark and at 5 uA of DC light, confirmed by the running circuit's tones
 .include ../cells/kotia.spice
 .include common.spice
 .param vdd=1.8
-* Small-signal tones of 0.2 uA each at whole MHz, so that 1 us holds whole periods of every one. A transient,
-* not AC: with the pump's clock frozen, the linearised circuit gave Zt anywhere from 12 to 21 kOhm.
+* settling from power-up with the pump running, before the tones (the parked run adds the park edge's time)
+* 12 us: 24 us moved Zt 0.01 % and bw 0.01 % at ss_hot (runs build/runs/x_ac_a_ss_hot, x_ac_b_ss_hot)
+.param t_settle_s = 12u
+.csparam t_settle = {t_settle_s}
 * The DC light is 0, then 5 uA, the PRBS's mean: Mfb's resistance rises with its Vds, so both states are
 * measured and each is held to the rows. Each state settles from power-up, since after a step of light Mfb's
 * gate takes microseconds to return from its bootstrap to vgfb.
-ilight iin 0 dc 0
+ilight iin 0 dc 0 ac 1
+* Two tones of the running circuit, 0.2 uA each: 1 MHz, and the whole MHz nearest the .ac's -3 dB frequency
+* (1 us holds whole periods of each). Ten tones at once (2 uA peak) read the 1 MHz value 2.3 % low at ff_cold.
 iph iin 0 dc 0 sin(0 0.2u 1meg)
-iph2 iin 0 dc 0 sin(0 0.2u 50meg)
-iph3 iin 0 dc 0 sin(0 0.2u 100meg)
-iph4 iin 0 dc 0 sin(0 0.2u 125meg)
-iph5 iin 0 dc 0 sin(0 0.2u 150meg)
-iph6 iin 0 dc 0 sin(0 0.2u 175meg)
-iph7 iin 0 dc 0 sin(0 0.2u 200meg)
-iph8 iin 0 dc 0 sin(0 0.2u 250meg)
-iph9 iin 0 dc 0 sin(0 0.2u 300meg)
-iph10 iin 0 dc 0 sin(0 0.2u 400meg)
-xdut iin outp outn ibias vdd 0 kotia
+iph_near iin 0 dc 0 sin(0 0.2u 100meg)
+* kotia's leaves with the top's wiring, the park input brought out
+xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
+* the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
+.include park_drive.spice
 .control
-save v(outp) v(outn)
-* zt_tones.dat holds the tones for the datasheet's curve: light in uA, frequency in MHz, Zt in kOhm
-echo "* light_ua tone_mhz zt_kohm" > zt_tones.dat
+* zt_tones.dat holds the .ac's curve for the datasheet: light in uA, frequency in MHz, Zt in kOhm;
+* tone_checks.txt the tones for scripts/tone_fit.tcl, which prints each tone's Zt and its difference from the .ac.
+echo "* light_ua freq_mhz zt_kohm" > zt_tones.dat
+echo "* error_name tone_name wave from to amplitude linear_kohm tone_hz other_tone_hz" > tone_checks.txt
+* the park edge: the timer RC's half-way point from power-up (the pulse generator's trigger), then 0.15 us of
+* parked pump before the linearisation (the reservoir droops about 0.1 V meanwhile)
+let t_freeze = ln(2)*@rtimer[resistance]*@ctimer[capacitance] + 0.15e-6
+set t_freeze = "$&t_freeze"
 foreach light 0 5e-6
-  alter ilight dc = $light
-* Power-up settling: the OTA slews vgfb at its tail current, then vref's 0.7 us filter follows (settled to
-* 0.1 mV by 12 us at ss_cold).
-  optran 0 0 0 1n 16u 0
-  tran 50p 1.1u 0 50p
   let lit = $light*1e6
-  let vdiff = v(outp) - v(outn)
-  let tone_mhz = vector(10)
-  let tone_mhz[0] = 1
-  let tone_mhz[1] = 50
-  let tone_mhz[2] = 100
-  let tone_mhz[3] = 125
-  let tone_mhz[4] = 150
-  let tone_mhz[5] = 175
-  let tone_mhz[6] = 200
-  let tone_mhz[7] = 250
-  let tone_mhz[8] = 300
-  let tone_mhz[9] = 400
-  let zt_kohm = vector(10)
-* Each tone is fitted over 0.1-1.1 us jointly with the window's mean and linear trend (what is left of the
-* settling), with its phase taken from the window's centre so that the trend meets only the odd part.
-  let tau = time - 0.6e-6
-  let v_tau = vdiff*tau
-  let tau_sq = tau^2
-  meas tran vtau_int integ v_tau from=0.1u to=1.1u
-  meas tran tau2_int integ tau_sq from=0.1u to=1.1u
-  let k = 0
-  while k < 10
-    let omega = 2*pi*1e6*tone_mhz[$&k]
-    let odd = sin(omega*tau)
-    let even = cos(omega*tau)
-    let v_odd = vdiff*odd
-    let v_even = vdiff*even
-    let tau_odd = tau*odd
-    let odd_sq = odd^2
-    let even_sq = even^2
-    meas tran vodd_int integ v_odd from=0.1u to=1.1u
-    meas tran veven_int integ v_even from=0.1u to=1.1u
-    meas tran tauodd_int integ tau_odd from=0.1u to=1.1u
-    meas tran odd2_int integ odd_sq from=0.1u to=1.1u
-    meas tran even2_int integ even_sq from=0.1u to=1.1u
-    let amp_odd = (tau2_int*vodd_int - tauodd_int*vtau_int)/(tau2_int*odd2_int - tauodd_int^2)
-    let amp_even = veven_int/even2_int
-    let zt_now = sqrt(amp_odd^2 + amp_even^2)/0.2e-6/1000
-    let zt_kohm[$&k] = zt_now
-    let f_now = tone_mhz[$&k]
-    echo "$&lit $&f_now $&zt_now" >> zt_tones.dat
-    let k = k + 1
+  set lit_ua = "$&lit"
+  set wave = tones_dark.dat
+  if $light > 0
+    set wave = tones_lit.dat
   end
-  let ztn = zt_kohm/zt_kohm[0]
-  let peaking_db = abs(20*log10(vecmax(ztn)))
-* -3 dB: first tone under 0.7071 of the 1 MHz value, interpolated in dB against log frequency
-  let k = 1
-  let f3db = 0
-  while k < 10
-    if ztn[$&k] < 0.70710678
-      let f3db = tone_mhz[$&k - 1]*exp(ln(tone_mhz[$&k]/tone_mhz[$&k - 1])*(20*log10(ztn[$&k - 1]) + 3.0103)/(20*log10(ztn[$&k - 1]) - 20*log10(ztn[$&k])))
-      let k = 10
+  * Parked: power-up to 0.15 us after the park edge, then the .ac at 100 points a decade. In the dark Mfb sits
+  * at Vds = 0, where BSIM4's small-signal response differs on its two sides and an .ac takes one; a tone of any
+  * size swings across both, so the dark state is the mean of .ac runs at 1 nA of light either way.
+  if $light > 0
+    set sides = ( $light )
+  else
+    set sides = ( 1e-9 -1e-9 )
+  end
+  set n_side = 0
+  save v(outp) v(outn)
+  foreach side $sides
+    alter ilight dc = $side
+    optran 0 0 0 5n $t_freeze 0
+    ac dec 100 100k 1g
+    let zc = v(outp) - v(outn)
+    if $n_side > 0
+      let zc = (zc + {$side_plot}.zc)/2
     end
+    set side_plot = $curplot
+    set n_side = 1
+  end
+  alter ilight dc = $light
+  let zt = abs(zc)/1000
+  let f_mhz = frequency/1e6
+  let n = length(zt)
+  let k = 0
+  while k < n
+    let z_k = zt[$&k]
+    let f_k = real(f_mhz[$&k])
+    echo "$lit_ua $&f_k $&z_k" >> zt_tones.dat
     let k = k + 1
   end
-  let zt_1m = zt_kohm[0]
-* Both states print under the rows' names, so each is judged; the lit state also under its own names.
-  echo "light_ua = $&lit"
+  * Zt at the grid's 1 MHz point; peaking: the largest Zt from there up against it
+  let k1 = 0
+  while real(frequency[$&k1]) < 0.999e6
+    let k1 = k1 + 1
+  end
+  let zt_1m = zt[$&k1]
+  let zt_hi = zt[$&k1,$&n - 1]
+  let peaking_db = 20*log10(vecmax(zt_hi)/zt_1m)
+  let zt_3db = zt_1m/sqrt(2)
+  meas ac f3db when zt=$&zt_3db fall=1 from=1meg
+  let bw = f3db/1e6
+  let f_near = floor(bw + 0.5)*1e6
+  meas ac zt_near find zt at=$&f_near
+  set zt_1m = "$&zt_1m"
+  set zt_near = "$&zt_near"
+  set f_near = "$&f_near"
+  echo "light_ua = $lit_ua"
   echo "zt_kohm = $&zt_1m"
-  echo "bw_mhz = $&f3db"
+  echo "bw_mhz = $&bw"
   echo "peaking_db = $&peaking_db"
-  if lit > 0
+  echo "zt_near_ac_kohm = $&zt_near"
+  * Both states print under the rows' names, so each is judged; the lit state also under its own names.
+  if $light > 0
     echo "zt_lit_kohm = $&zt_1m"
-    echo "bw_lit_mhz = $&f3db"
+    echo "bw_lit_mhz = $&bw"
     echo "peaking_lit_db = $&peaking_db"
   end
+  * Running: the settling, then both tones fitted together over 0.2-1.2 us with the window's mean and linear
+  * trend (scripts/tone_fit.tcl).
+  alter @iph_near[sin] = [ 0 0.2e-6 $f_near ]
+  optran 0 0 0 5n $&t_settle 0
+  tran 50p 1.2u 0 50p
+  let vdiff = v(outp) - v(outn)
+  wrdata $wave vdiff
+  echo "zt_confirm_pct zt_tone_kohm $wave 0.2e-6 1.2e-6 0.2e-6 $zt_1m 1e6 $f_near" >> tone_checks.txt
+  echo "bw_confirm_pct zt_near_tone_kohm $wave 0.2e-6 1.2e-6 0.2e-6 $zt_near $f_near 1e6" >> tone_checks.txt
 end
 .endc
 .end

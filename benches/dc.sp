@@ -2,23 +2,34 @@ KOTIA DC transfer: a slow photocurrent ramp 0 to 10 uA, differential output agai
 .include ../cells/kotia.spice
 .include common.spice
 .param vdd=1.8
-* 0.1 uA/us from 1 us. Mfb's gate lags a ramp through Cboot (0.77 us), which flattens the bend a little: at
-* ss_cold 0.2, 0.1 and 0.05 uA/us read 2.33, 2.39 and 2.43 % over 0-5 uA, so halving this rate moves the
-* figure 0.04 points (design notes). The pump's ripple on the differential output is under 10 uV.
-iph iin 0 pwl(0 0 1u 0 101u 10u)
+* settling from power-up (the pump holds vgfb only while it runs)
+* 12 us: 24 us moved lin_dev_pct and lin10_dev_pct under 0.001 points at ss_cold (runs build/runs/x_dc_a/b_ss_cold)
+.param t_settle_s = 12u
+.csparam t_settle = {t_settle_s}
+* 0.2 uA/us (0.2 A/s) from 1 us. Mfb's gate lags a ramp, which flattens the bend a little: at ss_cold 0.2, 0.1
+* and 0.05 uA/us read 2.33, 2.39 and 2.43 % over 0-5 uA and 4.30, 4.42, 4.48 % over 0-10 uA (design notes),
+* within a tenth of either row's margin of the slower rates. The lag grows near Mfb's saturation and is not odd
+* in the rate there, so a ramp up and down averaged at equal current does not cancel it (1 and 0.5 uA/us read
+* 0.58 and 0.19 points above 0.1 uA/us over 0-5 uA). The pump's ripple on the differential output is under 10 uV.
+.param ramp_rate = 0.2
+.param t_end = {1u + 10u/ramp_rate}
+.csparam ramp_rate = {ramp_rate}
+.csparam t_end = {t_end}
+.csparam t_stop = {t_end + 0.2u}
+iph iin 0 pwl(0 0 1u 0 {t_end} 10u)
 xdut iin outp outn ibias vdd 0 kotia
 .control
 save v(outp) v(outn)
-* settled by a 16 us optran (the pump holds vgfb only while it runs); the pump's edges set the step
-optran 0 0 0 2n 16u 0
-tran 2n 101.2u 0 4n
+* the pump's edges set the step
+optran 0 0 0 5n $&t_settle 0
+tran 2n $&t_stop 0 4n
 let vdiff = v(outp) - v(outn)
 * sampled every 0.025 uA: 201 points over 0-5 uA (the specification's range), 401 over 0-10 uA (the PRBS's)
 let level_ua = vector(401)*0.025
 let out_v = vector(401)
 let k = 0
 while k < 401
-  let t_k = 1e-6 + level_ua[$&k]/0.1e6
+  let t_k = 1e-6 + level_ua[$&k]*1e-6/ramp_rate
   meas tran v_k find vdiff at=$&t_k
   let out_v[$&k] = v_k
   let k = k + 1

@@ -41,7 +41,9 @@ foreach loop tia dummy
   let i = i + 1
 end
 * Power-up from all nodes at 0, then the steps with the pump running.
-optran 0 0 0 1n 16u 0
+* 12 us of settling ahead of the tracking step at 2 us: 8 us left the loop drifting 6 %/us of the step at ss_hot
+* (read as failed); 24 us moved the overshoots at most 0.7 points (dummy, ss_hot; runs build/runs/z_loop_steps_*)
+optran 0 0 0 5n 12u 0
 tran 1n 16.45u 0 1n
 * The pump's clock period: the averages below run over whole periods of it.
 meas tran clk_ten trig v(xdut.xpump.clka) val=0.8 rise=2 targ v(xdut.xpump.clka) val=0.8 rise=12
@@ -49,8 +51,11 @@ let tp = clk_ten/10
 let pump_mhz = 1e-6/tp
 echo "pump_mhz = $&pump_mhz"
 * TIA loops. Settled level: a line (mean and trend, for the slow tail of Mfb's gate and of the tracking loop)
-* fitted over whole pump periods from 30 ns to about 180 ns after the step; overshoot: the largest excursion past
-* that line in the first 30 ns, as a share of the settled change; settling: the last time outside 2 % of it.
+* fitted from 30 ns to about 180 ns after the step, over whole pump periods where one fits: a period is 120-220
+* ns, so the window is one period or, where that is longer, 150 ns as it is (the line takes the ripple's slope; the
+* residual, floor_pct, is under 0.01 % of the step at out and 0.35-1.0 % at outd); overshoot: the largest
+* excursion past that line in the first 30 ns, as a share of the settled change; settling: the last time outside
+* 2 % of it.
 let i = 0
 foreach loop tia dummy
   if i eq 0
@@ -62,7 +67,10 @@ foreach loop tia dummy
   let pre = t0 - 100n
   meas tran base avg x from=$&pre to=$&t0
   let fit_from = t0 + 30n
-  let fit_to = fit_from + tp*floor(150n/tp)
+  let fit_to = fit_from + 150n
+  if tp < 150n
+    let fit_to = fit_from + tp*floor(150n/tp)
+  end
   * least squares with every sum from the same integration, so that the 0.65 V level cancels
   let tc = (fit_from + fit_to)/2
   let xs = x - base

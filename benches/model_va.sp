@@ -9,12 +9,12 @@ cloadn outn 0 150f
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 50 100k 3g
+ac dec 100 100k 1g
 let zt_re = real(v(outp) - v(outn))
 let zt_im = imag(v(outp) - v(outn))
 wrdata model_dark.ac zt_re zt_im
 alter iph dc = 5e-6
-ac dec 50 100k 3g
+ac dec 100 100k 1g
 let zt_re = real(v(outp) - v(outn))
 let zt_im = imag(v(outp) - v(outn))
 wrdata model_lit.ac zt_re zt_im

@@ -11,9 +11,11 @@ xdut iin outp outn ibias vdd 0 kotia
 .control
 save v(outp) v(outn) i(vdd) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vgu) v(xdut.xtop.vgs) v(xdut.xtop.xbuf.fdr) v(xdut.xtop.rbot) v(xdut.xtop.stop) v(xdut.xtop.din) v(xdut.outd)
 .include ../build/oxide/oxide_save.inc
-* Operating point: the end of a 16 us transient from power-up, so the pump and the tracking loop have settled.
-optran 0 0 0 1n 16u 0
-tran 20p 2.75u 0 20p
+* Operating point: the end of an 8 us transient from power-up. Twice that moved DCD 0.007-0.012 points and the
+* thin-oxide peak 2 mV at ss_hot and ss_cold (runs build/runs/prbs_s8_*, prbs_s16_*); a 100 ps cap on the step
+* in place of 20 ps moved DCD 0.008 points at tt and took half the time.
+optran 0 0 0 5n 8u 0
+tran 100p 2.75u 0 100p
 let vdiff = v(outp) - v(outn)
 meas tran offset_v avg vdiff from=0.1u to=0.29u
 meas tran idd_a avg i(vdd) from=1.1u to=2.75u

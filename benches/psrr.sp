@@ -13,7 +13,8 @@ iph iin 0 dc 0
 xdut iin outp outn ibias vdd 0 kotia
 .control
 save v(outp) v(outn)
-optran 0 0 0 1n 16u 0
+* settled 8 us from power-up: 16 us moved psrr_db 0.01 dB at ss_hot (runs build/runs/x_psrr_a/b_ss_hot)
+optran 0 0 0 5n 8u 0
 tran 0.5n 5u 0 0.5n
 * 1 MHz component over four whole periods, which also averages out the pump's ripple
 let vdiff = v(outp) - v(outn)

@@ -14,11 +14,11 @@ xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}
 xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}
 .control
 save v(iin) v(xdut.out) v(xdut.xtop.vgb) v(xdut.xtop.vpump) v(rcopy) v(xdut.xtop.din)
-* 12 us of settling: the tracking loop has brought vgfb within 6 mV of its end by then at ff_hot (0.3 % of
-* Vov); vref, which this bench does not use, takes longer. 10 us is not enough: err_pct rises 0.16 points at
-* ss_hot and ss_cold. The pump's edges, not the 2 ns cap, set the optran step (4 ns is no faster); 2 ns and a
-* 4 ns tran cap move err_pct by at most 0.012 points (ff_hot) and take 20-40 % off the CPU time.
-optran 0 0 0 2n 12u 0
+* 12 us of settling: 24 us moves err_pct 0.05 points at ss_hot (0.805 / 0.755 %) and 0.02 at ss_cold, 8 us
+* reads 2.06 % at ss_hot (Mfb's gate still 10-20 mV low there; runs build/runs/ratio_s8/s12/s24_*). With the
+* few-MHz pump the optran's 5 ns step cap, not the pump's edges, sets the step: 5 against 2 ns moved err_pct 0.0004
+* points at tt and took 40 % off the run.
+optran 0 0 0 5n 12u 0
 tran 1n 1.25u 0 4n
 let vfb = v(xdut.out) - v(iin)
 let vgs_fb = v(xdut.xtop.vgb) - v(iin)

@@ -16,8 +16,8 @@ iph iin 0 pwl(0 0 3u 0 3.02u 0.25u 6u 0.25u 6.02u 0.5u 9u 0.5u 9.02u 0.75u 12u 0
 xdut iin outp outn ibias vdd 0 kotia
 .control
 save v(outp) v(outn)
-* Quasi-static, as in the dc bench: the pump holds vgfb only while it runs; settled by a 16 us optran.
-optran 0 0 0 1n 16u 0
+* Quasi-static, as in the dc bench: the pump holds vgfb only while it runs; settled by a 12 us optran.
+optran 0 0 0 5n 12u 0
 tran 1n 123u 0 1n
 let vdiff = v(outp) - v(outn)
 let out_v = vector(41)

@@ -2,6 +2,10 @@ KOTIA input noise spectrum: .noise to the differential output, referred to the p
 .include ../cells/kotia.spice
 .include common.spice
 .param vdd=1.8
+* settling from power-up with the pump running, before the tone (the parked run adds the park edge's time)
+* 12 us, as the noise bench
+.param t_settle_s = 12u
+.csparam t_settle = {t_settle_s}
 iph iin 0 dc 5u ac 1
 * 0.2 uA at 1 MHz for the running circuit's Zt; transient only
 itone iin 0 dc 0 sin(0 0.2u 1meg)
@@ -13,33 +17,18 @@ xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd 
 * The noise bench's estimate at 5 uA of DC light, swept on to 1 GHz: linearised with the pump parked 0.15 us
 * after the park edge, the devices' noise taken as stationary. From 1 Hz so that scripts/sweeps.tcl can
 * integrate the specification's 1 Hz to 120 MHz band from the same spectrum. The transient that finds the
-* park edge also fits the running circuit's Zt at 1 MHz (1.2-2.2 us, as the noise bench).
-optran 0 0 0 1n 16u 0
+* park edge also gives the running circuit's Zt at 1 MHz (1.2-2.2 us, scripts/tone_fit.tcl, as the noise bench).
+optran 0 0 0 5n $&t_settle 0
 save v(outp) v(outn) v(park) v(vdd)
 tran 1n 2.3u 0 1n
 let vdiff = v(outp) - v(outn)
-let tau = time - 1.7e-6
-let odd = sin(2*pi*1e6*tau)
-let v_tau = vdiff*tau
-let tau_sq = tau^2
-let v_odd = vdiff*odd
-let v_even = vdiff*cos(2*pi*1e6*tau)
-let tau_odd = tau*odd
-meas tran vtau_int integ v_tau from=1.2u to=2.2u
-meas tran tau2_int integ tau_sq from=1.2u to=2.2u
-meas tran vodd_int integ v_odd from=1.2u to=2.2u
-meas tran veven_int integ v_even from=1.2u to=2.2u
-meas tran tauodd_int integ tau_odd from=1.2u to=2.2u
-let amp_odd = (tau2_int*vodd_int - tauodd_int*vtau_int)/(tau2_int*0.5e-6 - tauodd_int^2)
-let amp_even = veven_int/0.5e-6
-let zt_tran_kohm = sqrt(amp_odd^2 + amp_even^2)/0.2e-6/1000
-set zt_tran = "$&zt_tran_kohm"
+wrdata tone_lit.dat vdiff
 let park_half = v(vdd)[0]/2
 meas tran t_park when v(park)=park_half rise=1
-let t_freeze = 16e-6 + t_park + 0.15e-6
+let t_freeze = t_settle + t_park + 0.15e-6
 * .noise needs every node saved
 delete all
-optran 0 0 0 1n $&t_freeze 0
+optran 0 0 0 5n $&t_freeze 0
 noise v(outp,outn) iph dec 20 1 1g
 * the current plot holds the integrated noise, the one before it the spectra
 let in_rms_1g_na = inoise_total*1e9
@@ -51,12 +40,11 @@ while frequency[k] < 0.999e6
   let k = k + 1
 end
 let zt_frozen_kohm = zt_frozen[k]/1000
-let zt_err_pct = 100*abs(zt_frozen_kohm/$zt_tran - 1)
+echo "* error_name tone_name wave from to amplitude linear_kohm tone_hz" > tone_checks.txt
+echo "zt_err_pct zt_tran_kohm tone_lit.dat 1.2e-6 2.2e-6 0.2e-6 $&zt_frozen_kohm 1e6" >> tone_checks.txt
 set wr_singlescale
 set wr_vecnames
 wrdata noise.dat inoise_spectrum onoise_spectrum
-echo "zt_tran_kohm = $zt_tran"
 echo "zt_frozen_kohm = $&zt_frozen_kohm"
-echo "zt_err_pct = $&zt_err_pct"
 .endc
 .end

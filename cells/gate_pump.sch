@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
-* gate_pump: current-starved ring oscillator and cross-coupled MIM voltage doubler;
-* vpump (about 2 vdd) supplies track_ota, ibn sinks the 10 uA bias from bias_gen; park high stops the pump.
+* gate_pump: current-starved ring oscillator (4.6-8.3 MHz) and cross-coupled MIM voltage doubler, clamped;
+* vpump (2.69-3.25 V) supplies track_ota and gate_buf, ibn sinks the 10 uA bias from bias_gen; park high stops the pump.
 }
 G {}
 K {}
@@ -12,7 +12,7 @@ C {iopin.sym} 0 -660 0 0 {name=p2 lab=ibn}
 C {iopin.sym} 0 -620 0 0 {name=p3 lab=vdd}
 C {iopin.sym} 0 -580 0 0 {name=p4 lab=vss}
 C {iopin.sym} 0 -540 0 0 {name=p5 lab=park}
-T {gate_pump: vpump = about 2 vdd for track_ota, from a current-starved ring and a cross-coupled MIM doubler} -20 -1020 0 0 0.45 0.45 {}
+T {gate_pump: vpump, vdd + 1.1-1.3 V, for track_ota and gate_buf, from a current-starved ring, a cross-coupled MIM doubler and a clamp} -20 -1020 0 0 0.45 0.45 {}
 T {Thin-oxide devices only in the bias and starving legs, whose nodes stay inside the rails. Every device on a ring, logic
 or driver node is g5v0d10v5: those nodes overshoot the rails by Miller coupling, which at vdd = 1.98 V would put a
 thin-oxide device past its 1.98 V limit.} -20 -950 0 0 0.3 0.3 {}
@@ -80,7 +80,8 @@ C {lab_pin.sym} 460 -300 0 1 {name=l10 sig_type=std_logic lab=vss}
 N 440 -270 440 -250 {lab=vss}
 C {lab_pin.sym} 440 -250 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {Three-stage current-starved ring r0 -> r1 -> r2 -> r0. C10 ties r0 to vdd, C11 and C12 load r1, r2 alike:
-with every node at 0 and vdd up, r0 starts high and the rest low, so the ring never sits at its trip point} 760 -640 0 0 0.3 0.3 {}
+with every node at 0 and vdd up, r0 starts high and the rest low, so the ring never sits at its trip point.
+C10-C12 about 80 fF: 4.6-8.3 MHz over the corners (6.9 at tt), few edges for the simulator's time step} 760 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -480 0 0 {name=M10
 L=1
 W=5
@@ -162,7 +163,7 @@ N 780 -120 800 -120 {lab=vss}
 C {lab_pin.sym} 800 -120 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 780 -90 780 -70 {lab=vss}
 C {lab_pin.sym} 780 -70 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 100 0 0 {name=C10 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 100 0 0 {name=C10 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
 N 870 70 870 50 {lab=vdd}
 C {lab_pin.sym} 870 50 0 1 {name=l25 sig_type=std_logic lab=vdd}
 N 870 130 870 150 {lab=r0}
@@ -248,7 +249,7 @@ N 1020 -120 1040 -120 {lab=vss}
 C {lab_pin.sym} 1040 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
 N 1020 -90 1020 -70 {lab=vss}
 C {lab_pin.sym} 1020 -70 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 100 0 0 {name=C11 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 100 0 0 {name=C11 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
 N 1110 70 1110 50 {lab=r1}
 C {lab_pin.sym} 1110 50 0 1 {name=l40 sig_type=std_logic lab=r1}
 N 1110 130 1110 150 {lab=vss}
@@ -334,7 +335,7 @@ N 1260 -120 1280 -120 {lab=vss}
 C {lab_pin.sym} 1280 -120 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 1260 -90 1260 -70 {lab=vss}
 C {lab_pin.sym} 1260 -70 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 100 0 0 {name=C12 model=cap_mim_m3_1 W=2 L=1.93 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 100 0 0 {name=C12 model=cap_mim_m3_1 W=6.3 L=6.28 MF=1 spiceprefix=X}
 N 1350 70 1350 50 {lab=r2}
 C {lab_pin.sym} 1350 50 0 1 {name=l55 sig_type=std_logic lab=r2}
 N 1350 130 1350 150 {lab=vss}
@@ -695,7 +696,9 @@ C {lab_pin.sym} 3320 -360 0 1 {name=l111 sig_type=std_logic lab=vss}
 N 3300 -330 3300 -310 {lab=vss}
 C {lab_pin.sym} 3300 -310 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {Cross-coupled doubler: fa, fb swing vdd .. 2 vdd; PMOS wells at vpump;
-MIM top plates (c0) on the pumped nodes, bottom plates on the drivers} 3500 -640 0 0 0.3 0.3 {}
+MIM top plates (c0) on the pumped nodes, bottom plates on the drivers.
+C1, C2 4 pF each: 1/(2 f C) about 20 kOhm at 6 MHz, so vpump's one-period mean is within 10 mV of its end 2.6 us
+after power-up at tt, 3.7 us at ss_hot, where the OTA draws its tail twice until it has slewed vgfb} 3500 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -480 0 0 {name=M40
 L=0.5
 W=4
@@ -737,7 +740,7 @@ N 3520 -360 3540 -360 {lab=vss}
 C {lab_pin.sym} 3540 -360 0 1 {name=l118 sig_type=std_logic lab=vss}
 N 3520 -330 3520 -310 {lab=vdd}
 C {lab_pin.sym} 3520 -310 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 -420 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 -420 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X}
 N 3720 -450 3720 -470 {lab=fa}
 C {lab_pin.sym} 3720 -470 0 1 {name=l120 sig_type=std_logic lab=fa}
 N 3720 -390 3720 -370 {lab=clka}
@@ -783,7 +786,7 @@ N 3960 -360 3980 -360 {lab=vss}
 C {lab_pin.sym} 3980 -360 0 1 {name=l127 sig_type=std_logic lab=vss}
 N 3960 -330 3960 -310 {lab=vdd}
 C {lab_pin.sym} 3960 -310 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 -420 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 -420 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X}
 N 4160 -450 4160 -470 {lab=fb}
 C {lab_pin.sym} 4160 -470 0 1 {name=l129 sig_type=std_logic lab=fb}
 N 4160 -390 4160 -370 {lab=clkb}
@@ -814,12 +817,37 @@ C {lab_pin.sym} 4720 -390 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {Mbleed: 0.1-0.3 uA from vpraw to vdd (5 V PMOS, W/L 1/48, gate on vdd): the pumped node has a DC path when the
 pump stops, and a defined level in every linearised bench, where the frozen doubler leaves it floating} 4640 -560 0 0 0.2 0.2 {}
 T {Ripple filter} 4900 -640 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 4960 -480 0 0 {name=Rf W=0.35 L=108 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 4960 -480 0 0 {name=Rf W=0.35 L=22 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 4960 -510 0 0 {name=l137 sig_type=std_logic lab=vpraw}
 C {lab_pin.sym} 4960 -450 0 0 {name=l138 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 4940 -480 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5160 -420 0 0 {name=Cfl model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} 5160 -450 0 1 {name=l140 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 5160 -390 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {Rf, Cfl: 100 kOhm and 2 pF, 0.8 MHz: the OTA's rail sees the doubler's 30-50 MHz ripple 35 dB down, and the
-OTA's 3 uA drops 0.3 V; in a linearised bench they keep the frozen ring's edge out of the tracking loop} 4900 -300 0 0 0.2 0.2 {}
+T {Rf, Cfl: 20 kOhm and 2 pF, 4 MHz: Rf drops 0.1 V of the OTA's and gate_buf's 5.5 uA. vpump keeps 10-23 mV p-p of
+the doubler's 9-17 MHz ripple; fb_gate's bootstrap keeps it off Mfb's gate (3-60 uV at vgb), and the output tone
+stays under 3 uV (twice the reservoir and filter halve the ripple and leave the tone as it is).
+In a linearised bench they keep the frozen ring's edge out of the tracking loop} 4900 -300 0 0 0.2 0.2 {}
+T {Clamp} 5360 -640 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 -420 0 0 {name=Mclamp
+L=8
+W=144
+nf=8
+mult=1
+ad=20.88
+pd=146.32
+as=26.1
+ps=182.9
+nrd=0.002014 nrs=0.002014
+sa=0 sb=0 sd=0
+model=pfet_g5v0d10v5
+spiceprefix=X}
+C {lab_pin.sym} 5380 -420 0 0 {name=l146 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5420 -450 0 1 {name=l147 sig_type=std_logic lab=vpump}
+C {lab_pin.sym} 5420 -420 0 1 {name=l148 sig_type=std_logic lab=vpump}
+C {lab_pin.sym} 5420 -390 0 1 {name=l149 sig_type=std_logic lab=vss}
+T {Mclamp: vpump at most vdd + Vsg; it takes what the doubler gives beyond that (the most at ff corners).
+gate_buf's thin-oxide MNf hangs from vpump by its L 8 PMOS diode (Vsg 1.2-1.4 V at 0.5 uA): Mclamp is the same device
+and L at 72 times its W/L, so at its clamp current its Vsg is under the diode's and MNf's drain stays under vdd at
+every corner, 1.86 V at most (ff_cold, ff_hot); 2.36 V at ff_cold unclamped. L 8 matches the diode's Vt; W 144 sets
+the margin (W 72: 1.945 V at ff_hot). vpump 2.69 V at ss_hot, 2.86 ss_cold, 2.98 tt, 3.25 ff_cold, 3.08 ff_hot} 5360 -200 0 0 0.2 0.2 {}

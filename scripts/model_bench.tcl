@@ -1,6 +1,6 @@
 # KOTIA model bench (a signoff command bench): block runs of tia_core, tia_dummy and out_stage, the fit, the
-# Verilog-A model in ngspice, and unless -fit_only the model and the whole TIA on transistors through the same
-# deck (benches/ac.sp) to compare.
+# Verilog-A model in ngspice, and unless -fit_only the whole TIA on transistors (benches/ac.sp) to compare, both
+# bandwidths read from an .ac on the same grid.
 # Prints "name = value" figures; exits non-zero when a run or the fit fails.
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts model_fit.tcl]
@@ -10,7 +10,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} { puts stderr "model bench: $name is not set (run it from signoff)"; exit 1 }
 }
 set dir $env(SIGNOFF_DIR)
-set tones_mhz {1 50 100 125 150 175 200 250 300 400}
 
 # Writes deck NAME.sp in the run folder (header, leaf netlists, parameters, the body of benches/BODY with its
 # includes made absolute, the corner's vdd last, as signoff's own decks have it), runs ngspice, and returns
@@ -113,7 +112,7 @@ if {[catch {exec openvaf [file join $root model kotia.va] -o kotia.osdi > openva
 set model [run_deck model model_va.sp {} {model_dark.ac model_lit.ac}]
 foreach state {dark lit} {
     set rows [model_fit::read_table model_$state.ac 3]
-    set tones [lmap f $tones_mhz {list $f [model_fit::at $rows [expr {$f*1e6}]]}]
+    set tones [model_fit::curve_tones $rows 1e6]
     set zt_model($state) [expr {[lindex $tones 0 1]/1000}]
     set bw_model($state) [model_fit::bw_from_tones $tones]
     figure zt_${state}_kohm $zt_model($state)
@@ -122,25 +121,10 @@ foreach state {dark lit} {
 figure noise_lit_na [expr {1e9*[one $model in_lit_rms]}]
 if {$fit_only} exit
 
-# 5. The model through the ac bench's own deck (its tones in a transient and its reading), so that the two
-# bandwidths compared are read alike: that reading sits 3-4 % above the AC response at tt, on the model and on
-# the transistors alike (doc/model.md).
-set swap [list {^xdut\s.*} "nkotia iin outp outn 0 kotia_fit" \
-    {^\.include\s+"?\.\./cells/kotia\.spice"?\s*$} ".include [file join $dir kotia_model.spice]" \
-    {zt_tones\.dat} model_tones.dat]
-set model_tones [run_deck model_tones ac.sp {} {model_tones.dat} $swap]
-if {[dict get $model_tones light_ua] ne {0 5}} { error "model bench: the model's run printed lights [dict get $model_tones light_ua]" }
-foreach state {dark lit} i {0 1} {
-    set tones_zt($state) [lindex [dict get $model_tones zt_kohm] $i]
-    set tones_bw($state) [lindex [dict get $model_tones bw_mhz] $i]
-    if {![string is double -strict $tones_bw($state)] || $tones_bw($state) <= 0} {
-        error "model bench: the model's $state bandwidth through the ac deck is '$tones_bw($state)'"
-    }
-    figure tones_zt_${state}_kohm $tones_zt($state)
-    figure tones_bw_${state}_mhz $tones_bw($state)
-}
-
-# 6. The whole TIA on transistors at this corner: the ac bench's deck, both states.
+# 5. The whole TIA on transistors at this corner: the ac bench's deck, both states, its bandwidth read from its
+# .ac on the same grid and by the same rule as the model's above. (The model itself is not run through that
+# deck: after an optran ngspice keeps the integration conductance of the model's ddt() terms in its AC, as it does
+# a diode's, and the model's .ac there read Zt at half its value; design notes.)
 set tia [run_deck tia ac.sp {} {zt_tones.dat}]
 set lights [dict get $tia light_ua]
 if {[llength $lights] != 2 || [lindex $lights 0] != 0} { error "model bench: the transistor run printed lights $lights" }
@@ -151,7 +135,7 @@ foreach state {dark lit} i {0 1} {
     if {![string is double -strict $bw_tia] || $bw_tia <= 0} { error "model bench: the transistors' $state bandwidth is '$bw_tia'" }
     figure tia_zt_${state}_kohm $zt_tia
     figure tia_bw_${state}_mhz $bw_tia
-    figure bw_err_${state}_pct [model_fit::worst_err_pct [list [list $tones_bw($state) $bw_tia]]]
-    lappend pairs [list $tones_bw($state) $bw_tia]
+    figure bw_err_${state}_pct [model_fit::worst_err_pct [list [list $bw_model($state) $bw_tia]]]
+    lappend pairs [list $bw_model($state) $bw_tia]
 }
 figure bw_err_pct [model_fit::worst_err_pct $pairs]

@@ -252,6 +252,19 @@ proc model_fit::bw_from_tones {tones} {
     error "model fit: no tone falls 3 dB below the first"
 }
 
+# A fine AC table {f re im} as the ac bench reads it: tones {f_MHz |Zt|} from the grid's first point at or above
+# f_from on, for bw_from_tones (on 100 points a decade its dB-against-log-f interpolation and the bench's
+# linear one differ by under 0.01 %).
+proc model_fit::curve_tones {rows f_from} {
+    set tones {}
+    foreach row $rows {
+        if {[lindex $row 0] < 0.999*$f_from} continue
+        lappend tones [list [expr {[lindex $row 0]/1e6}] [mag $row]]
+    }
+    if {[llength $tones] < 2} { error "model fit: the table holds under two points from $f_from Hz" }
+    return $tones
+}
+
 # The largest |model - transistors| / transistors, in %, over pairs {model transistors}.
 proc model_fit::worst_err_pct {pairs} {
     set worst {}

@@ -1,4 +1,4 @@
-# Datasheet curves: |Zt| against frequency at every corner (transistors' tones and the model's AC) and the PRBS7
+# Datasheet curves: |Zt| against frequency at every corner (transistors' and the model's AC) and the PRBS7
 # eye at tt, from a signoff run folder (make plots); writes the gnuplot scripts there and the PNGs into OUTFOLDER.
 proc fail {message} { puts stderr "plots: $message"; exit 1 }
 if {[llength $argv] != 2} { fail "usage: tclsh scripts/plots.tcl RUNFOLDER OUTFOLDER" }
@@ -6,7 +6,8 @@ lassign $argv run out
 file mkdir $out
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
-# zt_tones.dat, written by the ac bench: DC light in uA, tone in MHz, Zt in kOhm; dark solid, lit dashed
+# zt_tones.dat, written by the ac bench: DC light in uA, frequency in MHz, Zt in kOhm (the parked circuit's .ac, 100
+# points a decade, plotted every tenth); dark solid, lit dashed
 set curves {}
 set colour 1
 foreach corner $corners {
@@ -20,9 +21,9 @@ foreach corner $corners {
         if {[lindex $line 0] ni $lights} { lappend lights [lindex $line 0] }
     }
     close $stream
-    if {[llength $lights] != 2} { fail "$data: tones for [llength $lights] light levels, not 2" }
-    lappend curves "'$data' using 2:(\$1 == 0 ? \$3 : 1/0) with points pt 7 ps 0.8 lc $colour title '$corner dark'"
-    lappend curves "'$data' using 2:(\$1 > 0 ? \$3 : 1/0) with points pt 6 ps 0.8 lc $colour title '$corner 5 uA'"
+    if {[llength $lights] != 2} { fail "$data: curves for [llength $lights] light levels, not 2" }
+    lappend curves "'$data' using 2:(\$1 == 0 ? \$3 : 1/0) every 10 with points pt 7 ps 0.8 lc $colour title '$corner dark'"
+    lappend curves "'$data' using 2:(\$1 > 0 ? \$3 : 1/0) every 10 with points pt 6 ps 0.8 lc $colour title '$corner 5 uA'"
     # the model bench's AC of the Verilog-A model at the same corner: frequency, Re and Im of Zt in Ohm
     foreach state {dark lit} dash {1 2} {
         set model [file join $run spec model $corner model_$state.ac]
@@ -40,7 +41,7 @@ set xlabel 'frequency (MHz)'
 set ylabel '|Zt| (kOhm)'
 set grid
 set key bottom left font ',8'
-set title \"KOTIA |Zt|, 0.5 pF photodiode\\npoints: transistors, tia_core extracted (ac bench); lines: model (solid dark, dashed 5 uA)\"
+set title \"KOTIA |Zt|, 0.5 pF photodiode\\npoints: transistors' .ac, pump parked, tia_core extracted (ac bench); lines: model (solid dark, dashed 5 uA)\"
 plot [join $curves {, }]"
 close $script
 

@@ -159,6 +159,30 @@ test tones-1.2 {no tone 3 dB down fails} -body {
     model_fit::bw_from_tones {{1 20e3} {50 19e3} {100 18e3}}
 } -returnCodes error -match glob -result {*no tone falls*}
 
+test curve-1.0 {a fine AC table: tones from its 1 MHz point on, a one-pole 150 MHz reads 150 MHz} -body {
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {1e5*10**($k/100.0)}]
+        lappend rows [list $f [expr {20e3/(1 + ($f/150e6)**2)}] [expr {-20e3*($f/150e6)/(1 + ($f/150e6)**2)}]]
+    }
+    set tones [model_fit::curve_tones $rows 1e6]
+    list [within [lindex $tones 0 0] 1 1e-9] [within [lindex $tones 0 1] [expr {20e3/sqrt(1 + (1/150.0)**2)}] 1e-9] \
+        [within [model_fit::bw_from_tones $tones] 150 0.001]
+} -result {1 1 1}
+
+test curve-1.1 {a pole at twice the frequency reads twice the bandwidth} -body {
+    set rows {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {1e5*10**($k/100.0)}]
+        lappend rows [list $f [expr {20e3/(1 + ($f/300e6)**2)}] [expr {-20e3*($f/300e6)/(1 + ($f/300e6)**2)}]]
+    }
+    within [model_fit::bw_from_tones [model_fit::curve_tones $rows 1e6]] 300 0.001
+} -result 1
+
+test curve-1.2 {a table that ends below the reference frequency fails} -body {
+    model_fit::curve_tones {{1e5 20e3 0} {2e5 20e3 0} {5e5 20e3 0}} 1e6
+} -returnCodes error -match glob -result {*under two points*}
+
 # ---- the worst of two errors -------------------------------------------------
 
 test worst-1.0 {the larger error is picked whichever state holds it} -body {

@@ -563,3 +563,82 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   conducted current (diode current less its charging current) is 0.15 pA. startup with diodes against capacitors:
   1.2582 / 1.2582 % (tt), 2.587 / 2.583 (ss_cold), 2.364 / 2.334 (ss_hot), 0.247 / 0.253 (ff_cold), 1.003 / 1.004
   (ff_hot); oxide the same within 1 mV. No junction conducts; the capacitors stand.
+
+## The 45 MHz pump set the simulator's step everywhere
+- Symptom: the ratio bench at tt took 48 s, 94,756 Newton iterations, most of them in its 12 us settling transient
+  (about 7,000 a simulated us); every bench runs the pump, and the sign-off run cost about 34,600 CPU-seconds.
+- Cause: gate_pump's ring ran at 38-50 MHz, and each of its edges forces a few small time steps.
+- Fix: the ring's capacitors from 2 x 2 to 6.3 x 6.3 um (4.6-8.3 MHz over the corners, 6.9 MHz at tt); the flying
+  capacitors four times larger (4 pF each) and the filter resistor Rf from 98 to 20 kOhm, so the pump is stiffer at a
+  tenth of the clock; the benches' settling optrans at a 5 ns step cap. The ratio bench at tt: 17,420 iterations
+  (5 ns cap) against 94,756, err_pct 0.0519 % against 0.0771 % (a helper's runs, before_ratio_tt, ratio_cap5). MIM in
+  the pump 5,927 um2 against 2,916.
+- Met on the way, each fixed in this design:
+  - A stiffer doubler lifts vpump with 2 vdd at every corner: at ff_cold it would have put gate_buf's bias leg
+    (nfd, a Vsg under vpump) at 2.36 V, and the ss_hot and ff_cold rails cannot be moved apart by sizing alone.
+    Mclamp (5 V PMOS W 144 L 8, nf 8, gate on vdd) holds vpump at vdd + Vsg: 2.69 V at ss_hot (2.51 V before, so
+    gate_buf keeps 0.41 V of headroom there, 0.24 V before), 2.86 V ss_cold, 2.98 V tt, 3.25 V ff_cold, 3.08 V
+    ff_hot. With W 72 ss_hot had 2.74 V but ff_hot 1.945 V on the bias leg; since then gate_buf's cascode holds that
+    leg under vdd anyway (the note "gate_buf's bias leg stood at 1.96 V on a thin oxide").
+  - At ss_hot vpump sits 30-40 mV low until about 3.7 us: while the OTA slews Cc it draws its tail twice through
+    about 13 kOhm of pump output. Not fixed in the pump (it would need four times the flying capacitance); the
+    TIA's own settling is longer anyway (the note "The power-up could not be brought to 5 us").
+  - vpump carries 10-23 mV p-p of ripple at the slower clock (0.5-1.5 mV before); Cboot and the dividers keep it
+    off Mfb's gate (16-56 uV at vgb) and the output's tone is 0.7-2.6 uV p-p at every corner, dark and lit (row
+    pump_tone, 100 uV; a reservoir and filter twice as large halved the ripple and left the tone the same).
+  - The first tone runs read 0.36-0.9 mV: after 6 us vgfb and vgb still curve, which a window's linear trend does
+    not remove. The pump_tone bench settles 12 us dark and 16 us lit; twice that moved the tone at most 2.4 uV
+    (ss_cold, lit), so the figure is good to a few uV.
+  - A helper's scratch decks run by plain ngspice read err_pct 0.52 % against signoff's 0.077 %: they lacked
+    signoff's start-up settings (ngbehavior=hsa); runs made with them agree with signoff's.
+
+## The ten-tone ac bench read Zt low and a peaking that was not there
+- Symptom: on one netlist, the ac bench's ten simultaneous 0.2 uA tones read Zt at 1 MHz 1.6-2.2 % under every
+  other reading (15.96 against 16.31-16.33 kOhm at ff_cold), which raised its bandwidth and gave 0.14 dB of peaking
+  at ff_cold, just 20 log(16.22 / 15.96) of the 50 MHz tone over the low 1 MHz one (a helper's runs old_ac_ff_cold,
+  oldone_ac_ff_cold, new3_ac_ff_cold).
+- Cause: 2 uA peak of tones at once; the same deck with the 1 MHz tone alone agrees with the .ac.
+- Fix: Zt, bandwidth and peaking from an .ac of the parked circuit at 100 points a decade, confirmed in the same
+  deck by the running circuit's tones at 1 MHz and at the whole MHz nearest the -3 dB frequency (rows linear_ac_zt
+  and linear_ac_bw, 3 %); the tone fit is scripts/tone_fit.tcl, shared with noise and stability.
+- Also: the dark .ac at Mfb's Vds = 0 read 4.2 % under the running circuit at the -3 dB tone (ss_hot), since BSIM4
+  differs on the two sides of Vds = 0 and an .ac takes one while a tone swings across both; the dark figure is the
+  mean of .ac runs at 1 nA of light either way (0.06 % afterwards).
+
+## A ramp up and down did not cancel the dc bench's lag
+- Symptom: a 0-10-0 uA ramp averaged at equal current read the 0-5 uA linearity 0.58 points (1 uA/us) and 0.19
+  points (0.5 uA/us) above the 0.1 uA/us ramp's 2.39 % at ss_cold (a helper's runs new_dc_ss_cold, dc_r05_ss_cold).
+- Cause: the up-down difference grows from 1 mV at 1 uA to 30 mV at 8-9 uA, near Mfb's DC saturation: the lag is
+  not odd in the ramp's rate.
+- Fix: one ramp at 0.2 uA/us (51 us of transient against 101): 2.333 / 4.296 % at ss_cold against 2.391 / 4.416
+  (0-5 / 0-10 uA) on the same netlist, within a tenth of each row's margin, and on the optimistic side by the
+  earlier rates' trend (0.2 / 0.1 / 0.05 uA/us read 2.33 / 2.39 / 2.43 %).
+- Also tried: both TIA loops' Tian probes driven in one pair of AC runs read 79.2 and 74.7 degrees at ff_cold
+  against 76.0 and 79.8 apart; the loops couple, so each keeps its pair. The tracking loop's cut drives only
+  gate_buf's gate, so its voltage run alone is its loop gain (within 0.17 degrees of Tian's pair).
+
+## The TIA loop steps read nothing with the slower pump
+- Symptom: loop_steps printed tia_overshoot_pct and dummy_overshoot_pct empty at ss_hot, tt and ss_cold (lead's
+  runs build/runs/x_loop_steps_*), where the tracking loop's figures came out.
+- Cause: their settled line is fitted over whole pump periods within 150 ns after the step; a 6 MHz period is 165
+  ns, so the window held none and the fit divided by zero.
+- Fix: one period, or 150 ns as it is where a period is longer; the residual from the line (floor_pct) is under
+  0.01 % of the step at out and 0.35-1.0 % at outd, the dummy's pump ripple. Also: 8 us of settling left the tracking
+  loop drifting 6 %/us of its step at ss_hot, which the bench reads as failed; it settles 12 us (24 us moved every
+  overshoot under 0.7 points).
+
+## The model read half its Zt through the new ac deck
+- Symptom: the model bench's run of the model through the ac bench's deck read Zt 9.68 kOhm dark and 1.89 kOhm lit at
+  tt, where the model's own .ac at a DC point reads 19.98 and 20.61 (run build/runs/v1_model_tt).
+- Cause: the new ac deck takes the .ac after an optran, and ngspice keeps the integration conductance of the model's
+  ddt() terms in the AC, as it does a diode's (the note "The linearisation's error traced to the junction diodes");
+  the transistors' charges are not upset (rows linear_ac_zt and linear_ac_bw hold the .ac to the tones).
+- Fix: the model bench reads the model's bandwidth from its own .ac at a DC point on the ac bench's grid (100 points
+  a decade, 100 kHz-1 GHz, from its 1 MHz point) and no longer runs the model through the ac deck.
+
+## The ratio at 8 us of settling
+- Symptom: with the lighter pump, the ratio bench read 2.06 % at ss_hot after 8 us of settling, 0.80 % after 12
+  and 0.75 % after 24 (lead's runs build/runs/ratio_s8/s12/s24_ss_hot).
+- Cause: Mfb's gate is still 10-20 mV under its end at 8 us at ss_hot (a 0.9 V overdrive), the tracking loop's
+  71-75 kHz crossover there.
+- Fix: none to the circuit (the note "The power-up could not be brought to 5 us"); the ratio bench settles 12 us.
