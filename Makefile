@@ -7,7 +7,7 @@ LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup
 all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -64,6 +64,10 @@ prbs-tt: all
 	@started=$$(date +%s); signoff sim $(CONFIG) prbs --corner tt --out build/prbs-tt || exit 1; \
 	grep -q 'extracted by Magic' build/prbs-tt/netlists/tia_core.spice || { echo "prbs-tt: tia_core did not run from its layout"; exit 1; }; \
 	echo "prbs-tt: tia_core from its extracted layout (build/prbs-tt/netlists/tia_core.spice), the other leaves schematic; $$(( $$(date +%s) - started )) s"
+
+# Datasheet: the power-up time to 0.1 % and 1 % of the settled feedback ratio at the five corners (no row reads it).
+powerup: all
+	signoff sim $(CONFIG) powerup --samples 0 --out build/powerup
 
 signoff: all
 	signoff run $(CONFIG)

@@ -19,6 +19,9 @@ xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd 
 * the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
 .include park_drive.spice
 .control
+* The running circuit's tones confirm the .ac in this deck (rows linear_ac_zt and linear_ac_bw); the model bench,
+* which reads only the .ac's bandwidth, runs the deck with this at 0.
+set confirm_tones = 1
 * zt_tones.dat holds the .ac's curve for the datasheet: light in uA, frequency in MHz, Zt in kOhm;
 * tone_checks.txt the tones for scripts/tone_fit.tcl, which prints each tone's Zt and its difference from the .ac.
 echo "* light_ua freq_mhz zt_kohm" > zt_tones.dat
@@ -94,14 +97,17 @@ foreach light 0 5e-6
     echo "peaking_lit_db = $&peaking_db"
   end
   * Running: the settling, then both tones fitted together over 0.2-1.2 us with the window's mean and linear
-  * trend (scripts/tone_fit.tcl).
-  alter @iph_near[sin] = [ 0 0.2e-6 $f_near ]
-  optran 0 0 0 5n $&t_settle 0
-  tran 50p 1.2u 0 50p
-  let vdiff = v(outp) - v(outn)
-  wrdata $wave vdiff
-  echo "zt_confirm_pct zt_tone_kohm $wave 0.2e-6 1.2e-6 0.2e-6 $zt_1m 1e6 $f_near" >> tone_checks.txt
-  echo "bw_confirm_pct zt_near_tone_kohm $wave 0.2e-6 1.2e-6 0.2e-6 $zt_near $f_near 1e6" >> tone_checks.txt
+  * trend (scripts/tone_fit.tcl). A 100 ps step cap in place of 50 ps moved the two differences under 0.04 points
+  * at ss_cold and ss_hot (runs build/runs/w_x_ac100_*).
+  if $confirm_tones = 1
+    alter @iph_near[sin] = [ 0 0.2e-6 $f_near ]
+    optran 0 0 0 5n $&t_settle 0
+    tran 100p 1.2u 0 100p
+    let vdiff = v(outp) - v(outn)
+    wrdata $wave vdiff
+    echo "zt_confirm_pct zt_tone_kohm $wave 0.2e-6 1.2e-6 0.2e-6 $zt_1m 1e6 $f_near" >> tone_checks.txt
+    echo "bw_confirm_pct zt_near_tone_kohm $wave 0.2e-6 1.2e-6 0.2e-6 $zt_near $f_near 1e6" >> tone_checks.txt
+  end
 end
 .endc
 .end

@@ -22,7 +22,9 @@ xdut iin outp outn ibias vdd 0 kotia
 save v(outp) v(outn)
 * the pump's edges set the step
 optran 0 0 0 5n $&t_settle 0
-tran 2n $&t_stop 0 4n
+* the step capped at 10 ns: against 4 ns lin_dev_pct moved 0.0007 points at tt and under 0.0001 at ss_cold (runs
+* build/runs/u_x_dc10_*)
+tran 2n $&t_stop 0 10n
 let vdiff = v(outp) - v(outn)
 * sampled every 0.025 uA: 201 points over 0-5 uA (the specification's range), 401 over 0-10 uA (the PRBS's)
 let level_ua = vector(401)*0.025

@@ -16,7 +16,9 @@ vs_dummy fbd outd pwl(0 0 16.25u 0 16.25005u 5m)
 .control
 save v(out) v(outd) v(vota) v(xdut.xpump.clka)
 * Breakpoints every 100 ps for 20 ns after each TIA edge hold the time step under the 1-3 ns hump; with only the
-* 1 ns cap, tia_overshoot_pct read 3.44 % at tt against 3.22 % on a 100 or 50 ps grid.
+* 1 ns cap, tia_overshoot_pct read 3.44 % at tt against 3.22 % on a 100 or 50 ps grid. Elsewhere the step is capped
+* at 5 ns (the tracking loop is read on a 1 ns grid by interpolation): against a 1 ns cap the overshoots moved at
+* most 0.41 points (the dummy's, whose output carries the pump's ripple; runs build/runs/w_loop_steps_*).
 let starts = vector(2)
 let starts[0] = 16u
 let starts[1] = 16.25u
@@ -44,7 +46,7 @@ end
 * 12 us of settling ahead of the tracking step at 2 us: 8 us left the loop drifting 6 %/us of the step at ss_hot
 * (read as failed); 24 us moved the overshoots at most 0.7 points (dummy, ss_hot; runs build/runs/z_loop_steps_*)
 optran 0 0 0 5n 12u 0
-tran 1n 16.45u 0 1n
+tran 1n 16.45u 0 5n
 * The pump's clock period: the averages below run over whole periods of it.
 meas tran clk_ten trig v(xdut.xpump.clka) val=0.8 rise=2 targ v(xdut.xpump.clka) val=0.8 rise=12
 let tp = clk_ten/10

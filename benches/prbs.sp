@@ -13,7 +13,8 @@ save v(outp) v(outn) i(vdd) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(x
 .include ../build/oxide/oxide_save.inc
 * Operating point: the end of an 8 us transient from power-up. Twice that moved DCD 0.007-0.012 points and the
 * thin-oxide peak 2 mV at ss_hot and ss_cold (runs build/runs/prbs_s8_*, prbs_s16_*); a 100 ps cap on the step
-* in place of 20 ps moved DCD 0.008 points at tt and took half the time.
+* in place of 20 ps moved DCD 0.031 points at ss_cold (run build/runs/prbs20p_s8_ss_cold) and 0.008 at tt (on a
+* stand-in pump), and takes about half the time.
 optran 0 0 0 5n 8u 0
 tran 100p 2.75u 0 100p
 let vdiff = v(outp) - v(outn)

@@ -125,7 +125,7 @@ if {$fit_only} exit
 # .ac on the same grid and by the same rule as the model's above. (The model itself is not run through that
 # deck: after an optran ngspice keeps the integration conductance of the model's ddt() terms in its AC, as it does
 # a diode's, and the model's .ac there read Zt at half its value; design notes.)
-set tia [run_deck tia ac.sp {} {zt_tones.dat}]
+set tia [run_deck tia ac.sp {} {zt_tones.dat} {{^set confirm_tones = 1$} {set confirm_tones = 0}}]
 set lights [dict get $tia light_ua]
 if {[llength $lights] != 2 || [lindex $lights 0] != 0} { error "model bench: the transistor run printed lights $lights" }
 set pairs {}

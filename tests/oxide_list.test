@@ -138,6 +138,9 @@ test main-1.4 {the project's netlists (make netlists first): the feedback device
         xdut.xtop.xbuf.xmpf} { expr {$want in $paths} }
 } -result {1 1 1 1 1}
 
-file delete -force {*}[glob -nocomplain -directory $scratch *]
-cleanupTests
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
 file delete -force $scratch
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

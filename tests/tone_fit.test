@@ -138,6 +138,9 @@ test garbled-4.5 {a wave truncated to a few samples fails} -body {
     tone_fit::read_wave [file join $scratch short.dat]
 } -returnCodes error -match glob -result "*3 samples*"
 
-file delete -force {*}[glob -nocomplain -directory $scratch *]
-cleanupTests
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
 file delete -force $scratch
+cleanupTests
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

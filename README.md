@@ -21,7 +21,8 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
               |     | vgb |                                    PMOS followers
               |   fb_gate: vgb = 4/5 vgs + 1/5 fb (res_high_po 1 : 4), Cboot 1.2 pF above 200 kHz;
               |     vgu = 4/5 vgs + 1/5 outd, the same ratio, for the replica units and the dummy's Mfb
-              |   gate_buf: low-Vt PMOS follower, vgs = vgfb + 0.5-0.65 V, so no divider current loads the OTA
+              |   gate_buf: low-Vt PMOS follower, vgs = vgfb + 0.5-0.65 V, so no divider current loads the OTA;
+              |     its bias leg under a 5 V cascode
  0.5 pF  iin -+-- M1 (lvt CS) -- M2 cascode --+-- out ------->+ inp        outp ----> 150 fF
               |              M3 PMOS load ----+               |            outn ----> 150 fF
               |                                    vref ----->+ inn
@@ -30,8 +31,9 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
               |              the 8 replica units from stop; rbot sinks I_s + Iref
               |   track_ota: 5T OTA on vpump, native pair degenerated 100 kOhm a side, inp = stop, inn = rtop,
               |              out = vgfb (into gate_buf)
-              |   gate_pump: current-starved ring + cross-coupled MIM doubler, RC filter -> vpump (~2 vdd);
-              |              park input (test only, tied low in kotia) stops the ring for linearised benches
+              |   gate_pump: current-starved ring (4.6-8.3 MHz) + cross-coupled MIM doubler, RC filter and a
+              |              clamp at vdd + Vsg -> vpump (2.7-3.3 V); park input (test only, tied low in kotia)
+              |              stops the ring for linearised benches
               |   bias_gen:  ibias pin (20 uA through 1 MOhm || 1 pF) -> every block's bias
 ```
 
@@ -132,6 +134,7 @@ from source:
     make eye15       # the model through all of PRBS15 at tt, ss_cold and ff_hot (about 8 minutes)
     make sweeps      # linearity to 10 uA, Zt against temperature, noise to 1 GHz (about 20 minutes)
     make plots       # the Zt and PRBS7 curves from a fresh run of the ac, prbs and model benches
+    make powerup     # the power-up time to 0.1 % of the settled feedback ratio at the five corners
 
 `make signoff` runs the whole sign-off; `.ci/run` builds everything, runs `signoff run` on each configuration
 in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.

@@ -114,9 +114,8 @@ at ss_hot, 65.3-79.5 elsewhere; the specification's 55 is met at every corner).
 
 ## Operating point
 
-`signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted; run build/r_op2 on
-this revision, the same levels and currents to the table's digits as the run before the junctions became
-capacitors), dark, at the end of the 16 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
+`signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted; run
+build/runs/oppoint on this revision's circuit), dark, at the end of the 12 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
 copy, the same device on an equal gate (vgu = vgb in the dark) at the dark level. Isat is the plain triode's
 Vov/(2 n r) with n = 1.25; with a fifth of Vds on the gate at DC the DC capacity is Vov/(2 (n - 2/5) r), 1.47
 times more. The bootstrap keeps the signal's conductance from falling towards it, but the DC light level must stay
@@ -125,22 +124,25 @@ under it.
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | input (and dark output) level, V | 0.648 | 0.724 | 0.650 | 0.642 | 0.573 |
-| vgfb, the OTA's output, V | 1.552 | 1.182 | 1.871 | 1.337 | 2.216 |
-| vgs, gate_buf's output / its headroom under vpump, V | 2.053 / 0.86 | 1.900 / 0.65 | 2.278 / 0.23 | 1.886 / 1.44 | 2.448 / 0.83 |
-| Mfb's gate vgb (= vgu dark), V | 1.772 | 1.665 | 1.952 | 1.637 | 2.073 |
-| Mfb Vgs / Vth / Vov, V | 1.124 / 0.443 / 0.681 | 0.941 / 0.520 / 0.421 | 1.303 / 0.397 / 0.905 | 0.995 / 0.479 / 0.516 | 1.500 / 0.356 / 1.143 |
-| Mfb small-signal resistance, kOhm | 20.0 | 21.9 | 23.8 | 16.6 | 18.1 |
-| Mfb Isat plain / with the DC share, uA | 13.6 / 20.0 | 7.7 / 11.3 | 15.2 / 22.4 | 12.5 / 18.3 | 25.3 / 37.2 |
-| vpump, the OTA's rail after its filter, V | 2.91 | 2.55 | 2.51 | 3.33 | 3.28 |
+| vgfb, the OTA's output, V | 1.556 | 1.184 | 1.849 | 1.343 | 2.221 |
+| vgs, gate_buf's output / its headroom under vpump, V | 2.053 / 0.93 | 1.901 / 0.96 | 2.280 / 0.41 | 1.886 / 1.36 | 2.445 / 0.64 |
+| Mfb's gate vgb (= vgu dark), V | 1.772 | 1.665 | 1.953 | 1.637 | 2.071 |
+| Mfb Vgs / Vth / Vov, V | 1.124 / 0.443 / 0.681 | 0.942 / 0.520 / 0.421 | 1.303 / 0.397 / 0.906 | 0.995 / 0.479 / 0.516 | 1.497 / 0.356 / 1.141 |
+| Mfb small-signal resistance, kOhm | 20.0 | 21.8 | 23.8 | 16.6 | 18.1 |
+| Mfb Isat plain / with the DC share, uA | 13.6 / 20.0 | 7.7 / 11.3 | 15.2 / 22.4 | 12.5 / 18.3 | 25.2 / 37.0 |
+| vpump, the OTA's rail after its filter and clamp, V | 2.98 | 2.86 | 2.69 | 3.24 | 3.08 |
 | output pair tail Vsd (p / n side), V | 0.458 / 0.458 | 0.238 / 0.239 | 0.375 / 0.376 | 0.549 / 0.548 | 0.675 / 0.674 |
 | cascode node n1, V | 0.268 | 0.300 | 0.321 | 0.219 | 0.222 |
-| supply current (dark, 0.2 us average), mA | 2.155 | 1.752 | 2.116 | 2.197 | 2.668 |
+| supply current (dark, 0.2 us average), mA | 2.158 | 1.750 | 2.114 | 2.205 | 2.678 |
 
 The thin-oxide rows (oxide_prbs, oxide_startup, oxide_cid, in the table above) give the largest voltage across
-any two terminals of Mfb, the eight replica units, the dummy's Mfb and gate_buf's low-Vt follower over the run;
-the rating is the supply's maximum, 1.98 V. At ss_cold the DC Isat with the share (11.3 uA) is just over the 10 uA
+any two terminals, over the run, of every 1.8 V device that shares a net with the pumped rail's domain: 24
+devices, listed from the netlists by scripts/oxide_list.tcl (`make oxide`), so a device added to the circuit is
+checked without a list to keep: the input stage, Mfb, the eight units, the dummy's devices, gate_buf's follower
+and its bias leg, track_ref's string mirrors, the OTA's tail and the output stage's level shifters. The rating is
+the supply's maximum, 1.98 V. The run prints the worst pair and device. At ss_cold the DC Isat with the share (11.3 uA) is just over the 10 uA
 of a long run of ones: the creep on such runs (cid bench) is largest there. gate_buf's headroom under vpump is
-least at ss_hot (0.23 V), which is what bounds the DC share at a fifth.
+least at ss_hot, 0.41 V since the pump's rework (0.23 V before, which had bounded the DC share at a fifth).
 
 ### Supply current by block
 
@@ -153,13 +155,51 @@ DC current; track_ota and gate_buf run from the pump's rail, so their current is
 | tia_core (input stage) | 0.356 | 0.337 | 0.362 | 0.347 | 0.370 |
 | tia_dummy | 0.176 | 0.167 | 0.179 | 0.170 | 0.182 |
 | track_ref (string and reference currents) | 0.019 | 0.018 | 0.019 | 0.019 | 0.020 |
-| gate_pump (with track_ota and gate_buf) | 0.035 | 0.024 | 0.030 | 0.041 | 0.045 |
+| gate_pump (with track_ota and gate_buf) | 0.039 | 0.022 | 0.028 | 0.048 | 0.055 |
 | out_stage | 1.492 | 1.131 | 1.449 | 1.543 | 1.973 |
 | bias_gen | 0.077 | 0.075 | 0.077 | 0.077 | 0.079 |
-| total | 2.155 | 1.752 | 2.116 | 2.197 | 2.668 |
+| total | 2.158 | 1.750 | 2.114 | 2.205 | 2.678 |
 
 The output stage takes 70 %. Its constant-gm bias holds the pair's gm against the loads' poly, not its
 current, so its current moves most over the corners (1.13-1.97 mA).
+
+### Power-up
+
+`make powerup` (bench powerup, run build/runs/powerup in a copy of this revision's circuit): from all nodes at 0
+with the supply and the bias current switched on at once (how every bench's settling transient starts), 1 uA of
+DC light, the time after which the feedback ratio stays within 0.1 % and 1 % of its value 30 us in. The startup
+bench's row (startup, 6 %) is the ratio 20 us after a 10 us supply and bias ramp.
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| to 0.1 % of the settled ratio, us | 7.8 | 11.4 | 11.6 | 5.9 | 8.8 |
+| to 1 %, us | 6.2 | 8.7 | 9.0 | 4.4 | 6.6 |
+
+The slow corners wait on the tracking loop (its 71-75 kHz crossover at the hot corners, the OTA's slew at the
+cold ones) and on Mfb's gate through its divider and Cboot (design notes, "The power-up could not be brought to 5
+us"). The benches settle 8-16 us, each as its figure needs (notes below).
+
+### Charge pump
+
+gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
+cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 144 L 8). The clock is
+the pump's tone: its fundamental and harmonics, 4.6-8.3 MHz, inside the data's band. pump_tone bench, CI sign-off
+run (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
+trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| clock, MHz | 6.90 | 4.57 | 6.08 | 7.74 | 8.30 |
+| vpump, V | 2.98 | 2.86 | 2.69 | 3.25 | 3.08 |
+| ripple at vpump, mV | 14.3 | 14.6 | 10.0 | 21.9 | 20.8 |
+| ripple at vgu / vgb (Mfb's gate), dark, uV | 339 / 40 | 272 / 53 | 338 / 42 | 475 / 7 | 557 / 16 |
+| tone at the output, dark / 5 uA of light, uV | 1.17 / 1.02 | 1.46 / 3.10 | 1.43 / 5.21 | 2.06 / 1.19 | 2.17 / 2.15 |
+
+Against the 200 mV swing of a 10 uA input the largest tone is 92 dB down. The tone bench's figure is good to a few
+uV: twice its settling moved it at most 2.4 uV (ss_cold, lit; design notes). The pump's capacitors are 5,927 um2
+of MIM (ring 119 um2, flying capacitors 2 x 1,936, reservoir and filter 968 each), against 2,916 um2 for the
+earlier 45 MHz pump, and Mclamp 1,152 um2 of 5 V gate. ngspice's devices are silent in transient, so the tone is
+the pump's ripple alone, not its noise.
 
 ### Area
 
@@ -260,11 +300,13 @@ eye is `make eye15`.
 
 ## Notes on the figures
 
-- The pump switches at about 28-52 MHz (its block bench over the five corners). ngspice holds no DC state for
-  it, so every bench takes its operating point from a transient from power-up (`optran`, 16 us; 12 us for the
-  ratio bench, which does not use vref: at ss_hot its figure at 12 us still holds about 1 % of the tracking
-  loop's settling, 5.6 % at 8 us, run build/lead/r_rset). Zt, bandwidth, peaking, drift, supply rejection, the
-  ratio, the DC transfer, the loop steps and the PRBS run are transients with the pump running.
+- ngspice holds no DC state for the pump, so every bench takes its operating point from a transient from
+  power-up (`optran`, at a 5 ns step cap): 12 us for the ratio, ac, noise, stability, dc, drift and loop_steps
+  benches, 8 us for prbs, cid and psrr, 12 / 16 us (dark / lit) for pump_tone; each is as long as its figure
+  needs, shown at the slowest corner by doubling it (the figure moved under a tenth of its row's margin; each
+  deck's comment names the runs). Supply rejection, the ratio, the DC transfer, the loop steps, drift and the PRBS
+  run are transients with the pump running; Zt, bandwidth and peaking are an .ac of the parked circuit that
+  the same deck confirms with the running circuit's tones (rows linear_ac_zt and linear_ac_bw).
 - Noise and Tian's loop gains are linearised with the pump parked: the bench drives gate_pump's park input so
   that the ring stops in a static state 0.15 us before the optran that sets their operating point ends. The
   noise figure is an estimate from `.noise`, not a periodic noise analysis. Each of those benches also fits Zt
@@ -316,12 +358,13 @@ eye is `make eye15`.
   of the kit's diode (its value at a plain DC point), but without the voltage dependence over a signal swing, the
   fA leakage or a forward branch. The diode element's stored conductance after optran made every linearised
   figure wrong (design notes).
-- Zt, bandwidth, peaking and drift are measured with photocurrent tones in transients, not in AC, because AC
-  around the frozen pump was not repeatable (design notes; the cause was later traced to the junction diodes,
-  and the tone benches were kept).
+- Drift is measured with photocurrent tones in transients. Zt, bandwidth and peaking are an .ac of the parked
+  circuit on a fine grid, held within 3 % of the running circuit's tones at 1 MHz and near the -3 dB frequency
+  in the same deck; the earlier ten simultaneous tones read Zt at 1 MHz about 2 % low (design notes).
 - The gate pump's ring and phase logic are 5 V devices: thin-oxide versions overshot the rails.
 - Mfb's gate is not on vgfb directly. The OTA's output drives a low-Vt PMOS follower (gate_buf, in its own
-  n-well, its drain held near 1 V by a 5 V PMOS diode so that its thin oxide sees at most 1.6 V), whose output
+  n-well, its drain held near 1 V by a 5 V PMOS diode so that its thin oxide sees at most 1.6 V, its bias leg
+  under a 5 V cascode gated from vdd), whose output
   vgs feeds two matched 1 : 4 res_high_po dividers (fb_gate): Mfb's gate vgb = 4/5 vgs + 1/5 fb, bootstrapped from
   its drain by Cboot (1.2 pF) above 200 kHz, and the units' and the dummy's gate vgu = 4/5 vgs + 1/5 of the
   dummy's output. The DC share halves the triode's DC curvature and raises its DC Isat about 1.5 times, so the
@@ -334,9 +377,10 @@ eye is `make eye15`.
   an lvt pair's drain leaves saturation (design review, R2-2).
 - I_s is 1.9 % under Iref, so that Mfb lands on Rref/8 against the string's square-law departure.
 - The pump's bias has a PMOS diode of its own in bias_gen, its raw output a 0.1-0.3 uA bleeder, and the
-  OTA's rail an RC filter (100 kOhm, 2 pF) from it; the OTA's tail is 3 uA, not 1.5 uA, so that the hot
-  corners settle within the benches' 16 us. A 6 uA tail, tried for start-up, drops 0.6 V in that filter and
-  gives the OTA a systematic offset (design notes).
+  OTA's rail an RC filter (20 kOhm, 2 pF) from it and a clamp at vdd + Vsg (5 V PMOS, W 144 L 8), which keeps the
+  stiff doubler's rail from following 2 vdd up at the fast corners. The ring runs at 4.6-8.3 MHz, not tens of MHz,
+  so that it does not set the simulator's step (design notes). The OTA's tail is 3 uA, not 1.5 uA, for the hot
+  corners' settling; a larger tail loads the pump and did not shorten the power-up (design notes).
 - The ratio bench reads Mfb's resistance from the in-phase part of a 0.5 uA, 2 MHz tone, not from DC steps:
   with the bootstrap, a step leaves the gate recovering for microseconds.
 - The second circuit fault is out_stage's degeneration resistor at twice its length, not a doubled Cf: Cf is in

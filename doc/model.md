@@ -92,23 +92,27 @@ gate's bootstrap makes no doublet; with light it does, most at ss_cold, where Mf
 
 ## Agreement with the transistors
 
-The transistors' figures are the ac bench's deck (photocurrent tones in a transient with the pump running,
-16 us of settling, tia_core extracted), run inside the model bench at the same corner. The model's are the
-same deck with the model in place of the TIA, so both are read by the same tones and the same per-tone fit:
-at tt that fit reads the model 3.1 / 3.2 % (dark / lit) above its AC response (CI sign-off run) and, in the trace's
-run (design notes), the TIA's waveform 3.0 / 3.5 % above a joint least-squares fit of all tones with the window's mean and trend, which reads a
-linear model's AC response exactly (the per-tone fit's trend term takes up part of the other tones).
-`bw_err_pct` is the larger of the dark and the lit errors. The model's own figures (model_zt, model_bw_lit)
-stay its AC response.
-The CI sign-off run's model bench, five corners (its folder's command logs):
+The transistors' figures are the ac bench's deck (an .ac of the whole TIA with the pump parked, 100 points a
+decade from 100 kHz to 1 GHz, confirmed in the same deck by the running circuit's tones; tia_core extracted), run
+inside the model bench at the same corner. The model's are its own .ac at a true DC point (benches/model_va.sp) on
+the same grid, read by the same rule: Zt at the grid's 1 MHz point, the -3 dB frequency the first fall through
+Zt(1 MHz)/sqrt 2 above it. The model is not run through the ac bench's deck: after an optran ngspice keeps the
+integration conductance of the model's ddt() terms in its AC, and the model's .ac there read Zt at half its value
+(design notes, "The model read half its Zt through the new ac deck"). `bw_err_pct` is the larger of the dark and
+the lit errors; the model's own figures (model_zt, model_bw_lit) are the same AC response.
+The CI sign-off run's model bench, five corners (its folder's command logs), model / transistors:
 
-| corner | Zt dark, model / transistors | Zt lit | BW dark, MHz | BW lit, MHz | error dark / lit | model's AC BW dark / lit |
-|---|---|---|---|---|---|---|
-| tt | 19.51 / 19.55 kOhm | 20.14 / 20.08 | 179.0 / 175.5 | 158.6 / 158.9 | 2.0 / 0.2 % | 173.6 / 153.7 |
-| ss_cold | 21.25 / 21.49 | 22.05 / 22.31 | 157.6 / 155.7 | 135.6 / 132.5 | 1.2 / 2.3 % | 152.6 / 130.5 |
-| ss_hot | 23.19 / 23.43 | 23.94 / 24.26 | 138.5 / 136.7 | 124.5 / 122.4 | 1.3 / 1.7 % | 134.4 / 120.0 |
-| ff_cold | 16.11 / 15.96 | 16.67 / 16.34 | 223.6 / 224.8 | 200.7 / 203.8 | 0.5 / 1.5 % | 216.4 / 193.2 |
-| ff_hot | 17.35 / 17.36 | 17.82 / 17.83 | 191.6 / 187.9 | 176.3 / 175.7 | 2.0 / 0.4 % | 186.2 / 170.9 |
+| corner | Zt dark, kOhm | Zt lit, kOhm | BW dark, MHz | BW lit, MHz | error dark / lit |
+|---|---|---|---|---|---|
+| tt | 19.98 / 19.93 | 20.61 / 20.47 | 173.8 / 172.4 | 154.1 / 155.0 | 0.8 / 0.5 % |
+| ss_cold | 21.75 / 21.85 | 22.55 / 22.68 | 152.9 / 151.2 | 131.1 / 129.2 | 1.1 / 1.5 % |
+| ss_hot | 23.67 / 23.79 | 24.41 / 24.64 | 135.4 / 133.1 | 120.7 / 119.9 | 1.7 / 0.7 % |
+| ff_cold | 16.55 / 16.32 | 17.10 / 16.73 | 218.9 / 219.3 | 193.8 / 197.5 | 0.2 / 1.9 % |
+| ff_hot | 17.77 / 17.74 | 18.24 / 18.23 | 187.1 / 184.1 | 171.4 / 171.0 | 1.6 / 0.3 % |
+
+The earlier comparison, through the ten-tone transient on both sides, read 0.2-2.3 %; the tones read both about
+3 % above the AC response, and the transistors' 1 MHz Zt about 2 % low (design notes, "The ten-tone ac bench read
+Zt low and a peaking that was not there").
 
 Before these fixes the dark state read 6.7-9.5 % high. At tt the gap was taken apart from the core block's AC
 runs and from the waveforms of the block and of the whole TIA, read by the joint fit (design notes, "The
