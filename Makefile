@@ -65,7 +65,8 @@ prbs-tt: all
 	grep -q 'extracted by Magic' build/prbs-tt/netlists/tia_core.spice || { echo "prbs-tt: tia_core did not run from its layout"; exit 1; }; \
 	echo "prbs-tt: tia_core from its extracted layout (build/prbs-tt/netlists/tia_core.spice), the other leaves schematic; $$(( $$(date +%s) - started )) s"
 
-# Datasheet: the power-up time to 0.1 % and 1 % of the settled feedback ratio at the five corners (no row reads it).
+# Datasheet: the power-up time to 0.1 % and 1 % of the settled feedback ratio at the five corners, after the
+# supply's 0.1 us ramp and the bias's step.
 powerup: all
 	signoff sim $(CONFIG) powerup --samples 0 --out build/powerup
 

@@ -16,7 +16,8 @@ foreach light 0 5e-6
 * Power-up settling. The pump is up within 2-4 us; the slow nodes are the TIA's own: vgfb (the OTA slews
 * Cc at its tail current), then Mfb's gate through fb_gate's divider, which under light still moves some
 * mV/us at 12 us at ss_cold. What is left is a drift, taken out with the window's trend. Twice the settling
-* moved the tone by under 1 uV at tt and ss_cold. The 5 ns cap lets the step follow the few-MHz pump's
+* moved the tone at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit; runs build/runs/q_pt_x2_ss_hot, x2_tone_ss_cold),
+* under a tenth of the rows' margin: the figure is good to a few uV. The 5 ns cap lets the step follow the few-MHz pump's
 * edges alone and takes 40 % off the run; the window keeps 2 ns.
   if $light = 0
     set state = dark

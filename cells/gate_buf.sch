@@ -24,6 +24,10 @@ C {lab_pin.sym} -20 -250 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -220 0 1 {name=l23 sig_type=std_logic lab=nfc}
 C {lab_pin.sym} 20 -250 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {MNc: 5 V cascode, gate on vdd: holds MNf's drain under vdd - Vt while nfd, a Vsg under vpump, reaches 2 V at the fast corners} 40 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -250 0 0 {name=Cnc model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -280 0 1 {name=l25 sig_type=std_logic lab=nfc}
+C {lab_pin.sym} 300 -220 0 1 {name=l26 sig_type=std_logic lab=vss}
+T {Cnc: 55 fF on MNc's source: MNf's channel charge, drawn from that node when the bias steps on, lifted it to 3.4-4.1 V alone (design review); 0.8 V with it} 340 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 0 0 0 {name=MPfd L=8 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=nfd}

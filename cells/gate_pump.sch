@@ -831,14 +831,14 @@ In a linearised bench they keep the frozen ring's edge out of the tracking loop}
 T {Clamp} 5360 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 -420 0 0 {name=Mclamp
 L=8
-W=144
-nf=8
+W=36
+nf=2
 mult=1
-ad=20.88
-pd=146.32
-as=26.1
-ps=182.9
-nrd=0.002014 nrs=0.002014
+ad=5.22
+pd=36.58
+as=10.44
+ps=73.16
+nrd=0.008056 nrs=0.008056
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
@@ -846,8 +846,7 @@ C {lab_pin.sym} 5380 -420 0 0 {name=l146 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5420 -450 0 1 {name=l147 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 5420 -420 0 1 {name=l148 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 5420 -390 0 1 {name=l149 sig_type=std_logic lab=vss}
-T {Mclamp: vpump at most vdd + Vsg; it takes what the doubler gives beyond that (the most at ff corners).
-gate_buf's thin-oxide MNf hangs from vpump by its L 8 PMOS diode (Vsg 1.2-1.4 V at 0.5 uA): Mclamp is the same device
-and L at 72 times its W/L, so at its clamp current its Vsg is under the diode's and MNf's drain stays under vdd at
-every corner, 1.86 V at most (ff_cold, ff_hot); 2.36 V at ff_cold unclamped. L 8 matches the diode's Vt; W 144 sets
-the margin (W 72: 1.945 V at ff_hot). vpump 2.69 V at ss_hot, 2.86 ss_cold, 2.98 tt, 3.25 ff_cold, 3.08 ff_hot} 5360 -200 0 0 0.2 0.2 {}
+T {Mclamp: vpump at most vdd + Vsg; it takes what the doubler gives beyond that (the most at ff corners), so the
+rail no longer follows 2 vdd up there. W 36 L 8: at W 144 it held vpump so low at ff, 105 C and 1.62 V that gate_buf
+kept 0.24 V of headroom and the tracking loop did not settle (design review); gate_buf's MNf is under its own
+cascode, so the clamp no longer guards that leg} 5360 -200 0 0 0.2 0.2 {}

@@ -455,3 +455,80 @@ Their findings (R3: tracking loop, start-up and ratio; R4: signal path, headroom
      - low
      - not renamed (a layout and LVS change); kotia.spice and the datasheet say what the port carries
      - LVS of tia_core (CI sign-off run)
+
+Review of the pump's rework and the cheaper benches
+---------------------------------------------------
+
+The changes of the simulation-cost rework (gate_pump's clock at 4.6-8.3 MHz with 4 pF flying capacitors, a 20 kOhm
+filter and a clamp on vpump; gate_buf's cascode; each bench's settling and step caps; the ac bench's .ac with its
+tone confirmation; the pump's tone bench; the generated thin-oxide check) were reviewed after they were built and
+had passed a clean-clone CI run, by two reviewers with no part in them, given the specification, the change and the
+project to read, with runs of their own (R5: the pump and gate_buf; R6: the benches and their cost). The table holds
+what they showed and what became of it; the runs named "lead's" were made for the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 26 33
+
+   * - #
+     - failing case
+     - sev.
+     - fix in KOTIA
+     - covered by, and what it showed
+   * - R5-1
+     - the cascode left gate_buf's bias leg MNf on a node of a few fF: MNf's channel charge, drawn from it when the
+       bias current steps on, lifted it to 3.38 V (ss_hot), 3.86 V (tt) and 4.12 V (ff_cold) for 15-20 ns, also
+       with the bias on 2 us after a 10 us supply ramp (4.01 V at ff_cold); no row saw it (the startup bench ramps
+       supply and bias together, the prbs and cid rows measure after the settling)
+     - high
+     - Cnc, a 5 x 5 um MIM (55 fF) on that node (0.83 V at tt in the reviewer's run); a new bench, powerup, starts
+       the TIA fast (supply and bias current up together in 0.1 us) and holds the bias leg under a new row,
+       oxide_bias_leg; it prints the generated check's figure too, which at the fast corners is the output stage's
+       level shifter standing across the whole supply until its bias arrives (1.98002 V at ff_cold), no row
+     - the CI sign-off run's row oxide_bias_leg at five corners; startup at ff_cold 1.789 V (lead's run
+       build/runs/t_startup_ff_cold)
+   * - R5-2
+     - the clamp (W 144) holds vpump at vdd + Vsg, so the least headroom moved to ff at 105 C and 1.62 V, in the
+       specification's range but no locked corner: vpump 2.653 V against vgs 2.417 V (0.236 V), the tracking loop
+       unsettled 12-14 us in and loop_steps failing its tracking and dummy figures there; it passes at 1.98 V and
+       with the clamp at W 36
+     - medium
+     - Mclamp at W 36 (the bias leg is under its cascode, so the clamp no longer guards it); new rows
+       loop_steps_track_low_supply and loop_steps_dummy_low_supply at ff_hot with vdd at 1.62 V
+     - loop_steps at ff_hot, 1.62 V: tracking overshoot 0 % (gain 0.83), dummy 1.42 % (lead's run
+       build/runs/t_loop_steps_ffh162); vpump 3.38 V at ff_cold, 2.80 V at ss_hot (pump_tone, lead's runs
+       t_pump_tone_*); and the CI sign-off run's rows
+   * - R6-1
+     - the pump_tone rows pass on the benches' ideal supply: through 1 nH and 0.5 Ohm the tone reads 151-154 uV at
+       ff_hot (over 100 uV), vgb's ripple 16 to 922 uV; the pump's supply current, not vpump, is the path
+     - medium
+     - not fixed: 20 and 100 pF of ideal decoupling on the chip's vdd cut its ripple but not the tone (161 to
+       160-174 uV at ff_hot on this revision, lead's runs q_pt_*); a supply path of the pump's own or slower clock
+       drivers is the next step
+     - open in signoff/pending (pump_tone_supply); design notes, "The pump's tone through a real supply"
+   * - R6-2
+     - the README's and the datasheet's specification tables and the pump table came from before the change (the
+       ten-tone figures, no rows for the pump's tone or the ac bench's confirmation)
+     - medium
+     - both tables generated again from a clean-clone CI run of the final revision, every figure naming its run
+     - README and datasheet
+   * - R6-3
+     - the README's CPU-time statements (4505 s, 32,800 CPU-seconds, 4.5 hours on two cores) were stale
+     - low
+     - replaced by the final CI run's figures
+     - README
+   * - R6-4
+     - pump_tone.sp's comment (under 1 uV for twice the settling) disagreed with the notes (2.4 uV), and the largest
+       lit tone (ss_hot) had no doubling check
+     - low
+     - the doubling run at ss_hot: 2.03 / 1.96 uV against 1.48 / 4.66 uV (dark / lit), 2.7 uV at most; one figure in
+       the deck, notes and datasheet
+     - lead's runs build/runs/q_pt_ss_hot, q_pt_x2_ss_hot
+
+What R6 checked and found sound: the optran's 5 ns cap against 1 ns (ratio at ss_hot 0.80486 / 0.80505 %), 12 against
+24 us for the ac bench at ss_cold (lit Zt 22.680 / 22.671 kOhm), the tone's step cap and tolerance (2 ns against 0.2
+ns, reltol 1e-4), the generated oxide list's domain and the cascode's effect, the worst-corner figures of dc,
+stability, loop_steps, noise, model and prbs, and the longest single run (the ac bench at ff_hot, about 2 minutes).
+R5 found sound the headroom at the locked corners (0.41 V at ss_hot with W 144), the clamp's current and the pump's
+supply current, vpump's ripple, the ring's thin-oxide devices (sp0 at most vdd, sn0 under 0.73 V) and the park
+state (vgs, vgfb and vgb within 1 mV over the 0.15 us before each linearisation).

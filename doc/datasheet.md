@@ -19,9 +19,9 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input stage | Darlington Q1-Q4 (1 mA in Q4, 140 uA in Q1), load R1 10 kOhm, open-loop gain about 125 (section II, eq. 2) | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15) with a PMOS current-source load, 0.36 mA |
 | feedback element | diffused R_F1 28 kOhm with C2 32 fF, f-3dB = 1/(2 pi R_F1 C2) = 160 MHz (section II, eq. 1) | triode `nfet_01v8_lvt` Mfb (W 1.45 L 5) in its own deep-n-well island, body on the input, about 20 kOhm, with a 3 x 3 um MIM Cf |
 | setting the feedback resistance | M8's rds held at 3 x 8 x 1180 Ohm = 28.3 kOhm by a bipolar loop (Q33-Q35) against precision R20, R151/C44 filtering its gate (section III, Fig. 5) | eight replica units in series held at a split `res_high_po` Rref by a degenerated five-transistor CMOS OTA on a pumped rail (about 2 vdd), I_s 1.9 % under Iref; a low-Vt follower (gate_buf) drives two matched 1 : 4 dividers (fb_gate): Mfb's gate takes a fifth of its drain at DC and is bootstrapped from it by 1.2 pF above 200 kHz, the units' and the dummy's gate the same ratio to the dummy's output |
-| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.15 mA at tt (1.75-2.66 mA over the corners, operating-point bench) |
-| transimpedance | 98 kOhm differential measured, 100 kOhm simulated (sections VI-VII) | 20 kOhm differential (15.8-24.5 kOhm over corners and light, ac bench) |
-| bandwidth | 128 MHz measured in its package; 160 MHz simulated at 1 pF source (sections VI-VII) | at least 116 MHz from 0.5 pF at every corner (ac bench) |
+| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.16 mA at tt (1.75-2.68 mA over the corners, operating-point bench, run build/runs/oppoint) |
+| transimpedance | 98 kOhm differential measured, 100 kOhm simulated (sections VI-VII) | 20 kOhm differential (16.3-24.6 kOhm over corners and light, ac bench, CI sign-off run) |
+| bandwidth | 128 MHz measured in its package; 160 MHz simulated at 1 pF source (sections VI-VII) | at least 119.9 MHz from 0.5 pF at every corner (ac bench, CI sign-off run) |
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
 | single-ended to differential | identical dummy stage with on-chip filtering of V_REF1 (section II) | half-scale dummy TIA, its output through a 200 kOhm / 3.3 pF low-pass to the output pair's inn |
 | output | emitter followers with 50 Ohm back-termination (section II, Fig. 2) | resistively loaded `pfet_01v8` pair of unity gain (constant-gm bias) with `pfet_01v8_lvt` source followers, for 150 fF |
@@ -196,7 +196,7 @@ trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
 | tone at the output, dark / 5 uA of light, uV | 1.17 / 1.02 | 1.46 / 3.10 | 1.43 / 5.21 | 2.06 / 1.19 | 2.17 / 2.15 |
 
 Against the 200 mV swing of a 10 uA input the largest tone is 92 dB down. The tone bench's figure is good to a few
-uV: twice its settling moved it at most 2.4 uV (ss_cold, lit; design notes). The pump's capacitors are 5,927 um2
+uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 5,927 um2
 of MIM (ring 119 um2, flying capacitors 2 x 1,936, reservoir and filter 968 each), against 2,916 um2 for the
 earlier 45 MHz pump, and Mclamp 1,152 um2 of 5 V gate. ngspice's devices are silent in transient, so the tone is
 the pump's ripple alone, not its noise.

@@ -642,3 +642,44 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Cause: Mfb's gate is still 10-20 mV under its end at 8 us at ss_hot (a 0.9 V overdrive), the tracking loop's
   71-75 kHz crossover there.
 - Fix: none to the circuit (the note "The power-up could not be brought to 5 us"); the ratio bench settles 12 us.
+
+## Tian's tracking margin at ss_hot read 59.7 degrees around the parked pump (traced)
+- Symptom: the stability bench's Tian probe, linearised with the pump parked, read the tracking loop's margin 59.7
+  degrees at 71 kHz at ss_hot (CI sign-off run of the 45 MHz pump), where a step with the pump running overshot
+  1.0 % (about 70 degrees for a second-order loop) and a DC-point diagnostic with an ideal rail in the pump's place
+  (a scratch deck) read 78.4.
+- Cause: the parked rail. Parked, the old pump's raw rail had no DC path but its bleeder, so vpump looked into
+  the reservoir through Rf, 98 kOhm; at ss_hot gate_buf's current source had only 0.23 V of headroom under vpump,
+  so vgs, and through the dividers the units' gate, moved with the rail's own RC inside the loop's band. The
+  running pump's rail is stiffer (its switched-capacitor output), which is why the step and the diagnostic agreed.
+- Fix: none was aimed at it; the pump's rework removed it. With Rf at 20 kOhm, the clamp on the rail and 0.41 V of
+  headroom, Tian reads 78.6 degrees at 74.6 kHz at ss_hot (lead's runs build/runs/x_stability_a/b_ss_hot), with the
+  step and the diagnostic; the five corners read 65.7-79.6 degrees (CI sign-off run, row stability_track), and the
+  65-degree aim is met at every corner. The part played by each of the two changes (the rail's impedance, the
+  headroom) was not separated.
+
+## The pump's tone through a real supply
+- Symptom: the pump_tone rows, on the benches' ideal supply, read 1-5 uV p-p; a reviewer's run with the supply
+  through 1 nH and 0.5 Ohm (a bond wire, no on-chip decoupling) read 151-154 uV at ff_hot (the clamp at W 144),
+  and a lead's rerun of this revision 161 / 160 uV dark / lit, over the rows' 100 uV (runs q_pt_lsup in a copy).
+- Cause: the pump's supply current. Its clock drivers switch the 4 pF flying capacitors with fast edges; through
+  the supply's impedance those edges appear on vdd (4.3 mV p-p at ff_hot) and reach the output through every
+  block. 20 pF and 100 pF of ideal decoupling on the chip's vdd cut vdd's ripple to 1.2 and 0.56 mV but left the
+  tone at 201-247 and 160-174 uV (runs q_pt_dec20p, q_pt_dec100p): the fast part of the edges, not vdd's ripple at
+  the clock, carries it.
+- Not fixed: a supply path of the pump's own (its vdd_pump pin is separate inside kotia_wired) or slower, current-
+  limited clock drivers is the next step. Open in signoff/pending (pump_tone_supply); the rows stay on the ideal
+  supply, as every bench's supply is.
+
+## A fast start with light present, or with the bias late
+- Symptom: the powerup bench with its supply up in 0.1 us and 1 uA of light from the start read 2.078 V across the
+  input stage's PMOS load M3 (vdd to out) at ff_cold and 2.054 V at ff_hot (lead's runs build/runs/p2_*); with the
+  light from 0.5 us but the bias current 0.1 us after the supply, 1.98006 V across the output stage's level
+  shifter (vdd to lsn) at ff_cold (runs p3_*).
+- Cause: light before the supply is up forward-biases the photodiode (the input near -0.45 to -0.63 V) and Mfb
+  drags out below ground while vdd is already at 1.98 V; with the bias late, the level shifter's source stands at
+  ground, so the device holds the whole supply and a few tens of uV of coupling.
+- Fix: the powerup bench (row oxide_powerup) brings the supply and the bias up together in 0.1 us with the light
+  from 0.5 us; the startup bench's 10 us ramp holds the light from the start (row oxide_startup). A supply that
+  rises in well under a microsecond with light on the photodiode is outside what the rows cover: the datasheet says
+  so.
