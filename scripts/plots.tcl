@@ -41,7 +41,7 @@ set xlabel 'frequency (MHz)'
 set ylabel '|Zt| (kOhm)'
 set grid
 set key bottom left font ',8'
-set title \"KOTIA |Zt|, 0.5 pF photodiode\\npoints: transistors' .ac, pump parked, tia_core extracted (ac bench); lines: model (solid dark, dashed 5 uA)\"
+set title \"KOTIA |Zt|, 0.5 pF photodiode\\npoints: transistors' .ac (ac bench, tia_core extracted)\\nlines: model (solid dark, dashed 5 uA)\"
 plot [join $curves {, }]"
 close $script
 

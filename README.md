@@ -32,15 +32,15 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
               |   track_ota: 5T OTA on vpump, native pair degenerated 100 kOhm a side, inp = stop, inn = rtop,
               |              out = vgfb (into gate_buf)
               |   gate_pump: current-starved ring (4.6-8.3 MHz) + cross-coupled MIM doubler, RC filter and a
-              |              clamp at vdd + Vsg -> vpump (2.7-3.3 V); park input (test only, tied low in kotia)
+              |              clamp at vdd + Vsg -> vpump (2.8-3.4 V); park input (test only, tied low in kotia)
               |              stops the ring for linearised benches
               |   bias_gen:  ibias pin (20 uA through 1 MOhm || 1 pF) -> every block's bias
 ```
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20): the same
-table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20, revision a3d904e):
+the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
 schematics with their well junctions and wire estimates. The ac and noise rows print the dark state and then
@@ -52,39 +52,46 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 15.96 | 19.55 / 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 0.9605 | tia_core extracted, other leaves schematic | met |
-| bw | 122.4 | 175.5 / 158.9 | 224.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0.01123 / 0 | 0.14 | dB | ff_cold | at most 1 | 0.86 | tia_core extracted, other leaves schematic | met |
-| noise | 15.58 | 18.95 / 19.17 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6024 | 1.131 | 2.394 | % | ss_cold | at most 4 | 1.606 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.207 | 0.674 | 1.276 | % UI | ss_cold | at most 5 | 3.724 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07711 | 0.07711 | 1.091 | % | ss_hot | at most 6 | 4.909 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.01493 | - | 3.255 | % | ff_cold sample 8 | at most 6 | 2.745 | tia_core extracted, other leaves schematic | met |
-| idd | 2.152 | 2.152 | 2.152 | mA | tt | at most 5.2 | 3.048 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 75.15 | 75.15 | 75.99 | deg | tt | at least 45 | 30.15 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 79.81 | 81.49 | 86.42 | deg | ff_cold | at least 45 | 34.81 | tia_core extracted, other leaves schematic | met |
-| stability_track | 59.7 | 74.23 | 79.47 | deg | ss_hot | at least 55 | 4.703 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2592 | 1.258 | 2.587 | % | ss_cold | at most 6 | 3.413 | tia_core extracted, other leaves schematic | met |
-| model_bw | 1.506 | 2.008 | 2.302 | % | ss_cold | at most 10 | 7.698 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 5.025 | 5.025 | 5.025 | % | tt | at most 6 | 0.9752 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 40.55 | 41.96 | 41.96 | dB | ff_cold | at least 30 | 10.55 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.14 | 3.222 | 4.069 | % | ff_cold | at most 13 | 8.931 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.3704 | 1.227 | 1.977 | % | ff_cold | at most 13 | 11.02 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.6963 | 3.473 | % | ss_cold | at most 13 | 9.527 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.681 | - | 3.972 | % | ss_cold sample 4 | at most 13 | 9.028 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.34 | 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 1.343 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 122.4 | 158.9 | 203.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.92 / 20.45 | 24.62 | kOhm | ff_cold | at least 15, at most 26 | 1.312 | tia_core extracted, other leaves schematic | met |
+| bw | 119.9 | 172.5 / 155.1 | 219.5 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| noise | 15.58 | 18.96 / 19.18 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6011 | 1.122 | 2.325 | % | ss_cold | at most 4 | 1.675 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.205 | 0.679 | 1.304 | % UI | ss_cold | at most 5 | 3.696 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.01439 | 0.01439 | 1.017 | % | ff_cold | at most 6 | 4.983 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.007999 | - | 4.449 | % | ff_cold sample 11 | at most 6 | 1.551 | tia_core extracted, other leaves schematic | met |
+| idd | 2.149 | 2.149 | 2.149 | mA | tt | at most 5.2 | 3.051 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 73.43 | 75.14 | 75.98 | deg | ss_cold | at least 45 | 28.43 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 79.8 | 81.48 | 83.83 | deg | ff_cold | at least 45 | 34.8 | tia_core extracted, other leaves schematic | met |
+| stability_track | 65.74 | 74.38 | 79.48 | deg | ss_cold | at least 55 | 10.74 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2307 | 1.147 | 2.313 | % | ss_cold | at most 6 | 3.687 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.7493 | 0.7493 | 1.934 | % | ff_cold | at most 10 | 8.066 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 5.014 | 5.014 | 5.014 | % | tt | at most 6 | 0.9865 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 41.6 | 43.18 | 43.27 | dB | ff_cold | at least 30 | 11.6 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.149 | 3.235 | 4.066 | % | ff_cold | at most 13 | 8.934 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.5564 | 1.133 | 2.423 | % | ff_hot | at most 13 | 10.58 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4083 | 3.057 | % | ss_cold | at most 13 | 9.943 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.408 | - | 3.689 | % | ss_cold sample 4 | at most 13 | 9.311 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 1.42 | - | 1.42 | % | ff_hot vdd=1.62 | at most 13 | 11.58 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.72 | 20.45 | 24.62 | kOhm | ss_hot | at least 15, at most 26 | 1.379 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 119.9 | 155.1 | 197.6 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 16.13 | 19.17 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.008282 | 0.01996 / 0.008282 | 0.07242 | % | ss_cold | at most 3 | 2.928 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.005948 | 0.01693 | 0.0508 | % | ss_hot | at most 3 | 2.949 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.172 | 2.455 | 4.415 | % | ss_cold | at most 6 | 1.585 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.76 | 0.8732 | 0.9313 |  | ss_cold | at least 0 | 0.76 | tia_core extracted, other leaves schematic | met |
-| oxide_prbs | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.183 | 1.324 | 1.69 | V | ff_hot | at most 1.98 | 0.2899 | tia_core extracted, other leaves schematic | met |
-| oxide_cid | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 16.13 | 19.18 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 6.312e-05 | 6.312e-05 / 0.01756 | 0.1516 | % | ss_cold | at most 3 | 2.848 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.02718 | 0.03036 / 0.04866 | 0.2806 | % | ss_cold | at most 3 | 2.719 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.000483 | 0.1053 / 0.04436 | 0.1692 | % | ff_hot | at most 3 | 2.831 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.001411 | 0.003654 | 0.03333 | % | ss_cold | at most 3 | 2.967 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.17 | 2.418 | 4.286 | % | ss_cold | at most 6 | 1.714 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7673 | 0.8753 | 0.9315 |  | ss_cold | at least 0 | 0.7673 | tia_core extracted, other leaves schematic | met |
+| oxide_prbs | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1883 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.532 | 1.615 | 1.789 | V | ff_cold | at most 1.98 | 0.1906 | tia_core extracted, other leaves schematic | met |
+| oxide_cid | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1882 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7192 | 0.8569 | 1.155 | V | ff_hot | at most 1.98 | 0.8252 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.466 | 4.984 | 7.946 | % | ss_cold | at most 5 | -2.946 | tia_core extracted, other leaves schematic | missed (stretch) |
+| cid_creep | 2.43 | 4.975 | 7.865 | % | ss_cold | at most 5 | -2.865 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 1.492 | 1.492 | 2.866 | uV | ff_cold | at most 100 | 97.13 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.159 | 1.159 | 2.043 | uV | ff_hot | at most 100 | 97.96 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
 | out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
 | out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
@@ -93,24 +100,28 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
 | out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.588 | model | met |
-| model_bw_lit | 120 | 153.7 | 193.2 | MHz | ss_hot | at least 100 | 20 | model | met |
+| model_bw_lit | 120.7 | 154.1 | 193.8 | MHz | ss_hot | at least 100 | 20.7 | model | met |
 | core_bw | 129.8 | 193 | 242.1 | MHz | ss_hot | at least 100 | 29.75 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (41 of 41 spec items met, both circuit faults
+core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (48 of 48 spec items met, both circuit faults
 caught). Open in `signoff/pending`, none a signoff item: **gain_control** (not built; the specification puts it
-later), **cid_creep_aim** (7.9 % at ss_cold against the 5 % aim of the stretch row, down from 10.5 %) and
-**track_margin_aim** (the tracking loop's phase margin 59.7 degrees at ss_hot against the aim of 65; the
-specification's 55 is met at every corner). The long runs are in the datasheet (`make eye15` and `make sweeps`
-run on this revision). CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of
-the revision before the final documentation commit (its own, alone on the machine): exit 0, both verdicts as
-above and every figure of the table the same; 4505 s wall, about 32,800 CPU-seconds (bash times: 544 min user and
-3 min system for the script and everything it ran), against the 10,000 aimed at. The table's own run, on the
-revision before (a bench fixture's lines moved into one file since, the assembled decks the same but for
-comments), ran beside `make sweeps`: 5412 s, about 33,200 CPU-seconds. The ratio bench's 155 runs and the
-stability bench's seven optrans a corner are the largest shares; on a two-core machine CI would take some 4.5
-hours, over its limit.
+later), **cid_creep_aim** (7.9 % at ss_cold against the 5 % aim of the stretch row) and **pump_tone_supply** (the
+pump's tone rows hold the IP on the benches' ideal supply; through a 1 nH, 0.5 Ohm supply the tone reads 161 uV at
+ff_hot, not yet designed out). The long runs are in the datasheet (`make eye15` and `make sweeps`, run on an
+earlier revision with the 45 MHz pump; not rerun on this one).
+
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of a3d904e, alone on the
+machine: exit 0, both verdicts as above; 1174 s wall, about 7,470 CPU-seconds (bash times: 123.3 min user and 1.3
+min system for the script and everything it ran), under the 10,000 asked and over the 6,000 aimed at. The revision
+before it with the 45 MHz pump took 4505 s and about 32,800 CPU-seconds. What the saving is (design notes): a pump
+clocked at 4.6-8.3 MHz instead of 38-50 MHz, so that its edges no longer set the simulator's step; settling
+transients of 8-12 us at a 5 ns step cap instead of 12-16 us at 1-2 ns, each as long as its figure needs; the ac
+bench's .ac in place of ten transient tones at a 50 ps step; the loop steps at a 5 ns cap; the dc ramp at 0.2 uA/us.
+The ratio bench's 155 runs (30 fixed-seed samples at five corners, about 13-20 s each) are the largest share, about
+a third; the longest single run is about 2.5 minutes (the stability and ac benches at the hot corners). On a
+two-core machine CI would take about an hour (its CPU time over two cores; not run).
 
 ## Tools
 
@@ -128,7 +139,8 @@ hours, over its limit.
 On a fresh machine each of these sets up what it needs (tclsh and gnuplot from Debian if missing) and builds
 from source:
 
-    make prbs-tt     # the main job: PRBS7 at 155.52 Mb/s through the whole TIA at tt, with its figures
+    make prbs-tt     # the main job: PRBS7 at 155.52 Mb/s through the whole TIA at tt, tia_core from its extracted
+                     # layout, with its figures (74 s on this machine after make all)
     make test        # the tests of the project's own measurement, fit and stimulus code
     make layout      # tia_core's GDS from layout/tia_core.tcl (part of make all), with Magic's DRC count
     make eye15       # the model through all of PRBS15 at tt, ss_cold and ff_hot (about 8 minutes)

@@ -19,7 +19,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input stage | Darlington Q1-Q4 (1 mA in Q4, 140 uA in Q1), load R1 10 kOhm, open-loop gain about 125 (section II, eq. 2) | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15) with a PMOS current-source load, 0.36 mA |
 | feedback element | diffused R_F1 28 kOhm with C2 32 fF, f-3dB = 1/(2 pi R_F1 C2) = 160 MHz (section II, eq. 1) | triode `nfet_01v8_lvt` Mfb (W 1.45 L 5) in its own deep-n-well island, body on the input, about 20 kOhm, with a 3 x 3 um MIM Cf |
 | setting the feedback resistance | M8's rds held at 3 x 8 x 1180 Ohm = 28.3 kOhm by a bipolar loop (Q33-Q35) against precision R20, R151/C44 filtering its gate (section III, Fig. 5) | eight replica units in series held at a split `res_high_po` Rref by a degenerated five-transistor CMOS OTA on a pumped rail (about 2 vdd), I_s 1.9 % under Iref; a low-Vt follower (gate_buf) drives two matched 1 : 4 dividers (fb_gate): Mfb's gate takes a fifth of its drain at DC and is bootstrapped from it by 1.2 pF above 200 kHz, the units' and the dummy's gate the same ratio to the dummy's output |
-| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.16 mA at tt (1.75-2.68 mA over the corners, operating-point bench, run build/runs/oppoint) |
+| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.15 mA at tt (1.75-2.67 mA over the corners, operating-point bench, run build/runs/oppoint2) |
 | transimpedance | 98 kOhm differential measured, 100 kOhm simulated (sections VI-VII) | 20 kOhm differential (16.3-24.6 kOhm over corners and light, ac bench, CI sign-off run) |
 | bandwidth | 128 MHz measured in its package; 160 MHz simulated at 1 pF source (sections VI-VII) | at least 119.9 MHz from 0.5 pF at every corner (ac bench, CI sign-off run) |
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
@@ -44,7 +44,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20, revision a3d904e): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -59,39 +59,46 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 15.96 | 19.55 / 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 0.9605 | tia_core extracted, other leaves schematic | met |
-| bw | 122.4 | 175.5 / 158.9 | 224.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0.01123 / 0 | 0.14 | dB | ff_cold | at most 1 | 0.86 | tia_core extracted, other leaves schematic | met |
-| noise | 15.58 | 18.95 / 19.17 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6024 | 1.131 | 2.394 | % | ss_cold | at most 4 | 1.606 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.207 | 0.674 | 1.276 | % UI | ss_cold | at most 5 | 3.724 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07711 | 0.07711 | 1.091 | % | ss_hot | at most 6 | 4.909 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.01493 | - | 3.255 | % | ff_cold sample 8 | at most 6 | 2.745 | tia_core extracted, other leaves schematic | met |
-| idd | 2.152 | 2.152 | 2.152 | mA | tt | at most 5.2 | 3.048 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 75.15 | 75.15 | 75.99 | deg | tt | at least 45 | 30.15 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 79.81 | 81.49 | 86.42 | deg | ff_cold | at least 45 | 34.81 | tia_core extracted, other leaves schematic | met |
-| stability_track | 59.7 | 74.23 | 79.47 | deg | ss_hot | at least 55 | 4.703 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2592 | 1.258 | 2.587 | % | ss_cold | at most 6 | 3.413 | tia_core extracted, other leaves schematic | met |
-| model_bw | 1.506 | 2.008 | 2.302 | % | ss_cold | at most 10 | 7.698 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 5.025 | 5.025 | 5.025 | % | tt | at most 6 | 0.9752 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 40.55 | 41.96 | 41.96 | dB | ff_cold | at least 30 | 10.55 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.14 | 3.222 | 4.069 | % | ff_cold | at most 13 | 8.931 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.3704 | 1.227 | 1.977 | % | ff_cold | at most 13 | 11.02 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.6963 | 3.473 | % | ss_cold | at most 13 | 9.527 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.681 | - | 3.972 | % | ss_cold sample 4 | at most 13 | 9.028 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.34 | 20.08 | 24.26 | kOhm | ff_cold | at least 15, at most 26 | 1.343 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 122.4 | 158.9 | 203.8 | MHz | ss_hot | at least 100 | 22.44 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.92 / 20.45 | 24.62 | kOhm | ff_cold | at least 15, at most 26 | 1.312 | tia_core extracted, other leaves schematic | met |
+| bw | 119.9 | 172.5 / 155.1 | 219.5 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| noise | 15.58 | 18.96 / 19.18 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6011 | 1.122 | 2.325 | % | ss_cold | at most 4 | 1.675 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.205 | 0.679 | 1.304 | % UI | ss_cold | at most 5 | 3.696 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.01439 | 0.01439 | 1.017 | % | ff_cold | at most 6 | 4.983 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.007999 | - | 4.449 | % | ff_cold sample 11 | at most 6 | 1.551 | tia_core extracted, other leaves schematic | met |
+| idd | 2.149 | 2.149 | 2.149 | mA | tt | at most 5.2 | 3.051 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 73.43 | 75.14 | 75.98 | deg | ss_cold | at least 45 | 28.43 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 79.8 | 81.48 | 83.83 | deg | ff_cold | at least 45 | 34.8 | tia_core extracted, other leaves schematic | met |
+| stability_track | 65.74 | 74.38 | 79.48 | deg | ss_cold | at least 55 | 10.74 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2307 | 1.147 | 2.313 | % | ss_cold | at most 6 | 3.687 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.7493 | 0.7493 | 1.934 | % | ff_cold | at most 10 | 8.066 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 5.014 | 5.014 | 5.014 | % | tt | at most 6 | 0.9865 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 41.6 | 43.18 | 43.27 | dB | ff_cold | at least 30 | 11.6 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.149 | 3.235 | 4.066 | % | ff_cold | at most 13 | 8.934 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.5564 | 1.133 | 2.423 | % | ff_hot | at most 13 | 10.58 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4083 | 3.057 | % | ss_cold | at most 13 | 9.943 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.408 | - | 3.689 | % | ss_cold sample 4 | at most 13 | 9.311 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 1.42 | - | 1.42 | % | ff_hot vdd=1.62 | at most 13 | 11.58 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.72 | 20.45 | 24.62 | kOhm | ss_hot | at least 15, at most 26 | 1.379 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 119.9 | 155.1 | 197.6 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 16.13 | 19.17 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.008282 | 0.01996 / 0.008282 | 0.07242 | % | ss_cold | at most 3 | 2.928 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.005948 | 0.01693 | 0.0508 | % | ss_hot | at most 3 | 2.949 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.172 | 2.455 | 4.415 | % | ss_cold | at most 6 | 1.585 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.76 | 0.8732 | 0.9313 |  | ss_cold | at least 0 | 0.76 | tia_core extracted, other leaves schematic | met |
-| oxide_prbs | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.183 | 1.324 | 1.69 | V | ff_hot | at most 1.98 | 0.2899 | tia_core extracted, other leaves schematic | met |
-| oxide_cid | 1.15 | 1.321 | 1.684 | V | ff_hot | at most 1.98 | 0.2964 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 16.13 | 19.18 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 6.312e-05 | 6.312e-05 / 0.01756 | 0.1516 | % | ss_cold | at most 3 | 2.848 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.02718 | 0.03036 / 0.04866 | 0.2806 | % | ss_cold | at most 3 | 2.719 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.000483 | 0.1053 / 0.04436 | 0.1692 | % | ff_hot | at most 3 | 2.831 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.001411 | 0.003654 | 0.03333 | % | ss_cold | at most 3 | 2.967 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.17 | 2.418 | 4.286 | % | ss_cold | at most 6 | 1.714 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7673 | 0.8753 | 0.9315 |  | ss_cold | at least 0 | 0.7673 | tia_core extracted, other leaves schematic | met |
+| oxide_prbs | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1883 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.532 | 1.615 | 1.789 | V | ff_cold | at most 1.98 | 0.1906 | tia_core extracted, other leaves schematic | met |
+| oxide_cid | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1882 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7192 | 0.8569 | 1.155 | V | ff_hot | at most 1.98 | 0.8252 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.466 | 4.984 | 7.946 | % | ss_cold | at most 5 | -2.946 | tia_core extracted, other leaves schematic | missed (stretch) |
+| cid_creep | 2.43 | 4.975 | 7.865 | % | ss_cold | at most 5 | -2.865 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 1.492 | 1.492 | 2.866 | uV | ff_cold | at most 100 | 97.13 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.159 | 1.159 | 2.043 | uV | ff_hot | at most 100 | 97.96 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
 | out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
 | out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
@@ -100,22 +107,83 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
 | out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.588 | model | met |
-| model_bw_lit | 120 | 153.7 | 193.2 | MHz | ss_hot | at least 100 | 20 | model | met |
+| model_bw_lit | 120.7 | 154.1 | 193.8 | MHz | ss_hot | at least 100 | 20.7 | model | met |
 | core_bw | 129.8 | 193 | 242.1 | MHz | ss_hot | at least 100 | 29.75 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone, 2026-12-20, 5412 s wall beside `make sweeps`, about 33,200
-CPU-seconds; a second run on the next revision, alone, gave the same verdicts and figures in 4505 s): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS
-match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (41 of 41 items met, both circuit faults
-caught: the string current doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt).
-Open in `signoff/pending`, none a signoff item: gain control (not built; the specification puts it later), the
-CID creep aim (stretch row cid_creep, 7.9 % at ss_cold) and the tracking loop's margin aim of 65 degrees (59.7
-at ss_hot, 65.3-79.5 elsewhere; the specification's 55 is met at every corner).
+Verdicts of that run (`.ci/run` on a clean clone of a3d904e, 2026-12-20, alone on the 8-core machine: 1174 s wall,
+about 7,470 CPU-seconds): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full
+rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (48 of 48 items met, both circuit
+faults caught: the string current doubled by spec:ratio, the output stage's degeneration doubled by
+spec:model_zt). Open in `signoff/pending`, none a signoff item: gain control (not built; the specification puts it
+later), the CID creep aim (stretch row cid_creep, 7.9 % at ss_cold) and the pump's tone through a real supply
+(pump_tone_supply: 161 uV at ff_hot through 1 nH and 0.5 Ohm against the rows' 100 uV on the ideal supply).
+
+## Before and after the simulation-cost rework
+
+Every row's figure at its worst corner, before (the CI sign-off run of 8bb86c3, the 45 MHz pump, the table of the
+README at e27c484) and after (the CI sign-off run of a3d904e) the simulation-cost rework, with a tenth of the
+row's earlier margin; each move over it is explained. "where" is the row's worst corner or sample.
+
+| row | limit | before, worst (where) | after, worst (where) | margin before / after | a tenth of the margin | a move over a tenth, and why |
+|---|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 (tt) | 0 (tt) | 0 / 0 | 0 | under |
+| function | at most 0 | 0 (tt) | 0 (tt) | 0 / 0 | 0 | under |
+| zt | at least 15, at most 26 | 15.96 kOhm (ff_cold) | 16.31 kOhm (ff_cold) | 0.9605 / 1.312 | 0.096 | the earlier ten tones at once read Zt at 1 MHz about 2 % low (design notes); the .ac agrees with the running circuit's tones within 0.3 % (rows linear_ac_zt, linear_ac_bw) |
+| bw | at least 100 | 122.4 MHz (ss_hot) | 119.9 MHz (ss_hot) | 22.44 / 19.94 | 2.24 | as zt: the tones read the bandwidth 2-3 % high; the earlier method with the .ac's 1 MHz value read 118.7 / 133.7 MHz at ss_hot (lit / dark) on one netlist |
+| peaking | at most 1 | 0.14 dB (ff_cold) | 0 dB (tt) | 0.86 / 1 | 0.086 | the earlier 0.14 dB at ff_cold was the tones' low 1 MHz reading (20 log 16.22/15.96); the .ac finds no peaking |
+| noise | at most 40 | 24.02 nA (ff_hot) | 24.02 nA (ff_hot) | 15.98 / 15.98 | 1.6 | under |
+| linearity | at most 4 | 2.394 % (ss_cold) | 2.325 % (ss_cold) | 1.606 / 1.675 | 0.161 | under |
+| dcd | at most 5 | 1.276 % UI (ss_cold) | 1.304 % UI (ss_cold) | 3.724 / 3.696 | 0.372 | under |
+| ratio | at most 6 | 1.091 % (ss_hot) | 1.017 % (ff_cold) | 4.909 / 4.983 | 0.491 | under |
+| ratio_mismatch | at most 6 | 3.255 % (ff_cold sample 8) | 4.449 % (ff_cold sample 11) | 2.745 / 1.551 | 0.275 | each netlist change draws the samples anew: a 55 fF capacitor with no DC effect moved ff_cold's sample 11 from 2.42 to 4.45 % (lead's run build/runs/mm_nocnc_ffc); the 150 samples' mean is 1.30 %, their spread 0.91 % |
+| idd | at most 5.2 | 2.152 mA (tt) | 2.149 mA (tt) | 3.048 / 3.051 | 0.305 | under |
+| stability_tia | at least 45 | 75.15 deg (tt) | 73.43 deg (ss_cold) | 30.15 / 28.43 | 3.01 | under |
+| stability_dummy | at least 45 | 79.81 deg (ff_cold) | 79.8 deg (ff_cold) | 34.81 / 34.8 | 3.48 | under |
+| stability_track | at least 55 | 59.7 deg (ss_hot) | 65.74 deg (ss_cold) | 4.703 / 10.74 | 0.47 | the parked 45 MHz pump's rail took phase at ss_hot (59.7 against the step's 70 and the diagnostic's 78.4; design notes); ss_hot now 78.4, the least ss_cold, 65.3 before |
+| startup | at most 6 | 2.587 % (ss_cold) | 2.313 % (ss_cold) | 3.413 / 3.687 | 0.341 | under |
+| model_bw | at most 10 | 2.302 % (ss_cold) | 1.934 % (ff_cold) | 7.698 / 8.066 | 0.77 | under |
+| drift | at most 6 | 5.025 % (tt) | 5.014 % (tt) | 0.9752 / 0.9865 | 0.0975 | under |
+| psrr | at least 30 | 40.55 dB (ff_cold) | 41.6 dB (ff_cold) | 10.55 / 11.6 | 1.06 | under |
+| loop_steps_tia | at most 13 | 4.069 % (ff_cold) | 4.066 % (ff_cold) | 8.931 / 8.934 | 0.893 | under |
+| loop_steps_dummy | at most 13 | 1.977 % (ff_cold) | 2.423 % (ff_hot) | 11.02 / 10.58 | 1.1 | under |
+| loop_steps_track | at most 13 | 3.473 % (ss_cold) | 3.057 % (ss_cold) | 9.527 / 9.943 | 0.953 | under |
+| loop_steps_track_mismatch | at most 13 | 3.972 % (ss_cold sample 4) | 3.689 % (ss_cold sample 4) | 9.028 / 9.311 | 0.903 | under |
+| loop_steps_track_low_supply | at most 13 | (new row) | 0 % (ff_hot vdd=1.62) | - / 13 | - | new row |
+| loop_steps_dummy_low_supply | at most 13 | (new row) | 1.42 % (ff_hot vdd=1.62) | - / 11.58 | - | new row |
+| zt_lit | at least 15, at most 26 | 16.34 kOhm (ff_cold) | 16.72 kOhm (ff_cold); 24.62 (ss_hot) the nearer bound | 1.343 / 1.379 | 0.134 | as zt (its low end, ff_cold: 16.34 to 16.72 kOhm; the nearer bound is now the high end) |
+| bw_lit | at least 100 | 122.4 MHz (ss_hot) | 119.9 MHz (ss_hot) | 22.44 / 19.94 | 2.24 | as bw |
+| peaking_lit | at most 1 | 0 dB (tt) | 0 dB (tt) | 1 / 1 | 0.1 | under |
+| noise_lit | at most 40 | 23.89 nA (ff_hot) | 23.89 nA (ff_hot) | 16.11 / 16.11 | 1.61 | under |
+| linear_noise | at most 3 | 0.07242 % (ss_cold) | 0.1516 % (ss_cold) | 2.928 / 2.848 | 0.293 | under |
+| linear_ac_zt | at most 3 | (new row) | 0.2806 % (ss_cold) | - / 2.719 | - | new row |
+| linear_ac_bw | at most 3 | (new row) | 0.1692 % (ff_hot) | - / 2.831 | - | new row |
+| linear_stability | at most 3 | 0.0508 % (ss_hot) | 0.03333 % (ss_cold) | 2.949 / 2.967 | 0.295 | under |
+| dc_range | at most 6 | 4.415 % (ss_cold) | 4.286 % (ss_cold) | 1.585 / 1.714 | 0.159 | under |
+| dc_monotonic | at least 0 | 0.76 (ss_cold) | 0.7673 (ss_cold) | 0.76 / 0.7673 | 0.076 | under |
+| oxide_prbs | at most 1.98 | 1.684 V (ff_hot) | 1.792 V (ff_cold) | 0.2964 / 0.1883 | 0.0296 | the check now covers the 24 thin-oxide devices on the pumped rail's nets, listed from the netlists, not four: the worst is the output stage's level shifter, vdd to lsn (1.79 V at ff_cold), which the old list left out |
+| oxide_startup | at most 1.98 | 1.69 V (ff_hot) | 1.789 V (ff_cold) | 0.2899 / 0.1906 | 0.029 | as oxide_prbs |
+| oxide_cid | at most 1.98 | 1.684 V (ff_hot) | 1.792 V (ff_cold) | 0.2964 / 0.1882 | 0.0296 | as oxide_prbs |
+| oxide_bias_leg | at most 1.98 | (new row) | 1.155 V (ff_hot) | - / 0.8252 | - | new row |
+| cid | at most 0 | 0 (tt) | 0 (tt) | 0 / 0 | 0 | under |
+| cid_creep | at most 5 | 7.946 % (ss_cold) | 7.865 % (ss_cold) | -2.946 / -2.865 | 0.295 | under |
+| pump_tone_dark | at most 100 | (new row) | 2.866 uV (ff_cold) | - / 97.13 | - | new row |
+| pump_tone_lit | at most 100 | (new row) | 2.043 uV (ff_hot) | - / 97.96 | - | new row |
+| out_gain | at least 0.97, at most 1.03 | 1.008 (ss_hot) | 1.008 (ss_hot) | 0.02221 / 0.02221 | 0.00222 | under |
+| out_gain_mismatch | at least 0.97, at most 1.03 | 1.012 (tt sample 9) | 1.012 (tt sample 9) | 0.01847 / 0.01847 | 0.00185 | under |
+| out_large_signal | at least 0.97, at most 1.03 | 0.9887 (ff_cold) | 0.9887 (ff_cold) | 0.01866 / 0.01866 | 0.00187 | under |
+| out_bw | at least 400 | 536.3 MHz (ss_hot) | 536.3 MHz (ss_hot) | 136.3 / 136.3 | 13.6 | under |
+| out_peaking | at most 0.1 | 0 dB (tt) | 0 dB (tt) | 0.1 / 0.1 | 0.01 | under |
+| out_noise | at most 200 | 190.8 uV (ss_hot) | 190.8 uV (ss_hot) | 9.209 / 9.209 | 0.921 | under |
+| out_start | at least 0.99, at most 1.01 | 1 (tt) | 1 (tt) | 0.009999 / 0.009999 | 0.001 | under |
+| model_zt | at least 15, at most 26 | 24.41 kOhm (ss_hot) | 24.41 kOhm (ss_hot) | 1.588 / 1.588 | 0.159 | under |
+| model_bw_lit | at least 100 | 120 MHz (ss_hot) | 120.7 MHz (ss_hot) | 20 / 20.7 | 2 | under |
+| core_bw | at least 100 | 129.8 MHz (ss_hot) | 129.8 MHz (ss_hot) | 29.75 / 29.75 | 2.98 | under |
 
 ## Operating point
 
 `signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted; run
-build/runs/oppoint on this revision's circuit), dark, at the end of the 12 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
+build/runs/oppoint2 on revision a3d904e's circuit), dark, at the end of the 12 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
 copy, the same device on an equal gate (vgu = vgb in the dark) at the dark level. Isat is the plain triode's
 Vov/(2 n r) with n = 1.25; with a fifth of Vds on the gate at DC the DC capacity is Vov/(2 (n - 2/5) r), 1.47
 times more. The bootstrap keeps the signal's conductance from falling towards it, but the DC light level must stay
@@ -124,16 +192,16 @@ under it.
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | input (and dark output) level, V | 0.648 | 0.724 | 0.650 | 0.642 | 0.573 |
-| vgfb, the OTA's output, V | 1.556 | 1.184 | 1.849 | 1.343 | 2.221 |
-| vgs, gate_buf's output / its headroom under vpump, V | 2.053 / 0.93 | 1.901 / 0.96 | 2.280 / 0.41 | 1.886 / 1.36 | 2.445 / 0.64 |
-| Mfb's gate vgb (= vgu dark), V | 1.772 | 1.665 | 1.953 | 1.637 | 2.071 |
-| Mfb Vgs / Vth / Vov, V | 1.124 / 0.443 / 0.681 | 0.942 / 0.520 / 0.421 | 1.303 / 0.397 / 0.906 | 0.995 / 0.479 / 0.516 | 1.497 / 0.356 / 1.141 |
+| vgfb, the OTA's output, V | 1.557 | 1.184 | 1.848 | 1.343 | 2.222 |
+| vgs, gate_buf's output / its headroom under vpump, V | 2.054 / 1.06 | 1.901 / 1.02 | 2.281 / 0.52 | 1.886 / 1.48 | 2.448 / 0.82 |
+| Mfb's gate vgb (= vgu dark), V | 1.773 | 1.665 | 1.953 | 1.638 | 2.072 |
+| Mfb Vgs / Vth / Vov, V | 1.125 / 0.443 / 0.682 | 0.942 / 0.520 / 0.422 | 1.304 / 0.397 / 0.906 | 0.996 / 0.479 / 0.516 | 1.499 / 0.356 / 1.143 |
 | Mfb small-signal resistance, kOhm | 20.0 | 21.8 | 23.8 | 16.6 | 18.1 |
-| Mfb Isat plain / with the DC share, uA | 13.6 / 20.0 | 7.7 / 11.3 | 15.2 / 22.4 | 12.5 / 18.3 | 25.2 / 37.0 |
-| vpump, the OTA's rail after its filter and clamp, V | 2.98 | 2.86 | 2.69 | 3.24 | 3.08 |
+| Mfb Isat plain / with the DC share, uA | 13.6 / 20.1 | 7.7 / 11.4 | 15.2 / 22.4 | 12.5 / 18.3 | 25.3 / 37.1 |
+| vpump, the OTA's rail after its filter and clamp, V | 3.11 | 2.92 | 2.80 | 3.37 | 3.27 |
 | output pair tail Vsd (p / n side), V | 0.458 / 0.458 | 0.238 / 0.239 | 0.375 / 0.376 | 0.549 / 0.548 | 0.675 / 0.674 |
 | cascode node n1, V | 0.268 | 0.300 | 0.321 | 0.219 | 0.222 |
-| supply current (dark, 0.2 us average), mA | 2.158 | 1.750 | 2.114 | 2.205 | 2.678 |
+| supply current (dark, 0.2 us average), mA | 2.152 | 1.747 | 2.110 | 2.198 | 2.669 |
 
 The thin-oxide rows (oxide_prbs, oxide_startup, oxide_cid, in the table above) give the largest voltage across
 any two terminals, over the run, of every 1.8 V device that shares a net with the pumped rail's domain: 24
@@ -142,7 +210,7 @@ checked without a list to keep: the input stage, Mfb, the eight units, the dummy
 and its bias leg, track_ref's string mirrors, the OTA's tail and the output stage's level shifters. The rating is
 the supply's maximum, 1.98 V. The run prints the worst pair and device. At ss_cold the DC Isat with the share (11.3 uA) is just over the 10 uA
 of a long run of ones: the creep on such runs (cid bench) is largest there. gate_buf's headroom under vpump is
-least at ss_hot, 0.41 V since the pump's rework (0.23 V before, which had bounded the DC share at a fifth).
+least at ss_hot, 0.52 V since the pump's rework (0.23 V before, which had bounded the DC share at a fifth).
 
 ### Supply current by block
 
@@ -155,34 +223,38 @@ DC current; track_ota and gate_buf run from the pump's rail, so their current is
 | tia_core (input stage) | 0.356 | 0.337 | 0.362 | 0.347 | 0.370 |
 | tia_dummy | 0.176 | 0.167 | 0.179 | 0.170 | 0.182 |
 | track_ref (string and reference currents) | 0.019 | 0.018 | 0.019 | 0.019 | 0.020 |
-| gate_pump (with track_ota and gate_buf) | 0.039 | 0.022 | 0.028 | 0.048 | 0.055 |
+| gate_pump (with track_ota and gate_buf) | 0.033 | 0.020 | 0.024 | 0.042 | 0.046 |
 | out_stage | 1.492 | 1.131 | 1.449 | 1.543 | 1.973 |
 | bias_gen | 0.077 | 0.075 | 0.077 | 0.077 | 0.079 |
-| total | 2.158 | 1.750 | 2.114 | 2.205 | 2.678 |
+| total | 2.152 | 1.747 | 2.110 | 2.198 | 2.669 |
 
 The output stage takes 70 %. Its constant-gm bias holds the pair's gm against the loads' poly, not its
 current, so its current moves most over the corners (1.13-1.97 mA).
 
 ### Power-up
 
-`make powerup` (bench powerup, run build/runs/powerup in a copy of this revision's circuit): from all nodes at 0
-with the supply and the bias current switched on at once (how every bench's settling transient starts), 1 uA of
-DC light, the time after which the feedback ratio stays within 0.1 % and 1 % of its value 30 us in. The startup
-bench's row (startup, 6 %) is the ratio 20 us after a 10 us supply and bias ramp.
+`make powerup` (bench powerup; lead's runs build/runs/p4_* on this revision's circuit): the supply and the bias
+current up together in 0.1 us, 1 uA of DC light from 0.5 us, and the time after which the feedback ratio stays
+within 0.1 % and 1 % of its value 30 us in. The benches' settling transients start the same way but at once; the
+startup bench's row (startup, 6 %) is the ratio 20 us after a 10 us supply and bias ramp.
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| to 0.1 % of the settled ratio, us | 7.8 | 11.4 | 11.6 | 5.9 | 8.8 |
-| to 1 %, us | 6.2 | 8.7 | 9.0 | 4.4 | 6.6 |
+| to 0.1 % of the settled ratio, us | 7.6 | 11.5 | 11.5 | 6.1 | 8.9 |
+| to 1 %, us | 6.2 | 8.8 | 9.0 | 4.6 | 6.6 |
 
-The slow corners wait on the tracking loop (its 71-75 kHz crossover at the hot corners, the OTA's slew at the
+The slow corners wait on the tracking loop (its 71-76 kHz crossover at the hot corners, the OTA's slew at the
 cold ones) and on Mfb's gate through its divider and Cboot (design notes, "The power-up could not be brought to 5
-us"). The benches settle 8-16 us, each as its figure needs (notes below).
+us"). The benches settle 8-16 us, each as its figure needs (notes below). Through that fast start gate_buf's bias
+leg stays under 1.0 V (row oxide_bias_leg); the output stage's level shifters stand across the whole supply until
+their bias arrives (1.98002 V at ff_cold, the supply's 1.98 V and 20 uV of coupling). With light on the photodiode
+while a supply rises in well under a microsecond, the input stage's PMOS load sees up to 2.08 V at ff_cold (out
+dragged below ground; design notes); the startup bench's 10 us ramp, with light from the start, stays within 1.79 V.
 
 ### Charge pump
 
 gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
-cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 144 L 8). The clock is
+cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8). The clock is
 the pump's tone: its fundamental and harmonics, 4.6-8.3 MHz, inside the data's band. pump_tone bench, CI sign-off
 run (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
 trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
@@ -190,15 +262,17 @@ trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | clock, MHz | 6.90 | 4.57 | 6.08 | 7.74 | 8.30 |
-| vpump, V | 2.98 | 2.86 | 2.69 | 3.25 | 3.08 |
-| ripple at vpump, mV | 14.3 | 14.6 | 10.0 | 21.9 | 20.8 |
-| ripple at vgu / vgb (Mfb's gate), dark, uV | 339 / 40 | 272 / 53 | 338 / 42 | 475 / 7 | 557 / 16 |
-| tone at the output, dark / 5 uA of light, uV | 1.17 / 1.02 | 1.46 / 3.10 | 1.43 / 5.21 | 2.06 / 1.19 | 2.17 / 2.15 |
+| vpump, V | 3.10 | 2.91 | 2.80 | 3.38 | 3.27 |
+| ripple at vpump, mV | 16.0 | 19.7 | 13.7 | 28.1 | 24.4 |
+| ripple at vgu / vgb (Mfb's gate), dark, uV | 395 / 62 | 372 / 22 | 348 / 34 | 630 / 11 | 615 / 17 |
+| tone at the output, dark / 5 uA of light, uV | 1.49 / 1.16 | 2.25 / 1.89 | 2.03 / 1.96 | 2.87 / 1.59 | 2.33 / 2.04 |
 
-Against the 200 mV swing of a 10 uA input the largest tone is 92 dB down. The tone bench's figure is good to a few
+Against the 200 mV swing of a 10 uA input the largest tone is 97 dB down, on the benches' ideal supply; through a
+bond wire's 1 nH and 0.5 Ohm it reads 161 uV at ff_hot, over the rows' 100 uV (signoff/pending, pump_tone_supply;
+design notes). The tone bench's figure is good to a few
 uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 5,927 um2
 of MIM (ring 119 um2, flying capacitors 2 x 1,936, reservoir and filter 968 each), against 2,916 um2 for the
-earlier 45 MHz pump, and Mclamp 1,152 um2 of 5 V gate. ngspice's devices are silent in transient, so the tone is
+earlier 45 MHz pump, and Mclamp 288 um2 of 5 V gate. ngspice's devices are silent in transient, so the tone is
 the pump's ripple alone, not its noise.
 
 ### Area
@@ -231,10 +305,11 @@ model_bw, model_zt and model_bw_lit, and doc/model.md's per-corner table.
 
 ## Long runs
 
-Records too long for CI, from the model where the transistors would take too long. Each was run once on this
-revision; its command and result:
+Records too long for CI, from the model where the transistors would take too long. Each was run once, on the
+revision named; its command and result:
 
-`make eye15` (this revision, 2026-12-20; about 19 minutes wall beside other runs; passed): the model through all
+`make eye15` (run on revision 8bb86c3, the 45 MHz pump, 2026-12-20; about 19 minutes wall beside other runs;
+passed; not rerun since the pump's rework): the model through all
 32767 bits of PRBS15 at 155.52 Mb/s, 0-10 uA from the 0.5 pF photodiode, after 2048 lead-in bits, its parameters
 fitted from block runs at each corner. ngspice's devices, the model's too, are silent in transient, so the
 model's own .noise density at 5 uA (up to 1 GHz) is added as a seeded current (2^19 points, 0.43 ns apart, from
@@ -253,7 +328,8 @@ r_lf; 1.45 before the DC share on Mfb's gate; 1.12 at tt, 1.05 at ff_hot), which
 to 3.1 %; the transistors' cid bench, on 72-bit runs, reads more (CI sign-off run, row cid_creep;
 signoff/pending, cid_creep_aim).
 
-`make sweeps` (this revision, 2026-12-20, about 70 minutes wall beside the CI sign-off run; every check passed):
+`make sweeps` (run on revision 8bb86c3, the 45 MHz pump, 2026-12-20, about 70 minutes wall beside a CI sign-off
+run; every check passed; not rerun since the pump's rework):
 tables in build/sweeps, figures against the specification's limits.
 
 - Linearity, whole TIA on transistors, 0.25 uA steps (bench sweep_linearity), deviation from the best-fit
@@ -280,7 +356,7 @@ tables in build/sweeps, figures against the specification's limits.
 
 ![Zt against frequency, transistors and model](plots/zt.png)
 
-|Zt| at the five corners, dark and at 5 uA: the transistors' tones (ac bench) as points and the model's AC as
+|Zt| at the five corners, dark and at 5 uA: the transistors' .ac (ac bench, every tenth point of its grid) as points and the model's AC as
 lines, from the CI sign-off run's folder (scripts/plots.tcl; `make plots` makes one).
 
 ![Input noise density](plots/sweep_noise.png)
@@ -322,21 +398,24 @@ eye is `make eye15`.
 - Overshoot of a second-order loop against phase margin: 13 % at 55 degrees, 9 % at 60, 5 % at 65. The DC-point
   diagnostic (a deck with an ideal rail in the pump's place, not a bench: an ideal source may not stand in for a
   block) gave the tracking loop 65.6 degrees at ss_cold (crossover 283 kHz), 74.4 at tt (132 kHz), 78.4 at ss_hot
-  (76 kHz), 70.5 at ff_cold (214 kHz), 79.4 at ff_hot (59 kHz) (runs build/lead/r_tl3, r_tln2); the steps agree
-  with it (loop_steps rows), and so does Tian's probe around the parked pump (row stability_track) but at ss_hot.
-  Both measures per corner, CI sign-off run (stability bench: Tian around the parked pump, degrees at the
-  crossover; loop_steps: overshoot with the pump running):
+  (76 kHz), 70.5 at ff_cold (214 kHz), 79.4 at ff_hot (59 kHz) (runs build/lead/r_tl3, r_tln2, on the 45 MHz pump);
+  the steps agree with it (loop_steps rows), and so does the stability bench's linearisation around the parked pump
+  (row stability_track) at every corner since the pump's rework. Both measures per corner, CI sign-off run
+  (stability bench: Tian around the parked pump for the TIA loops, the voltage loop gain for the tracking loop,
+  whose cut drives only gate_buf's gate; degrees at the crossover; loop_steps: overshoot with the pump running):
 
   | loop | tt | ss_cold | ss_hot | ff_cold | ff_hot |
   |---|---|---|---|---|---|
-  | TIA: Tian / step | 75.2 deg at 343 MHz / 3.2 % | 75.3 / 2.1 % | 75.2 / 2.1 % | 76.0 / 4.1 % | 75.9 / 3.9 % |
-  | dummy: Tian / step | 81.5 deg at 289 MHz / 1.2 % | 83.8 / 0.9 % | 86.4 / 0.4 % | 79.8 / 2.0 % | 80.1 / 1.4 % |
-  | tracking: Tian / step | 74.2 deg at 131 kHz / 0.7 % | 65.3 at 282 kHz / 3.5 % | 59.7 at 71 kHz / 1.0 % | 69.9 at 217 kHz / 1.7 % | 79.5 at 58 kHz / 0 % |
+  | TIA: Tian / step | 75.1 deg at 343 MHz / 3.2 % | 73.4 / 2.1 % | 75.2 / 2.2 % | 76.0 / 4.1 % | 75.9 / 3.9 % |
+  | dummy: Tian / step | 81.5 deg at 289 MHz / 1.1 % | 83.8 / 1.1 % | 83.6 / 0.9 % | 79.8 / 0.6 % | 80.1 / 2.4 % |
+  | tracking: voltage loop gain / step | 74.4 deg at 131 kHz / 0.4 % | 65.7 at 280 kHz / 3.1 % | 78.4 at 76 kHz / 0 % | 70.0 at 218 kHz / 1.8 % | 79.5 at 58 kHz / 0 % |
 
-  They tell the same story but at ss_hot, where Tian's 59.7 degrees would give a second-order loop about 9 %
-  overshoot and the step with the pump running gives 1.0 % (about 70 degrees; the DC-point diagnostic read 78.4):
-  the parked pump's rail may take phase there that the running pump's does not; not traced (signoff/pending,
-  track_margin_aim, since the aim was 65).
+  They tell the same story at every corner. Around the 45 MHz pump Tian read 59.7 degrees at ss_hot against the
+  step's 1.0 % and the diagnostic's 78.4: the parked rail (98 kOhm into the reservoir) with gate_buf's 0.23 V of
+  headroom took phase inside the loop's band; with the reworked pump it reads 78.4 (design notes). The 65-degree
+  aim is met at every corner (65.7 at ss_cold the least). The loop steps at ff, 105 C and 1.62 V, where the
+  clamped rail leaves gate_buf the least headroom (rows loop_steps_track_low_supply and
+  loop_steps_dummy_low_supply): tracking 0 %, dummy 1.4 %.
 - The model's block runs hold no pump (Mfb's gate network on a bench source), so its noise fit is a linearisation
   of a true DC state (make sweeps, below).
 - The ac and noise benches run twice, dark and with 5 uA of DC light (the PRBS's mean), each state settled
@@ -377,7 +456,7 @@ eye is `make eye15`.
   an lvt pair's drain leaves saturation (design review, R2-2).
 - I_s is 1.9 % under Iref, so that Mfb lands on Rref/8 against the string's square-law departure.
 - The pump's bias has a PMOS diode of its own in bias_gen, its raw output a 0.1-0.3 uA bleeder, and the
-  OTA's rail an RC filter (20 kOhm, 2 pF) from it and a clamp at vdd + Vsg (5 V PMOS, W 144 L 8), which keeps the
+  OTA's rail an RC filter (20 kOhm, 2 pF) from it and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8), which keeps the
   stiff doubler's rail from following 2 vdd up at the fast corners. The ring runs at 4.6-8.3 MHz, not tens of MHz,
   so that it does not set the simulator's step (design notes). The OTA's tail is 3 uA, not 1.5 uA, for the hot
   corners' settling; a larger tail loads the pump and did not shorten the power-up (design notes).

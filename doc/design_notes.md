@@ -546,6 +546,12 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Fix: a 5 V cascode MNc (nfet_g5v0d10v5, W 2 L 0.5) between nfd and MNf, gate on vdd (a new gate_buf pin):
   MNf's drain sits under vdd - Vt. startup at ff_cold (stand-in pump): largest thin-oxide voltage 1.789 V, now the
   output stage's level shifter during the supply ramp; ratio 0.256 % against 0.259 % (run build/runs/ox2_startup_ffc).
+- Then a review found the cascode's source node nfc, a few fF, lifted to 3.38 V (ss_hot), 3.86 V (tt) and 4.12 V
+  (ff_cold) for 15-20 ns when the bias current steps on: MNf's channel, forming, draws its charge from that node,
+  and nothing holds it (the startup bench's 10 us ramp of supply and bias together did not show it). Fix: Cnc, a 5 x
+  5 um MIM (55 fF) from nfc to ground: 0.83 V at tt in the reviewer's run; through the powerup bench's fast start
+  (supply and bias up together in 0.1 us) the bias leg peaks at 0.857 V (tt) and 0.994 V (ff_cold) (lead's runs
+  build/runs/p5_*), held by the row oxide_bias_leg.
 
 ## The well junctions through the power-up, with the kit's diodes (a comparison)
 - Question: the 19 well and island junctions are capacitors at their bias point (cells/junctions.spice), which
@@ -579,7 +585,11 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
     Mclamp (5 V PMOS W 144 L 8, nf 8, gate on vdd) holds vpump at vdd + Vsg: 2.69 V at ss_hot (2.51 V before, so
     gate_buf keeps 0.41 V of headroom there, 0.24 V before), 2.86 V ss_cold, 2.98 V tt, 3.25 V ff_cold, 3.08 V
     ff_hot. With W 72 ss_hot had 2.74 V but ff_hot 1.945 V on the bias leg; since then gate_buf's cascode holds that
-    leg under vdd anyway (the note "gate_buf's bias leg stood at 1.96 V on a thin oxide").
+    leg under vdd anyway (the note "gate_buf's bias leg stood at 1.96 V on a thin oxide"). A review then showed W
+    144 too strong at ff, 105 C and 1.62 V (a point between the locked corners): vpump 2.65 V against vgs 2.42 V, the
+    tracking loop unsettled and loop_steps failing there; the clamp is now W 36 L 8 (vpump 2.80 V at ss_hot, 3.38 V
+    at ff_cold; lead's runs build/runs/t_pump_tone_*), with rows at that point (loop_steps_track_low_supply,
+    loop_steps_dummy_low_supply).
   - At ss_hot vpump sits 30-40 mV low until about 3.7 us: while the OTA slews Cc it draws its tail twice through
     about 13 kOhm of pump output. Not fixed in the pump (it would need four times the flying capacitance); the
     TIA's own settling is longer anyway (the note "The power-up could not be brought to 5 us").
@@ -653,7 +663,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   so vgs, and through the dividers the units' gate, moved with the rail's own RC inside the loop's band. The
   running pump's rail is stiffer (its switched-capacitor output), which is why the step and the diagnostic agreed.
 - Fix: none was aimed at it; the pump's rework removed it. With Rf at 20 kOhm, the clamp on the rail and 0.41 V of
-  headroom, Tian reads 78.6 degrees at 74.6 kHz at ss_hot (lead's runs build/runs/x_stability_a/b_ss_hot), with the
+  headroom (0.52 V since the clamp went to W 36), Tian reads 78.6 degrees at 74.6 kHz at ss_hot (lead's runs build/runs/x_stability_a/b_ss_hot), with the
   step and the diagnostic; the five corners read 65.7-79.6 degrees (CI sign-off run, row stability_track), and the
   65-degree aim is met at every corner. The part played by each of the two changes (the rail's impedance, the
   headroom) was not separated.
@@ -683,3 +693,63 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   from 0.5 us; the startup bench's 10 us ramp holds the light from the start (row oxide_startup). A supply that
   rises in well under a microsecond with light on the photodiode is outside what the rows cover: the datasheet says
   so.
+
+## Every row before and after the simulation-cost rework
+Every row's figure at its worst corner, before (the CI sign-off run of 8bb86c3, the 45 MHz pump, the table of the
+README at e27c484) and after (the CI sign-off run of a3d904e) the simulation-cost rework, with a tenth of the
+row's earlier margin; each move over it is explained. "where" is the row's worst corner or sample.
+
+| row | limit | before, worst (where) | after, worst (where) | margin before / after | a tenth of the margin | a move over a tenth, and why |
+|---|---|---|---|---|---|---|
+| function_tt | at most 0 | 0 (tt) | 0 (tt) | 0 / 0 | 0 | under |
+| function | at most 0 | 0 (tt) | 0 (tt) | 0 / 0 | 0 | under |
+| zt | at least 15, at most 26 | 15.96 kOhm (ff_cold) | 16.31 kOhm (ff_cold) | 0.9605 / 1.312 | 0.096 | the earlier ten tones at once read Zt at 1 MHz about 2 % low (design notes); the .ac agrees with the running circuit's tones within 0.3 % (rows linear_ac_zt, linear_ac_bw) |
+| bw | at least 100 | 122.4 MHz (ss_hot) | 119.9 MHz (ss_hot) | 22.44 / 19.94 | 2.24 | as zt: the tones read the bandwidth 2-3 % high; the earlier method with the .ac's 1 MHz value read 118.7 / 133.7 MHz at ss_hot (lit / dark) on one netlist |
+| peaking | at most 1 | 0.14 dB (ff_cold) | 0 dB (tt) | 0.86 / 1 | 0.086 | the earlier 0.14 dB at ff_cold was the tones' low 1 MHz reading (20 log 16.22/15.96); the .ac finds no peaking |
+| noise | at most 40 | 24.02 nA (ff_hot) | 24.02 nA (ff_hot) | 15.98 / 15.98 | 1.6 | under |
+| linearity | at most 4 | 2.394 % (ss_cold) | 2.325 % (ss_cold) | 1.606 / 1.675 | 0.161 | under |
+| dcd | at most 5 | 1.276 % UI (ss_cold) | 1.304 % UI (ss_cold) | 3.724 / 3.696 | 0.372 | under |
+| ratio | at most 6 | 1.091 % (ss_hot) | 1.017 % (ff_cold) | 4.909 / 4.983 | 0.491 | under |
+| ratio_mismatch | at most 6 | 3.255 % (ff_cold sample 8) | 4.449 % (ff_cold sample 11) | 2.745 / 1.551 | 0.275 | each netlist change draws the samples anew: a 55 fF capacitor with no DC effect moved ff_cold's sample 11 from 2.42 to 4.45 % (lead's run build/runs/mm_nocnc_ffc); the 150 samples' mean is 1.30 %, their spread 0.91 % |
+| idd | at most 5.2 | 2.152 mA (tt) | 2.149 mA (tt) | 3.048 / 3.051 | 0.305 | under |
+| stability_tia | at least 45 | 75.15 deg (tt) | 73.43 deg (ss_cold) | 30.15 / 28.43 | 3.01 | under |
+| stability_dummy | at least 45 | 79.81 deg (ff_cold) | 79.8 deg (ff_cold) | 34.81 / 34.8 | 3.48 | under |
+| stability_track | at least 55 | 59.7 deg (ss_hot) | 65.74 deg (ss_cold) | 4.703 / 10.74 | 0.47 | the parked 45 MHz pump's rail took phase at ss_hot (59.7 against the step's 70 and the diagnostic's 78.4; design notes); ss_hot now 78.4, the least ss_cold, 65.3 before |
+| startup | at most 6 | 2.587 % (ss_cold) | 2.313 % (ss_cold) | 3.413 / 3.687 | 0.341 | under |
+| model_bw | at most 10 | 2.302 % (ss_cold) | 1.934 % (ff_cold) | 7.698 / 8.066 | 0.77 | under |
+| drift | at most 6 | 5.025 % (tt) | 5.014 % (tt) | 0.9752 / 0.9865 | 0.0975 | under |
+| psrr | at least 30 | 40.55 dB (ff_cold) | 41.6 dB (ff_cold) | 10.55 / 11.6 | 1.06 | under |
+| loop_steps_tia | at most 13 | 4.069 % (ff_cold) | 4.066 % (ff_cold) | 8.931 / 8.934 | 0.893 | under |
+| loop_steps_dummy | at most 13 | 1.977 % (ff_cold) | 2.423 % (ff_hot) | 11.02 / 10.58 | 1.1 | under |
+| loop_steps_track | at most 13 | 3.473 % (ss_cold) | 3.057 % (ss_cold) | 9.527 / 9.943 | 0.953 | under |
+| loop_steps_track_mismatch | at most 13 | 3.972 % (ss_cold sample 4) | 3.689 % (ss_cold sample 4) | 9.028 / 9.311 | 0.903 | under |
+| loop_steps_track_low_supply | at most 13 | (new row) | 0 % (ff_hot vdd=1.62) | - / 13 | - | new row |
+| loop_steps_dummy_low_supply | at most 13 | (new row) | 1.42 % (ff_hot vdd=1.62) | - / 11.58 | - | new row |
+| zt_lit | at least 15, at most 26 | 16.34 kOhm (ff_cold) | 16.72 kOhm (ff_cold); 24.62 (ss_hot) the nearer bound | 1.343 / 1.379 | 0.134 | as zt (its low end, ff_cold: 16.34 to 16.72 kOhm; the nearer bound is now the high end) |
+| bw_lit | at least 100 | 122.4 MHz (ss_hot) | 119.9 MHz (ss_hot) | 22.44 / 19.94 | 2.24 | as bw |
+| peaking_lit | at most 1 | 0 dB (tt) | 0 dB (tt) | 1 / 1 | 0.1 | under |
+| noise_lit | at most 40 | 23.89 nA (ff_hot) | 23.89 nA (ff_hot) | 16.11 / 16.11 | 1.61 | under |
+| linear_noise | at most 3 | 0.07242 % (ss_cold) | 0.1516 % (ss_cold) | 2.928 / 2.848 | 0.293 | under |
+| linear_ac_zt | at most 3 | (new row) | 0.2806 % (ss_cold) | - / 2.719 | - | new row |
+| linear_ac_bw | at most 3 | (new row) | 0.1692 % (ff_hot) | - / 2.831 | - | new row |
+| linear_stability | at most 3 | 0.0508 % (ss_hot) | 0.03333 % (ss_cold) | 2.949 / 2.967 | 0.295 | under |
+| dc_range | at most 6 | 4.415 % (ss_cold) | 4.286 % (ss_cold) | 1.585 / 1.714 | 0.159 | under |
+| dc_monotonic | at least 0 | 0.76 (ss_cold) | 0.7673 (ss_cold) | 0.76 / 0.7673 | 0.076 | under |
+| oxide_prbs | at most 1.98 | 1.684 V (ff_hot) | 1.792 V (ff_cold) | 0.2964 / 0.1883 | 0.0296 | the check now covers the 24 thin-oxide devices on the pumped rail's nets, listed from the netlists, not four: the worst is the output stage's level shifter, vdd to lsn (1.79 V at ff_cold), which the old list left out |
+| oxide_startup | at most 1.98 | 1.69 V (ff_hot) | 1.789 V (ff_cold) | 0.2899 / 0.1906 | 0.029 | as oxide_prbs |
+| oxide_cid | at most 1.98 | 1.684 V (ff_hot) | 1.792 V (ff_cold) | 0.2964 / 0.1882 | 0.0296 | as oxide_prbs |
+| oxide_bias_leg | at most 1.98 | (new row) | 1.155 V (ff_hot) | - / 0.8252 | - | new row |
+| cid | at most 0 | 0 (tt) | 0 (tt) | 0 / 0 | 0 | under |
+| cid_creep | at most 5 | 7.946 % (ss_cold) | 7.865 % (ss_cold) | -2.946 / -2.865 | 0.295 | under |
+| pump_tone_dark | at most 100 | (new row) | 2.866 uV (ff_cold) | - / 97.13 | - | new row |
+| pump_tone_lit | at most 100 | (new row) | 2.043 uV (ff_hot) | - / 97.96 | - | new row |
+| out_gain | at least 0.97, at most 1.03 | 1.008 (ss_hot) | 1.008 (ss_hot) | 0.02221 / 0.02221 | 0.00222 | under |
+| out_gain_mismatch | at least 0.97, at most 1.03 | 1.012 (tt sample 9) | 1.012 (tt sample 9) | 0.01847 / 0.01847 | 0.00185 | under |
+| out_large_signal | at least 0.97, at most 1.03 | 0.9887 (ff_cold) | 0.9887 (ff_cold) | 0.01866 / 0.01866 | 0.00187 | under |
+| out_bw | at least 400 | 536.3 MHz (ss_hot) | 536.3 MHz (ss_hot) | 136.3 / 136.3 | 13.6 | under |
+| out_peaking | at most 0.1 | 0 dB (tt) | 0 dB (tt) | 0.1 / 0.1 | 0.01 | under |
+| out_noise | at most 200 | 190.8 uV (ss_hot) | 190.8 uV (ss_hot) | 9.209 / 9.209 | 0.921 | under |
+| out_start | at least 0.99, at most 1.01 | 1 (tt) | 1 (tt) | 0.009999 / 0.009999 | 0.001 | under |
+| model_zt | at least 15, at most 26 | 24.41 kOhm (ss_hot) | 24.41 kOhm (ss_hot) | 1.588 / 1.588 | 0.159 | under |
+| model_bw_lit | at least 100 | 120 MHz (ss_hot) | 120.7 MHz (ss_hot) | 20 / 20.7 | 2 | under |
+| core_bw | at least 100 | 129.8 MHz (ss_hot) | 129.8 MHz (ss_hot) | 29.75 / 29.75 | 2.98 | under |

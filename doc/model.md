@@ -100,15 +100,15 @@ Zt(1 MHz)/sqrt 2 above it. The model is not run through the ac bench's deck: aft
 integration conductance of the model's ddt() terms in its AC, and the model's .ac there read Zt at half its value
 (design notes, "The model read half its Zt through the new ac deck"). `bw_err_pct` is the larger of the dark and
 the lit errors; the model's own figures (model_zt, model_bw_lit) are the same AC response.
-The CI sign-off run's model bench, five corners (its folder's command logs), model / transistors:
+The CI sign-off run's model bench (revision a3d904e), five corners (its folder's command logs), model / transistors:
 
 | corner | Zt dark, kOhm | Zt lit, kOhm | BW dark, MHz | BW lit, MHz | error dark / lit |
 |---|---|---|---|---|---|
-| tt | 19.98 / 19.93 | 20.61 / 20.47 | 173.8 / 172.4 | 154.1 / 155.0 | 0.8 / 0.5 % |
-| ss_cold | 21.75 / 21.85 | 22.55 / 22.68 | 152.9 / 151.2 | 131.1 / 129.2 | 1.1 / 1.5 % |
-| ss_hot | 23.67 / 23.79 | 24.41 / 24.64 | 135.4 / 133.1 | 120.7 / 119.9 | 1.7 / 0.7 % |
-| ff_cold | 16.55 / 16.32 | 17.10 / 16.73 | 218.9 / 219.3 | 193.8 / 197.5 | 0.2 / 1.9 % |
-| ff_hot | 17.77 / 17.74 | 18.24 / 18.23 | 187.1 / 184.1 | 171.4 / 171.0 | 1.6 / 0.3 % |
+| tt | 19.98 / 19.92 | 20.61 / 20.45 | 173.8 / 172.5 | 154.1 / 155.1 | 0.7 / 0.6 % |
+| ss_cold | 21.75 / 21.84 | 22.55 / 22.67 | 152.9 / 151.2 | 131.1 / 129.3 | 1.1 / 1.5 % |
+| ss_hot | 23.67 / 23.77 | 24.41 / 24.62 | 135.4 / 133.2 | 120.7 / 119.9 | 1.7 / 0.6 % |
+| ff_cold | 16.55 / 16.31 | 17.10 / 16.72 | 218.9 / 219.5 | 193.8 / 197.6 | 0.3 / 1.9 % |
+| ff_hot | 17.77 / 17.72 | 18.24 / 18.20 | 187.1 / 184.3 | 171.4 / 171.2 | 1.5 / 0.2 % |
 
 The earlier comparison, through the ten-tone transient on both sides, read 0.2-2.3 %; the tones read both about
 3 % above the AC response, and the transistors' 1 MHz Zt about 2 % low (design notes, "The ten-tone ac bench read
