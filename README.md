@@ -109,8 +109,8 @@ core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (48 of 48 spec items
 caught). Open in `signoff/pending`, none a signoff item: **gain_control** (not built; the specification puts it
 later), **cid_creep_aim** (7.9 % at ss_cold against the 5 % aim of the stretch row) and **pump_tone_supply** (the
 pump's tone rows hold the IP on the benches' ideal supply; through a 1 nH, 0.5 Ohm supply the tone reads 161 uV at
-ff_hot, not yet designed out). The long runs are in the datasheet (`make eye15` and `make sweeps`, run on an
-earlier revision with the 45 MHz pump; not rerun on this one).
+ff_hot, not yet designed out). The long runs are in the datasheet (`make eye15` and `make sweeps`, both run on
+a3d904e's circuit; every check passed).
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of a3d904e, alone on the
 machine: exit 0, both verdicts as above; 1174 s wall, about 7,470 CPU-seconds (bash times: 123.3 min user and 1.3
@@ -144,7 +144,7 @@ from source:
     make test        # the tests of the project's own measurement, fit and stimulus code
     make layout      # tia_core's GDS from layout/tia_core.tcl (part of make all), with Magic's DRC count
     make eye15       # the model through all of PRBS15 at tt, ss_cold and ff_hot (about 8 minutes)
-    make sweeps      # linearity to 10 uA, Zt against temperature, noise to 1 GHz (about 20 minutes)
+    make sweeps      # linearity to 10 uA, Zt against temperature, noise to 1 GHz (about 25 minutes)
     make plots       # the Zt and PRBS7 curves from a fresh run of the ac, prbs and model benches
     make powerup     # the power-up time to 0.1 % of the settled feedback ratio at the five corners
 
@@ -161,10 +161,12 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 | `cells/dimensions.spice`, `cells/out_stage_wells.spice` | dimensions that several files read (Rref's half length, the core's island size) and out_stage's well junctions, each held in one place |
 | `layout/tia_core.tcl` | tia_core drawn with the kit's Magic device generators; `layout/plot_tia_core.tcl` draws its picture |
 | `model/kotia.va` | the Verilog-A model (OpenVAF); `doc/model.md` says where each parameter comes from |
-| `benches/*.sp` | ngspice decks, one a bench; `common.spice`, `core_fixture.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
+| `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide); `common.spice`, `core_fixture.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
 | `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 / PRBS15 stimulus (with inserted runs of identical digits) and the bit-error, DCD and creep measurement |
 | `scripts/model_bench.tcl`, `scripts/model_fit.tcl` | the model bench (block runs, fit, model, transistors) and the fit |
 | `scripts/eye15.tcl`, `scripts/eye_measure.tcl`, `scripts/sweeps.tcl` | `make eye15` and `make sweeps` |
+| `scripts/tone_fit.tcl` | the tone fit of the ac, noise, stability and sweep_noise benches (a post script): each tone's Zt from the running circuit against the deck's linearised value |
+| `scripts/oxide_list.tcl` | `make oxide`: from the netlists, every 1.8 V device on a net of the pumped rail's domain, and the ngspice lines that save and measure their terminal voltages (build/oxide, read by prbs, cid, startup and powerup) |
 | `scripts/plots.tcl`, `scripts/datasheet_table.tcl` | the datasheet's Zt and PRBS7 curves, and its specification table from a sign-off run's folders |
 | `signoff/kotia.toml` | sign-off of the whole TIA; `kotia.limits.toml` is the locked specification part |
 | `signoff/tia_core.toml` | sign-off of the drawn core (kind analog); `tia_core.limits.toml` is locked |

@@ -308,8 +308,8 @@ model_bw, model_zt and model_bw_lit, and doc/model.md's per-corner table.
 Records too long for CI, from the model where the transistors would take too long. Each was run once, on the
 revision named; its command and result:
 
-`make eye15` (run on revision 8bb86c3, the 45 MHz pump, 2026-12-20; about 19 minutes wall beside other runs;
-passed; not rerun since the pump's rework): the model through all
+`make eye15` (run on revision 8bb86c3, the 45 MHz pump, and again on a3d904e, 2026-12-20, about 12 minutes wall
+beside make sweeps; passed, the same figures to every digit below, since the model's block runs hold no pump): the model through all
 32767 bits of PRBS15 at 155.52 Mb/s, 0-10 uA from the 0.5 pF photodiode, after 2048 lead-in bits, its parameters
 fitted from block runs at each corner. ngspice's devices, the model's too, are silent in transient, so the
 model's own .noise density at 5 uA (up to 1 GHz) is added as a seeded current (2^19 points, 0.43 ns apart, from
@@ -328,24 +328,24 @@ r_lf; 1.45 before the DC share on Mfb's gate; 1.12 at tt, 1.05 at ff_hot), which
 to 3.1 %; the transistors' cid bench, on 72-bit runs, reads more (CI sign-off run, row cid_creep;
 signoff/pending, cid_creep_aim).
 
-`make sweeps` (run on revision 8bb86c3, the 45 MHz pump, 2026-12-20, about 70 minutes wall beside a CI sign-off
-run; every check passed; not rerun since the pump's rework):
+`make sweeps` (run on revision a3d904e's circuit, 2026-12-20, 23 minutes of simulation beside make eye15; every
+check passed; on the 45 MHz pump it had taken about 70 minutes beside a CI run):
 tables in build/sweeps, figures against the specification's limits.
 
 - Linearity, whole TIA on transistors, 0.25 uA steps (bench sweep_linearity), deviation from the best-fit
   line as a share of the output span. Over 0-5 uA, the specification's range (limit 4 %): 1.09 % tt,
-  2.31 % ss_cold, 1.00 % ss_hot, 1.22 % ff_cold, 0.57 % ff_hot; the CI dc bench's slow ramp reads 2.39 % at
-  ss_cold (table above). Over 0-10 uA (the project's dc_range row holds it at 6 % on the ramp): 2.43 / 4.35 /
-  2.21 / 2.95 / 1.15 %. The staircase's DC slope is the low-frequency Zt with the gate's DC share: 22.9 kOhm at
-  tt, 29.0 kOhm at ss_cold.
+  2.30 % ss_cold, 0.98 % ss_hot, 1.22 % ff_cold, 0.57 % ff_hot; the CI dc bench's 0.2 uA/us ramp reads 2.33 % at
+  ss_cold (table above). Over 0-10 uA (the project's dc_range row holds it at 6 % on the ramp): 2.41 / 4.34 /
+  2.20 / 2.95 / 1.15 %. The staircase's DC slope is the low-frequency Zt with the gate's DC share: 22.9 kOhm at
+  tt, 28.9 kOhm at ss_cold.
 - Zt against temperature, -40 to 105 C in 5 C steps at tt, from the model fitted at each temperature
   (`signoff sim ... model_fit --at temp=...`): 19.33 kOhm (-40 C, dark) to 21.53 kOhm (105 C, lit), inside
-  15-26 kOhm at all 30; the transistors' drift bench: 19.24 / 19.94 / 20.94 kOhm at -40 / 27 / 105 C, dark
+  15-26 kOhm at all 30; the transistors' drift bench: 19.22 / 19.92 / 20.92 kOhm at -40 / 27 / 105 C, dark
   (5.0 % from 27 C, against the stretch row's 6 %).
 - Input noise density, 1 kHz to 1 GHz at 5 uA: the transistors' .noise with the pump parked (bench
   sweep_noise) and the model's. Integrated 1 Hz-120 MHz, transistors / model: 20.2 / 18.6 nA tt, 16.9 / 15.4 nA
   ss_cold, 21.6 / 20.1 nA ss_hot, 19.0 / 17.4 nA ff_cold, 25.3 / 23.3 nA ff_hot (limit 40 nA). The parked
-  circuit's Zt at 1 MHz there is 20.5 / 22.7 / 24.7 / 16.7 / 18.2 kOhm, as the noise bench's transient reads it.
+  circuit's Zt at 1 MHz there is 20.5 / 22.7 / 24.6 / 16.7 / 18.2 kOhm, as the noise bench's transient reads it.
   Between about 30 kHz and 1 MHz the transistors' density carries a shoulder of 4-5 pA/rtHz that the model
   lacks. The model's block runs hold Mfb's gate on a noiseless bench source, so the likely source is the
   tracking loop's and the gate network's noise onto the gate (near the loop's 70-280 kHz crossover); the
@@ -387,7 +387,7 @@ eye is `make eye15`.
   that the ring stops in a static state 0.15 us before the optran that sets their operating point ends. The
   noise figure is an estimate from `.noise`, not a periodic noise analysis. Each of those benches also fits Zt
   at 1 MHz in a transient with the pump running and prints the difference (rows linear_noise and
-  linear_stability, 3 %): they agree within 0.08 % at every corner, dark and lit (table above). That needs the
+  linear_stability, 3 %): they agree within 0.16 % at every corner, dark and lit (table above). That needs the
   well junctions written as capacitors (cells/junctions.spice, the kit's depletion equation at each junction's
   bias): after an optran ngspice's diode element keeps its capacitance's integration conductance in the
   small-signal model, which had read the parked circuit's Zt 5-59 % low and put the tracking loop's Tian
