@@ -1,6 +1,5 @@
 # Thin-oxide check lists for the benches, generated from KOTIA's netlists: every 1.8 V MOSFET that shares a net
 # with the pumped rail's domain, and the ngspice lines that save its nets and measure its largest terminal voltage.
-# tclsh scripts/oxide_list.tcl OUTDIR NETLIST... (kotia's and its leaves') writes OUTDIR/oxide_save.inc and oxide_meas.inc.
 
 namespace eval oxide {
     variable thin_models {sky130_fd_pr__nfet_01v8 sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8

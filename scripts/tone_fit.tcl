@@ -1,6 +1,5 @@
 # Tone fit of the running circuit's transients, the linearised benches' check (a signoff post script): each tone's
 # amplitude is fitted jointly with the window's mean and linear trend, and printed beside the linearised Zt.
-# Usage: tclsh scripts/tone_fit.tcl CHECKFILE; exits non-zero on a missing or garbled input.
 
 namespace eval tone_fit {}
 
