@@ -114,7 +114,10 @@ a3d904e's circuit; every check passed).
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of a3d904e, alone on the
 machine: exit 0, both verdicts as above; 1174 s wall, about 7,470 CPU-seconds (bash times: 123.3 min user and 1.3
-min system for the script and everything it ran), under the 10,000 asked and over the 6,000 aimed at. The revision
+min system for the script and everything it ran), under the 10,000 asked and over the 6,000 aimed at. Again on a
+clean clone of 6131ac2 (later commits: documentation, the curves' title and two scripts' header lines), alone:
+exit 0, both SIGNOFF PASS, the same table to every digit, 1085 s wall, about 7,030 CPU-seconds (116.0 min user, 1.2
+min system). The revision
 before it with the 45 MHz pump took 4505 s and about 32,800 CPU-seconds. What the saving is (design notes): a pump
 clocked at 4.6-8.3 MHz instead of 38-50 MHz, so that its edges no longer set the simulator's step; settling
 transients of 8-12 us at a 5 ns step cap instead of 12-16 us at 1-2 ns, each as long as its figure needs; the ac

@@ -112,7 +112,7 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 <!-- end of generated table -->
 
 Verdicts of that run (`.ci/run` on a clean clone of a3d904e, 2026-12-20, alone on the 8-core machine: 1174 s wall,
-about 7,470 CPU-seconds): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full
+about 7,470 CPU-seconds; a second run on 6131ac2 gave the same verdicts and table in 1085 s, about 7,030): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full
 rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (48 of 48 items met, both circuit
 faults caught: the string current doubled by spec:ratio, the output stage's degeneration doubled by
 spec:model_zt). Open in `signoff/pending`, none a signoff item: gain control (not built; the specification puts it
