@@ -7,8 +7,9 @@ KOTIA DC transfer: a slow photocurrent ramp 0 to 10 uA, differential output agai
 .param t_settle_s = 12u
 .csparam t_settle = {t_settle_s}
 * 0.2 uA/us (0.2 A/s) from 1 us. Mfb's gate lags a ramp, which flattens the bend a little: at ss_cold 0.2, 0.1
-* and 0.05 uA/us read 2.33, 2.39 and 2.43 % over 0-5 uA and 4.30, 4.42, 4.48 % over 0-10 uA (design notes),
-* within a tenth of either row's margin of the slower rates. The lag grows near Mfb's saturation and is not odd
+* and 0.05 uA/us read 2.33, 2.39 and 2.43 % over 0-5 uA and 4.30, 4.42, 4.48 % over 0-10 uA (design notes): within
+* a tenth of the linearity row's margin of the slowest rate (0.10 points against 0.16), just over it for dc_range
+* (0.18 against 0.16), the faster ramp reading low. The lag grows near Mfb's saturation and is not odd
 * in the rate there, so a ramp up and down averaged at equal current does not cancel it (1 and 0.5 uA/us read
 * 0.58 and 0.19 points above 0.1 uA/us over 0-5 uA). The pump's ripple on the differential output is under 10 uV.
 .param ramp_rate = 0.2
@@ -20,7 +21,7 @@ iph iin 0 pwl(0 0 1u 0 {t_end} 10u)
 xdut iin outp outn ibias vdd 0 kotia
 .control
 save v(outp) v(outn)
-* the pump's edges set the step
+* the 5 ns cap, not the few-MHz pump's edges, sets the optran's step
 optran 0 0 0 5n $&t_settle 0
 * the step capped at 10 ns: against 4 ns lin_dev_pct moved 0.0007 points at tt and under 0.0001 at ss_cold (runs
 * build/runs/u_x_dc10_*)

@@ -649,8 +649,8 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 ## The ratio at 8 us of settling
 - Symptom: with the lighter pump, the ratio bench read 2.06 % at ss_hot after 8 us of settling, 0.80 % after 12
   and 0.75 % after 24 (lead's runs build/runs/ratio_s8/s12/s24_ss_hot).
-- Cause: Mfb's gate is still 10-20 mV under its end at 8 us at ss_hot (a 0.9 V overdrive), the tracking loop's
-  71-75 kHz crossover there.
+- Cause: at ss_hot Mfb's gate comes within 2 mV of its end only about 11.3 us after power-up (a helper's settle run
+  of the reworked pump), with the tracking loop's 71-76 kHz crossover there.
 - Fix: none to the circuit (the note "The power-up could not be brought to 5 us"); the ratio bench settles 12 us.
 
 ## Tian's tracking margin at ss_hot read 59.7 degrees around the parked pump (traced)
