@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen
+LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen gain_shunts shunt_gate shunt_drive gain_load
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 

@@ -1,6 +1,8 @@
 KOTIA transimpedance: .ac of the parked circuit, dark and at 5 uA of DC light, confirmed by the running circuit's tones
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * settling from power-up with the pump running, before the tones (the parked run adds the park edge's time)
 * 12 us: 24 us moved Zt 0.01 % and bw 0.01 % at ss_hot (runs build/runs/x_ac_a_ss_hot, x_ac_b_ss_hot)
@@ -15,7 +17,7 @@ ilight iin 0 dc 0 ac 1
 iph iin 0 dc 0 sin(0 0.2u 1meg)
 iph_near iin 0 dc 0 sin(0 0.2u 100meg)
 * kotia's leaves with the top's wiring, the park input brought out
-xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
 * the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
 .include park_drive.spice
 .control

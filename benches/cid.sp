@@ -1,6 +1,8 @@
 KOTIA consecutive identical digits: PRBS7 at 155.52 Mb/s with 72 ones and 72 zeros inserted, whole TIA on transistors
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 .subckt cid_source pd_a pd_k
 .include ../build/stim/cid.spice
@@ -8,7 +10,7 @@ KOTIA consecutive identical digits: PRBS7 at 155.52 Mb/s with 72 ones and 72 zer
 * 0 before 0.3 us, then one PRBS7 period to settle, 63 PRBS7 bits, the 72 ones and 72 zeros (463 ns each, the
 * SDH/SONET receiver test's length), and the rest of the period; bits 127 on are scored
 xphoto iin 0 cid_source
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vgu) v(xdut.xtop.vgs) v(xdut.xtop.xbuf.fdr) v(xdut.xtop.rbot) v(xdut.xtop.stop) v(xdut.xtop.din) v(xdut.outd)
 .include ../build/oxide/oxide_save.inc

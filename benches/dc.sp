@@ -1,6 +1,8 @@
 KOTIA DC transfer: a slow photocurrent ramp 0 to 10 uA, differential output against its least-squares line
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * settling from power-up (the pump holds vgfb only while it runs)
 * 12 us: 24 us moved lin_dev_pct and lin10_dev_pct under 0.001 points at ss_cold (runs build/runs/x_dc_a/b_ss_cold)
@@ -18,7 +20,7 @@ KOTIA DC transfer: a slow photocurrent ramp 0 to 10 uA, differential output agai
 .csparam t_end = {t_end}
 .csparam t_stop = {t_end + 0.2u}
 iph iin 0 pwl(0 0 1u 0 {t_end} 10u)
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn)
 * the 5 ns cap, not the few-MHz pump's edges, sets the optran's step

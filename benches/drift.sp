@@ -1,10 +1,12 @@
 KOTIA transimpedance drift: Zt at 1 MHz at -40, 27 and 105 C, typical process and supply, in transients
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * A 0.2 uA tone at 1 MHz, fitted over two whole periods with the pump running (see the ac bench).
 iph iin 0 dc 0 sin(0 0.2u 1meg)
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn)
 foreach celsius -40 27 105

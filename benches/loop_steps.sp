@@ -1,11 +1,13 @@
 KOTIA loop steps: a small step in series with each feedback wire in turn, pump running; each loop's overshoot
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * kotia's leaves with the top's wiring, park on 0 so the pump runs, dark. Each step source sits in a feedback wire,
 * from the driving side (out, outd, vota) to the loaded side (fb, fbd, vgfb); the driving side answers the step
 * with the loop's closed-loop response, -T/(1+T) of it, whose overshoot follows the phase margin.
-xdut iin outp outn ibias vdd 0 out fb outd fbd vota vgfb 0 vdd vdd vdd vdd vdd vdd kotia_wired
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out fb outd fbd vota vgfb 0 vdd vdd vdd vdd vdd vdd kotia_wired
 * Tracking loop first: 20 mV in 1 ns at 2 us, against a crossover of 0.1-1.5 MHz (the OTA's input stays within
 * about 15 mV); the TIA steps move the units' gate through fb_gate's dividers, so they come after its window.
 * TIA loops: 5 mV in 50 ps at 16 us (main) and 16.25 us (dummy), against a closed-loop bandwidth of 150-250 MHz;

@@ -1,6 +1,8 @@
 KOTIA input noise: .noise to the differential output, referred to the photocurrent, 1 Hz to 120 MHz, dark and lit
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * settling from power-up with the pump running, before the tone (the parked run adds the park edge's time)
 * 12 us: 24 us moved the dark noise 0.28 nA and linear_noise 0.04 points at ss_hot (runs build/runs/x_noise_a/b_ss_hot)
@@ -10,7 +12,7 @@ iph iin 0 dc 0 ac 1
 * 0.2 uA at 1 MHz for the running circuit's Zt; transient only
 itone iin 0 dc 0 sin(0 0.2u 1meg)
 * kotia's leaves with the top's wiring, the park input brought out
-xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
 * the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
 .include park_drive.spice
 .control

@@ -1,10 +1,12 @@
 KOTIA operating point for the datasheet: gate drive, pumped rail, feedback MOSFET overdrive, output-pair headroom
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 iph iin 0 dc 0
 * The top level with each block's supply through a 0 V probe.
-xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb 0 vdd_core vdd_dummy vdd_ref vdd_pump vdd_out vdd_bias
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out out outd outd vgfb vgfb 0 vdd_core vdd_dummy vdd_ref vdd_pump vdd_out vdd_bias
 + kotia_wired
 vprobe_core vdd vdd_core 0
 vprobe_dummy vdd vdd_dummy 0

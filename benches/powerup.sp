@@ -1,5 +1,7 @@
 KOTIA power-up: the feedback ratio against its settled value and the thin oxide after a fast supply and bias start
 .include ../cells/kotia.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * The supply and the bias current (through its source impedance) up together in 0.1 us, a fast start (the startup
 * bench ramps both over 10 us). From it: the time after which the ratio stays within 0.1 % (and 1 %) of its value
@@ -20,7 +22,7 @@ cloadn outn 0 150f
 iph iin 0 pwl(0 0 0.5u 0 0.51u 1u)
 dpd 0 iin photodiode
 .model photodiode d(is=1e-14 n=1)
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 iref_copy 0 rcopy 2.5u
 xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}
 xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}

@@ -1,13 +1,15 @@
 KOTIA PRBS7 at 155.52 Mb/s: whole TIA on transistors, 0-10 uA photocurrent from a 0.5 pF photodiode
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 .subckt prbs_source pd_a pd_k
 .include ../build/stim/prbs7.spice
 .ends prbs_source
 * 0 before 0.3 us (dark: offset), then 381 bits with 200 ps edges; the last 254 are scored
 xphoto iin 0 prbs_source
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) i(vdd) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vgu) v(xdut.xtop.vgs) v(xdut.xtop.xbuf.fdr) v(xdut.xtop.rbot) v(xdut.xtop.stop) v(xdut.xtop.din) v(xdut.outd)
 .include ../build/oxide/oxide_save.inc

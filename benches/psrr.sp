@@ -1,5 +1,7 @@
 KOTIA supply rejection: 10 mV of 1 MHz ripple on vdd against the differential output, in a transient
 .include ../cells/kotia.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * Transient, not AC: the pump's clock frozen in a linearisation gives no valid supply path.
 vdd vdd 0 dc {vdd} sin({vdd} 10m 1meg 1u)
@@ -10,7 +12,7 @@ cpd iin 0 0.5p
 cloadp outp 0 150f
 cloadn outn 0 150f
 iph iin 0 dc 0
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn)
 * settled 8 us from power-up: 16 us moved psrr_db 0.01 dB at ss_hot (runs build/runs/x_psrr_a/b_ss_hot)

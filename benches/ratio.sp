@@ -1,12 +1,14 @@
 KOTIA replica ratio: feedback MOSFET resistance from a 0.5 uA, 4 MHz tone at the input, against a bench copy of Rref
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * Mfb's resistance at Vds = 0 is the in-phase part of Vds over a 4 MHz tone. Its gate follows the drain above
 * 200 kHz (Cboot), which moves the current only at second order: that lands on the tone's harmonics, where a
 * stepped input would leave a bias from the gate's recovery. Cf's current is in quadrature (w R Cf = 0.02).
 iph iin 0 dc 0 sin(0 0.5u 4meg)
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 * Bench copy of Rref, the two halves of track_ref, fed the design Iref of 2.5 uA. In a mismatch run it
 * draws its own sample, so its deviation adds to the error printed.
 iref_copy 0 rcopy 2.5u

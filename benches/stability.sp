@@ -1,6 +1,8 @@
 KOTIA loop stability: Tian's probe in the TIA's out-fb wire, the dummy's out-fb wire and the OTA-out-vgfb wire
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * settling from power-up with the pump running, before the tone (the parked runs add the park edge's time)
 * 12 us: 24 us moved the tracking margin 0.01 degrees at ss_hot (runs build/runs/x_stability_a/b_ss_hot)
@@ -8,7 +10,7 @@ KOTIA loop stability: Tian's probe in the TIA's out-fb wire, the dummy's out-fb 
 .csparam t_settle = {t_settle_s}
 * kotia's leaves with the top's wiring; each feedback wire is cut by a probe: a series source from the driving
 * side x_LOOP to the loaded side y_LOOP and, where the cut drives more than a gate, a current source into y_LOOP.
-xdut iin outp outn ibias vdd 0 x_tia y_tia x_dummy y_dummy x_track y_track park vdd vdd vdd vdd vdd vdd kotia_wired
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 x_tia y_tia x_dummy y_dummy x_track y_track park vdd vdd vdd vdd vdd vdd kotia_wired
 vz_tia y_tia x_tia 0
 iz_tia 0 y_tia 0
 vz_dummy y_dummy x_dummy 0

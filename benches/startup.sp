@@ -1,5 +1,7 @@
 KOTIA start-up: supply and bias ramped from 0 in 10 us with 1 uA of light; feedback ratio 20 us after the start
 .include ../cells/kotia.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 vdd vdd 0 pwl(0 0 10u {vdd})
 ibias 0 ibias pwl(0 0 10u 20u)
@@ -14,7 +16,7 @@ iph iin 0 1u
 * to it through Mfb and fb_gate's dividers far below ground.
 dpd 0 iin photodiode
 .model photodiode d(is=1e-14 n=1)
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 iref_copy 0 rcopy 2.5u
 xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}
 xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}

@@ -1,6 +1,8 @@
 KOTIA linearity sweep: 0 to 10 uA photocurrent in 0.25 uA steps, differential output at each level (make sweeps)
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * The dc bench's staircase at twice the range and half the step: level k (0..40) starts at 3 us * k with a
 * 20 ns ramp and is sampled over its last 0.4 us, near four of the 0.78 us Cboot time constants after its step.
@@ -13,7 +15,7 @@ iph iin 0 pwl(0 0 3u 0 3.02u 0.25u 6u 0.25u 6.02u 0.5u 9u 0.5u 9.02u 0.75u 12u 0
 + 90.02u 7.5u 93u 7.5u 93.02u 7.75u 96u 7.75u 96.02u 8u 99u 8u 99.02u 8.25u 102u 8.25u 102.02u 8.5u 105u 8.5u
 + 105.02u 8.75u 108u 8.75u 108.02u 9u 111u 9u 111.02u 9.25u 114u 9.25u 114.02u 9.5u 117u 9.5u 117.02u 9.75u
 + 120u 9.75u 120.02u 10u)
-xdut iin outp outn ibias vdd 0 kotia
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn)
 * Quasi-static, as in the dc bench: the pump holds vgfb only while it runs; settled by a 12 us optran.

@@ -1,6 +1,8 @@
 KOTIA input noise spectrum: .noise to the differential output, referred to the photocurrent, lit, 1 Hz to 1 GHz
 .include ../cells/kotia.spice
 .include common.spice
+.include gain_word.spice
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .param vdd=1.8
 * settling from power-up with the pump running, before the tone (the parked run adds the park edge's time)
 * 12 us, as the noise bench
@@ -10,7 +12,7 @@ iph iin 0 dc 5u ac 1
 * 0.2 uA at 1 MHz for the running circuit's Zt; transient only
 itone iin 0 dc 0 sin(0 0.2u 1meg)
 * kotia's leaves with the top's wiring, the park input brought out
-xdut iin outp outn ibias vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
+xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out out outd outd vgfb vgfb park vdd vdd vdd vdd vdd vdd kotia_wired
 * the park drive (timer, trigger, 10 kOhm and 0.1 pF into the pin)
 .include park_drive.spice
 .control

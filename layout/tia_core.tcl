@@ -235,14 +235,17 @@ via1 -$tx $yv
 port_label vdd m2 [expr {$xa + 0.4}] [expr {$ya3 + 1.5}]
 
 # --- Cf below the ring: top plate (fourth metal) on in, bottom plate (third metal) on fb ------------------
-set xc [expr {[X 1] + 1.2}]
-place Cf sky130_fd_pr__cap_mim_m3_1 $xc $ya1 w 3 l 3
+# Cf 2.34 um square (schematic tia_core.sch): 3 um less what the off gain shunts add between in and fb. Its left
+# edge stays where the 3 um one had it, so the straps below land as they did.
+set cf_side 2.34
+set xc [expr {[X 1] + 1.2 - (3 - $cf_side)/2.0}]
+place Cf sky130_fd_pr__cap_mim_m3_1 $xc $ya1 w $cf_side l $cf_side
 set x [expr {[X 1] + $sd}]
 via1 $x [Y 1]; m2_line $x [Y 1] $x $ya1; via2 $x $ya1
 port_label fb m2 $x [expr {$ybot + 0.5}]
 set x [expr {[X 1] - $sd}]
 via1 $x [Y 1]; m2_line $x [Y 1] $x $ya1; via2 $x $ya1; via3 $x $ya1
-rect m4 [expr {$xa + 4.7}] [expr {$ya1 - 0.2}] [expr {$xc - 1.9}] [expr {$ya1 + 0.2}]
+rect m4 [expr {$xa + 4.7}] [expr {$ya1 - 0.2}] [expr {[X 1] + 1.2 - 1.9}] [expr {$ya1 + 0.2}]
 port_label in m4 [expr {$x - 2.0}] $ya1
 
 # --- check and write --------------------------------------------------------------------------------------

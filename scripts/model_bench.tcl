@@ -11,57 +11,17 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
 }
 set dir $env(SIGNOFF_DIR)
 
-# Writes deck NAME.sp in the run folder (header, leaf netlists, parameters, the body of benches/BODY with its
-# includes made absolute, the corner's vdd last, as signoff's own decks have it), runs ngspice, and returns
-# the "name = value" lines it echoed as a dict; fails on a non-zero exit or a missing output file. Edits is a
-# list of {pattern replacement} pairs, each applied to the body's lines and each required to match a line.
+source [file join $root scripts run_deck.tcl]
+
+# A deck of the model bench; the model's own decks load its compiled Verilog-A first.
 proc run_deck {name body params outputs {edits {}}} {
-    global root dir env
-    set fh [open [file join $root benches $body]]
-    set lines [lrange [split [read $fh] \n] 1 end]
-    close $fh
-    foreach {pattern replacement} $edits {
-        set hits [lsearch -all -regexp $lines $pattern]
-        if {![llength $hits]} { error "model bench: no line of $body matches '$pattern'" }
-        foreach i $hits { lset lines $i [regsub $pattern [lindex $lines $i] $replacement] }
-    }
-    set deck [list "KOTIA model bench: $name" ".control" "set num_threads=1"]
-    if {[string match model* $name]} { lappend deck "pre_osdi [file join $dir kotia.osdi]" }
-    lappend deck ".endc"
-    lappend deck ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"
-    foreach line $lines {
-        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $line -> path] && [file pathtype $path] eq "relative"
-                && [file exists [file join $root benches $path]]} {
-            set line ".include [file normalize [file join $root benches $path]]"
-        }
-        if {[regexp -nocase {^\.param\s+vdd\s*=} $line] || [regexp -nocase {^\.end\s*$} $line]} continue
-        lappend deck $line
-    }
-    dict for {key value} $params { lappend deck ".param $key=$value" }
-    lappend deck ".param vdd=$env(SIGNOFF_VDD)" ".end"
-    set fh [open [file join $dir $name.sp] w]; puts $fh [join $deck \n]; close $fh
-    foreach out $outputs { file delete -force [file join $dir $out] }
-    if {[catch {exec ngspice -b [file join $dir $name.sp] > [file join $dir $name.log] 2>@1}]} {
-        error "model bench: ngspice failed on $name.sp; see $name.log"
-    }
-    foreach out $outputs {
-        if {![file exists [file join $dir $out]]} { error "model bench: $name.sp wrote no $out; see $name.log" }
-    }
-    set echoed {}
-    set fh [open [file join $dir $name.log]]
-    foreach line [split [read $fh] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> key value]} { dict lappend echoed $key $value }
-    }
-    close $fh
-    return $echoed
+    global dir
+    set control {}
+    if {[string match model* $name]} { set control [list "pre_osdi [file join $dir kotia.osdi]"] }
+    return [run_deck::run "model bench" $name $body $params $outputs $edits $control]
 }
 
-proc one {echoed key} {
-    if {![dict exists $echoed $key]} { error "model bench: no $key in the run's log" }
-    set value [lindex [dict get $echoed $key] end]
-    if {![string is double -strict $value]} { error "model bench: $key is '$value'" }
-    return $value
-}
+proc one {echoed key} { return [run_deck::one "model bench" $echoed $key] }
 
 proc figure {name value} { puts [format "%s = %.6g" $name $value] }
 

@@ -185,9 +185,9 @@ proc oxide::main {argv} {
         close $handle
         oxide::read_subckts $text subckts
     }
-    # the benches instantiate kotia as xdut on iin outp outn ibias vdd 0
+    # the benches instantiate kotia as xdut on iin outp outn ibias g1n..g7n vdd 0
     set devices {}
-    oxide::flatten $subckts kotia xdut {iin outp outn ibias vdd 0} devices
+    oxide::flatten $subckts kotia xdut {iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0} devices
     set domain [oxide::domain $devices xdut.xtop.vpump {vdd 0}]
     set picked [oxide::thin_devices $devices $domain]
     if {[llength $picked] == 0} { error "no thin-oxide device shares a net with xdut.xtop.vpump's domain" }

@@ -116,7 +116,7 @@ test main-1.1 {too few arguments fail} -body {
 test main-1.2 {a netlist where the rail's domain holds no thin device fails} -body {
     set path [file join $::scratch nothin.spice]
     set handle [open $path w]
-    puts $handle ".subckt kotia iin outp outn ibias vdd vss\nxtop iin vdd vss kotia_wired\n.ends"
+    puts $handle ".subckt kotia iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd vss\nxtop iin vdd vss kotia_wired\n.ends"
     puts $handle ".subckt kotia_wired iin vdd vss\nrp vpump vss 1meg\n.ends"
     close $handle
     oxide::main [list [file join $::scratch out] $path]
@@ -126,17 +126,17 @@ test main-1.3 {a missing file fails} -body {
     oxide::main [list [file join $::scratch out] [file join $::cases no_such.spice]]
 } -returnCodes error -match glob -result {couldn't open*}
 
-test main-1.4 {the project's netlists (make netlists first): the feedback devices and gate_buf's follower are picked} -body {
+test main-1.4 {the project's netlists (make netlists first): the feedback devices, the gain shunts and gate_buf's follower are picked} -body {
     set files [list [file join $root cells kotia.spice] [file join $root cells junctions.spice] \
         [file join $root cells out_stage_wells.spice] {*}[glob [file join $root build xschem *.spice]]]
     set subckts [dict create]
     foreach file $files { set h [open $file]; oxide::read_subckts [read $h] subckts; close $h }
     set devices {}
-    oxide::flatten $subckts kotia xdut {iin outp outn ibias vdd 0} devices
+    oxide::flatten $subckts kotia xdut {iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0} devices
     set paths [picked_paths $devices]
     lmap want {xdut.xtop.xcore.xmfb xdut.xtop.xcore.xr1 xdut.xtop.xcore.xr8 xdut.xtop.xdummy.xmfb
-        xdut.xtop.xbuf.xmpf} { expr {$want in $paths} }
-} -result {1 1 1 1 1}
+        xdut.xtop.xbuf.xmpf xdut.xtop.xshunts.xs1a xdut.xtop.xshunts.xs7} { expr {$want in $paths} }
+} -result {1 1 1 1 1 1 1}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

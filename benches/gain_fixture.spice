@@ -1,0 +1,69 @@
+* Block fixture of the gain steps: tia_core with its bootstrap, bias generator, next stage and the dummy TIA (vref,
+* din), the feedback shunts on their gate line with its switches, and the low steps' raised load; the word pins from
+* sources vword1..7 (the deck alters them) through 1 kOhm. Mfb's gate line on bench source vgs, which gain_vgfb.spice
+* sets where the replica string's drop equals Vref. Tian's probe sits in the out-fb wire (vz, iz, both 0 unless the
+* deck drives them). The deck includes the leaf cells and sets vdd.
+.include ../cells/dimensions.spice
+.include ../cells/junctions.spice
+vdd vdd 0 {vdd}
+ibias 0 ibias 20u
+rbias ibias 0 1meg
+cbias ibias 0 1p
+xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd 0 bias_gen
+vterm_ref ibp_ref vdd 0
+vterm_ota ibn_ota 0 0
+vterm_pump ibn_pump 0 0
+* Photodiode: 0.5 pF and the photocurrent drawn from the input (the deck sets its DC and AC).
+cpd in 0 0.5p
+iph in 0 dc 0 ac 0
+* The core: out is its output, fb the feedback side (Mfb's drain, Cf, the shunts, both gate lines' dividers and
+* Cboots), joined through Tian's probe: vz from out to fb, iz into fb.
+xcore in fb out vgu vgb stop rbot vcas vbp vdd 0 tia_core
+vz fb out dc 0 ac 0
+iz 0 fb dc 0 ac 0
+xgate vgs vgb vgu fb outd 0 fb_gate
+vgs vgs 0 dc 2.3
+* the shunts, their line and switches, and the raised load, as in the TIA (cells/kotia.spice)
+xshunts in fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 g2n 0 gain_shunts
+xsgate vgs vgl fb 0 shunt_gate
+xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl 0 shunt_drive
+xload out outd vbp vcas g4n vdd 0 gain_load
+xisl_shunts in vdd junction_pw2dn area=140 pj=54 vr=1.15
+xwell_vgl 0 vgl junction_ps2nw area=63 pj=84 vr=1.8
+xwell_damp 0 fb junction_ps2nw area=30 pj=22 vr=0.65
+cw_shunt_in in 0 3f
+cw_shunt_fb fb 0 3f
+cw_vgl vgl 0 5f
+* the dummy as in the TIA: its Mfb on vgu, its output low-passed to vref, its island junction and wire loads
+xdummy din outd outd vref vgu vcas vbp vdd 0 tia_dummy
+xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16
+cw_vref vref 0 10f
+cw_vgu vgu 0 30f
+cw_din din 0 10f
+* The replica string at the tracking loop's state: I_s into stop (track_ref's 9.81/10 of Iref), rbot at
+* V(din) - Vref/2; a bench copy of Rref at Iref = 2.5 uA gives Vref.
+istring vdd stop 2.4525u
+vrbot rbot 0 dc 0.4
+iref_copy 0 rcopy 2.5u
+xrcopy_top rcopy rcopy_mid 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}
+xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}
+* Next stage: out_stage between out and vref, 150 fF a side (instance xdut, the name out_wells.spice's junctions take).
+xdut out vref outp outn ibp_out vdd 0 out_stage
+cloadp outp 0 150f
+cloadn outn 0 150f
+xislands in rbot xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5 xcore.s6 xcore.s7 vdd tia_core_islands
+* the word, active low, at the top step
+vword1 word1 0 dc {vdd}
+vword2 word2 0 dc {vdd}
+vword3 word3 0 dc {vdd}
+vword4 word4 0 dc {vdd}
+vword5 word5 0 dc {vdd}
+vword6 word6 0 dc {vdd}
+vword7 word7 0 dc {vdd}
+rword1 word1 g1n 1k
+rword2 word2 g2n 1k
+rword3 word3 g3n 1k
+rword4 word4 g4n 1k
+rword5 word5 g5n 1k
+rword6 word6 g6n 1k
+rword7 word7 g7n 1k

@@ -1,0 +1,130 @@
+KOTIA gain steps on the block fixture: per step Zt at 1 MHz, bandwidth, peaking and Tian's margin, dark and lit
+.include ../build/xschem/fb_gate.spice
+.include ../build/xschem/bias_gen.spice
+.include ../build/xschem/out_stage.spice
+.param vdd=1.8
+.include gain_fixture.spice
+.control
+save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
+save i(vz)
+* The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
+set design_db_step = -6.020600
+* The light of each step: dark, then its PRBS's mean (5 uA x 2^s) as DC, where the core carries it without the
+* canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). Its peak (10 uA x 2^s) is
+* printed too, under names of its own that no row reads: as DC, the gate lines hold only their divider's share of
+* Vds, where in a PRBS they follow fb, so at ss_cold even the top step saturates at 10 uA (its DC capacity is
+* 11.3 uA); the peak is the PRBS runs' to judge.
+op
+let supply_v = v(vdd)
+set supply = "$&supply_v"
+foreach step 0 1 2 3 4 5 6 7
+  * the word: g1n..g<step>n at vss
+  foreach k 1 2 3 4 5 6 7
+    if $k <= $step
+      alter vword$k dc = 0
+    else
+      alter vword$k dc = $supply
+    end
+  end
+  alter iph dc = 0
+  * the tracking loop's state at the top step, and again when the raised load moves the input (step 4)
+  if $step = 0
+    set vgs_hi = 3.0
+    set vgs_lo = 1.5
+    .include gain_vgfb.spice
+  end
+  * the raised load lifts the input about 0.1 V, and vgs with it
+  if $step = 4
+    let vgs_hi_v = $vgs_v + 0.25
+    let vgs_lo_v = $vgs_v - 0.05
+    set vgs_hi = "$&vgs_hi_v"
+    set vgs_lo = "$&vgs_lo_v"
+    .include gain_vgfb.spice
+  end
+  set lights = ( 0 )
+  set i_peak_s = -1
+  if $step <= 5
+    let i_mean = 5e-6*2^$step
+    let i_peak = 10e-6*2^$step
+    set lights = ( 0 $&i_mean $&i_peak )
+    set i_peak_s = "$&i_peak"
+  end
+  foreach light $lights
+    alter iph dc = $light
+    op
+    let n1_v = v(xcore.n1)
+    set n1 = "$&n1_v"
+    * Zt, differential, and the bandwidth and peaking above 1 MHz
+    alter iph ac = 1
+    ac dec 50 100k 10g
+    alter iph ac = 0
+    let zt = vm(outp, outn)
+    meas ac zt_1meg find zt at=1e6
+    let zt_3db = zt_1meg/sqrt(2)
+    meas ac f3db when zt=$&zt_3db fall=1 from=1e6
+    meas ac zt_max max zt from=1e6 to=10e9
+    let zt_kohm = zt_1meg/1000
+    let bw = f3db/1e6
+    let peaking = 20*log10(zt_max/zt_1meg)
+    if peaking < 0
+      let peaking = 0
+    end
+    * kept as strings: each analysis below opens a plot of its own
+    set zt_s = "$&zt_kohm"
+    set bw_s = "$&bw"
+    set peaking_s = "$&peaking"
+    * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
+    alter vz ac = 1
+    ac dec 20 1e5 3e9
+    alter vz ac = 0
+    let tv = -v(out)/v(fb)
+    set vplot = $curplot
+    alter iz ac = 1
+    ac dec 20 1e5 3e9
+    alter iz ac = 0
+    let ix = i(vz)
+    let ti = ix/(1 - ix)
+    let tv = {$vplot}.tv
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    let t_db = db(t)
+    let t_deg = 180*cph(t)/pi
+    let f_cross = 0
+    let ph_cross = -180
+    meas ac f_cross when t_db=0 fall=1
+    meas ac ph_cross find t_deg when t_db=0 fall=1
+    let tian = 180 + ph_cross
+    let light_ua = $light*1e6
+    echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $&tian deg, cascode node n1 $n1 V"
+    * every step, dark and at its mean, under the rows' names; the peak under names of its own
+    if $light = $i_peak_s
+      echo "bw_peak_mhz = $bw_s"
+      echo "peaking_peak_db = $peaking_s"
+      echo "tian_peak_deg = $&tian"
+    else
+      echo "bw_mhz = $bw_s"
+      echo "peaking_db = $peaking_s"
+      echo "tian_deg = $&tian"
+      echo "n1_v = $n1"
+    end
+    if $light = 0
+      echo "zt_dark_s{$step}_kohm = $zt_s"
+      echo "bw_dark_s{$step}_mhz = $bw_s"
+      if $step = 0
+        set zt_top = "$zt_s"
+      end
+      * the step's ratio to the top step against its design, dB (a magnitude), and the drop from the step above
+      let dev_db = 20*log10($zt_s/$zt_top) - $step*($design_db_step)
+      let err_db = abs(dev_db)
+      echo "ratio_dev_s{$step}_db = $&dev_db"
+      echo "ratio_err_db = $&err_db"
+      if $step > 0
+        let drop = 20*log10($zt_prev/$zt_s)
+        echo "drop_s{$step}_db = $&drop"
+        echo "drop_db = $&drop"
+      end
+      set zt_prev = "$zt_s"
+    end
+  end
+end
+.endc
+.end

@@ -753,3 +753,102 @@ row's earlier margin; each move over it is explained. "where" is the row's worst
 | model_zt | at least 15, at most 26 | 24.41 kOhm (ss_hot) | 24.41 kOhm (ss_hot) | 1.588 / 1.588 | 0.159 | under |
 | model_bw_lit | at least 100 | 120 MHz (ss_hot) | 120.7 MHz (ss_hot) | 20 / 20.7 | 2 | under |
 | core_bw | at least 100 | 129.8 MHz (ss_hot) | 129.8 MHz (ss_hot) | 29.75 / 29.75 | 2.98 | under |
+
+## Stepped gain control: the first build
+The word g1n..g7n (active low) switches seven feedback shunts across Mfb, on a gate line of their own (vgl), and
+raises the core's and the dummy's load from step 4. Step s's Zt is 2^-s of the top step's, 20 kOhm to 156 Ohm.
+Runs named below are `signoff sim` runs of this build's circuit or of the helpers' block benches (folders not kept).
+
+### The shunt unit, on Mfb's gate, did not track Mfb (device bench, gain_unit)
+- Symptom: a short triode unit's conductance per W/L against Mfb's (W 1.45 L 5), at the Vgs where Mfb reads its
+  corner's Rf, moved -6.3/+4.5 % over the five corners at L 1, -13/+11 % at L 0.5, -4.2/+3.2 % at L 2.
+- Cause: a short lvt unit acts like Mfb with a Vt 0.07 V (L 1) to 0.12 V (L 0.5) higher, a nearly fixed offset that
+  weighs most at ss_cold's small overdrive.
+- Fix: the shunts' own line at 8/9 of the divider (Vgs 10/9 of Mfb's) cancels it: W 1.45 units at L 0.7-0.8 hold
+  within -1.2/+0.8 % at every corner, W 1.0 at L 0.9 within -2.5/+1.7 %; one unit's mismatch sigma 0.9-1.3 % (12
+  samples at ss_cold, Mfb's own draw included). The cost: the shunts' Vgs reaches 1.66 V dark at ff_hot.
+
+| unit | gate | tt | spread over the five corners |
+|---|---|---|---|
+| L 0.5, W 1.45 | Mfb's Vgs | 0.808 | -13.4 / +10.8 % |
+| L 1, W 1.45 | Mfb's Vgs | 0.898 | -6.3 / +4.5 % |
+| L 2, W 1.45 | Mfb's Vgs | 0.971 | -4.2 / +3.2 % |
+| L 0.5-2, W 0.42 | Mfb's Vgs | 0.75-0.87 | -14 to -20 / +14 to +18 % |
+| L 0.7, W 1.45 | 10/9 line | 1.005 | -1.2 / +0.8 % |
+| L 0.8, W 1.45 | 10/9 line | 1.024 | -0.3 / +0.2 % |
+| L 0.9, W 1.0 | 10/9 line | 1.002 | -2.5 / +1.7 % |
+
+### Off shunts loaded the top step
+- Symptom: the first shunts (L 1-1.6) took the top step's bandwidth on the block fixture at tt from about 178 to
+  150 MHz (two tones of the running fixture; its .ac read 193 / 150) and added 3 nA of noise.
+- Cause: an off gate at vss loads the input by its depletion capacitance (about 3.5 fF/um2), and the area per
+  conductance grows as L squared; the off shunts' fb-side junctions add 6-10 fF between in and fb.
+- Fix: the shorter units on the 10/9 line (C(in, fb) 7.6 fF, C(in, off gates) 66 fF at tt, from 12.5 and 148), and
+  the drawn Cf trimmed from 3 x 3 to 2.34 x 2.34 um (tia_core still passes DRC and LVS). Still open: the whole
+  TIA's top step against today's (pending gain_top_vs_today).
+
+### The middle steps peaked
+- Symptom: steps 2 and 3 (5 and 2.5 kOhm) peaked 0.7 and 1.3 dB at every corner.
+- Cause: the review's G3: at Rf near 3 kOhm the loop is least damped.
+- Fix: a 40 fF MIM from in, switched to fb from step 2; steps 1-4 then peak at most 0.39 dB. The switch is a
+  pfet_01v8_lvt on g2n (the kit's lvt PMOS starts at L 0.35), so the active-low word needs no inverter.
+
+### The raised load starved the cascode at ff_hot
+- Symptom: with the load x4 from step 4, ff_hot's steps 4-7 lost 2.5-10.7 dB and ss_cold's step 7 read +2.3 dB.
+- Cause: M2 at four times the current takes more Vgs from a fixed vcas: M1's drain fell to 86 mV at ff_hot, M1 went
+  into triode, and its 1/gm1 term (Zt = Rf - 1/gm1) rose to 280-410 Ohm.
+- Fix: MVC, a PMOS on the load's gate line, puts 10 uA more into bias_gen's vcas diode at steps 4-7 (vcas up about
+  0.17 V). With the real shunts that left step 7 at -1.96 dB at ff_hot; W 2 (20 uA) gave -1.29, W 3 (30 uA) -0.81
+  dB, with ss_cold at +0.65 then +0.90 (runs gs2-gs5). Shunts 4-7 were resized on that load (shunt 7 six fingers
+  at L 0.837), which centres step 7 between +0.85 dB (ss_cold) and -0.87 dB (ff_hot) (run gs7).
+- Left: the 1/gm1 term's spread over the corners (about 40-70 Ohm against step 7's 156 Ohm) uses nearly all of step
+  7's +-1 dB; 12 mismatch samples at ss_cold reach 0.96 dB (run gs7_mc). More gm1 at steps 6-7 is the next step.
+
+### The plan's gate drivers cost three times the whole TIA's simulation
+- Symptom: the first drivers (precharge from a copy of the line, break-before-make, two level shifters on vpump and
+  an RC delay a channel: 27 MOS a channel, 189 in all) made a short transient of the whole TIA 2.9 times longer in
+  device evaluation (4.8 to 13.7 s) at the same iterations; every bench of the TIA pays that.
+- On the way the drivers themselves met: a 0.4 us precharge too short for shunt 7 (the line dipped 21 mV and was
+  still 6 mV out 3 us later); a W 4 precharge pass that injected 2 mV as it closed; level shifters that fought for
+  200-480 fC a switch; a precharge that came on before the pull-down let go.
+- Fix: two 5 V devices a channel, a PMOS pass from vgl and an NMOS pull-down, both gated by the word pin, which is
+  active low for it: the PMOS is off at vdd because vgl - vdd is at most 0.33 V against a |Vt| near 1 V. Nothing on
+  the pumped rail. No precharge: a gate takes its charge from the line, which dips 25-76 mV when a shunt joins it
+  and comes back with the line's own time constant, about 1 us (walk, every corner).
+- Tried and dropped: ngspice's bypass option halved a short transient's time, but moved the ac bench's running
+  tones near -3 dB by 3.5-6 % against the .ac (row linear_ac_bw missed at tt), and the ratio's figure by 0.04 points.
+
+### Shunts switched at their source instead of their gate (reviewed, dropped)
+- The idea: always-biased shunts on an unswitched line, each joined to the input by a series switch at vdd, so no
+  driver at all. Two reviewers with no part in it showed, by device runs, that at ss_cold and 1.62 V the switch's
+  overdrive is about 0.1 V (body effect, the input at 0.72-0.80 V): its on-resistance is 3-7 times that at tt,
+  step 7 reads +4.8 to +5.3 dB and the 6-to-7 drop falls to about 1 dB, and at 1.5 x full scale the switch
+  saturates. A switch wide enough puts about 1 pF on the input (design review, the gain control's first table).
+
+### The damping switch's gate oxide at 1.99 V
+- Symptom: the walk's thin-oxide check read 1.985 V at ff_cold and 1.989 V at ff_hot, g2n to the damping switch's
+  n-well (runs gw3_ff_cold, gw3_ff_hot).
+- Cause: its n-well was on vdd (1.98 V), and the word pin's undershoot as the shunts' gates swing (through the
+  drivers' gate-drain charge) took g2n about 9 mV under vss.
+- Fix: the n-well on fb, the switch's own source; its gate then sees at most vdd - fb.
+
+### The tracking loop re-centres after the load switches
+- Symptom: in the walk at tt, steps 4-7 read Zt 2.9-6.2 % off the block fixture's, and the offset reached 18 mV at
+  step 4 (run gw1_tt, 1.5 us a step).
+- Cause: the raised load lifts the input 70-100 mV; Mfb's gate follows at once through Cboot, then relaxes to its
+  divider's share, and the tracking loop re-centres vgs over 5-10 us (longest at ss_hot).
+- Fix: the walk stays 6 us at step 4 and 5 us after the load goes off; every step then reads within 1.9 % of the
+  fixture and the offset stays under 4.4 mV (runs gw3_*).
+
+### gate_buf's follower current
+- The shunts' line draws 0.2-0.3 uA from vgs, beside fb_gate's 0.9-1.4 uA: gate_buf's current source MPfs (2 uA)
+  would have left its follower 0.3 uA at ff_hot. MPfs is now 2.5 uA (W 10).
+
+### The canceller's first cut latched (not in the TIA)
+- Symptom: on its block fixture, at ff_hot (steps 6 and 7) and ff_cold (dark, step 7), the DC solve found a second
+  state with the canceller pushing over 2 mA into the input, the input at 1.4-1.6 V and out 85-208 mV above vref.
+- Cause: once it over-cancels, M1 goes into triode, in and out rise together and the error's sign inverts, so the
+  servo pushes harder.
+- Not fixed: its sensing is to be reworked (the mean of out - in, or a hard current limit); steps 6-7 are judged
+  dark only until then. On the way: an off L 0.15 PMOS cascode leaked 436 nA into the input at ff_hot (fixed at L
+  0.35: 0.01 nA), and the canceller saturated at ss_cold until its output device grew to W 360.
