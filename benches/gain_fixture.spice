@@ -24,13 +24,12 @@ iz 0 fb dc 0 ac 0
 xgate vgs vgb vgu fb outd 0 fb_gate
 vgs vgs 0 dc 2.3
 * the shunts, their line and switches, and the raised load, as in the TIA (cells/kotia.spice)
-xshunts in fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 g2n 0 gain_shunts
+xshunts in fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 0 gain_shunts
 xsgate vgs vgl fb 0 shunt_gate
 xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl 0 shunt_drive
 xload out outd vbp vcas g4n vdd 0 gain_load
 xisl_shunts in vdd junction_pw2dn area=140 pj=54 vr=1.15
 xwell_vgl 0 vgl junction_ps2nw area=63 pj=84 vr=1.8
-xwell_damp 0 fb junction_ps2nw area=30 pj=22 vr=0.65
 cw_shunt_in in 0 3f
 cw_shunt_fb fb 0 3f
 cw_vgl vgl 0 5f

@@ -9,7 +9,7 @@
 .param island_perim = {2*(island_x + island_y)}
 * gain_shunts: each shunt's length, um, and for shunts 4-7 its finger count (W 1.45 um a finger); shunts 1-3 are W 1.0
 * fingers, 1 and 2 strings of 4 and 2. Step s's Zt at 1 MHz is 2^-s of the top step's at tt, the 1/gm1 term included
-* (steps 4-7 with the gain_steps bench's stand-in load: resize them with the real one).
+* (steps 4-7 on gain_load, the real raised load, with its vcas lift).
 .param shunt1_l = 0.87
 .param shunt2_l = 0.895
 .param shunt3_l = 0.935

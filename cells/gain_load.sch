@@ -33,13 +33,13 @@ C {lab_pin.sym} 20 430 0 1 {name=l11 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 20 400 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {MVC: 10 uA more into bias_gen's vcas diode, through RCAS: vcas up about 0.17 V, so M2 at 4x current leaves M1 its 0.25 V} 60 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MSN L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l13 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 820 -30 0 1 {name=l13 sig_type=std_logic lab=lgs}
 C {lab_pin.sym} 780 0 0 0 {name=l14 sig_type=std_logic lab=g4b}
 C {lab_pin.sym} 820 30 0 1 {name=l15 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 T {MSN, MSP: transmission gate vbp-lg; no DC current, so small; L 0.5 so that off they leak no current into vbp} 860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MSP L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l17 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 820 170 0 1 {name=l17 sig_type=std_logic lab=lgs}
 C {lab_pin.sym} 780 200 0 0 {name=l18 sig_type=std_logic lab=g4n}
 C {lab_pin.sym} 820 230 0 1 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
@@ -47,7 +47,7 @@ T {} 860 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPU L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l22 sig_type=std_logic lab=g4b}
-C {lab_pin.sym} 820 430 0 1 {name=l23 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 820 430 0 1 {name=l23 sig_type=std_logic lab=lgs}
 C {lab_pin.sym} 820 400 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {MPU: lg to vdd when g4n is high (steps 0-3): the extra loads hard off} 860 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -62,3 +62,9 @@ C {lab_pin.sym} 1380 200 0 0 {name=l30 sig_type=std_logic lab=g4n}
 C {lab_pin.sym} 1420 230 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 200 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {} 1460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=RLG W=0.35 L=1100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 370 0 0 {name=l40 sig_type=std_logic lab=lgs}
+C {lab_pin.sym} 1100 430 0 0 {name=l41 sig_type=std_logic lab=lg}
+C {lab_pin.sym} 1080 400 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {RLG: 1 MOhm from the switches to the loads' gates (0.8 pF), so the load comes and goes over about 1 us: its edge
+had kicked the output 70-180 mV for 100 ns and the dummy's Mfb to 1.91 V} 1140 380 0 0 0.2 0.2 {}

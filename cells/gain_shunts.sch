@@ -13,8 +13,7 @@ C {iopin.sym} -400 -300 0 0 {name=p6 lab=gate4}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=gate5}
 C {iopin.sym} -400 -260 0 0 {name=p8 lab=gate6}
 C {iopin.sym} -400 -240 0 0 {name=p9 lab=gate7}
-C {iopin.sym} -400 -220 0 0 {name=p10 lab=g2n}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=vss}
+C {iopin.sym} -400 -220 0 0 {name=p10 lab=vss}
 T {gain_shunts: the seven feedback shunts of the gain steps, triode nfet_01v8_lvt across Mfb in its island (source and
 body on in, drain on fb, so the fb side takes the shared diffusions); step s turns shunts 1..s on. Every shunt is
 built of fingers in Mfb's width bin at L 0.69-0.9 um, sizes in cells/dimensions.spice; gates gate1-7 from the drivers
@@ -79,12 +78,12 @@ C {lab_pin.sym} 680 80 0 0 {name=l42 sig_type=std_logic lab=gate7}
 C {lab_pin.sym} 720 110 0 1 {name=l43 sig_type=std_logic lab=in}
 C {lab_pin.sym} 720 80 0 1 {name=l44 sig_type=std_logic lab=in}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 0 0 0 {name=Cdamp model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 1 {name=l45 sig_type=std_logic lab=in}
-C {lab_pin.sym} 1400 30 0 1 {name=l46 sig_type=std_logic lab=ndamp}
-T {Cdamp: 40 fF MIM (top plate on in), on from step 2: without it steps 2-3 (Rf 5 and 2.5 kOhm) peak 0.7 and 1.3 dB, with it under 0.3 dB at tt; at Rf 1.1 kOhm and below its pole is past 3 GHz, so it may stay on} 1440 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 200 0 0 {name=Sdamp L=0.35 W=16 nf=4 mult=1 ad=2.32 as=3.48 pd=18.32 ps=27.48 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 1 {name=l45 sig_type=std_logic lab=ndamp}
+C {lab_pin.sym} 1400 30 0 1 {name=l46 sig_type=std_logic lab=fb}
+T {Cdamp: 40 fF MIM (bottom plate on fb, top plate on the switch), on from step 2: without it steps 2-3 (Rf 5 and 2.5 kOhm) peak 0.7 and 1.3 dB, with it under 0.3 dB at tt; at Rf 1.1 kOhm and below its pole is past 3 GHz, so it may stay on} 1440 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 200 0 0 {name=Sdamp L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 1 {name=l47 sig_type=std_logic lab=ndamp}
-C {lab_pin.sym} 1380 200 0 0 {name=l48 sig_type=std_logic lab=g2n}
-C {lab_pin.sym} 1420 230 0 1 {name=l49 sig_type=std_logic lab=fb}
-C {lab_pin.sym} 1420 200 0 1 {name=l50 sig_type=std_logic lab=fb}
-T {Sdamp: PMOS on the word's active-low g2n, so no inverter: with its gate at vss and its source at fb (0.57-0.8 V) about 1 kOhm (lvt PMOS, whose shortest length is 0.35 um), a twentieth of Cdamp's reactance at 200 MHz; off (gate at vdd), its junctions to its n-well are all that Cdamp leaves on the input, in series with it. Its n-well is on fb, its source, not on vdd: so its gate oxide sees at most vdd - fb, where on vdd a word edge's undershoot put 1.99 V across it at 1.98 V} 1460 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 200 0 0 {name=l48 sig_type=std_logic lab=gate2}
+C {lab_pin.sym} 1420 230 0 1 {name=l49 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1420 200 0 1 {name=l50 sig_type=std_logic lab=in}
+T {Sdamp: on the input side, in Mfb's island (body on in), its gate on shunt 2's: on from step 2 with the shunts' Vgs (1.0-1.7 V), about 0.6 kOhm, a thirtieth of Cdamp's reactance at 200 MHz; off, its source joins the island and only its small drain junction (0.6 um2) is left in series with Cdamp between in and fb, where a switch on the fb side left its junctions there} 1460 180 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd_bias vss bias_gen
 * Gain control, the word g1n..g7n active low (step s: g1n..g<s>n at vss): seven feedback shunts across Mfb in its
 * island, on their own gate line vgl (shunt_gate, from vgs like Mfb's vgb), their gate switches, and the raised load
 * of steps 4-7 for the core and the dummy (gain_load, on the core's supply pin).
-xshunts iin fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 g2n vss gain_shunts
+xshunts iin fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 vss gain_shunts
 xsgate vgs vgl fb vss shunt_gate
 xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl vss shunt_drive
 xload out outd vbp vcas g4n vdd_core vss gain_load
@@ -35,11 +35,9 @@ xout_wells xout.lsp xout.lsn xout.sp xout.sn xout.nk outp outn vdd vss out_stage
 xwell_vgs vss vgs junction_ps2nw area=30 pj=22 vr=2.05
 xwell_fdr vss xbuf.fdr junction_ps2nw area=30 pj=22 vr=1.07
 * Mfb's island grown by the shunts (about 140 um2 more, perimeter 54 um, a layout estimate) on the input; the
-* shunt drivers' PMOS n-wells on vgl (seven of about 3 x 3 um with their guards) and the damping switch's on fb
-* (about 5 x 6 um) to the substrate.
+* shunt drivers' PMOS n-wells on vgl (seven of about 3 x 3 um with their guards) to the substrate.
 xisl_shunts iin vdd junction_pw2dn area=140 pj=54 vr=1.15
 xwell_vgl vss vgl junction_ps2nw area=63 pj=84 vr=1.8
-xwell_damp vss fb junction_ps2nw area=30 pj=22 vr=0.65
 * Estimated wire loads of the routes between blocks, 0.1 fF/um. tia_core's own wiring comes from its extracted
 * layout, so its input, output and string-top nets carry no estimate.
 cw_vref vref vss 10f

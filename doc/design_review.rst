@@ -532,3 +532,230 @@ stability, loop_steps, noise, model and prbs, and the longest single run (the ac
 R5 found sound the headroom at the locked corners (0.41 V at ss_hot with W 144), the clamp's current and the pump's
 supply current, vpump's ripple, the ring's thin-oxide devices (sp0 at most vdd, sn0 under 0.73 V) and the park
 state (vgs, vgfb and vgb within 1 mV over the 0.15 us before each linearisation).
+
+Stepped gain control: the plan's review (G1-G14) and what the first build did with it
+-------------------------------------------------------------------------------------
+
+The gain-control plan was reviewed before design by three reviewers with no part in it (signal path; tracking loop
+and feedback MOSFET; verification and CI), by reading and hand analysis. Each finding, the fix the plan took, and
+what the first build holds. "Open" items stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - failing case
+     - sev.
+     - fix, as built
+     - covered by, and status
+   * - G1
+     - no source for the low steps' mean photocurrent: at 1 mA p-p the core's 0.36 mA load cuts M1 off; a raised
+       load alone puts the 1/gm1 term into each step and moves the input 0.1-0.15 V
+     - high
+     - the load x4 from step 4 for the core and the dummy (gain_load), with vcas lifted for M2; step ratios designed
+       with the 1/gm1 term; the canceller's first cut latched and is not in the TIA
+     - gain_steps (dark and mean light, steps 0-5), gain_walk; open: the canceller (gain_canceller), steps 6-7 lit
+   * - G2
+     - off shunts' drains and islands load in and fb: top-step bandwidth and noise
+     - high
+     - shunts at L 0.65-0.94 on a 10/9 line (C(in, fb) 7.6 fF), Cf trimmed 3 to 2.34 um
+     - ac and noise rows hold; open: the top step against today's (gain_top_vs_today: bw -8 to -10 %, noise +2 nA)
+   * - G3
+     - the middle steps peak most
+     - high
+     - a 40 fF MIM switched to fb from step 2
+     - gain_peaking (at most 0.69 dB, ss_cold), gain_tian (at least 51.7 deg)
+   * - G4
+     - shunt gates on vgb break Mfb's bootstrap
+     - high
+     - the shunts' own line vgl (shunt_gate), never vgb or vgu; no precharge (a departure, reviewed below): the line
+       dips 25-76 mV and recovers with its own ~1 us
+     - gain_walk (line_dip_mv, gate_dip_mv); open: the settle time (gain_settle)
+   * - G5
+     - step ratios across L do not track
+     - high
+     - device bench (gain_unit): units on Mfb's Vgs -6/+4.5 % at L 1; on a 10/9 line within about 1 % at L 0.7-0.9
+     - gain_ratio (every corner), gain_ratio_mismatch (12 samples at ss_cold, 0.96 dB)
+   * - G6
+     - each step's full scale is its saturation limit at ss_cold
+     - high
+     - not yet: the 1.5 x full-scale PRBS runs need the canceller
+     - open (gain_prbs_steps); the fixture prints each step's peak light as DC, unjudged (gain_lit_low_steps)
+   * - G7
+     - light too strong for the step puts thin oxide over 1.98 V
+     - high
+     - not yet: a passive clamp cannot fit the window
+     - open (gain_clamps, gain_prbs_steps); walk_oxide through every switch, dark
+   * - G8
+     - gate switches in the pumped domain cost gate_buf's headroom
+     - medium
+     - no device of the drivers on vpump (two 5 V devices a channel, active-low word); gate_buf's MPfs 2 to 2.5 uA
+     - gain_walk (vpump_min_v, headroom_min_v: 0.41 V at ss_hot)
+   * - G9
+     - off lvt shunts at Vgs = 0 leak at ff_hot
+     - medium
+     - off gates at vss through the drivers' NMOS
+     - zt and linearity rows at ff_hot
+   * - G10
+     - dummy shunt copies on vgu kick the tracking loop
+     - medium
+     - the dummy copies only the load (half size, same gate line); no shunt and no switch on vgu
+     - walk_offset (at most 4.4 mV); the tracking loop re-centres 5-10 us after the load switches
+   * - G11
+     - per-step rows in the form of today's benches cost 10,000-14,000 CPU-seconds
+     - high
+     - per-step rows on the block fixture at a true DC point; one walk per corner
+     - the CI run's CPU time (README)
+   * - G12
+     - a "> 0" monotonic row passes a dead shunt; a tt-read design ratio hides a sizing error
+     - medium
+     - adjacent drops 4-8 dB; the design ratio typed (-6.0206 dB a step); shunt sizes in cells/dimensions.spice
+     - gain_drop, gain_ratio; open: the planted fault (gain_fault)
+   * - G13
+     - 1 mA needs at least 8 steps of 6 dB
+     - medium
+     - eight steps (a 7-bit word): 10 uA to 1.28 mA full scale
+     - gain_steps
+   * - G14
+     - OpenVAF's transition() compiles wrongly
+     - low
+     - not yet: the model takes no word
+     - open (gain_model)
+
+Two departures from the plan were reviewed. The first, shunts always biased and switched at their source by a series
+switch (so no gate driver at all), was reviewed before it was built by two reviewers with no part in it, given the
+specification, the plan and the change, with device runs of their own; it was dropped:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 6 27 28
+
+   * - #
+     - failing case
+     - sev.
+     - fix
+     - covered by
+   * - S-A1, S-B1
+     - the series switch, its gate at vdd and its body on vss, has about 0.1 V of overdrive at ss_cold and 1.62 V
+       with the input at 0.72-0.80 V (Vth 0.80 V with body effect): its on-resistance is 3-7 times tt's, step 7
+       reads +4.8 to +5.3 dB, the drop from step 6 about 1 dB
+     - high
+     - the change dropped; the gate-switched shunts of the plan kept
+     - the reviewers' device runs; gain_ratio, gain_drop
+   * - S-A2
+     - the switch saturates near 0.16 mA at ss_cold, against shunt 7's +-0.32 mA at full scale
+     - high
+     - as above
+     - as above
+   * - S-A3
+     - a series resistor on the switch's gate leaves it floating in band: 5.5 fF between in and fb, 8-10 % of the
+       top step's bandwidth at four corners
+     - high
+     - as above
+     - as above
+   * - S-A4, S-B4
+     - the line's load still changes with the step: 5-13 mV dips where the change claimed none
+     - medium
+     - the walk prints the dips
+     - gain_walk
+   * - S-A5
+     - a clamp from the shunts' gate to the input becomes feedback capacitance
+     - medium
+     - clamps not yet designed
+     - gain_clamps
+   * - S-B2
+     - the 1/gm1 term alone nearly uses step 7's +-1 dB (43-70 Ohm against 156 Ohm)
+     - medium
+     - vcas lifted so M1 stays saturated at 4x current; step 7 centred between +0.85 and -0.87 dB
+     - gain_ratio, gain_ratio_mismatch; more gm1 at steps 6-7 is the next step
+   * - S-B3
+     - a switch wide enough for ss_cold puts 150-200 fF on the input
+     - high
+     - as S-A1
+     - as S-A1
+
+The second, the build itself (two-device drivers without precharge, the 10/9 line, the damping switch, the load's
+vcas lift, the Cf trim), was reviewed after it was built; its table follows.
+
+Two reviewers with no part in the build (C: switching and dynamics; D: ratio and the top step), each given the
+specification, the plan, its review and a note of the departures, read the project and ran their own copies of
+its benches and small decks (C: walks at ff_hot and ss_hot, a one-edge jump, a slow word edge, the passes' leakage,
+a light step at ff_hot; D: ac and noise against today's revision at three corners, 12 mismatch samples at ff_hot,
+gain_steps at ff_hot at 1.62 V and ss_cold at 1.98 V, the off branch's capacitance). This review came after the
+build, not before it. "Lead's runs" were made for the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 6 27 28
+
+   * - #
+     - failing case
+     - sev.
+     - fix in KOTIA
+     - covered by, and what it showed
+   * - C1, D3
+     - the top step against today's: lit bandwidth 110.3 against 119.9 MHz at ss_hot (-8.0 %), 178.5 against 197.6
+       at ff_cold (-9.7 %); noise 26.05 against 24.02 nA at ff_hot; the off gates put 82-101 fF from in to ground,
+       and the off branch 18.4 fF between in and fb (shunts 11.3, the damping switch's junctions 7.1), of which the
+       Cf trim to 2.34 um took back 8.6
+     - high
+     - the damping switch moved to the input side, in Mfb's island, gated by shunt 2's gate (so its junctions no
+       longer sit between in and fb), and Cf trimmed to 2 um; the off gates' load on the input is open
+     - lead's runs g3_* (ac, noise); open in signoff/pending (gain_top_vs_today)
+   * - C2
+     - every switch puts a glitch on the data: a shunt's channel charge into the input, -94 to +190 mV differential
+       for about 7 ns; the load's edge 67-184 mV for about 100 ns, and lifted the dummy's Mfb to 1.91 V (ff_hot)
+     - medium
+     - the load's gate line through 1 MOhm (about 1 us); the shunts' gates are not slewed
+     - lead's walk runs gw5_*; the glitch on the data is not a row (the PRBS through a switch is pending:
+       gain_prbs_steps)
+   * - C3
+     - no break-before-make: a word edge of 1 us lets both drivers conduct, and the line dips 525 mV (43 mV with 1 ns)
+     - medium
+     - none yet; the datasheet asks for word edges under 6 ns
+     - the reviewer's run slow1_ff_hot
+   * - C4, D2
+     - at ff, 105 C and 1.62 V vgl stands 0.5-0.7 V above vdd, so the off passes leak 0.1-0.16 uA and the line sits
+       80-163 mV under its share: ratio errors move 0.2-0.6 dB and drops widen to 5.6-6.9 dB
+     - medium
+     - none yet (a level shifter or a second PMOS a channel); rows gain_ratio_low_supply and gain_drop_low_supply
+       at that point
+     - gain_steps at ff_hot, vdd 1.62
+   * - C5
+     - the shunts' gates run at 10/9 of Mfb's Vgs: at 2 x a step's full scale vgl - in reaches 2.03 V (ff_hot)
+     - medium
+     - the clamps must hold the shunts' gates too
+     - open (gain_clamps, gain_prbs_steps)
+   * - C6
+     - a jump from the top step to step 7 in one edge dips the line 169 mV; step 7 within 1 % only after 6 us
+     - low
+     - the datasheet says one step at a time, at least 4 us apart
+     - the reviewer's run jump7b_ss_hot
+   * - C7, D4
+     - the settle time after a switch is no longer printed; the tracking loop re-centres over 5-10 us after the load
+       switches
+     - low
+     - the walk prints the dips; the settle time is open
+     - open (gain_settle)
+   * - D1
+     - the 1/gm1 term (about 63 Ohm, 28 % of step 7's Rf) follows mobility and the bias, not the poly: step 7 +0.85
+       dB at ss_cold, -0.87 dB at ff_hot; 12 mismatch samples reach 0.962 dB (ss_cold) and 0.963 dB (ff_hot), 1.04-1.05
+       dB at 3 sigma
+     - medium
+     - none yet: more gm1 at the low steps, or M1's extra current from a constant-gm bias on res_high_po
+     - gain_ratio, gain_ratio_mismatch (ss_cold)
+   * - D5
+     - the damping PMOS read 3.1 kOhm at ss_cold, not the note's 1 kOhm
+     - low
+     - the switch is now an lvt NMOS at the shunts' Vgs (about 0.6 kOhm)
+     - gain_peaking
+   * - D6
+     - every step's peak light as a DC point saturates at ss_cold (the top step at 10 uA reads 11.7 kOhm)
+     - low
+     - printed, not judged, until the stepped PRBS runs exist
+     - open (gain_lit_low_steps, gain_prbs_steps)
+
+What C and D found sound: the shunts track Mfb within 0.1 % at every corner; the off shunts' leakage at ff_hot
+(0.77-0.80 nS); the walk's Zt and returned top step at ff_hot and ss_hot; the shunt gates' charge injected by a
+gate's edge alone (C: 0.2 mV at 312 Ohm).

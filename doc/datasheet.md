@@ -25,7 +25,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
 | single-ended to differential | identical dummy stage with on-chip filtering of V_REF1 (section II) | half-scale dummy TIA, its output through a 200 kOhm / 3.3 pF low-pass to the output pair's inn |
 | output | emitter followers with 50 Ohm back-termination (section II, Fig. 2) | resistively loaded `pfet_01v8` pair of unity gain (constant-gm bias) with `pfet_01v8_lvt` source followers, for 150 fF |
-| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | not built (signoff/pending, gain_control; the specification puts it later) |
+| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | eight steps of 6 dB, 20 kOhm to 156 Ohm, by seven triode shunts across Mfb on a gate line of their own, switched by a thermometer word (Gain control below); the canceller, the clamps and the stepped PRBS runs are not built yet (signoff/pending) |
 | supply bypass | active supply bypass (section V, Fig. 7) | none; supply rejection at 1 MHz 40 dB (psrr bench) |
 
 ## Pins
@@ -35,6 +35,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | iin | photodiode input; the photocurrent is drawn from it, so the output rises with light |
 | outp, outn | differential output, for 150 fF each |
 | ibias | bias current input, 20 uA from a source of 1 MOhm or more |
+| g1n..g7n | gain word, 1.8 V CMOS, active low: step s has g1n..g<s>n at vss and the rest at vdd (the top step, 20 kOhm, all at vdd); only thermometer words are supported |
 | vdd, vss | 1.62-1.98 V supply and ground; the deep n-wells sit on vdd |
 
 Inside, gate_pump has a test input `park` (kotia_wired's port): high stops the pump's ring in a static state with
@@ -179,6 +180,49 @@ row's earlier margin; each move over it is explained. "where" is the row's worst
 | model_zt | at least 15, at most 26 | 24.41 kOhm (ss_hot) | 24.41 kOhm (ss_hot) | 1.588 / 1.588 | 0.159 | under |
 | model_bw_lit | at least 100 | 120 MHz (ss_hot) | 120.7 MHz (ss_hot) | 20 / 20.7 | 2 | under |
 | core_bw | at least 100 | 129.8 MHz (ss_hot) | 129.8 MHz (ss_hot) | 29.75 / 29.75 | 2.98 | under |
+
+## Gain control
+
+Eight steps of 6 dB by a thermometer word on pins g1n..g7n, 1.8 V CMOS, active low (only thermometer words are
+supported):
+
+| step | word g1n..g7n (0 = vss) | design Zt | full scale (PRBS, p-p) | shunts on | load |
+|---|---|---|---|---|---|
+| 0 (top) | 1111111 | 20 kOhm (the specification's rows) | 10 uA | none | M3 |
+| 1 | 0111111 | 10 kOhm | 20 uA | 1 | M3 |
+| 2 | 0011111 | 5 kOhm | 40 uA | 1-2, damping on | M3 |
+| 3 | 0001111 | 2.5 kOhm | 80 uA | 1-3 | M3 |
+| 4 | 0000111 | 1.25 kOhm | 160 uA | 1-4 | M3 x 4 |
+| 5 | 0000011 | 625 Ohm | 320 uA | 1-5 | M3 x 4 |
+| 6 | 0000001 | 312 Ohm | 640 uA | 1-6 | M3 x 4 |
+| 7 (lowest) | 0000000 | 156 Ohm | 1.28 mA | 1-7 | M3 x 4 |
+
+- Feedback shunts (`gain_shunts`): seven triode nfet_01v8_lvt across Mfb (in to fb, body on the input, in Mfb's
+  island), shunt k carrying about 2^(k-1) of Mfb's conductance with the 1/gm1 term designed in (Zt = Rf - 1/gm1):
+  W 1.0 units at L 0.87-0.94 for shunts 1-3 (4 and 2 in series for shunts 1 and 2), W 1.45 fingers at L 0.65-0.84
+  for shunts 4-7 (1, 2, 4 and 6 fingers); the sizes are in cells/dimensions.spice. A 40 fF MIM on fb, joined to
+  the input from step 2 by an lvt NMOS in Mfb's island whose gate is shunt 2's, damps the middle steps.
+- Their gate line (`shunt_gate`): vgl = fb + 8/9 (vgs - fb) at DC from fb_gate's poly segments, and Cboot as
+  fb_gate's, so it follows fb above 200 kHz; never Mfb's vgb or the replicas' vgu. The shunts run at 10/9 of Mfb's
+  Vgs, where short units track Mfb within about 1 % over the corners (design notes, the device bench).
+- Switches (`shunt_drive`): per shunt a 5 V PMOS pass from vgl and a 5 V NMOS pull-down to vss, both gated by the
+  word pin; no device on the pumped rail and no static current. There is no precharge: a shunt's gate takes its
+  charge from vgl, which dips and recovers with its own time constant of about 1 us.
+- Load (`gain_load`): from step 4 three more copies of M3 on out and the dummy's half-size copy on its output, and a
+  small PMOS that lifts vcas so that M2 at four times the current leaves M1 in saturation; their gate line comes and
+  goes through 1 MOhm (about 1 us). The input rises 70-100 mV and the tracking loop re-centres over 5-10 us. Supply
+  current at steps 4-7: about 1.6 mA more (not yet run as a row).
+- Driving the word: one step at a time, at least 4 us apart (6 us across steps 3-4, where the load switches), with
+  edges under 6 ns: both devices of a switch conduct while its pin crosses between about 0.6 V and 1.5 V, and a 1 us
+  edge dipped the line 525 mV (design review, C3); a jump from the top step to step 7 in one edge dips it 169 mV and
+  takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
+  input: -94 to +190 mV differential for about 7 ns at ss_hot, before the load's slewing; C2): step the gain between
+  packets or in a preamble.
+- Not built yet (signoff/pending): the DC photocurrent canceller of steps 6-7, the overload clamps, and the PRBS
+  runs of the stepped TIA, so neither the overload figure (1 mA p-p at the lowest step) nor each step's full-scale
+  PRBS is measured yet; steps 6 and 7 are judged dark only.
+
+GAIN_TABLE_PLACEHOLDER
 
 ## Operating point
 
