@@ -148,5 +148,9 @@ test main-1 {outside signoff the bench refuses to run} -body {
     gain_walk::main
 } -returnCodes error -match glob -result {SIGNOFF_* is not set*}
 
+set passed $tcltest::numTests(Passed)
+set failed $tcltest::numTests(Failed)
+file delete -force $scratch
 cleanupTests
-if {$::tcltest::numTests(Failed) > 0} { exit 1 }
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
