@@ -10,10 +10,11 @@ save i(vz)
 * The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
 set design_db_step = -6.020600
 * The light of each step: dark, then its PRBS's mean (5 uA x 2^s) as DC, where the core carries it without the
-* canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). Its peak (10 uA x 2^s) is
-* printed too, under names of its own that no row reads: as DC, the gate lines hold only their divider's share of
-* Vds, where in a PRBS they follow fb, so at ss_cold even the top step saturates at 10 uA (its DC capacity is
-* 11.3 uA); the peak is the PRBS runs' to judge.
+* canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). Not its peak: as DC the gate
+* lines hold only their divider's share of Vds, where in a PRBS they follow fb, so at ss_cold even the top step
+* saturates at 10 uA DC (its DC capacity is 11.3 uA); the peak is the PRBS runs' to judge. full = 0 (the gain walk's
+* run of this deck) leaves the light and Tian's runs out: the walk reads only the dark Zt per step.
+set full = 1
 op
 let supply_v = v(vdd)
 set supply = "$&supply_v"
@@ -42,12 +43,11 @@ foreach step 0 1 2 3 4 5 6 7
     .include gain_vgfb.spice
   end
   set lights = ( 0 )
-  set i_peak_s = -1
   if $step <= 5
-    let i_mean = 5e-6*2^$step
-    let i_peak = 10e-6*2^$step
-    set lights = ( 0 $&i_mean $&i_peak )
-    set i_peak_s = "$&i_peak"
+    if $full = 1
+      let i_mean = 5e-6*2^$step
+      set lights = ( 0 $&i_mean )
+    end
   end
   foreach light $lights
     alter iph dc = $light
@@ -73,37 +73,37 @@ foreach step 0 1 2 3 4 5 6 7
     set zt_s = "$&zt_kohm"
     set bw_s = "$&bw"
     set peaking_s = "$&peaking"
-    * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
-    alter vz ac = 1
-    ac dec 20 1e5 3e9
-    alter vz ac = 0
-    let tv = -v(out)/v(fb)
-    set vplot = $curplot
-    alter iz ac = 1
-    ac dec 20 1e5 3e9
-    alter iz ac = 0
-    let ix = i(vz)
-    let ti = ix/(1 - ix)
-    let tv = {$vplot}.tv
-    let t = (tv*ti - 1)/(tv + ti + 2)
-    let t_db = db(t)
-    let t_deg = 180*cph(t)/pi
-    let f_cross = 0
-    let ph_cross = -180
-    meas ac f_cross when t_db=0 fall=1
-    meas ac ph_cross find t_deg when t_db=0 fall=1
-    let tian = 180 + ph_cross
+    set tian_s = 0
+    if $full = 1
+      * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
+      alter vz ac = 1
+      ac dec 20 1e5 3e9
+      alter vz ac = 0
+      let tv = -v(out)/v(fb)
+      set vplot = $curplot
+      alter iz ac = 1
+      ac dec 20 1e5 3e9
+      alter iz ac = 0
+      let ix = i(vz)
+      let ti = ix/(1 - ix)
+      let tv = {$vplot}.tv
+      let t = (tv*ti - 1)/(tv + ti + 2)
+      let t_db = db(t)
+      let t_deg = 180*cph(t)/pi
+      let f_cross = 0
+      let ph_cross = -180
+      meas ac f_cross when t_db=0 fall=1
+      meas ac ph_cross find t_deg when t_db=0 fall=1
+      let tian = 180 + ph_cross
+      set tian_s = "$&tian"
+    end
     let light_ua = $light*1e6
-    echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $&tian deg, cascode node n1 $n1 V"
-    * every step, dark and at its mean, under the rows' names; the peak under names of its own
-    if $light = $i_peak_s
-      echo "bw_peak_mhz = $bw_s"
-      echo "peaking_peak_db = $peaking_s"
-      echo "tian_peak_deg = $&tian"
-    else
+    echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V"
+    * every step, dark and at its mean, under the rows' names
+    if $full = 1
       echo "bw_mhz = $bw_s"
       echo "peaking_db = $peaking_s"
-      echo "tian_deg = $&tian"
+      echo "tian_deg = $tian_s"
       echo "n1_v = $n1"
     end
     if $light = 0

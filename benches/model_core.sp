@@ -1,6 +1,7 @@
 KOTIA model's core run: tia_core's Zt from 1 kHz to 3 GHz dark and at 5 uA of light, and its input noise, lit
 * Run by scripts/model_bench.tcl with the kit's header and the leaf netlists; the fixture is core_ac's, with the
-* loads the TIA adds: the dummy on the shared cascode and load bias lines, out_stage's wells and the output wires.
+* loads the TIA adds: the dummy on the shared cascode and load bias lines, out_stage's wells, the output wires and
+* the gain control at the top step.
 .include core_fixture.spice
 .include core_vgfb.spice
 xdummy din outd outd vref_dummy vgu vcas vbp vdd 0 tia_dummy
@@ -12,6 +13,19 @@ cw_din din 0 10f
 xout_wells xdut.lsp xdut.lsn xdut.sp xdut.sn xdut.nk outp outn vdd 0 out_stage_wells
 cw_outp outp 0 15f
 cw_outn outn 0 15f
+* the gain control at the top step, as in the TIA (cells/kotia.spice): the off shunts on their line and switches,
+* the off raised load on out and the dummy's output, the word pins at vdd through 1 kOhm
+xshunts in out sg1 sg2 sg3 sg4 sg5 sg6 sg7 0 gain_shunts
+xsgate vgs vgl out 0 shunt_gate
+xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl 0 shunt_drive
+xload out outd vbp vcas g4n vdd 0 gain_load
+xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
+.include gain_word.spice
+xisl_shunts in vdd junction_pw2dn area=140 pj=54 vr=1.15
+xwell_vgl 0 vgl junction_ps2nw area=63 pj=84 vr=1.8
+cw_shunt_in in 0 3f
+cw_shunt_fb out 0 3f
+cw_vgl vgl 0 5f
 .control
 set wr_singlescale
 set wr_vecnames

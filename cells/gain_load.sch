@@ -44,12 +44,12 @@ C {lab_pin.sym} 780 200 0 0 {name=l18 sig_type=std_logic lab=g4n}
 C {lab_pin.sym} 820 230 0 1 {name=l19 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 820 200 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {} 860 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPU L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 400 0 0 {name=MPU L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=l22 sig_type=std_logic lab=g4b}
-C {lab_pin.sym} 820 430 0 1 {name=l23 sig_type=std_logic lab=lgs}
+C {lab_pin.sym} 820 430 0 1 {name=l23 sig_type=std_logic lab=lg}
 C {lab_pin.sym} 820 400 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {MPU: lg to vdd when g4n is high (steps 0-3): the extra loads hard off} 860 380 0 0 0.2 0.2 {}
+T {MPU: lg to vdd when g4n is high (steps 0-3), straight, not through RLG, so the loads are off from power-up; W 0.42 L 2 (about 0.3 us into lg's 0.8 pF) softens the off edge} 860 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MIP L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1380 0 0 0 {name=l26 sig_type=std_logic lab=g4n}
@@ -66,5 +66,6 @@ C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=RLG W=0.35 L=1100 model=res_
 C {lab_pin.sym} 1100 370 0 0 {name=l40 sig_type=std_logic lab=lgs}
 C {lab_pin.sym} 1100 430 0 0 {name=l41 sig_type=std_logic lab=lg}
 C {lab_pin.sym} 1080 400 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {RLG: 1 MOhm from the switches to the loads' gates (0.8 pF), so the load comes and goes over about 1 us: its edge
-had kicked the output 70-180 mV for 100 ns and the dummy's Mfb to 1.91 V} 1140 380 0 0 0.2 0.2 {}
+T {RLG: 1 MOhm from the transmission gate to the loads' gates (0.8 pF), so the load comes on over about 1 us: its
+edge had kicked the output 70-180 mV for 100 ns and the dummy's Mfb to 1.91 V. Through RLG at power-up too, the loads
+had started on and the tracking loop was still re-centring 12 us later} 1140 380 0 0 0.2 0.2 {}

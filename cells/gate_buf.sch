@@ -34,12 +34,12 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=nfd}
 C {lab_pin.sym} 320 30 0 1 {name=l7 sig_type=std_logic lab=nfd}
 C {lab_pin.sym} 320 0 0 1 {name=l8 sig_type=std_logic lab=vpump}
 T {MPfd: 5 V diode on vpump for the follower's source} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MPfs L=8 W=10 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 0 0 0 {name=MPfs L=8 W=14 nf=1 mult=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.02071 nrs=0.02071 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=nfd}
 C {lab_pin.sym} 620 30 0 1 {name=l11 sig_type=std_logic lab=vgs}
 C {lab_pin.sym} 620 0 0 1 {name=l12 sig_type=std_logic lab=vpump}
-T {MPfs: 2.5 uA into vgs, of which fb_gate's two dividers take 0.9-1.4 uA and the shunts' line (shunt_gate) 0.2-0.3 uA, leaving the follower at least 0.8 uA} 640 -60 0 0 0.2 0.2 {}
+T {MPfs: 3.5 uA into vgs, of which fb_gate's two dividers take 0.9-1.4 uA and the shunts' line (shunt_gate) 0.2-0.3 uA: at 2 uA the follower, left 0.3-0.7 uA, let the tracking loop drift 36 %/us of its test step at ss_hot 14 us after power-up (loop_steps), at 3.5 uA 0.5 %/us} 640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MPf L=1 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 sig_type=std_logic lab=vgs}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=vgfb}

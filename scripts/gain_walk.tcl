@@ -7,14 +7,14 @@ source [file join $root scripts run_deck.tcl]
 
 namespace eval gain_walk {
     # The walk's timing, as benches/gain_walk.sp drives the word (us): step s (0..7) from down_start(s) on the way
-    # down, 4 us a step (the line's dip takes about 3 us to come within 2 mV) but 6 us at step 4, where the raised
-    # load moves the input's level and the tracking loop re-centres; back up a step every 0.5 us from 34 us, but
-    # 5 us after the load goes off (step 3); the top step again from 41.5 to 44 us. The tone runs on the way down and at the returned top step: each window is
+    # down, 3 us a step (2 us for the line's dip to fall to a few mV, then the tone) but 6 us at step 4, where the
+    # raised load moves the input's level and the tracking loop re-centres; back up a step every 0.5 us from 27 us,
+    # but 5 us after the load goes off (step 3); the top step again from 34.5 to 37 us. The tone runs on the way down and at the returned top step: each window is
     # the last microsecond of its step.
-    variable down_start {0 4 8 12 16 22 26 30}
-    variable down_end 34
-    variable up {{34 6} {34.5 5} {35 4} {35.5 3} {40.5 2} {41 1} {41.5 0}}
-    variable walk_end 44
+    variable down_start {0 3 6 9 12 18 21 24}
+    variable down_end 27
+    variable up {{27 6} {27.5 5} {28 4} {28.5 3} {33.5 2} {34 1} {34.5 0}}
+    variable walk_end 37
     variable t_tone 1.0
     variable tone_amp 0.2e-6
     variable tone_hz 1e6
@@ -115,8 +115,8 @@ proc gain_walk::main {} {
     }
     variable steps
     cd $env(SIGNOFF_DIR)
-    # 1. the block fixture: each step's dark Zt at 1 MHz from its .ac at a true DC point
-    set fixture [run_deck::run "gain walk" steps gain_steps.sp {} {}]
+    # 1. the block fixture: each step's dark Zt at 1 MHz from its .ac at a true DC point (its light and Tian's runs left out)
+    set fixture [run_deck::run "gain walk" steps gain_steps.sp {} {} {{^set full = 1$} {set full = 0}}]
     for {set s 0} {$s < $steps} {incr s} {
         set zt_fixture($s) [run_deck::one "gain walk" $fixture zt_dark_s${s}_kohm]
     }

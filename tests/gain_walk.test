@@ -40,13 +40,13 @@ customMatch near near
 test switches-1 {fourteen switches: seven down, the load's step longer, then up, the load's step longer} -body {
     set s [gain_walk::switches]
     list [llength $s] [lindex $s 0] [lindex $s 3] [lindex $s 6] [lindex $s 7] [lindex $s 10] [lindex $s end]
-} -match near -result [list 14 {4e-6 1 8e-6 1e-6 1} {16e-6 4 22e-6 1e-6 1} {30e-6 7 34e-6 1e-6 1} \
-    {34e-6 6 34.5e-6 0.25e-6 0} {35.5e-6 3 40.5e-6 1e-6 0} {41.5e-6 0 44e-6 1e-6 0}]
+} -match near -result [list 14 {3e-6 1 6e-6 1e-6 1} {12e-6 4 18e-6 1e-6 1} {24e-6 7 27e-6 1e-6 1} \
+    {27e-6 6 27.5e-6 0.25e-6 0} {28.5e-6 3 33.5e-6 1e-6 0} {34.5e-6 0 37e-6 1e-6 0}]
 
 test windows-1 {tone windows: the last microsecond of each step down, and of the returned top step} -body {
     set w [gain_walk::tone_windows]
     list [llength $w] [lindex $w 0] [lindex $w 4] [lindex $w 7] [lindex $w end]
-} -match near -result [list 9 {0 3e-6 4e-6} {4 21e-6 22e-6} {7 33e-6 34e-6} {0 43e-6 44e-6}]
+} -match near -result [list 9 {0 2e-6 3e-6} {4 17e-6 18e-6} {7 26e-6 27e-6} {0 36e-6 37e-6}]
 
 test deck-1 {the deck's word edges are the table's switch times} -body {
     set f [open [file join $root benches gain_walk.sp]]; set text [read $f]; close $f
@@ -111,15 +111,15 @@ test settling-4 {too few samples after the switch are refused} -body {
 proc walk_wave {} {
     set zts {}
     for {set s 0} {$s < 8} {incr s} { lappend zts [expr {20e3/(2**$s)*(1 + $s/100.0)}] }
-    set starts {0 4e-6 8e-6 12e-6 16e-6 22e-6 26e-6 30e-6}
+    set starts {0 3e-6 6e-6 9e-6 12e-6 18e-6 21e-6 24e-6}
     set times {}; set values {}
-    for {set k 0} {$k <= 44000} {incr k} {
+    for {set k 0} {$k <= 37000} {incr k} {
         set t [expr {$k*1e-9}]
         set s 0
         for {set j 0} {$j < 8} {incr j} { if {$t >= [lindex $starts $j] - 1e-12} { set s $j } }
-        if {$t >= 34e-6} { set s 0 }
-        set amplitude [expr {($t >= 34e-6 && $t < 41.5e-6) ? 0 : 0.2e-6*(2**$s)}]
-        set zt [expr {$t >= 41.5e-6 ? 19.8e3 : [lindex $zts $s]}]
+        if {$t >= 27e-6} { set s 0 }
+        set amplitude [expr {($t >= 27e-6 && $t < 34.5e-6) ? 0 : 0.2e-6*(2**$s)}]
+        set zt [expr {$t >= 34.5e-6 ? 19.8e3 : [lindex $zts $s]}]
         lappend times $t
         lappend values [expr {0.002 + ($t - 10e-6)*1.0 + $zt*$amplitude*sin(2*acos(-1)*1e6*$t + 0.3)}]
     }
@@ -138,7 +138,7 @@ test window_zt-1 {each step's Zt, the returned top step's, and the window means}
 test window_zt-2 {a factor of two in one step's tone shows} -body {
     lassign [walk_wave] times values zts
     set doubled {}
-    foreach t $times v $values { lappend doubled [expr {($t > 26e-6 && $t < 30e-6) ? 2*$v : $v}] }
+    foreach t $times v $values { lappend doubled [expr {($t > 21e-6 && $t < 24e-6) ? 2*$v : $v}] }
     set zt6 [lindex [gain_walk::window_zt $times $doubled] 6 1]
     expr {abs($zt6/([lindex $zts 6]/1000) - 2) < 0.01}
 } -result 1

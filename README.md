@@ -13,6 +13,13 @@ feedback MOSFET, its ring of eight replicas, Cf) is drawn in Magic Tcl and every
 layout. A Verilog-A model (`model/kotia.va`), fitted
 from block runs at each corner, matches the transistors' bandwidth and runs the long PRBS15 eye.
 
+The gain steps down from 20 kOhm in eight steps of 6 dB to 156 Ohm by a thermometer word on pins g1n..g7n
+(active low): seven triode shunts across Mfb, on a gate line of their own at 10/9 of Mfb's Vgs, each switched by a
+5 V pass and pull-down; the core's load rises from step 4. Built so far: the shunts, their line and switches, the
+damping of the middle steps and the raised load, judged per step on the core's block fixture and by a walk of the
+whole TIA through every step; the photocurrent canceller of the lowest steps, the overload clamps and the stepped
+PRBS runs are not built yet (`signoff/pending`).
+
 ```
                   Cf (MIM)            tia_core (drawn)              out_stage
               +----||-----+                                   nfet level shift, pfet pair with split tails
@@ -35,6 +42,9 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
               |              clamp at vdd + Vsg -> vpump (2.8-3.4 V); park input (test only, tied low in kotia)
               |              stops the ring for linearised benches
               |   bias_gen:  ibias pin (20 uA through 1 MOhm || 1 pF) -> every block's bias
+              |   gain_shunts: 7 triode lvt shunts iin-fb (2^(k-1) x Mfb's conductance), 40 fF damping from step 2
+              |   shunt_gate: vgl = 8/9 vgs + 1/9 fb, Cboot 1.2 pF; shunt_drive: 5 V pass + pull-down a shunt,
+              |     gated by g1n..g7n (active low); gain_load: M3 x 4 and the dummy's copy from step 4, vcas lift
 ```
 
 ## Results
@@ -161,12 +171,13 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 | `cells/*.sch` | leaf cells, xschem; netlisted by make into `build/xschem/` |
 | `cells/kotia.spice` | top level: wiring, estimated wire loads between blocks, the well junctions |
 | `cells/junctions.spice` | the well and island junctions as capacitors at their bias point, from the kit's depletion equation and corner multipliers |
-| `cells/dimensions.spice`, `cells/out_stage_wells.spice` | dimensions that several files read (Rref's half length, the core's island size) and out_stage's well junctions, each held in one place |
+| `cells/dimensions.spice`, `cells/out_stage_wells.spice` | dimensions that several files read (Rref's half length, the core's island size, the gain shunts' sizes) and out_stage's well junctions, each held in one place |
 | `layout/tia_core.tcl` | tia_core drawn with the kit's Magic device generators; `layout/plot_tia_core.tcl` draws its picture |
 | `model/kotia.va` | the Verilog-A model (OpenVAF); `doc/model.md` says where each parameter comes from |
-| `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide); `common.spice`, `core_fixture.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
+| `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide; gain_steps: each gain step on the block fixture; gain_walk: the whole TIA walking the word; gain_unit: the shunt unit's device bench); `common.spice`, `core_fixture.spice`, `gain_fixture.spice`, `gain_word.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
 | `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 / PRBS15 stimulus (with inserted runs of identical digits) and the bit-error, DCD and creep measurement |
 | `scripts/model_bench.tcl`, `scripts/model_fit.tcl` | the model bench (block runs, fit, model, transistors) and the fit |
+| `scripts/gain_walk.tcl`, `scripts/run_deck.tcl` | the gain walk (a command bench: the block fixture's Zt per step, the whole TIA's tone per step, the returned top step, offsets and the lines' dips) and the deck runner it shares with the model bench |
 | `scripts/eye15.tcl`, `scripts/eye_measure.tcl`, `scripts/sweeps.tcl` | `make eye15` and `make sweeps` |
 | `scripts/tone_fit.tcl` | the tone fit of the ac, noise, stability and sweep_noise benches (a post script): each tone's Zt from the running circuit against the deck's linearised value |
 | `scripts/oxide_list.tcl` | `make oxide`: from the netlists, every 1.8 V device on a net of the pumped rail's domain, and the ngspice lines that save and measure their terminal voltages (build/oxide, read by prbs, cid, startup and powerup) |

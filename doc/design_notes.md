@@ -852,3 +852,17 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 - Not fixed: its sensing is to be reworked (the mean of out - in, or a hard current limit); steps 6-7 are judged
   dark only until then. On the way: an off L 0.15 PMOS cascode leaked 436 nA into the input at ff_hot (fixed at L
   0.35: 0.01 nA), and the canceller saturated at ss_cold until its output device grew to W 360.
+
+### The shunts' line slowed the tracking loop's settling
+- Symptom: the CI run of a9374b0 failed loop_steps_track at ss_hot and loop_steps_track_low_supply (ff, 105 C,
+  1.62 V): 12 us after power-up the tracking loop still drifted 4.5 and 8.3 %/us of its 20 mV test step (the bench
+  reads more than 2 as not settled). The same run failed oxide_bias_leg at ff_hot (1.99 V) and model_bw (28-36 %).
+- Cause: four things, found one at a time on scratch copies at ss_hot and ff, 105 C, 1.62 V. The load's gate line
+  went to vdd through its 1 MOhm slewing resistor, so at power-up the raised loads started on (oxide_bias_leg back
+  to 1.15 V once the pull-up went straight to lg). The shunts' line on vgs: without shunt_gate the drift read 0.50
+  %/us, with a 20 fF Cboot 0.31, with the full 1.2 pF 2.4-2.6; gate_buf's follower current: with MPfs at 2 uA the
+  drift read 36 %/us, at 2.5 uA 2.4, at 3.5 uA 0.50 (ss_hot); and at ff, 105 C, 1.62 V the off passes' leakage
+  (3.6 %/us with them at L 0.5, 2.2 at L 2, 1.6 with no drivers). The model's block runs had no gain cells.
+- Fix: the load's pull-up straight onto its gate line; MPfs 3.5 uA; the passes at L 2; loop_steps settles 14 us
+  (0.89 %/us at ff, 105 C, 1.62 V, 0.26 at ss_hot; 28 us reads 0.17, runs lsf14, lsf28); the model's core run carries
+  the gain cells at the top step (model_bw 1.32 % at ss_hot, 1.01 % at ff_cold, runs m1_*).
