@@ -23,7 +23,7 @@ C {iopin.sym} -600 -560 0 0 {name=p13 lab=gate6}
 C {iopin.sym} -600 -540 0 0 {name=p14 lab=gate7}
 C {iopin.sym} -600 -520 0 0 {name=p15 lab=vgl}
 C {iopin.sym} -600 -500 0 0 {name=p16 lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MP1 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MP1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} -20 -300 0 0 {name=l1 sig_type=std_logic lab=g1n}
 C {lab_pin.sym} 20 -330 0 1 {name=l2 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 20 -300 0 1 {name=l3 sig_type=std_logic lab=vgl}
@@ -33,7 +33,7 @@ C {lab_pin.sym} -20 -180 0 0 {name=l5 sig_type=std_logic lab=g1n}
 C {lab_pin.sym} 20 -210 0 1 {name=l6 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 20 -150 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -180 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -300 0 0 {name=MP2 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 240 -300 0 0 {name=MP2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 -300 0 0 {name=l9 sig_type=std_logic lab=g2n}
 C {lab_pin.sym} 260 -330 0 1 {name=l10 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 260 -300 0 1 {name=l11 sig_type=std_logic lab=vgl}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 220 -180 0 0 {name=l13 sig_type=std_logic lab=g2n}
 C {lab_pin.sym} 260 -210 0 1 {name=l14 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 260 -150 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 -180 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -300 0 0 {name=MP3 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 480 -300 0 0 {name=MP3 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 460 -300 0 0 {name=l17 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 500 -330 0 1 {name=l18 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 500 -300 0 1 {name=l19 sig_type=std_logic lab=vgl}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 460 -180 0 0 {name=l21 sig_type=std_logic lab=g3n}
 C {lab_pin.sym} 500 -210 0 1 {name=l22 sig_type=std_logic lab=gate3}
 C {lab_pin.sym} 500 -150 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 500 -180 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -300 0 0 {name=MP4 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 -300 0 0 {name=MP4 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 700 -300 0 0 {name=l25 sig_type=std_logic lab=g4n}
 C {lab_pin.sym} 740 -330 0 1 {name=l26 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 740 -300 0 1 {name=l27 sig_type=std_logic lab=vgl}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 700 -180 0 0 {name=l29 sig_type=std_logic lab=g4n}
 C {lab_pin.sym} 740 -210 0 1 {name=l30 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 740 -150 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -180 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -300 0 0 {name=MP5 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -300 0 0 {name=MP5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 940 -300 0 0 {name=l33 sig_type=std_logic lab=g5n}
 C {lab_pin.sym} 980 -330 0 1 {name=l34 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 980 -300 0 1 {name=l35 sig_type=std_logic lab=vgl}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 940 -180 0 0 {name=l37 sig_type=std_logic lab=g5n}
 C {lab_pin.sym} 980 -210 0 1 {name=l38 sig_type=std_logic lab=gate5}
 C {lab_pin.sym} 980 -150 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -180 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -300 0 0 {name=MP6 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -300 0 0 {name=MP6 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l41 sig_type=std_logic lab=g6n}
 C {lab_pin.sym} 1220 -330 0 1 {name=l42 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 1220 -300 0 1 {name=l43 sig_type=std_logic lab=vgl}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1180 -180 0 0 {name=l45 sig_type=std_logic lab=g6n}
 C {lab_pin.sym} 1220 -210 0 1 {name=l46 sig_type=std_logic lab=gate6}
 C {lab_pin.sym} 1220 -150 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -180 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -300 0 0 {name=MP7 L=2 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -300 0 0 {name=MP7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -300 0 0 {name=l49 sig_type=std_logic lab=g7n}
 C {lab_pin.sym} 1460 -330 0 1 {name=l50 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 1460 -300 0 1 {name=l51 sig_type=std_logic lab=vgl}
@@ -95,7 +95,8 @@ C {lab_pin.sym} 1460 -150 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 -180 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {Each channel: MP passes the line to the gate (5 V device: its source sits at vgl, 1.6-2.1 V; off with its gate at
 vdd, since vgl - vdd is at most 0.5 V at the locked corners against a |Vt| near 1 V; body on vgl, its own n-well;
-L 2, where L 0.5 leaked 0.1-0.16 uA of the line at ff, 105 C, 1.62 V); MN holds the off gate at vss
-(G9: an lvt shunt at Vgs = 0 leaks). W 0.42, MN at L 0.5: the gate charges through MP in ns, and their
+L 0.5: at L 2 its on-resistance, about 0.3 MOhm, lost the gate's bootstrap above 10 MHz and the middle steps
+peaked 1.3 dB at ss_cold); MN holds the off gate at vss
+(G9: an lvt shunt at Vgs = 0 leaks). W 0.42 L 0.5, the smallest: the gate charges through MP in ns, and their
 overlap while the pin crosses is under a nanosecond. No precharge: the gate takes its charge from the line (a dip
 of the order of 50 mV for shunt 7, settling with the line's own time constant).} -560 -420 0 0 0.2 0.2 {}

@@ -559,8 +559,10 @@ what the first build holds. "Open" items stand in signoff/pending.
    * - G2
      - off shunts' drains and islands load in and fb: top-step bandwidth and noise
      - high
-     - shunts at L 0.65-0.94 on a 10/9 line (C(in, fb) 7.6 fF), Cf trimmed 3 to 2.34 um
-     - ac and noise rows hold; open: the top step against today's (gain_top_vs_today: bw -8 to -10 %, noise +2 nA)
+     - shunts at L 0.65-0.94 on a 10/9 line (C(in, fb) 7.6 fF), the damping switch on the input side, Cf trimmed
+       3 to 2 um
+     - ac and noise rows hold; the top step's bandwidth within 5 % of today's at ss_hot and ff_cold; open: its noise
+       (gain_top_vs_today: +1.8 nA at ff_hot)
    * - G3
      - the middle steps peak most
      - high
@@ -590,8 +592,9 @@ what the first build holds. "Open" items stand in signoff/pending.
    * - G8
      - gate switches in the pumped domain cost gate_buf's headroom
      - medium
-     - no device of the drivers on vpump (two 5 V devices a channel, active-low word); gate_buf's MPfs 2 to 2.5 uA
-     - gain_walk (vpump_min_v, headroom_min_v: 0.41 V at ss_hot)
+     - no device of the drivers on vpump (two 5 V devices a channel, active-low word); gate_buf's MPfs 2 to 3.5 uA
+       for the tracking loop's settling (design notes)
+     - gain_walk (vpump_min_v, headroom_min_v), loop_steps_track and loop_steps_track_low_supply
    * - G9
      - off lvt shunts at Vgs = 0 leak at ff_hot
      - medium

@@ -784,14 +784,15 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 - Cause: an off gate at vss loads the input by its depletion capacitance (about 3.5 fF/um2), and the area per
   conductance grows as L squared; the off shunts' fb-side junctions add 6-10 fF between in and fb.
 - Fix: the shorter units on the 10/9 line (C(in, fb) 7.6 fF, C(in, off gates) 66 fF at tt, from 12.5 and 148), and
-  the drawn Cf trimmed from 3 x 3 to 2.34 x 2.34 um (tia_core still passes DRC and LVS). Still open: the whole
-  TIA's top step against today's (pending gain_top_vs_today).
+  the drawn Cf trimmed from 3 x 3 to 2 x 2 um (tia_core still passes DRC and LVS). Still open: the noise of the
+  whole TIA's top step against today's, 1.8 nA higher at ff_hot, from the off gates' 82-101 fF on the input
+  (pending gain_top_vs_today).
 
 ### The middle steps peaked
 - Symptom: steps 2 and 3 (5 and 2.5 kOhm) peaked 0.7 and 1.3 dB at every corner.
 - Cause: the review's G3: at Rf near 3 kOhm the loop is least damped.
-- Fix: a 40 fF MIM from in, switched to fb from step 2; steps 1-4 then peak at most 0.39 dB. The switch is a
-  pfet_01v8_lvt on g2n (the kit's lvt PMOS starts at L 0.35), so the active-low word needs no inverter.
+- Fix: a 40 fF MIM from fb, switched to the input from step 2 (now by an lvt NMOS gated by shunt 2's gate, see below);
+  steps 1-4 then peak at most 0.39 dB (block fixture, tt).
 
 ### The raised load starved the cascode at ff_hot
 - Symptom: with the load x4 from step 4, ff_hot's steps 4-7 lost 2.5-10.7 dB and ss_cold's step 7 read +2.3 dB.
@@ -830,7 +831,12 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   n-well (runs gw3_ff_cold, gw3_ff_hot).
 - Cause: its n-well was on vdd (1.98 V), and the word pin's undershoot as the shunts' gates swing (through the
   drivers' gate-drain charge) took g2n about 9 mV under vss.
-- Fix: the n-well on fb, the switch's own source; its gate then sees at most vdd - fb.
+- Fix: first its n-well on fb, its own source (its gate then saw at most vdd - fb); but that put the switch's
+  junctions in series with Cdamp between in and fb, 7.1 fF (design review, D3), 8 % of the top step's bandwidth.
+  Then an lvt NMOS on the input side, in Mfb's island (body on in), gated by shunt 2's gate, which is at the line's
+  level from step 2 and at vss before: its gate sees the shunts' own Vgs, it needs no inverter, and off only its
+  0.6 um2 drain junction is left in series with Cdamp. The top step's lit bandwidth at ss_hot came back from 110.3 to
+  125.3 MHz with Cf at 2 um (lead's runs g3_*).
 
 ### The tracking loop re-centres after the load switches
 - Symptom: in the walk at tt, steps 4-7 read Zt 2.9-6.2 % off the block fixture's, and the offset reached 18 mV at
@@ -863,6 +869,9 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   %/us, with a 20 fF Cboot 0.31, with the full 1.2 pF 2.4-2.6; gate_buf's follower current: with MPfs at 2 uA the
   drift read 36 %/us, at 2.5 uA 2.4, at 3.5 uA 0.50 (ss_hot); and at ff, 105 C, 1.62 V the off passes' leakage
   (3.6 %/us with them at L 0.5, 2.2 at L 2, 1.6 with no drivers). The model's block runs had no gain cells.
-- Fix: the load's pull-up straight onto its gate line; MPfs 3.5 uA; the passes at L 2; loop_steps settles 14 us
-  (0.89 %/us at ff, 105 C, 1.62 V, 0.26 at ss_hot; 28 us reads 0.17, runs lsf14, lsf28); the model's core run carries
-  the gain cells at the top step (model_bw 1.32 % at ss_hot, 1.01 % at ff_cold, runs m1_*).
+- Fix: the load's pull-up straight onto its gate line; MPfs 3.5 uA; loop_steps settles 16 us (0.68 %/us at ff,
+  105 C, 1.62 V, 0.06 at ss_hot; runs lsf16, lss16); the model's core run carries the gain cells at the top step
+  (model_bw 1.32 % at ss_hot, 1.01 % at ff_cold, runs m1_*).
+- Tried and dropped: the passes at L 2 cut their leakage (2.2 %/us at 12 us), but their on-resistance (about 0.3
+  MOhm) cut the shunts' gates off the line above 10 MHz, and the CI run of e6728fc read the middle steps at mean
+  light peaking 1.01-1.29 dB at ss_cold (gain_peaking missed); back at L 0.5 they peak 0.69 dB (run gs9_ss_cold).
