@@ -49,7 +49,7 @@ PRBS runs are not built yet (`signoff/pending`).
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20, revision a3d904e):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20, revision 9c49060):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -62,46 +62,46 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.31 | 19.92 / 20.45 | 24.62 | kOhm | ff_cold | at least 15, at most 26 | 1.312 | tia_core extracted, other leaves schematic | met |
-| bw | 119.9 | 172.5 / 155.1 | 219.5 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise | 15.58 | 18.96 / 19.18 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6011 | 1.122 | 2.325 | % | ss_cold | at most 4 | 1.675 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.205 | 0.679 | 1.304 | % UI | ss_cold | at most 5 | 3.696 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.01439 | 0.01439 | 1.017 | % | ff_cold | at most 6 | 4.983 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.007999 | - | 4.449 | % | ff_cold sample 11 | at most 6 | 1.551 | tia_core extracted, other leaves schematic | met |
-| idd | 2.149 | 2.149 | 2.149 | mA | tt | at most 5.2 | 3.051 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 73.43 | 75.14 | 75.98 | deg | ss_cold | at least 45 | 28.43 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 79.8 | 81.48 | 83.83 | deg | ff_cold | at least 45 | 34.8 | tia_core extracted, other leaves schematic | met |
-| stability_track | 65.74 | 74.38 | 79.48 | deg | ss_cold | at least 55 | 10.74 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2307 | 1.147 | 2.313 | % | ss_cold | at most 6 | 3.687 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.7493 | 0.7493 | 1.934 | % | ff_cold | at most 10 | 8.066 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 5.014 | 5.014 | 5.014 | % | tt | at most 6 | 0.9865 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 41.6 | 43.18 | 43.27 | dB | ff_cold | at least 30 | 11.6 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.149 | 3.235 | 4.066 | % | ff_cold | at most 13 | 8.934 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.5564 | 1.133 | 2.423 | % | ff_hot | at most 13 | 10.58 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4083 | 3.057 | % | ss_cold | at most 13 | 9.943 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.408 | - | 3.689 | % | ss_cold sample 4 | at most 13 | 9.311 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.91 / 20.44 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.308 | tia_core extracted, other leaves schematic | met |
+| bw | 125.3 | 170.4 / 159.3 | 213.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0.1106 / 0 | 0.2195 | dB | ff_cold | at most 1 | 0.7805 | tia_core extracted, other leaves schematic | met |
+| noise | 17.33 | 20.4 / 20.81 | 25.78 | nA | ff_hot | at most 40 | 14.22 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6009 | 1.121 | 2.324 | % | ss_cold | at most 4 | 1.676 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.08 | 0.3 | 0.805 | % UI | ss_cold | at most 5 | 4.195 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.0103 | 0.0103 | 1.019 | % | ff_cold | at most 6 | 4.981 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.01814 | - | 4.472 | % | ff_cold sample 11 | at most 6 | 1.528 | tia_core extracted, other leaves schematic | met |
+| idd | 2.15 | 2.15 | 2.15 | mA | tt | at most 5.2 | 3.05 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 67.62 | 69.23 | 72.74 | deg | ff_hot | at least 45 | 22.62 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 74.17 | 76.12 | 81.94 | deg | ff_cold | at least 45 | 29.17 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.94 | 74.78 | 79.81 | deg | ss_cold | at least 55 | 11.94 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2066 | 1.121 | 2.282 | % | ss_cold | at most 6 | 3.718 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.7227 | 0.7227 | 1.289 | % | ss_hot | at most 10 | 8.711 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.997 | 4.997 | 4.997 | % | tt | at most 6 | 1.003 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.57 | 37.64 | 38.9 | dB | ss_hot | at least 30 | 5.574 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 4.219 | 5.464 | 6.443 | % | ff_cold | at most 13 | 6.557 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 1.815 | 2.439 | 3.798 | % | ff_hot | at most 13 | 9.202 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4069 | 2.632 | % | ss_cold | at most 13 | 10.37 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.135 | - | 3.087 | % | ss_cold sample 4 | at most 13 | 9.913 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 1.42 | - | 1.42 | % | ff_hot vdd=1.62 | at most 13 | 11.58 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.72 | 20.45 | 24.62 | kOhm | ss_hot | at least 15, at most 26 | 1.379 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 119.9 | 155.1 | 197.6 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
-| peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 16.13 | 19.18 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 6.312e-05 | 6.312e-05 / 0.01756 | 0.1516 | % | ss_cold | at most 3 | 2.848 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.02718 | 0.03036 / 0.04866 | 0.2806 | % | ss_cold | at most 3 | 2.719 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.000483 | 0.1053 / 0.04436 | 0.1692 | % | ff_hot | at most 3 | 2.831 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.001411 | 0.003654 | 0.03333 | % | ss_cold | at most 3 | 2.967 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.17 | 2.418 | 4.286 | % | ss_cold | at most 6 | 1.714 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7673 | 0.8753 | 0.9315 |  | ss_cold | at least 0 | 0.7673 | tia_core extracted, other leaves schematic | met |
-| oxide_prbs | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1883 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.532 | 1.615 | 1.789 | V | ff_cold | at most 1.98 | 0.1906 | tia_core extracted, other leaves schematic | met |
-| oxide_cid | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1882 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7192 | 0.8569 | 1.155 | V | ff_hot | at most 1.98 | 0.8252 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 4.351 | - | 4.351 | % | ff_hot vdd=1.62 | at most 13 | 8.649 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.71 | 20.44 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.4 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 125.3 | 159.3 | 199.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
+| peaking_lit | 0 | 0 | 0.0694 | dB | ff_hot | at most 1 | 0.9306 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 17.81 | 20.81 | 25.59 | nA | ff_hot | at most 40 | 14.41 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.002473 | 0.006071 / 0.007297 | 0.1333 | % | ss_cold | at most 3 | 2.867 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.01888 | 0.01888 / 0.03923 | 0.2491 | % | ss_cold | at most 3 | 2.751 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.04254 | 0.2108 / 0.0865 | 0.3017 | % | ff_cold | at most 3 | 2.698 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.004364 | 0.004364 | 0.03989 | % | ss_cold | at most 3 | 2.96 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.168 | 2.415 | 4.285 | % | ss_cold | at most 6 | 1.715 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7672 | 0.8751 | 0.9315 |  | ss_cold | at least 0 | 0.7672 | tia_core extracted, other leaves schematic | met |
+| oxide_prbs | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.533 | 1.615 | 1.79 | V | ff_cold | at most 1.98 | 0.1905 | tia_core extracted, other leaves schematic | met |
+| oxide_cid | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7193 | 0.8562 | 1.154 | V | ff_hot | at most 1.98 | 0.8259 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.43 | 4.975 | 7.865 | % | ss_cold | at most 5 | -2.865 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 1.492 | 1.492 | 2.866 | uV | ff_cold | at most 100 | 97.13 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.159 | 1.159 | 2.043 | uV | ff_hot | at most 100 | 97.96 | tia_core extracted, other leaves schematic | met |
+| cid_creep | 2.395 | 4.839 | 7.645 | % | ss_cold | at most 5 | -2.645 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 1.287 | 1.637 | 2.692 | uV | ff_cold | at most 100 | 97.31 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 0.726 | 0.726 | 2.735 | uV | ss_hot | at most 100 | 97.26 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
 | out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
 | out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
@@ -109,32 +109,42 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | out_peaking | 0 | 0 | 0 | dB | tt | at most 0.1 | 0.1 | schematic | met |
 | out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
 | out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
-| model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.588 | model | met |
-| model_bw_lit | 120.7 | 154.1 | 193.8 | MHz | ss_hot | at least 100 | 20.7 | model | met |
-| core_bw | 129.8 | 193 | 242.1 | MHz | ss_hot | at least 100 | 29.75 | extracted | met |
+| model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.595 | model | met |
+| model_bw_lit | 126.1 | 159.1 | 197.1 | MHz | ss_hot | at least 100 | 26.11 | model | met |
+| gain_ratio | 0 | - | 0.8552 | dB | ff_hot | at most 1 | 0.1448 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.9469 | dB | ss_cold sample 7 | at most 1 | 0.05313 | tia_core extracted, other leaves schematic | met |
+| gain_drop | 5.615 | - | 6.305 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 125.6 | - | 1100 | MHz | ss_hot | at least 100 | 25.59 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.6935 | dB | ss_cold | at most 1 | 0.3065 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 52.81 | - | 73.85 | deg | ss_cold | at least 45 | 7.806 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 1.011 | 1.33 | 2.756 | % | ss_cold | at most 3 | 0.244 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.004606 | 0.02132 | 0.1951 | % | ss_hot | at most 1 | 0.8049 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.848 | 1.848 | 4.389 | mV | ff_hot | at most 10 | 5.611 | tia_core extracted, other leaves schematic | met |
+| walk_oxide | 1.562 | 1.706 | 1.877 | V | ff_cold | at most 1.98 | 0.1026 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.871 | dB | ff_hot vdd=1.62 | at most 1 | 0.129 | tia_core extracted, other leaves schematic | met |
+| gain_drop_low_supply | 5.594 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| core_bw | 170.5 | 245.9 | 295.4 | MHz | ss_hot | at least 100 | 70.47 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (48 of 48 spec items met, both circuit faults
-caught). Open in `signoff/pending`, none a signoff item: **gain_control** (not built; the specification puts it
-later), **cid_creep_aim** (7.9 % at ss_cold against the 5 % aim of the stretch row) and **pump_tone_supply** (the
-pump's tone rows hold the IP on the benches' ideal supply; through a 1 nH, 0.5 Ohm supply the tone reads 161 uV at
-ff_hot, not yet designed out). The long runs are in the datasheet (`make eye15` and `make sweeps`, both run on
-a3d904e's circuit; every check passed).
+core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (60 of 60 spec items met, both circuit faults caught).
+The gain rows (gain_*: each step on the core's block fixture; walk_*: the whole TIA walking the word through every
+step and back) are met at every corner; the per-step table and the walk's figures are in the datasheet (Gain
+control). Open in `signoff/pending`, none a signoff item: the gain control's canceller, clamps and stepped PRBS
+runs (not built), the top step's noise against the revision before the gain control (1.3-2.0 nA higher), the line's
+settle time, the drawn shunts, the model's word and the gain fault (not yet), **cid_creep_aim** (7.6 % at ss_cold
+against the 5 % aim of the stretch row) and **pump_tone_supply** (the pump's tone through a real supply). The long
+runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain control, and not
+since.
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of a3d904e, alone on the
-machine: exit 0, both verdicts as above; 1174 s wall, about 7,470 CPU-seconds (bash times: 123.3 min user and 1.3
-min system for the script and everything it ran), under the 10,000 asked and over the 6,000 aimed at. Again on a
-clean clone of 6131ac2 (later commits: documentation, the curves' title and two scripts' header lines), alone:
-exit 0, both SIGNOFF PASS, the same table to every digit, 1085 s wall, about 7,030 CPU-seconds (116.0 min user, 1.2
-min system). The revision
-before it with the 45 MHz pump took 4505 s and about 32,800 CPU-seconds. What the saving is (design notes): a pump
-clocked at 4.6-8.3 MHz instead of 38-50 MHz, so that its edges no longer set the simulator's step; settling
-transients of 8-12 us at a 5 ns step cap instead of 12-16 us at 1-2 ns, each as long as its figure needs; the ac
-bench's .ac in place of ten transient tones at a 50 ps step; the loop steps at a 5 ns cap; the dc ramp at 0.2 uA/us.
-The ratio bench's 155 runs (30 fixed-seed samples at five corners, about 13-20 s each) are the largest share, about
-a third; the longest single run is about 2.5 minutes (the stability and ac benches at the hot corners). On a
-two-core machine CI would take about an hour (its CPU time over two cores; not run).
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 9c49060, alone on the
+machine: exit 0, both verdicts as above; 1453 s wall, about 10,040 CPU-seconds (bash times: 165.9 min user and 1.4
+min system for the script and everything it ran), 0.4 % over the 10,000 asked. The run of e6728fc the hour before
+(the same benches but loop_steps' settling 2 us shorter, which left one row missed) took 9,380. The gain control added
+about 2,300 CPU-seconds to the 7,740 of 61ba598: about 1,000 for its two benches (gain_steps at five corners, 12
+mismatch samples and a low-supply point; the walk at five corners) and the rest because every bench of the whole TIA
+now carries 34 more devices (the shunts, their switches and the raised load). The ratio bench's 155 runs remain the
+largest share, about a third. On a two-core machine CI would take about 85 minutes (not run).
 
 ## Tools
 

@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20, revision a3d904e): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20, revision 9c49060): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -60,46 +60,46 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.31 | 19.92 / 20.45 | 24.62 | kOhm | ff_cold | at least 15, at most 26 | 1.312 | tia_core extracted, other leaves schematic | met |
-| bw | 119.9 | 172.5 / 155.1 | 219.5 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise | 15.58 | 18.96 / 19.18 | 24.02 | nA | ff_hot | at most 40 | 15.98 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6011 | 1.122 | 2.325 | % | ss_cold | at most 4 | 1.675 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.205 | 0.679 | 1.304 | % UI | ss_cold | at most 5 | 3.696 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.01439 | 0.01439 | 1.017 | % | ff_cold | at most 6 | 4.983 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.007999 | - | 4.449 | % | ff_cold sample 11 | at most 6 | 1.551 | tia_core extracted, other leaves schematic | met |
-| idd | 2.149 | 2.149 | 2.149 | mA | tt | at most 5.2 | 3.051 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 73.43 | 75.14 | 75.98 | deg | ss_cold | at least 45 | 28.43 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 79.8 | 81.48 | 83.83 | deg | ff_cold | at least 45 | 34.8 | tia_core extracted, other leaves schematic | met |
-| stability_track | 65.74 | 74.38 | 79.48 | deg | ss_cold | at least 55 | 10.74 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2307 | 1.147 | 2.313 | % | ss_cold | at most 6 | 3.687 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.7493 | 0.7493 | 1.934 | % | ff_cold | at most 10 | 8.066 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 5.014 | 5.014 | 5.014 | % | tt | at most 6 | 0.9865 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 41.6 | 43.18 | 43.27 | dB | ff_cold | at least 30 | 11.6 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.149 | 3.235 | 4.066 | % | ff_cold | at most 13 | 8.934 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.5564 | 1.133 | 2.423 | % | ff_hot | at most 13 | 10.58 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4083 | 3.057 | % | ss_cold | at most 13 | 9.943 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.408 | - | 3.689 | % | ss_cold sample 4 | at most 13 | 9.311 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.91 / 20.44 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.308 | tia_core extracted, other leaves schematic | met |
+| bw | 125.3 | 170.4 / 159.3 | 213.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0.1106 / 0 | 0.2195 | dB | ff_cold | at most 1 | 0.7805 | tia_core extracted, other leaves schematic | met |
+| noise | 17.33 | 20.4 / 20.81 | 25.78 | nA | ff_hot | at most 40 | 14.22 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6009 | 1.121 | 2.324 | % | ss_cold | at most 4 | 1.676 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.08 | 0.3 | 0.805 | % UI | ss_cold | at most 5 | 4.195 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.0103 | 0.0103 | 1.019 | % | ff_cold | at most 6 | 4.981 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.01814 | - | 4.472 | % | ff_cold sample 11 | at most 6 | 1.528 | tia_core extracted, other leaves schematic | met |
+| idd | 2.15 | 2.15 | 2.15 | mA | tt | at most 5.2 | 3.05 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 67.62 | 69.23 | 72.74 | deg | ff_hot | at least 45 | 22.62 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 74.17 | 76.12 | 81.94 | deg | ff_cold | at least 45 | 29.17 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.94 | 74.78 | 79.81 | deg | ss_cold | at least 55 | 11.94 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2066 | 1.121 | 2.282 | % | ss_cold | at most 6 | 3.718 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.7227 | 0.7227 | 1.289 | % | ss_hot | at most 10 | 8.711 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.997 | 4.997 | 4.997 | % | tt | at most 6 | 1.003 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.57 | 37.64 | 38.9 | dB | ss_hot | at least 30 | 5.574 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 4.219 | 5.464 | 6.443 | % | ff_cold | at most 13 | 6.557 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 1.815 | 2.439 | 3.798 | % | ff_hot | at most 13 | 9.202 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4069 | 2.632 | % | ss_cold | at most 13 | 10.37 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.135 | - | 3.087 | % | ss_cold sample 4 | at most 13 | 9.913 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 1.42 | - | 1.42 | % | ff_hot vdd=1.62 | at most 13 | 11.58 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.72 | 20.45 | 24.62 | kOhm | ss_hot | at least 15, at most 26 | 1.379 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 119.9 | 155.1 | 197.6 | MHz | ss_hot | at least 100 | 19.94 | tia_core extracted, other leaves schematic | met |
-| peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 16.13 | 19.18 | 23.89 | nA | ff_hot | at most 40 | 16.11 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 6.312e-05 | 6.312e-05 / 0.01756 | 0.1516 | % | ss_cold | at most 3 | 2.848 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.02718 | 0.03036 / 0.04866 | 0.2806 | % | ss_cold | at most 3 | 2.719 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.000483 | 0.1053 / 0.04436 | 0.1692 | % | ff_hot | at most 3 | 2.831 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.001411 | 0.003654 | 0.03333 | % | ss_cold | at most 3 | 2.967 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.17 | 2.418 | 4.286 | % | ss_cold | at most 6 | 1.714 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7673 | 0.8753 | 0.9315 |  | ss_cold | at least 0 | 0.7673 | tia_core extracted, other leaves schematic | met |
-| oxide_prbs | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1883 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.532 | 1.615 | 1.789 | V | ff_cold | at most 1.98 | 0.1906 | tia_core extracted, other leaves schematic | met |
-| oxide_cid | 1.474 | 1.618 | 1.792 | V | ff_cold | at most 1.98 | 0.1882 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7192 | 0.8569 | 1.155 | V | ff_hot | at most 1.98 | 0.8252 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 4.351 | - | 4.351 | % | ff_hot vdd=1.62 | at most 13 | 8.649 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.71 | 20.44 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.4 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 125.3 | 159.3 | 199.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
+| peaking_lit | 0 | 0 | 0.0694 | dB | ff_hot | at most 1 | 0.9306 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 17.81 | 20.81 | 25.59 | nA | ff_hot | at most 40 | 14.41 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.002473 | 0.006071 / 0.007297 | 0.1333 | % | ss_cold | at most 3 | 2.867 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.01888 | 0.01888 / 0.03923 | 0.2491 | % | ss_cold | at most 3 | 2.751 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.04254 | 0.2108 / 0.0865 | 0.3017 | % | ff_cold | at most 3 | 2.698 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.004364 | 0.004364 | 0.03989 | % | ss_cold | at most 3 | 2.96 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.168 | 2.415 | 4.285 | % | ss_cold | at most 6 | 1.715 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7672 | 0.8751 | 0.9315 |  | ss_cold | at least 0 | 0.7672 | tia_core extracted, other leaves schematic | met |
+| oxide_prbs | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.533 | 1.615 | 1.79 | V | ff_cold | at most 1.98 | 0.1905 | tia_core extracted, other leaves schematic | met |
+| oxide_cid | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7193 | 0.8562 | 1.154 | V | ff_hot | at most 1.98 | 0.8259 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.43 | 4.975 | 7.865 | % | ss_cold | at most 5 | -2.865 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 1.492 | 1.492 | 2.866 | uV | ff_cold | at most 100 | 97.13 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.159 | 1.159 | 2.043 | uV | ff_hot | at most 100 | 97.96 | tia_core extracted, other leaves schematic | met |
+| cid_creep | 2.395 | 4.839 | 7.645 | % | ss_cold | at most 5 | -2.645 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 1.287 | 1.637 | 2.692 | uV | ff_cold | at most 100 | 97.31 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 0.726 | 0.726 | 2.735 | uV | ss_hot | at most 100 | 97.26 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
 | out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
 | out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
@@ -107,18 +107,30 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | out_peaking | 0 | 0 | 0 | dB | tt | at most 0.1 | 0.1 | schematic | met |
 | out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
 | out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
-| model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.588 | model | met |
-| model_bw_lit | 120.7 | 154.1 | 193.8 | MHz | ss_hot | at least 100 | 20.7 | model | met |
-| core_bw | 129.8 | 193 | 242.1 | MHz | ss_hot | at least 100 | 29.75 | extracted | met |
+| model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.595 | model | met |
+| model_bw_lit | 126.1 | 159.1 | 197.1 | MHz | ss_hot | at least 100 | 26.11 | model | met |
+| gain_ratio | 0 | - | 0.8552 | dB | ff_hot | at most 1 | 0.1448 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.9469 | dB | ss_cold sample 7 | at most 1 | 0.05313 | tia_core extracted, other leaves schematic | met |
+| gain_drop | 5.615 | - | 6.305 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 125.6 | - | 1100 | MHz | ss_hot | at least 100 | 25.59 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.6935 | dB | ss_cold | at most 1 | 0.3065 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 52.81 | - | 73.85 | deg | ss_cold | at least 45 | 7.806 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 1.011 | 1.33 | 2.756 | % | ss_cold | at most 3 | 0.244 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.004606 | 0.02132 | 0.1951 | % | ss_hot | at most 1 | 0.8049 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.848 | 1.848 | 4.389 | mV | ff_hot | at most 10 | 5.611 | tia_core extracted, other leaves schematic | met |
+| walk_oxide | 1.562 | 1.706 | 1.877 | V | ff_cold | at most 1.98 | 0.1026 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.871 | dB | ff_hot vdd=1.62 | at most 1 | 0.129 | tia_core extracted, other leaves schematic | met |
+| gain_drop_low_supply | 5.594 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| core_bw | 170.5 | 245.9 | 295.4 | MHz | ss_hot | at least 100 | 70.47 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of a3d904e, 2026-12-20, alone on the 8-core machine: 1174 s wall,
-about 7,470 CPU-seconds; a second run on 6131ac2 gave the same verdicts and table in 1085 s, about 7,030): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full
-rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (48 of 48 items met, both circuit
-faults caught: the string current doubled by spec:ratio, the output stage's degeneration doubled by
-spec:model_zt). Open in `signoff/pending`, none a signoff item: gain control (not built; the specification puts it
-later), the CID creep aim (stretch row cid_creep, 7.9 % at ss_cold) and the pump's tone through a real supply
-(pump_tone_supply: 161 uV at ff_hot through 1 nH and 0.5 Ohm against the rows' 100 uV on the ideal supply).
+Verdicts of that run (`.ci/run` on a clean clone of 9c49060, 2026-12-20, alone on the 8-core machine: 1453 s wall,
+about 10,040 CPU-seconds, 0.4 % over the 10,000 asked): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
+KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (60 of 60
+items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
+doubled by spec:model_zt). Open in `signoff/pending`, none a signoff item: the gain control's canceller, clamps,
+stepped PRBS runs, settle time, top-step noise against today's, drawn shunts, model word and fault; the CID creep
+aim (stretch row cid_creep, 7.6 % at ss_cold) and the pump's tone through a real supply (pump_tone_supply).
 
 ## Before and after the simulation-cost rework
 
@@ -222,12 +234,59 @@ supported):
   runs of the stepped TIA, so neither the overload figure (1 mA p-p at the lowest step) nor each step's full-scale
   PRBS is measured yet; steps 6 and 7 are judged dark only.
 
-GAIN_TABLE_PLACEHOLDER
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 9c49060, every corner, tia_core
+extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
+Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark and at the step's mean
+light (5 uA x 2^s; steps 6 and 7 dark only, since their light needs the canceller). Each step's full scale is 10 uA
+x 2^s p-p; its PRBS at full scale, and the overload at the lowest step, are not run yet (signoff/pending).
+
+| step | light, uA | Zt, kOhm (tt; min-max) | bw, MHz (min over corners) | peaking, dB (max) | Tian, deg (min) | ratio off design, dB (min / max over corners) |
+|---|---|---|---|---|---|---|
+| 0 | 0 | 19.98 (16.48-23.71) | 140 | 0.40 | 63.9 | +0.00 / +0.00 |
+| 0 | 5 | 20.53 (16.92-24.56) | 126 | 0.08 | 67.4 |  |
+| 1 | 0 | 10 (8.22-11.96) | 216 | 0.53 | 57.5 | -0.09 / +0.13 |
+| 1 | 10 | 10.29 (8.461-12.41) | 200 | 0.25 | 60.1 |  |
+| 2 | 0 | 5.005 (4.1-6.009) | 236 | 0.01 | 62.1 | -0.16 / +0.21 |
+| 2 | 20 | 5.163 (4.23-6.248) | 224 | 0.00 | 63.6 |  |
+| 3 | 0 | 2.493 (2.032-3.001) | 368 | 0.12 | 57.2 | -0.30 / +0.25 |
+| 3 | 40 | 2.57 (2.095-3.12) | 352 | 0.16 | 58.5 |  |
+| 4 | 0 | 1.248 (1.034-1.515) | 581 | 0.00 | 59.6 | -0.27 / +0.38 |
+| 4 | 80 | 1.311 (1.083-1.659) | 609 | 0.00 | 61.9 |  |
+| 5 | 0 | 0.628 (0.5191-0.7593) | 690 | 0.00 | 54.0 | -0.30 / +0.45 |
+| 5 | 160 | 0.657 (0.5419-0.8284) | 731 | 0.69 | 56.0 |  |
+| 6 | 0 | 0.3108 (0.2542-0.3754) | 690 | 0.00 | 52.8 | -0.58 / +0.42 |
+| 7 | 0 | 0.1587 (0.1256-0.1915) | 677 | 0.00 | 55.0 | -0.86 / +0.83 |
+
+12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.947 dB (sample 7, step 7); at ff, 105 C,
+1.62 V at most 0.871 dB with drops of 5.59-6.88 dB. The lowest step's spread over the corners (-0.86 to +0.83 dB) is
+the 1/gm1 term's (design review, D1).
+
+The whole TIA walking the word (gain_walk; the same run): each step's Zt from a 1 MHz tone of the running circuit
+against the fixture's, the top step's Zt after the walk against before, the largest offset of any step, the dips
+of the shunts' line (vgl - fb) and of Mfb's gate (vgb - fb) after the switches, the pumped rail and gate_buf's
+headroom, and the thin oxide through every switch:
+
+| corner | Zt against the fixture, worst | returned top step | offset, worst | line dip | Mfb gate dip | vpump min | headroom min | thin oxide |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.33 % | 0.021 % | 1.85 mV | 47.3 mV | 25.8 mV | 3.07 V | 0.94 V | 1.71 V |
+| ss_cold | 2.76 % | 0.006 % | 2.80 mV | 36.0 mV | 18.5 mV | 2.86 V | 0.90 V | 1.56 V |
+| ss_hot | 2.54 % | 0.195 % | 2.74 mV | 51.1 mV | 23.9 mV | 2.76 V | 0.39 V | 1.60 V |
+| ff_cold | 1.01 % | 0.005 % | 4.06 mV | 48.3 mV | 21.9 mV | 3.34 V | 1.41 V | 1.88 V |
+| ff_hot | 1.21 % | 0.186 % | 4.39 mV | 72.9 mV | 26.2 mV | 3.23 V | 0.71 V | 1.85 V |
+
+Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
+when a shunt does. The time for the line to come within 2 mV of its level is not printed (pending gain_settle):
+about 1 us of time constant, 3-4 us at the largest steps at ss_hot.
+
+The top step against the revision before the gain control (CI runs of 9c49060 and 61ba598, every corner): Zt
+within 0.1 %, the 0-5 uA linearity within 0.003 points, the bandwidth 4.4 % lower at worst (ff_hot dark; 8.6 %
+higher at ss_cold lit), the noise 1.3-2.0 nA higher (pending gain_top_vs_today).
 
 ## Operating point
 
 `signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted; run
-build/runs/oppoint2 on revision a3d904e's circuit), dark, at the end of the 12 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
+build/runs/oppoint2 on revision a3d904e's circuit, before the gain control; not run again since, so gate_buf's
+follower source of 3.5 uA (2 uA then) and the gain cells' loads are not in it), dark, at the end of the 12 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
 copy, the same device on an equal gate (vgu = vgb in the dark) at the dark level. Isat is the plain triode's
 Vov/(2 n r) with n = 1.25; with a fifth of Vds on the gate at DC the DC capacity is Vov/(2 (n - 2/5) r), 1.47
 times more. The bootstrap keeps the signal's conductance from falling towards it, but the DC light level must stay
