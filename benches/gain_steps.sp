@@ -4,6 +4,7 @@ KOTIA gain steps on the block fixture: per step Zt at 1 MHz, bandwidth, peaking 
 .include ../build/xschem/out_stage.spice
 .param vdd=1.8
 .include gain_fixture.spice
+.csparam mismatch_run = {MC_MM_SWITCH}
 .control
 save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
 save i(vz)
@@ -13,8 +14,12 @@ set design_db_step = -6.020600
 * canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). Not its peak: as DC the gate
 * lines hold only their divider's share of Vds, where in a PRBS they follow fb, so at ss_cold even the top step
 * saturates at 10 uA DC (its DC capacity is 11.3 uA); the peak is the PRBS runs' to judge. full = 0 (the gain walk's
-* run of this deck) leaves the light and Tian's runs out: the walk reads only the dark Zt per step.
+* run of this deck) leaves the light and Tian's runs out: the walk reads only the dark Zt per step; so does a
+* mismatch sample (the kit's MC_MM_SWITCH is 1 there), whose row reads only the dark ratio.
 set full = 1
+if mismatch_run > 0.5
+  set full = 0
+end
 op
 let supply_v = v(vdd)
 set supply = "$&supply_v"
@@ -29,9 +34,10 @@ foreach step 0 1 2 3 4 5 6 7
   end
   alter iph dc = 0
   * the tracking loop's state at the top step, and again when the raised load moves the input (step 4)
+  * vgs at the top step, where the string equals Vref: 1.89-2.45 V over the corners (datasheet, operating point)
   if $step = 0
-    set vgs_hi = 3.0
-    set vgs_lo = 1.5
+    set vgs_hi = 2.8
+    set vgs_lo = 1.6
     .include gain_vgfb.spice
   end
   * the raised load lifts the input about 0.1 V, and vgs with it
