@@ -49,7 +49,7 @@ PRBS runs are not built yet (`signoff/pending`).
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20, revision 9c49060):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20, revision 7cb6986):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -137,11 +137,12 @@ against the 5 % aim of the stretch row) and **pump_tone_supply** (the pump's ton
 runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain control, and not
 since.
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 9c49060, alone on the
-machine: exit 0, both verdicts as above; 1453 s wall, about 10,040 CPU-seconds (bash times: 165.9 min user and 1.4
-min system for the script and everything it ran), 0.4 % over the 10,000 asked. The run of e6728fc the hour before
-(the same benches but loop_steps' settling 2 us shorter, which left one row missed) took 9,380. The gain control added
-about 2,300 CPU-seconds to the 7,740 of 61ba598: about 1,000 for its two benches (gain_steps at five corners, 12
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 7cb6986, alone on the
+machine: exit 0, both verdicts as above; 1400 s wall, about 9,890 CPU-seconds (bash times: 163.5 min user and 1.4
+min system for the script and everything it ran), under the 10,000 asked with little to spare. The run of 9c49060
+before it (mismatch samples of gain_steps with their light and Tian's runs) took about 10,040, and one of e6728fc
+9,380: runs of the same work differ by a few hundred CPU-seconds on this machine. The gain control added
+about 2,150 CPU-seconds to the 7,740 of 61ba598: about 1,000 for its two benches (gain_steps at five corners, 12
 mismatch samples and a low-supply point; the walk at five corners) and the rest because every bench of the whole TIA
 now carries 34 more devices (the shunts, their switches and the raised load). The ratio bench's 155 runs remain the
 largest share, about a third. On a two-core machine CI would take about 85 minutes (not run).

@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20, revision 9c49060): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20, revision 7cb6986): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -124,8 +124,8 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | core_bw | 170.5 | 245.9 | 295.4 | MHz | ss_hot | at least 100 | 70.47 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of 9c49060, 2026-12-20, alone on the 8-core machine: 1453 s wall,
-about 10,040 CPU-seconds, 0.4 % over the 10,000 asked): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
+Verdicts of that run (`.ci/run` on a clean clone of 7cb6986, 2026-12-20, alone on the 8-core machine: 1400 s wall,
+about 9,890 CPU-seconds, under the 10,000 asked; the run of 9c49060 before it took 10,040): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
 KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (60 of 60
 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
 doubled by spec:model_zt). Open in `signoff/pending`, none a signoff item: the gain control's canceller, clamps,
@@ -234,7 +234,7 @@ supported):
   runs of the stepped TIA, so neither the overload figure (1 mA p-p at the lowest step) nor each step's full-scale
   PRBS is measured yet; steps 6 and 7 are judged dark only.
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 9c49060, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 7cb6986, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark and at the step's mean
 light (5 uA x 2^s; steps 6 and 7 dark only, since their light needs the canceller). Each step's full scale is 10 uA
@@ -278,7 +278,7 @@ Mfb's gate moves when the raised load switches (the input rises 70-100 mV and th
 when a shunt does. The time for the line to come within 2 mV of its level is not printed (pending gain_settle):
 about 1 us of time constant, 3-4 us at the largest steps at ss_hot.
 
-The top step against the revision before the gain control (CI runs of 9c49060 and 61ba598, every corner): Zt
+The top step against the revision before the gain control (CI runs of 7cb6986 and 61ba598, every corner): Zt
 within 0.1 %, the 0-5 uA linearity within 0.003 points, the bandwidth 4.4 % lower at worst (ff_hot dark; 8.6 %
 higher at ss_cold lit), the noise 1.3-2.0 nA higher (pending gain_top_vs_today).
 
