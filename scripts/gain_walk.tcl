@@ -21,20 +21,20 @@ namespace eval gain_walk {
     variable steps 8
 }
 
-# The 14 switches in seconds: {time step_after window_end settled_span connects}, connects 1 where a shunt joins
-# the line (the way down), 0 where one leaves it; the settled level is the mean of the window's last settled_span.
+# The 14 switches in seconds: {time step_after window_end settled_span}, the settled level the mean of the window's
+# last settled_span.
 proc gain_walk::switches {} {
     variable down_start; variable down_end; variable up; variable walk_end; variable t_tone; variable steps
     set result {}
     for {set s 1} {$s < $steps} {incr s} {
         set end [expr {$s < $steps - 1 ? [lindex $down_start $s+1] : $down_end}]
-        lappend result [list [expr {[lindex $down_start $s]*1e-6}] $s [expr {$end*1e-6}] [expr {$t_tone*1e-6}] 1]
+        lappend result [list [expr {[lindex $down_start $s]*1e-6}] $s [expr {$end*1e-6}] [expr {$t_tone*1e-6}]]
     }
     for {set j 0} {$j < [llength $up]} {incr j} {
         lassign [lindex $up $j] t s
         set end [expr {$j < [llength $up] - 1 ? [lindex $up $j+1 0] : $walk_end}]
         set span [expr {$s == 0 ? $t_tone : min($t_tone, ($end - $t)/2.0)}]
-        lappend result [list [expr {$t*1e-6}] $s [expr {$end*1e-6}] [expr {$span*1e-6}] 0]
+        lappend result [list [expr {$t*1e-6}] $s [expr {$end*1e-6}] [expr {$span*1e-6}]]
     }
     return $result
 }
@@ -150,9 +150,8 @@ proc gain_walk::main {} {
         lassign [tone_fit::read_wave $wave] times values
         set dip 0.0
         foreach switch [switches] {
-            lassign $switch t0 s t_end span connects
-            lassign [settling $times $values $t0 $t_end $span 2e-3] departure last
-            set dip [expr {max($dip, $departure)}]
+            lassign $switch t0 s t_end span
+            set dip [expr {max($dip, [lindex [settling $times $values $t0 $t_end $span 2e-3] 0])}]
         }
         figure ${name}_dip_mv [expr {1000*$dip}]
     }

@@ -40,8 +40,8 @@ customMatch near near
 test switches-1 {fourteen switches: seven down, the load's step longer, then up, the load's step longer} -body {
     set s [gain_walk::switches]
     list [llength $s] [lindex $s 0] [lindex $s 3] [lindex $s 6] [lindex $s 7] [lindex $s 10] [lindex $s end]
-} -match near -result [list 14 {3e-6 1 6e-6 1e-6 1} {12e-6 4 18e-6 1e-6 1} {24e-6 7 27e-6 1e-6 1} \
-    {27e-6 6 27.5e-6 0.25e-6 0} {28.5e-6 3 33.5e-6 1e-6 0} {34.5e-6 0 37e-6 1e-6 0}]
+} -match near -result [list 14 {3e-6 1 6e-6 1e-6} {12e-6 4 18e-6 1e-6} {24e-6 7 27e-6 1e-6} \
+    {27e-6 6 27.5e-6 0.25e-6} {28.5e-6 3 33.5e-6 1e-6} {34.5e-6 0 37e-6 1e-6}]
 
 test windows-1 {tone windows: the last microsecond of each step down, and of the returned top step} -body {
     set w [gain_walk::tone_windows]
