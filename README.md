@@ -132,7 +132,7 @@ The gain rows (gain_*: each step on the core's block fixture; walk_*: the whole 
 step and back) are met at every corner; the per-step table and the walk's figures are in the datasheet (Gain
 control). Open in `signoff/pending`, none a signoff item: the gain control's canceller, clamps and stepped PRBS
 runs (not built), the top step's noise against the revision before the gain control (1.3-2.0 nA higher), the line's
-settle time, the drawn shunts, the model's word and the gain fault (not yet), **cid_creep_aim** (7.6 % at ss_cold
+settle time, a running-circuit tone check of the per-step bandwidth, the drawn shunts, the model's word and the gain fault (not yet), **cid_creep_aim** (7.6 % at ss_cold
 against the 5 % aim of the stretch row) and **pump_tone_supply** (the pump's tone through a real supply). The long
 runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain control, and not
 since.
