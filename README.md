@@ -139,9 +139,10 @@ since.
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 7cb6986, alone on the
 machine: exit 0, both verdicts as above; 1400 s wall, about 9,890 CPU-seconds (bash times: 163.5 min user and 1.4
-min system for the script and everything it ran), under the 10,000 asked with little to spare. The run of 9c49060
-before it (mismatch samples of gain_steps with their light and Tian's runs) took about 10,040, and one of e6728fc
-9,380: runs of the same work differ by a few hundred CPU-seconds on this machine. The gain control added
+min system for the script and everything it ran), just under the 10,000 asked. A clean-clone run of c86e672 (the
+same benches; one measurement script's table simplified) took 1413 s and about 10,080 CPU-seconds (166.6 min user,
+1.4 min system), just over; one of 9c49060 about 10,040 and one of e6728fc 9,380: runs of the same work differ by a
+few hundred CPU-seconds on this machine, so the budget is met only at its edge, if at all. The gain control added
 about 2,150 CPU-seconds to the 7,740 of 61ba598: about 1,000 for its two benches (gain_steps at five corners, 12
 mismatch samples and a low-supply point; the walk at five corners) and the rest because every bench of the whole TIA
 now carries 34 more devices (the shunts, their switches and the raised load). The ratio bench's 155 runs remain the

@@ -125,7 +125,8 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 <!-- end of generated table -->
 
 Verdicts of that run (`.ci/run` on a clean clone of 7cb6986, 2026-12-20, alone on the 8-core machine: 1400 s wall,
-about 9,890 CPU-seconds, under the 10,000 asked; the run of 9c49060 before it took 10,040): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
+about 9,890 CPU-seconds, just under the 10,000 asked; runs of c86e672 and 9c49060, the same work, took about 10,080
+and 10,040): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
 KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (60 of 60
 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
 doubled by spec:model_zt). Open in `signoff/pending`, none a signoff item: the gain control's canceller, clamps,
