@@ -26,7 +26,7 @@ build/xschem/%.spice: cells/%.sch
 
 # The thin-oxide check of the prbs, cid and startup benches: every 1.8 V device on a net of the pumped rail's
 # domain, found in the netlists, so that a device added to the circuit is checked without a list to keep.
-OXIDE_SOURCES := cells/kotia.spice cells/junctions.spice cells/out_stage_wells.spice $(NETLISTS)
+OXIDE_SOURCES := cells/kotia.spice cells/gain_ctrl.spice cells/junctions.spice cells/out_stage_wells.spice $(NETLISTS)
 oxide: build/oxide/oxide_meas.inc
 build/oxide/oxide_meas.inc: scripts/oxide_list.tcl $(OXIDE_SOURCES)
 	tclsh scripts/oxide_list.tcl build/oxide $(OXIDE_SOURCES)

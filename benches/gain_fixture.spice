@@ -23,16 +23,9 @@ vz fb out dc 0 ac 0
 iz 0 fb dc 0 ac 0
 xgate vgs vgb vgu fb outd 0 fb_gate
 vgs vgs 0 dc 2.3
-* the shunts, their line and switches, and the raised load, as in the TIA (cells/kotia.spice)
-xshunts in fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 0 gain_shunts
-xsgate vgs vgl fb 0 shunt_gate
-xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl 0 shunt_drive
-xload out outd vbp vcas g4n vdd 0 gain_load
-xisl_shunts in vdd junction_pw2dn area=140 pj=54 vr=1.15
-xwell_vgl 0 vgl junction_ps2nw area=63 pj=84 vr=1.8
-cw_shunt_in in 0 3f
-cw_shunt_fb fb 0 3f
-cw_vgl vgl 0 5f
+* the gain control as in the TIA (cells/gain_ctrl.spice)
+.include ../cells/gain_ctrl.spice
+xgain in fb vgs out outd vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
 * the dummy as in the TIA: its Mfb on vgu, its output low-passed to vref, its island junction and wire loads
 xdummy din outd outd vref vgu vcas vbp vdd 0 tia_dummy
 xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16

@@ -6,7 +6,7 @@ KOTIA gain steps on the block fixture: per step Zt at 1 MHz, bandwidth, peaking 
 .include gain_fixture.spice
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
-save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
+save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(xgain.vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
 save i(vz)
 * The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
 set design_db_step = -6.020600

@@ -28,14 +28,14 @@ bph iin 0 i = 0.2e-6*sin(2*pi*1e6*time)*pwl(time, 0u, 1, 3u, 1, 3.001u, 2, 6u, 2
 + 34.5u, 0, 34.501u, 1, 1, 1)
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
-save v(outp) v(outn) v(xdut.out) v(xdut.xtop.vgb) v(xdut.xtop.vgl) v(xdut.xtop.vpump) v(xdut.xtop.vgs) i(vdd)
+save v(outp) v(outn) v(xdut.out) v(xdut.xtop.vgb) v(xdut.xtop.xgain.vgl) v(xdut.xtop.vpump) v(xdut.xtop.vgs) i(vdd)
 .include ../build/oxide/oxide_save.inc
 * settling from power-up with the pump running, at the top step
 optran 0 0 0 5n 12u 0
 tran 2n 37u 0 2n
 let vdiff = v(outp) - v(outn)
 * the shunts' gate line and Mfb's gate against fb, which they follow at the tone's frequency
-let line_fb = v(xdut.xtop.vgl) - v(xdut.out)
+let line_fb = v(xdut.xtop.xgain.vgl) - v(xdut.out)
 let gate_fb = v(xdut.xtop.vgb) - v(xdut.out)
 let headroom = v(xdut.xtop.vpump) - v(xdut.xtop.vgs)
 wrdata walk_vdiff.dat vdiff

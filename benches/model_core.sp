@@ -13,19 +13,12 @@ cw_din din 0 10f
 xout_wells xdut.lsp xdut.lsn xdut.sp xdut.sn xdut.nk outp outn vdd 0 out_stage_wells
 cw_outp outp 0 15f
 cw_outn outn 0 15f
-* the gain control at the top step, as in the TIA (cells/kotia.spice): the off shunts on their line and switches,
-* the off raised load on out and the dummy's output, the word pins at vdd through 1 kOhm
-xshunts in out sg1 sg2 sg3 sg4 sg5 sg6 sg7 0 gain_shunts
-xsgate vgs vgl out 0 shunt_gate
-xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl 0 shunt_drive
-xload out outd vbp vcas g4n vdd 0 gain_load
+* the gain control at the top step, as in the TIA (cells/gain_ctrl.spice): the off shunts on their line and
+* switches, the off raised load on out and the dummy's output, the word pins at vdd through 1 kOhm
+.include ../cells/gain_ctrl.spice
+xgain in out vgs out outd vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
 xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .include gain_word.spice
-xisl_shunts in vdd junction_pw2dn area=140 pj=54 vr=1.15
-xwell_vgl 0 vgl junction_ps2nw area=63 pj=84 vr=1.8
-cw_shunt_in in 0 3f
-cw_shunt_fb out 0 3f
-cw_vgl vgl 0 5f
 .control
 set wr_singlescale
 set wr_vecnames

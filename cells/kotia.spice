@@ -5,6 +5,7 @@
 .include dimensions.spice
 .include junctions.spice
 .include out_stage_wells.spice
+.include gain_ctrl.spice
 .subckt kotia_wired iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd vss out fb outd fbd vota vgfb park vdd_core vdd_dummy vdd_ref vdd_pump
 + vdd_out vdd_bias
 * tia_core's port vgu is the units' gate line, driven from fb_gate's vgu
@@ -17,13 +18,9 @@ xota stop rtop vota ibn_ota vpump vss track_ota
 xpump vpump ibn_pump vdd_pump vss park gate_pump
 xout out vref outp outn ibp_out vdd_out vss out_stage
 xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd_bias vss bias_gen
-* Gain control, the word g1n..g7n active low (step s: g1n..g<s>n at vss): seven feedback shunts across Mfb in its
-* island, on their own gate line vgl (shunt_gate, from vgs like Mfb's vgb), their gate switches, and the raised load
-* of steps 4-7 for the core and the dummy (gain_load, on the core's supply pin).
-xshunts iin fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 vss gain_shunts
-xsgate vgs vgl fb vss shunt_gate
-xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl vss shunt_drive
-xload out outd vbp vcas g4n vdd_core vss gain_load
+* Gain control (cells/gain_ctrl.spice): the feedback shunts across Mfb in its island on their own gate line, their
+* gate switches, and the raised load of steps 4-7 for the core and the dummy (on the core's supply pin).
+xgain iin fb vgs out outd vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd_core vdd vss gain_ctrl
 * p-well/deep-n-well junctions (DNW on vdd) of the islands, as drawn: tia_core's ten (cells/junctions.spice) and the
 * dummy feedback MOSFET's on din, each its kit junction's capacitance at its reverse bias vr at the typical corner.
 xislands iin rbot xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5 xcore.s6 xcore.s7 vdd tia_core_islands
@@ -34,10 +31,6 @@ xout_wells xout.lsp xout.lsn xout.sp xout.sn xout.nk outp outn vdd vss out_stage
 * 5 x 6 um each with the generator's guard)
 xwell_vgs vss vgs junction_ps2nw area=30 pj=22 vr=2.05
 xwell_fdr vss xbuf.fdr junction_ps2nw area=30 pj=22 vr=1.07
-* Mfb's island grown by the shunts (about 140 um2 more, perimeter 54 um, a layout estimate) on the input; the
-* shunt drivers' PMOS n-wells on vgl (seven of about 3 x 3 um with their guards) to the substrate.
-xisl_shunts iin vdd junction_pw2dn area=140 pj=54 vr=1.15
-xwell_vgl vss vgl junction_ps2nw area=63 pj=84 vr=1.8
 * Estimated wire loads of the routes between blocks, 0.1 fF/um. tia_core's own wiring comes from its extracted
 * layout, so its input, output and string-top nets carry no estimate.
 cw_vref vref vss 10f
@@ -47,16 +40,6 @@ cw_rtop rtop vss 8f
 cw_din din vss 10f
 cw_outp outp vss 15f
 cw_outn outn vss 15f
-cw_shunt_in iin vss 3f
-cw_shunt_fb fb vss 3f
-cw_vgl vgl vss 5f
-cw_sg1 sg1 vss 2f
-cw_sg2 sg2 vss 2f
-cw_sg3 sg3 vss 2f
-cw_sg4 sg4 vss 2f
-cw_sg5 sg5 vss 2f
-cw_sg6 sg6 vss 2f
-cw_sg7 sg7 vss 2f
 .ends kotia_wired
 
 .subckt kotia iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd vss

@@ -127,7 +127,7 @@ test main-1.3 {a missing file fails} -body {
 } -returnCodes error -match glob -result {couldn't open*}
 
 test main-1.4 {the project's netlists (make netlists first): the feedback devices, the gain shunts and gate_buf's follower are picked} -body {
-    set files [list [file join $root cells kotia.spice] [file join $root cells junctions.spice] \
+    set files [list [file join $root cells kotia.spice] [file join $root cells gain_ctrl.spice] [file join $root cells junctions.spice] \
         [file join $root cells out_stage_wells.spice] {*}[glob [file join $root build xschem *.spice]]]
     set subckts [dict create]
     foreach file $files { set h [open $file]; oxide::read_subckts [read $h] subckts; close $h }
@@ -135,7 +135,7 @@ test main-1.4 {the project's netlists (make netlists first): the feedback device
     oxide::flatten $subckts kotia xdut {iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0} devices
     set paths [picked_paths $devices]
     lmap want {xdut.xtop.xcore.xmfb xdut.xtop.xcore.xr1 xdut.xtop.xcore.xr8 xdut.xtop.xdummy.xmfb
-        xdut.xtop.xbuf.xmpf xdut.xtop.xshunts.xs1a xdut.xtop.xshunts.xs7} { expr {$want in $paths} }
+        xdut.xtop.xbuf.xmpf xdut.xtop.xgain.xshunts.xs1a xdut.xtop.xgain.xshunts.xs7} { expr {$want in $paths} }
 } -result {1 1 1 1 1 1 1}
 
 set passed $tcltest::numTests(Passed)

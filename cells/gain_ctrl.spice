@@ -1,0 +1,32 @@
+* gain_ctrl: the stepped gain control's wiring, one subcircuit shared by the TIA (cells/kotia.spice) and the block
+* benches (benches/gain_fixture.spice, benches/model_core.sp), so that every run carries the same cells, junctions
+* and wire loads. The word g1n..g7n is active low (step s: g1n..g<s>n at vss).
+* - gain_shunts: seven feedback shunts across Mfb (in to fb), in Mfb's island;
+* - shunt_gate: their own gate line vgl, from vgs like Mfb's vgb;
+* - shunt_drive: each shunt's gate switch between vgl and vss;
+* - gain_load: the raised load of steps 4-7 on the core's output and the dummy's, on the core's supply pin.
+* Ports: in fb (Mfb's source and drain sides), vgs (gate_buf's output), out outd (the core's and the dummy's
+* outputs), vbp vcas (the shared load and cascode bias), the word, vdd_core (the core's supply pin), vdd (the deep
+* n-well's bias) and vss.
+.subckt gain_ctrl in fb vgs out outd vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd_core vdd vss
+xshunts in fb sg1 sg2 sg3 sg4 sg5 sg6 sg7 vss gain_shunts
+xsgate vgs vgl fb vss shunt_gate
+xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl vss shunt_drive
+xload out outd vbp vcas g4n vdd_core vss gain_load
+* Mfb's island grown by the shunts (about 140 um2 more, perimeter 54 um, a layout estimate) on the input; the
+* shunt drivers' PMOS n-wells on vgl (seven of about 3 x 3 um with their guards) to the substrate.
+xisl_shunts in vdd junction_pw2dn area=140 pj=54 vr=1.15
+xwell_vgl vss vgl junction_ps2nw area=63 pj=84 vr=1.8
+* Estimated wire loads, 0.1 fF/um: the shunts' input and fb taps, the line vgl (about 50 um), and each shunt's
+* gate wire from its driver (about 20 um).
+cw_shunt_in in vss 3f
+cw_shunt_fb fb vss 3f
+cw_vgl vgl vss 5f
+cw_sg1 sg1 vss 2f
+cw_sg2 sg2 vss 2f
+cw_sg3 sg3 vss 2f
+cw_sg4 sg4 vss 2f
+cw_sg5 sg5 vss 2f
+cw_sg6 sg6 vss 2f
+cw_sg7 sg7 vss 2f
+.ends gain_ctrl
