@@ -7,7 +7,7 @@ LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle
 all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -88,6 +88,20 @@ sweeps: all
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 	tclsh tests/sweeps.test
 	tclsh scripts/sweeps.tcl
+
+# The gain walk held 10 us at every step, dark (scripts/gain_walk.tcl settle): each switch's dip and the time until
+# the shunts' line, Mfb's gate and the output stay within 2 mV; two corners at a time, each in build/gain_settle/CORNER
+# (its log beside it, CORNER.txt).
+GAIN_SETTLE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+gain-settle: all
+	rm -rf build/gain_settle
+	$(MAKE) --no-print-directory -j2 $(GAIN_SETTLE_CORNERS:%=build/gain_settle/%.txt)
+	@for c in $(GAIN_SETTLE_CORNERS); do echo "== $$c"; grep -h "settle_max_us\|: switch" build/gain_settle/$$c/spec/gain_settle/$$c/command.log; done
+
+build/gain_settle/%.txt:
+	@mkdir -p build/gain_settle
+	signoff sim $(CONFIG) gain_settle --corner $* --samples 0 --out build/gain_settle/$* > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
 
 # The Verilog-A model through all of PRBS15 at tt, ss_cold and ff_hot, parameters fitted from this run's block
 # runs, with its .noise density added as a seeded current: eye figures per corner, doc/plots/eye15.png.

@@ -51,7 +51,7 @@ foreach light 0 5e-6
   save v(outp) v(outn)
   foreach side $sides
     alter ilight dc = $side
-    optran 0 0 0 5n $t_freeze 0
+    optran 0 0 0 10n $t_freeze 0
     ac dec 100 100k 1g
     let zc = v(outp) - v(outn)
     if $n_side > 0
@@ -103,7 +103,7 @@ foreach light 0 5e-6
   * at ss_cold and ss_hot (runs build/runs/w_x_ac100_*).
   if $confirm_tones = 1
     alter @iph_near[sin] = [ 0 0.2e-6 $f_near ]
-    optran 0 0 0 5n $&t_settle 0
+    optran 0 0 0 10n $&t_settle 0
     tran 100p 1.2u 0 100p
     let vdiff = v(outp) - v(outn)
     wrdata $wave vdiff

@@ -16,7 +16,7 @@ save v(outp) v(outn) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(xdut.xto
 .include ../build/oxide/oxide_save.inc
 * settled 8 us from power-up, as the prbs bench: 16 us moved the creep 0.07 points and DCD 0.001 at ss_cold
 * (runs build/runs/x_cid_a_ss_cold, x_cid_b_ss_cold)
-optran 0 0 0 5n 8u 0
+optran 0 0 0 10n 8u 0
 tran 100p 2.95u 0 100p
 let vdiff = v(outp) - v(outn)
 * On the long run of ones Mfb's gate climbs with the output through its bootstrap

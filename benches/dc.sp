@@ -23,8 +23,8 @@ iph iin 0 pwl(0 0 1u 0 {t_end} 10u)
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn)
-* the 5 ns cap, not the few-MHz pump's edges, sets the optran's step
-optran 0 0 0 5n $&t_settle 0
+* the optran's step capped at 10 ns, as in the other benches of the running TIA (benches/ratio.sp)
+optran 0 0 0 10n $&t_settle 0
 * the step capped at 10 ns: against 4 ns lin_dev_pct moved 0.0007 points at tt and under 0.0001 at ss_cold (runs
 * build/runs/u_x_dc10_*)
 tran 2n $&t_stop 0 10n

@@ -12,7 +12,7 @@ save v(outp) v(outn)
 foreach celsius -40 27 105
   option temp = $celsius
   * settled 12 us from power-up: 24 us moved zt_drift_pct 0.009 points (runs build/runs/x_drift_a/b_tt)
-  optran 0 0 0 5n 12u 0
+  optran 0 0 0 10n 12u 0
   tran 1n 2.5u 0 1n
   * the tone is fitted jointly with the window's mean and linear trend, phase from the window's centre
   let vdiff = v(outp) - v(outn)

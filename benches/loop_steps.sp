@@ -49,7 +49,7 @@ end
 * 12 us left the loop drifting 3.6 %/us of the step at ff, 105 C, 1.62 V (read as failed); the drift there halves
 * about every 2 us (with the passes at L 2: 2.2, 0.89 and 0.17 %/us at 12, 14 and 28 us, the track overshoot 0 and
 * the dummy's 3.85 then 1.59 %; lead's runs lsf14, lsf28; this length's run: lsf16)
-optran 0 0 0 5n 16u 0
+optran 0 0 0 10n 16u 0
 tran 1n 16.45u 0 5n
 * The pump's clock period: the averages below run over whole periods of it.
 meas tran clk_ten trig v(xdut.xpump.clka) val=0.8 rise=2 targ v(xdut.xpump.clka) val=0.8 rise=12

@@ -33,7 +33,7 @@ foreach light 0 5e-6
   if $light > 0
     set wave = tone_lit.dat
   end
-  optran 0 0 0 5n $&t_settle 0
+  optran 0 0 0 10n $&t_settle 0
   save v(outp) v(outn) v(park) v(vdd)
   tran 1n 2.3u 0 1n
   let vdiff = v(outp) - v(outn)
@@ -44,7 +44,7 @@ foreach light 0 5e-6
   * .noise needs every node saved.
   let t_freeze = t_settle + t_park + 0.15e-6
   delete all
-  optran 0 0 0 5n $&t_freeze 0
+  optran 0 0 0 10n $&t_freeze 0
   noise v(outp,outn) iph dec 20 1 120meg
 * the current plot holds the integrated noise, the one before it the spectra
   let in_rms_na = inoise_total*1e9

@@ -15,7 +15,7 @@ vprobe_pump vdd vdd_pump 0
 vprobe_out vdd vdd_out 0
 vprobe_bias vdd vdd_bias 0
 .control
-optran 0 0 0 5n 12u 0
+optran 0 0 0 10n 12u 0
 op
 let vgfb_v = v(vgfb)
 let vpump_v = v(xdut.vpump)

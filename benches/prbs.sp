@@ -17,7 +17,7 @@ save v(outp) v(outn) i(vdd) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(x
 * thin-oxide peak 2 mV at ss_hot and ss_cold (runs build/runs/prbs_s8_*, prbs_s16_*); a 100 ps cap on the step
 * in place of 20 ps moved DCD 0.031 points at ss_cold (run build/runs/prbs20p_s8_ss_cold) and 0.008 at tt (on a
 * stand-in pump), and takes about half the time.
-optran 0 0 0 5n 8u 0
+optran 0 0 0 10n 8u 0
 tran 100p 2.75u 0 100p
 let vdiff = v(outp) - v(outn)
 meas tran offset_v avg vdiff from=0.1u to=0.29u

@@ -16,7 +16,7 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn)
 * settled 8 us from power-up: 16 us moved psrr_db 0.01 dB at ss_hot (runs build/runs/x_psrr_a/b_ss_hot)
-optran 0 0 0 5n 8u 0
+optran 0 0 0 10n 8u 0
 * a 2 ns step cap: against 0.5 ns psrr_db moved 0.006 dB at ff_cold (run build/runs/u_x_psrr2_ff_cold)
 tran 2n 5u 0 2n
 * 1 MHz component over four whole periods, which also averages out the pump's ripple

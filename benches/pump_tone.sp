@@ -19,8 +19,8 @@ foreach light 0 5e-6
 * Cc at its tail current), then Mfb's gate through fb_gate's divider, which under light still moves some
 * mV/us at 12 us at ss_cold. What is left is a drift, taken out with the window's trend. Twice the settling
 * moved the tone at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit; runs build/runs/q_pt_x2_ss_hot, x2_tone_ss_cold),
-* under a tenth of the rows' margin: the figure is good to a few uV. The 5 ns cap lets the step follow the few-MHz pump's
-* edges alone and takes 40 % off the run; the window keeps 2 ns.
+* under a tenth of the rows' margin: the figure is good to a few uV. The optran's 10 ns cap lets the step follow the
+* few-MHz pump's edges alone (5 ns took 40 % off 2 ns, 10 ns 20 % off 5 ns: ratio.sp); the window keeps 2 ns.
   if $light = 0
     set state = dark
     set settle = 12u
@@ -28,7 +28,7 @@ foreach light 0 5e-6
     set state = lit
     set settle = 16u
   end
-  optran 0 0 0 5n $settle 0
+  optran 0 0 0 10n $settle 0
   tran 1n 1.6u 0 2n
   unlet vdd_avg t_start t_end
   meas tran vdd_avg avg v(vdd) from=0 to=0.2u

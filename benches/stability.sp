@@ -27,7 +27,7 @@ save v(x_tia) v(y_tia) v(x_dummy) v(y_dummy) v(x_track) v(y_track) i(vz_tia) i(v
 * Running: the settling, then the tone fitted over 1.2-2.2 us by scripts/tone_fit.tcl (tone_checks.txt); the
 * window starts late so that the tracking loop's ringing from the optran's hand-over has decayed. The park edge
 * follows at 2.26 us.
-optran 0 0 0 5n $&t_settle 0
+optran 0 0 0 10n $&t_settle 0
 tran 1n 2.3u 0 1n
 let vdiff = v(outp) - v(outn)
 wrdata tone_dark.dat vdiff
@@ -39,7 +39,7 @@ meas tran t_park when v(park)=park_half rise=1
 * as few as the figures allow.
 let t_freeze = t_settle + t_park + 0.15e-6
 set t_freeze = "$&t_freeze"
-optran 0 0 0 5n $t_freeze 0
+optran 0 0 0 10n $t_freeze 0
 alter iph ac = 1
 ac lin 1 1meg 1meg
 alter iph ac = 0

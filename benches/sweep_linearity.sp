@@ -19,7 +19,7 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn)
 * Quasi-static, as in the dc bench: the pump holds vgfb only while it runs; settled by a 12 us optran.
-optran 0 0 0 5n 12u 0
+optran 0 0 0 10n 12u 0
 tran 1n 123u 0 1n
 let vdiff = v(outp) - v(outn)
 let out_v = vector(41)

@@ -20,7 +20,7 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out out outd outd vgf
 * after the park edge, the devices' noise taken as stationary. From 1 Hz so that scripts/sweeps.tcl can
 * integrate the specification's 1 Hz to 120 MHz band from the same spectrum. The transient that finds the
 * park edge also gives the running circuit's Zt at 1 MHz (1.2-2.2 us, scripts/tone_fit.tcl, as the noise bench).
-optran 0 0 0 5n $&t_settle 0
+optran 0 0 0 10n $&t_settle 0
 save v(outp) v(outn) v(park) v(vdd)
 tran 1n 2.3u 0 1n
 let vdiff = v(outp) - v(outn)
@@ -30,7 +30,7 @@ meas tran t_park when v(park)=park_half rise=1
 let t_freeze = t_settle + t_park + 0.15e-6
 * .noise needs every node saved
 delete all
-optran 0 0 0 5n $&t_freeze 0
+optran 0 0 0 10n $&t_freeze 0
 noise v(outp,outn) iph dec 20 1 1g
 * the current plot holds the integrated noise, the one before it the spectra
 let in_rms_1g_na = inoise_total*1e9

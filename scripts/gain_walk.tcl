@@ -6,20 +6,33 @@ source [file join $root scripts tone_fit.tcl]
 source [file join $root scripts run_deck.tcl]
 
 namespace eval gain_walk {
-    # The walk's timing, as benches/gain_walk.sp drives the word (us): step s (0..7) from down_start(s) on the way
-    # down, 3 us a step (2 us for the line's dip to fall to a few mV, then the tone) but 6 us at step 4, where the
-    # raised load moves the input's level and the tracking loop re-centres; back up a step every 0.5 us from 27 us,
-    # but 5 us after the load goes off (step 3); the top step again from 34.5 to 37 us. The tone runs on the way down and at the returned top step: each window is
-    # the last microsecond of its step.
-    variable down_start {0 3 6 9 12 18 21 24}
-    variable down_end 27
-    variable up {{27 6} {27.5 5} {28 4} {28.5 3} {33.5 2} {34 1} {34.5 0}}
-    variable walk_end 37
+    # The walk's timing (us), by mode: step s (0..7) from down_start(s) on the way down, then the steps back up
+    # as {start step}, the top step again until walk_end. tone: whether the 1 MHz tone runs on the way down and at
+    # the returned top step, each tone window the last microsecond of its step.
+    # walk (the sign-off's): 3 us a step down (2 us for the line's dip to fall to a few mV, then the tone) but 6 us
+    # at step 4, where the raised load moves the input's level and the tracking loop re-centres; back up a step
+    # every 0.5 us from 27 us, but 5 us after the load goes off (step 3); the top step again from 34.5 to 37 us.
+    # settle (make gain-settle): dark, 10 us after every switch, so that each settles before the next one.
+    variable timings {
+        walk {down_start {0 3 6 9 12 18 21 24} down_end 27
+              up {{27 6} {27.5 5} {28 4} {28.5 3} {33.5 2} {34 1} {34.5 0}} walk_end 37 tone 1}
+        settle {down_start {0 10 20 30 40 50 60 70} down_end 80
+                up {{80 6} {90 5} {100 4} {110 3} {120 2} {130 1} {140 0}} walk_end 150 tone 0}
+    }
     variable t_tone 1.0
     variable tone_amp 0.2e-6
     variable tone_hz 1e6
     variable steps 8
+    variable settle_tolerance 2e-3
 }
+
+# Sets the walk's timing variables from one of the timings.
+proc gain_walk::use_timing {mode} {
+    variable timings
+    if {![dict exists $timings $mode]} { error "no timing '$mode' (walk or settle)" }
+    dict for {key value} [dict get $timings $mode] { variable $key; set $key $value }
+}
+gain_walk::use_timing walk
 
 # The 14 switches in seconds: {time step_after window_end settled_span}, the settled level the mean of the window's
 # last settled_span.
@@ -37,6 +50,34 @@ proc gain_walk::switches {} {
         lappend result [list [expr {$t*1e-6}] $s [expr {$end*1e-6}] [expr {$span*1e-6}]]
     }
     return $result
+}
+
+# The deck's drive (benches/gain_walk.sp includes it): the word bits from logic drivers through 1 kOhm with 1 ns
+# edges, bit k low from the k-th switch down until the walk up reaches step k - 1; and the tone's amplitude factor,
+# 2^step on the way down and 1 at the returned top step, 0 on the way up (or everywhere without the tone). Times
+# are in us.
+proc gain_walk::drive_text {} {
+    variable down_start; variable down_end; variable up; variable walk_end; variable tone; variable steps
+    set lines [list "* the gain walk's drive, written by scripts/gain_walk.tcl from its timing table"]
+    for {set k 1} {$k < $steps} {incr k} {
+        set on [lindex $down_start $k]
+        foreach entry $up { if {[lindex $entry 1] == $k - 1} { set off [lindex $entry 0] } }
+        lappend lines [format "vword%d word%d 0 pwl(0 {vdd} %gu {vdd} %gu 0 %gu 0 %gu {vdd})" $k $k $on \
+            [expr {$on + 0.001}] $off [expr {$off + 0.001}]]
+        lappend lines [format "rword%d word%d g%dn 1k" $k $k $k]
+    }
+    # the amplitude changes at the switch times, where the 1 MHz sine is at zero (whole microseconds)
+    set points {0u 1}
+    for {set s 1} {$s < $steps} {incr s} {
+        set t [lindex $down_start $s]
+        lappend points ${t}u [expr {2**($s - 1)}] [format %gu [expr {$t + 0.001}]] [expr {2**$s}]
+    }
+    set t_up [lindex $up 0 0]
+    set t_top [lindex $up end 0]
+    lappend points ${t_up}u [expr {2**($steps - 1)}] [format %gu [expr {$t_up + 0.001}]] 0 \
+        ${t_top}u 0 [format %gu [expr {$t_top + 0.001}]] 1 1 1
+    lappend lines "bph iin 0 i = [expr {$tone ? 1 : 0}]*0.2e-6*sin(2*pi*1e6*time)*pwl(time, [join $points {, }])"
+    return "[join $lines \n]\n"
 }
 
 # The tone windows in seconds: {step from to}, the last microsecond of each step down and of the returned top step.
@@ -108,20 +149,28 @@ proc gain_walk::window_zt {times values} {
 
 proc gain_walk::figure {name value} { puts [format "%s = %.6g" $name $value] }
 
-proc gain_walk::main {} {
+# Runs the walk in MODE (walk: the sign-off's figures; settle: the settle times after each switch).
+proc gain_walk::main {{mode walk}} {
     global env
     foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
         if {![info exists env($name)]} { error "$name is not set (run it from signoff)" }
     }
-    variable steps
+    use_timing $mode
+    variable steps; variable walk_end; variable settle_tolerance
     cd $env(SIGNOFF_DIR)
+    set fh [open walk_drive.spice w]; puts -nonewline $fh [drive_text]; close $fh
+    set edits [list {^tran 2n 37u 0 2n$} "tran 2n ${walk_end}u 0 2n"]
+    if {$mode eq "settle"} {
+        settle_main [run_deck::run "gain walk" walk gain_walk.sp {} {walk_vdiff.dat walk_line.dat walk_gate.dat} $edits]
+        return
+    }
     # 1. the block fixture: each step's dark Zt at 1 MHz from its .ac at a true DC point (its light and Tian's runs left out)
     set fixture [run_deck::run "gain walk" steps gain_steps.sp {} {} {{^set full = 1$} {set full = 0}}]
     for {set s 0} {$s < $steps} {incr s} {
         set zt_fixture($s) [run_deck::one "gain walk" $fixture zt_dark_s${s}_kohm]
     }
     # 2. the whole TIA walking the word
-    set walk [run_deck::run "gain walk" walk gain_walk.sp {} {walk_vdiff.dat walk_line.dat walk_gate.dat}]
+    set walk [run_deck::run "gain walk" walk gain_walk.sp {} {walk_vdiff.dat walk_line.dat walk_gate.dat} $edits]
     foreach key {vpump_min_v headroom_min_v oxide_max_v} {
         figure $key [run_deck::one "gain walk" $walk $key]
     }
@@ -143,20 +192,55 @@ proc gain_walk::main {} {
     figure returned_top_kohm $returned
     figure returned_top_pct [expr {100*abs($returned/[lindex $zts 0 1] - 1)}]
     figure offset_max_mv $offset_mv
-    # 3. the gate lines after each switch, against fb: the largest dip from the level at the end of the step. How
-    # long the line takes to come within 2 mV is not printed: at the largest steps it is longer than the walk's
-    # steps (3-4 us at ss_hot, and the tracking loop's re-centring after the load switches takes longer still).
+    # 3. the gate lines after each switch, against fb: the largest dip from the level at the end of the step. The
+    # settle times are the settle mode's: at the largest steps they are longer than this walk's steps.
     foreach {wave name} {walk_line.dat line walk_gate.dat gate} {
         lassign [tone_fit::read_wave $wave] times values
         set dip 0.0
         foreach switch [switches] {
             lassign $switch t0 s t_end span
-            set dip [expr {max($dip, [lindex [settling $times $values $t0 $t_end $span 2e-3] 0])}]
+            set dip [expr {max($dip, [lindex [settling $times $values $t0 $t_end $span $settle_tolerance] 0])}]
         }
         figure ${name}_dip_mv [expr {1000*$dip}]
     }
 }
 
+# The settle mode's figures: for each switch, the dip and the time until the wave (NAME: the shunts' line or Mfb's
+# gate against fb, or the differential output) stays within 2 mV of its level at the end of the step. A switch
+# whose wave leaves that band in the step's last microsecond has not settled in the step, which is an error.
+# Returns a list of {switch_time step dip settle_time}.
+proc gain_walk::settle_times {times values name} {
+    variable settle_tolerance
+    set result {}
+    foreach switch [switches] {
+        lassign $switch t0 s t_end span
+        lassign [settling $times $values $t0 $t_end $span $settle_tolerance] dip settle
+        if {$settle > $t_end - $t0 - $span} {
+            error [format "the %s wave has not settled within 2 mV %.2f us after the switch at %.2f us" $name \
+                [expr {1e6*($t_end - $t0)}] [expr {1e6*$t0}]]
+        }
+        lappend result [list $t0 $s $dip $settle]
+    }
+    return $result
+}
+
+proc gain_walk::settle_main {walk} {
+    foreach key {vpump_min_v headroom_min_v oxide_max_v} {
+        figure $key [run_deck::one "gain walk" $walk $key]
+    }
+    foreach {wave name} {walk_line.dat line walk_gate.dat gate walk_vdiff.dat out} {
+        lassign [tone_fit::read_wave $wave] times values
+        set worst 0.0
+        foreach entry [settle_times $times $values $name] {
+            lassign $entry t0 s dip settle
+            puts [format "%s: switch at %6.2f us to step %d, dip %.2f mV, settled in %.3f us" $name [expr {1e6*$t0}] \
+                $s [expr {1000*$dip}] [expr {1e6*$settle}]]
+            set worst [expr {max($worst, $settle)}]
+        }
+        figure ${name}_settle_max_us [expr {1e6*$worst}]
+    }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {gain_walk::main} message]} { puts stderr "gain walk: $message"; exit 1 }
+    if {[catch {gain_walk::main {*}$argv} message]} { puts stderr "gain walk: $message"; exit 1 }
 }
