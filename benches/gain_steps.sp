@@ -4,6 +4,9 @@ KOTIA gain steps on the block fixture: per step Zt at 1 MHz, bandwidth, peaking 
 .include ../build/xschem/out_stage.spice
 .param vdd=1.8
 .include gain_fixture.spice
+* A tone of the fixture's transient from each state's DC point (the deck sets it): the whole MHz nearest the .ac's
+* -3 dB frequency, 0.2 uA x 2^step.
+itone_near in 0 dc 0 sin(0 0 100meg)
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
 save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(xgain.vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
@@ -19,6 +22,12 @@ set design_db_step = -6.020600
 set full = 1
 if mismatch_run > 0.5
   set full = 0
+end
+* tone_checks.txt: the tones for scripts/tone_fit.tcl (the bench's post), which prints each tone's Zt and its
+* difference from the .ac; a run with full = 0 has none and says so.
+echo "* error_name tone_name wave from to amplitude linear_kohm tone_hz other_tone_hz" > tone_checks.txt
+if $full = 0
+  echo "none a mismatch sample (and the gain walk's fixture run) reads only each step's dark Zt" >> tone_checks.txt
 end
 op
 let supply_v = v(vdd)
@@ -56,15 +65,31 @@ foreach step 0 1 2 3 4 5 6 7
     end
   end
   foreach light $lights
-    alter iph dc = $light
-    op
-    let n1_v = v(xcore.n1)
-    set n1 = "$&n1_v"
-    * Zt, differential, and the bandwidth and peaking above 1 MHz
-    alter iph ac = 1
-    ac dec 50 100k 10g
-    alter iph ac = 0
-    let zt = vm(outp, outn)
+    * Zt, differential, and the bandwidth and peaking above 1 MHz. In the dark Mfb and the on shunts sit at Vds = 0,
+    * where BSIM4's small-signal response differs on their two sides and an .ac takes one (the solver's pivoting can
+    * pick it); a signal of any size swings across both, so the dark state is the mean of .ac runs at 1 nA of light
+    * either way (Vds about 20 uV at the top step), as in the TIA's ac bench. At tt one side alone read the top
+    * step's bandwidth 5.6 % over its tone (run build/runs/gtone_tt).
+    if $light > 0
+      set sides = ( $light )
+    else
+      set sides = ( 1e-9 -1e-9 )
+    end
+    set n_side = 0
+    foreach side $sides
+      alter iph dc = $side
+      op
+      alter iph ac = 1
+      ac dec 50 100k 10g
+      alter iph ac = 0
+      let zc = v(outp) - v(outn)
+      if $n_side > 0
+        let zc = (zc + {$side_plot}.zc)/2
+      end
+      set side_plot = $curplot
+      set n_side = 1
+    end
+    let zt = abs(zc)
     meas ac zt_1meg find zt at=1e6
     let zt_3db = zt_1meg/sqrt(2)
     meas ac f3db when zt=$&zt_3db fall=1 from=1e6
@@ -75,11 +100,21 @@ foreach step 0 1 2 3 4 5 6 7
     if peaking < 0
       let peaking = 0
     end
+    let f_near = floor(bw + 0.5)*1e6
+    meas ac zt_near find zt at=$&f_near
+    let zt_near_kohm = zt_near/1000
+    set f_near_s = "$&f_near"
+    set zt_near_s = "$&zt_near_kohm"
     * kept as strings: each analysis below opens a plot of its own
     set zt_s = "$&zt_kohm"
     set bw_s = "$&bw"
     set peaking_s = "$&peaking"
     set tian_s = 0
+    * the state itself for Tian's probe, the tone and the cascode node
+    alter iph dc = $light
+    op
+    let n1_v = v(xcore.n1)
+    set n1 = "$&n1_v"
     if $full = 1
       * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
       alter vz ac = 1
@@ -102,6 +137,20 @@ foreach step 0 1 2 3 4 5 6 7
       meas ac ph_cross find t_deg when t_db=0 fall=1
       let tian = 180 + ph_cross
       set tian_s = "$&tian"
+      * The .ac against the fixture's transient from the same DC point: the tone fitted with the window's mean and
+      * trend over 15-75 ns, 9.5 periods or more (scripts/tone_fit.tcl, row gain_bw_confirm). Each step's Zt at 1 MHz
+      * is the gain walk's to confirm, in the running TIA.
+      let tone_amp = 0.2e-6*2^$step
+      set tone_amp_s = "$&tone_amp"
+      alter @itone_near[sin] = [ 0 $tone_amp_s $f_near_s ]
+      tran 50p 75n 0 50p
+      alter @itone_near[sin] = [ 0 0 $f_near_s ]
+      let vdiff = v(outp) - v(outn)
+      let light_na = floor($light*1e9 + 0.5)
+      set light_tag = "$&light_na"
+      set wave = tones_s{$step}_{$light_tag}na.dat
+      wrdata $wave vdiff
+      echo "bw_confirm_pct zt_near_tone_kohm $wave 15e-9 75e-9 $tone_amp_s $zt_near_s $f_near_s" >> tone_checks.txt
     end
     let light_ua = $light*1e6
     echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V"

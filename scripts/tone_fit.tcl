@@ -127,15 +127,28 @@ proc tone_fit::main {argv} {
     set stream [open $path]
     set lines [split [read $stream] \n]
     close $stream
-    set count 0
+    # A run that by design has no tones (a mismatch sample that reads only a DC ratio, say) says so in a line
+    # "none REASON", alone: it prints no figure, so that a row reading one still fails for want of it.
+    set checks {}
+    set none {}
     foreach line $lines {
         if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "*"} continue
+        if {[lindex $line 0] eq "none"} { lappend none [lrange $line 1 end]; continue }
+        lappend checks $line
+    }
+    if {[llength $none]} {
+        if {[llength $checks] || [llength $none] > 1 || ![llength [lindex $none 0]]} {
+            error "$path: a line 'none REASON' must stand alone and give its reason"
+        }
+        puts "tone checks: none in this run, [lindex $none 0]"
+        return
+    }
+    if {![llength $checks]} { error "$path holds no check" }
+    foreach line $checks {
         lassign [check $line [file dirname $path]] tone_kohm error_pct
         puts [format "%s = %.6g" [lindex $line 1] $tone_kohm]
         puts [format "%s = %.6g" [lindex $line 0] $error_pct]
-        incr count
     }
-    if {!$count} { error "$path holds no check" }
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

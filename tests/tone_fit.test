@@ -107,6 +107,20 @@ test main-3.3 {a check file with no check fails} -body {
     exec tclsh [file join $root scripts tone_fit.tcl] [file join $scratch empty.txt]
 } -returnCodes error -match glob -result "*holds no check*"
 
+test main-3.5 {a run with no tones by design says why and prints no figure} -body {
+    write_file none.txt "* error_name tone_name wave ...\nnone a mismatch sample reads only the DC ratio\n"
+    exec tclsh [file join $root scripts tone_fit.tcl] [file join $scratch none.txt]
+} -result "tone checks: none in this run, a mismatch sample reads only the DC ratio"
+
+test main-3.6 {a 'none' line beside a check, or without a reason, fails} -body {
+    write_file mixed.txt "none a sample\nzt_err_pct zt_tran_kohm known.dat 1.2e-6 2.2e-6 0.2e-6 21 1e6\n"
+    write_file bare.txt "none\n"
+    list [catch {exec tclsh [file join $root scripts tone_fit.tcl] [file join $scratch mixed.txt]} m1] \
+        [string match "*must stand alone*" $m1] \
+        [catch {exec tclsh [file join $root scripts tone_fit.tcl] [file join $scratch bare.txt]} m2] \
+        [string match "*must stand alone*" $m2]
+} -result {1 1 1 1}
+
 test main-3.4 {a missing wave fails} -body {
     write_file lost.txt "zt_err_pct zt_tran_kohm lost.dat 1.2e-6 2.2e-6 0.2e-6 21 1e6\n"
     exec tclsh [file join $root scripts tone_fit.tcl] [file join $scratch lost.txt]

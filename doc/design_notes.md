@@ -875,3 +875,24 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 - Tried and dropped: the passes at L 2 cut their leakage (2.2 %/us at 12 us), but their on-resistance (about 0.3
   MOhm) cut the shunts' gates off the line above 10 MHz, and the CI run of e6728fc read the middle steps at mean
   light peaking 1.01-1.29 dB at ss_cold (gain_peaking missed); back at L 0.5 they peak 0.69 dB (run gs9_ss_cold).
+
+### The block fixture's dark bandwidth read over its tone
+- Symptom: a tone of the fixture's own transient near each step's -3 dB frequency, from the same DC point, read the
+  dark states' Zt there 3.5-5.6 % under the .ac's (steps 0-6 at tt; the lit states within 0.06-3.5 %; run gtone_tt).
+- Cause: in the dark Mfb and the on shunts sit at Vds = 0, where BSIM4's small-signal response differs on the two
+  sides and an .ac takes one of them (which one, the solver's pivoting decides: the same trap the TIA's ac bench
+  met). A tone swings across both.
+- Fix: the dark state is the mean of .ac runs at 1 nA of light either way, as in the ac bench. The dark bandwidths
+  fell 1-4 % (the top step's 177.5 to 169.9 MHz at tt) and every tone now agrees within 0.85 % (run gtone2_tt);
+  the tone stays in the bench as row gain_bw_confirm.
+
+### Simulation cost: the optran's step cap and the integration tolerance
+- The benches of the running TIA spend about 93 % of a run in the optran (the ratio deck at tt: 15.8 of 17.0 s).
+- Its step cap from 5 to 10 ns: 13.6 against 16.6 s at ss_hot, 14.0 against 17.0 at tt; 7 and 14 ns took about
+  the same. Every bench at ss_hot moved within its own noise (Zt, bw, noise, ratio under 0.01 %, the walk's
+  figures 0.4-0.5 % of themselves, the pump's tone 1.3 to 2.3 uV against its 100 uV, the dummy's loop overshoot
+  1.82 to 1.53 %; runs o10_*_ss_hot against the CI run of c86e672). Kept.
+- Tried and dropped: the integration tolerance trtol from 7 to 15 took a further 29 % off the ratio deck (30 for
+  38 %), but moved Tian's margins of the frozen circuit 4.1 and 3.4 degrees (stability_tia 70.9 to 66.8 at
+  ss_hot) and the dummy's overshoot 30 % of itself (runs t15_*_ss_hot, since deleted): the state the optran leaves
+  is then a different one.
