@@ -7,7 +7,7 @@ LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload
 all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -32,10 +32,15 @@ build/oxide/oxide_meas.inc: scripts/oxide_list.tcl $(OXIDE_SOURCES)
 	tclsh scripts/oxide_list.tcl build/oxide $(OXIDE_SOURCES)
 
 # 381 bits: dark until 0.3 us (offset), one PRBS7 period to settle the data path, two periods scored.
-stim: build/stim/prbs7.spice build/stim/cid.spice
+stim: build/stim/prbs7.spice build/stim/cid.spice build/stim/prbs7_unit.spice
 build/stim/prbs7.spice: scripts/prbs.tcl
 	@mkdir -p build/stim
 	tclsh scripts/prbs.tcl build/stim -name prbs7 -bits 381 -score_from 127 -t0 0.3e-6
+
+# The stepped benches' unit PRBS7, scaled in the deck: dark until 50 ns, one period to settle, one scored.
+build/stim/prbs7_unit.spice: scripts/prbs.tcl
+	@mkdir -p build/stim
+	tclsh scripts/prbs.tcl build/stim -name prbs7_unit -bits 254 -score_from 127 -t0 0.05e-6 -high 1
 
 # 72 ones then 72 zeros inside the scored part of the second PRBS7 period: 398 bits in all.
 build/stim/cid.spice: scripts/prbs.tcl
@@ -69,6 +74,18 @@ prbs-tt: all
 # supply's 0.1 us ramp and the bias's step.
 powerup: all
 	signoff sim $(CONFIG) powerup --samples 0 --out build/powerup
+
+# The lowest step's overload: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p (the shares of its 1.28 mA full scale) at
+# the five corners, two runs at a time; the largest amplitude each corner takes with every smaller one (aim 3 mA).
+# signoff sim exits non-zero on the rows' misses, which are the point here; a crashed run has no result line.
+OVERLOAD_UA := 1000,1500,2000,3000
+OVERLOAD_SHARES := 0.78125,1.171875,1.5625,2.34375
+OVERLOAD_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+gain-overload: all
+	tclsh tests/gain_overload.test
+	-signoff sim -j 2 $(CONFIG) gain_prbs --corner $(OVERLOAD_CORNERS) --samples 0 --at step=7 --at fs_share=$(OVERLOAD_SHARES) \
+	  --out build/gain-overload > build/gain-overload.log
+	tclsh scripts/gain_overload.tcl build/gain-overload.log $(OVERLOAD_CORNERS) $(OVERLOAD_UA)
 
 signoff: all
 	signoff run $(CONFIG)

@@ -172,6 +172,8 @@ from source:
     make sweeps      # linearity to 10 uA, Zt against temperature, noise to 1 GHz (about 25 minutes)
     make plots       # the Zt and PRBS7 curves from a fresh run of the ac, prbs and model benches
     make powerup     # the power-up time to 0.1 % of the settled feedback ratio at the five corners
+    make gain-overload  # PRBS7 at the lowest step at 1-3 mA p-p, five corners: the largest input each takes
+                     # (about 11 minutes, two runs at a time)
 
 `make signoff` runs the whole sign-off; `.ci/run` builds everything, runs `signoff run` on each configuration
 in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
@@ -186,11 +188,12 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 | `cells/dimensions.spice`, `cells/out_stage_wells.spice` | dimensions that several files read (Rref's half length, the core's island size, the gain shunts' sizes) and out_stage's well junctions, each held in one place |
 | `layout/tia_core.tcl` | tia_core drawn with the kit's Magic device generators; `layout/plot_tia_core.tcl` draws its picture |
 | `model/kotia.va` | the Verilog-A model (OpenVAF); `doc/model.md` says where each parameter comes from |
-| `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide; gain_steps: each gain step on the block fixture; gain_walk: the whole TIA walking the word; gain_unit: the shunt unit's device bench); `common.spice`, `core_fixture.spice`, `gain_fixture.spice`, `gain_word.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
+| `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide; gain_steps: each gain step on the block fixture; gain_walk: the whole TIA walking the word; gain_prbs: PRBS7 through the whole TIA held at a gain step; gain_unit: the shunt unit's device bench); `common.spice`, `core_fixture.spice`, `gain_fixture.spice`, `gain_word.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
 | `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 / PRBS15 stimulus (with inserted runs of identical digits) and the bit-error, DCD and creep measurement |
 | `scripts/model_bench.tcl`, `scripts/model_fit.tcl` | the model bench (block runs, fit, model, transistors) and the fit |
 | `scripts/gain_walk.tcl`, `scripts/run_deck.tcl` | the gain walk (a command bench: the block fixture's Zt per step, the whole TIA's tone per step, the returned top step, offsets and the lines' dips) and the deck runner it shares with the model bench |
 | `scripts/eye15.tcl`, `scripts/eye_measure.tcl`, `scripts/sweeps.tcl` | `make eye15` and `make sweeps` |
+| `scripts/gain_overload.tcl` | `make gain-overload`: per corner, the largest amplitude the lowest step takes with every smaller one |
 | `scripts/tone_fit.tcl` | the tone fit of the ac, noise, stability and sweep_noise benches (a post script): each tone's Zt from the running circuit against the deck's linearised value |
 | `scripts/oxide_list.tcl` | `make oxide`: from the netlists, every 1.8 V device on a net of the pumped rail's domain, and the ngspice lines that save and measure their terminal voltages (build/oxide, read by prbs, cid, startup and powerup) |
 | `scripts/plots.tcl`, `scripts/datasheet_table.tcl` | the datasheet's Zt and PRBS7 curves, and its specification table from a sign-off run's folders |
