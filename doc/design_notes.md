@@ -896,3 +896,25 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   38 %), but moved Tian's margins of the frozen circuit 4.1 and 3.4 degrees (stability_tia 70.9 to 66.8 at
   ss_hot) and the dummy's overshoot 30 % of itself (runs t15_*_ss_hot, since deleted): the state the optran leaves
   is then a different one.
+
+### The middle steps' duty-cycle distortion at ss_cold (stepped PRBS)
+- Symptom: PRBS7 at 1.5 x full scale at ss_cold read DCD 7.44 % UI at step 4 and 7.72 % at step 5 (6.57 % at step 6)
+  against 5; steps 1-3 there 3.9-4.3 %, every step at ff_hot under 1.4 %. The ones' falling edge comes about 1 ns
+  late, and each one dips and recovers over about 20 ns (runs gp4_ssc_o12_c100, gp5_ssc_o12_c100, gp6_ssc).
+- Likely cause (diagnostic runs diag3b_ssc, diag4b_ssc; not yet confirmed by a change): out_stage's p-side tail
+  falls to 43 mV of Vsd on the ones at step 4, against 67 mV at step 3 (0.18 and 0.24 V dark): from step 4 the
+  raised load lifts the input 66 mV, and 1.5 x puts 0.44 V across the feedback, so out reaches 1.21 V on 1.62 V.
+  Ruled out: the shunts' overdrive (dark Vgs 1.046 and 1.044 V at steps 3 and 4) and the load's gate line (6 mV).
+- Not fixed: the canceller takes the light's mean off the feedback; or more headroom in out_stage's tail.
+
+### The lowest step's overload
+- Symptom: step 7 takes 1 mA p-p at every corner (0 errors, DCD 1.0-1.6 %); at 1.5, 2 and 3 mA the output is
+  dead (64-68 errors) at every corner and the thin oxide reaches 1.80-2.25, 2.32-2.86 and 2.55-2.90 V
+  (make gain-overload).
+- Cause: M1's dark current at step 7 is about 1.36 mA, so a peak of light over it cuts M1 off on the ones; even
+  with the mean cancelled, +-1.5 mA around it is over M1's current, so the 3 mA aim also needs more of it.
+- Not fixed.
+
+### The stepped PRBS bench's settling
+- A 4 us optran read the ff_hot oxide peak 0.14 V low and the ss_cold DCD 4.7 points high (step 5 at 1.5 x);
+  12 us is within 0.01 points and 0.6 mV of 24 us (runs gp5_*_o4/o8/o12/o16/o24).
