@@ -918,3 +918,19 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 ### The stepped PRBS bench's settling
 - A 4 us optran read the ff_hot oxide peak 0.14 V low and the ss_cold DCD 4.7 points high (step 5 at 1.5 x);
   12 us is within 0.01 points and 0.6 mV of 24 us (runs gp5_*_o4/o8/o12/o16/o24).
+
+### The overload clamps, first attempt (not in the TIA)
+- Built on a copy: two detectors (an lvt device sensing Mfb's Vds against its own Vt with a 0.12 uA pull-up, and a
+  small copy of M1 that sees the input fall about 50 mV), a NAND on vdd, and an lvt W 8 device that shunts fb to
+  the input when either fires.
+- Symptom: at -8 dBm (230 uA p-p) at the top step Mfb's gate-source still reached 2.11 V at ff_hot and 2.08 at
+  ss_hot (3.71 V with no clamp), and the clamp's own logic 2.09 V at ff_cold and 1.979 V in the ordinary PRBS at
+  ff_hot; the top step lost 6-9 % of its bandwidth and gained 0.3-0.6 nA of noise, and the ac bench's tone check
+  missed at ff_hot (4.69 % against 3). The bits at 10 uA p-p after the strong light were all right.
+- Cause: the detectors fire 0.4-0.5 ns into the first strong edge while Mfb's Vgs climbs about 0.85 V/ns, and at the
+  hot corners Mfb's dark Vgs (1.3-1.5 V) leaves only 0.48-0.68 V for the input's fall plus Vds; the logic stands
+  the whole supply and fb's edge kicks the clamp's gate past the rails; 3-4 fF of clamp from fb to the input.
+- Not taken into the TIA; a second attempt is under way (a detector with a standing current, 5 V devices where a
+  node swings past a rail, the clamp on the gate lines rather than across fb and the input).
+- On the way: two light sources of one name in one subcircuit stopped ngspice ("device already exists"), each now in
+  its own; the kit's continuous pfet_01v8 model ends at L 20.2 um (a 24 um pull-up had none).
