@@ -174,6 +174,8 @@ from source:
     make powerup     # the power-up time to 0.1 % of the settled feedback ratio at the five corners
     make gain-overload  # PRBS7 at the lowest step at 1-3 mA p-p, five corners: the largest input each takes
                      # (about 11 minutes, two runs at a time)
+    make gain-settle    # the gain walk held 10 us a switch, dark, five corners: each switch's settle time
+                     # (about 25 minutes, two runs at a time)
 
 `make signoff` runs the whole sign-off; `.ci/run` builds everything, runs `signoff run` on each configuration
 in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
@@ -191,7 +193,8 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 | `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide; gain_steps: each gain step on the block fixture; gain_walk: the whole TIA walking the word; gain_prbs: PRBS7 through the whole TIA held at a gain step; gain_unit: the shunt unit's device bench); `common.spice`, `core_fixture.spice`, `gain_fixture.spice`, `gain_word.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
 | `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 / PRBS15 stimulus (with inserted runs of identical digits) and the bit-error, DCD and creep measurement |
 | `scripts/model_bench.tcl`, `scripts/model_fit.tcl` | the model bench (block runs, fit, model, transistors) and the fit |
-| `scripts/gain_walk.tcl`, `scripts/run_deck.tcl` | the gain walk (a command bench: the block fixture's Zt per step, the whole TIA's tone per step, the returned top step, offsets and the lines' dips) and the deck runner it shares with the model bench |
+| `cells/gain_ctrl.spice` | the gain control's wiring (shunts, their line and switches, the raised load, junctions and wire loads), shared by the TIA and the block benches |
+| `scripts/gain_walk.tcl`, `scripts/run_deck.tcl` | the gain walk (a command bench: the block fixture's Zt per step, the whole TIA's tone per step, the returned top step, offsets and the lines' dips; with `settle`, each switch's settle time) and the deck runner it shares with the model bench |
 | `scripts/eye15.tcl`, `scripts/eye_measure.tcl`, `scripts/sweeps.tcl` | `make eye15` and `make sweeps` |
 | `scripts/gain_overload.tcl` | `make gain-overload`: per corner, the largest amplitude the lowest step takes with every smaller one |
 | `scripts/tone_fit.tcl` | the tone fit of the ac, noise, stability and sweep_noise benches (a post script): each tone's Zt from the running circuit against the deck's linearised value |
