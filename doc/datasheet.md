@@ -276,8 +276,26 @@ headroom, and the thin oxide through every switch:
 | ff_hot | 1.21 % | 0.186 % | 4.39 mV | 72.9 mV | 26.2 mV | 3.23 V | 0.71 V | 1.85 V |
 
 Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
-when a shunt does. The time for the line to come within 2 mV of its level is not printed (pending gain_settle):
-about 1 us of time constant, 3-4 us at the largest steps at ss_hot.
+when a shunt does.
+
+Settle times (`make gain-settle`: the same walk held 10 us at every switch, dark, at every corner; run on the
+circuit of 33f7e26, the gain cells as above): the time after each switch until the shunts' line (vgl - fb), Mfb's
+gate (vgb - fb) and the differential output stay within 2 mV of their level at the end of the step. The load
+switches are those between steps 3 and 4, both ways; the output's glitch is the largest departure after any switch,
+for about 10 ns.
+
+| corner | line, after a shunt switch | line, after the load switches | Mfb's gate, after the load switches | output, after a shunt switch | output, after the load switches | output glitch |
+|---|---|---|---|---|---|---|
+| tt | 3.5 us | 6.3 us | 5.9 us | 13 ns | 4.3 us | 194 mV |
+| ss_cold | 3.9 us | 5.3 us | 4.6 us | 8 ns | 5.0 us | 164 mV |
+| ss_hot | 4.6 us | 8.2 us | 8.3 us | 12 ns | 5.5 us | 186 mV |
+| ff_cold | 2.7 us | 4.3 us | 4.0 us | 10 ns | 3.4 us | 165 mV |
+| ff_hot | 3.2 us | 8.2 us | 8.1 us | 12 ns | 3.7 us | 216 mV |
+
+Mfb's gate moves under 5 mV after a shunt switch and is back within 2 mV in 6 ns. The line's settle is the on
+shunt's gate drawing its charge from vgl; its error moves the step's Zt by about the error over the shunts' Vov
+(about 0.8 V), so by that estimate (not a run) a step is within 1 % of its Zt about 2 us after a shunt switch. After
+the load switches the input's level and the tracking loop take 4-8 us.
 
 The top step against the revision before the gain control (CI runs of 7cb6986 and 61ba598, every corner): Zt
 within 0.1 %, the 0-5 uA linearity within 0.003 points, the bandwidth 4.4 % lower at worst (ff_hot dark; 8.6 %
