@@ -225,12 +225,12 @@ supported):
   small PMOS that lifts vcas so that M2 at four times the current leaves M1 in saturation; their gate line comes and
   goes through 1 MOhm (about 1 us). The input rises 70-100 mV and the tracking loop re-centres over 5-10 us. Supply
   current at steps 4-7: about 1.6 mA more (not yet run as a row).
-- Driving the word: one step at a time, at least 4 us apart (6 us across steps 3-4, where the load switches), with
+- Driving the word: one step at a time, at least 5 us apart (9 us across steps 3-4, where the load switches), with
   edges under 6 ns: both devices of a switch conduct while its pin crosses between about 0.6 V and 1.5 V, and a 1 us
   edge dipped the line 525 mV (design review, C3); a jump from the top step to step 7 in one edge dips it 169 mV and
   takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
-  input: -94 to +190 mV differential for about 7 ns at ss_hot, before the load's slewing; C2): step the gain between
-  packets or in a preamble.
+  input: up to 164-216 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
+  in a preamble.
 - Not built yet (signoff/pending): the DC photocurrent canceller of steps 6-7, the overload clamps, and the PRBS
   runs of the stepped TIA, so neither the overload figure (1 mA p-p at the lowest step) nor each step's full-scale
   PRBS is measured yet; steps 6 and 7 are judged dark only.
