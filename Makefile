@@ -7,7 +7,7 @@ LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload overload
 all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -32,7 +32,7 @@ build/oxide/oxide_meas.inc: scripts/oxide_list.tcl $(OXIDE_SOURCES)
 	tclsh scripts/oxide_list.tcl build/oxide $(OXIDE_SOURCES)
 
 # 381 bits: dark until 0.3 us (offset), one PRBS7 period to settle the data path, two periods scored.
-stim: build/stim/prbs7.spice build/stim/cid.spice build/stim/prbs7_unit.spice
+stim: build/stim/prbs7.spice build/stim/cid.spice build/stim/prbs7_unit.spice build/stim/overload.spice build/stim/recovery.spice
 build/stim/prbs7.spice: scripts/prbs.tcl
 	@mkdir -p build/stim
 	tclsh scripts/prbs.tcl build/stim -name prbs7 -bits 381 -score_from 127 -t0 0.3e-6
@@ -41,6 +41,16 @@ build/stim/prbs7.spice: scripts/prbs.tcl
 build/stim/prbs7_unit.spice: scripts/prbs.tcl
 	@mkdir -p build/stim
 	tclsh scripts/prbs.tcl build/stim -name prbs7_unit -bits 254 -score_from 127 -t0 0.05e-6 -high 1
+
+# Overload: PRBS7 at -8 dBm (230 uA p-p) for two periods and a bit (255 bits, ending on a zero), then the
+# recovery: PRBS7 at 10 uA p-p from the next bit boundary for two periods, every bit scored from the first.
+build/stim/overload.spice: scripts/prbs.tcl
+	@mkdir -p build/stim
+	tclsh scripts/prbs.tcl build/stim -name overload -bits 255 -score_from 127 -t0 0.3e-6 -high 230e-6
+
+build/stim/recovery.spice: scripts/prbs.tcl
+	@mkdir -p build/stim
+	tclsh scripts/prbs.tcl build/stim -name recovery -bits 254 -score_from 0 -t0 1.939660493827e-6
 
 # 72 ones then 72 zeros inside the scored part of the second PRBS7 period: 398 bits in all.
 build/stim/cid.spice: scripts/prbs.tcl
@@ -86,6 +96,13 @@ gain-overload: all
 	-signoff sim -j 2 $(CONFIG) gain_prbs --corner $(OVERLOAD_CORNERS) --samples 0 --at step=7 --at fs_share=$(OVERLOAD_SHARES) \
 	  --out build/gain-overload > build/gain-overload.log
 	tclsh scripts/gain_overload.tcl build/gain-overload.log $(OVERLOAD_CORNERS) $(OVERLOAD_UA)
+
+# Light too strong for the selected step (benches/overload.sp): the top step at -8 dBm, then 10 uA p-p, at the five
+# corners, two at a time: Mfb's gate-source, the thin oxide and the recovery (no clamp is in the TIA yet).
+overload: all
+	tclsh tests/overload.test
+	-signoff sim -j 2 $(CONFIG) overload --samples 0 --out build/overload > build/overload.log
+	@grep -h "^overload\|^row" build/overload.log || { echo "overload: no result line (see build/overload.log)"; exit 1; }
 
 signoff: all
 	signoff run $(CONFIG)

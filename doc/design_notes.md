@@ -934,3 +934,25 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   node swings past a rail, the clamp on the gate lines rather than across fb and the input).
 - On the way: two light sources of one name in one subcircuit stopped ngspice ("device already exists"), each now in
   its own; the kit's continuous pfet_01v8 model ends at L 20.2 um (a 24 um pull-up had none).
+
+### The overload clamps, second and third attempts (not in the TIA)
+- Built on a copy: a five-transistor comparator (lvt pair in its own p-well, 360 uA standing tail) comparing fb
+  with a reference, at DC the dummy's output plus 20 uA through a poly resistor of Rref's kind (so the trip, 1.15-1.34
+  x full scale, tracks Rf), above about 4 MHz the input through 32 fF; when it trips a PMOS sources current from vdd
+  into the input. Nothing hangs between fb and the input.
+- Attempt 2, an svt PMOS clamp device: -8 dBm at the top step held every thin oxide at or under 1.98 V at all five
+  corners (Mfb 1.38-1.93 V; the worst device out_stage's level shifter, 1.967 V at ff_cold, from the output's
+  undershoot when the clamp lets go) and every bit at 10 uA p-p right after it; but at ff_hot the top step's Zt fell
+  9 % dark and 37 % lit: the clamp device (L 0.15, 1.4 V across it at 105 C) leaked 0.6 uA into the input, its gate
+  0.07-0.12 V under vdd because about 30 % of the tail stays on the wrong side of the pair in the dark.
+- Attempt 3, the same with an hvt PMOS: the leak fell to 3 nA, but the device is slower (Mfb 2.005 V at ff_hot) and
+  it still opened with light: the 10 uA PRBS's swing at ff_hot fell from 191 to 140 mV, linear_ac_bw read 5.15 %.
+- Cause common to both: the comparator's output is not held at vdd below its threshold at ff_hot.
+- On the way: a comparator on the dummy's output alone missed the input's 0.15-0.17 V fall before out rails
+  (2.21 V); a narrow mirror of vbp carried 27 % less at ss_hot, so the trip did not track (fixed with vbp's own
+  geometry); a resistor in the pair's source squeezed its tail to 45 mV (dropped); W 4 for the clamp device let
+  out keep rising at ss_hot (W 8); a 0.5 mA ceiling on the clamp's current cut the release undershoot but cost
+  ss_hot 0.15 V.
+- Next: a comparator whose output is held at vdd below its threshold (a hysteretic or current-starved latch); the
+  bench, benches/overload.sp with `make overload`, records the unclamped TIA (Mfb 3.71 V at ff_hot, run
+  ovl_ff_hot).
