@@ -956,3 +956,21 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 - Next: a comparator whose output is held at vdd below its threshold (a hysteretic or current-starved latch); the
   bench, benches/overload.sp with `make overload`, records the unclamped TIA (Mfb 3.71 V at ff_hot, run
   ovl_ff_hot).
+
+### The top step's noise from the off shunts, second attempt (not in the TIA)
+- Built on a copy: the off shunts' pull-downs to a level voff, half of fb through 2 x 0.8 MOhm (four 205.5 um
+  segments a side), held at AC ground by a 1 pF MIM and joined only at the top step (a 5 V NMOS on g1n), so the
+  off shunts sit at Vgs -0.29 to -0.36 V and their gate capacitance no longer stands from the input to vss.
+- Result: the top step's noise 25.54 / 25.21 nA dark / lit at ff_hot (25.78 / 25.60 before) and 21.89 / 22.05 at
+  ss_hot (22.37 / 22.58), against the pre-gain-control design's 24.02 and 20.33 plus the 1 nA allowed; the ac
+  bench's dark bandwidth 1.1 % lower at ff_hot; every gain, walk, prbs and ratio row held (runs a_* against b_*).
+- On the way: voff left floating (no MIM) took 0.47 nA off but 5 % of the bandwidth (fb couples into voff through
+  the off gates' overlap and the passes' junctions: about 5 fF more feedback capacitance); voff at 2/3 of fb cost
+  2.2 % of bandwidth (at Vds = 0 BSIM4 hands the channel charge to whichever side is the drain); voff at every step
+  peaked step 5 at ss_cold 1.01 dB (the off gates of shunts 6-7 had damped it); one 822 um segment put 13.5 fF of
+  poly on fb and raised the lower steps' peaking.
+- Bound: with the shunts removed altogether the top step reads 24.21 nA at ff_hot (run bound0_noise_ff_hot), so
+  about 1.1 nA of what is left comes from outside the drive (the shunts' fb-side junctions, the grown island's
+  junction on the input, the damping switch): shorter shunt units or a retrimmed Cf, both in the drawn core, are
+  the next step. Not taken into the TIA: 0.24-0.5 nA for a 1 pF MIM, a divider and a switch, and the row still
+  missed.
