@@ -974,3 +974,11 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   junction on the input, the damping switch): shorter shunt units or a retrimmed Cf, both in the drawn core, are
   the next step. Not taken into the TIA: 0.24-0.5 nA for a 1 pF MIM, a divider and a switch, and the row still
   missed.
+
+### The block fixture had the shunts' gate wires missing
+- Symptom: once the gain control's wiring became one subcircuit for the TIA and the block benches (gain_ctrl), the
+  fixture's step 5 at its mean light peaked 0.92 dB at ss_cold, against 0.69 before (CI sign-off run of a3d4bdd
+  against c86e672's); the 1 dB row still holds.
+- Cause: the TIA had carried 2 fF of estimated wire on each shunt's gate, the fixture none; through the pass's
+  on-resistance that load lets the gate follow fb less well above 100 MHz.
+- Fix: none needed for the row; the fixture now runs what the TIA runs. It is the row nearest its limit.
