@@ -231,32 +231,35 @@ supported):
   takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
   input: up to 164-216 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
   in a preamble.
-- Not built yet (signoff/pending): the DC photocurrent canceller of steps 6-7, the overload clamps, and the PRBS
-  runs of the stepped TIA, so neither the overload figure (1 mA p-p at the lowest step) nor each step's full-scale
-  PRBS is measured yet; steps 6 and 7 are judged dark only.
+- Not in the TIA yet (signoff/pending, with the attempts in the design notes): the DC photocurrent canceller of
+  steps 6-7 (a first cut works on a copy but peaks steps 6-7 between 0.3 and 2 MHz and stands its thin oxide at
+  the rating), so steps 6 and 7 are judged dark on the block fixture and run without it in the stepped PRBS; and the
+  overload clamps (three attempts, none both protecting at -8 dBm and costing the top step nothing).
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 7cb6986, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of a3d4bdd, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark and at the step's mean
-light (5 uA x 2^s; steps 6 and 7 dark only, since their light needs the canceller). Each step's full scale is 10 uA
-x 2^s p-p; its PRBS at full scale, and the overload at the lowest step, are not run yet (signoff/pending).
+light (5 uA x 2^s; steps 6 and 7 dark only, since their light needs the canceller). The dark state is the mean of
+.ac runs at 1 nA of light either way (design notes); a tone of the fixture's own transient at the whole MHz nearest
+each state's -3 dB frequency agrees with the .ac within 1.80 % (ss_cold; row gain_bw_confirm). Each step's peak
+light is the stepped PRBS runs' below.
 
 | step | light, uA | Zt, kOhm (tt; min-max) | bw, MHz (min over corners) | peaking, dB (max) | Tian, deg (min) | ratio off design, dB (min / max over corners) |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 19.98 (16.48-23.71) | 140 | 0.40 | 63.9 | +0.00 / +0.00 |
+| 0 | 0 | 19.98 (16.48-23.71) | 133 | 0.22 | 63.9 | +0.00 / +0.00 |
 | 0 | 5 | 20.53 (16.92-24.56) | 126 | 0.08 | 67.4 |  |
-| 1 | 0 | 10 (8.22-11.96) | 216 | 0.53 | 57.5 | -0.09 / +0.13 |
-| 1 | 10 | 10.29 (8.461-12.41) | 200 | 0.25 | 60.1 |  |
-| 2 | 0 | 5.005 (4.1-6.009) | 236 | 0.01 | 62.1 | -0.16 / +0.21 |
-| 2 | 20 | 5.163 (4.23-6.248) | 224 | 0.00 | 63.6 |  |
-| 3 | 0 | 2.493 (2.032-3.001) | 368 | 0.12 | 57.2 | -0.30 / +0.25 |
-| 3 | 40 | 2.57 (2.095-3.12) | 352 | 0.16 | 58.5 |  |
-| 4 | 0 | 1.248 (1.034-1.515) | 581 | 0.00 | 59.6 | -0.27 / +0.38 |
-| 4 | 80 | 1.311 (1.083-1.659) | 609 | 0.00 | 61.9 |  |
-| 5 | 0 | 0.628 (0.5191-0.7593) | 690 | 0.00 | 54.0 | -0.30 / +0.45 |
-| 5 | 160 | 0.657 (0.5419-0.8284) | 731 | 0.69 | 56.0 |  |
-| 6 | 0 | 0.3108 (0.2542-0.3754) | 690 | 0.00 | 52.8 | -0.58 / +0.42 |
-| 7 | 0 | 0.1587 (0.1256-0.1915) | 677 | 0.00 | 55.0 | -0.86 / +0.83 |
+| 1 | 0 | 10 (8.22-11.96) | 209 | 0.35 | 57.1 | -0.09 / +0.13 |
+| 1 | 10 | 10.29 (8.462-12.41) | 201 | 0.28 | 59.8 |  |
+| 2 | 0 | 5.005 (4.1-6.009) | 230 | 0.00 | 61.8 | -0.16 / +0.21 |
+| 2 | 20 | 5.164 (4.231-6.249) | 225 | 0.00 | 63.2 |  |
+| 3 | 0 | 2.493 (2.032-3.001) | 360 | 0.07 | 56.8 | -0.30 / +0.25 |
+| 3 | 40 | 2.571 (2.096-3.12) | 354 | 0.27 | 58.1 |  |
+| 4 | 0 | 1.248 (1.034-1.515) | 571 | 0.00 | 58.9 | -0.27 / +0.38 |
+| 4 | 80 | 1.311 (1.084-1.66) | 617 | 0.16 | 61.5 |  |
+| 5 | 0 | 0.628 (0.5191-0.7593) | 685 | 0.00 | 53.5 | -0.30 / +0.45 |
+| 5 | 160 | 0.6575 (0.5424-0.8289) | 738 | 0.92 | 55.9 |  |
+| 6 | 0 | 0.3108 (0.2542-0.3754) | 689 | 0.00 | 52.5 | -0.58 / +0.42 |
+| 7 | 0 | 0.1587 (0.1256-0.1915) | 676 | 0.00 | 54.8 | -0.86 / +0.83 |
 
 12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.947 dB (sample 7, step 7); at ff, 105 C,
 1.62 V at most 0.871 dB with drops of 5.59-6.88 dB. The lowest step's spread over the corners (-0.86 to +0.83 dB) is
@@ -269,11 +272,11 @@ headroom, and the thin oxide through every switch:
 
 | corner | Zt against the fixture, worst | returned top step | offset, worst | line dip | Mfb gate dip | vpump min | headroom min | thin oxide |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.33 % | 0.021 % | 1.85 mV | 47.3 mV | 25.8 mV | 3.07 V | 0.94 V | 1.71 V |
-| ss_cold | 2.76 % | 0.006 % | 2.80 mV | 36.0 mV | 18.5 mV | 2.86 V | 0.90 V | 1.56 V |
-| ss_hot | 2.54 % | 0.195 % | 2.74 mV | 51.1 mV | 23.9 mV | 2.76 V | 0.39 V | 1.60 V |
-| ff_cold | 1.01 % | 0.005 % | 4.06 mV | 48.3 mV | 21.9 mV | 3.34 V | 1.41 V | 1.88 V |
-| ff_hot | 1.21 % | 0.186 % | 4.39 mV | 72.9 mV | 26.2 mV | 3.23 V | 0.71 V | 1.85 V |
+| tt | 1.32 % | 0.004 % | 1.85 mV | 47.2 mV | 25.8 mV | 3.07 V | 0.95 V | 1.71 V |
+| ss_cold | 2.75 % | 0.025 % | 2.80 mV | 36.0 mV | 18.5 mV | 2.86 V | 0.90 V | 1.56 V |
+| ss_hot | 2.53 % | 0.196 % | 2.74 mV | 51.0 mV | 23.9 mV | 2.76 V | 0.39 V | 1.60 V |
+| ff_cold | 1.01 % | 0.001 % | 4.06 mV | 48.3 mV | 21.9 mV | 3.35 V | 1.40 V | 1.88 V |
+| ff_hot | 1.22 % | 0.189 % | 4.39 mV | 72.9 mV | 26.3 mV | 3.23 V | 0.70 V | 1.85 V |
 
 Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
 when a shunt does.
@@ -296,6 +299,59 @@ Mfb's gate moves under 5 mV after a shunt switch and is back within 2 mV in 6 ns
 shunt's gate drawing its charge from vgl; its error moves the step's Zt by about the error over the shunts' Vov
 (about 0.8 V), so by that estimate (not a run) a step is within 1 % of its Zt about 2 us after a shunt switch. After
 the load switches the input's level and the tracking loop take 4-8 us.
+
+PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
+to settle the light's mean and one scored; the CI sign-off run of a3d4bdd): each step between the top and the lowest at
+1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
+(recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
+its schematic size held at M1's terminal voltages).
+
+| step | light, p-p | share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | M1's least current, uA |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.99 | 259 | 1.477 | 305 |
+| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.02 | 239 | 1.762 | 316 |
+| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 4.24 | 289 | 1.485 | 257 |
+| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.31 | 270 | 1.924 | 282 |
+| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 4.27 | 286 | 1.475 | 215 |
+| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.37 | 264 | 1.924 | 246 |
+| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 3.89 | 284 | 1.477 | 128 |
+| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.41 | 258 | 1.947 | 177 |
+| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 7.44 (over 5) | 267 | 1.477 | 834 |
+| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 1.21 | 271 | 1.918 | 993 |
+| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 7.72 (over 5) | 267 | 1.486 | 499 |
+| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 1.35 | 267 | 1.932 | 735 |
+| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 6.57 (over 5) | 261 | 1.494 | 90 |
+| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.39 | 236 | 1.958 | 336 |
+| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.29 | 132 | 1.550 | 311 |
+| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.64 | 158 | 1.484 | 206 |
+| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.39 | 167 | 1.686 | 315 |
+| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 1.12 | 101 | 1.737 | 277 |
+| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.99 | 102 | 1.845 | 384 |
+
+- Duty-cycle distortion at ss_cold from step 4 down: 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 against 5 % (open,
+  signoff/pending): from step 4 the raised load lifts the input and 1.5 x full scale puts 0.44 V across the
+  feedback, and out_stage's p-side tail is left 43 mV of Vsd on the ones (a diagnosis, not yet confirmed by a fix).
+- The thin oxide at ff_hot at 1.5 x is 1.92-1.96 V (shunt 3's gate to the input): under the rating, with no clamp.
+
+Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run on
+1273fbc's circuit): 1 mA is the largest input taken at every corner (0 errors), against the 3 mA aim. At 1.5 mA and
+above M1 (about 1.36 mA dark at step 7) cuts off on the ones, the output dies (64-68 errors) and the thin oxide
+reaches 1.80-2.25 V (1.5 mA) to 2.55-2.90 V (3 mA).
+
+Light too strong for the top step, with no clamp in the TIA (`make overload`: PRBS7 at -8 dBm, 230 uA p-p, then
+10 uA p-p; run on 8fd16d2's circuit):
+
+| corner | Mfb's gate-source, max | Mfb's Vds, max | the input's lowest | wrong bits at 10 uA p-p after it | last of them, after the strong light |
+|---|---|---|---|---|---|
+| tt | 3.24 V | 2.31 V | -0.65 V | 3 | 19 ns |
+| ss_cold | 2.96 V | 2.17 V | -0.69 V | 4 | 51 ns |
+| ss_hot | 3.31 V | 2.18 V | -0.69 V | 3 | 19 ns |
+| ff_cold | 3.12 V | 2.44 V | -0.61 V | 31 | 412 ns |
+| ff_hot | 3.71 V | 2.42 V | -0.60 V | 1 | 6 ns |
+
+So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every corner: the clamps are open
+(signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
+at the top step, 1.5 x at steps 1-6 and 1 mA p-p at the lowest step.
 
 The top step against the revision before the gain control (CI runs of 7cb6986 and 61ba598, every corner): Zt
 within 0.1 %, the 0-5 uA linearity within 0.003 points, the bandwidth 4.4 % lower at worst (ff_hot dark; 8.6 %
