@@ -729,7 +729,7 @@ build, not before it. "Lead's runs" were made for the fix.
      - the shunts' gates run at 10/9 of Mfb's Vgs: at 2 x a step's full scale vgl - in reaches 2.03 V (ff_hot)
      - medium
      - the clamps must hold the shunts' gates too
-     - open (gain_clamps, gain_prbs_steps)
+     - open (gain_clamps); at 1.5 x the stepped PRBS reads 1.92-1.96 V at ff_hot (shunt 3's gate to the input)
    * - C6
      - a jump from the top step to step 7 in one edge dips the line 169 mV; step 7 within 1 % only after 6 us
      - low
@@ -739,8 +739,9 @@ build, not before it. "Lead's runs" were made for the fix.
      - the settle time after a switch is no longer printed; the tracking loop re-centres over 5-10 us after the load
        switches
      - low
-     - the walk prints the dips; the settle time is open
-     - open (gain_settle)
+     - the walk prints the dips; the settle times are `make gain-settle` (the walk held 10 us a switch)
+     - make gain-settle at every corner: the line within 2 mV 2.7-4.6 us after a shunt switch, 4.3-8.2 us after the
+       load switches (datasheet, Gain control)
    * - D1
      - the 1/gm1 term (about 63 Ohm, 28 % of step 7's Rf) follows mobility and the bias, not the poly: step 7 +0.85
        dB at ss_cold, -0.87 dB at ff_hot; 12 mismatch samples reach 0.962 dB (ss_cold) and 0.963 dB (ff_hot), 1.04-1.05
@@ -756,9 +757,79 @@ build, not before it. "Lead's runs" were made for the fix.
    * - D6
      - every step's peak light as a DC point saturates at ss_cold (the top step at 10 uA reads 11.7 kOhm)
      - low
-     - printed, not judged, until the stepped PRBS runs exist
-     - open (gain_lit_low_steps, gain_prbs_steps)
+     - not run as DC; the peak is the stepped PRBS runs' (gain_prbs)
+     - gain_prbs: steps 1-6 at 1.5 x at ss_cold and ff_hot, the lowest step at 1 mA at every corner, 0 errors; DCD
+       over 5 % at steps 4-6 at ss_cold (open, signoff/pending)
 
 What C and D found sound: the shunts track Mfb within 0.1 % at every corner; the off shunts' leakage at ff_hot
 (0.77-0.80 nS); the walk's Zt and returned top step at ff_hot and ss_hot; the shunt gates' charge injected by a
 gate's edge alone (C: 0.2 mV at 312 Ohm).
+
+The canceller's departure from its plan: review before it is built into the TIA
+------------------------------------------------------------------------------
+
+The plan servoes the DC photocurrent canceller on the output's mean against vref; a first cut built so latched (design
+notes). The departure: sense the mean of out - in, the feedback's own DC drop, whose sign is that of the current
+through the feedback whatever M1 does. Two reviewers (E: the sensing, the loop and the signal band; F: the off
+state, thin oxide, the dummy and the stepped runs) were given the specification, the plan and a snapshot of the
+reworked cut on a copy (a 30 kOhm / 0.13 pF sense filter, Cm 16.2 pF, a built-in offset of about 21 mV, a fast
+start), and each ran it on a copy of the project. Both judged sensing out - in sound: every DC solve from the first
+cut's latched state found one state (tt, ss_cold, ff_cold, ff_hot), light swept up and down agreed within 0.006 uA,
+and with its offset forced past the built-in one it over-cancels a little and stays there, with the right sign.
+The canceller is not in the TIA; what they found goes with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 6 29 20
+
+   * - #
+     - failing case
+     - sev.
+     - fix
+     - state
+   * - E1, F1
+     - the snapshot does not run: its keep-alive device (nfet_01v8 W 0.42 L 36) has no model bin, and the three
+       callers of gain_ctrl lack its new ports din and ibias; its bench reads an ammeter the fixture does not have
+     - high
+     - L 16-18 (two in series for 20 nA), the ports wired in kotia.spice, gain_fixture.spice and model_core.sp, an
+       ammeter in the fixture's core ground
+     - open, with the canceller
+   * - F3
+     - thin oxide over 1.98 V on the word's edges at ff_hot and ff_cold (step 5, 320 uA, g6n and g7n stepped with
+       1 ns edges through 1 kOhm): the minimum inverter's output overshoots both rails, up to 2.009 V; the held-off
+       copy on din stands 1.980 V steadily; the project's oxide list covers only the pumped rail's nets, so no bench
+       would have seen it
+     - high
+     - 5 V devices for everything on g6 and g6n but the switches on the input; the dummy's copy with its source on
+       din; the canceller's devices on the oxide list
+     - open, with the canceller
+   * - E3, F4
+     - 72 identical bits at step 7 (1 mA p-p, 10 dB extinction, tt, block fixture): out - in loses 14 % of its
+       amplitude over the ones and 19 % over the zeros, the zeros start 30 mV off the mean (crossover 57-101 kHz,
+       time constant 1.6-2.8 us against the run's 463 ns); no CID run exists at steps 6-7
+     - medium
+     - the slow loop's crossover down to about 10 kHz with the fast start kept for enabling, and a CID row at step 7
+     - open, with the canceller
+   * - F2
+     - the bench cannot read M1's current (G1's figure)
+     - medium
+     - a sense source in the fixture's core
+     - open, with the canceller
+   * - E4
+     - at ss_cold the canceller tops out at 1.79 mA (2 mA of light), its switch dropping 0.71 V; it saturates with
+       the right sign; the 3 mA aim's mean at 10 dB extinction is 1.83 mA
+     - low
+     - the switch about W 40, if its off capacitance on the input (5.8-7.4 fF) can be afforded
+     - open (an aim)
+   * - E5
+     - the built-in offset (17.6-21.7 mV) leaves 50-107 uA of the mean in the feedback: 6-8 % of M1's margin on the
+       ones at 1 mA p-p (ss_cold)
+     - low
+     - accept, or about 10 mV once mismatch samples give its sigma
+     - open
+
+What they found sound: the off state at the top step (leakage into the input 0.002-0.004 nA, 5.8-7.4 fF), the
+switches' n-well held 86-95 mV under vdd (at most 1.895 V across them through the edges), the loop's phase margin
+(88 degrees), Zt under light within 0.5-1.9 % of the dark Zt from 1 MHz up in the snapshot, the dark margin against a
+forced pair offset (off up to 21 mV of it). Not run by either: mismatch samples, the walk, the stepped PRBS, the
+dummy's and the tracking loop's response to the held-off copy on din.
