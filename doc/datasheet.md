@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20, revision 7cb6986): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-20, revision fc2ca0a): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -60,46 +60,46 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.31 | 19.91 / 20.44 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.308 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.91 / 20.44 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.309 | tia_core extracted, other leaves schematic | met |
 | bw | 125.3 | 170.4 / 159.3 | 213.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0.1106 / 0 | 0.2195 | dB | ff_cold | at most 1 | 0.7805 | tia_core extracted, other leaves schematic | met |
-| noise | 17.33 | 20.4 / 20.81 | 25.78 | nA | ff_hot | at most 40 | 14.22 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6009 | 1.121 | 2.324 | % | ss_cold | at most 4 | 1.676 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0.1107 / 0 | 0.2217 | dB | ff_cold | at most 1 | 0.7783 | tia_core extracted, other leaves schematic | met |
+| noise | 17.33 | 20.64 / 20.81 | 25.78 | nA | ff_hot | at most 40 | 14.22 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6017 | 1.121 | 2.324 | % | ss_cold | at most 4 | 1.676 | tia_core extracted, other leaves schematic | met |
 | dcd | 0.08 | 0.3 | 0.805 | % UI | ss_cold | at most 5 | 4.195 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.0103 | 0.0103 | 1.019 | % | ff_cold | at most 6 | 4.981 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.01814 | - | 4.472 | % | ff_cold sample 11 | at most 6 | 1.528 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.01117 | 0.01117 | 1.018 | % | ff_cold | at most 6 | 4.982 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.01738 | - | 4.472 | % | ff_cold sample 11 | at most 6 | 1.528 | tia_core extracted, other leaves schematic | met |
 | idd | 2.15 | 2.15 | 2.15 | mA | tt | at most 5.2 | 3.05 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 67.62 | 69.23 | 72.74 | deg | ff_hot | at least 45 | 22.62 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 74.17 | 76.12 | 81.94 | deg | ff_cold | at least 45 | 29.17 | tia_core extracted, other leaves schematic | met |
-| stability_track | 66.94 | 74.78 | 79.81 | deg | ss_cold | at least 55 | 11.94 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2066 | 1.121 | 2.282 | % | ss_cold | at most 6 | 3.718 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.7227 | 0.7227 | 1.289 | % | ss_hot | at most 10 | 8.711 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.997 | 4.997 | 4.997 | % | tt | at most 6 | 1.003 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.57 | 37.64 | 38.9 | dB | ss_hot | at least 30 | 5.574 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 4.219 | 5.464 | 6.443 | % | ff_cold | at most 13 | 6.557 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 1.815 | 2.439 | 3.798 | % | ff_hot | at most 13 | 9.202 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4069 | 2.632 | % | ss_cold | at most 13 | 10.37 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.135 | - | 3.087 | % | ss_cold sample 4 | at most 13 | 9.913 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 67.62 | 69.23 | 70.93 | deg | ff_hot | at least 45 | 22.62 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 74.18 | 76.11 | 81.94 | deg | ff_cold | at least 45 | 29.18 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.94 | 74.79 | 79.82 | deg | ss_cold | at least 55 | 11.94 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2067 | 1.122 | 2.282 | % | ss_cold | at most 6 | 3.718 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.7281 | 0.7281 | 1.311 | % | ss_hot | at most 10 | 8.689 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.993 | 4.993 | 4.993 | % | tt | at most 6 | 1.007 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.56 | 37.64 | 38.9 | dB | ss_hot | at least 30 | 5.563 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 4.218 | 5.464 | 6.448 | % | ff_cold | at most 13 | 6.552 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 1.53 | 2.267 | 3.83 | % | ff_cold | at most 13 | 9.17 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4698 | 2.707 | % | ss_cold | at most 13 | 10.29 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.197 | - | 3.084 | % | ss_cold sample 4 | at most 13 | 9.916 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 4.351 | - | 4.351 | % | ff_hot vdd=1.62 | at most 13 | 8.649 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 1.986 | - | 1.986 | % | ff_hot vdd=1.62 | at most 13 | 11.01 | tia_core extracted, other leaves schematic | met |
 | zt_lit | 16.71 | 20.44 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.4 | tia_core extracted, other leaves schematic | met |
 | bw_lit | 125.3 | 159.3 | 199.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
-| peaking_lit | 0 | 0 | 0.0694 | dB | ff_hot | at most 1 | 0.9306 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 17.81 | 20.81 | 25.59 | nA | ff_hot | at most 40 | 14.41 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.002473 | 0.006071 / 0.007297 | 0.1333 | % | ss_cold | at most 3 | 2.867 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.01888 | 0.01888 / 0.03923 | 0.2491 | % | ss_cold | at most 3 | 2.751 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.04254 | 0.2108 / 0.0865 | 0.3017 | % | ff_cold | at most 3 | 2.698 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.004364 | 0.004364 | 0.03989 | % | ss_cold | at most 3 | 2.96 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.168 | 2.415 | 4.285 | % | ss_cold | at most 6 | 1.715 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7672 | 0.8751 | 0.9315 |  | ss_cold | at least 0 | 0.7672 | tia_core extracted, other leaves schematic | met |
+| peaking_lit | 0 | 0 | 0.06939 | dB | ff_hot | at most 1 | 0.9306 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 17.81 | 20.81 | 25.6 | nA | ff_hot | at most 40 | 14.4 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.00365 | 0.004624 / 0.02291 | 0.1274 | % | ss_cold | at most 3 | 2.873 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.009923 | 0.02696 / 0.05083 | 0.2468 | % | ss_cold | at most 3 | 2.753 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.04259 | 0.2096 / 0.08578 | 0.3599 | % | ff_cold | at most 3 | 2.64 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.0003131 | 0.01125 | 0.0406 | % | ss_cold | at most 3 | 2.959 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.17 | 2.419 | 4.285 | % | ss_cold | at most 6 | 1.715 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7671 | 0.8751 | 0.9313 |  | ss_cold | at least 0 | 0.7671 | tia_core extracted, other leaves schematic | met |
 | oxide_prbs | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
 | oxide_startup | 1.533 | 1.615 | 1.79 | V | ff_cold | at most 1.98 | 0.1905 | tia_core extracted, other leaves schematic | met |
 | oxide_cid | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7193 | 0.8562 | 1.154 | V | ff_hot | at most 1.98 | 0.8259 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7193 | 0.8563 | 1.154 | V | ff_hot | at most 1.98 | 0.8259 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.395 | 4.839 | 7.645 | % | ss_cold | at most 5 | -2.645 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 1.287 | 1.637 | 2.692 | uV | ff_cold | at most 100 | 97.31 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 0.726 | 0.726 | 2.735 | uV | ss_hot | at most 100 | 97.26 | tia_core extracted, other leaves schematic | met |
+| cid_creep | 2.396 | 4.84 | 7.645 | % | ss_cold | at most 5 | -2.645 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 1.406 | 1.406 | 2.995 | uV | ff_hot | at most 100 | 97.01 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.224 | 1.224 | 3.404 | uV | ss_hot | at most 100 | 96.6 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
 | out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
 | out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
@@ -108,30 +108,47 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
 | out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.595 | model | met |
-| model_bw_lit | 126.1 | 159.1 | 197.1 | MHz | ss_hot | at least 100 | 26.11 | model | met |
+| model_bw_lit | 126.1 | 159.1 | 197.1 | MHz | ss_hot | at least 100 | 26.12 | model | met |
 | gain_ratio | 0 | - | 0.8552 | dB | ff_hot | at most 1 | 0.1448 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.9469 | dB | ss_cold sample 7 | at most 1 | 0.05313 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.9469 | dB | ss_cold sample 7 | at most 1 | 0.05309 | tia_core extracted, other leaves schematic | met |
 | gain_drop | 5.615 | - | 6.305 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 125.6 | - | 1100 | MHz | ss_hot | at least 100 | 25.59 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.6935 | dB | ss_cold | at most 1 | 0.3065 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 52.81 | - | 73.85 | deg | ss_cold | at least 45 | 7.806 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 1.011 | 1.33 | 2.756 | % | ss_cold | at most 3 | 0.244 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.004606 | 0.02132 | 0.1951 | % | ss_hot | at most 1 | 0.8049 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 125.6 | - | 1114 | MHz | ss_hot | at least 100 | 25.58 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.0005903 | - | 1.805 | % | ss_cold | at most 3 | 1.195 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.9159 | dB | ss_cold | at most 1 | 0.08405 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 52.46 | - | 73.81 | deg | ss_cold | at least 45 | 7.464 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 1.009 | 1.321 | 2.75 | % | ss_cold | at most 3 | 0.2502 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.0007578 | 0.004309 | 0.1961 | % | ss_hot | at most 1 | 0.8039 | tia_core extracted, other leaves schematic | met |
 | walk_offset | 1.848 | 1.848 | 4.389 | mV | ff_hot | at most 10 | 5.611 | tia_core extracted, other leaves schematic | met |
-| walk_oxide | 1.562 | 1.706 | 1.877 | V | ff_cold | at most 1.98 | 0.1026 | tia_core extracted, other leaves schematic | met |
+| walk_oxide | 1.558 | 1.706 | 1.878 | V | ff_cold | at most 1.98 | 0.1022 | tia_core extracted, other leaves schematic | met |
 | gain_ratio_low_supply | 0 | - | 0.871 | dB | ff_hot vdd=1.62 | at most 1 | 0.129 | tia_core extracted, other leaves schematic | met |
 | gain_drop_low_supply | 5.594 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.312 | - | 7.721 | % UI | ss_cold fs_share=1.5 step=5 | at most 5 | -2.721 | tia_core extracted, other leaves schematic | missed |
+| gain_prbs_oxide | 1.475 | - | 1.947 | V | ff_hot fs_share=1.5 step=3 | at most 1.98 | 0.03266 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.385 | - | 6.57 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | -1.57 | tia_core extracted, other leaves schematic | missed |
+| gain_prbs6_oxide | 1.494 | - | 1.958 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0.02172 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.995 | - | 1.643 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.357 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_oxide | 1.484 | - | 1.845 | V | ff_hot fs_share=0.78125 step=7 | at most 1.98 | 0.1353 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_dcd | 0.019 | - | 1.99 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.01 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_oxide | 1.477 | - | 1.762 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0.2177 | tia_core extracted, other leaves schematic | met (stretch) |
 | core_bw | 170.5 | 245.9 | 295.4 | MHz | ss_hot | at least 100 | 70.47 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of 7cb6986, 2026-12-20, alone on the 8-core machine: 1400 s wall,
-about 9,890 CPU-seconds, just under the 10,000 asked; runs of c86e672 and 9c49060, the same work, took about 10,080
-and 10,040): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
-KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (60 of 60
-items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
-doubled by spec:model_zt). Open in `signoff/pending`, none a signoff item: the gain control's canceller, clamps,
-stepped PRBS runs, settle time, top-step noise against today's, drawn shunts, model word and fault; the CID creep
-aim (stretch row cid_creep, 7.6 % at ss_cold) and the pump's tone through a real supply (pump_tone_supply).
+Verdicts of that run (`.ci/run` on a clean clone of fc2ca0a, 2026-12-20: 2064 s wall, about 11,370 CPU-seconds with
+two simulations of other work beside it, so not the clean figure the 10,000 budget asks for; README, CI):
+tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, core_bw,
+the layout fault caught); kotia.toml SIGNOFF OPEN, not signed off (68 of 70 items met, both circuit faults caught:
+the string current doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt; missed and
+pending: gain_prbs_dcd and gain_prbs6_dcd, the stepped PRBS's duty-cycle distortion at ss_cold). Open in
+`signoff/pending` besides: the gain control's canceller and clamps, -8 dBm at the top step, the lowest step's
+overload, the top-step noise against today's, drawn shunts, model word and fault; the CID creep aim (stretch row
+cid_creep, 7.6 % at ss_cold) and the pump's tone through a real supply (pump_tone_supply). The sign-off noted for
+gain_steps and gain_prbs that an operating point converged only by ngspice's transient fallback: in gain_prbs that
+is its optran, by design (the running TIA has no DC state); in gain_steps it is one trial point of the search for
+vgs at the top step at ss_hot (its log), whose effect on the search's end point was not checked.
 
 ## Before and after the simulation-cost rework
 
