@@ -982,3 +982,32 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 - Cause: the TIA had carried 2 fF of estimated wire on each shunt's gate, the fixture none; through the pass's
   on-resistance that load lets the gate follow fb less well above 100 MHz.
 - Fix: none needed for the row; the fixture now runs what the TIA runs. It is the row nearest its limit.
+
+### The canceller, reworked: the mean of out - in (on a copy, not yet in the TIA)
+- The first rework (sense the mean of out - in through 150 kOhm and 0.5 pF a side, a two-stage Miller integrator,
+  an svt PMOS source W 480 into the input through an lvt PMOS switch on g6n, a built-in offset) found one DC state
+  from every start at every corner, off 0.004 nA and 5-6.4 fF on the input, but:
+  - a single-stage OTA had left 6-9 mV of offset and 40 uA in the dark, and an lvt output device turned off only
+    within 0.1 V of vdd at ff_hot (fixed by the two-stage integrator and the svt device driven to 0.2 V);
+  - Tian's margin read 420-428 degrees at lit steps 6-7: the loop adds a turn to the unwrapped phase (now taken
+    modulo 360);
+  - 43 degrees of loop margin at ss_cold with a 0.5 MHz sense filter and a 4 uA second stage (2 MHz and 8 uA);
+  - switched on in the dark the output device sat at 20-140 uA where its gain collapses, so the walk read 5.8 %
+    and 33 mV at ss_hot (fixed by the built-in offset);
+  - thin oxide at ff_hot one node after another (2.106, 2.014, 1.997 V), then 1.9804 V on the word pin's PMOS
+    gates with wells on vdd; a 14-17 % lift of steps 6-7's lit Zt between 0.3 and 2 MHz (the second stage's lag
+    and right-half-plane zero, the sense filter, the mirror); one mismatch sample on at 15 uA in the dark.
+- The second round fixed those four: the switches' well on a node 0.1 V under vdd and the input-side NMOS switches
+  from an inverter whose high level it is (walk_oxide 1.98 V at ff_hot, the supply itself); a 30 uA second stage
+  with its zero at 1/gm2, the sense filter near 20 MHz and Cm 16.2 pF (lit Zt within +2.0 / -2.0 % of dark from
+  1 MHz up, crossover 56-103 kHz, 88 degrees); a built-in offset of 20-24 mV (every one of 12 samples off in the
+  dark, gain_ratio_mismatch 0.931 dB); a timed fast start (settles 3.5-5.7 us after enabling). Cost: 5,400 um2 more
+  of MIM, 22 uA at steps 6-7, 1.1 uA always, 50-105 uA of the mean left in the feedback, light steps settling in
+  4.8-8.9 us, 5.8-7.5 fF on the input off, the top step's noise +0.12 nA at ff_hot (25.90 nA). On the way: a fast
+  start's idle drain floated to 2.05-2.57 V at the enabling edge (a 90 nA keep-alive fixed it; at 35 nA the ss_hot
+  walk's power-up stopped with "timestep too small"); an svt mirror had no headroom at ss_cold; an lvt W 2 L 2 mirror
+  gave +28 mV of offset in a sample.
+- Not yet in the TIA: its review (design review, the canceller's departure) found a 14-19 % droop over 72 identical
+  bits at step 7 from a crossover near 60-100 kHz, which the second round keeps, and the word edges' overshoot on
+  the canceller's own logic outside the oxide list; with that, its integration (ports, benches, a CID row at step 7,
+  a lit-against-dark Zt row) and a full CI run are the next step.
