@@ -249,8 +249,9 @@ supported):
   input: up to 164-216 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
   in a preamble.
 - Not in the TIA yet (signoff/pending, with the attempts in the design notes): the DC photocurrent canceller of
-  steps 6-7 (a first cut works on a copy but peaks steps 6-7 between 0.3 and 2 MHz and stands its thin oxide at
-  the rating), so steps 6 and 7 are judged dark on the block fixture and run without it in the stepped PRBS; and the
+  steps 6-7 (a reworked cut meets the gain rows on a copy, but its loop droops 72 identical bits at step 7 by
+  14-19 % and it is not yet wired into the TIA's benches), so steps 6 and 7 are judged dark on the block fixture and
+  run without it in the stepped PRBS; and the
   overload clamps (three attempts, none both protecting at -8 dBm and costing the top step nothing).
 
 Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of a3d4bdd, every corner, tia_core
