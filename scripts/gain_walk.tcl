@@ -57,7 +57,7 @@ proc gain_walk::switches {} {
 # 2^step on the way down and 1 at the returned top step, 0 on the way up (or everywhere without the tone). Times
 # are in us.
 proc gain_walk::drive_text {} {
-    variable down_start; variable down_end; variable up; variable walk_end; variable tone; variable steps
+    variable down_start; variable up; variable tone; variable steps
     set lines [list "* the gain walk's drive, written by scripts/gain_walk.tcl from its timing table"]
     for {set k 1} {$k < $steps} {incr k} {
         set on [lindex $down_start $k]
