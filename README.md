@@ -154,16 +154,15 @@ against the 5 % aim of the stretch row) and **pump_tone_supply** (the pump's ton
 runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain control, and not
 since; `make gain-settle`, `make gain-overload` and `make overload` on this circuit.
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of fc2ca0a: exit 0, both
-verdicts as above; 2064 s wall, about 11,370 CPU-seconds (bash times: 187.9 min user and 1.6 min system), but not
-alone on the machine: two simulations of other work ran beside it for most of the run, and a run of a3d4bdd (the same
-circuit and benches, the same figures to the last digit) beside up to eight read 3641 s and about 12,970, so
-contention inflates the count and neither is the clean figure the 10,000 budget asks for; a clean run is still to
-be made. What changed the cost since 7cb6986 (9,890 CPU-seconds alone): the optran's step cap at 10 ns in every
-bench of the running TIA (about 20 % off each such run: the ratio deck at ss_hot 13.6 against 16.6 s of analysis),
-against the stepped PRBS bench's 19 runs (about 1,060 CPU-seconds by their own count) and gain_steps' tones and
-two-sided dark .ac (about 35 s a full run). The ratio bench's 155 runs remain the largest share, about 30 %. On a
-two-core machine CI would take about 85 minutes (not run).
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 31bd22b (docs only since
+fc2ca0a), alone on the machine: exit 0, both verdicts as above, the same figures to the last digit; 1267 s wall,
+about 9,250 CPU-seconds (bash times: 152.8 min user and 1.4 min system for the script and everything it ran), under
+the 10,000 asked. Runs of fc2ca0a and a3d4bdd beside other simulations read about 11,370 and 12,970: contention
+inflates the count. What changed the cost since 7cb6986 (9,890 CPU-seconds alone): the optran's step cap at 10 ns in
+every bench of the running TIA (about 20 % off each such run: the ratio deck at ss_hot 13.6 against 16.6 s of
+analysis), against the stepped PRBS bench's 19 runs (about 1,060 CPU-seconds by their own count) and gain_steps'
+tones and two-sided dark .ac (about 35 s a full run). The ratio bench's 155 runs remain the largest share, about
+30 %. On a two-core machine CI would take about 80 minutes (not run).
 
 ## Tools
 

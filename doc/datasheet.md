@@ -137,8 +137,9 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | core_bw | 170.5 | 245.9 | 295.4 | MHz | ss_hot | at least 100 | 70.47 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of fc2ca0a, 2026-12-20: 2064 s wall, about 11,370 CPU-seconds with
-two simulations of other work beside it, so not the clean figure the 10,000 budget asks for; README, CI):
+Verdicts of that run (`.ci/run` on a clean clone of fc2ca0a, 2026-12-20, beside other simulations; a clean clone of
+31bd22b, docs only since, alone on the machine gave the same figures in 1267 s and about 9,250 CPU-seconds, under the
+10,000 asked; README, CI):
 tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, core_bw,
 the layout fault caught); kotia.toml SIGNOFF OPEN, not signed off (68 of 70 items met, both circuit faults caught:
 the string current doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt; missed and
