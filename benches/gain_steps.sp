@@ -79,6 +79,8 @@ foreach step 0 1 2 3 4 5 6 7
     foreach side $sides
       alter iph dc = $side
       op
+      let n1_v = v(xcore.n1)
+      set n1 = "$&n1_v"
       alter iph ac = 1
       ac dec 50 100k 10g
       alter iph ac = 0
@@ -110,11 +112,14 @@ foreach step 0 1 2 3 4 5 6 7
     set bw_s = "$&bw"
     set peaking_s = "$&peaking"
     set tian_s = 0
-    * the state itself for Tian's probe, the tone and the cascode node
+    * the state itself for Tian's probe, the tone and the cascode node: a lit state is the last side's already,
+    * the dark one sits between its two sides
     alter iph dc = $light
-    op
-    let n1_v = v(xcore.n1)
-    set n1 = "$&n1_v"
+    if $light = 0
+      op
+      let n1_v = v(xcore.n1)
+      set n1 = "$&n1_v"
+    end
     if $full = 1
       * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
       alter vz ac = 1

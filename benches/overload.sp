@@ -3,7 +3,7 @@ KOTIA overload: PRBS7 too strong for the selected step, then back at a normal le
 .include common.spice
 .include gain_word.spice
 * step: the gain step; light, back: the strong PRBS's and the recovery's peak currents (the top step's defaults:
-* -8 dBm, 230 uA p-p, then its 10 uA full scale); each step s is run at 2 x its full scale with --at
+* -8 dBm, 230 uA p-p, then its 10 uA full scale); step s at 2 x its full scale is an --at run (not yet made)
 .param step=0 light=230e-6 back=10e-6
 xword g1n g2n g3n g4n g5n g6n g7n gain_word step={step}
 .param vdd=1.8
