@@ -10,11 +10,11 @@ xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out fb outd fbd vota vgfb 0 vdd vdd vdd vdd vdd vdd kotia_wired
 * Tracking loop first: 20 mV in 1 ns at 2 us, against a crossover of 0.1-1.5 MHz (the OTA's input stays within
 * about 15 mV); the TIA steps move the units' gate through fb_gate's dividers, so they come after its window.
-* TIA loops: 5 mV in 50 ps at 16 us (main) and 16.25 us (dummy), against a closed-loop bandwidth of 150-250 MHz;
+* TIA loops: 5 mV in 50 ps at 16 us (main) and 16.4 us (dummy), against a closed-loop bandwidth of 150-250 MHz;
 * their breakpoint grid is set in .control.
 vs_track vgfb vota pwl(0 0 2u 0 2.001u 20m)
 vs_tia fb out pwl(0 0 16u 0 16.00005u 5m)
-vs_dummy fbd outd pwl(0 0 16.25u 0 16.25005u 5m)
+vs_dummy fbd outd pwl(0 0 16.4u 0 16.40005u 5m)
 .control
 save v(out) v(outd) v(vota) v(xdut.xpump.clka)
 * Breakpoints every 100 ps for 20 ns after each TIA edge hold the time step under the 1-3 ns hump; with only the
@@ -23,7 +23,7 @@ save v(out) v(outd) v(vota) v(xdut.xpump.clka)
 * most 0.41 points (the dummy's, whose output carries the pump's ripple; runs build/runs/w_loop_steps_*).
 let starts = vector(2)
 let starts[0] = 16u
-let starts[1] = 16.25u
+let starts[1] = 16.4u
 let i = 0
 foreach loop tia dummy
   let t0 = starts[i]
@@ -50,16 +50,16 @@ end
 * about every 2 us (with the passes at L 2: 2.2, 0.89 and 0.17 %/us at 12, 14 and 28 us, the track overshoot 0 and
 * the dummy's 3.85 then 1.59 %; lead's runs lsf14, lsf28; this length's run: lsf16)
 optran 0 0 0 10n 16u 0
-tran 1n 16.45u 0 5n
+tran 1n 16.8u 0 5n
 * The pump's clock period: the averages below run over whole periods of it.
 meas tran clk_ten trig v(xdut.xpump.clka) val=0.8 rise=2 targ v(xdut.xpump.clka) val=0.8 rise=12
 let tp = clk_ten/10
 let pump_mhz = 1e-6/tp
 echo "pump_mhz = $&pump_mhz"
 * TIA loops. Settled level: a line (mean and trend, for the slow tail of Mfb's gate and of the tracking loop)
-* fitted from 30 ns to about 180 ns after the step, over whole pump periods where one fits: a period is 120-220
-* ns, so the window is one period or, where that is longer, 150 ns as it is (the line takes the ripple's slope; the
-* residual, floor_pct, is under 0.01 % of the step at out and 0.35-1.0 % at outd); overshoot: the largest
+* fitted from 30 ns after the step over the whole pump periods in 150 ns, and one period where it is longer: a
+* period is 250-320 ns, and a window of part of one would take the ripple's slope as the loop's (at outd the ripple
+* is 0.4-1 % of the step; with a 150 ns window at ss_hot the dummy's 1.5 % overshoot read 0); overshoot: the largest
 * excursion past that line in the first 30 ns, as a share of the settled change; settling: the last time outside
 * 2 % of it.
 let i = 0
@@ -73,7 +73,7 @@ foreach loop tia dummy
   let pre = t0 - 100n
   meas tran base avg x from=$&pre to=$&t0
   let fit_from = t0 + 30n
-  let fit_to = fit_from + 150n
+  let fit_to = fit_from + tp
   if tp < 150n
     let fit_to = fit_from + tp*floor(150n/tp)
   end

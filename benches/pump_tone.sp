@@ -10,7 +10,8 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) v(vdd) v(xdut.xtop.xpump.r0) v(xdut.xtop.vpump) v(xdut.vgfb) v(xdut.xtop.vgs) v(xdut.xtop.vgb)
 + v(xdut.xtop.vgu)
-* Four whole pump periods, started on the ring's second rising edge after 0.2 us of the running transient
+* Four whole pump periods, started on the ring's second rising edge after 0.2 us of the running transient; 3 us of it
+* holds 0.2 us and the six rises at the slowest corner (3.2 MHz at ss_hot)
 set periods = 4
 set rise_end = 6
 foreach light 0 5e-6
@@ -29,7 +30,7 @@ foreach light 0 5e-6
     set settle = 16u
   end
   optran 0 0 0 10n $settle 0
-  tran 1n 1.6u 0 2n
+  tran 1n 3u 0 2n
   unlet vdd_avg t_start t_end
   meas tran vdd_avg avg v(vdd) from=0 to=0.2u
   let vmid = vdd_avg/2

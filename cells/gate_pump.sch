@@ -1,5 +1,5 @@
 v {xschem version=3.4.7 file_version=1.2
-* gate_pump: current-starved ring oscillator (4.6-8.3 MHz) and cross-coupled MIM voltage doubler, clamped;
+* gate_pump: current-starved ring oscillator (3.2-4.0 MHz) and cross-coupled MIM voltage doubler, clamped;
 * vpump (2.69-3.25 V) supplies track_ota and gate_buf, ibn sinks the 10 uA bias from bias_gen; park high stops the pump.
 }
 G {}
@@ -81,7 +81,8 @@ N 440 -270 440 -250 {lab=vss}
 C {lab_pin.sym} 440 -250 0 1 {name=l11 sig_type=std_logic lab=vss}
 T {Three-stage current-starved ring r0 -> r1 -> r2 -> r0. C10 ties r0 to vdd, C11 and C12 load r1, r2 alike:
 with every node at 0 and vdd up, r0 starts high and the rest low, so the ring never sits at its trip point.
-C10-C12 about 80 fF: 4.6-8.3 MHz over the corners (6.9 at tt), few edges for the simulator's time step} 760 -640 0 0 0.3 0.3 {}
+C10-C12 about 160 fF: 3.2-4.0 MHz over the corners (3.6 at tt): each edge costs the simulator small time steps,
+so half the earlier clock took a third off a settling run (with C1, C2 doubled to keep the doubler as stiff)} 760 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 760 -480 0 0 {name=M10
 L=1
 W=5
@@ -163,7 +164,7 @@ N 780 -120 800 -120 {lab=vss}
 C {lab_pin.sym} 800 -120 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 780 -90 780 -70 {lab=vss}
 C {lab_pin.sym} 780 -70 0 1 {name=l24 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 870 100 0 0 {name=C10 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 870 100 0 0 {name=C10 model=cap_mim_m3_1 W=8.9 L=8.9 MF=1 spiceprefix=X}
 N 870 70 870 50 {lab=vdd}
 C {lab_pin.sym} 870 50 0 1 {name=l25 sig_type=std_logic lab=vdd}
 N 870 130 870 150 {lab=r0}
@@ -249,7 +250,7 @@ N 1020 -120 1040 -120 {lab=vss}
 C {lab_pin.sym} 1040 -120 0 1 {name=l38 sig_type=std_logic lab=vss}
 N 1020 -90 1020 -70 {lab=vss}
 C {lab_pin.sym} 1020 -70 0 1 {name=l39 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 100 0 0 {name=C11 model=cap_mim_m3_1 W=6.3 L=6.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1110 100 0 0 {name=C11 model=cap_mim_m3_1 W=8.9 L=8.9 MF=1 spiceprefix=X}
 N 1110 70 1110 50 {lab=r1}
 C {lab_pin.sym} 1110 50 0 1 {name=l40 sig_type=std_logic lab=r1}
 N 1110 130 1110 150 {lab=vss}
@@ -335,7 +336,7 @@ N 1260 -120 1280 -120 {lab=vss}
 C {lab_pin.sym} 1280 -120 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 1260 -90 1260 -70 {lab=vss}
 C {lab_pin.sym} 1260 -70 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 100 0 0 {name=C12 model=cap_mim_m3_1 W=6.3 L=6.28 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1350 100 0 0 {name=C12 model=cap_mim_m3_1 W=8.9 L=8.9 MF=1 spiceprefix=X}
 N 1350 70 1350 50 {lab=r2}
 C {lab_pin.sym} 1350 50 0 1 {name=l55 sig_type=std_logic lab=r2}
 N 1350 130 1350 150 {lab=vss}
@@ -697,7 +698,7 @@ N 3300 -330 3300 -310 {lab=vss}
 C {lab_pin.sym} 3300 -310 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {Cross-coupled doubler: fa, fb swing vdd .. 2 vdd; PMOS wells at vpump;
 MIM top plates (c0) on the pumped nodes, bottom plates on the drivers.
-C1, C2 4 pF each: 1/(2 f C) about 20 kOhm at 6 MHz, so vpump's one-period mean is within 10 mV of its end 2.6 us
+C1, C2 8 pF each: 1/(2 f C) about 17 kOhm at 3.6 MHz, so vpump's one-period mean is within 10 mV of its end 2.6 us
 after power-up at tt, 3.7 us at ss_hot, where the OTA draws its tail twice until it has slewed vgfb} 3500 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -480 0 0 {name=M40
 L=0.5
@@ -740,7 +741,7 @@ N 3520 -360 3540 -360 {lab=vss}
 C {lab_pin.sym} 3540 -360 0 1 {name=l118 sig_type=std_logic lab=vss}
 N 3520 -330 3520 -310 {lab=vdd}
 C {lab_pin.sym} 3520 -310 0 1 {name=l119 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 -420 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 -420 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=8 spiceprefix=X}
 N 3720 -450 3720 -470 {lab=fa}
 C {lab_pin.sym} 3720 -470 0 1 {name=l120 sig_type=std_logic lab=fa}
 N 3720 -390 3720 -370 {lab=clka}
@@ -786,7 +787,7 @@ N 3960 -360 3980 -360 {lab=vss}
 C {lab_pin.sym} 3980 -360 0 1 {name=l127 sig_type=std_logic lab=vss}
 N 3960 -330 3960 -310 {lab=vdd}
 C {lab_pin.sym} 3960 -310 0 1 {name=l128 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 -420 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 -420 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=8 spiceprefix=X}
 N 4160 -450 4160 -470 {lab=fb}
 C {lab_pin.sym} 4160 -470 0 1 {name=l129 sig_type=std_logic lab=fb}
 N 4160 -390 4160 -370 {lab=clkb}
@@ -824,9 +825,9 @@ C {lab_pin.sym} 4940 -480 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5160 -420 0 0 {name=Cfl model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} 5160 -450 0 1 {name=l140 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 5160 -390 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {Rf, Cfl: 20 kOhm and 2 pF, 4 MHz: Rf drops 0.1 V of the OTA's and gate_buf's 5.5 uA. vpump keeps 10-23 mV p-p of
-the doubler's 9-17 MHz ripple; fb_gate's bootstrap keeps it off Mfb's gate (3-60 uV at vgb), and the output tone
-stays under 3 uV (twice the reservoir and filter halve the ripple and leave the tone as it is).
+T {Rf, Cfl: 20 kOhm and 2 pF, 4 MHz: Rf drops 0.1 V of the OTA's and gate_buf's 5.5 uA. vpump keeps 25-53 mV p-p of
+the doubler's 6-8 MHz ripple; fb_gate's bootstrap keeps it off Mfb's gate (25-65 uV at vgb), and the output tone
+stays under 7 uV (at the earlier 4.6-8.3 MHz clock twice the reservoir and filter halved the ripple and left the tone as it was).
 In a linearised bench they keep the frozen ring's edge out of the tracking loop} 4900 -300 0 0 0.2 0.2 {}
 T {Clamp} 5360 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 -420 0 0 {name=Mclamp

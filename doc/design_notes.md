@@ -1011,3 +1011,24 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   bits at step 7 from a crossover near 60-100 kHz, which the second round keeps, and the word edges' overshoot on
   the canceller's own logic outside the oxide list; with that, its integration (ports, benches, a CID row at step 7,
   a lit-against-dark Zt row) and a full CI run are the next step.
+
+## The pump's clock set the settling runs' cost (simulation cost, second round)
+- Symptom: the ratio bench, 155 runs and about a quarter of the sign-off's CPU time, took 16,156 Newton iterations
+  at tt, with 785 rejected time points against 367 accepted in its 1.25 us tone window; a probe copy with the pump
+  parked from power-up (no valid state, only a count) took 3,922.
+- Cause: each of the pump's edges costs the simulator small and rejected steps, and the settling transients (8-16
+  us) span 40-130 pump periods. Gear integration in place of the trapezoidal rule took 39,915 (dropped).
+- Fix: the ring's capacitors from 6.3 x 6.3 to 8.9 x 8.9 um, so the clock runs at 3.2-4.0 MHz (4.6-8.3 before),
+  and the flying capacitors doubled to 8 pF each so the doubler is as stiff (MIM +3,990 um2). At tt the ratio deck
+  takes 9,942 iterations; at ss_hot 9,386 against 13,797, err_pct 0.724 against 0.716 %, vpump 2.778 against 2.772
+  V. The pump's tone rose to 3.2-6.9 uV (ss_hot, tt, ff_cold, dark; 2.3-3.0 before) and vpump's ripple to 25-53 mV
+  p-p; startup at ss_cold 2.32 % (2.28), oxide_bias_leg at ff_hot 1.155 V (1.154), the ac bench at ss_hot within
+  0.03 % (runs r3_*, pt3_*, st3_ssc, pu3_ffh, ac3_ssh, sb3b_ssc in a copy of the project).
+- Met on the way: the loop steps' fit window was 150 ns where a pump period is longer, so at the slower clock it took
+  the ripple's slope as the loop's and read the dummy's overshoot at ss_hot as 0 (1.5 % before); the window is now
+  one whole period (the dummy's step moved from 16.25 to 16.4 us to leave room; 0.73 % at ss_hot, run ls4_ssh). The
+  pump-tone bench's window grew from 1.6 to 3 us to hold six of the slower rises.
+- Tried and dropped: a quarter of the clock (12.6 um ring capacitors, flying capacitors doubled) halved the ratio
+  deck's iterations (7,780 at tt), but the pump's tone at ff_cold read 24 uV dark (19.7 with the reservoir doubled)
+  against its 20 uV aim, vpump stood 40 mV lower at ss_hot and startup read 3.27 % at ss_cold (runs r4_*, pt4_*,
+  pt5_ffc, st5_ssc).
