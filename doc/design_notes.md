@@ -901,11 +901,27 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 - Symptom: PRBS7 at 1.5 x full scale at ss_cold read DCD 7.44 % UI at step 4 and 7.72 % at step 5 (6.57 % at step 6)
   against 5; steps 1-3 there 3.9-4.3 %, every step at ff_hot under 1.4 %. The ones' falling edge comes about 1 ns
   late, and each one dips and recovers over about 20 ns (runs gp4_ssc_o12_c100, gp5_ssc_o12_c100, gp6_ssc).
-- Likely cause (diagnostic runs diag3b_ssc, diag4b_ssc; not yet confirmed by a change): out_stage's p-side tail
-  falls to 43 mV of Vsd on the ones at step 4, against 67 mV at step 3 (0.18 and 0.24 V dark): from step 4 the
-  raised load lifts the input 66 mV, and 1.5 x puts 0.44 V across the feedback, so out reaches 1.21 V on 1.62 V.
-  Ruled out: the shunts' overdrive (dark Vgs 1.046 and 1.044 V at steps 3 and 4) and the load's gate line (6 mV).
-- Not fixed: the canceller takes the light's mean off the feedback; or more headroom in out_stage's tail.
+- Cause (diagnostic runs diag3b_ssc, diag4b_ssc; confirmed by changes on a copy, step 4 at ss_cold): out_stage's
+  p-side tail falls to 43 mV of Vsd on the ones at step 4, against 67 mV at step 3 (0.18 and 0.24 V dark): from step
+  4 the raised load lifts the input 66 mV, and 1.5 x puts 0.44 V across the feedback, so out reaches 1.21 V on 1.62
+  V, the p-side pair device nearly cuts off, its tail's current collapses and the output clips flat, which moves the
+  crossings. out_stage alone on a supply 0.05, 0.10 and 0.20 V higher read DCD 5.39, 4.07 and 3.16 % against 7.44
+  (runs vout005_, vout01_, vout02_gp4_ssc); holding the tails' shared gate line still with 200 pF took only 0.7
+  points off (d1cap_gp4_ssc), a bias line a tail 0.14 (d2split_gp4_ssc). Ruled out before: the shunts' overdrive
+  (dark Vgs 1.046 and 1.044 V at steps 3 and 4) and the load's gate line (6 mV).
+- Fix: out_stage's pair MPP, MPN from L 0.5 to 0.3 (W 90, nf 20): the short channel's lower |Vt| gives the tails 0.20
+  V over Vdsat at ss_cold in the dark (0.13 before), and the drain keeps 0.55 V in saturation at ff_hot; RS from 1.10
+  to 1.21 kOhm so that R_s + 2/gm stays at 1.93 kOhm (1.96) and the stage as linear; RLP, RLN 8.66 to 8.70 um to
+  re-centre the gain. DCD at ss_cold, 1.5 x: step 4 3.47 %, step 5 3.26, step 6 2.70, steps 1-3 1.9-2.2 (a helper's
+  runs fix_gp*_ssc); ff_hot 0.20-0.96. The cost: out_stage's noise at ss_hot 194.8 uV (190.8; row 200), the top
+  step's 0.07 nA more (25.85 nA at ff_hot), the large-signal ratio at ss_cold 0.980 (0.990), lit Zt at ss_cold 1.8 %
+  lower; stage gain 0.994-1.006 over the corners (fix_og_*), no devices added (prbs at tt: 76,512 iterations against
+  77,440).
+- Tried and dropped: an lvt pair (DCD 2.62 %) left the saturation at ff_hot (gain 0.64), and with its n-well on vdd
+  the gain spanned 0.81-0.90 and its noise 209 uV at ss_hot (lvt_og_*, e3_og_*); an L 0.15 svt pair (W 27): gain
+  0.70-0.84, 207-209 uV (v1_og_*); L 0.25 at W 135 with R_s unchanged cut the low side off sooner (large-signal
+  ratio 0.963 at ss_cold), and with R_s raised read DCD 2.56 / 2.33 % at steps 4 / 5 but 196.4 uV of noise; L 0.35
+  left step 4 at 4.48 % (va2_*, vc_*, ve_*).
 
 ### The lowest step's overload
 - Symptom: step 7 takes 1 mA p-p at every corner (0 errors, DCD 1.0-1.6 %); at 1.5, 2 and 3 mA the output is
