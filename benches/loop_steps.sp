@@ -10,11 +10,12 @@ xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out fb outd fbd vota vgfb 0 vdd vdd vdd vdd vdd vdd kotia_wired
 * Tracking loop first: 20 mV in 1 ns at 2 us, against a crossover of 0.1-1.5 MHz (the OTA's input stays within
 * about 15 mV); the TIA steps move the units' gate through fb_gate's dividers, so they come after its window.
-* TIA loops: 5 mV in 50 ps at 16 us (main) and 16.4 us (dummy), against a closed-loop bandwidth of 150-250 MHz;
-* their breakpoint grid is set in .control.
+* TIA loops: 5 mV in 50 ps at 16 us (main) and 10 mV at 16.6 us (dummy), against a closed-loop bandwidth of
+* 150-250 MHz; their breakpoint grid is set in .control. The dummy's output carries the pump's ripple, up to 0.14 mV
+* p-p at ff, 105 C, 1.62 V: a 5 mV step read a floor of 2.8 % of itself there, over the 2 % that reads as failed.
 vs_track vgfb vota pwl(0 0 2u 0 2.001u 20m)
 vs_tia fb out pwl(0 0 16u 0 16.00005u 5m)
-vs_dummy fbd outd pwl(0 0 16.4u 0 16.40005u 5m)
+vs_dummy fbd outd pwl(0 0 16.6u 0 16.60005u 10m)
 .control
 save v(out) v(outd) v(vota) v(xdut.xpump.clka)
 * Breakpoints every 100 ps for 20 ns after each TIA edge hold the time step under the 1-3 ns hump; with only the
@@ -23,7 +24,10 @@ save v(out) v(outd) v(vota) v(xdut.xpump.clka)
 * most 0.41 points (the dummy's, whose output carries the pump's ripple; runs build/runs/w_loop_steps_*).
 let starts = vector(2)
 let starts[0] = 16u
-let starts[1] = 16.4u
+let starts[1] = 16.6u
+let steps = vector(2)
+let steps[0] = 5m
+let steps[1] = 10m
 let i = 0
 foreach loop tia dummy
   let t0 = starts[i]
@@ -34,11 +38,11 @@ foreach loop tia dummy
   let pts[2] = t0
   let pts[3] = 0
   let pts[4] = t0 + 50p
-  let pts[5] = 5m
+  let pts[5] = steps[i]
   let k = 1
   while k <= npts
     let pts[4 + 2*k] = t0 + 50p + k*100p
-    let pts[5 + 2*k] = 5m
+    let pts[5 + 2*k] = steps[i]
     let k = k + 1
   end
   alter @vs_{$loop}[pwl] = pts
@@ -50,7 +54,7 @@ end
 * about every 2 us (with the passes at L 2: 2.2, 0.89 and 0.17 %/us at 12, 14 and 28 us, the track overshoot 0 and
 * the dummy's 3.85 then 1.59 %; lead's runs lsf14, lsf28; this length's run: lsf16)
 optran 0 0 0 10n 16u 0
-tran 1n 16.8u 0 5n
+tran 1n 17.1u 0 5n
 * The pump's clock period: the averages below run over whole periods of it.
 meas tran clk_ten trig v(xdut.xpump.clka) val=0.8 rise=2 targ v(xdut.xpump.clka) val=0.8 rise=12
 let tp = clk_ten/10
@@ -58,8 +62,8 @@ let pump_mhz = 1e-6/tp
 echo "pump_mhz = $&pump_mhz"
 * TIA loops. Settled level: a line (mean and trend, for the slow tail of Mfb's gate and of the tracking loop)
 * fitted from 30 ns after the step over the whole pump periods in 150 ns, and one period where it is longer: a
-* period is 250-320 ns, and a window of part of one would take the ripple's slope as the loop's (at outd the ripple
-* is 0.4-1 % of the step; with a 150 ns window at ss_hot the dummy's 1.5 % overshoot read 0); overshoot: the largest
+* period is 200-420 ns, and a window of part of one would take the ripple's slope as the loop's (at outd the ripple
+* is up to 1.4 % of the dummy's step; with a 150 ns window at ss_hot its 1.5 % overshoot read 0); overshoot: the largest
 * excursion past that line in the first 30 ns, as a share of the settled change; settling: the last time outside
 * 2 % of it.
 let i = 0
@@ -117,7 +121,7 @@ foreach loop tia dummy
   else
     let peak_ns = 0
   end
-  let gain = span/5m
+  let gain = span/steps[i]
   let tail_pct_us = 100*abs(slope)*1u/span
   * a loop that has not settled by the fit window, or barely answers, reads as failed
   let settled = (settle_ns lt 30)*(floor_pct le 2)*(gain gt 0.5)

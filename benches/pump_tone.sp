@@ -11,7 +11,7 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 save v(outp) v(outn) v(vdd) v(xdut.xtop.xpump.r0) v(xdut.xtop.vpump) v(xdut.vgfb) v(xdut.xtop.vgs) v(xdut.xtop.vgb)
 + v(xdut.xtop.vgu)
 * Four whole pump periods, started on the ring's second rising edge after 0.2 us of the running transient; 3 us of it
-* holds 0.2 us and the six rises at the slowest corner (3.2 MHz at ss_hot)
+* holds 0.2 us and the six rises at the slowest corner (2.4 MHz at ss_cold)
 set periods = 4
 set rise_end = 6
 foreach light 0 5e-6

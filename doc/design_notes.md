@@ -1034,16 +1034,23 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   parked from power-up (no valid state, only a count) took 3,922.
 - Cause: each of the pump's edges costs the simulator small and rejected steps, and the settling transients (8-16
   us) span 40-130 pump periods. Gear integration in place of the trapezoidal rule took 39,915 (dropped).
-- Fix: the ring's capacitors from 6.3 x 6.3 to 8.9 x 8.9 um, so the clock runs at 3.2-4.0 MHz (4.6-8.3 before),
-  and the flying capacitors doubled to 8 pF each so the doubler is as stiff (MIM +3,990 um2). At tt the ratio deck
-  takes 9,942 iterations; at ss_hot 9,386 against 13,797, err_pct 0.724 against 0.716 %, vpump 2.778 against 2.772
-  V. The pump's tone rose to 3.2-6.9 uV (ss_hot, tt, ff_cold, dark; 2.3-3.0 before) and vpump's ripple to 25-53 mV
-  p-p; startup at ss_cold 2.32 % (2.28), oxide_bias_leg at ff_hot 1.155 V (1.154), the ac bench at ss_hot within
-  0.03 % (runs r3_*, pt3_*, st3_ssc, pu3_ffh, ac3_ssh, sb3b_ssc in a copy of the project).
-- Met on the way: the loop steps' fit window was 150 ns where a pump period is longer, so at the slower clock it took
-  the ripple's slope as the loop's and read the dummy's overshoot at ss_hot as 0 (1.5 % before); the window is now
-  one whole period (the dummy's step moved from 16.25 to 16.4 us to leave room; 0.73 % at ss_hot, run ls4_ssh). The
-  pump-tone bench's window grew from 1.6 to 3 us to hold six of the slower rises.
+- Fix: the ring's capacitors from 6.3 x 6.3 to 8.9 x 8.9 um, so the clock runs at 2.4-4.3 MHz over the corners
+  (4.6-8.3 before; 4.9 at ff, 105 C, 1.62 V), the flying capacitors doubled to 8 pF each so the doubler is as stiff,
+  and the reservoir doubled to 2 pF (MIM +4,960 um2). With the reservoir at 1 pF: the ratio deck at tt took 9,942
+  iterations; at ss_hot 9,386 against 13,797, err_pct 0.724 against 0.716 %, vpump 2.778 against 2.772 V; the pump's
+  tone 3.2-6.9 uV (ss_hot, tt, ff_cold, dark; 2.3-3.0 before), vpump's ripple 25-53 mV p-p; startup at ss_cold 2.32
+  % (2.28), oxide_bias_leg at ff_hot 1.155 V (1.154), the ac bench at ss_hot within 0.03 % (runs r3_*, pt3_*,
+  st3_ssc, pu3_ffh, ac3_ssh, sb3b_ssc in a copy of the project).
+- Met on the way, in the CI sign-off run of 8ae81a3 (reservoir at 1 pF), which failed three loop-step rows:
+  - the loop steps' fit window was 150 ns where a pump period is longer: it took the ripple's slope as the loop's
+    and read the dummy's overshoot at ss_hot as 0 (1.5 % before); the window is now one whole period, up to 420 ns
+    at ss_cold, so the dummy's step moved from 16.25 to 16.6 us (at 16.4 the TIA's window at ss_cold reached it:
+    "did not settle", floor 2.07 %);
+  - the dummy's output carries more of the pump's ripple at the lower clock (the path from vgu is a low-pass): at
+    ff_hot and at ff, 105 C, 1.62 V its floor read 2.02 and 4.02 % of the 5 mV step, over the 2 % that reads as
+    not settled. The reservoir at 2 pF took them to 1.33 and 2.79 % (run ls5_ffh), and the dummy's step at 10 mV
+    to 0.66 and 1.39 %, its gain 0.978 as at 5 mV (run ls6_ffh; ss_cold 0.39 %, ls6_ssc).
+  - the pump-tone bench's window grew from 1.6 to 3 us to hold six of the slower rises.
 - Tried and dropped: a quarter of the clock (12.6 um ring capacitors, flying capacitors doubled) halved the ratio
   deck's iterations (7,780 at tt), but the pump's tone at ff_cold read 24 uV dark (19.7 with the reservoir doubled)
   against its 20 uV aim, vpump stood 40 mV lower at ss_hot and startup read 3.27 % at ss_cold (runs r4_*, pt4_*,
