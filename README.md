@@ -38,7 +38,7 @@ PRBS runs are not built yet (`signoff/pending`).
               |              the 8 replica units from stop; rbot sinks I_s + Iref
               |   track_ota: 5T OTA on vpump, native pair degenerated 100 kOhm a side, inp = stop, inn = rtop,
               |              out = vgfb (into gate_buf)
-              |   gate_pump: current-starved ring (4.6-8.3 MHz) + cross-coupled MIM doubler, RC filter and a
+              |   gate_pump: current-starved ring (2.4-4.3 MHz) + cross-coupled MIM doubler, RC filter and a
               |              clamp at vdd + Vsg -> vpump (2.8-3.4 V); park input (test only, tied low in kotia)
               |              stops the ring for linearised benches
               |   bias_gen:  ibias pin (20 uA through 1 MOhm || 1 pF) -> every block's bias

@@ -452,7 +452,7 @@ dragged below ground; design notes); the startup bench's 10 us ramp, with light 
 
 gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
 cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8). The clock is
-the pump's tone: its fundamental and harmonics, 4.6-8.3 MHz, inside the data's band. pump_tone bench, CI sign-off
+the pump's tone: its fundamental and harmonics, 2.4-4.3 MHz, inside the data's band. pump_tone bench, CI sign-off
 run (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
 trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
 
@@ -655,7 +655,7 @@ eye is `make eye15`.
 - I_s is 1.9 % under Iref, so that Mfb lands on Rref/8 against the string's square-law departure.
 - The pump's bias has a PMOS diode of its own in bias_gen, its raw output a 0.1-0.3 uA bleeder, and the
   OTA's rail an RC filter (20 kOhm, 2 pF) from it and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8), which keeps the
-  stiff doubler's rail from following 2 vdd up at the fast corners. The ring runs at 4.6-8.3 MHz, not tens of MHz,
+  stiff doubler's rail from following 2 vdd up at the fast corners. The ring runs at 2.4-4.3 MHz, not tens of MHz,
   so that it does not set the simulator's step (design notes). The OTA's tail is 3 uA, not 1.5 uA, for the hot
   corners' settling; a larger tail loads the pump and did not shorten the power-up (design notes).
 - The ratio bench reads Mfb's resistance from the in-phase part of a 0.5 uA, 2 MHz tone, not from DC steps:
