@@ -1055,3 +1055,37 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   deck's iterations (7,780 at tt), but the pump's tone at ff_cold read 24 uV dark (19.7 with the reservoir doubled)
   against its 20 uV aim, vpump stood 40 mV lower at ss_hot and startup read 3.27 % at ss_cold (runs r4_*, pt4_*,
   pt5_ffc, st5_ssc).
+
+## The canceller, third round: into the TIA
+The second round's cut (the mean of out - in; notes above) was wired into the TIA and every caller of gain_ctrl
+(ports din and ibias, an ammeter for M1 in the fixture's core ground), and reworked for the review's findings E3
+(droop over 72 identical bits) and F3 (thin oxide on the word's edges). Runs named are a helper's `signoff sim` runs
+on a copy of the project; most ran on intermediate netlists of this round (the last three fixes below came after
+them), which the datasheet's figures say.
+- E3: the first stage on a 0.25 uA tail with 1.2 MOhm of degeneration (Gm1 about 0.7 uS, from about 5 uS), Cm
+  still 16.2 pF, no MIM added: the slow loop crosses over at 7.2-8.9 kHz (tt, ss_cold, ff_hot; 74-84 kHz before),
+  88 degrees; lit Zt within 1.7 % of dark from 1 MHz up (gc4_tt, gc2_*). Over 72 identical bits at step 7 its current
+  moves 0.01-0.14 % of the p-p (cid9). The 90 nA keep-alive now runs only while it is off: its idle gm of 1.3 uS would
+  have outweighed Gm1.
+- F3: everything on g6 and g6n but the input-side switches on 5 V devices, the dummy's held-off copy with both ends on
+  din, and the canceller's devices on the oxide list whole (72 devices checked, 38 before). The review's word-edge
+  case (step 5, 320 uA, g6n and g7n stepped, ff_cold and ff_hot) reads 1.950 V (2.009 before; run f3c).
+- Power-up at steps 6-7 never ran the fast start: 40 us in at step 7 the canceller was still 1.86 mA off (gc1_tt),
+  since its timing capacitor went to vss and the slow loop slewed 16.2 pF on 0.25 uA. The capacitor now goes to vdd,
+  so the fast start also runs at power-up (within 0.1 uA of its end by 40 us, gc3_tt).
+- The fast start hands over off the slow loop's balance: its pair's offset is not the main pair's, most at ff_hot.
+  At a fast-start ratio of 1.3 power-up handed over within 0.5 % (pwr2_tt) but enabling took 32.6 us (gc2_tt); at 1.5
+  enabling comes within 2 % in 4.5 us at ss_cold, 15.8 at tt and 45.8 at ff_hot, and power-up hands over about 10 %
+  short (pwr3_tt). Not fixed (1.5 kept): the stepped PRBS and CID runs, 12 us after power-up, judge a canceller about
+  10 % short of its end. A light step with the fast start done takes 55-61 us up (1.5 x the mean at step 7), and down
+  it slews (0.25 uA into Cm).
+- Gating the keep-alive left the fast start's nodes floating: fda reached 1.995 V in the step 6 PRBS at ff_hot (gp6),
+  with a cascode on MFA 2.013 V in the walk (gw1_ff_hot) and 2.065 V in the word-edge case (f3). A 5 V cascode MFC,
+  two 12 nA sinks (three L 20 devices in series each; they moved the built-in offset 0.4 mV) and MFS on a 5 V device
+  (its gate stood at vdd while off: 1.982 V in the ff_hot walk, gw2_ff_hot) took the walk's oxide to 1.931 V
+  (gw3_ff_hot).
+- The bench faults met: gain_steps read M1's current after the .ac (now before it); gain_prbs started the light from
+  dark 50 ns before the pattern, which a 10 kHz loop cannot follow in one period: at steps 6-7 the mean is now on
+  from power-up, as under steady light.
+- Cost: the ratio deck at tt takes the same iterations with the canceller (14,020 against 16,156 on a copy with the
+  earlier pump) and about 11 % more device-load time per iteration (cost_ratio_with / _without).
