@@ -101,6 +101,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 950 0 0 {name=CVBP model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 1100 920 0 1 {name=l904 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1100 980 0 1 {name=l905 sig_type=std_logic lab=vbp}
 T {CVBP: 5 pF MIM to vdd (M3's source) as three 28.9 um units (the generator's largest is 30 um), so the filter holds Vsg, not the gate, against supply ripple} 1140 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1020 0 0 {name=CVCAS model=cap_mim_m3_1 W=28.87 L=28.87 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 990 0 1 {name=l914 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1600 1050 0 1 {name=l915 sig_type=std_logic lab=vss}
+T {CVCAS: 1.7 pF MIM to vss (M1's source), one 28.9 um unit: with the diode's 17.5 kOhm a 5 MHz low-pass on
+the cascode line, whose noise (MPCAS, the pref mirror, RCAS) was 43-52 % of the top step's input noise power} 1640 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1020 0 0 {name=MNPPUMP L=4 W=24 nf=4 mult=1 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.01208 nrs=0.01208 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 990 0 1 {name=l906 lab=pref_pump}
 C {lab_pin.sym} 180 1020 0 0 {name=l907 lab=ibias}

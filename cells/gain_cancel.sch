@@ -296,43 +296,23 @@ C {lab_pin.sym} 6420 770 0 1 {name=l194 sig_type=std_logic lab=fk}
 C {lab_pin.sym} 6380 800 0 0 {name=l195 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 6420 830 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6420 800 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=MFXA L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 0 0 0 {name=MFXA L=12 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7220 -30 0 1 {name=l214 sig_type=std_logic lab=fx}
 C {lab_pin.sym} 7180 0 0 0 {name=l215 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 7220 30 0 1 {name=l216 sig_type=std_logic lab=fx1}
+C {lab_pin.sym} 7220 30 0 1 {name=l216 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7220 0 0 1 {name=l217 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 200 0 0 {name=MFXB L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 170 0 1 {name=l218 sig_type=std_logic lab=fx1}
-C {lab_pin.sym} 7180 200 0 0 {name=l219 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 7220 230 0 1 {name=l220 sig_type=std_logic lab=fx2}
-C {lab_pin.sym} 7220 200 0 1 {name=l221 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 400 0 0 {name=MFXC L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 370 0 1 {name=l222 sig_type=std_logic lab=fx2}
-C {lab_pin.sym} 7180 400 0 0 {name=l223 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 7220 430 0 1 {name=l224 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 7220 400 0 1 {name=l225 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 600 0 0 {name=MFOA L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 600 0 0 {name=MFOA L=12 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 7220 570 0 1 {name=l226 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 7180 600 0 0 {name=l227 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 7220 630 0 1 {name=l228 sig_type=std_logic lab=fo1}
+C {lab_pin.sym} 7220 630 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7220 600 0 1 {name=l229 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 800 0 0 {name=MFOB L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 770 0 1 {name=l230 sig_type=std_logic lab=fo1}
-C {lab_pin.sym} 7180 800 0 0 {name=l231 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 7220 830 0 1 {name=l232 sig_type=std_logic lab=fo2}
-C {lab_pin.sym} 7220 800 0 1 {name=l233 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 7200 1000 0 0 {name=MFOC L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 7220 970 0 1 {name=l234 sig_type=std_logic lab=fo2}
-C {lab_pin.sym} 7180 1000 0 0 {name=l235 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 7220 1030 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 7220 1000 0 1 {name=l237 sig_type=std_logic lab=vss}
-T {MFXA-MFXC, MFOA-MFOC: about 12 nA each (three L 20 in series, 1/1700 of MNREF), one out of fx through MFC and MFPA, one out of o1 against MFPB's copy of it, so that once the fast start ends its nodes stay biased with no tail current through MFA and MFB (no gm in the slow loop); with fx floating behind MFC it rose to 2.013 V at ff_hot in the walk} 7260 -20 0 0 0.2 0.2 {}
+T {MFXA, MFOA: about 60 nA each (L 12, 1/340 of MNREF; at 12 nA, three L 20 in series, and at 35 nA the DC solve failed at ss_cold), one out of fx through MFC and MFPA, one out of o1 against MFPB's copy of it, so that once the fast start ends its nodes stay biased with no tail current through MFA and MFB (no gm in the slow loop); with fx floating behind MFC it rose to 2.013 V at ff_hot in the walk} 7260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6400 1200 0 0 {name=MFC L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 6420 1170 0 1 {name=l210 sig_type=std_logic lab=fda}
 C {lab_pin.sym} 6380 1200 0 0 {name=l211 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 6420 1230 0 1 {name=l212 sig_type=std_logic lab=fx}
 C {lab_pin.sym} 6420 1200 0 1 {name=l213 sig_type=std_logic lab=vss}
-T {MFC: 5 V cascode on MFA's drain, gate on vdd: with the keep-alive off while enabled, fda floated to vdd once the fast start ended, and MFA's drain stood 1.995 V to vss (ff_hot, step 6 PRBS); behind MFC, held by MFXA-MFXC, it sits a 5 V threshold under vdd} 6460 1180 0 0 0.2 0.2 {}
+T {MFC: 5 V cascode on MFA's drain, gate on vdd: with the keep-alive off while enabled, fda floated to vdd once the fast start ended, and MFA's drain stood 1.995 V to vss (ff_hot, step 6 PRBS); behind MFC, held by MFXA, it sits a 5 V threshold under vdd} 6460 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6400 1000 0 0 {name=MFKS L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 6420 970 0 1 {name=l206 sig_type=std_logic lab=ft}
 C {lab_pin.sym} 6380 1000 0 0 {name=l207 sig_type=std_logic lab=g6n}
