@@ -1089,3 +1089,40 @@ them), which the datasheet's figures say.
   from power-up, as under steady light.
 - Cost: the ratio deck at tt takes the same iterations with the canceller (14,020 against 16,156 on a copy with the
   earlier pump) and about 11 % more device-load time per iteration (cost_ratio_with / _without).
+- The DC solve failed at ss_cold: after the two holding sinks went in (about 12 nA each, three L 20 devices in
+  series), the block fixture's operating point at ss_cold found no solution at any step (gmin and source stepping
+  and the transient fallback all failed; lead's op-only probe runs opp*). Either sink alone failed, both removed
+  solved, one L 20 device each (35 nA) failed, L 16 (45 nA) and L 12 (60 nA) solved at every corner, dark at the top
+  step and at step 7 with 640 uA (opq_*). Fix: one L 12 device a sink; the built-in offset then reads up to 19.0 mV
+  at tt (gain_cancel bench, run gc_tt).
+
+## The top step's noise, third attempt: the cascode bias line
+- Symptom: the top step read 25.85 / 25.65 nA (dark / lit) at ff_hot and 22.15 / 22.66 at ss_hot, 1.3-2.3 nA over
+  the design before the gain control (24.02 and 20.33).
+- Cause (a helper's .noise budget by device, runs bud/*): 43-52 % of the input noise power came from the cascode line
+  vcas, which had no filter: bias_gen's replica diode (MCAS with RCAS, about 17.5 kOhm) turned the noise of MPCAS,
+  the pref mirror and RCAS into noise on M2's gate, and it reached the input through the core's cascode (an ideal
+  filter on the core's vcas alone read 18.08 nA, on the dummy's alone 24.19). Then Mfb 18 %, out_stage 13-14 %, M1
+  11-18 %, the gain control's own devices 0.3-1.4 %.
+- Fix: CVCAS, 1.7 pF of MIM on vcas, a 5 MHz low-pass with the diode: 18.28 / 18.31 nA at ff_hot, 16.79 / 17.27 at
+  ss_hot, 15.04 / 15.33 at tt; every corner under the design before. Three units (5 pF) read only 0.16 nA better.
+  The top step's bandwidth rose 2.5-5 % and its peaking fell; Tian's margins at the gain steps fell 0.3-2.3 degrees
+  (52.1 at ss_cold).
+- What the gain control itself still costs, by removing one thing at a time (ff_hot, dark): the shunts removed
+  altogether 17.55 nA against 18.28 with the filter (24.28 against 25.85 without); the grown island about 0.7, the
+  off gates about 1.1, the shunts' fb-side junctions 0.3, the damping 0.06, the wire loads 0.05 nA (before the
+  filter). A design before the gain control with the same filter was not run; against it the gain control would cost
+  about 1.3-1.7 nA: the drawn core's shorter units and island are where the rest is.
+- On the way: a copy of the noise deck run by plain ngspice read 25.70 nA and Zt 2 % low: it lacked signoff's start-up
+  settings (ngbehavior=hsa).
+
+## The shortened output pair peaked the low steps
+- Symptom: the CI sign-off run of 31e93eb (out_stage's pair at L 0.3) missed gain_peaking: step 5 at its mean light
+  peaked 1.565 dB at ss_cold on the block fixture (0.916 with the pair at L 0.5; a helper's run o_gs_ss_cold).
+- Cause: the response at the outputs peaks at 600 MHz, more than the core's (out - vref 1.31 dB at 724 MHz, the level
+  shifters' outputs 0.46 dB at 400 MHz; lead's run gsD): driven from the low impedance of a low step, the faster pair
+  and its followers peak. More capacitance on out made it worse (1.98 dB with 100 fF, gsB), and so did a resistor
+  in series with the stage's input (2.6-2.8 dB with 1-2 kOhm, gsR1, gsR2).
+- Fix: CDP, CDN, about 80 fF (6 x 6 um MIM) on each of the pair's drains: step 5 lit 0.45 dB at ss_cold, steps 3-4
+  0.15 dB or under (gsG); out_bw at ss_hot 446 MHz (row 400; 150 fF took the peaking to 0, and 100 fF put out_bw at
+  411 MHz: runs gsE, gsF, ogF, ogG); the top step's bandwidth at ss_cold 158.9 MHz against about 162.
