@@ -10,11 +10,11 @@ itone_near in 0 dc 0 sin(0 0 100meg)
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
 save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(xgain.vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
-save i(vz) i(vm1)
+save i(vz)
 * The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
 set design_db_step = -6.020600
-* The light of each step: dark, then its PRBS's mean (5 uA x 2^s) as DC: steps 0-5 carry it through the feedback,
-* steps 6-7 through the canceller (gain_cancel), which the DC solve sets at the mean. Not its peak: as DC the gate
+* The light of each step: dark, then its PRBS's mean (5 uA x 2^s) as DC, where the core carries it without the
+* canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). Not its peak: as DC the gate
 * lines hold only their divider's share of Vds, where in a PRBS they follow fb, so at ss_cold even the top step
 * saturates at 10 uA DC (its DC capacity is 11.3 uA); the peak is the PRBS runs' to judge. full = 0 (the gain walk's
 * run of this deck) leaves the light and Tian's runs out: the walk reads only the dark Zt per step; so does a
@@ -58,9 +58,11 @@ foreach step 0 1 2 3 4 5 6 7
     .include gain_vgfb.spice
   end
   set lights = ( 0 )
-  if $full = 1
-    let i_mean = 5e-6*2^$step
-    set lights = ( 0 $&i_mean )
+  if $step <= 5
+    if $full = 1
+      let i_mean = 5e-6*2^$step
+      set lights = ( 0 $&i_mean )
+    end
   end
   foreach light $lights
     * Zt, differential, and the bandwidth and peaking above 1 MHz. In the dark Mfb and the on shunts sit at Vds = 0,
@@ -79,11 +81,6 @@ foreach step 0 1 2 3 4 5 6 7
       op
       let n1_v = v(xcore.n1)
       set n1 = "$&n1_v"
-      * M1's current, and the canceller's into the input (zero at steps 0-5), before the .ac opens its plot
-      let m1_ua = i(vm1)*1e6
-      let cancel_ua = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-      set m1_s = "$&m1_ua"
-      set cancel_s = "$&cancel_ua"
       alter iph ac = 1
       ac dec 50 100k 10g
       alter iph ac = 0
@@ -122,11 +119,6 @@ foreach step 0 1 2 3 4 5 6 7
       op
       let n1_v = v(xcore.n1)
       set n1 = "$&n1_v"
-      * and at the dark state itself
-      let m1_ua = i(vm1)*1e6
-      let cancel_ua = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
-      set m1_s = "$&m1_ua"
-      set cancel_s = "$&cancel_ua"
     end
     if $full = 1
       * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
@@ -149,14 +141,6 @@ foreach step 0 1 2 3 4 5 6 7
       meas ac f_cross when t_db=0 fall=1
       meas ac ph_cross find t_deg when t_db=0 fall=1
       let tian = 180 + ph_cross
-      * the phase is unwrapped from 100 kHz: at steps 6-7 with light the canceller's loop adds a turn below its
-      * crossover, so the margin is taken modulo 360
-      while tian > 180
-        let tian = tian - 360
-      end
-      while tian <= -180
-        let tian = tian + 360
-      end
       set tian_s = "$&tian"
       * The .ac against the fixture's transient from the same DC point: the tone fitted with the window's mean and
       * trend over 15-75 ns, 9.5 periods or more (scripts/tone_fit.tcl, row gain_bw_confirm). Each step's Zt at 1 MHz
@@ -174,14 +158,7 @@ foreach step 0 1 2 3 4 5 6 7
       echo "bw_confirm_pct zt_near_tone_kohm $wave 15e-9 75e-9 $tone_amp_s $zt_near_s $f_near_s" >> tone_checks.txt
     end
     let light_ua = $light*1e6
-    echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V, M1 $m1_s uA, canceller $cancel_s uA"
-    * M1's least current at the step's full scale: the signal's half swing (the mean, 5 uA x 2^s) taken from it
-    if $light > 0
-      let m1_least = $m1_s - light_ua
-      let m1_ratio = $m1_s/m1_least
-      echo "m1_least_s{$step}_ua = $&m1_least"
-      echo "m1_ratio_s{$step} = $&m1_ratio"
-    end
+    echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V"
     * every step, dark and at its mean, under the rows' names
     if $full = 1
       echo "bw_mhz = $bw_s"

@@ -793,8 +793,7 @@ The canceller is not in the TIA; what they found goes with it.
      - high
      - L 16-18 (two in series for 20 nA), the ports wired in kotia.spice, gain_fixture.spice and model_core.sp, an
        ammeter in the fixture's core ground
-     - done: the canceller in the TIA and every caller of gain_ctrl; gain_steps at five corners with steps 6-7 lit
-       (a helper's runs gs2_*; design notes, the canceller's third round)
+     - open, with the canceller
    * - F3
      - thin oxide over 1.98 V on the word's edges at ff_hot and ff_cold (step 5, 320 uA, g6n and g7n stepped with
        1 ns edges through 1 kOhm): the minimum inverter's output overshoots both rails, up to 2.009 V; the held-off
@@ -803,21 +802,19 @@ The canceller is not in the TIA; what they found goes with it.
      - high
      - 5 V devices for everything on g6 and g6n but the switches on the input; the dummy's copy with its source on
        din; the canceller's devices on the oxide list
-     - done: the same case reads 1.950 V (run f3c); the canceller's devices are on the oxide list, so every bench of
-       the running TIA reads them
+     - open, with the canceller
    * - E3, F4
      - 72 identical bits at step 7 (1 mA p-p, 10 dB extinction, tt, block fixture): out - in loses 14 % of its
        amplitude over the ones and 19 % over the zeros, the zeros start 30 mV off the mean (crossover 57-101 kHz,
        time constant 1.6-2.8 us against the run's 463 ns); no CID run exists at steps 6-7
      - medium
      - the slow loop's crossover down to about 10 kHz with the fast start kept for enabling, and a CID row at step 7
-     - done: 7.2-8.9 kHz, the current moves 0.01-0.14 % of the p-p over the 72 bits (run cid9); bench gain_cid with
-       rows gain_cid_errors and gain_cid_creep (stretch). The cost: a light step settles in 55-61 us
+     - open, with the canceller
    * - F2
      - the bench cannot read M1's current (G1's figure)
      - medium
      - a sense source in the fixture's core
-     - done: vm1 in the fixture's core ground; gain_steps prints M1's current and its least at full scale
+     - open, with the canceller
    * - E4
      - at ss_cold the canceller tops out at 1.79 mA (2 mA of light), its switch dropping 0.71 V; it saturates with
        the right sign; the 3 mA aim's mean at 10 dB extinction is 1.83 mA

@@ -16,9 +16,9 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
 The gain steps down from 20 kOhm in eight steps of 6 dB to 156 Ohm by a thermometer word on pins g1n..g7n
 (active low): seven triode shunts across Mfb, on a gate line of their own at 10/9 of Mfb's Vgs, each switched by a
 5 V pass and pull-down; the core's load rises from step 4. Built so far: the shunts, their line and switches, the
-damping of the middle steps, the raised load and the DC photocurrent canceller of steps 6-7, judged per step on the
-core's block fixture, by a walk of the whole TIA through every step and by the stepped PRBS and CID runs; the
-overload clamps are not built yet (`signoff/pending`).
+damping of the middle steps and the raised load, judged per step on the core's block fixture and by a walk of the
+whole TIA through every step; the photocurrent canceller of the lowest steps, the overload clamps and the stepped
+PRBS runs are not built yet (`signoff/pending`).
 
 ```
                   Cf (MIM)            tia_core (drawn)              out_stage
@@ -146,8 +146,7 @@ circuit faults caught): the two missed rows are the stepped PRBS's duty-cycle di
 other gain rows (gain_*: each step on the core's block fixture, with a tone of its transient at each step's -3 dB
 frequency; walk_*: the whole TIA walking the word through every step and back; gain_prbs_*: PRBS7 through the
 whole TIA held at a step) are met at every corner; their tables are in the datasheet (Gain control). Open in
-`signoff/pending`: the canceller's open points (its built-in offset's share of the mean, its slow light-step
-settling) and the clamps (not in the TIA; attempts recorded in the design notes), -8 dBm at
+`signoff/pending`: the canceller and the clamps (not in the TIA; attempts recorded in the design notes), -8 dBm at
 the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`), the lowest step's overload (1 mA taken at
 every corner, against the 3 mA aim), the top step's noise against the revision before the gain control (1.3-2.0 nA
 higher), the drawn shunts, the model's word and the gain fault (the next step), **cid_creep_aim** (7.6 % at ss_cold

@@ -249,16 +249,11 @@ supported):
   takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
   input: up to 164-216 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
   in a preamble.
-- The DC photocurrent canceller of steps 6-7 (gain_cancel, enabled with g6n) sources the light's mean into the
-  input, servoed on the mean of out - in, so the feedback and M1 carry the signal and not its mean. At the step's
-  mean light it leaves its built-in offset, about 20 mV over Rf, in the feedback (51 uA at step 6, 87 uA at step 7,
-  tt); its slow loop crosses over at 7.2-8.9 kHz (tt, ss_cold, ff_hot; 88 degrees), so that across 72 identical bits
-  its current moves under 0.2 % of the p-p (gain_cid) and Zt with light stays within 1.7 % of the dark Zt from 1 MHz
-  up. A fast start (the first 4 us after enabling or power-up) brings it within 2 % in 4.5-46 us after enabling (it
-  hands over off the slow loop's balance, most at ff_hot: open), and a light step afterwards takes 55-61 us (block
-  fixture, runs gc4_tt, gc2_ss_cold, gc2_ff_hot). Off, it puts 5.9-7.4 fF and 0.002-0.004 nA on the input.
-- Not in the TIA yet (signoff/pending, with the attempts in the design notes): the overload clamps (three attempts,
-  none both protecting at -8 dBm and costing the top step nothing).
+- Not in the TIA yet (signoff/pending, with the attempts in the design notes): the DC photocurrent canceller of
+  steps 6-7 (a reworked cut meets the gain rows on a copy, but its loop droops 72 identical bits at step 7 by
+  14-19 % and it is not yet wired into the TIA's benches), so steps 6 and 7 are judged dark on the block fixture and
+  run without it in the stepped PRBS; and the
+  overload clamps (three attempts, none both protecting at -8 dBm and costing the top step nothing).
 
 Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of a3d4bdd, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
@@ -356,12 +351,6 @@ its schematic size held at M1's terminal voltages).
   signoff/pending): from step 4 the raised load lifts the input and 1.5 x full scale puts 0.44 V across the
   feedback, and out_stage's p-side tail is left 43 mV of Vsd on the ones (a diagnosis, not yet confirmed by a fix).
 - The thin oxide at ff_hot at 1.5 x is 1.92-1.96 V (shunt 3's gate to the input): under the rating, with no clamp.
-
-CID at the lowest step (gain_cid: cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p at step 7, whole TIA, pump
-running, the light's mean from power-up so that the canceller holds it; draft rows gain_cid_errors and
-gain_cid_creep; runs cid9 on this circuit, not yet a CI run): 0 bit errors at tt, ss_cold and ff_hot; creep 2.49,
-5.46 and 0.89 % of the swing; the canceller's current moves 0.01-0.14 % of the p-p between the ones and the zeros,
-so the creep is the core's own (as cid_creep at the top step), not the canceller's.
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run on
 1273fbc's circuit): 1 mA is the largest input taken at every corner (0 errors), against the 3 mA aim. At 1.5 mA and
