@@ -793,7 +793,8 @@ The canceller is not in the TIA; what they found goes with it.
      - high
      - L 16-18 (two in series for 20 nA), the ports wired in kotia.spice, gain_fixture.spice and model_core.sp, an
        ammeter in the fixture's core ground
-     - open, with the canceller
+     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
+       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
    * - F3
      - thin oxide over 1.98 V on the word's edges at ff_hot and ff_cold (step 5, 320 uA, g6n and g7n stepped with
        1 ns edges through 1 kOhm): the minimum inverter's output overshoots both rails, up to 2.009 V; the held-off
@@ -802,19 +803,22 @@ The canceller is not in the TIA; what they found goes with it.
      - high
      - 5 V devices for everything on g6 and g6n but the switches on the input; the dummy's copy with its source on
        din; the canceller's devices on the oxide list
-     - open, with the canceller
+     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
+       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
    * - E3, F4
      - 72 identical bits at step 7 (1 mA p-p, 10 dB extinction, tt, block fixture): out - in loses 14 % of its
        amplitude over the ones and 19 % over the zeros, the zeros start 30 mV off the mean (crossover 57-101 kHz,
        time constant 1.6-2.8 us against the run's 463 ns); no CID run exists at steps 6-7
      - medium
      - the slow loop's crossover down to about 10 kHz with the fast start kept for enabling, and a CID row at step 7
-     - open, with the canceller
+     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
+       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
    * - F2
      - the bench cannot read M1's current (G1's figure)
      - medium
      - a sense source in the fixture's core
-     - open, with the canceller
+     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
+       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
    * - E4
      - at ss_cold the canceller tops out at 1.79 mA (2 mA of light), its switch dropping 0.71 V; it saturates with
        the right sign; the 3 mA aim's mean at 10 dB extinction is 1.83 mA

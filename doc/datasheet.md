@@ -250,10 +250,11 @@ supported):
   input: up to 164-216 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
   in a preamble.
 - Not in the TIA yet (signoff/pending, with the attempts in the design notes): the DC photocurrent canceller of
-  steps 6-7 (a reworked cut meets the gain rows on a copy, but its loop droops 72 identical bits at step 7 by
-  14-19 % and it is not yet wired into the TIA's benches), so steps 6 and 7 are judged dark on the block fixture and
-  run without it in the stepped PRBS; and the
-  overload clamps (three attempts, none both protecting at -8 dBm and costing the top step nothing).
+  steps 6-7 (a third cut on a copy crosses over at 7-9 kHz, so 72 identical bits at step 7 move its current under
+  0.2 % of the p-p, with 0 errors; wired into the TIA it took the sign-off to about 14,300 CPU-seconds, over the
+  10,000 budget, and put 2.61 V across its input switch's gate at power-up at ff_cold), so steps 6 and 7 are judged
+  dark on the block fixture and run without it in the stepped PRBS; and the overload clamps (three attempts, none
+  both protecting at -8 dBm and costing the top step nothing).
 
 Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of a3d4bdd, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,

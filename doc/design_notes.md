@@ -1056,7 +1056,7 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   against its 20 uV aim, vpump stood 40 mV lower at ss_hot and startup read 3.27 % at ss_cold (runs r4_*, pt4_*,
   pt5_ffc, st5_ssc).
 
-## The canceller, third round: into the TIA
+## The canceller, third round: wired into the TIA, then taken back out
 The second round's cut (the mean of out - in; notes above) was wired into the TIA and every caller of gain_ctrl
 (ports din and ibias, an ammeter for M1 in the fixture's core ground), and reworked for the review's findings E3
 (droop over 72 identical bits) and F3 (thin oxide on the word's edges). Runs named are a helper's `signoff sim` runs
@@ -1095,6 +1095,14 @@ them), which the datasheet's figures say.
   solved, one L 20 device each (35 nA) failed, L 16 (45 nA) and L 12 (60 nA) solved at every corner, dark at the top
   step and at step 7 with 640 uA (opq_*). Fix: one L 12 device a sink; the built-in offset then reads up to 19.0 mV
   at tt (gain_cancel bench, run gc_tt).
+- Taken back out: the CI sign-off run of 2e2b0f2, with it in the TIA and alone on the machine, took 236.7 + 1.8 min of
+  CPU, about 14,300 CPU-seconds, against the 10,000 budget (without it, the run of 8ae81a3 beside two helpers'
+  simulations took about 9,900). Its runs' times summed per bench, against the run of 31bd22b: gain_steps 2,160 s against 440 (every op of its
+  gate-line search needed dynamic gmin stepping: 340 in the tt run), gain_prbs 1,410 against 900, the new gain_cid
+  650, and the benches of the running TIA 30-55 % more (ac 890 against 680 s, prbs 715 against 460). The same run missed oxide_startup: 2.61 V
+  at ff_cold, g6n to the input across MCO's and MSI's gates through the power-up, at four corners (1.90-2.61 V).
+  The cell, its benches and the wiring are kept outside the project for the next cut: fewer devices, a DC solve
+  that needs no stepping, and the input's power-up against g6n.
 
 ## The top step's noise, third attempt: the cascode bias line
 - Symptom: the top step read 25.85 / 25.65 nA (dark / lit) at ff_hot and 22.15 / 22.66 at ss_hot, 1.3-2.3 nA over
