@@ -825,9 +825,9 @@ C {lab_pin.sym} 4940 -480 0 0 {name=l139 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5160 -420 0 0 {name=Cfl model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} 5160 -450 0 1 {name=l140 sig_type=std_logic lab=vpump}
 C {lab_pin.sym} 5160 -390 0 1 {name=l141 sig_type=std_logic lab=vss}
-T {Rf, Cfl: 20 kOhm and 2 pF, 4 MHz: Rf drops 0.1 V of the OTA's and gate_buf's 5.5 uA. vpump keeps 25-53 mV p-p of
-the doubler's 5-9 MHz ripple; fb_gate's bootstrap keeps it off Mfb's gate (25-65 uV at vgb), and the output tone
-stays under 7 uV (at the earlier 4.6-8.3 MHz clock twice the reservoir and filter halved the ripple and left the tone as it was).
+T {Rf, Cfl: 20 kOhm and 2 pF, 4 MHz: Rf drops 0.1 V of the OTA's and gate_buf's 5.5 uA. vpump keeps 18-42 mV p-p of
+the doubler's 5-9 MHz ripple; fb_gate's bootstrap keeps it off Mfb's gate (36-61 uV at vgb), and the output tone
+stays under 6 uV (CI sign-off run of 9ae9a87) (at the earlier 4.6-8.3 MHz clock twice the reservoir and filter halved the ripple and left the tone as it was).
 In a linearised bench they keep the frozen ring's edge out of the tracking loop} 4900 -300 0 0 0.2 0.2 {}
 T {Clamp} 5360 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5400 -420 0 0 {name=Mclamp

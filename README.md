@@ -49,7 +49,7 @@ PRBS runs are not built yet (`signoff/pending`).
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-20, revision fc2ca0a):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 9ae9a87):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -62,107 +62,105 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.31 | 19.91 / 20.44 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.309 | tia_core extracted, other leaves schematic | met |
-| bw | 125.3 | 170.4 / 159.3 | 213.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0.1107 / 0 | 0.2217 | dB | ff_cold | at most 1 | 0.7783 | tia_core extracted, other leaves schematic | met |
-| noise | 17.33 | 20.64 / 20.81 | 25.78 | nA | ff_hot | at most 40 | 14.22 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6017 | 1.121 | 2.324 | % | ss_cold | at most 4 | 1.676 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.08 | 0.3 | 0.805 | % UI | ss_cold | at most 5 | 4.195 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.01117 | 0.01117 | 1.018 | % | ff_cold | at most 6 | 4.982 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.01738 | - | 4.472 | % | ff_cold sample 11 | at most 6 | 1.528 | tia_core extracted, other leaves schematic | met |
-| idd | 2.15 | 2.15 | 2.15 | mA | tt | at most 5.2 | 3.05 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 67.62 | 69.23 | 70.93 | deg | ff_hot | at least 45 | 22.62 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 74.18 | 76.11 | 81.94 | deg | ff_cold | at least 45 | 29.18 | tia_core extracted, other leaves schematic | met |
-| stability_track | 66.94 | 74.79 | 79.82 | deg | ss_cold | at least 55 | 11.94 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2067 | 1.122 | 2.282 | % | ss_cold | at most 6 | 3.718 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.7281 | 0.7281 | 1.311 | % | ss_hot | at most 10 | 8.689 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.993 | 4.993 | 4.993 | % | tt | at most 6 | 1.007 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.56 | 37.64 | 38.9 | dB | ss_hot | at least 30 | 5.563 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 4.218 | 5.464 | 6.448 | % | ff_cold | at most 13 | 6.552 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 1.53 | 2.267 | 3.83 | % | ff_cold | at most 13 | 9.17 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4698 | 2.707 | % | ss_cold | at most 13 | 10.29 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.197 | - | 3.084 | % | ss_cold sample 4 | at most 13 | 9.916 | tia_core extracted, other leaves schematic | met |
+| zt | 16.44 | 19.9 / 20.43 | 24.28 | kOhm | ff_cold | at least 15, at most 26 | 1.437 | tia_core extracted, other leaves schematic | met |
+| bw | 127.6 | 177.9 / 164.5 | 226.6 | MHz | ss_hot | at least 100 | 27.59 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0 | 0.01236 | dB | ff_cold | at most 1 | 0.9876 | tia_core extracted, other leaves schematic | met |
+| noise | 12.53 | 15.04 / 15.33 | 18.32 | nA | ff_hot | at most 40 | 21.68 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6093 | 1.123 | 2.182 | % | ss_cold | at most 4 | 1.818 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.154 | 0.168 | 0.777 | % UI | ss_cold | at most 5 | 4.223 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.01573 | 0.01682 | 1.024 | % | ff_cold | at most 6 | 4.976 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.02747 | - | 4.362 | % | ff_cold sample 11 | at most 6 | 1.638 | tia_core extracted, other leaves schematic | met |
+| idd | 2.152 | 2.152 | 2.152 | mA | tt | at most 5.2 | 3.048 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 67.07 | 69.41 | 69.41 | deg | ss_hot | at least 45 | 22.07 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 73.98 | 75.98 | 78.52 | deg | ff_cold | at least 45 | 28.98 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.93 | 74.81 | 79.8 | deg | ss_cold | at least 55 | 11.93 | tia_core extracted, other leaves schematic | met |
+| startup | 0.204 | 1.118 | 2.376 | % | ss_cold | at most 6 | 3.624 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.2021 | 0.7554 | 1.631 | % | ff_hot | at most 10 | 8.369 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.522 | 4.522 | 4.522 | % | tt | at most 6 | 1.478 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.85 | 37.79 | 39 | dB | ss_cold | at least 30 | 5.849 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.296 | 3.133 | 3.609 | % | ff_cold | at most 13 | 9.391 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.7139 | 0.9044 | 2.095 | % | ff_cold | at most 13 | 10.91 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4338 | 2.586 | % | ss_cold | at most 13 | 10.41 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.147 | - | 3.261 | % | ss_cold sample 4 | at most 13 | 9.739 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 1.986 | - | 1.986 | % | ff_hot vdd=1.62 | at most 13 | 11.01 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.71 | 20.44 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.4 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 125.3 | 159.3 | 199.3 | MHz | ss_hot | at least 100 | 25.28 | tia_core extracted, other leaves schematic | met |
-| peaking_lit | 0 | 0 | 0.06939 | dB | ff_hot | at most 1 | 0.9306 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 17.81 | 20.81 | 25.6 | nA | ff_hot | at most 40 | 14.4 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.00365 | 0.004624 / 0.02291 | 0.1274 | % | ss_cold | at most 3 | 2.873 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.009923 | 0.02696 / 0.05083 | 0.2468 | % | ss_cold | at most 3 | 2.753 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.04259 | 0.2096 / 0.08578 | 0.3599 | % | ff_cold | at most 3 | 2.64 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.0003131 | 0.01125 | 0.0406 | % | ss_cold | at most 3 | 2.959 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.17 | 2.419 | 4.285 | % | ss_cold | at most 6 | 1.715 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7671 | 0.8751 | 0.9313 |  | ss_cold | at least 0 | 0.7671 | tia_core extracted, other leaves schematic | met |
-| oxide_prbs | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.533 | 1.615 | 1.79 | V | ff_cold | at most 1.98 | 0.1905 | tia_core extracted, other leaves schematic | met |
-| oxide_cid | 1.475 | 1.623 | 1.8 | V | ff_cold | at most 1.98 | 0.1803 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7193 | 0.8563 | 1.154 | V | ff_hot | at most 1.98 | 0.8259 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 1.053 | - | 1.053 | % | ff_hot vdd=1.62 | at most 13 | 11.95 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.85 | 20.43 | 24.28 | kOhm | ss_hot | at least 15, at most 26 | 1.717 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 127.6 | 164.5 | 209 | MHz | ss_hot | at least 100 | 27.59 | tia_core extracted, other leaves schematic | met |
+| peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 13.19 | 15.33 | 18.32 | nA | ff_hot | at most 40 | 21.68 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.0007723 | 0.01013 / 0.03001 | 0.2273 | % | ss_cold | at most 3 | 2.773 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.02413 | 0.03708 / 0.05569 | 0.4512 | % | ss_cold | at most 3 | 2.549 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.002416 | 0.2122 / 0.07697 | 0.2407 | % | ff_cold | at most 3 | 2.759 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.01218 | 0.01318 | 0.05723 | % | ss_cold | at most 3 | 2.943 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.18 | 2.414 | 4.945 | % | ss_cold | at most 6 | 1.055 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7708 | 0.875 | 0.9306 |  | ss_cold | at least 0 | 0.7708 | tia_core extracted, other leaves schematic | met |
+| oxide_prbs | 1.474 | 1.62 | 1.796 | V | ff_cold | at most 1.98 | 0.1839 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.533 | 1.615 | 1.789 | V | ff_cold | at most 1.98 | 0.1906 | tia_core extracted, other leaves schematic | met |
+| oxide_cid | 1.474 | 1.62 | 1.796 | V | ff_cold | at most 1.98 | 0.1839 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7192 | 0.8565 | 1.154 | V | ff_hot | at most 1.98 | 0.8255 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.396 | 4.84 | 7.645 | % | ss_cold | at most 5 | -2.645 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 1.406 | 1.406 | 2.995 | uV | ff_hot | at most 100 | 97.01 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.224 | 1.224 | 3.404 | uV | ss_hot | at most 100 | 96.6 | tia_core extracted, other leaves schematic | met |
-| out_gain | 0.9942 | 1.005 | 1.008 |  | ss_hot | at least 0.97, at most 1.03 | 0.02221 | schematic | met |
-| out_gain_mismatch | 0.9967 | - | 1.012 |  | tt sample 9 | at least 0.97, at most 1.03 | 0.01847 | schematic | met |
-| out_large_signal | 0.9887 | 0.9941 | 1.004 |  | ff_cold | at least 0.97, at most 1.03 | 0.01866 | schematic | met |
-| out_bw | 536.3 | 679.4 | 867.1 | MHz | ss_hot | at least 400 | 136.3 | schematic | met |
+| cid_creep | 2.428 | 4.88 | 7.686 | % | ss_cold | at most 5 | -2.686 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 2.547 | 2.764 | 5.444 | uV | ff_cold | at most 100 | 94.56 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.941 | 1.941 | 4.972 | uV | ss_cold | at most 100 | 95.03 | tia_core extracted, other leaves schematic | met |
+| out_gain | 0.994 | 1.004 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02395 | schematic | met |
+| out_gain_mismatch | 0.9926 | - | 1.007 |  | tt sample 11 | at least 0.97, at most 1.03 | 0.02256 | schematic | met |
+| out_large_signal | 0.9797 | 0.9943 | 1.002 |  | ss_cold | at least 0.97, at most 1.03 | 0.009669 | schematic | met |
+| out_bw | 445.8 | 576.3 | 752.2 | MHz | ss_hot | at least 400 | 45.82 | schematic | met |
 | out_peaking | 0 | 0 | 0 | dB | tt | at most 0.1 | 0.1 | schematic | met |
-| out_noise | 126.3 | 156.1 | 190.8 | uV | ss_hot | at most 200 | 9.209 | schematic | met |
-| out_start | 1 | 1 | 1 |  | tt | at least 0.99, at most 1.01 | 0.009999 | schematic | met |
-| model_zt | 17.1 | 20.61 | 24.41 | kOhm | ss_hot | at least 15, at most 26 | 1.595 | model | met |
-| model_bw_lit | 126.1 | 159.1 | 197.1 | MHz | ss_hot | at least 100 | 26.12 | model | met |
-| gain_ratio | 0 | - | 0.8552 | dB | ff_hot | at most 1 | 0.1448 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.9469 | dB | ss_cold sample 7 | at most 1 | 0.05309 | tia_core extracted, other leaves schematic | met |
+| out_noise | 128.1 | 158.8 | 194.9 | uV | ss_hot | at most 200 | 5.061 | schematic | met |
+| out_start | 1 | 1 | 1 |  | ss_cold | at least 0.99, at most 1.01 | 0.009998 | schematic | met |
+| model_zt | 17.24 | 20.6 | 24.18 | kOhm | ss_hot | at least 15, at most 26 | 1.819 | model | met |
+| model_bw_lit | 128.2 | 165.7 | 208.5 | MHz | ss_hot | at least 100 | 28.24 | model | met |
+| gain_ratio | 0 | - | 0.8478 | dB | ff_hot | at most 1 | 0.1522 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.831 | dB | ss_cold sample 11 | at most 1 | 0.169 | tia_core extracted, other leaves schematic | met |
 | gain_drop | 5.615 | - | 6.305 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 125.6 | - | 1114 | MHz | ss_hot | at least 100 | 25.58 | tia_core extracted, other leaves schematic | met |
-| gain_bw_confirm | 0.0005903 | - | 1.805 | % | ss_cold | at most 3 | 1.195 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.9159 | dB | ss_cold | at most 1 | 0.08405 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 52.46 | - | 73.81 | deg | ss_cold | at least 45 | 7.464 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 1.009 | 1.321 | 2.75 | % | ss_cold | at most 3 | 0.2502 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.0007578 | 0.004309 | 0.1961 | % | ss_hot | at most 1 | 0.8039 | tia_core extracted, other leaves schematic | met |
-| walk_offset | 1.848 | 1.848 | 4.389 | mV | ff_hot | at most 10 | 5.611 | tia_core extracted, other leaves schematic | met |
-| walk_oxide | 1.558 | 1.706 | 1.878 | V | ff_cold | at most 1.98 | 0.1022 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_low_supply | 0 | - | 0.871 | dB | ff_hot vdd=1.62 | at most 1 | 0.129 | tia_core extracted, other leaves schematic | met |
-| gain_drop_low_supply | 5.594 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 127.9 | - | 952.1 | MHz | ss_hot | at least 100 | 27.89 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.01095 | - | 0.904 | % | ss_cold | at most 3 | 2.096 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.443 | dB | ss_cold | at most 1 | 0.557 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 52.06 | - | 74.16 | deg | ss_cold | at least 45 | 7.061 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 1.009 | 1.323 | 2.743 | % | ss_cold | at most 3 | 0.2571 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.009828 | 0.009828 | 0.2008 | % | ss_hot | at most 1 | 0.7992 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.847 | 1.847 | 4.393 | mV | ff_hot | at most 10 | 5.607 | tia_core extracted, other leaves schematic | met |
+| walk_oxide | 1.562 | 1.707 | 1.883 | V | ff_cold | at most 1.98 | 0.0975 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.9577 | dB | ff_hot vdd=1.62 | at most 1 | 0.04229 | tia_core extracted, other leaves schematic | met |
+| gain_drop_low_supply | 5.681 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.312 | - | 7.721 | % UI | ss_cold fs_share=1.5 step=5 | at most 5 | -2.721 | tia_core extracted, other leaves schematic | missed |
-| gain_prbs_oxide | 1.475 | - | 1.947 | V | ff_hot fs_share=1.5 step=3 | at most 1.98 | 0.03266 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.043 | - | 3.677 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 1.323 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_oxide | 1.458 | - | 1.945 | V | ff_hot fs_share=1.5 step=3 | at most 1.98 | 0.03538 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.385 | - | 6.57 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | -1.57 | tia_core extracted, other leaves schematic | missed |
-| gain_prbs6_oxide | 1.494 | - | 1.958 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0.02172 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.143 | - | 3.151 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 1.849 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_oxide | 1.459 | - | 1.957 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0.02263 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.995 | - | 1.643 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.357 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_oxide | 1.484 | - | 1.845 | V | ff_hot fs_share=0.78125 step=7 | at most 1.98 | 0.1353 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.806 | - | 1.438 | % UI | ss_hot fs_share=0.78125 step=7 | at most 5 | 3.562 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_oxide | 1.458 | - | 1.845 | V | ff_hot fs_share=0.78125 step=7 | at most 1.98 | 0.1355 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.019 | - | 1.99 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.01 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_oxide | 1.477 | - | 1.762 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0.2177 | tia_core extracted, other leaves schematic | met (stretch) |
-| core_bw | 170.5 | 245.9 | 295.4 | MHz | ss_hot | at least 100 | 70.47 | extracted | met |
+| gain_prbs_top_dcd | 0.204 | - | 1.313 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.687 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_oxide | 1.474 | - | 1.757 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0.223 | tia_core extracted, other leaves schematic | met (stretch) |
+| core_bw | 174.9 | 268.3 | 328.3 | MHz | ss_hot | at least 100 | 74.85 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: **SIGNOFF OPEN, not signed off** (68 of 70 spec items met, both
-circuit faults caught): the two missed rows are the stepped PRBS's duty-cycle distortion at ss_cold, 7.44 and
-7.72 % UI at steps 4 and 5 and 6.57 % at step 6 at 1.5 x full scale against 5 %, both on the pending list. The
-other gain rows (gain_*: each step on the core's block fixture, with a tone of its transient at each step's -3 dB
+core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (70 of 70 spec items met, both circuit faults caught).
+The gain rows (gain_*: each step on the core's block fixture, with a tone of its transient at each step's -3 dB
 frequency; walk_*: the whole TIA walking the word through every step and back; gain_prbs_*: PRBS7 through the
 whole TIA held at a step) are met at every corner; their tables are in the datasheet (Gain control). Open in
-`signoff/pending`: the canceller and the clamps (not in the TIA; attempts recorded in the design notes), -8 dBm at
-the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`), the lowest step's overload (1 mA taken at
-every corner, against the 3 mA aim), the top step's noise against the revision before the gain control (1.3-2.0 nA
-higher), the drawn shunts, the model's word and the gain fault (the next step), **cid_creep_aim** (7.6 % at ss_cold
-against the 5 % aim of the stretch row) and **pump_tone_supply** (the pump's tone through a real supply). The long
-runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain control, and not
-since; `make gain-settle`, `make gain-overload` and `make overload` on this circuit.
+`signoff/pending`, and so not a release: the canceller and the clamps (not in the TIA; attempts recorded in the
+design notes), -8 dBm at the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`), the lowest step's
+overload (1 mA taken at every corner, against the 3 mA aim), steps 6-7 lit on the block fixture and each step's
+peak light as DC, the drawn shunts, the model's word and the gain fault (the next step), **cid_creep_aim** (7.7 % at
+ss_cold against the 5 % aim of the stretch row) and **pump_tone_supply** (the pump's tone through a real supply).
+The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
+control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 1273fbc's and a3d4bdd's,
+before the pump, output-stage and cascode-line changes of 9ae9a87, and not since.
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 31bd22b (docs only since
-fc2ca0a), alone on the machine: exit 0, both verdicts as above, the same figures to the last digit; 1267 s wall,
-about 9,250 CPU-seconds (bash times: 152.8 min user and 1.4 min system for the script and everything it ran), under
-the 10,000 asked. Runs of fc2ca0a and a3d4bdd beside other simulations read about 11,370 and 12,970: contention
-inflates the count. What changed the cost since 7cb6986 (9,890 CPU-seconds alone): the optran's step cap at 10 ns in
-every bench of the running TIA (about 20 % off each such run: the ratio deck at ss_hot 13.6 against 16.6 s of
-analysis), against the stepped PRBS bench's 19 runs (about 1,060 CPU-seconds by their own count) and gain_steps'
-tones and two-sided dark .ac (about 35 s a full run). The ratio bench's 155 runs remain the largest share, about
-30 %. On a two-core machine CI would take about 80 minutes (not run).
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 9ae9a87, alone on the
+machine: exit 0, both verdicts as above; 1183 s wall, about 8,440 CPU-seconds (bash times: 139.2 min user and 1.4
+min system for the script and everything it ran), under the 10,000 asked. What changed the cost since 31bd22b
+(about 9,250 alone): the pump's clock halved (2.4-4.3 MHz), which takes about a third off each settling transient
+of the running TIA (the ratio deck at tt 9,942 Newton iterations against 16,156), against the loop-step bench's
+longer window. With the canceller wired in (2e2b0f2) the same run took about 14,300 CPU-seconds, so it is not in
+(signoff/pending). The ratio bench's 155 runs remain the largest share, about a quarter. On a two-core machine CI
+would take about 70 minutes (not run).
 
 ## Tools
 
