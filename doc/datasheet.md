@@ -253,33 +253,33 @@ supported):
   dark on the block fixture and run without it in the stepped PRBS; and the overload clamps (three attempts, none
   both protecting at -8 dBm and costing the top step nothing).
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of a3d4bdd, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 9ae9a87, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark and at the step's mean
 light (5 uA x 2^s; steps 6 and 7 dark only, since their light needs the canceller). The dark state is the mean of
 .ac runs at 1 nA of light either way (design notes); a tone of the fixture's own transient at the whole MHz nearest
-each state's -3 dB frequency agrees with the .ac within 1.80 % (ss_cold; row gain_bw_confirm). Each step's peak
+each state's -3 dB frequency agrees with the .ac within 0.90 % (ss_cold; row gain_bw_confirm). Each step's peak
 light is the stepped PRBS runs' below.
 
 | step | light, uA | Zt, kOhm (tt; min-max) | bw, MHz (min over corners) | peaking, dB (max) | Tian, deg (min) | ratio off design, dB (min / max over corners) |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 19.98 (16.48-23.71) | 133 | 0.22 | 63.9 | +0.00 / +0.00 |
-| 0 | 5 | 20.53 (16.92-24.56) | 126 | 0.08 | 67.4 |  |
-| 1 | 0 | 10 (8.22-11.96) | 209 | 0.35 | 57.1 | -0.09 / +0.13 |
-| 1 | 10 | 10.29 (8.462-12.41) | 201 | 0.28 | 59.8 |  |
-| 2 | 0 | 5.005 (4.1-6.009) | 230 | 0.00 | 61.8 | -0.16 / +0.21 |
-| 2 | 20 | 5.164 (4.231-6.249) | 225 | 0.00 | 63.2 |  |
-| 3 | 0 | 2.493 (2.032-3.001) | 360 | 0.07 | 56.8 | -0.30 / +0.25 |
-| 3 | 40 | 2.571 (2.096-3.12) | 354 | 0.27 | 58.1 |  |
-| 4 | 0 | 1.248 (1.034-1.515) | 571 | 0.00 | 58.9 | -0.27 / +0.38 |
-| 4 | 80 | 1.311 (1.084-1.66) | 617 | 0.16 | 61.5 |  |
-| 5 | 0 | 0.628 (0.5191-0.7593) | 685 | 0.00 | 53.5 | -0.30 / +0.45 |
-| 5 | 160 | 0.6575 (0.5424-0.8289) | 738 | 0.92 | 55.9 |  |
-| 6 | 0 | 0.3108 (0.2542-0.3754) | 689 | 0.00 | 52.5 | -0.58 / +0.42 |
-| 7 | 0 | 0.1587 (0.1256-0.1915) | 676 | 0.00 | 54.8 | -0.86 / +0.83 |
+| 0 | 0 | 19.97 (16.62-23.49) | 137 | 0.02 | 64.7 | +0.00 / +0.00 |
+| 0 | 5 | 20.52 (17.06-24.24) | 128 | 0.00 | 68.4 |  |
+| 1 | 0 | 9.996 (8.287-11.85) | 217 | 0.10 | 56.5 | -0.09 / +0.13 |
+| 1 | 10 | 10.29 (8.533-12.25) | 207 | 0.03 | 59.8 |  |
+| 2 | 0 | 5.003 (4.133-5.953) | 231 | 0.00 | 61.2 | -0.16 / +0.21 |
+| 2 | 20 | 5.162 (4.267-6.167) | 226 | 0.00 | 63.1 |  |
+| 3 | 0 | 2.492 (2.049-2.973) | 354 | 0.00 | 56.3 | -0.30 / +0.25 |
+| 3 | 40 | 2.57 (2.114-3.08) | 347 | 0.13 | 58.1 |  |
+| 4 | 0 | 1.248 (1.043-1.496) | 476 | 0.00 | 58.3 | -0.26 / +0.32 |
+| 4 | 80 | 1.31 (1.094-1.578) | 508 | 0.00 | 60.3 |  |
+| 5 | 0 | 0.6278 (0.5235-0.7494) | 533 | 0.00 | 53.2 | -0.29 / +0.39 |
+| 5 | 160 | 0.6567 (0.5471-0.7881) | 587 | 0.44 | 55.8 |  |
+| 6 | 0 | 0.3106 (0.2564-0.3705) | 539 | 0.00 | 52.1 | -0.58 / +0.36 |
+| 7 | 0 | 0.1587 (0.1257-0.189) | 534 | 0.00 | 54.4 | -0.85 / +0.77 |
 
-12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.947 dB (sample 7, step 7); at ff, 105 C,
-1.62 V at most 0.871 dB with drops of 5.59-6.88 dB. The lowest step's spread over the corners (-0.86 to +0.83 dB) is
+12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.831 dB (sample 11, step 7); at ff, 105 C,
+1.62 V at most 0.958 dB with drops of 5.68-6.88 dB. The lowest step's spread over the corners (-0.85 to +0.77 dB) is
 the 1/gm1 term's (design review, D1).
 
 The whole TIA walking the word (gain_walk; the same run): each step's Zt from a 1 MHz tone of the running circuit
@@ -289,11 +289,11 @@ headroom, and the thin oxide through every switch:
 
 | corner | Zt against the fixture, worst | returned top step | offset, worst | line dip | Mfb gate dip | vpump min | headroom min | thin oxide |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.32 % | 0.004 % | 1.85 mV | 47.2 mV | 25.8 mV | 3.07 V | 0.95 V | 1.71 V |
-| ss_cold | 2.75 % | 0.025 % | 2.80 mV | 36.0 mV | 18.5 mV | 2.86 V | 0.90 V | 1.56 V |
-| ss_hot | 2.53 % | 0.196 % | 2.74 mV | 51.0 mV | 23.9 mV | 2.76 V | 0.39 V | 1.60 V |
-| ff_cold | 1.01 % | 0.001 % | 4.06 mV | 48.3 mV | 21.9 mV | 3.35 V | 1.40 V | 1.88 V |
-| ff_hot | 1.22 % | 0.189 % | 4.39 mV | 72.9 mV | 26.3 mV | 3.23 V | 0.70 V | 1.85 V |
+| tt | 1.32 % | 0.010 % | 1.85 mV | 47.3 mV | 25.9 mV | 3.07 V | 0.95 V | 1.71 V |
+| ss_cold | 2.74 % | 0.017 % | 2.79 mV | 36.0 mV | 18.5 mV | 2.86 V | 0.91 V | 1.56 V |
+| ss_hot | 2.53 % | 0.201 % | 2.71 mV | 51.0 mV | 23.9 mV | 2.76 V | 0.39 V | 1.60 V |
+| ff_cold | 1.01 % | 0.019 % | 4.10 mV | 48.3 mV | 21.9 mV | 3.34 V | 1.40 V | 1.88 V |
+| ff_hot | 1.20 % | 0.184 % | 4.39 mV | 72.9 mV | 26.3 mV | 3.23 V | 0.70 V | 1.85 V |
 
 Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
 when a shunt does.
@@ -318,37 +318,39 @@ shunt's gate drawing its charge from vgl; its error moves the step's Zt by about
 the load switches the input's level and the tracking loop take 4-8 us.
 
 PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
-to settle the light's mean and one scored; the CI sign-off run of a3d4bdd): each step between the top and the lowest at
+to settle the light's mean and one scored; the CI sign-off run of 9ae9a87): each step between the top and the lowest at
 1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
 (recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
 its schematic size held at M1's terminal voltages).
 
 | step | light, p-p | share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | M1's least current, uA |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.99 | 259 | 1.477 | 305 |
-| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.02 | 239 | 1.762 | 316 |
-| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 4.24 | 289 | 1.485 | 257 |
-| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.31 | 270 | 1.924 | 282 |
-| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 4.27 | 286 | 1.475 | 215 |
-| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.37 | 264 | 1.924 | 246 |
-| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 3.89 | 284 | 1.477 | 128 |
-| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.41 | 258 | 1.947 | 177 |
-| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 7.44 (over 5) | 267 | 1.477 | 834 |
-| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 1.21 | 271 | 1.918 | 993 |
-| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 7.72 (over 5) | 267 | 1.486 | 499 |
-| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 1.35 | 267 | 1.932 | 735 |
-| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 6.57 (over 5) | 261 | 1.494 | 90 |
-| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.39 | 236 | 1.958 | 336 |
-| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.29 | 132 | 1.550 | 311 |
-| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.64 | 158 | 1.484 | 206 |
-| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.39 | 167 | 1.686 | 315 |
-| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 1.12 | 101 | 1.737 | 277 |
-| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.99 | 102 | 1.845 | 384 |
+| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.31 | 256 | 1.474 | 304 |
+| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.20 | 233 | 1.757 | 315 |
+| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 2.12 | 295 | 1.481 | 255 |
+| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.04 | 266 | 1.919 | 280 |
+| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 2.08 | 294 | 1.476 | 214 |
+| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.09 | 263 | 1.921 | 244 |
+| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 1.85 | 293 | 1.476 | 127 |
+| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.10 | 259 | 1.945 | 176 |
+| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 3.68 | 292 | 1.458 | 834 |
+| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.99 | 271 | 1.914 | 984 |
+| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 3.67 | 292 | 1.458 | 500 |
+| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 1.13 | 267 | 1.930 | 719 |
+| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 3.15 | 280 | 1.459 | 92 |
+| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.14 | 236 | 1.957 | 334 |
+| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.19 | 132 | 1.549 | 309 |
+| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.39 | 153 | 1.458 | 210 |
+| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.44 | 162 | 1.685 | 318 |
+| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 1.01 | 101 | 1.737 | 282 |
+| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.81 | 102 | 1.845 | 385 |
 
-- Duty-cycle distortion at ss_cold from step 4 down: 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 against 5 % (open,
-  signoff/pending): from step 4 the raised load lifts the input and 1.5 x full scale puts 0.44 V across the
-  feedback, and out_stage's p-side tail is left 43 mV of Vsd on the ones (a diagnosis, not yet confirmed by a fix).
-- The thin oxide at ff_hot at 1.5 x is 1.92-1.96 V (shunt 3's gate to the input): under the rating, with no clamp.
+- Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
+  out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
+  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 3.15-3.68 %.
+- At step 6 at ss_cold M1's least current is 92 uA of about 1.3 mA: the canceller that would carry the mean is not in
+  the TIA (signoff/pending).
+- The thin oxide at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to the input): under the rating, with no clamp.
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run on
 1273fbc's circuit): 1 mA is the largest input taken at every corner (0 errors), against the 3 mA aim. At 1.5 mA and
@@ -370,9 +372,21 @@ So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every cor
 (signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
 at the top step, 1.5 x at steps 1-6 and 1 mA p-p at the lowest step.
 
-The top step against the revision before the gain control (CI runs of 7cb6986 and 61ba598, every corner): Zt
-within 0.1 %, the 0-5 uA linearity within 0.003 points, the bandwidth 4.4 % lower at worst (ff_hot dark; 8.6 %
-higher at ss_cold lit), the noise 1.3-2.0 nA higher (pending gain_top_vs_today).
+The top step against the revision before the gain control (the CI sign-off run of 9ae9a87 against runs of
+61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
+
+| corner | Zt | bandwidth | noise | 0-5 uA linearity |
+|---|---|---|---|---|
+| tt | -0.10 / -0.10 % | +3.1 / +6.0 % | 15.04 / 15.33 against 18.96 / 19.18 nA | 1.123 against 1.122 % |
+| ss_cold | -0.35 / -1.85 % | +5.4 / +10.9 % | 12.53 / 13.19 against 15.58 / 16.13 nA | 2.182 against 2.325 % |
+| ss_hot | -0.98 / -1.37 % | +2.8 / +6.4 % | 17.07 / 17.28 against 20.33 / 20.57 nA | 0.984 against 1.015 % |
+| ff_cold | +0.77 / +0.77 % | +3.2 / +5.7 % | 13.67 / 14.02 against 17.80 / 18.02 nA | 1.268 against 1.267 % |
+| ff_hot | -0.08 / -0.03 % | +1.6 / +3.9 % | 18.28 / 18.32 against 24.02 / 23.89 nA | 0.609 against 0.601 % |
+
+The noise is lower at every corner since the cascode line's filter went in (the gain control's own share, by removal
+runs, is still about 1.3-1.7 nA); Zt is further off than 0.5 % at ss_cold and ss_hot (out_stage's shortened pair,
+whose large-signal gain fell), and the bandwidth is more than 5 % higher lit (the same filter): pending
+gain_top_vs_today.
 
 ## Operating point
 
