@@ -487,7 +487,10 @@ the pump's ripple alone, not its noise.
 ### Area
 
 Only tia_core is drawn: 40.5 x 24.5 um, 994 um2 (`signoff run signoff/tia_core.toml`, figure
-tia_core.area_um2). The other blocks are schematics and have no area yet.
+tia_core.area_um2). The other blocks are schematics and have no area yet; their MIM capacitors alone (W x L x m of
+their netlists) come to 20,546 um2, of which gate_pump's 10,886 um2 (its flying capacitors doubled with the slower clock), bias_gen's
+filter on the cascode line 833 um2 and out_stage's drain capacitors 72 um2, all placeable over the circuits as the
+kit's MIM sits between the third and fourth metal.
 
 ## Layout of tia_core
 
@@ -497,7 +500,7 @@ tia_core.area_um2). The other blocks are schematics and have no area yet.
 picture by `make layout-plot`). Left: M1 (16 fingers, bottom), the cascode M2 and the PMOS load M3 in its
 n-well (top). Right: one deep n-well holding a 3 x 3 array of p-well islands, Mfb in the centre and the eight
 replica units around it in string order, each island tapped to its own device's source (Mfb's to the input),
-inside an n-well ring on vdd. Below it the 3 x 3 um MIM Cf. Each island is 7.2 x 3.79 um (27.3 um2, 21.98 um),
+inside an n-well ring on vdd. Below it the 2 x 2 um MIM Cf (3 x 3 before the gain shunts, whose off junctions add between in and fb). Each island is 7.2 x 3.79 um (27.3 um2, 21.98 um),
 the figure the island junctions in cells/kotia.spice use. `signoff run signoff/tia_core.toml`: zero errors in
 the kit's KLayout deck and in Magic's full rules, LVS match, the core's closed loop on its extracted netlist
 (core_bw), and the layout fault caught by LVS (CI sign-off run).
