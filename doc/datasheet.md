@@ -489,8 +489,7 @@ the pump's ripple alone, not its noise.
 Only tia_core is drawn: 40.5 x 24.5 um, 994 um2 (`signoff run signoff/tia_core.toml`, figure
 tia_core.area_um2). The other blocks are schematics and have no area yet; their MIM capacitors alone (W x L x m of
 their netlists) come to 20,546 um2, of which gate_pump's 10,886 um2 (its flying capacitors doubled with the slower clock), bias_gen's
-filter on the cascode line 833 um2 and out_stage's drain capacitors 72 um2, all placeable over the circuits as the
-kit's MIM sits between the third and fourth metal.
+filter on the cascode line 833 um2 and out_stage's drain capacitors 72 um2 (no floorplan is drawn yet).
 
 ## Layout of tia_core
 
