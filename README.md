@@ -16,9 +16,9 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
 The gain steps down from 20 kOhm in eight steps of 6 dB to 156 Ohm by a thermometer word on pins g1n..g7n
 (active low): seven triode shunts across Mfb, on a gate line of their own at 10/9 of Mfb's Vgs, each switched by a
 5 V pass and pull-down; the core's load rises from step 4. Built so far: the shunts, their line and switches, the
-damping of the middle steps and the raised load, judged per step on the core's block fixture and by a walk of the
-whole TIA through every step; the photocurrent canceller of the lowest steps, the overload clamps and the stepped
-PRBS runs are not built yet (`signoff/pending`).
+damping of the middle steps and the raised load, judged per step on the core's block fixture, by a walk of the
+whole TIA through every step and by PRBS7 through the whole TIA held at each step; the photocurrent canceller of the
+lowest steps and the overload clamps are not in the TIA (`signoff/pending`).
 
 ```
                   Cf (MIM)            tia_core (drawn)              out_stage
