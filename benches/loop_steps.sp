@@ -11,8 +11,8 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 out fb outd fbd vota 
 * Tracking loop first: 20 mV in 1 ns at 2 us, against a crossover of 0.1-1.5 MHz (the OTA's input stays within
 * about 15 mV); the TIA steps move the units' gate through fb_gate's dividers, so they come after its window.
 * TIA loops: 5 mV in 50 ps at 16 us (main) and 10 mV at 16.6 us (dummy), against a closed-loop bandwidth of
-* 150-250 MHz; their breakpoint grid is set in .control. The dummy's output carries the pump's ripple, up to 0.14 mV
-* p-p at ff, 105 C, 1.62 V: a 5 mV step read a floor of 2.8 % of itself there, over the 2 % that reads as failed.
+* 150-250 MHz; their breakpoint grid is set in .control. The dummy's output carries the pump's ripple: at ff, 105 C,
+* 1.62 V its residual after the fitted line reached 0.14 mV, 2.8 % of a 5 mV step, over the 2 % that reads as failed.
 vs_track vgfb vota pwl(0 0 2u 0 2.001u 20m)
 vs_tia fb out pwl(0 0 16u 0 16.00005u 5m)
 vs_dummy fbd outd pwl(0 0 16.6u 0 16.60005u 10m)
