@@ -155,7 +155,9 @@ before the pump, output-stage and cascode-line changes of 9ae9a87, and not since
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 9ae9a87, alone on the
 machine: exit 0, both verdicts as above; 1183 s wall, about 8,440 CPU-seconds (bash times: 139.2 min user and 1.4
-min system for the script and everything it ran), under the 10,000 asked. What changed the cost since 31bd22b
+min system for the script and everything it ran), under the 10,000 asked; a clean clone of a59c48d (docs and
+comments since) gave the same verdicts and every figure to the last digit in 1156 s and about 8,360 CPU-seconds.
+What changed the cost since 31bd22b
 (about 9,250 alone): the pump's clock halved (2.4-4.3 MHz), which takes about a third off each settling transient
 of the running TIA (the ratio deck at tt 9,942 Newton iterations against 16,156), against the loop-step bench's
 longer window. With the canceller wired in (2e2b0f2) the same run took about 14,300 CPU-seconds, so it is not in
