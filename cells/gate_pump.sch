@@ -698,8 +698,8 @@ N 3300 -330 3300 -310 {lab=vss}
 C {lab_pin.sym} 3300 -310 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {Cross-coupled doubler: fa, fb swing vdd .. 2 vdd; PMOS wells at vpump;
 MIM top plates (c0) on the pumped nodes, bottom plates on the drivers.
-C1, C2 8 pF each: 1/(2 f C) about 17 kOhm at 3.6 MHz, so vpump's one-period mean is within 10 mV of its end 2.6 us
-after power-up at tt, 3.7 us at ss_hot, where the OTA draws its tail twice until it has slewed vgfb} 3500 -640 0 0 0.3 0.3 {}
+C1, C2 8 pF each: 1/(2 f C) about 17 kOhm at 3.6 MHz, as stiff as the earlier 4 pF at twice the clock, whose
+vpump came within 10 mV of its end 2.6 us after power-up at tt, 3.7 us at ss_hot (not rerun since), where the OTA draws its tail twice until it has slewed vgfb} 3500 -640 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3500 -480 0 0 {name=M40
 L=0.5
 W=4
