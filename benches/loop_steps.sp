@@ -52,7 +52,7 @@ end
 * 16 us of settling ahead of the tracking step at 2 us: with the gain shunts' line on vgs and its off passes' leakage,
 * 12 us left the loop drifting 3.6 %/us of the step at ff, 105 C, 1.62 V (read as failed); the drift there halves
 * about every 2 us (with the passes at L 2: 2.2, 0.89 and 0.17 %/us at 12, 14 and 28 us, the track overshoot 0 and
-* the dummy's 3.85 then 1.59 %; lead's runs lsf14, lsf28; this length's run: lsf16)
+* the dummy's 3.85 then 1.59 %; runs lsf14, lsf28; this length's run: lsf16)
 optran 0 0 0 10n 16u 0
 tran 1n 17.1u 0 5n
 * The pump's clock period: the averages below run over whole periods of it.

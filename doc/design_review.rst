@@ -464,7 +464,7 @@ filter and a clamp on vpump; gate_buf's cascode; each bench's settling and step 
 tone confirmation; the pump's tone bench; the generated thin-oxide check) were reviewed after they were built and
 had passed a clean-clone CI run, by two reviewers with no part in them, given the specification, the change and the
 project to read, with runs of their own (R5: the pump and gate_buf; R6: the benches and their cost). The table holds
-what they showed and what became of it; the runs named "lead's" were made for the fix.
+what they showed and what became of it; the runs named outside the reviewers' own were made for the fix.
 
 .. list-table::
    :header-rows: 1
@@ -485,7 +485,7 @@ what they showed and what became of it; the runs named "lead's" were made for th
        the TIA fast (supply and bias current up together in 0.1 us) and holds the bias leg under a new row,
        oxide_bias_leg; it prints the generated check's figure too, which at the fast corners is the output stage's
        level shifter standing across the whole supply until its bias arrives (1.98002 V at ff_cold), no row
-     - the CI sign-off run's row oxide_bias_leg at five corners; startup at ff_cold 1.789 V (lead's run
+     - the CI sign-off run's row oxide_bias_leg at five corners; startup at ff_cold 1.789 V (run
        build/runs/t_startup_ff_cold)
    * - R5-2
      - the clamp (W 144) holds vpump at vdd + Vsg, so the least headroom moved to ff at 105 C and 1.62 V, in the
@@ -495,15 +495,15 @@ what they showed and what became of it; the runs named "lead's" were made for th
      - medium
      - Mclamp at W 36 (the bias leg is under its cascode, so the clamp no longer guards it); new rows
        loop_steps_track_low_supply and loop_steps_dummy_low_supply at ff_hot with vdd at 1.62 V
-     - loop_steps at ff_hot, 1.62 V: tracking overshoot 0 % (gain 0.83), dummy 1.42 % (lead's run
-       build/runs/t_loop_steps_ffh162); vpump 3.38 V at ff_cold, 2.80 V at ss_hot (pump_tone, lead's runs
+     - loop_steps at ff_hot, 1.62 V: tracking overshoot 0 % (gain 0.83), dummy 1.42 % (run
+       build/runs/t_loop_steps_ffh162); vpump 3.38 V at ff_cold, 2.80 V at ss_hot (pump_tone, runs
        t_pump_tone_*); and the CI sign-off run's rows
    * - R6-1
      - the pump_tone rows pass on the benches' ideal supply: through 1 nH and 0.5 Ohm the tone reads 151-154 uV at
        ff_hot (over 100 uV), vgb's ripple 16 to 922 uV; the pump's supply current, not vpump, is the path
      - medium
      - not fixed: 20 and 100 pF of ideal decoupling on the chip's vdd cut its ripple but not the tone (161 to
-       160-174 uV at ff_hot on this revision, lead's runs q_pt_*); a supply path of the pump's own or slower clock
+       160-174 uV at ff_hot on this revision, runs q_pt_*); a supply path of the pump's own or slower clock
        drivers is the next step
      - open in signoff/pending (pump_tone_supply); design notes, "The pump's tone through a real supply"
    * - R6-2
@@ -523,7 +523,7 @@ what they showed and what became of it; the runs named "lead's" were made for th
      - low
      - the doubling run at ss_hot: 2.03 / 1.96 uV against 1.48 / 4.66 uV (dark / lit), 2.7 uV at most; one figure in
        the deck, notes and datasheet
-     - lead's runs build/runs/q_pt_ss_hot, q_pt_x2_ss_hot
+     - runs build/runs/q_pt_ss_hot, q_pt_x2_ss_hot
 
 What R6 checked and found sound: the optran's 5 ns cap against 1 ns (ratio at ss_hot 0.80486 / 0.80505 %), 12 against
 24 us for the ac bench at ss_cold (lit Zt 22.680 / 22.671 kOhm), the tone's step cap and tolerance (2 ns against 0.2
@@ -705,13 +705,13 @@ build, not before it. "Lead's runs" were made for the fix.
      - high
      - the damping switch moved to the input side, in Mfb's island, gated by shunt 2's gate (so its junctions no
        longer sit between in and fb), and Cf trimmed to 2 um; the off gates' load on the input is open
-     - lead's runs g3_* (ac, noise); open in signoff/pending (gain_top_vs_today)
+     - runs g3_* (ac, noise); open in signoff/pending (gain_top_vs_today)
    * - C2
      - every switch puts a glitch on the data: a shunt's channel charge into the input, -94 to +190 mV differential
        for about 7 ns; the load's edge 67-184 mV for about 100 ns, and lifted the dummy's Mfb to 1.91 V (ff_hot)
      - medium
      - the load's gate line through 1 MOhm (about 1 us); the shunts' gates are not slewed
-     - lead's walk runs gw5_*; the glitch on the data is not a row (the PRBS through a switch is pending:
+     - walk runs gw5_*; the glitch on the data is not a row (the PRBS through a switch is pending:
        gain_prbs_steps)
    * - C3
      - no break-before-make: a word edge of 1 us lets both drivers conduct, and the line dips 525 mV (43 mV with 1 ns)

@@ -165,7 +165,7 @@ row's earlier margin; each move over it is explained. "where" is the row's worst
 | linearity | at most 4 | 2.394 % (ss_cold) | 2.325 % (ss_cold) | 1.606 / 1.675 | 0.161 | under |
 | dcd | at most 5 | 1.276 % UI (ss_cold) | 1.304 % UI (ss_cold) | 3.724 / 3.696 | 0.372 | under |
 | ratio | at most 6 | 1.091 % (ss_hot) | 1.017 % (ff_cold) | 4.909 / 4.983 | 0.491 | under |
-| ratio_mismatch | at most 6 | 3.255 % (ff_cold sample 8) | 4.449 % (ff_cold sample 11) | 2.745 / 1.551 | 0.275 | each netlist change draws the samples anew: a 55 fF capacitor with no DC effect moved ff_cold's sample 11 from 2.42 to 4.45 % (lead's run build/runs/mm_nocnc_ffc); the 150 samples' mean is 1.30 %, their spread 0.91 % |
+| ratio_mismatch | at most 6 | 3.255 % (ff_cold sample 8) | 4.449 % (ff_cold sample 11) | 2.745 / 1.551 | 0.275 | each netlist change draws the samples anew: a 55 fF capacitor with no DC effect moved ff_cold's sample 11 from 2.42 to 4.45 % (run build/runs/mm_nocnc_ffc); the 150 samples' mean is 1.30 %, their spread 0.91 % |
 | idd | at most 5.2 | 2.152 mA (tt) | 2.149 mA (tt) | 3.048 / 3.051 | 0.305 | under |
 | stability_tia | at least 45 | 75.15 deg (tt) | 73.43 deg (ss_cold) | 30.15 / 28.43 | 3.01 | under |
 | stability_dummy | at least 45 | 79.81 deg (ff_cold) | 79.8 deg (ff_cold) | 34.81 / 34.8 | 3.48 | under |
@@ -442,7 +442,7 @@ current, so its current moves most over the corners (1.13-1.97 mA).
 
 ### Power-up
 
-`make powerup` (bench powerup; lead's runs build/runs/p4_* on this revision's circuit): the supply and the bias
+`make powerup` (bench powerup; runs build/runs/p4_* on this revision's circuit): the supply and the bias
 current up together in 0.1 us, 1 uA of DC light from 0.5 us, and the time after which the feedback ratio stays
 within 0.1 % and 1 % of its value 30 us in. The benches' settling transients start the same way but at once; the
 startup bench's row (startup, 6 %) is the ratio 20 us after a 10 us supply and bias ramp.

@@ -550,7 +550,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   (ff_cold) for 15-20 ns when the bias current steps on: MNf's channel, forming, draws its charge from that node,
   and nothing holds it (the startup bench's 10 us ramp of supply and bias together did not show it). Fix: Cnc, a 5 x
   5 um MIM (55 fF) from nfc to ground: 0.83 V at tt in the reviewer's run; through the powerup bench's fast start
-  (supply and bias up together in 0.1 us) the bias leg peaks at 0.857 V (tt) and 0.994 V (ff_cold) (lead's runs
+  (supply and bias up together in 0.1 us) the bias leg peaks at 0.857 V (tt) and 0.994 V (ff_cold) (runs
   build/runs/p5_*), held by the row oxide_bias_leg.
 
 ## The well junctions through the power-up, with the kit's diodes (a comparison)
@@ -588,7 +588,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
     leg under vdd anyway (the note "gate_buf's bias leg stood at 1.96 V on a thin oxide"). A review then showed W
     144 too strong at ff, 105 C and 1.62 V (a point between the locked corners): vpump 2.65 V against vgs 2.42 V, the
     tracking loop unsettled and loop_steps failing there; the clamp is now W 36 L 8 (vpump 2.80 V at ss_hot, 3.38 V
-    at ff_cold; lead's runs build/runs/t_pump_tone_*), with rows at that point (loop_steps_track_low_supply,
+    at ff_cold; runs build/runs/t_pump_tone_*), with rows at that point (loop_steps_track_low_supply,
     loop_steps_dummy_low_supply).
   - At ss_hot vpump sits 30-40 mV low until about 3.7 us: while the OTA slews Cc it draws its tail twice through
     about 13 kOhm of pump output. Not fixed in the pump (it would need four times the flying capacitance); the
@@ -628,8 +628,8 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   gate_buf's gate, so its voltage run alone is its loop gain (within 0.17 degrees of Tian's pair).
 
 ## The TIA loop steps read nothing with the slower pump
-- Symptom: loop_steps printed tia_overshoot_pct and dummy_overshoot_pct empty at ss_hot, tt and ss_cold (lead's
-  runs build/runs/x_loop_steps_*), where the tracking loop's figures came out.
+- Symptom: loop_steps printed tia_overshoot_pct and dummy_overshoot_pct empty at ss_hot, tt and ss_cold (runs
+  build/runs/x_loop_steps_*), where the tracking loop's figures came out.
 - Cause: their settled line is fitted over whole pump periods within 150 ns after the step; a 6 MHz period is 165
   ns, so the window held none and the fit divided by zero.
 - Fix: one period, or 150 ns as it is where a period is longer; the residual from the line (floor_pct) is under
@@ -648,7 +648,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 
 ## The ratio at 8 us of settling
 - Symptom: with the lighter pump, the ratio bench read 2.06 % at ss_hot after 8 us of settling, 0.80 % after 12
-  and 0.75 % after 24 (lead's runs build/runs/ratio_s8/s12/s24_ss_hot).
+  and 0.75 % after 24 (runs build/runs/ratio_s8/s12/s24_ss_hot).
 - Cause: at ss_hot Mfb's gate comes within 2 mV of its end only about 11.3 us after power-up (a helper's settle run
   of the reworked pump), with the tracking loop's 71-76 kHz crossover there.
 - Fix: none to the circuit (the note "The power-up could not be brought to 5 us"); the ratio bench settles 12 us.
@@ -663,7 +663,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   so vgs, and through the dividers the units' gate, moved with the rail's own RC inside the loop's band. The
   running pump's rail is stiffer (its switched-capacitor output), which is why the step and the diagnostic agreed.
 - Fix: none was aimed at it; the pump's rework removed it. With Rf at 20 kOhm, the clamp on the rail and 0.41 V of
-  headroom (0.52 V since the clamp went to W 36), Tian reads 78.6 degrees at 74.6 kHz at ss_hot (lead's runs build/runs/x_stability_a/b_ss_hot), with the
+  headroom (0.52 V since the clamp went to W 36), Tian reads 78.6 degrees at 74.6 kHz at ss_hot (runs build/runs/x_stability_a/b_ss_hot), with the
   step and the diagnostic; the five corners read 65.7-79.6 degrees (CI sign-off run, row stability_track), and the
   65-degree aim is met at every corner. The part played by each of the two changes (the rail's impedance, the
   headroom) was not separated.
@@ -671,7 +671,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 ## The pump's tone through a real supply
 - Symptom: the pump_tone rows, on the benches' ideal supply, read 1-5 uV p-p; a reviewer's run with the supply
   through 1 nH and 0.5 Ohm (a bond wire, no on-chip decoupling) read 151-154 uV at ff_hot (the clamp at W 144),
-  and a lead's rerun of this revision 161 / 160 uV dark / lit, over the rows' 100 uV (runs q_pt_lsup in a copy).
+  and a rerun of this revision 161 / 160 uV dark / lit, over the rows' 100 uV (runs q_pt_lsup in a copy).
 - Cause: the pump's supply current. Its clock drivers switch the 4 pF flying capacitors with fast edges; through
   the supply's impedance those edges appear on vdd (4.3 mV p-p at ff_hot) and reach the output through every
   block. 20 pF and 100 pF of ideal decoupling on the chip's vdd cut vdd's ripple to 1.2 and 0.56 mV but left the
@@ -683,7 +683,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 
 ## A fast start with light present, or with the bias late
 - Symptom: the powerup bench with its supply up in 0.1 us and 1 uA of light from the start read 2.078 V across the
-  input stage's PMOS load M3 (vdd to out) at ff_cold and 2.054 V at ff_hot (lead's runs build/runs/p2_*); with the
+  input stage's PMOS load M3 (vdd to out) at ff_cold and 2.054 V at ff_hot (runs build/runs/p2_*); with the
   light from 0.5 us but the bias current 0.1 us after the supply, 1.98006 V across the output stage's level
   shifter (vdd to lsn) at ff_cold (runs p3_*).
 - Cause: light before the supply is up forward-biases the photodiode (the input near -0.45 to -0.63 V) and Mfb
@@ -710,7 +710,7 @@ row's earlier margin; each move over it is explained. "where" is the row's worst
 | linearity | at most 4 | 2.394 % (ss_cold) | 2.325 % (ss_cold) | 1.606 / 1.675 | 0.161 | under |
 | dcd | at most 5 | 1.276 % UI (ss_cold) | 1.304 % UI (ss_cold) | 3.724 / 3.696 | 0.372 | under |
 | ratio | at most 6 | 1.091 % (ss_hot) | 1.017 % (ff_cold) | 4.909 / 4.983 | 0.491 | under |
-| ratio_mismatch | at most 6 | 3.255 % (ff_cold sample 8) | 4.449 % (ff_cold sample 11) | 2.745 / 1.551 | 0.275 | each netlist change draws the samples anew: a 55 fF capacitor with no DC effect moved ff_cold's sample 11 from 2.42 to 4.45 % (lead's run build/runs/mm_nocnc_ffc); the 150 samples' mean is 1.30 %, their spread 0.91 % |
+| ratio_mismatch | at most 6 | 3.255 % (ff_cold sample 8) | 4.449 % (ff_cold sample 11) | 2.745 / 1.551 | 0.275 | each netlist change draws the samples anew: a 55 fF capacitor with no DC effect moved ff_cold's sample 11 from 2.42 to 4.45 % (run build/runs/mm_nocnc_ffc); the 150 samples' mean is 1.30 %, their spread 0.91 % |
 | idd | at most 5.2 | 2.152 mA (tt) | 2.149 mA (tt) | 3.048 / 3.051 | 0.305 | under |
 | stability_tia | at least 45 | 75.15 deg (tt) | 73.43 deg (ss_cold) | 30.15 / 28.43 | 3.01 | under |
 | stability_dummy | at least 45 | 79.81 deg (ff_cold) | 79.8 deg (ff_cold) | 34.81 / 34.8 | 3.48 | under |
@@ -836,7 +836,7 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
   Then an lvt NMOS on the input side, in Mfb's island (body on in), gated by shunt 2's gate, which is at the line's
   level from step 2 and at vss before: its gate sees the shunts' own Vgs, it needs no inverter, and off only its
   0.6 um2 drain junction is left in series with Cdamp. The top step's lit bandwidth at ss_hot came back from 110.3 to
-  125.3 MHz with Cf at 2 um (lead's runs g3_*).
+  125.3 MHz with Cf at 2 um (runs g3_*).
 
 ### The tracking loop re-centres after the load switches
 - Symptom: in the walk at tt, steps 4-7 read Zt 2.9-6.2 % off the block fixture's, and the offset reached 18 mV at
@@ -1091,7 +1091,7 @@ them), which the datasheet's figures say.
   earlier pump) and about 11 % more device-load time per iteration (cost_ratio_with / _without).
 - The DC solve failed at ss_cold: after the two holding sinks went in (about 12 nA each, three L 20 devices in
   series), the block fixture's operating point at ss_cold found no solution at any step (gmin and source stepping
-  and the transient fallback all failed; lead's op-only probe runs opp*). Either sink alone failed, both removed
+  and the transient fallback all failed; op-only probe runs opp*). Either sink alone failed, both removed
   solved, one L 20 device each (35 nA) failed, L 16 (45 nA) and L 12 (60 nA) solved at every corner, dark at the top
   step and at step 7 with 640 uA (opq_*). Fix: one L 12 device a sink; the built-in offset then reads up to 19.0 mV
   at tt (gain_cancel bench, run gc_tt).
@@ -1128,7 +1128,7 @@ them), which the datasheet's figures say.
 - Symptom: the CI sign-off run of 31e93eb (out_stage's pair at L 0.3) missed gain_peaking: step 5 at its mean light
   peaked 1.565 dB at ss_cold on the block fixture (0.916 with the pair at L 0.5; a helper's run o_gs_ss_cold).
 - Cause: the response at the outputs peaks at 600 MHz, more than the core's (out - vref 1.31 dB at 724 MHz, the level
-  shifters' outputs 0.46 dB at 400 MHz; lead's run gsD): driven from the low impedance of a low step, the faster pair
+  shifters' outputs 0.46 dB at 400 MHz; run gsD): driven from the low impedance of a low step, the faster pair
   and its followers peak. More capacitance on out made it worse (1.98 dB with 100 fF, gsB), and so did a resistor
   in series with the stage's input (2.6-2.8 dB with 1-2 kOhm, gsR1, gsR2).
 - Fix: CDP, CDN, about 80 fF (6 x 6 um MIM) on each of the pair's drains: step 5 lit 0.45 dB at ss_cold, steps 3-4
