@@ -17,7 +17,7 @@ xrcopy_bot rcopy_mid 0 0 sky130_fd_pr__res_high_po w=1.41 l={rref_half_l}
 .control
 save v(iin) v(xdut.out) v(xdut.xtop.vgb) v(xdut.xtop.vpump) v(rcopy) v(xdut.xtop.din)
 * 12 us of settling: 24 us moves err_pct 0.05 points at ss_hot (0.805 / 0.755 %) and 0.02 at ss_cold, 8 us
-* reads 2.06 % at ss_hot (Mfb's gate reaches 2 mV of its end only 11.3 us in there, a helper's settle run;
+* reads 2.06 % at ss_hot (Mfb's gate reaches 2 mV of its end only 11.3 us in there, a settle run on a copy;
 * runs build/runs/ratio_s8/s12/s24_*). The optran's step cap: 5 against 2 ns moved err_pct 0.0004 points at tt
 * and took 40 % off the run; 10 against 5 ns moved it 0.0004 points at ss_hot (0.7163 / 0.7167 %) and 0.0007 at tt,
 * and took another 18-20 % off (13.6 / 16.6 s of analysis at ss_hot; 7 and 14 ns read the same within 0.001 points).

@@ -511,7 +511,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 ## The power-up could not be brought to 5 us
 - Symptom: from all nodes at 0 with a lighter pump (ring caps x10, flying caps x3, reservoir x3; a scratch stand-in),
   vgb came within 2 mV of its end only 8.2 us (tt), 11.2 us (ss_cold), 13.1 us (ss_hot) and 10.6 us (ff_hot)
-  after power-up, vref within 0.5 mV at 6.4 / 9.0 / 8.9 / 4.6 us (runs build/runs/base_settle_*, a helper's copy).
+  after power-up, vref within 0.5 mV at 6.4 / 9.0 / 8.9 / 4.6 us (runs build/runs/base_settle_*, on a copy of the project).
   The aim was about 5 us at every corner, so that each bench could settle that long.
 - Causes, one a corner:
   - At ss_cold and ss_hot the OTA slews at about 0.3 V/us, not the tail's 0.75: with the string still off, stop
@@ -559,7 +559,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Run: the startup bench at the five corners twice, once with each junction subcircuit holding the kit's own
   junction diode (sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor and _ps2nw_noresistor, area in um2 and pj
   in um, the same corner multipliers; their capacitance within 0.3 % of the capacitors' at 1.15-1.36 V reverse at
-  tt, ss_cold, ff_hot), once with the capacitors, saving every junction's two nodes (scratch decks in a helper's
+  tt, ss_cold, ff_hot), once with the capacitors, saving every junction's two nodes (scratch decks in a
   copy, runs build/runs/wells_diode, wells_cap; the revision with gate_buf's cascode, today's 45 MHz pump).
 - Result: 17 of the 19 stay reverse biased through the whole 20 us at every corner (the closest to zero bias
   after 2 us: the string's islands, 0.08-0.10 V reverse, 7-9 us in). gate_buf's follower well on vgs goes 0.131 V
@@ -577,7 +577,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Fix: the ring's capacitors from 2 x 2 to 6.3 x 6.3 um (4.6-8.3 MHz over the corners, 6.9 MHz at tt); the flying
   capacitors four times larger (4 pF each) and the filter resistor Rf from 98 to 20 kOhm, so the pump is stiffer at a
   tenth of the clock; the benches' settling optrans at a 5 ns step cap. The ratio bench at tt: 17,420 iterations
-  (5 ns cap) against 94,756, err_pct 0.0519 % against 0.0771 % (a helper's runs, before_ratio_tt, ratio_cap5). MIM in
+  (5 ns cap) against 94,756, err_pct 0.0519 % against 0.0771 % (runs before_ratio_tt, ratio_cap5 on a copy). MIM in
   the pump 5,927 um2 against 2,916.
 - Met on the way, each fixed in this design:
   - A stiffer doubler lifts vpump with 2 vdd at every corner: at ff_cold it would have put gate_buf's bias leg
@@ -599,13 +599,13 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   - The first tone runs read 0.36-0.9 mV: after 6 us vgfb and vgb still curve, which a window's linear trend does
     not remove. The pump_tone bench settles 12 us dark and 16 us lit; twice that moved the tone at most 2.4 uV
     (ss_cold, lit), so the figure is good to a few uV.
-  - A helper's scratch decks run by plain ngspice read err_pct 0.52 % against signoff's 0.077 %: they lacked
+  - Scratch decks run by plain ngspice read err_pct 0.52 % against signoff's 0.077 %: they lacked
     signoff's start-up settings (ngbehavior=hsa); runs made with them agree with signoff's.
 
 ## The ten-tone ac bench read Zt low and a peaking that was not there
 - Symptom: on one netlist, the ac bench's ten simultaneous 0.2 uA tones read Zt at 1 MHz 1.6-2.2 % under every
   other reading (15.96 against 16.31-16.33 kOhm at ff_cold), which raised its bandwidth and gave 0.14 dB of peaking
-  at ff_cold, just 20 log(16.22 / 15.96) of the 50 MHz tone over the low 1 MHz one (a helper's runs old_ac_ff_cold,
+  at ff_cold, just 20 log(16.22 / 15.96) of the 50 MHz tone over the low 1 MHz one (runs old_ac_ff_cold,
   oldone_ac_ff_cold, new3_ac_ff_cold).
 - Cause: 2 uA peak of tones at once; the same deck with the 1 MHz tone alone agrees with the .ac.
 - Fix: Zt, bandwidth and peaking from an .ac of the parked circuit at 100 points a decade, confirmed in the same
@@ -617,7 +617,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 
 ## A ramp up and down did not cancel the dc bench's lag
 - Symptom: a 0-10-0 uA ramp averaged at equal current read the 0-5 uA linearity 0.58 points (1 uA/us) and 0.19
-  points (0.5 uA/us) above the 0.1 uA/us ramp's 2.39 % at ss_cold (a helper's runs new_dc_ss_cold, dc_r05_ss_cold).
+  points (0.5 uA/us) above the 0.1 uA/us ramp's 2.39 % at ss_cold (runs new_dc_ss_cold, dc_r05_ss_cold on a copy).
 - Cause: the up-down difference grows from 1 mV at 1 uA to 30 mV at 8-9 uA, near Mfb's DC saturation: the lag is
   not odd in the ramp's rate.
 - Fix: one ramp at 0.2 uA/us (51 us of transient against 101): 2.333 / 4.296 % at ss_cold against 2.391 / 4.416
@@ -649,7 +649,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 ## The ratio at 8 us of settling
 - Symptom: with the lighter pump, the ratio bench read 2.06 % at ss_hot after 8 us of settling, 0.80 % after 12
   and 0.75 % after 24 (runs build/runs/ratio_s8/s12/s24_ss_hot).
-- Cause: at ss_hot Mfb's gate comes within 2 mV of its end only about 11.3 us after power-up (a helper's settle run
+- Cause: at ss_hot Mfb's gate comes within 2 mV of its end only about 11.3 us after power-up (a settle run on a copy
   of the reworked pump), with the tracking loop's 71-76 kHz crossover there.
 - Fix: none to the circuit (the note "The power-up could not be brought to 5 us"); the ratio bench settles 12 us.
 
@@ -757,7 +757,7 @@ row's earlier margin; each move over it is explained. "where" is the row's worst
 ## Stepped gain control: the first build
 The word g1n..g7n (active low) switches seven feedback shunts across Mfb, on a gate line of their own (vgl), and
 raises the core's and the dummy's load from step 4. Step s's Zt is 2^-s of the top step's, 20 kOhm to 156 Ohm.
-Runs named below are `signoff sim` runs of this build's circuit or of the helpers' block benches (folders not kept).
+Runs named below are `signoff sim` runs of this build's circuit or of block benches on copies of the project (folders not kept).
 
 ### The shunt unit, on Mfb's gate, did not track Mfb (device bench, gain_unit)
 - Symptom: a short triode unit's conductance per W/L against Mfb's (W 1.45 L 5), at the Vgs where Mfb reads its
@@ -912,8 +912,8 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 - Fix: out_stage's pair MPP, MPN from L 0.5 to 0.3 (W 90, nf 20): the short channel's lower |Vt| gives the tails 0.20
   V over Vdsat at ss_cold in the dark (0.13 before), and the drain keeps 0.55 V in saturation at ff_hot; RS from 1.10
   to 1.21 kOhm so that R_s + 2/gm stays at 1.93 kOhm (1.96) and the stage as linear; RLP, RLN 8.66 to 8.70 um to
-  re-centre the gain. DCD at ss_cold, 1.5 x: step 4 3.47 %, step 5 3.26, step 6 2.70, steps 1-3 1.9-2.2 (a helper's
-  runs fix_gp*_ssc); ff_hot 0.20-0.96. The cost: out_stage's noise at ss_hot 194.8 uV (190.8; row 200), the top
+  re-centre the gain. DCD at ss_cold, 1.5 x: step 4 3.47 %, step 5 3.26, step 6 2.70, steps 1-3 1.9-2.2 (runs
+  fix_gp*_ssc on a copy); ff_hot 0.20-0.96. The cost: out_stage's noise at ss_hot 194.8 uV (190.8; row 200), the top
   step's 0.07 nA more (25.85 nA at ff_hot), the large-signal ratio at ss_cold 0.980 (0.990), lit Zt at ss_cold 1.8 %
   lower; stage gain 0.994-1.006 over the corners (fix_og_*), no devices added (prbs at tt: 76,512 iterations against
   77,440).
@@ -1059,7 +1059,7 @@ Runs named below are `signoff sim` runs of this build's circuit or of the helper
 ## The canceller, third round: wired into the TIA, then taken back out
 The second round's cut (the mean of out - in; notes above) was wired into the TIA and every caller of gain_ctrl
 (ports din and ibias, an ammeter for M1 in the fixture's core ground), and reworked for the review's findings E3
-(droop over 72 identical bits) and F3 (thin oxide on the word's edges). Runs named are a helper's `signoff sim` runs
+(droop over 72 identical bits) and F3 (thin oxide on the word's edges). Runs named are `signoff sim` runs
 on a copy of the project; most ran on intermediate netlists of this round (the last three fixes below came after
 them), which the datasheet's figures say.
 - E3: the first stage on a 0.25 uA tail with 1.2 MOhm of degeneration (Gm1 about 0.7 uS, from about 5 uS), Cm
@@ -1096,8 +1096,8 @@ them), which the datasheet's figures say.
   step and at step 7 with 640 uA (opq_*). Fix: one L 12 device a sink; the built-in offset then reads up to 19.0 mV
   at tt (gain_cancel bench, run gc_tt).
 - Taken back out: the CI sign-off run of 2e2b0f2, with it in the TIA and alone on the machine, took 236.7 + 1.8 min of
-  CPU, about 14,300 CPU-seconds, against the 10,000 budget (without it, the run of 8ae81a3 beside two helpers'
-  simulations took about 9,900). Its runs' times summed per bench, against the run of 31bd22b: gain_steps 2,160 s against 440 (every op of its
+  CPU, about 14,300 CPU-seconds, against the 10,000 budget (without it, the run of 8ae81a3 beside two other
+  copies' simulations took about 9,900). Its runs' times summed per bench, against the run of 31bd22b: gain_steps 2,160 s against 440 (every op of its
   gate-line search needed dynamic gmin stepping: 340 in the tt run), gain_prbs 1,410 against 900, the new gain_cid
   650, and the benches of the running TIA 30-55 % more (ac 890 against 680 s, prbs 715 against 460). The same run missed oxide_startup: 2.61 V
   at ff_cold, g6n to the input across MCO's and MSI's gates through the power-up, at four corners (1.90-2.61 V).
@@ -1107,7 +1107,7 @@ them), which the datasheet's figures say.
 ## The top step's noise, third attempt: the cascode bias line
 - Symptom: the top step read 25.85 / 25.65 nA (dark / lit) at ff_hot and 22.15 / 22.66 at ss_hot, 1.3-2.3 nA over
   the design before the gain control (24.02 and 20.33).
-- Cause (a helper's .noise budget by device, runs bud/*): 43-52 % of the input noise power came from the cascode line
+- Cause (a .noise budget by device on a copy, runs bud/*): 43-52 % of the input noise power came from the cascode line
   vcas, which had no filter: bias_gen's replica diode (MCAS with RCAS, about 17.5 kOhm) turned the noise of MPCAS,
   the pref mirror and RCAS into noise on M2's gate, and it reached the input through the core's cascode (an ideal
   filter on the core's vcas alone read 18.08 nA, on the dummy's alone 24.19). Then Mfb 18 %, out_stage 13-14 %, M1
@@ -1126,7 +1126,7 @@ them), which the datasheet's figures say.
 
 ## The shortened output pair peaked the low steps
 - Symptom: the CI sign-off run of 31e93eb (out_stage's pair at L 0.3) missed gain_peaking: step 5 at its mean light
-  peaked 1.565 dB at ss_cold on the block fixture (0.916 with the pair at L 0.5; a helper's run o_gs_ss_cold).
+  peaked 1.565 dB at ss_cold on the block fixture (0.916 with the pair at L 0.5; run o_gs_ss_cold on a copy).
 - Cause: the response at the outputs peaks at 600 MHz, more than the core's (out - vref 1.31 dB at 724 MHz, the level
   shifters' outputs 0.46 dB at 400 MHz; run gsD): driven from the low impedance of a low step, the faster pair
   and its followers peak. More capacitance on out made it worse (1.98 dB with 100 fF, gsB), and so did a resistor
