@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
-* gate_pump: current-starved ring oscillator (2.4-4.3 MHz) and cross-coupled MIM voltage doubler, clamped;
-* vpump (2.69-3.25 V) supplies track_ota and gate_buf, ibn sinks the 10 uA bias from bias_gen; park high stops the pump.
+* gate_pump: current-starved ring oscillator (2.4-4.4 MHz) and cross-coupled MIM voltage doubler, clamped, on an RC-filtered rail;
+* vpump (2.75-3.36 V) supplies track_ota and gate_buf, ibn sinks the 10 uA bias from bias_gen; park high stops the pump.
 }
 G {}
 K {}
@@ -53,10 +53,10 @@ model=pfet_01v8
 spiceprefix=X}
 N 400 -420 380 -420 {lab=pbias}
 C {lab_pin.sym} 380 -420 0 0 {name=l5 sig_type=std_logic lab=pbias}
-N 440 -420 460 -420 {lab=vdd}
-C {lab_pin.sym} 460 -420 0 1 {name=l6 sig_type=std_logic lab=vdd}
-N 440 -450 440 -470 {lab=vdd}
-C {lab_pin.sym} 440 -470 0 1 {name=l7 sig_type=std_logic lab=vdd}
+N 440 -420 460 -420 {lab=vddf}
+C {lab_pin.sym} 460 -420 0 1 {name=l6 sig_type=std_logic lab=vddf}
+N 440 -450 440 -470 {lab=vddf}
+C {lab_pin.sym} 440 -470 0 1 {name=l7 sig_type=std_logic lab=vddf}
 N 440 -390 440 -330 {lab=pbias}
 N 440 -360 490 -360 {lab=pbias}
 C {lab_pin.sym} 490 -360 0 1 {name=l8 sig_type=std_logic lab=pbias}
@@ -98,10 +98,10 @@ model=pfet_01v8
 spiceprefix=X}
 N 740 -480 720 -480 {lab=pbias}
 C {lab_pin.sym} 720 -480 0 0 {name=l12 sig_type=std_logic lab=pbias}
-N 780 -480 800 -480 {lab=vdd}
-C {lab_pin.sym} 800 -480 0 1 {name=l13 sig_type=std_logic lab=vdd}
-N 780 -510 780 -530 {lab=vdd}
-C {lab_pin.sym} 780 -530 0 1 {name=l14 sig_type=std_logic lab=vdd}
+N 780 -480 800 -480 {lab=vddf}
+C {lab_pin.sym} 800 -480 0 1 {name=l13 sig_type=std_logic lab=vddf}
+N 780 -510 780 -530 {lab=vddf}
+C {lab_pin.sym} 780 -530 0 1 {name=l14 sig_type=std_logic lab=vddf}
 N 780 -450 780 -390 {lab=sp0}
 N 780 -420 830 -420 {lab=sp0}
 C {lab_pin.sym} 830 -420 0 1 {name=l15 sig_type=std_logic lab=sp0}
@@ -120,8 +120,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 740 -360 720 -360 {lab=r2}
 C {lab_pin.sym} 720 -360 0 0 {name=l16 sig_type=std_logic lab=r2}
-N 780 -360 800 -360 {lab=vdd}
-C {lab_pin.sym} 800 -360 0 1 {name=l17 sig_type=std_logic lab=vdd}
+N 780 -360 800 -360 {lab=vddf}
+C {lab_pin.sym} 800 -360 0 1 {name=l17 sig_type=std_logic lab=vddf}
 N 780 -330 780 -270 {lab=r0}
 N 780 -300 830 -300 {lab=r0}
 C {lab_pin.sym} 830 -300 0 1 {name=l18 sig_type=std_logic lab=r0}
@@ -165,8 +165,8 @@ C {lab_pin.sym} 800 -120 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 780 -90 780 -70 {lab=vss}
 C {lab_pin.sym} 780 -70 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 870 100 0 0 {name=C10 model=cap_mim_m3_1 W=8.9 L=8.9 MF=1 spiceprefix=X}
-N 870 70 870 50 {lab=vdd}
-C {lab_pin.sym} 870 50 0 1 {name=l25 sig_type=std_logic lab=vdd}
+N 870 70 870 50 {lab=vddf}
+C {lab_pin.sym} 870 50 0 1 {name=l25 sig_type=std_logic lab=vddf}
 N 870 130 870 150 {lab=r0}
 C {lab_pin.sym} 870 150 0 1 {name=l26 sig_type=std_logic lab=r0}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -480 0 0 {name=M14
@@ -184,10 +184,10 @@ model=pfet_01v8
 spiceprefix=X}
 N 980 -480 960 -480 {lab=pbias}
 C {lab_pin.sym} 960 -480 0 0 {name=l27 sig_type=std_logic lab=pbias}
-N 1020 -480 1040 -480 {lab=vdd}
-C {lab_pin.sym} 1040 -480 0 1 {name=l28 sig_type=std_logic lab=vdd}
-N 1020 -510 1020 -530 {lab=vdd}
-C {lab_pin.sym} 1020 -530 0 1 {name=l29 sig_type=std_logic lab=vdd}
+N 1020 -480 1040 -480 {lab=vddf}
+C {lab_pin.sym} 1040 -480 0 1 {name=l28 sig_type=std_logic lab=vddf}
+N 1020 -510 1020 -530 {lab=vddf}
+C {lab_pin.sym} 1020 -530 0 1 {name=l29 sig_type=std_logic lab=vddf}
 N 1020 -450 1020 -390 {lab=sp1}
 N 1020 -420 1070 -420 {lab=sp1}
 C {lab_pin.sym} 1070 -420 0 1 {name=l30 sig_type=std_logic lab=sp1}
@@ -206,8 +206,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 980 -360 960 -360 {lab=r0}
 C {lab_pin.sym} 960 -360 0 0 {name=l31 sig_type=std_logic lab=r0}
-N 1020 -360 1040 -360 {lab=vdd}
-C {lab_pin.sym} 1040 -360 0 1 {name=l32 sig_type=std_logic lab=vdd}
+N 1020 -360 1040 -360 {lab=vddf}
+C {lab_pin.sym} 1040 -360 0 1 {name=l32 sig_type=std_logic lab=vddf}
 N 1020 -330 1020 -270 {lab=r1}
 N 1020 -300 1070 -300 {lab=r1}
 C {lab_pin.sym} 1070 -300 0 1 {name=l33 sig_type=std_logic lab=r1}
@@ -270,10 +270,10 @@ model=pfet_01v8
 spiceprefix=X}
 N 1220 -480 1200 -480 {lab=pbias}
 C {lab_pin.sym} 1200 -480 0 0 {name=l42 sig_type=std_logic lab=pbias}
-N 1260 -480 1280 -480 {lab=vdd}
-C {lab_pin.sym} 1280 -480 0 1 {name=l43 sig_type=std_logic lab=vdd}
-N 1260 -510 1260 -530 {lab=vdd}
-C {lab_pin.sym} 1260 -530 0 1 {name=l44 sig_type=std_logic lab=vdd}
+N 1260 -480 1280 -480 {lab=vddf}
+C {lab_pin.sym} 1280 -480 0 1 {name=l43 sig_type=std_logic lab=vddf}
+N 1260 -510 1260 -530 {lab=vddf}
+C {lab_pin.sym} 1260 -530 0 1 {name=l44 sig_type=std_logic lab=vddf}
 N 1260 -450 1260 -390 {lab=sp2}
 N 1260 -420 1310 -420 {lab=sp2}
 C {lab_pin.sym} 1310 -420 0 1 {name=l45 sig_type=std_logic lab=sp2}
@@ -292,8 +292,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1220 -360 1200 -360 {lab=r1}
 C {lab_pin.sym} 1200 -360 0 0 {name=l46 sig_type=std_logic lab=r1}
-N 1260 -360 1280 -360 {lab=vdd}
-C {lab_pin.sym} 1280 -360 0 1 {name=l47 sig_type=std_logic lab=vdd}
+N 1260 -360 1280 -360 {lab=vddf}
+C {lab_pin.sym} 1280 -360 0 1 {name=l47 sig_type=std_logic lab=vddf}
 N 1260 -330 1260 -270 {lab=r2}
 N 1260 -300 1310 -300 {lab=r2}
 C {lab_pin.sym} 1310 -300 0 1 {name=l48 sig_type=std_logic lab=r2}
@@ -383,10 +383,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1580 -480 1560 -480 {lab=r2}
 C {lab_pin.sym} 1560 -480 0 0 {name=l57 sig_type=std_logic lab=r2}
-N 1620 -480 1640 -480 {lab=vdd}
-C {lab_pin.sym} 1640 -480 0 1 {name=l58 sig_type=std_logic lab=vdd}
-N 1620 -510 1620 -530 {lab=vdd}
-C {lab_pin.sym} 1620 -530 0 1 {name=l59 sig_type=std_logic lab=vdd}
+N 1620 -480 1640 -480 {lab=vddf}
+C {lab_pin.sym} 1640 -480 0 1 {name=l58 sig_type=std_logic lab=vddf}
+N 1620 -510 1620 -530 {lab=vddf}
+C {lab_pin.sym} 1620 -530 0 1 {name=l59 sig_type=std_logic lab=vddf}
 N 1620 -450 1620 -390 {lab=u}
 N 1620 -420 1670 -420 {lab=u}
 C {lab_pin.sym} 1670 -420 0 1 {name=l60 sig_type=std_logic lab=u}
@@ -424,10 +424,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 1820 -480 1800 -480 {lab=u}
 C {lab_pin.sym} 1800 -480 0 0 {name=l64 sig_type=std_logic lab=u}
-N 1860 -480 1880 -480 {lab=vdd}
-C {lab_pin.sym} 1880 -480 0 1 {name=l65 sig_type=std_logic lab=vdd}
-N 1860 -510 1860 -530 {lab=vdd}
-C {lab_pin.sym} 1860 -530 0 1 {name=l66 sig_type=std_logic lab=vdd}
+N 1860 -480 1880 -480 {lab=vddf}
+C {lab_pin.sym} 1880 -480 0 1 {name=l65 sig_type=std_logic lab=vddf}
+N 1860 -510 1860 -530 {lab=vddf}
+C {lab_pin.sym} 1860 -530 0 1 {name=l66 sig_type=std_logic lab=vddf}
 N 1860 -450 1860 -390 {lab=ub}
 N 1860 -420 1910 -420 {lab=ub}
 C {lab_pin.sym} 1910 -420 0 1 {name=l67 sig_type=std_logic lab=ub}
@@ -465,10 +465,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 2060 -480 2040 -480 {lab=u}
 C {lab_pin.sym} 2040 -480 0 0 {name=l71 sig_type=std_logic lab=u}
-N 2100 -480 2120 -480 {lab=vdd}
-C {lab_pin.sym} 2120 -480 0 1 {name=l72 sig_type=std_logic lab=vdd}
-N 2100 -510 2100 -530 {lab=vdd}
-C {lab_pin.sym} 2100 -530 0 1 {name=l73 sig_type=std_logic lab=vdd}
+N 2100 -480 2120 -480 {lab=vddf}
+C {lab_pin.sym} 2120 -480 0 1 {name=l72 sig_type=std_logic lab=vddf}
+N 2100 -510 2100 -530 {lab=vddf}
+C {lab_pin.sym} 2100 -530 0 1 {name=l73 sig_type=std_logic lab=vddf}
 N 2100 -450 2100 -390 {lab=qa}
 N 2100 -420 2150 -420 {lab=qa}
 C {lab_pin.sym} 2150 -420 0 1 {name=l74 sig_type=std_logic lab=qa}
@@ -487,8 +487,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 2060 -360 2040 -360 {lab=pb}
 C {lab_pin.sym} 2040 -360 0 0 {name=l75 sig_type=std_logic lab=pb}
-N 2100 -360 2120 -360 {lab=vdd}
-C {lab_pin.sym} 2120 -360 0 1 {name=l76 sig_type=std_logic lab=vdd}
+N 2100 -360 2120 -360 {lab=vddf}
+C {lab_pin.sym} 2120 -360 0 1 {name=l76 sig_type=std_logic lab=vddf}
 N 2100 -330 2100 -270 {lab=pa}
 N 2100 -300 2150 -300 {lab=pa}
 C {lab_pin.sym} 2150 -300 0 1 {name=l77 sig_type=std_logic lab=pa}
@@ -547,10 +547,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 2540 -480 2520 -480 {lab=ub}
 C {lab_pin.sym} 2520 -480 0 0 {name=l85 sig_type=std_logic lab=ub}
-N 2580 -480 2600 -480 {lab=vdd}
-C {lab_pin.sym} 2600 -480 0 1 {name=l86 sig_type=std_logic lab=vdd}
-N 2580 -510 2580 -530 {lab=vdd}
-C {lab_pin.sym} 2580 -530 0 1 {name=l87 sig_type=std_logic lab=vdd}
+N 2580 -480 2600 -480 {lab=vddf}
+C {lab_pin.sym} 2600 -480 0 1 {name=l86 sig_type=std_logic lab=vddf}
+N 2580 -510 2580 -530 {lab=vddf}
+C {lab_pin.sym} 2580 -530 0 1 {name=l87 sig_type=std_logic lab=vddf}
 N 2580 -450 2580 -390 {lab=qb}
 N 2580 -420 2630 -420 {lab=qb}
 C {lab_pin.sym} 2630 -420 0 1 {name=l88 sig_type=std_logic lab=qb}
@@ -569,8 +569,8 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 2540 -360 2520 -360 {lab=pa}
 C {lab_pin.sym} 2520 -360 0 0 {name=l89 sig_type=std_logic lab=pa}
-N 2580 -360 2600 -360 {lab=vdd}
-C {lab_pin.sym} 2600 -360 0 1 {name=l90 sig_type=std_logic lab=vdd}
+N 2580 -360 2600 -360 {lab=vddf}
+C {lab_pin.sym} 2600 -360 0 1 {name=l90 sig_type=std_logic lab=vddf}
 N 2580 -330 2580 -270 {lab=pb}
 N 2580 -300 2630 -300 {lab=pb}
 C {lab_pin.sym} 2630 -300 0 1 {name=l91 sig_type=std_logic lab=pb}
@@ -629,10 +629,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 3020 -480 3000 -480 {lab=pa}
 C {lab_pin.sym} 3000 -480 0 0 {name=l99 sig_type=std_logic lab=pa}
-N 3060 -480 3080 -480 {lab=vdd}
-C {lab_pin.sym} 3080 -480 0 1 {name=l100 sig_type=std_logic lab=vdd}
-N 3060 -510 3060 -530 {lab=vdd}
-C {lab_pin.sym} 3060 -530 0 1 {name=l101 sig_type=std_logic lab=vdd}
+N 3060 -480 3080 -480 {lab=vddf}
+C {lab_pin.sym} 3080 -480 0 1 {name=l100 sig_type=std_logic lab=vddf}
+N 3060 -510 3060 -530 {lab=vddf}
+C {lab_pin.sym} 3060 -530 0 1 {name=l101 sig_type=std_logic lab=vddf}
 N 3060 -450 3060 -390 {lab=clka}
 N 3060 -420 3110 -420 {lab=clka}
 C {lab_pin.sym} 3110 -420 0 1 {name=l102 sig_type=std_logic lab=clka}
@@ -670,10 +670,10 @@ model=pfet_g5v0d10v5
 spiceprefix=X}
 N 3260 -480 3240 -480 {lab=pb}
 C {lab_pin.sym} 3240 -480 0 0 {name=l106 sig_type=std_logic lab=pb}
-N 3300 -480 3320 -480 {lab=vdd}
-C {lab_pin.sym} 3320 -480 0 1 {name=l107 sig_type=std_logic lab=vdd}
-N 3300 -510 3300 -530 {lab=vdd}
-C {lab_pin.sym} 3300 -530 0 1 {name=l108 sig_type=std_logic lab=vdd}
+N 3300 -480 3320 -480 {lab=vddf}
+C {lab_pin.sym} 3320 -480 0 1 {name=l107 sig_type=std_logic lab=vddf}
+N 3300 -510 3300 -530 {lab=vddf}
+C {lab_pin.sym} 3300 -530 0 1 {name=l108 sig_type=std_logic lab=vddf}
 N 3300 -450 3300 -390 {lab=clkb}
 N 3300 -420 3350 -420 {lab=clkb}
 C {lab_pin.sym} 3350 -420 0 1 {name=l109 sig_type=std_logic lab=clkb}
@@ -739,8 +739,8 @@ N 3480 -360 3460 -360 {lab=fb}
 C {lab_pin.sym} 3460 -360 0 0 {name=l117 sig_type=std_logic lab=fb}
 N 3520 -360 3540 -360 {lab=vss}
 C {lab_pin.sym} 3540 -360 0 1 {name=l118 sig_type=std_logic lab=vss}
-N 3520 -330 3520 -310 {lab=vdd}
-C {lab_pin.sym} 3520 -310 0 1 {name=l119 sig_type=std_logic lab=vdd}
+N 3520 -330 3520 -310 {lab=vddf}
+C {lab_pin.sym} 3520 -310 0 1 {name=l119 sig_type=std_logic lab=vddf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 -420 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=8 spiceprefix=X}
 N 3720 -450 3720 -470 {lab=fa}
 C {lab_pin.sym} 3720 -470 0 1 {name=l120 sig_type=std_logic lab=fa}
@@ -785,8 +785,8 @@ N 3920 -360 3900 -360 {lab=fa}
 C {lab_pin.sym} 3900 -360 0 0 {name=l126 sig_type=std_logic lab=fa}
 N 3960 -360 3980 -360 {lab=vss}
 C {lab_pin.sym} 3980 -360 0 1 {name=l127 sig_type=std_logic lab=vss}
-N 3960 -330 3960 -310 {lab=vdd}
-C {lab_pin.sym} 3960 -310 0 1 {name=l128 sig_type=std_logic lab=vdd}
+N 3960 -330 3960 -310 {lab=vddf}
+C {lab_pin.sym} 3960 -310 0 1 {name=l128 sig_type=std_logic lab=vddf}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4160 -420 0 0 {name=C2 model=cap_mim_m3_1 W=22 L=22 MF=8 spiceprefix=X}
 N 4160 -450 4160 -470 {lab=fb}
 C {lab_pin.sym} 4160 -470 0 1 {name=l129 sig_type=std_logic lab=fb}
@@ -811,10 +811,10 @@ nrd=0.69 nrs=0.69
 sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X}
-C {lab_pin.sym} 4680 -420 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4680 -420 0 0 {name=l133 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 4720 -450 0 1 {name=l134 sig_type=std_logic lab=vpraw}
 C {lab_pin.sym} 4720 -420 0 1 {name=l135 sig_type=std_logic lab=vpraw}
-C {lab_pin.sym} 4720 -390 0 1 {name=l136 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 4720 -390 0 1 {name=l136 sig_type=std_logic lab=vddf}
 T {Mbleed: 0.1-0.3 uA from vpraw to vdd (5 V PMOS, W/L 1/48, gate on vdd): the pumped node has a DC path when the
 pump stops, and a defined level in every linearised bench, where the frozen doubler leaves it floating} 4640 -560 0 0 0.2 0.2 {}
 T {Ripple filter} 4900 -640 0 0 0.3 0.3 {}
@@ -851,3 +851,14 @@ T {Mclamp: vpump at most vdd + Vsg; it takes what the doubler gives beyond that 
 rail no longer follows 2 vdd up there. W 36 L 8: at W 144 it held vpump so low at ff, 105 C and 1.62 V that gate_buf
 kept 0.24 V of headroom and the tracking loop did not settle (design review); gate_buf's MNf is under its own
 cascode, so the clamp no longer guards that leg} 5360 -200 0 0 0.2 0.2 {}
+T {Supply filter: RPF, CPF (1 kOhm, 5 pF, 5 ns) feed the ring, its drivers and the doubler from a rail of their own,
+so that the doubler's charging edges come from CPF and not through the package: through a 1 nH, 0.5 Ohm supply the
+output tone read 161 uV at ff_hot without it and 20 uV with it (pump_supply bench). R: 46 mV at ff_hot's 48 uA;
+C: half the value doubled the tone, a third of R with four times C gave the same. Mclamp's gate stays on the pin.} 5600 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 5700 -460 0 0 {name=RPF W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 5700 -490 0 1 {name=l150 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5700 -430 0 1 {name=l151 sig_type=std_logic lab=vddf}
+C {lab_pin.sym} 5680 -460 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5860 -460 0 0 {name=CPF model=cap_mim_m3_1 W=35 L=35 MF=2 spiceprefix=X}
+C {lab_pin.sym} 5860 -490 0 1 {name=l153 sig_type=std_logic lab=vddf}
+C {lab_pin.sym} 5860 -430 0 1 {name=l154 sig_type=std_logic lab=vss}

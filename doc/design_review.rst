@@ -502,10 +502,10 @@ what they showed and what became of it; the runs named outside the reviewers' ow
      - the pump_tone rows pass on the benches' ideal supply: through 1 nH and 0.5 Ohm the tone reads 151-154 uV at
        ff_hot (over 100 uV), vgb's ripple 16 to 922 uV; the pump's supply current, not vpump, is the path
      - medium
-     - not fixed: 20 and 100 pF of ideal decoupling on the chip's vdd cut its ripple but not the tone (161 to
-       160-174 uV at ff_hot on this revision, runs q_pt_*); a supply path of the pump's own or slower clock
-       drivers is the next step
-     - open in signoff/pending (pump_tone_supply); design notes, "The pump's tone through a real supply"
+     - ideal decoupling on the chip's vdd cut its ripple but not the tone (runs q_pt_*); the fix is an RC filter
+       in gate_pump (1 kOhm, 5 pF) feeding the ring, drivers and doubler from a rail of their own
+     - bench pump_supply (the supply pin through 1 nH and 0.5 Ohm) with rows pump_tone_supply_dark and _lit at
+       every corner; design notes, "The pump's tone through a real supply"
    * - R6-2
      - the README's and the datasheet's specification tables and the pump table came from before the change (the
        ten-tone figures, no rows for the pump's tone or the ac bench's confirmation)

@@ -147,8 +147,8 @@ whole TIA held at a step) are met at every corner; their tables are in the datas
 `signoff/pending`, and so not a release: the canceller and the clamps (not in the TIA; attempts recorded in the
 design notes), -8 dBm at the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`), the lowest step's
 overload (1 mA taken at every corner, against the 3 mA aim), steps 6-7 lit on the block fixture and each step's
-peak light as DC, the drawn shunts, the model's word and the gain fault (the next step), **cid_creep_aim** (7.7 % at
-ss_cold against the 5 % aim of the stretch row) and **pump_tone_supply** (the pump's tone through a real supply).
+peak light as DC, the drawn shunts, the model's word and the gain fault (the next step), and **cid_creep_aim** (7.7 %
+at ss_cold against the 5 % aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
 control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 1273fbc's and a3d4bdd's,
 before the pump, output-stage and cascode-line changes of 9ae9a87, and not since.

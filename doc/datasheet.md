@@ -143,8 +143,8 @@ KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught
 70 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's
 degeneration doubled by spec:model_zt). Open in `signoff/pending`, so no release: the gain control's canceller and
 clamps, -8 dBm at the top step, the lowest step's overload, steps 6-7 lit and each step's peak light, drawn shunts,
-model word and fault; the CID creep aim (stretch row cid_creep, 7.7 % at ss_cold) and the pump's tone through a real
-supply (pump_tone_supply). The sign-off notes, for the twelve benches of the running TIA and tia_core's core_ac,
+model word and fault; the CID creep aim (stretch row cid_creep, 7.7 % at ss_cold); the pump's tone through a real
+supply was open then (pump_tone_supply; its rows came later, below). The sign-off notes, for the twelve benches of the running TIA and tia_core's core_ac,
 that an operating point converged only by ngspice's transient fallback: that is their optran, by design (the
 running TIA has no DC state).
 
@@ -477,10 +477,12 @@ trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
 | tone at the output, dark / 5 uA of light, uV | 2.76 / 1.94 | 3.20 / 4.97 | 2.55 / 3.68 | 5.44 / 2.54 | 4.74 / 3.75 |
 
 Against the 200 mV swing of a 10 uA input the largest tone is 91 dB down, on the benches' ideal supply; through a
-bond wire's 1 nH and 0.5 Ohm it read 161 uV at ff_hot at the earlier 4.6-8.3 MHz clock (not rerun), over the rows' 100 uV (signoff/pending, pump_tone_supply;
-design notes). The tone bench's figure is good to a few
-uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 10,886 um2
-of MIM (ring 238 um2, flying capacitors 2 x 3,872, reservoir 1,936, filter 968), against 5,927 um2 at the
+bond wire's 1 nH and 0.5 Ohm (bench pump_supply, rows pump_tone_supply_*) it read 161 uV at ff_hot before gate_pump's
+supply filter (1 kOhm, 5 pF) went in and 8-21 uV at tt, ss_cold, ss_hot and ff_hot, 29 / 33 uV dark / lit at ff_cold
+with it (`signoff sim` runs pf_ps_*, psup_ff_cold; design notes, "The pump's tone through a real supply"); the table
+above is from before the filter. The tone bench's figure is good to a few
+uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 13,336 um2
+of MIM (ring 238 um2, flying capacitors 2 x 3,872, reservoir 1,936, filter 968, supply filter 2,450), against 5,927 um2 at the
 earlier 4.6-8.3 MHz clock and 2,916 um2 for the 45 MHz pump before it, and Mclamp 288 um2 of 5 V gate. ngspice's devices are silent in transient, so the tone is
 the pump's ripple alone, not its noise.
 
@@ -488,7 +490,7 @@ the pump's ripple alone, not its noise.
 
 Only tia_core is drawn: 40.5 x 24.5 um, 994 um2 (`signoff run signoff/tia_core.toml`, figure
 tia_core.area_um2). The other blocks are schematics and have no area yet; their MIM capacitors alone (W x L x m of
-their netlists) come to 20,546 um2, of which gate_pump's 10,886 um2 (its flying capacitors doubled with the slower clock), bias_gen's
+their netlists) come to 22,996 um2, of which gate_pump's 13,336 um2 (its flying capacitors doubled with the slower clock, and its supply filter), bias_gen's
 filter on the cascode line 833 um2 and out_stage's drain capacitors 72 um2 (no floorplan is drawn yet).
 
 ## Layout of tia_core

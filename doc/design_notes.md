@@ -677,9 +677,21 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   block. 20 pF and 100 pF of ideal decoupling on the chip's vdd cut vdd's ripple to 1.2 and 0.56 mV but left the
   tone at 201-247 and 160-174 uV (runs q_pt_dec20p, q_pt_dec100p): the fast part of the edges, not vdd's ripple at
   the clock, carries it.
-- Not fixed: a supply path of the pump's own (its vdd_pump pin is separate inside kotia_wired) or slower, current-
-  limited clock drivers is the next step. Open in signoff/pending (pump_tone_supply); the rows stay on the ideal
-  supply, as every bench's supply is.
+- Traced at the 2.4-4.3 MHz clock (runs in a copy of the project, bond wire in the bench fixture): still 161 / 165
+  uV dark / lit at ff_hot (ptsup_ff_hot), 60 / 48 at ss_hot; with the pump alone on an ideal supply of its own and
+  everything else through the bond wire, 4.7 uV (ptsup_sep_ff_hot): the pump's own supply current is the whole path.
+  It draws 48 uA at ff_hot.
+- Fix: an RC filter inside gate_pump, RPF (res_high_po W 1.41 L 3.2, 1.0 kOhm) from the pin to a rail of its own for
+  the ring, its drivers and the doubler, and CPF (5 pF MIM, two 35 x 35 um) on that rail; Mclamp's gate stays on the
+  pin. Through the bond wire the tone reads 8-21 uV at tt, ss_cold, ss_hot and ff_hot and 29 / 33 uV at ff_cold
+  (the new bench pump_supply, runs pf_ps_*, psup_ff_cold), and on the ideal supply 2-4 uV as before (pt_ff_hot,
+  pf_pt_ffc). Sizes, with ideal R and C first at ff_hot: 1 kOhm and 20 pF 7.7 uV, 1 kOhm and 5 pF 20.4, 300 Ohm and
+  20 pF 18.7, 1 kOhm and 3 pF 37 at ff_cold, 500 Ohm and 10 pF 26 at ff_cold (runs rc_*, rcb_*): the RC product
+  sets it; 1 kOhm keeps the MIM at 2,450 um2. The cost: the rail sits 25-46 mV under vdd, so vpump is about 20-40 mV
+  lower and gate_buf's headroom at ss_hot 0.471 V (oppoint, pf_op; 0.52 before); the tracking and dummy loops at ff,
+  105 C, 1.62 V step 0 % and 0.22 % (pf_ls_lowsup), startup 2.43 % at ss_cold, oxide_bias_leg 1.154 V at ff_hot;
+  the ratio deck at tt 10,354 Newton iterations against 10,738 without it (probe runs of pf_ratio_tt and
+  base_ratio_tt). The bench's ground stays ideal: a bond wire on vss as well is not modelled.
 
 ## A fast start with light present, or with the bias late
 - Symptom: the powerup bench with its supply up in 0.1 us and 1 uA of light from the start read 2.078 V across the
