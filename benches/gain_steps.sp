@@ -13,12 +13,13 @@ save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(xgain.vgl) v(vgb) v(din)
 save i(vz)
 * The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
 set design_db_step = -6.020600
-* The light of each step: dark, then its PRBS's mean (5 uA x 2^s) as DC, where the core carries it without the
-* canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). Not its peak: as DC the gate
-* lines hold only their divider's share of Vds, where in a PRBS they follow fb, so at ss_cold even the top step
-* saturates at 10 uA DC (its DC capacity is 11.3 uA); the peak is the PRBS runs' to judge. full = 0 (the gain walk's
-* run of this deck) leaves the light and Tian's runs out: the walk reads only the dark Zt per step; so does a
-* mismatch sample (the kit's MC_MM_SWITCH is 1 there), whose row reads only the dark ratio.
+* The light of each step: dark, its PRBS's mean (5 uA x 2^s) as DC, and its peak (10 uA x 2^s), where the core
+* carries it without the canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). At
+* the peak the gate lines are held as the running circuit holds them: as DC they would take only their divider's
+* share of Vds (at ss_cold even the top step saturates at 10 uA DC, its DC capacity 11.3 uA), where in a PRBS Cboot
+* carries fb's rise from the mean onto them. full = 0 (the gain walk's run of this deck) leaves the light and Tian's
+* runs out: the walk reads only the dark Zt per step; so does a mismatch sample (the kit's MC_MM_SWITCH is 1 there),
+* whose row reads only the dark ratio.
 set full = 1
 if mismatch_run > 0.5
   set full = 0
@@ -61,10 +62,62 @@ foreach step 0 1 2 3 4 5 6 7
   if $step <= 5
     if $full = 1
       let i_mean = 5e-6*2^$step
-      set lights = ( 0 $&i_mean )
+      let i_peak = 10e-6*2^$step
+      set lights = ( 0 $&i_mean $&i_peak )
     end
   end
+  * state: 0 dark, 1 the mean, 2 the peak
+  set state = 0
   foreach light $lights
+    if $light > 0
+      let state_next = $state + 1
+      set state = "$&state_next"
+    end
+    if $state = 2
+      * The pattern's peak: Mfb's gate at the mean's level plus the bootstrap's share of fb's rise from the mean
+      * (vgb over fb at 20 MHz in the mean's .ac), set by moving vgs (the gate's error falls as vgs rises): bisection
+      * over 0-0.4 V, eight halvings, then the chord. The shunts' line moves with vgs by the same divider ratio.
+      alter iph dc = $light
+      set d_lo = 0
+      set d_hi = 0.4
+      foreach end_d $d_lo $d_hi
+        let vgs_try = $vgs_v + $end_d
+        alter vgs dc = $&vgs_try
+        op
+        let gate_err = $vgb_mean + $k_boot*(v(fb) - ($fb_mean)) - v(vgb)
+        if $end_d = 0
+          set e_lo = "$&gate_err"
+        else
+          set e_hi = "$&gate_err"
+        end
+      end
+      foreach pass 1 2 3 4 5 6 7 8
+        let d_mid = ($d_lo + $d_hi)/2
+        let vgs_try = $vgs_v + d_mid
+        alter vgs dc = $&vgs_try
+        op
+        let gate_err = $vgb_mean + $k_boot*(v(fb) - ($fb_mean)) - v(vgb)
+        let d_mid = ($d_lo + $d_hi)/2
+        if gate_err > 0
+          set d_lo = "$&d_mid"
+          set e_lo = "$&gate_err"
+        else
+          set d_hi = "$&d_mid"
+          set e_hi = "$&gate_err"
+        end
+      end
+      let d_end = $d_lo + ($e_lo)*($d_hi - $d_lo)/(($e_lo) - ($e_hi))
+      let vgs_try = $vgs_v + d_end
+      alter vgs dc = $&vgs_try
+      op
+      let gate_err_mv = 1000*($vgb_mean + $k_boot*(v(fb) - ($fb_mean)) - v(vgb))
+      let vgs_shift_mv = 1000*($d_lo + ($e_lo)*($d_hi - $d_lo)/(($e_lo) - ($e_hi)))
+      let vds_peak = v(fb) - v(in)
+      echo "peak_gate_s{$step}: vgs moved $&vgs_shift_mv mV, gate line off its target by $&gate_err_mv mV, Mfb Vds $&vds_peak V, bootstrap $k_boot"
+      * a bracket that held no root (the error of one sign at both ends) leaves a large residual here
+      let gate_abs_mv = abs(gate_err_mv)
+      echo "peak_gate_abs_mv = $&gate_abs_mv"
+    end
     * Zt, differential, and the bandwidth and peaking above 1 MHz. In the dark Mfb and the on shunts sit at Vds = 0,
     * where BSIM4's small-signal response differs on their two sides and an .ac takes one (the solver's pivoting can
     * pick it); a signal of any size swings across both, so the dark state is the mean of .ac runs at 1 nA of light
@@ -81,9 +134,20 @@ foreach step 0 1 2 3 4 5 6 7
       op
       let n1_v = v(xcore.n1)
       set n1 = "$&n1_v"
+      let fb_op = v(fb)
+      let vgb_op = v(vgb)
+      if $state = 1
+        set fb_mean = "$&fb_op"
+        set vgb_mean = "$&vgb_op"
+      end
       alter iph ac = 1
       ac dec 50 100k 10g
       alter iph ac = 0
+      if $state = 1
+        let boot = abs(v(vgb)/v(fb))
+        meas ac k_boot_m find boot at=20e6
+        set k_boot = "$&k_boot_m"
+      end
       let zc = v(outp) - v(outn)
       if $n_side > 0
         let zc = (zc + {$side_plot}.zc)/2
@@ -159,7 +223,7 @@ foreach step 0 1 2 3 4 5 6 7
     end
     let light_ua = $light*1e6
     echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V"
-    * every step, dark and at its mean, under the rows' names
+    * every step, dark, at its mean and at its peak, under the rows' names
     if $full = 1
       echo "bw_mhz = $bw_s"
       echo "peaking_db = $peaking_s"
@@ -183,6 +247,10 @@ foreach step 0 1 2 3 4 5 6 7
         echo "drop_db = $&drop"
       end
       set zt_prev = "$zt_s"
+    end
+    * the tracking loop's vgs back for the next step
+    if $state = 2
+      alter vgs dc = $vgs_v
     end
   end
 end

@@ -1003,6 +1003,23 @@ Runs named below are `signoff sim` runs of this build's circuit or of block benc
   the next step. Not taken into the TIA: 0.24-0.5 nA for a 1 pF MIM, a divider and a switch, and the row still
   missed.
 
+### Each step's peak light on the block fixture
+- Symptom: the fixture ran each step dark and at its mean light only; as DC the gate lines take only their
+  divider's fifth of Vds, so a DC point at the peak (10 uA x 2^s) is not the running circuit's: at ss_cold even the
+  top step saturates at 10 uA DC (11.3 uA of DC capacity), where in a PRBS Cboot carries fb's rise onto Mfb's gate.
+- Fix: gain_steps sets the peak's gate lines where the running circuit holds them, Mfb's gate at the mean's DC level
+  plus the bootstrap's share of fb's rise from the mean (vgb over fb at 20 MHz in the mean's .ac, 0.945-0.951), by
+  moving the fixture's vgs source (bisection over 0-0.4 V, then the chord; the shunts' line moves with vgs by the
+  same divider ratio). Row gain_peak_gate holds the search's residual under 1 mV (0.01 mV or under at every corner);
+  the peak states join gain_bw, gain_peaking, gain_tian and the tone check gain_bw_confirm (20 states a corner).
+- First cut: secant steps from Vgs unchanged diverged at ff_hot (the first point, at the DC share, saturates Mfb:
+  Vds 1.96 V) and divided by zero where two passes agreed (run pk_gs_ffh); bisection brackets it (pk2_gs_ffh).
+- Result (runs pk2_gs_*): vgs moved 81-104 mV, Mfb's Vds at the peak 0.19-0.26 V; every peak state met the rows,
+  peaking at most 0.44 dB (step 3, ss_cold), Tian 55.2 degrees or more, bandwidth 128 MHz or more. The incremental
+  Zt at the peak reads 3-20 % under the mean's (the top step 17.9 against 22.3 kOhm at ss_cold, 18.7 against 20.5
+  at tt): with the gate following fb by about 0.95 the bootstrapped Mfb's conductance rises with Vds. Cost: the
+  bench at ss_cold about 59 s for its two runs (ss_cold and ss_cold at 1.62 V), six more states a corner.
+
 ### The block fixture had the shunts' gate wires missing
 - Symptom: once the gain control's wiring became one subcircuit for the TIA and the block benches (gain_ctrl), the
   fixture's step 5 at its mean light peaked 0.92 dB at ss_cold, against 0.69 before (CI sign-off run of a3d4bdd
