@@ -42,10 +42,10 @@ C {lab_pin.sym} 380 -100 0 0 {name=l14 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 420 -70 0 1 {name=l15 sig_type=std_logic lab=in}
 C {lab_pin.sym} 420 -100 0 1 {name=l16 sig_type=std_logic lab=in}
 T {Mfb: W/L 0.29: Rf = Rref/8 needs Vgs about 1.6 V at ff_hot (W 1.2: 2.10 V, over the oxide's 1.98 V), 1.0 V at ss_cold; wider would cut the DC linearity at ss_cold (Vds/Vov); 7 um2 for dVt/Vov} 460 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=Cf model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -100 0 0 {name=Cf model=cap_mim_m3_1 W=2.35 L=2.35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -130 0 1 {name=l17 sig_type=std_logic lab=in}
 C {lab_pin.sym} 700 -70 0 1 {name=l18 sig_type=std_logic lab=fb}
-T {Cf: about 9.5 fF MIM (top plate on in), 2 um square: 20 fF less what the off gain shunts add between in and fb (about 11 fF); the bootstrap makes Mfb's input-side gate charge (~25 fF) feedback too} 740 -120 0 0 0.2 0.2 {}
+T {Cf: about 12.5 fF MIM (top plate on in), 2.35 um square: with the off gain shunts' 11 fF between in and fb and the cascode line's filter it puts the top step's bandwidth within -3.2 / +3.1 % of the design before the gain control at every corner, dark and lit (the 2 um one read +1.6 to +10.9 %); the bootstrap makes Mfb's input-side gate charge (~25 fF) feedback too} 740 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -400 0 0 {name=R8 L=5 W=1.45 nf=1 mult=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 -430 0 1 {name=l19 sig_type=std_logic lab=stop}
 C {lab_pin.sym} 1080 -400 0 0 {name=l20 sig_type=std_logic lab=vgu}

@@ -235,9 +235,9 @@ via1 -$tx $yv
 port_label vdd m2 [expr {$xa + 0.4}] [expr {$ya3 + 1.5}]
 
 # --- Cf below the ring: top plate (fourth metal) on in, bottom plate (third metal) on fb ------------------
-# Cf 2 um square (schematic tia_core.sch): the 3 um one less what the off gain shunts add between in and fb. Its left
-# edge stays where the 3 um one had it, so the straps below land as they did.
-set cf_side 2.0
+# Cf 2.35 um square (schematic tia_core.sch): sets the top step's bandwidth beside the off gain shunts' 11 fF between
+# in and fb. Its left edge stays where the 3 um one had it, so the straps below land as they did.
+set cf_side 2.35
 set xc [expr {[X 1] + 1.2 - (3 - $cf_side)/2.0}]
 place Cf sky130_fd_pr__cap_mim_m3_1 $xc $ya1 w $cf_side l $cf_side
 set x [expr {[X 1] + $sd}]

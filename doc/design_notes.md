@@ -1163,3 +1163,43 @@ them), which the datasheet's figures say.
 - Fix: CDP, CDN, about 80 fF (6 x 6 um MIM) on each of the pair's drains: step 5 lit 0.45 dB at ss_cold, steps 3-4
   0.15 dB or under (gsG); out_bw at ss_hot 446 MHz (row 400; 150 fF took the peaking to 0, and 100 fF put out_bw at
   411 MHz: runs gsE, gsF, ogF, ogG); the top step's bandwidth at ss_cold 158.9 MHz against about 162.
+
+### The top step against the design before the gain control, re-centred
+Runs named are `signoff sim` runs on a copy of the project at b39eada with the change, and on one at 61ba598.
+- Symptom: against 61ba598's circuit (runs r_ac_*, r_nz_*, r_dc_* of that tree, on a copy at 61ba598) the top step read Zt -0.35 / -1.85 %
+  (dark / lit) at ss_cold, -0.98 / -1.37 % at ss_hot and +0.77 % at ff_cold, and a bandwidth 1.6-5.4 % higher dark and
+  3.9-10.9 % higher lit (runs b_ac_*; the datasheet's table reproduced to the last digit).
+- Cause of the Zt gaps: out_stage alone. With 61ba598's out_stage netlist in today's TIA (scratch run on a copy,
+  folder not kept) Zt read 21.842 / 22.668 kOhm at ss_cold against 61ba598's 21.842 / 22.673. Dark: the L 0.3 pair's gm
+  ran 1.175 (ss_hot) to 1.218 (ff_cold) times that of the L 0.5 pair it replaced (out_gain runs b_og_*, r_og_* of each
+  tree), while the multiplier units stayed at L 0.5, so the stage's gain moved -0.92 % (ss_hot) to +0.80 % (ff_cold)
+  against the old stage's: the dark Zt gaps to 0.06 points. Lit: at ss_cold the W 90 pair ran at gm/Id 14.5 (12.5 in
+  the L 0.5 design), near weak inversion, and its gain at the lit output level (0.12 V over the dark level) fell 1.5 %
+  more than the old stage's. A copy of the out_gain deck at the TIA's dark output level and each corner's lit offset
+  (0.088-0.125 V, the dc bench's slope x 5 uA) predicted every before-figure within 0.08 points.
+- Cause of the bandwidth gap and its lit/dark split: the gain control's capacitance on in and out, with Cf cut to 2 um.
+  Scratch runs at ss_cold on a copy (folders not kept): without the gain control and with the 3 um Cf the top step read
+  -1.3 / -1.2 % against 61ba598, so the cascode line's filter, the output stage, the slower pump and gate_buf's current
+  together change it little; removing one part at a time moved the lit/dark bandwidth ratio from today's 0.899 (0.855 in
+  61ba598) to 0.873 (shunt_gate and shunt_drive: vgl's well and drivers, reached through Cbootl from fb), 0.882 (Cbootl
+  alone), 0.888 (the shunts), 0.889 (their wells and wire loads), 0.891 (gain_load), 0.895 (the grown island). Cf moves
+  dark and lit alike (3 um: -19.6 / -20.1 % at ss_cold, -13.5 / -13.8 % at ff_hot), so it can centre the gap but not
+  close the split; without CVCAS the top step read -3.2 / -2.2 % at ss_cold, again both alike, and CVCAS is the noise
+  fix, so it stays at 1.7 pF.
+- Fix: Cf 2.35 um square (about 12.5 fF, layout/tia_core.tcl and the schematic; signoff's drc and lvs pass, run
+  final_tia_core_drc_lvs.log); out_stage's pair W 90 -> 45 (2.25 um fingers), R_s 1.21 -> 1.08 kOhm (L 8.2),
+  R_L 1.13 -> 1.18 kOhm (L 9.15), R_B 0.92 -> 0.85 kOhm (L 6.2), MU and MK L 0.5 -> 0.45: tails 173-411 uA (162-385),
+  pair gm/Id 10.7 at ss_cold, the stage's gain -0.38 / +0.09 % off the old stage's over the corners (G_og_*). The top
+  step: Zt -0.40 to +0.36 %, bandwidth -3.2 to +2.9 %, noise 2.9-5.9 nA under 61ba598's, 0-5 uA linearity -1.2 to
+  +3.8 % of its figure (runs G_ac_*, G_nz_*, G_dc_*).
+- On the way: the first re-centred stage (W 54, R_s L 8.9, R_L L 9.05, R_B L 5.8, MU and MK L 0.4) met Zt within
+  -0.44 / +0.32 % and the bandwidth within -3.2 / +3.1 % but missed dc_range at ss_cold, 6.08 % against 6 (run
+  F_dc_ss_cold). The core's own output (out - vref) over 0-10 uA at ss_cold is 8.1 % off its line (a copy of the dc deck
+  that saved it, scratch folder); the old stages' compression near 0.3 V, as the p side turns off and its tail
+  collapses, took that to 4.29 % (61ba598) and 4.95 % (b39eada), and a stage linear to 0.3 V left 6.08 %. Through that
+  core curve, about 150 out_stage variants on the out_gain copy traded the two: every variant holding Zt within
+  +-0.5 % read dc_range 5.6-6.2 %; the one taken predicted 5.70 and read 5.63 % (G_dc_ss_cold).
+- Cost: dc_range at ss_cold 5.63 % (4.95 before; limit 6; benches/dc.sp notes slower ramps reading up to 0.18 points
+  more); the stage's supply current about 54 uA more at tt; cid_creep at ss_cold 7.98 % (stretch row, missed before:
+  7.69 %); gain_peaking at ss_cold 0.457 dB (0.443; the W 54 stage read 0.550). out_noise at ss_hot 192.6 uV (194.9),
+  out_bw 459 MHz (446), DCD at 1.5 x at ss_cold 3.27 / 3.17 / 2.79 % at steps 4 / 5 / 6.
