@@ -985,6 +985,81 @@ Runs named below are `signoff sim` runs of this build's circuit or of block benc
   bench, benches/overload.sp with `make overload`, records the unclamped TIA (Mfb 3.71 V at ff_hot, run
   ovl_ff_hot).
 
+### The overload clamps, fourth attempt: the input's fall and a switch from fb to the input (not in the TIA)
+Runs named are `signoff sim` runs, and copies of their decks, on a copy of the project at b39eada with the clamp wired in.
+- Plain device clamps first, ruled out at ff_hot by a device run (build/runs/dev_pclamp_ff_hot): Mfb's dark Vgs
+  there is 1.49 V, so -8 dBm must be held to Vds 0.46 V, while 5 uA of DC light (Vds 0.09 V) may see at most about
+  0.1 uS across the feedback (Zt within 0.2 %), a leak of about 4.6 nA. An svt PMOS from fb to the input, gate at a
+  fixed level, n-well on vdd, W 20 L 0.15, set to 4 nA at Vds 0.1 V carries 10 uA at 0.48 V and 86 uA at 0.6 V,
+  against the 200 uA that the light needs beside Mfb (at 105 C about 110 mV a decade). A clamp from fb to vss needs
+  M3's current (0.4-0.5 mA) and leaves the input unheld; a floor on the input has a few mV between full scale and
+  the overload (the loop holds the input); a clamp on Mfb's gate line must sink Cboot's current (1.2 pF at 2 V/ns).
+  A clamp that senses Vds has 110-160 ps at ff_hot between 1.5 x full scale at the top step (Vds 0.28-0.30 V) and
+  the rating (Vgs climbs 2 V/ns; unclamped run base_ovl_ff_hot). No whole-TIA run was made with a plain clamp.
+- Built (ovl_clamp, in gain_ctrl): the input's fall as the early sign. At -8 dBm the input falls 29 mV within 0.17
+  ns of the edge while Vds is under 0.05 V (M1 answers late); full scale moves it 7 mV at ff_hot. MDI, MDC (a 3 um
+  copy of M1 and its cascode on vcas) on the input against MDR, MDRC (the same on din, the dummy's input at the dark
+  level) mirrored at 4 : 5: det rises once MDI carries under 0.8 of MDR's current. A NAND with g1n (armed at the top
+  step only) and an inverter on vsw (0.945 vdd, a poly divider with 0.39 pF) drive MSW, an lvt NMOS W 4 from fb to
+  the input, body on vss. It releases as the input comes back, so under strong light it chatters; each re-closing
+  starts from Vds near 0. 17 devices, 29 uA (prbs at tt: 2.182 against 2.152 mA).
+- make overload (build/overload; PRBS7 at -8 dBm, then 10 uA p-p), against the unclamped run's 2.96-3.71 V:
+
+| corner | Mfb's gate-source | worst thin oxide, device | input's lowest | switch's gate at 0.5 V, after the input first moves | wrong bits at 10 uA p-p after it |
+|---|---|---|---|---|---|
+| tt | 1.651 V | 1.720 V, MSW gate-body | 0.503 V | 0.68 ns (input 144 mV down) | 0 |
+| ss_cold | 1.761 V | 1.761 V, Mfb | 0.517 V | 0.98 ns (196 mV) | 0 |
+| ss_hot | 1.934 V | 1.934 V, Mfb | 0.465 V | 0.88 ns (184 mV) | 0 |
+| ff_cold | 1.368 V | 1.909 V, MSW gate-body | 0.535 V | 0.58 ns (92 mV) | 0 |
+| ff_hot | 1.777 V | 1.888 V, MSW gate-body | 0.477 V | 0.48 ns (95 mV) | 0 |
+
+- The top step as it was (ac and noise benches, runs h_* against base_* of b39eada, five corners, dark and lit): Zt
+  within -0.016 / +0.036 %, bandwidth -0.15 to -0.68 % (worst ff_hot and tt, dark), noise +0.04 to +0.125 nA (worst
+  ss_hot); the switch leaks 0.6 pA into the input at ff_hot (device run dev_leak_ff_hot). PRBS7 at 1.5 x full scale
+  (gain_prbs, ss_cold and ff_hot, and ff_cold at the top step): steps 0, 3 and 5 read DCD within 0.02 points and the
+  swing within 0.6 mV of the runs without the clamp, 0 errors. Startup at ff_cold: ratio 0.204 %, oxide 1.789 V, as
+  before. prbs at tt: 70,197 Newton iterations against 70,103, 28,675 accepted points each, 7.8 % more analysis time
+  (runs cost_prbs_tt_with, _without, side by side). Also with the clamp: gain_walk at tt (walk_zt 1.32 %,
+  walk_return 0.009 %, offset 1.85 mV, oxide 1.707 V), gain_steps at ss_cold (its eight rows met; the block fixture
+  carries the clamp), stability at ss_hot (the TIA's Tian margin 71.0 against 67.1 degrees without it, the dummy's
+  and the tracking loop's within 0.03), model_fit at tt (model_zt 20.60 kOhm). The top step at 2, 3 and 5 x full
+  scale at ff_hot (overload --at light): Mfb 1.848, 1.776 and 1.772 V against 1.848, 2.015 and 2.332 V without the
+  clamp, which closes from about 3 x (runs h_ovl_ff_hot_mid, base_ovl_ff_hot_mid).
+- Met on the way:
+  - det straight on MDI's drain (no cascode) swung about 10 V/V: the logic closed 0.75 ns into the edge and Mfb
+    reached 2.16 V at ff_hot (a copy of the run deck with the first cut, build/runs/a_ovl_ff_hot); with MDC on vcas
+    1.92-1.94 V.
+  - det's load as a narrow copy of M3 on vbp: at tt, ss_cold, ss_hot and ff_cold det stood at 1.2-1.7 V in the dark,
+    the switch on and ff_cold's recovery 127 bits wrong (a first make overload, since overwritten): a W 1 device
+    does not carry M3's current per um at every corner. Fix: the mirror of MDR on din, which is the same device as
+    MDI: det 0.15-0.28 V dark at every corner.
+  - MSW's gate driven to vdd: the switch's channel kicked it to 2.03 V at ff_hot (the gate-body pair over 1.98 V).
+    Fix: the driver on vsw; 1.89-1.91 V at ff.
+  - the detector's speed at ss_hot: with MDI at 2.5 um det slews under 1 V/ns and Mfb reached 2.03-2.04 V (runs
+    d_ovl3, g2_ovl_ss_hot), 1.976 V with det's mirror at half its first size (g3). A weak pull-up (L 1) in the NAND,
+    to lower its turning point, put its gate on det and made it 2.19 V (e_ovl). Fix: MDI 3 um, the NAND's det input
+    W 1 (from 2) and the half-size mirror: 1.932-1.934 V (g4, g5, build/overload).
+  - a NAND pulled up through a W 0.42 L 4 PMOS (a few uA) with a 3 : 5 mirror, to lower the turning point: 2.17 V at
+    ss_hot (k_ovl_ss_hot); the DC turning point moved only from 0.68 to 0.63 V (device run dev_nand_ss_hot) while
+    det slewed slower on the smaller load.
+  - MDI at 5 um and MSW at 8 um (runs f_*) cost 1.38 % of the dark bandwidth at ff_hot and 0.21 nA of noise at
+    ss_hot; MSW at 4 um protects as at 6 um (g4, g5).
+- Not fixed: mismatch. Six fixed-seed samples each at ff_cold and ss_hot (the overload deck with the kit's mismatch
+  models, seeds 1-6; runs mm_ovl_ff_cold_s*, mm_ovl_ss_hot_s*) fail in six of twelve: the switch on in the dark (det
+  1.2-1.8 V; ff_cold seeds 2 and 4, ss_hot seed 4), on through the recovery's 10 uA p-p (ff_cold seed 5), or too
+  late (Mfb 2.08 and 2.05 V, ss_hot seeds 1 and 3; seed 6 1.964 V). Cause: the 20 % current margin is the input
+  about 20 mV under din, and the offset of MDI against MDR (3 um at L 0.15) is of that order (the samples fail
+  either way). A wider margin is slower: a 3 : 4 mirror read 1.986 V and 2 : 3 2.070 V at ss_hot with no mismatch
+  (runs r75_ovl_ss_hot, r67_ovl_ss_hot). det's slew from its dark level to where the
+  switch's gate starts (0.8 ns at ss_hot, about 1 V/ns on about 4 fF) is the delay to take out first; larger MDI and
+  MDR cost the top step's bandwidth (5 um with an 8 um switch: 1.38 %), so the next cut is a reference that a slow
+  loop holds at det's dark level, or a faster second stage with a turning point near det's dark level.
+- Open besides: the clamp is armed at the top step only (below it 1.5 x full scale draws M1's current down as far),
+  so the lower steps at twice their full scale are neither protected nor run; -8 dBm is not a row yet.
+- Not taken into the TIA: a sample with the switch on in the dark has lost its top step (fb shorted to the input),
+  and the ratio's mismatch row runs 30 samples at every corner; the cell and its wiring are not in the project, the
+  note above holds its design.
+
 ### The top step's noise from the off shunts, second attempt (not in the TIA)
 - Built on a copy: the off shunts' pull-downs to a level voff, half of fb through 2 x 0.8 MOhm (four 205.5 um
   segments a side), held at AC ground by a 1 pF MIM and joined only at the top step (a 5 V NMOS on g1n), so the
