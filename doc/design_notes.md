@@ -1278,3 +1278,77 @@ Runs named are `signoff sim` runs on a copy of the project at b39eada with the c
   more); the stage's supply current about 54 uA more at tt; cid_creep at ss_cold 7.98 % (stretch row, missed before:
   7.69 %); gain_peaking at ss_cold 0.457 dB (0.443; the W 54 stage read 0.550). out_noise at ss_hot 192.6 uV (194.9),
   out_bw 459 MHz (446), DCD at 1.5 x at ss_cold 3.27 / 3.17 / 2.79 % at steps 4 / 5 / 6.
+
+## The canceller, fourth cut: 19 devices, no fast-start pair (not in the TIA)
+The third round's cell (design notes above) rebuilt for the three faults that took it out: 18 MOSFETs and 6 passives
+a copy (45 MOSFETs before) plus MCOD, the dummy's copy of MCO's load on din. A five-transistor OTA (lvt pair MNA 1.5 x
+MNB, L 2, in weak inversion; mirror MPA, MPB W 2 L 2; cascode MNC on MNA's drain; 44 nA tail MNT) integrates the
+low-passed out - in (30 kOhm and 1 pF a side) onto vgc, MCS's gate (W 960), with 16.2 pF to vdd. MCS feeds the input
+through MCO, whose n-well sits on its own source nc; off, nc and the sense's tap xi are tied to the out-side sense
+node so, a reverse Vgs for MCO and MSI, every node biased, and the OTA rests at its built-in offset with vgc near vdd.
+The fast start is the same pair on a second tail (MNTF, 6 uA) joined by MFS while ta, kicked up through CT by g6's
+rising edge (enabling, or the supply at steps 6-7), ramps down over about 8 us. g6 and g6b come from 5 V inverters on
+the core's supply, so no thin oxide sees the word pin. Runs named are `signoff sim` runs of a copy of the project at b39eada with the cut wired in (build/runs/c7_*
+the final netlist; c4_*, c5_* earlier cuts) and scratch probes of the block fixture by plain ngspice with signoff's
+settings.
+- Results (c7_*): gain_steps meets every row at the five corners, steps 6-7 lit included (ratio 0.12-0.84 dB, least
+  bandwidth 118.7 MHz, Tian 53.6 degrees); gain_cid at step 7, 1 mA p-p: 0 errors, creep 1.90 / 3.87 / 1.18 % at tt /
+  ss_cold / ff_hot, the canceller's current 0.19-0.61 % of the p-p apart between the 72 ones and the 72 zeros;
+  gain_prbs step 7 at 1 mA and step 6 at 1.5 x: 0 errors, DCD 0.81-2.82 %; the walk at ss_hot and ff_hot within
+  2.50 % and 4.40 mV; gain_cancel: crossover 6.8-13.7 kHz, 87-88.6 degrees, off 7.9-8.4 fF and under 1 pA on the
+  input, the residual left in the feedback 45-137 uA (the built-in offset, 15-21 mV), within 2 % of its end 7.3 and
+  7.6 us after enabling at tt and ss_cold; at tt within 0.5 % 12 us after power-up and 0.7 % 11 us after enabling
+  (fixture probes).
+- The kit's nfet_01v8 at W 0.42 L 20 has no DC solution near Vds = 0 at ss_cold: a lone device with nrd 0.69 fails its
+  op at Vds = 0 (gmin, source stepping and the transient op all fail); L 16, 12 and 8 solve. In the fixture an L 20
+  tail took the first op into a false state (the tail device reading 55 uA at Vgs - Vt 0.08 V). This is likely the
+  third round's "both sinks failed at ss_cold" (three L 20 devices in series). Fix: L 16 or shorter.
+- The fast start's hand-over: at W 32/16 L 1 the pair's balance at the fast tail (moderate inversion, and the two
+  drains' different Vds through DIBL) sat 3-4 % off the slow balance; with a W 8 L 4 mirror, da's charge, which moves
+  with the tail current, landed on vgc as the fast tail went off and left the canceller 6 % short (2.4 % at W 2 L 2).
+  Fix: the pair wide and long (W 96/64, L 2), the mirror small, the cascode holding MNA's Vds: 0.5 % (power-up, tt) and
+  0.7 % (enabling) at 12 us. Not fixed at ff_hot: enabling settles within 2 % in 19.0 us (c7_cancel_ff_hot), where the
+  slow loop is slowest (6.8 kHz).
+- da over the supply: at ff_hot the mirror's node, floating near vdd while MNA is starved on a run of ones, was kicked
+  to 2.019 V (gain_cid, c5_cid7_ff_hot) and 2.078 V (walk, c5_walk_ff_hot) by si's edges through MNA's gate-drain
+  overlap, which is about half of da's capacitance. Bias sinks on da and vgc kept MPA conducting but moved the
+  hand-over 3.7 % off. Fix: MNC, a cascode on MNA's drain with its gate on vdd. A 5 V cascode left the loop no DC gain
+  in the .ac at ss_cold (T about -0.36, flat; the 5 V model in weak inversion at -40 C), so MNC is lvt. The oxide rows
+  at the fast corners now read 1.98 V: MNC's gate on vdd against its body, the supply itself (walk, startup, cid and
+  prbs at ff_cold and ff_hot); the largest other pair is MNB's drain at vgc, 1.959-1.965 V (c4_startup_*).
+- Lit Zt against dark from 1 MHz up: 1.29 / 1.69 % at step 6 (mean / 1.5 x) at tt, but 2.38 % at 1.5 x at ss_cold
+  and -2.18 % (lit under dark) at step 7 at ff_hot. Traced on the fixture: the OTA's mirror path adds about 55 degrees
+  of lag by 1 MHz, so the loop's small residual gain there is not at -90 degrees and lifts Zt; with the loop frozen
+  (100 nF on vgc, a probe only) the lift at 1 MHz was 0.48 %. It scales with the crossover: 13 pF on vgc (30 kHz at
+  ss_cold, 1.5 x) read 3.6 %. Not fixed at ss_cold; a degenerated pair (a crossover that does not rise 1.7 x at the
+  cold corner) is the next step.
+- The DC solve (fault 1) is not fixed at ss_cold: gain_steps there logs 269 dynamic gmin steppings against 23 for the
+  design without the canceller (base_steps_ss_cold), five analysis ops at each lit state and five true gmin or source
+  steppings at step 6's mean light; at tt 333 against 268. The ops at steps 6-7, dark and lit, solve, and every row
+  reads as it should, but gain_steps costs 243.6 s at tt and 212.5 s at ss_cold against 76.6 and 41.2 s (CPU of the
+  runs; the tt deck alone, rusage: 223,139 against 163,145 iterations, 91.9 against 48.5 s of analysis, device load
+  68.2 against 35.5 s, of which the two lit states added at steps 6-7 are about an eighth). A lone op of the fixture at
+  ss_cold from the all-zero start takes one dynamic gmin stepping at step 0 dark, step 5 lit and step 6 dark, two at
+  step 6 lit, none without the canceller; DC-neutral changes (CT to vss in place of g6, MSI held off) took step 0 to
+  none, so the direct Newton solve is marginal rather than failing on one node. Not fixed; a cut whose all-zero state
+  is off (MCS as a mirror of an NMOS-driven diode, so vgc at vss is no current) and fewer subthreshold nodes are the
+  next step.
+- Cost of the running TIA at tt, canceller in against out (one run each, rusage of the same decks): ratio 10,578
+  against 9,527 Newton iterations, 4.90 against 4.43 s of analysis (c7_ratio_tt, base_ratio2_tt); prbs 70,386 against
+  70,103 iterations, 49.0 against 41.4 s (device load 35.6 against 30.7 s; c7_prbs_tt, base_prbs_tt).
+- Not fixed: at 1.6 mA of DC light at step 7 (the 3 mA aim's mean, no row) the DC solve from the latched start finds,
+  at tt and ss_cold, a state with the canceller off and the input and output dragged below ground by the fixture's
+  ideal light source (it has no photodiode junction); an earlier cut of this round found 1.45 mA there (c4_cancel_tt).
+  The up and down light sweeps (0-2 mA) read up to 1.3 mA apart at step 6 at tt, step 7 at ss_cold and both steps at
+  ff_hot; at tt, step 6, the points at 1.5-1.9 mA had the input below ground on both sweeps; the others were not
+  traced.
+- Not taken into the TIA (this revision): merged with the pump's supply filter, the re-centred out_stage and the
+  peak-light states, one run each on the merged tree (runs m4_*, m6_*): gain_steps at ss_cold met its rows and took 165 s
+  of CPU for its two runs (76 s without the canceller, run m0_gs_ssc), 340 dynamic gmin steppings in a run against 43
+  (72 of them in the coarse and 25 in the fine points of the tracking loop's vgs search, where the count moves with any
+  change to the netlist: that search with the canceller's subcircuit emptied still took 37); gain_cancel 130 s a corner; gain_cid 57 s at ss_cold (0
+  errors, creep 3.87 %); startup at ff_cold oxide 1.98 V (MNC's gate on vdd, the supply itself); the walk at tt within
+  1.31 %. With the running TIA's benches 11-16 % slower (above), the sign-off would come to about 10,500-11,000
+  CPU-seconds, over the 10,000 budget, so it was not run whole with it. An off-state pull-up on vgc (one PMOS on g6)
+  took the steppings from 340 to 243 but not the time (run m5_gs_ssc). Next: the gain_cancel bench's two long
+  transients (200 and 120 us) as a make target with the pm and leakage rows kept, and a cut whose DC solve is direct.
