@@ -1352,3 +1352,11 @@ settings.
   CPU-seconds, over the 10,000 budget, so it was not run whole with it. An off-state pull-up on vgc (one PMOS on g6)
   took the steppings from 340 to 243 but not the time (run m5_gs_ssc). Next: the gain_cancel bench's two long
   transients (200 and 120 us) as a make target with the pm and leakage rows kept, and a cut whose DC solve is direct.
+- Where gain_steps' time goes (plain ngspice on copies of signoff's ss_cold deck with its start-up settings; the
+  canceller's copy had the vgc pull-up above): Newton iterations by analysis with the canceller against without, op
+  24,413 against 6,816 (111 against 109 ops, about 220 against 63 each), dc 51,177 against 13,812 (the four sweeps of
+  the vgs search), ac 21,791 against 4,485 (each .ac solves its own operating point from zero), tran 82,684 against
+  69,989 (the tone checks); 82 against 29 s of CPU. Every solve from zero costs three to four times the iterations, with
+  or without gmin stepping. The option itl1 = 1000 (DC iteration limit; 100 by default) took the steppings from 243 to
+  38 and the deck from 82 to 62 s with every figure the same, but the design without the canceller from 29 to 40 s, so
+  it was not taken.
