@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen gain_shunts shunt_gate shunt_drive gain_load
+LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen gain_shunts shunt_gate shunt_drive gain_load gain_cancel
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
@@ -24,15 +24,17 @@ build/xschem/%.spice: cells/%.sch
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
-# The thin-oxide check of the prbs, cid and startup benches: every 1.8 V device on a net of the pumped rail's
-# domain, found in the netlists, so that a device added to the circuit is checked without a list to keep.
+# The thin-oxide check of the benches of the running TIA: every 1.8 V device on a net of the pumped rail's domain,
+# and every one in the canceller (gain_cancel, on the word's edges), found in the netlists, so that a device added
+# to the circuit is checked without a list to keep.
 OXIDE_SOURCES := cells/kotia.spice cells/gain_ctrl.spice cells/junctions.spice cells/out_stage_wells.spice $(NETLISTS)
 oxide: build/oxide/oxide_meas.inc
 build/oxide/oxide_meas.inc: scripts/oxide_list.tcl $(OXIDE_SOURCES)
 	tclsh scripts/oxide_list.tcl build/oxide $(OXIDE_SOURCES)
 
 # 381 bits: dark until 0.3 us (offset), one PRBS7 period to settle the data path, two periods scored.
-stim: build/stim/prbs7.spice build/stim/cid.spice build/stim/prbs7_unit.spice build/stim/overload.spice build/stim/recovery.spice
+stim: build/stim/prbs7.spice build/stim/cid.spice build/stim/prbs7_unit.spice build/stim/cid_unit.spice build/stim/overload.spice \
+  build/stim/recovery.spice
 build/stim/prbs7.spice: scripts/prbs.tcl
 	@mkdir -p build/stim
 	tclsh scripts/prbs.tcl build/stim -name prbs7 -bits 381 -score_from 127 -t0 0.3e-6
@@ -56,6 +58,11 @@ build/stim/recovery.spice: scripts/prbs.tcl
 build/stim/cid.spice: scripts/prbs.tcl
 	@mkdir -p build/stim
 	tclsh scripts/prbs.tcl build/stim -name cid -bits 254 -score_from 127 -t0 0.3e-6 -cid 72 -cid_at 190
+
+# The same at a unit amplitude, scaled in the stepped CID deck (gain_cid).
+build/stim/cid_unit.spice: scripts/prbs.tcl
+	@mkdir -p build/stim
+	tclsh scripts/prbs.tcl build/stim -name cid_unit -bits 254 -score_from 127 -t0 0.3e-6 -cid 72 -cid_at 190 -high 1
 
 # tia_core's layout from its Magic Tcl script, with Magic's DRC count (a few seconds); signoff judges it.
 layout:

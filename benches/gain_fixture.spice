@@ -18,14 +18,16 @@ cpd in 0 0.5p
 iph in 0 dc 0 ac 0
 * The core: out is its output, fb the feedback side (Mfb's drain, Cf, the shunts, both gate lines' dividers and
 * Cboots), joined through Tian's probe: vz from out to fb, iz into fb.
-xcore in fb out vgu vgb stop rbot vcas vbp vdd 0 tia_core
+xcore in fb out vgu vgb stop rbot vcas vbp vdd vss_core tia_core
+* the core's ground pin carries M1's current alone
+vm1 vss_core 0 0
 vz fb out dc 0 ac 0
 iz 0 fb dc 0 ac 0
 xgate vgs vgb vgu fb outd 0 fb_gate
 vgs vgs 0 dc 2.3
 * the gain control as in the TIA (cells/gain_ctrl.spice)
 .include ../cells/gain_ctrl.spice
-xgain in fb vgs out outd vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
+xgain in fb vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
 * the dummy as in the TIA: its Mfb on vgu, its output low-passed to vref, its island junction and wire loads
 xdummy din outd outd vref vgu vcas vbp vdd 0 tia_dummy
 xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16

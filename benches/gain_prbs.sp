@@ -17,6 +17,9 @@ xword g1n g2n g3n g4n g5n g6n g7n gain_word step={step}
 xunit unit 0 prbs_unit
 vunit 0 unit 0
 fphoto iin 0 vunit {ipp}
+* At the canceller's steps (6-7) the light's mean (half of ipp) from power-up until the pattern starts, as under
+* steady light: the canceller's slow loop (about 10 kHz) takes the mean in the optran, not in the settling period
+imean iin 0 pwl(0 {step >= 6 ? ipp/2 : 0} 50n {step >= 6 ? ipp/2 : 0} 50.2n 0)
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 * M1's drain current, read from a copy of M1 (tia_core's schematic size) held at M1's gate and drain voltages by
 * ideal buffers that draw nothing from the circuit: the drawn M1 is sixteen extracted fingers with no fixed names

@@ -10,16 +10,16 @@ itone_near in 0 dc 0 sin(0 0 100meg)
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
 save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(xgain.vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
-save i(vz)
+save i(vz) i(vm1)
 * The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
 set design_db_step = -6.020600
-* The light of each step: dark, its PRBS's mean (5 uA x 2^s) as DC, and its peak (10 uA x 2^s), where the core
-* carries it without the canceller (steps 0-5; the canceller of steps 6-7 is not built, so they are dark only). At
-* the peak the gate lines are held as the running circuit holds them: as DC they would take only their divider's
-* share of Vds (at ss_cold even the top step saturates at 10 uA DC, its DC capacity 11.3 uA), where in a PRBS Cboot
-* carries fb's rise from the mean onto them. full = 0 (the gain walk's run of this deck) leaves the light and Tian's
-* runs out: the walk reads only the dark Zt per step; so does a mismatch sample (the kit's MC_MM_SWITCH is 1 there),
-* whose row reads only the dark ratio.
+* The light of each step: dark, its PRBS's mean (5 uA x 2^s) as DC, and at steps 0-5 its peak (10 uA x 2^s). Steps
+* 0-5 carry the mean through the feedback, steps 6-7 through the canceller (gain_cancel), which the DC solve sets at
+* the mean. At the peak the gate lines are held as the running circuit holds them: as DC they would take only their
+* divider's share of Vds (at ss_cold even the top step saturates at 10 uA DC, its DC capacity 11.3 uA), where in a
+* PRBS Cboot carries fb's rise from the mean onto them. full = 0 (the gain walk's run of this deck) leaves the light
+* and Tian's runs out: the walk reads only the dark Zt per step; so does a mismatch sample (the kit's MC_MM_SWITCH is
+* 1 there), whose row reads only the dark ratio.
 set full = 1
 if mismatch_run > 0.5
   set full = 0
@@ -59,9 +59,10 @@ foreach step 0 1 2 3 4 5 6 7
     .include gain_vgfb.spice
   end
   set lights = ( 0 )
-  if $step <= 5
-    if $full = 1
-      let i_mean = 5e-6*2^$step
+  if $full = 1
+    let i_mean = 5e-6*2^$step
+    set lights = ( 0 $&i_mean )
+    if $step <= 5
       let i_peak = 10e-6*2^$step
       set lights = ( 0 $&i_mean $&i_peak )
     end
@@ -140,6 +141,11 @@ foreach step 0 1 2 3 4 5 6 7
         set fb_mean = "$&fb_op"
         set vgb_mean = "$&vgb_op"
       end
+      * M1's current, and the canceller's into the input (zero at steps 0-5), before the .ac opens its plot
+      let m1_ua = i(vm1)*1e6
+      let cancel_ua = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+      set m1_s = "$&m1_ua"
+      set cancel_s = "$&cancel_ua"
       alter iph ac = 1
       ac dec 50 100k 10g
       alter iph ac = 0
@@ -183,6 +189,11 @@ foreach step 0 1 2 3 4 5 6 7
       op
       let n1_v = v(xcore.n1)
       set n1 = "$&n1_v"
+      * and at the dark state itself
+      let m1_ua = i(vm1)*1e6
+      let cancel_ua = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
+      set m1_s = "$&m1_ua"
+      set cancel_s = "$&cancel_ua"
     end
     if $full = 1
       * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
@@ -205,6 +216,14 @@ foreach step 0 1 2 3 4 5 6 7
       meas ac f_cross when t_db=0 fall=1
       meas ac ph_cross find t_deg when t_db=0 fall=1
       let tian = 180 + ph_cross
+      * the phase is unwrapped from 100 kHz: at steps 6-7 with light the canceller's loop adds a turn below its
+      * crossover, so the margin is taken modulo 360
+      while tian > 180
+        let tian = tian - 360
+      end
+      while tian <= -180
+        let tian = tian + 360
+      end
       set tian_s = "$&tian"
       * The .ac against the fixture's transient from the same DC point: the tone fitted with the window's mean and
       * trend over 15-75 ns, 9.5 periods or more (scripts/tone_fit.tcl, row gain_bw_confirm). Each step's Zt at 1 MHz
@@ -222,7 +241,14 @@ foreach step 0 1 2 3 4 5 6 7
       echo "bw_confirm_pct zt_near_tone_kohm $wave 15e-9 75e-9 $tone_amp_s $zt_near_s $f_near_s" >> tone_checks.txt
     end
     let light_ua = $light*1e6
-    echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V"
+    echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V, M1 $m1_s uA, canceller $cancel_s uA"
+    * M1's least current at the step's full scale: the signal's half swing (the mean, 5 uA x 2^s) taken from it
+    if $state = 1
+      let m1_least = $m1_s - light_ua
+      let m1_ratio = $m1_s/m1_least
+      echo "m1_least_s{$step}_ua = $&m1_least"
+      echo "m1_ratio_s{$step} = $&m1_ratio"
+    end
     * every step, dark, at its mean and at its peak, under the rows' names
     if $full = 1
       echo "bw_mhz = $bw_s"

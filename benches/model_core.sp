@@ -16,7 +16,7 @@ cw_outn outn 0 15f
 * the gain control at the top step, as in the TIA (cells/gain_ctrl.spice): the off shunts on their line and
 * switches, the off raised load on out and the dummy's output, the word pins at vdd through 1 kOhm
 .include ../cells/gain_ctrl.spice
-xgain in out vgs out outd vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
+xgain in out vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
 xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .include gain_word.spice
 .control

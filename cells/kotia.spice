@@ -19,8 +19,9 @@ xpump vpump ibn_pump vdd_pump vss park gate_pump
 xout out vref outp outn ibp_out vdd_out vss out_stage
 xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd_bias vss bias_gen
 * Gain control (cells/gain_ctrl.spice): the feedback shunts across Mfb in its island on their own gate line, their
-* gate switches, and the raised load of steps 4-7 for the core and the dummy (on the core's supply pin).
-xgain iin fb vgs out outd vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd_core vdd vss gain_ctrl
+* gate switches, the raised load of steps 4-7 for the core and the dummy, and the canceller of steps 6-7 (both on
+* the core's supply pin).
+xgain iin fb vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd_core vdd vss gain_ctrl
 * p-well/deep-n-well junctions (DNW on vdd) of the islands, as drawn: tia_core's ten (cells/junctions.spice) and the
 * dummy feedback MOSFET's on din, each its kit junction's capacitance at its reverse bias vr at the typical corner.
 xislands iin rbot xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5 xcore.s6 xcore.s7 vdd tia_core_islands

@@ -74,6 +74,12 @@ test picked-1.1 {thin devices on a domain net are picked; 5 V devices and thin o
     picked_paths [flat_case pumped.spice]
 } -result {xdut.xtop.xgate.xmthin xdut.xtop.xmin}
 
+test picked-1.2 {a block listed whole adds its thin devices off the domain, never its 5 V ones} -body {
+    set devices [flat_case pumped.spice]
+    set domain [oxide::domain $devices xdut.xtop.vpump {vdd 0}]
+    lsort [lmap device [oxide::thin_devices $devices $domain {xdut.xtop.xgate}] {lindex $device 0}]
+} -result {xdut.xtop.xgate.xmsafe xdut.xtop.xgate.xmthin xdut.xtop.xmin}
+
 # ---- the measurement, in ngspice on known voltages -------------------------------------------------------
 
 # A flat deck with the picked devices' nets driven by sources; returns {oxide_max_v worst_line}
@@ -126,17 +132,19 @@ test main-1.3 {a missing file fails} -body {
     oxide::main [list [file join $::scratch out] [file join $::cases no_such.spice]]
 } -returnCodes error -match glob -result {couldn't open*}
 
-test main-1.4 {the project's netlists (make netlists first): the feedback devices, the gain shunts and gate_buf's follower are picked} -body {
+test main-1.4 {the project's netlists (make netlists first): the feedback devices, the gain shunts, gate_buf's follower and the canceller's amplifier are picked} -body {
     set files [list [file join $root cells kotia.spice] [file join $root cells gain_ctrl.spice] [file join $root cells junctions.spice] \
         [file join $root cells out_stage_wells.spice] {*}[glob [file join $root build xschem *.spice]]]
     set subckts [dict create]
     foreach file $files { set h [open $file]; oxide::read_subckts [read $h] subckts; close $h }
     set devices {}
     oxide::flatten $subckts kotia xdut {iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0} devices
-    set paths [picked_paths $devices]
+    set domain [oxide::domain $devices xdut.xtop.vpump {vdd 0}]
+    set paths [lmap device [oxide::thin_devices $devices $domain $oxide::whole_blocks] {lindex $device 0}]
     lmap want {xdut.xtop.xcore.xmfb xdut.xtop.xcore.xr1 xdut.xtop.xcore.xr8 xdut.xtop.xdummy.xmfb
-        xdut.xtop.xbuf.xmpf xdut.xtop.xgain.xshunts.xs1a xdut.xtop.xgain.xshunts.xs7} { expr {$want in $paths} }
-} -result {1 1 1 1 1 1 1}
+        xdut.xtop.xbuf.xmpf xdut.xtop.xgain.xshunts.xs1a xdut.xtop.xgain.xshunts.xs7
+        xdut.xtop.xgain.xcancel.xmcs xdut.xtop.xgain.xcancel.xmpa} { expr {$want in $paths} }
+} -result {1 1 1 1 1 1 1 1 1}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
