@@ -45,20 +45,20 @@ C {lab_pin.sym} -20 800 0 0 {name=l18 sig_type=std_logic lab=g6}
 C {lab_pin.sym} 20 830 0 1 {name=l19 sig_type=std_logic lab=so}
 C {lab_pin.sym} 20 800 0 1 {name=l20 sig_type=std_logic lab=xi}
 T {MHI: off, joins xi to so: the OTA sees 0 V and rests at its offset, vgc at vdd; in MSI's well} 60 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RSO W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RSO W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 970 0 1 {name=l21 sig_type=std_logic lab=so}
 C {lab_pin.sym} 0 1030 0 1 {name=l22 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 1000 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {RSO, RSI: 30 kOhm, with CSO, CSI and the pair's gates a 4 MHz low-pass: the PRBS's ripple 20x down at the pair, about 3x over the fast start's crossover} 60 980 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RSI W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {RSO, RSI: 300 kOhm (L 300), with CSO, CSI and the pair's gates the sense low-pass: RSO is the only load the off canceller puts on out, and at 30 kOhm (with CSO at 1 pF and nc behind MND) it took 7-11 % off the top step's bandwidth (ac at ff_hot, ss_hot); at 300 kOhm 1.7-3.8 %} 60 980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RSI W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l24 sig_type=std_logic lab=si}
 C {lab_pin.sym} 0 1230 0 1 {name=l25 sig_type=std_logic lab=xi}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CSO model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1400 0 0 {name=CSO model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l27 sig_type=std_logic lab=so}
 C {lab_pin.sym} 0 1430 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {CSO, CSI: 1 pF each} 60 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CSI model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+T {CSO, CSI: 0.1 pF each (7 x 7 um): RSO x CSO as at 30 kOhm and 1 pF; the pair's gate charge adds to it} 60 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CSI model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l29 sig_type=std_logic lab=si}
 C {lab_pin.sym} 800 30 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MNA L=2 W=96 nf=12 mult=1 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0.00302083 nrs=0.00302083 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
