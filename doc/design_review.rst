@@ -554,15 +554,17 @@ what the first build holds. "Open" items stand in signoff/pending.
        load alone puts the 1/gm1 term into each step and moves the input 0.1-0.15 V
      - high
      - the load x4 from step 4 for the core and the dummy (gain_load), with vcas lifted for M2; step ratios designed
-       with the 1/gm1 term; the canceller's first cut latched and is not in the TIA
-     - gain_steps (dark and mean light, steps 0-5), gain_walk; open: the canceller (gain_canceller), steps 6-7 lit
+       with the 1/gm1 term; the canceller (gain_cancel, fourth cut: the mean of out - in servoed through a
+       five-transistor OTA, a fast start, a held-off copy on the dummy's input) in the TIA
+     - gain_steps (every step dark and at its mean light, steps 0-5 at their peak), gain_cancel_pm,
+       gain_cancel_off_leak, gain_cid_*, gain_prbs (M1's least current at steps 6-7 503-762 uA), gain_walk
    * - G2
      - off shunts' drains and islands load in and fb: top-step bandwidth and noise
      - high
      - shunts at L 0.65-0.94 on a 10/9 line (C(in, fb) 7.6 fF), the damping switch on the input side, Cf trimmed
        3 to 2 um
-     - ac and noise rows hold; the top step's bandwidth within 5 % of today's at ss_hot and ff_cold; open: its noise
-       (gain_top_vs_today: +1.8 nA at ff_hot)
+     - ac and noise rows hold; against the design before the gain control (CI sign-off run of 22a1cd8, datasheet):
+       Zt within 0.47 %, bandwidth within -4.1 / +2.3 %, noise 2.9-5.6 nA under, every corner, dark and lit
    * - G3
      - the middle steps peak most
      - high
@@ -582,12 +584,14 @@ what the first build holds. "Open" items stand in signoff/pending.
    * - G6
      - each step's full scale is its saturation limit at ss_cold
      - high
-     - not yet: the 1.5 x full-scale PRBS runs need the canceller
-     - open (gain_prbs_steps); the fixture prints each step's peak light as DC, unjudged (gain_lit_low_steps)
+     - the 1.5 x full-scale PRBS runs at steps 1-6 (ss_cold, ff_hot) with the canceller at steps 6-7
+     - gain_prbs_* (0 errors, DCD at most 3.27 %); the fixture's peak-light states at steps 0-5; open: steps 6-7 at
+       their peak on the fixture (gain_lit_low_steps)
    * - G7
      - light too strong for the step puts thin oxide over 1.98 V
      - high
-     - not yet: a passive clamp cannot fit the window
+     - not yet: a passive clamp cannot fit the window; four attempts on copies (design notes), the fourth protecting
+       at -8 dBm at every corner but failing six of twelve mismatch samples
      - open (gain_clamps, gain_prbs_steps); walk_oxide through every switch, dark
    * - G8
      - gate switches in the pumped domain cost gate_buf's headroom
@@ -603,7 +607,8 @@ what the first build holds. "Open" items stand in signoff/pending.
    * - G10
      - dummy shunt copies on vgu kick the tracking loop
      - medium
-     - the dummy copies only the load (half size, same gate line); no shunt and no switch on vgu
+     - the dummy copies only the load (half size, same gate line) and, held off on din, half of the canceller's
+       output switch; no shunt and no switch on vgu
      - walk_offset (at most 4.4 mV); the tracking loop re-centres 5-10 us after the load switches
    * - G11
      - per-step rows in the form of today's benches cost 10,000-14,000 CPU-seconds
@@ -705,7 +710,9 @@ build, not before it. "Lead's runs" were made for the fix.
      - high
      - the damping switch moved to the input side, in Mfb's island, gated by shunt 2's gate (so its junctions no
        longer sit between in and fb), and Cf trimmed to 2 um; the off gates' load on the input is open
-     - runs g3_* (ac, noise); open in signoff/pending (gain_top_vs_today)
+     - runs g3_* (ac, noise); then the cascode line's filter, out_stage re-centred, Cf 2.35 um and the canceller's
+       300 kOhm sense: within 0.5 % of Zt, 5 % of bandwidth and under the noise at every corner (CI sign-off run of
+       22a1cd8, datasheet)
    * - C2
      - every switch puts a glitch on the data: a shunt's channel charge into the input, -94 to +190 mV differential
        for about 7 ns; the load's edge 67-184 mV for about 100 ns, and lifted the dummy's Mfb to 1.91 V (ff_hot)
@@ -776,7 +783,7 @@ reworked cut on a copy (a 30 kOhm / 0.13 pF sense filter, Cm 16.2 pF, a built-in
 start), and each ran it on a copy of the project. Both judged sensing out - in sound: every DC solve from the first
 cut's latched state found one state (tt, ss_cold, ff_cold, ff_hot), light swept up and down agreed within 0.006 uA,
 and with its offset forced past the built-in one it over-cancels a little and stays there, with the right sign.
-The canceller is not in the TIA; what they found goes with it.
+The canceller went into the TIA in its fourth cut (design notes); what they found goes with it.
 
 .. list-table::
    :header-rows: 1
@@ -793,8 +800,8 @@ The canceller is not in the TIA; what they found goes with it.
      - high
      - L 16-18 (two in series for 20 nA), the ports wired in kotia.spice, gain_fixture.spice and model_core.sp, an
        ammeter in the fixture's core ground
-     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
-       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
+     - fixed in the cell's third round, kept in the fourth, which is in the TIA (CI sign-off run of 22a1cd8: about
+       8,150 CPU-seconds, oxide_startup 1.98 V, the supply itself)
    * - F3
      - thin oxide over 1.98 V on the word's edges at ff_hot and ff_cold (step 5, 320 uA, g6n and g7n stepped with
        1 ns edges through 1 kOhm): the minimum inverter's output overshoots both rails, up to 2.009 V; the held-off
@@ -803,22 +810,22 @@ The canceller is not in the TIA; what they found goes with it.
      - high
      - 5 V devices for everything on g6 and g6n but the switches on the input; the dummy's copy with its source on
        din; the canceller's devices on the oxide list
-     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
-       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
+     - fixed in the cell's third round, kept in the fourth, which is in the TIA (CI sign-off run of 22a1cd8: about
+       8,150 CPU-seconds, oxide_startup 1.98 V, the supply itself)
    * - E3, F4
      - 72 identical bits at step 7 (1 mA p-p, 10 dB extinction, tt, block fixture): out - in loses 14 % of its
        amplitude over the ones and 19 % over the zeros, the zeros start 30 mV off the mean (crossover 57-101 kHz,
        time constant 1.6-2.8 us against the run's 463 ns); no CID run exists at steps 6-7
      - medium
      - the slow loop's crossover down to about 10 kHz with the fast start kept for enabling, and a CID row at step 7
-     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
-       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
+     - fixed in the cell's third round, kept in the fourth, which is in the TIA (CI sign-off run of 22a1cd8: about
+       8,150 CPU-seconds, oxide_startup 1.98 V, the supply itself)
    * - F2
      - the bench cannot read M1's current (G1's figure)
      - medium
      - a sense source in the fixture's core
-     - fixed in the cell's third round on a copy (design notes); the canceller is not in the TIA: wired in, the
-       sign-off took about 14,300 CPU-seconds and missed oxide_startup (signoff/pending)
+     - fixed in the cell's third round, kept in the fourth, which is in the TIA (CI sign-off run of 22a1cd8: about
+       8,150 CPU-seconds, oxide_startup 1.98 V, the supply itself)
    * - E4
      - at ss_cold the canceller tops out at 1.79 mA (2 mA of light), its switch dropping 0.71 V; it saturates with
        the right sign; the 3 mA aim's mean at 10 dB extinction is 1.83 mA

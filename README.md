@@ -16,9 +16,9 @@ from block runs at each corner, matches the transistors' bandwidth and runs the 
 The gain steps down from 20 kOhm in eight steps of 6 dB to 156 Ohm by a thermometer word on pins g1n..g7n
 (active low): seven triode shunts across Mfb, on a gate line of their own at 10/9 of Mfb's Vgs, each switched by a
 5 V pass and pull-down; the core's load rises from step 4. Built so far: the shunts, their line and switches, the
-damping of the middle steps and the raised load, judged per step on the core's block fixture, by a walk of the
-whole TIA through every step and by PRBS7 through the whole TIA held at each step; the photocurrent canceller of the
-lowest steps and the overload clamps are not in the TIA (`signoff/pending`).
+damping of the middle steps, the raised load and the DC photocurrent canceller of the two lowest steps, judged per
+step on the core's block fixture, by a walk of the whole TIA through every step and by PRBS7 through the whole TIA
+held at each step; the overload clamps are not in the TIA (`signoff/pending`).
 
 ```
                   Cf (MIM)            tia_core (drawn)              out_stage
@@ -49,7 +49,7 @@ lowest steps and the overload clamps are not in the TIA (`signoff/pending`).
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 9ae9a87):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 22a1cd8):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -62,107 +62,114 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.44 | 19.9 / 20.43 | 24.28 | kOhm | ff_cold | at least 15, at most 26 | 1.437 | tia_core extracted, other leaves schematic | met |
-| bw | 127.6 | 177.9 / 164.5 | 226.6 | MHz | ss_hot | at least 100 | 27.59 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0 | 0.01236 | dB | ff_cold | at most 1 | 0.9876 | tia_core extracted, other leaves schematic | met |
-| noise | 12.53 | 15.04 / 15.33 | 18.32 | nA | ff_hot | at most 40 | 21.68 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6093 | 1.123 | 2.182 | % | ss_cold | at most 4 | 1.818 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.154 | 0.168 | 0.777 | % UI | ss_cold | at most 5 | 4.223 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.01573 | 0.01682 | 1.024 | % | ff_cold | at most 6 | 4.976 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.02747 | - | 4.362 | % | ff_cold sample 11 | at most 6 | 1.638 | tia_core extracted, other leaves schematic | met |
-| idd | 2.152 | 2.152 | 2.152 | mA | tt | at most 5.2 | 3.048 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 67.07 | 69.41 | 69.41 | deg | ss_hot | at least 45 | 22.07 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 73.98 | 75.98 | 78.52 | deg | ff_cold | at least 45 | 28.98 | tia_core extracted, other leaves schematic | met |
-| stability_track | 66.93 | 74.81 | 79.8 | deg | ss_cold | at least 55 | 11.93 | tia_core extracted, other leaves schematic | met |
-| startup | 0.204 | 1.118 | 2.376 | % | ss_cold | at most 6 | 3.624 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.2021 | 0.7554 | 1.631 | % | ff_hot | at most 10 | 8.369 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.522 | 4.522 | 4.522 | % | tt | at most 6 | 1.478 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.85 | 37.79 | 39 | dB | ss_cold | at least 30 | 5.849 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.296 | 3.133 | 3.609 | % | ff_cold | at most 13 | 9.391 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.7139 | 0.9044 | 2.095 | % | ff_cold | at most 13 | 10.91 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4338 | 2.586 | % | ss_cold | at most 13 | 10.41 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.147 | - | 3.261 | % | ss_cold sample 4 | at most 13 | 9.739 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.92 / 20.52 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
+| bw | 118.9 | 167.1 / 154.1 | 214 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| noise | 12.65 | 14.97 / 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6225 | 1.152 | 2.298 | % | ss_cold | at most 4 | 1.702 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.01 | 0.01 | 0.416 | % UI | ss_cold | at most 5 | 4.584 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07427 | 0.07686 | 1.073 | % | ff_cold | at most 6 | 4.927 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.006261 | - | 4.429 | % | ff_cold sample 9 | at most 6 | 1.571 | tia_core extracted, other leaves schematic | met |
+| idd | 2.205 | 2.205 | 2.205 | mA | tt | at most 5.2 | 2.995 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 70.34 | 71.34 | 74.54 | deg | ff_hot | at least 45 | 25.34 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 73.96 | 75.95 | 78.49 | deg | ff_cold | at least 45 | 28.96 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.92 | 74.8 | 79.8 | deg | ss_cold | at least 55 | 11.92 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2117 | 1.127 | 2.426 | % | ss_cold | at most 6 | 3.574 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.9122 | 1.063 | 1.154 | % | ss_cold | at most 10 | 8.846 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.743 | 4.743 | 4.743 | % | tt | at most 6 | 1.257 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.609 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.063 | 2.831 | 3.265 | % | ff_cold | at most 13 | 9.735 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.5565 | 1.576 | 1.576 | % | tt | at most 13 | 11.42 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.403 | 2.641 | % | ss_cold | at most 13 | 10.36 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.101 | - | 3.175 | % | ss_cold sample 4 | at most 13 | 9.825 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 1.053 | - | 1.053 | % | ff_hot vdd=1.62 | at most 13 | 11.95 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.85 | 20.43 | 24.28 | kOhm | ss_hot | at least 15, at most 26 | 1.717 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 127.6 | 164.5 | 209 | MHz | ss_hot | at least 100 | 27.59 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 0.2119 | - | 0.2119 | % | ff_hot vdd=1.62 | at most 13 | 12.79 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.397 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 118.9 | 154.1 | 196.8 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 13.19 | 15.33 | 18.32 | nA | ff_hot | at most 40 | 21.68 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.0007723 | 0.01013 / 0.03001 | 0.2273 | % | ss_cold | at most 3 | 2.773 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.02413 | 0.03708 / 0.05569 | 0.4512 | % | ss_cold | at most 3 | 2.549 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.002416 | 0.2122 / 0.07697 | 0.2407 | % | ff_cold | at most 3 | 2.759 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.01218 | 0.01318 | 0.05723 | % | ss_cold | at most 3 | 2.943 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.18 | 2.414 | 4.945 | % | ss_cold | at most 6 | 1.055 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7708 | 0.875 | 0.9306 |  | ss_cold | at least 0 | 0.7708 | tia_core extracted, other leaves schematic | met |
-| oxide_prbs | 1.474 | 1.62 | 1.796 | V | ff_cold | at most 1.98 | 0.1839 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.533 | 1.615 | 1.789 | V | ff_cold | at most 1.98 | 0.1906 | tia_core extracted, other leaves schematic | met |
-| oxide_cid | 1.474 | 1.62 | 1.796 | V | ff_cold | at most 1.98 | 0.1839 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7192 | 0.8565 | 1.154 | V | ff_hot | at most 1.98 | 0.8255 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 13.28 | 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.008445 | 0.02348 / 0.03028 | 0.25 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.03496 | 0.0501 / 0.05597 | 0.5486 | % | ss_cold | at most 3 | 2.451 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.01106 | 0.1654 / 0.06153 | 0.2524 | % | ff_cold | at most 3 | 2.748 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.009404 | 0.01689 | 0.03872 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.234 | 2.553 | 5.63 | % | ss_cold | at most 6 | 0.3696 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7561 | 0.8712 | 0.9286 |  | ss_cold | at least 0 | 0.7561 | tia_core extracted, other leaves schematic | met |
+| oxide_prbs | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.428 | 4.88 | 7.686 | % | ss_cold | at most 5 | -2.686 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 2.547 | 2.764 | 5.444 | uV | ff_cold | at most 100 | 94.56 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.941 | 1.941 | 4.972 | uV | ss_cold | at most 100 | 95.03 | tia_core extracted, other leaves schematic | met |
-| out_gain | 0.994 | 1.004 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02395 | schematic | met |
-| out_gain_mismatch | 0.9926 | - | 1.007 |  | tt sample 11 | at least 0.97, at most 1.03 | 0.02256 | schematic | met |
-| out_large_signal | 0.9797 | 0.9943 | 1.002 |  | ss_cold | at least 0.97, at most 1.03 | 0.009669 | schematic | met |
-| out_bw | 445.8 | 576.3 | 752.2 | MHz | ss_hot | at least 400 | 45.82 | schematic | met |
+| cid_creep | 2.494 | 4.972 | 7.994 | % | ss_cold | at most 5 | -2.994 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 2.342 | 2.443 | 3.759 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.109 | 1.109 | 4.035 | uV | ff_hot | at most 100 | 95.97 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_dark | 9.244 | 14.97 | 31.71 | uV | ff_cold | at most 100 | 68.29 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_lit | 9.582 | 16.14 | 33.85 | uV | ff_cold | at most 100 | 66.15 | tia_core extracted, other leaves schematic | met |
+| out_gain | 0.9904 | 1.006 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02041 | schematic | met |
+| out_gain_mismatch | 0.994 | - | 1.009 |  | tt sample 6 | at least 0.97, at most 1.03 | 0.02132 | schematic | met |
+| out_large_signal | 0.9918 | 0.9985 | 1.006 |  | ss_cold | at least 0.97, at most 1.03 | 0.02179 | schematic | met |
+| out_bw | 459.1 | 593.7 | 777.3 | MHz | ss_hot | at least 400 | 59.12 | schematic | met |
 | out_peaking | 0 | 0 | 0 | dB | tt | at most 0.1 | 0.1 | schematic | met |
-| out_noise | 128.1 | 158.8 | 194.9 | uV | ss_hot | at most 200 | 5.061 | schematic | met |
+| out_noise | 127.5 | 157.5 | 192.6 | uV | ss_hot | at most 200 | 7.406 | schematic | met |
 | out_start | 1 | 1 | 1 |  | ss_cold | at least 0.99, at most 1.01 | 0.009998 | schematic | met |
-| model_zt | 17.24 | 20.6 | 24.18 | kOhm | ss_hot | at least 15, at most 26 | 1.819 | model | met |
-| model_bw_lit | 128.2 | 165.7 | 208.5 | MHz | ss_hot | at least 100 | 28.24 | model | met |
-| gain_ratio | 0 | - | 0.8478 | dB | ff_hot | at most 1 | 0.1522 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.831 | dB | ss_cold sample 11 | at most 1 | 0.169 | tia_core extracted, other leaves schematic | met |
-| gain_drop | 5.615 | - | 6.305 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 127.9 | - | 952.1 | MHz | ss_hot | at least 100 | 27.89 | tia_core extracted, other leaves schematic | met |
-| gain_bw_confirm | 0.01095 | - | 0.904 | % | ss_cold | at most 3 | 2.096 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.443 | dB | ss_cold | at most 1 | 0.557 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 52.06 | - | 74.16 | deg | ss_cold | at least 45 | 7.061 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 1.009 | 1.323 | 2.743 | % | ss_cold | at most 3 | 0.2571 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.009828 | 0.009828 | 0.2008 | % | ss_hot | at most 1 | 0.7992 | tia_core extracted, other leaves schematic | met |
-| walk_offset | 1.847 | 1.847 | 4.393 | mV | ff_hot | at most 10 | 5.607 | tia_core extracted, other leaves schematic | met |
-| walk_oxide | 1.562 | 1.707 | 1.883 | V | ff_cold | at most 1.98 | 0.0975 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_low_supply | 0 | - | 0.9577 | dB | ff_hot vdd=1.62 | at most 1 | 0.04229 | tia_core extracted, other leaves schematic | met |
-| gain_drop_low_supply | 5.681 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
+| model_bw_lit | 120.2 | 154.4 | 195 | MHz | ss_hot | at least 100 | 20.24 | model | met |
+| gain_cancel_pm | 86.25 | 87.42 / 87.61 | 88.43 | deg | ss_cold | at least 55 | 31.25 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_off_leak | 0 | 0 | 8.778e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.9345 | dB | ss_cold sample 11 | at most 1 | 0.06553 | tia_core extracted, other leaves schematic | met |
+| gain_drop | 5.615 | - | 6.306 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 119.2 | - | 1042 | MHz | ss_hot | at least 100 | 19.23 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.003697 | - | 1.13 | % | ff_cold | at most 3 | 1.87 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.5063 | dB | ss_cold | at most 1 | 0.4937 | tia_core extracted, other leaves schematic | met |
+| gain_peak_gate | 0.0001581 | - | 0.009742 | mV | ss_cold | at most 1 | 0.9903 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 54.18 | - | 76.09 | deg | ss_cold | at least 45 | 9.176 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 0.9958 | 1.317 | 2.74 | % | ss_cold | at most 3 | 0.2603 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.004386 | 0.004386 | 0.201 | % | ss_hot | at most 1 | 0.799 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.861 | 1.861 | 4.394 | mV | ff_hot | at most 10 | 5.606 | tia_core extracted, other leaves schematic | met |
+| walk_oxide | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.8954 | dB | ff_hot vdd=1.62 | at most 1 | 0.1046 | tia_core extracted, other leaves schematic | met |
+| gain_drop_low_supply | 5.62 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_cid_creep | 1.088 | - | 3.737 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.263 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.043 | - | 3.677 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 1.323 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_oxide | 1.458 | - | 1.945 | V | ff_hot fs_share=1.5 step=3 | at most 1.98 | 0.03538 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.057 | - | 3.255 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 1.745 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.143 | - | 3.151 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 1.849 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_oxide | 1.459 | - | 1.957 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0.02263 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.097 | - | 2.33 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.67 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.806 | - | 1.438 | % UI | ss_hot fs_share=0.78125 step=7 | at most 5 | 3.562 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_oxide | 1.458 | - | 1.845 | V | ff_hot fs_share=0.78125 step=7 | at most 1.98 | 0.1355 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.726 | - | 1.597 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.403 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.204 | - | 1.313 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.687 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_oxide | 1.474 | - | 1.757 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0.223 | tia_core extracted, other leaves schematic | met (stretch) |
-| core_bw | 174.9 | 268.3 | 328.3 | MHz | ss_hot | at least 100 | 74.85 | extracted | met |
+| gain_prbs_top_dcd | 0.34 | - | 0.808 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 4.192 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
+| core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (70 of 70 spec items met, both circuit faults caught).
-The gain rows (gain_*: each step on the core's block fixture, with a tone of its transient at each step's -3 dB
-frequency; walk_*: the whole TIA walking the word through every step and back; gain_prbs_*: PRBS7 through the
-whole TIA held at a step) are met at every corner; their tables are in the datasheet (Gain control). Open in
-`signoff/pending`, and so not a release: the canceller and the clamps (not in the TIA; attempts recorded in the
-design notes), -8 dBm at the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`), the lowest step's
-overload (1 mA taken at every corner, against the 3 mA aim), steps 6-7 lit on the block fixture and each step's
-peak light as DC, the drawn shunts, the model's word and the gain fault (the next step), and **cid_creep_aim** (7.7 %
-at ss_cold against the 5 % aim of the stretch row).
+core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (76 of 76 spec items met, both circuit faults caught).
+The gain rows (gain_*: each step on the core's block fixture, dark, at its mean light and at steps 0-5 at its peak,
+with a tone of its transient at each step's -3 dB frequency; gain_cancel_*: the canceller of steps 6-7; walk_*: the
+whole TIA walking the word through every step and back; gain_prbs_* and gain_cid_*: PRBS7 through the whole TIA held
+at a step) are met at every corner where they are asked; their tables are in the datasheet (Gain control), with the
+top step against the design before the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at
+every corner). Open in `signoff/pending`, and so not a release: the overload clamps (not in the TIA; four attempts
+recorded in the design notes) and -8 dBm at the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`),
+the lowest step's 3 mA aim (1 mA taken at every corner), steps 6-7 at their peak light on the block fixture, the drawn
+shunts, the model's word and the gain fault (the next step), and **cid_creep_aim** (8.0 % at ss_cold against the 5 %
+aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
 control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 1273fbc's and a3d4bdd's,
-before the pump, output-stage and cascode-line changes of 9ae9a87, and not since.
+before the pump, output-stage, cascode-line and canceller changes, and not since.
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 9ae9a87, alone on the
-machine: exit 0, both verdicts as above; 1183 s wall, about 8,440 CPU-seconds (bash times: 139.2 min user and 1.4
-min system for the script and everything it ran), under the 10,000 asked; a clean clone of a59c48d (docs and
-comments since) gave the same verdicts and every figure to the last digit in 1156 s and about 8,360 CPU-seconds.
-What changed the cost since 31bd22b
-(about 9,250 alone): the pump's clock halved (2.4-4.3 MHz), which takes about a third off each settling transient
-of the running TIA (the ratio deck at tt 9,942 Newton iterations against 16,156), against the loop-step bench's
-longer window. With the canceller wired in (2e2b0f2) the same run took about 14,300 CPU-seconds, so it is not in
-(signoff/pending). The ratio bench's 155 runs remain the largest share, about a quarter. On a two-core machine CI
-would take about 70 minutes (not run).
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 22a1cd8, alone on the
+machine: exit 0, both verdicts as above; 1325 s wall, about 8,150 CPU-seconds (bash times: 134.6 min user and 1.3
+min system for the script and everything it ran), under the 10,000 asked. Two clean-clone runs before it, alone:
+1414a6e (no canceller) 660 s and 76.0 + 1.0 min, b9de9f2 (the canceller with its 30 kOhm sense) 1002 s and 113.3 +
+1.2 min, both exit 0; a59c48d had read 1156 s and 137.9 + 1.4 min. What took the cost down between a59c48d and
+1414a6e (the pump's supply filter, the re-centred out_stage and the peak-light states came in between) was not
+traced; the canceller's 300 kOhm sense (22a1cd8) added about 21 min of CPU over b9de9f2 (not traced either). On a
+two-core machine CI would take about 70 minutes (not run).
 
 ## Tools
 

@@ -25,7 +25,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
 | single-ended to differential | identical dummy stage with on-chip filtering of V_REF1 (section II) | half-scale dummy TIA, its output through a 200 kOhm / 3.3 pF low-pass to the output pair's inn |
 | output | emitter followers with 50 Ohm back-termination (section II, Fig. 2) | resistively loaded `pfet_01v8` pair of unity gain (constant-gm bias) with `pfet_01v8_lvt` source followers, for 150 fF |
-| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | eight steps of 6 dB, 20 kOhm to 156 Ohm, by seven triode shunts across Mfb on a gate line of their own, switched by a thermometer word (Gain control below); the canceller, the clamps and the stepped PRBS runs are not built yet (signoff/pending) |
+| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | eight steps of 6 dB, 20 kOhm to 156 Ohm, by seven triode shunts across Mfb on a gate line of their own, switched by a thermometer word, with a DC photocurrent canceller at the two lowest steps (Gain control below); the overload clamps are not built yet (signoff/pending) |
 | supply bypass | active supply bypass (section V, Fig. 7) | none; supply rejection at 1 MHz 40 dB (psrr bench) |
 
 ## Pins
@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 9ae9a87): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 22a1cd8): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -60,93 +60,99 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.44 | 19.9 / 20.43 | 24.28 | kOhm | ff_cold | at least 15, at most 26 | 1.437 | tia_core extracted, other leaves schematic | met |
-| bw | 127.6 | 177.9 / 164.5 | 226.6 | MHz | ss_hot | at least 100 | 27.59 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0 | 0.01236 | dB | ff_cold | at most 1 | 0.9876 | tia_core extracted, other leaves schematic | met |
-| noise | 12.53 | 15.04 / 15.33 | 18.32 | nA | ff_hot | at most 40 | 21.68 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6093 | 1.123 | 2.182 | % | ss_cold | at most 4 | 1.818 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.154 | 0.168 | 0.777 | % UI | ss_cold | at most 5 | 4.223 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.01573 | 0.01682 | 1.024 | % | ff_cold | at most 6 | 4.976 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.02747 | - | 4.362 | % | ff_cold sample 11 | at most 6 | 1.638 | tia_core extracted, other leaves schematic | met |
-| idd | 2.152 | 2.152 | 2.152 | mA | tt | at most 5.2 | 3.048 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 67.07 | 69.41 | 69.41 | deg | ss_hot | at least 45 | 22.07 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 73.98 | 75.98 | 78.52 | deg | ff_cold | at least 45 | 28.98 | tia_core extracted, other leaves schematic | met |
-| stability_track | 66.93 | 74.81 | 79.8 | deg | ss_cold | at least 55 | 11.93 | tia_core extracted, other leaves schematic | met |
-| startup | 0.204 | 1.118 | 2.376 | % | ss_cold | at most 6 | 3.624 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.2021 | 0.7554 | 1.631 | % | ff_hot | at most 10 | 8.369 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.522 | 4.522 | 4.522 | % | tt | at most 6 | 1.478 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.85 | 37.79 | 39 | dB | ss_cold | at least 30 | 5.849 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.296 | 3.133 | 3.609 | % | ff_cold | at most 13 | 9.391 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.7139 | 0.9044 | 2.095 | % | ff_cold | at most 13 | 10.91 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4338 | 2.586 | % | ss_cold | at most 13 | 10.41 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.147 | - | 3.261 | % | ss_cold sample 4 | at most 13 | 9.739 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.92 / 20.52 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
+| bw | 118.9 | 167.1 / 154.1 | 214 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| noise | 12.65 | 14.97 / 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6225 | 1.152 | 2.298 | % | ss_cold | at most 4 | 1.702 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.01 | 0.01 | 0.416 | % UI | ss_cold | at most 5 | 4.584 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07427 | 0.07686 | 1.073 | % | ff_cold | at most 6 | 4.927 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.006261 | - | 4.429 | % | ff_cold sample 9 | at most 6 | 1.571 | tia_core extracted, other leaves schematic | met |
+| idd | 2.205 | 2.205 | 2.205 | mA | tt | at most 5.2 | 2.995 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 70.34 | 71.34 | 74.54 | deg | ff_hot | at least 45 | 25.34 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 73.96 | 75.95 | 78.49 | deg | ff_cold | at least 45 | 28.96 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.92 | 74.8 | 79.8 | deg | ss_cold | at least 55 | 11.92 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2117 | 1.127 | 2.426 | % | ss_cold | at most 6 | 3.574 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.9122 | 1.063 | 1.154 | % | ss_cold | at most 10 | 8.846 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.743 | 4.743 | 4.743 | % | tt | at most 6 | 1.257 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.609 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.063 | 2.831 | 3.265 | % | ff_cold | at most 13 | 9.735 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.5565 | 1.576 | 1.576 | % | tt | at most 13 | 11.42 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.403 | 2.641 | % | ss_cold | at most 13 | 10.36 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.101 | - | 3.175 | % | ss_cold sample 4 | at most 13 | 9.825 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 1.053 | - | 1.053 | % | ff_hot vdd=1.62 | at most 13 | 11.95 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.85 | 20.43 | 24.28 | kOhm | ss_hot | at least 15, at most 26 | 1.717 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 127.6 | 164.5 | 209 | MHz | ss_hot | at least 100 | 27.59 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 0.2119 | - | 0.2119 | % | ff_hot vdd=1.62 | at most 13 | 12.79 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.397 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 118.9 | 154.1 | 196.8 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 13.19 | 15.33 | 18.32 | nA | ff_hot | at most 40 | 21.68 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.0007723 | 0.01013 / 0.03001 | 0.2273 | % | ss_cold | at most 3 | 2.773 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.02413 | 0.03708 / 0.05569 | 0.4512 | % | ss_cold | at most 3 | 2.549 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.002416 | 0.2122 / 0.07697 | 0.2407 | % | ff_cold | at most 3 | 2.759 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.01218 | 0.01318 | 0.05723 | % | ss_cold | at most 3 | 2.943 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.18 | 2.414 | 4.945 | % | ss_cold | at most 6 | 1.055 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7708 | 0.875 | 0.9306 |  | ss_cold | at least 0 | 0.7708 | tia_core extracted, other leaves schematic | met |
-| oxide_prbs | 1.474 | 1.62 | 1.796 | V | ff_cold | at most 1.98 | 0.1839 | tia_core extracted, other leaves schematic | met |
-| oxide_startup | 1.533 | 1.615 | 1.789 | V | ff_cold | at most 1.98 | 0.1906 | tia_core extracted, other leaves schematic | met |
-| oxide_cid | 1.474 | 1.62 | 1.796 | V | ff_cold | at most 1.98 | 0.1839 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7192 | 0.8565 | 1.154 | V | ff_hot | at most 1.98 | 0.8255 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 13.28 | 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.008445 | 0.02348 / 0.03028 | 0.25 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.03496 | 0.0501 / 0.05597 | 0.5486 | % | ss_cold | at most 3 | 2.451 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.01106 | 0.1654 / 0.06153 | 0.2524 | % | ff_cold | at most 3 | 2.748 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.009404 | 0.01689 | 0.03872 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.234 | 2.553 | 5.63 | % | ss_cold | at most 6 | 0.3696 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.7561 | 0.8712 | 0.9286 |  | ss_cold | at least 0 | 0.7561 | tia_core extracted, other leaves schematic | met |
+| oxide_prbs | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| oxide_startup | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.428 | 4.88 | 7.686 | % | ss_cold | at most 5 | -2.686 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 2.547 | 2.764 | 5.444 | uV | ff_cold | at most 100 | 94.56 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.941 | 1.941 | 4.972 | uV | ss_cold | at most 100 | 95.03 | tia_core extracted, other leaves schematic | met |
-| out_gain | 0.994 | 1.004 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02395 | schematic | met |
-| out_gain_mismatch | 0.9926 | - | 1.007 |  | tt sample 11 | at least 0.97, at most 1.03 | 0.02256 | schematic | met |
-| out_large_signal | 0.9797 | 0.9943 | 1.002 |  | ss_cold | at least 0.97, at most 1.03 | 0.009669 | schematic | met |
-| out_bw | 445.8 | 576.3 | 752.2 | MHz | ss_hot | at least 400 | 45.82 | schematic | met |
+| cid_creep | 2.494 | 4.972 | 7.994 | % | ss_cold | at most 5 | -2.994 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 2.342 | 2.443 | 3.759 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.109 | 1.109 | 4.035 | uV | ff_hot | at most 100 | 95.97 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_dark | 9.244 | 14.97 | 31.71 | uV | ff_cold | at most 100 | 68.29 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_lit | 9.582 | 16.14 | 33.85 | uV | ff_cold | at most 100 | 66.15 | tia_core extracted, other leaves schematic | met |
+| out_gain | 0.9904 | 1.006 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02041 | schematic | met |
+| out_gain_mismatch | 0.994 | - | 1.009 |  | tt sample 6 | at least 0.97, at most 1.03 | 0.02132 | schematic | met |
+| out_large_signal | 0.9918 | 0.9985 | 1.006 |  | ss_cold | at least 0.97, at most 1.03 | 0.02179 | schematic | met |
+| out_bw | 459.1 | 593.7 | 777.3 | MHz | ss_hot | at least 400 | 59.12 | schematic | met |
 | out_peaking | 0 | 0 | 0 | dB | tt | at most 0.1 | 0.1 | schematic | met |
-| out_noise | 128.1 | 158.8 | 194.9 | uV | ss_hot | at most 200 | 5.061 | schematic | met |
+| out_noise | 127.5 | 157.5 | 192.6 | uV | ss_hot | at most 200 | 7.406 | schematic | met |
 | out_start | 1 | 1 | 1 |  | ss_cold | at least 0.99, at most 1.01 | 0.009998 | schematic | met |
-| model_zt | 17.24 | 20.6 | 24.18 | kOhm | ss_hot | at least 15, at most 26 | 1.819 | model | met |
-| model_bw_lit | 128.2 | 165.7 | 208.5 | MHz | ss_hot | at least 100 | 28.24 | model | met |
-| gain_ratio | 0 | - | 0.8478 | dB | ff_hot | at most 1 | 0.1522 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.831 | dB | ss_cold sample 11 | at most 1 | 0.169 | tia_core extracted, other leaves schematic | met |
-| gain_drop | 5.615 | - | 6.305 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 127.9 | - | 952.1 | MHz | ss_hot | at least 100 | 27.89 | tia_core extracted, other leaves schematic | met |
-| gain_bw_confirm | 0.01095 | - | 0.904 | % | ss_cold | at most 3 | 2.096 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.443 | dB | ss_cold | at most 1 | 0.557 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 52.06 | - | 74.16 | deg | ss_cold | at least 45 | 7.061 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 1.009 | 1.323 | 2.743 | % | ss_cold | at most 3 | 0.2571 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.009828 | 0.009828 | 0.2008 | % | ss_hot | at most 1 | 0.7992 | tia_core extracted, other leaves schematic | met |
-| walk_offset | 1.847 | 1.847 | 4.393 | mV | ff_hot | at most 10 | 5.607 | tia_core extracted, other leaves schematic | met |
-| walk_oxide | 1.562 | 1.707 | 1.883 | V | ff_cold | at most 1.98 | 0.0975 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_low_supply | 0 | - | 0.9577 | dB | ff_hot vdd=1.62 | at most 1 | 0.04229 | tia_core extracted, other leaves schematic | met |
-| gain_drop_low_supply | 5.681 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
+| model_bw_lit | 120.2 | 154.4 | 195 | MHz | ss_hot | at least 100 | 20.24 | model | met |
+| gain_cancel_pm | 86.25 | 87.42 / 87.61 | 88.43 | deg | ss_cold | at least 55 | 31.25 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_off_leak | 0 | 0 | 8.778e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.9345 | dB | ss_cold sample 11 | at most 1 | 0.06553 | tia_core extracted, other leaves schematic | met |
+| gain_drop | 5.615 | - | 6.306 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 119.2 | - | 1042 | MHz | ss_hot | at least 100 | 19.23 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.003697 | - | 1.13 | % | ff_cold | at most 3 | 1.87 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.5063 | dB | ss_cold | at most 1 | 0.4937 | tia_core extracted, other leaves schematic | met |
+| gain_peak_gate | 0.0001581 | - | 0.009742 | mV | ss_cold | at most 1 | 0.9903 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 54.18 | - | 76.09 | deg | ss_cold | at least 45 | 9.176 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 0.9958 | 1.317 | 2.74 | % | ss_cold | at most 3 | 0.2603 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.004386 | 0.004386 | 0.201 | % | ss_hot | at most 1 | 0.799 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.861 | 1.861 | 4.394 | mV | ff_hot | at most 10 | 5.606 | tia_core extracted, other leaves schematic | met |
+| walk_oxide | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.8954 | dB | ff_hot vdd=1.62 | at most 1 | 0.1046 | tia_core extracted, other leaves schematic | met |
+| gain_drop_low_supply | 5.62 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_cid_creep | 1.088 | - | 3.737 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.263 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.043 | - | 3.677 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 1.323 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_oxide | 1.458 | - | 1.945 | V | ff_hot fs_share=1.5 step=3 | at most 1.98 | 0.03538 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.057 | - | 3.255 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 1.745 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.143 | - | 3.151 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 1.849 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_oxide | 1.459 | - | 1.957 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0.02263 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.097 | - | 2.33 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.67 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.806 | - | 1.438 | % UI | ss_hot fs_share=0.78125 step=7 | at most 5 | 3.562 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_oxide | 1.458 | - | 1.845 | V | ff_hot fs_share=0.78125 step=7 | at most 1.98 | 0.1355 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.726 | - | 1.597 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.403 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.204 | - | 1.313 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.687 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_oxide | 1.474 | - | 1.757 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0.223 | tia_core extracted, other leaves schematic | met (stretch) |
-| core_bw | 174.9 | 268.3 | 328.3 | MHz | ss_hot | at least 100 | 74.85 | extracted | met |
+| gain_prbs_top_dcd | 0.34 | - | 0.808 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 4.192 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
+| core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of 9ae9a87, 2026-12-21, alone on the machine: 1183 s and about
-8,440 CPU-seconds, under the 10,000 asked; README, CI): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
-KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (70 of
-70 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's
-degeneration doubled by spec:model_zt). Open in `signoff/pending`, so no release: the gain control's canceller and
-clamps, -8 dBm at the top step, the lowest step's overload, steps 6-7 lit and each step's peak light, drawn shunts,
-model word and fault; the CID creep aim (stretch row cid_creep, 7.7 % at ss_cold); the pump's tone through a real
-supply was open then (pump_tone_supply; its rows came later, below). The sign-off notes, for the twelve benches of the running TIA and tia_core's core_ac,
-that an operating point converged only by ngspice's transient fallback: that is their optran, by design (the
-running TIA has no DC state).
+Verdicts of that run (`.ci/run` on a clean clone of 22a1cd8, 2026-12-21, alone on the machine: 1325 s and about
+8,150 CPU-seconds, under the 10,000 asked; README, CI): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
+KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (76 of
+76 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's
+degeneration doubled by spec:model_zt). Open in `signoff/pending`, so no release: the overload clamps and -8 dBm at
+the top step, the lowest step's 3 mA aim, steps 6-7 at their peak light on the block fixture, drawn shunts, model word
+and fault, and the CID creep aim (stretch row cid_creep, 7.99 % at ss_cold). The sign-off notes, for the benches of
+the running TIA and tia_core's core_ac, that an operating point converged only by ngspice's transient fallback: that
+is their optran, by design (the running TIA has no DC state).
 
 ## Before and after the simulation-cost rework
 
@@ -240,46 +246,60 @@ supported):
   small PMOS that lifts vcas so that M2 at four times the current leaves M1 in saturation; their gate line comes and
   goes through 1 MOhm (about 1 us). The input rises 70-100 mV and the tracking loop re-centres over 5-10 us. Supply
   current at steps 4-7: about 1.6 mA more (not yet run as a row).
-- Driving the word: one step at a time, at least 5 us apart (9 us across steps 3-4, where the load switches), with
+- Driving the word: one step at a time, at least 5 us apart (9 us across steps 3-4, where the load switches, and 20 us
+  after the step from 5 to 6, where the canceller comes on), with
   edges under 6 ns: both devices of a switch conduct while its pin crosses between about 0.6 V and 1.5 V, and a 1 us
   edge dipped the line 525 mV (design review, C3); a jump from the top step to step 7 in one edge dips it 169 mV and
   takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
   input: up to 164-216 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
   in a preamble.
-- Not in the TIA yet (signoff/pending, with the attempts in the design notes): the DC photocurrent canceller of
-  steps 6-7 (a third cut on a copy crosses over at 7-9 kHz, so 72 identical bits at step 7 move its current under
-  0.2 % of the p-p, with 0 errors; wired into the TIA it took the sign-off to about 14,300 CPU-seconds, over the
-  10,000 budget, and put 2.61 V across its input switch's gate at power-up at ff_cold), so steps 6 and 7 are judged
-  dark on the block fixture and run without it in the stepped PRBS; and the overload clamps (three attempts, none
-  both protecting at -8 dBm and costing the top step nothing).
+- Canceller (`gain_cancel`, steps 6-7, g6n low): MCS, an svt PMOS W 960, sources the mean photocurrent into the
+  input through MCO, so that M1 keeps its current. A five-transistor OTA integrates the mean of out - in (the
+  feedback's own DC drop, whose sign holds whatever M1 does) through 300 kOhm / 0.1 pF a side onto vgc with 16.2 pF;
+  its crossover is 5.5-17.6 kHz over the corners, so 72 identical bits at step 7 move the output under 4 % of its
+  swing. A built-in offset of 15-21 mV keeps it off in the dark, so 45-140 uA of the mean stays in the feedback. A
+  fast start (the same pair on a 6 uA tail for about 8 us after g6n falls or the supply comes up) brings it within
+  2 % in 7-20 us after enabling. Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
+  a half-size held-off copy of MCO on din. Its figures are below.
+- Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps (four attempts; the
+  fourth protects at -8 dBm at every corner and costs the top step nothing, but fails six of twelve mismatch samples).
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 9ae9a87, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 22a1cd8, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
-Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark and at the step's mean
-light (5 uA x 2^s; steps 6 and 7 dark only, since their light needs the canceller). The dark state is the mean of
-.ac runs at 1 nA of light either way (design notes); a tone of the fixture's own transient at the whole MHz nearest
-each state's -3 dB frequency agrees with the .ac within 0.90 % (ss_cold; row gain_bw_confirm). Each step's peak
-light is the stepped PRBS runs' below.
+Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark, at the step's mean
+light (5 uA x 2^s; at steps 6-7 the canceller carries it) and, at steps 0-5, at its peak (10 uA x 2^s) with the gate
+lines where the running circuit's bootstrap holds them (row gain_peak_gate: within 0.01 mV). The dark state is the
+mean of .ac runs at 1 nA of light either way (design notes); a tone of the fixture's own transient at the whole MHz
+nearest each state's -3 dB frequency agrees with the .ac within 1.13 % (ff_cold; row gain_bw_confirm). The Zt at the
+peak is the incremental one there: with the gate following fb by about 0.95 it reads 3-20 % under the mean's.
 
 | step | light, uA | Zt, kOhm (tt; min-max) | bw, MHz (min over corners) | peaking, dB (max) | Tian, deg (min) | ratio off design, dB (min / max over corners) |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 19.97 (16.62-23.49) | 137 | 0.02 | 64.7 | +0.00 / +0.00 |
-| 0 | 5 | 20.52 (17.06-24.24) | 128 | 0.00 | 68.4 |  |
-| 1 | 0 | 9.996 (8.287-11.85) | 217 | 0.10 | 56.5 | -0.09 / +0.13 |
-| 1 | 10 | 10.29 (8.533-12.25) | 207 | 0.03 | 59.8 |  |
-| 2 | 0 | 5.003 (4.133-5.953) | 231 | 0.00 | 61.2 | -0.16 / +0.21 |
-| 2 | 20 | 5.162 (4.267-6.167) | 226 | 0.00 | 63.1 |  |
-| 3 | 0 | 2.492 (2.049-2.973) | 354 | 0.00 | 56.3 | -0.30 / +0.25 |
-| 3 | 40 | 2.57 (2.114-3.08) | 347 | 0.13 | 58.1 |  |
-| 4 | 0 | 1.248 (1.043-1.496) | 476 | 0.00 | 58.3 | -0.26 / +0.32 |
-| 4 | 80 | 1.31 (1.094-1.578) | 508 | 0.00 | 60.3 |  |
-| 5 | 0 | 0.6278 (0.5235-0.7494) | 533 | 0.00 | 53.2 | -0.29 / +0.39 |
-| 5 | 160 | 0.6567 (0.5471-0.7881) | 587 | 0.44 | 55.8 |  |
-| 6 | 0 | 0.3106 (0.2564-0.3705) | 539 | 0.00 | 52.1 | -0.58 / +0.36 |
-| 7 | 0 | 0.1587 (0.1257-0.189) | 534 | 0.00 | 54.4 | -0.85 / +0.77 |
+| 0 | 0 | 19.99 (16.49-23.65) | 128 | 0.00 | 67.0 | +0.00 / +0.00 |
+| 0 | 5 | 20.60 (16.97-24.56) | 119 | 0.00 | 70.4 |  |
+| 0 | 10 | 18.93 (15.40-23.20) | 123 | 0.00 | 69.4 |  |
+| 1 | 0 | 10.01 (8.224-11.93) | 207 | 0.04 | 58.4 | -0.09 / +0.13 |
+| 1 | 10 | 10.33 (8.488-12.41) | 197 | 0.00 | 61.4 |  |
+| 1 | 20 | 9.521 (7.739-11.84) | 202 | 0.11 | 60.6 |  |
+| 2 | 0 | 5.008 (4.102-5.995) | 225 | 0.00 | 62.3 | -0.16 / +0.22 |
+| 2 | 20 | 5.184 (4.245-6.251) | 219 | 0.00 | 64.2 |  |
+| 2 | 40 | 4.782 (3.878-5.990) | 226 | 0.00 | 63.5 |  |
+| 3 | 0 | 2.494 (2.034-2.994) | 349 | 0.00 | 57.4 | -0.30 / +0.26 |
+| 3 | 40 | 2.581 (2.103-3.122) | 341 | 0.11 | 59.1 |  |
+| 3 | 80 | 2.369 (1.912-2.975) | 340 | 0.34 | 58.1 |  |
+| 4 | 0 | 1.251 (1.036-1.513) | 486 | 0.00 | 59.5 | -0.24 / +0.35 |
+| 4 | 80 | 1.317 (1.089-1.641) | 523 | 0.00 | 61.5 |  |
+| 4 | 160 | 1.234 (1.009-1.670) | 542 | 0.00 | 60.2 |  |
+| 5 | 0 | 0.6292 (0.5200-0.7579) | 552 | 0.00 | 54.2 | -0.28 / +0.42 |
+| 5 | 160 | 0.6606 (0.5447-0.8192) | 615 | 0.48 | 56.9 |  |
+| 5 | 320 | 0.6132 (0.4998-0.8236) | 646 | 0.51 | 56.3 |  |
+| 6 | 0 | 0.3113 (0.2546-0.3747) | 524 | 0.00 | 57.0 | -0.56 / +0.39 |
+| 6 | 320 | 0.3148 (0.2587-0.3786) | 531 | 0.00 | 60.3 |  |
+| 7 | 0 | 0.1590 (0.1255-0.1911) | 523 | 0.00 | 58.5 | -0.83 / +0.79 |
+| 7 | 640 | 0.1587 (0.1238-0.1907) | 532 | 0.00 | 61.9 |  |
 
-12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.831 dB (sample 11, step 7); at ff, 105 C,
-1.62 V at most 0.958 dB with drops of 5.68-6.88 dB. The lowest step's spread over the corners (-0.85 to +0.77 dB) is
+12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.934 dB (sample 11, step 7); at ff, 105 C,
+1.62 V at most 0.895 dB with drops of 5.62-6.88 dB. The lowest step's spread over the corners (-0.83 to +0.80 dB) is
 the 1/gm1 term's (design review, D1).
 
 The whole TIA walking the word (gain_walk; the same run): each step's Zt from a 1 MHz tone of the running circuit
@@ -289,11 +309,11 @@ headroom, and the thin oxide through every switch:
 
 | corner | Zt against the fixture, worst | returned top step | offset, worst | line dip | Mfb gate dip | vpump min | headroom min | thin oxide |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.32 % | 0.010 % | 1.85 mV | 47.3 mV | 25.9 mV | 3.07 V | 0.95 V | 1.71 V |
-| ss_cold | 2.74 % | 0.017 % | 2.79 mV | 36.0 mV | 18.5 mV | 2.86 V | 0.91 V | 1.56 V |
-| ss_hot | 2.53 % | 0.201 % | 2.71 mV | 51.0 mV | 23.9 mV | 2.76 V | 0.39 V | 1.60 V |
-| ff_cold | 1.01 % | 0.019 % | 4.10 mV | 48.3 mV | 21.9 mV | 3.34 V | 1.40 V | 1.88 V |
-| ff_hot | 1.20 % | 0.184 % | 4.39 mV | 72.9 mV | 26.3 mV | 3.23 V | 0.70 V | 1.85 V |
+| tt | 1.32 % | 0.004 % | 1.86 mV | 47.3 mV | 25.9 mV | 3.05 V | 0.93 V | 1.80 V |
+| ss_cold | 2.74 % | 0.026 % | 2.80 mV | 36.0 mV | 18.5 mV | 2.85 V | 0.89 V | 1.62 V |
+| ss_hot | 2.53 % | 0.201 % | 2.73 mV | 51.1 mV | 24.0 mV | 2.74 V | 0.37 V | 1.62 V |
+| ff_cold | 1.00 % | 0.014 % | 4.08 mV | 48.3 mV | 22.0 mV | 3.33 V | 1.39 V | 1.98 V |
+| ff_hot | 1.22 % | 0.177 % | 4.39 mV | 72.9 mV | 26.3 mV | 3.21 V | 0.69 V | 1.98 V |
 
 Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
 when a shunt does.
@@ -318,42 +338,70 @@ shunt's gate drawing its charge from vgl; its error moves the step's Zt by about
 the load switches the input's level and the tracking loop take 4-8 us.
 
 PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
-to settle the light's mean and one scored; the CI sign-off run of 9ae9a87): each step between the top and the lowest at
+to settle the light's mean and one scored; the CI sign-off run of 22a1cd8): each step between the top and the lowest at
 1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
 (recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
 its schematic size held at M1's terminal voltages).
 
 | step | light, p-p | share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | M1's least current, uA |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.31 | 256 | 1.474 | 304 |
-| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.20 | 233 | 1.757 | 315 |
-| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 2.12 | 295 | 1.481 | 255 |
-| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.04 | 266 | 1.919 | 280 |
-| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 2.08 | 294 | 1.476 | 214 |
-| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.09 | 263 | 1.921 | 244 |
-| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 1.85 | 293 | 1.476 | 127 |
-| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.10 | 259 | 1.945 | 176 |
-| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 3.68 | 292 | 1.458 | 834 |
-| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.99 | 271 | 1.914 | 984 |
-| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 3.67 | 292 | 1.458 | 500 |
-| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 1.13 | 267 | 1.930 | 719 |
-| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 3.15 | 280 | 1.459 | 92 |
-| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.14 | 236 | 1.957 | 334 |
-| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.19 | 132 | 1.549 | 309 |
-| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.39 | 153 | 1.458 | 210 |
-| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.44 | 162 | 1.685 | 318 |
-| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 1.01 | 101 | 1.737 | 282 |
-| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.81 | 102 | 1.845 | 385 |
+| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 0.81 | 258 | 1.620 | 305 |
+| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.34 | 232 | 1.980 | 315 |
+| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 1.56 | 303 | 1.620 | 256 |
+| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.12 | 267 | 1.980 | 280 |
+| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 1.50 | 301 | 1.620 | 214 |
+| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.08 | 264 | 1.980 | 244 |
+| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 1.27 | 300 | 1.620 | 127 |
+| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.06 | 258 | 1.980 | 176 |
+| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 3.25 | 297 | 1.620 | 834 |
+| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.79 | 271 | 1.980 | 983 |
+| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 3.15 | 297 | 1.620 | 499 |
+| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 0.91 | 267 | 1.980 | 720 |
+| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 2.33 | 344 | 1.620 | 490 |
+| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.10 | 249 | 1.980 | 729 |
+| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.22 | 156 | 1.800 | 693 |
+| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.60 | 186 | 1.620 | 599 |
+| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.49 | 191 | 1.620 | 724 |
+| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 0.91 | 123 | 1.980 | 650 |
+| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.73 | 121 | 1.980 | 753 |
 
 - Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
   out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
-  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 3.15-3.68 %.
-- At step 6 at ss_cold M1's least current is 92 uA of about 1.3 mA: the canceller that would carry the mean is not in
-  the TIA (signoff/pending).
-- The thin oxide at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to the input): under the rating, with no clamp.
+  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 2.34-3.27 %.
+- At steps 6 and 7 the canceller carries the mean: M1's least current is 503-762 uA (92-385 uA without it).
+- The thin oxide reads 1.980 V at ff_hot and ff_cold, 1.62 V at ss_cold: the canceller's cascode MNC, its gate on vdd
+  against its body, the supply itself; the largest other pair at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to
+  the input), under the rating with no clamp.
+
+The canceller on the block fixture (gain_cancel; the same run; rows gain_cancel_pm and gain_cancel_off_leak): its
+slow loop's crossover from the .ac at step 7's mean light and from the transient's decay after a light step (at step
+6 and 7 for the margin), the time to come within 2 % of its final current after the word enables it (step 6's mean on)
+and after a step of the light at step 7, what its built-in offset leaves in the feedback at steps 6 and 7, and its off
+load on the input:
+
+| corner | crossover, .ac / transient, kHz | phase margin, deg | enabling, within 2 % | a light step, within 2 % | left in the feedback at the mean, uA | off: on the input, fF |
+|---|---|---|---|---|---|---|
+| tt | 10.2 / 9.6 | 87.4 | 19.9 us | 48 us | 54 / 95 | 8.1 |
+| ss_cold | 13.7 / 10.8 | 86.2 | 18.4 us | 37 us | 45 / 82 | 8.4 |
+| ss_hot | 5.8 / 5.5 | 87.7 | 8.0 us | 70 us | 54 / 95 | 8.8 |
+| ff_cold | 17.6 / 16.3 | 86.9 | 18.8 us | 28 us | 56 / 98 | 7.4 |
+| ff_hot | 7.6 / 7.6 | 88.3 | 7.2 us | 60 us | 79 / 137 | 7.8 |
+
+The .ac's crossover and the transient's agree within 6 % at four corners and 21 % at ss_cold (13.7 against 10.8 kHz);
+the margin is the .ac's.
+
+At 1.6 mA of DC light (the 3 mA aim's mean) at step 7 the fixture's DC solve finds a state with the canceller off and
+the input dragged below ground by the bench's ideal light source (design notes): not a row. CID at step 7 (gain_cid:
+cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors and the stretch gain_cid_creep):
+
+| corner | bit errors | DCD, % UI | creep over 72 bits, % of the swing | swing, mV | thin oxide, V |
+|---|---|---|---|---|---|
+| tt | 0 | 1.30 | 1.88 | 157 | 1.80 |
+| ss_cold | 0 | 1.72 | 3.74 | 189 | 1.62 |
+| ff_hot | 0 | 0.78 | 1.09 | 122 | 1.98 |
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run on
-1273fbc's circuit): 1 mA is the largest input taken at every corner (0 errors), against the 3 mA aim. At 1.5 mA and
+1273fbc's circuit, without the canceller, and not run since): 1 mA is the largest input taken at every corner (0 errors), against the 3 mA aim. At 1.5 mA and
 above M1 (about 1.36 mA dark at step 7) cuts off on the ones, the output dies (64-68 errors) and the thin oxide
 reaches 1.80-2.25 V (1.5 mA) to 2.55-2.90 V (3 mA).
 
@@ -372,21 +420,21 @@ So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every cor
 (signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
 at the top step, 1.5 x at steps 1-6 and 1 mA p-p at the lowest step.
 
-The top step against the revision before the gain control (the CI sign-off run of 9ae9a87 against runs of
+The top step against the revision before the gain control (the CI sign-off run of 22a1cd8 against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
 
 | corner | Zt | bandwidth | noise | 0-5 uA linearity |
 |---|---|---|---|---|
-| tt | -0.10 / -0.10 % | +3.1 / +6.0 % | 15.04 / 15.33 against 18.96 / 19.18 nA | 1.123 against 1.122 % |
-| ss_cold | -0.35 / -1.85 % | +5.4 / +10.9 % | 12.53 / 13.19 against 15.58 / 16.13 nA | 2.182 against 2.325 % |
-| ss_hot | -0.98 / -1.37 % | +2.8 / +6.4 % | 17.07 / 17.28 against 20.33 / 20.57 nA | 0.984 against 1.015 % |
-| ff_cold | +0.77 / +0.77 % | +3.2 / +5.7 % | 13.67 / 14.02 against 17.80 / 18.02 nA | 1.268 against 1.267 % |
-| ff_hot | -0.08 / -0.03 % | +1.6 / +3.9 % | 18.28 / 18.32 against 24.02 / 23.89 nA | 0.609 against 0.601 % |
+| tt | -0.01 / +0.30 % | -3.2 / -0.7 % | 14.97 / 15.44 against 18.96 / 19.18 nA | 1.152 against 1.122 % |
+| ss_cold | -0.09 / -0.37 % | -1.9 / +2.3 % | 12.65 / 13.28 against 15.58 / 16.13 nA | 2.298 against 2.325 % |
+| ss_hot | -0.30 / -0.08 % | -4.1 / -0.9 % | 17.27 / 17.46 against 20.33 / 20.57 nA | 1.040 against 1.015 % |
+| ff_cold | -0.00 / +0.22 % | -2.5 / -0.4 % | 13.74 / 14.09 against 17.80 / 18.02 nA | 1.290 against 1.267 % |
+| ff_hot | -0.47 / -0.22 % | -3.7 / -1.6 % | 18.40 / 18.43 against 24.02 / 23.89 nA | 0.622 against 0.601 % |
 
-The noise is lower at every corner since the cascode line's filter went in (the gain control's own share, by removal
-runs, is still about 1.3-1.7 nA); Zt is further off than 0.5 % at ss_cold and ss_hot (out_stage's shortened pair,
-whose large-signal gain fell), and the bandwidth is more than 5 % higher lit (the same filter): pending
-gain_top_vs_today.
+Every figure is within what the gain control was asked to leave: Zt within 0.5 %, bandwidth within 5 %, noise no
+more than 1 nA over (it is 2.9-5.6 nA under, since the cascode line's filter went in) and the 0-5 uA linearity within
+5 % of its figure (at most 3.7 %). The gain control's own share of the noise, by removal runs, is still about
+1.3-1.7 nA. Runs of 61ba598: r_ac_*, r_nz_*, r_dc_* on a copy at that revision.
 
 ## Operating point
 
@@ -464,23 +512,23 @@ dragged below ground; design notes); the startup bench's 10 us ramp, with light 
 
 gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
 cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8). The clock is
-the pump's tone: its fundamental and harmonics, 2.4-4.3 MHz, inside the data's band. pump_tone bench, CI sign-off
-run of 9ae9a87 (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
+the pump's tone: its fundamental and harmonics, 2.4-4.4 MHz, inside the data's band. pump_tone and pump_supply
+benches, CI sign-off run of 22a1cd8 (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
 trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| clock, MHz | 3.60 | 2.40 | 3.18 | 4.03 | 4.34 |
-| vpump, V | 3.09 | 2.89 | 2.77 | 3.37 | 3.25 |
-| ripple at vpump, mV | 26.7 | 26.8 | 18.1 | 41.9 | 37.2 |
-| ripple at vgu / vgb (Mfb's gate), dark, uV | 589 / 36 | 529 / 46 | 528 / 61 | 806 / 41 | 966 / 52 |
-| tone at the output, dark / 5 uA of light, uV | 2.76 / 1.94 | 3.20 / 4.97 | 2.55 / 3.68 | 5.44 / 2.54 | 4.74 / 3.75 |
+| clock, MHz | 3.60 | 2.40 | 3.18 | 4.04 | 4.44 |
+| vpump, V | 3.07 | 2.87 | 2.75 | 3.36 | 3.23 |
+| ripple at vpump, mV | 20.6 | 22.5 | 14.2 | 30.6 | 26.2 |
+| ripple at vgu / vgb (Mfb's gate), dark, uV | 428 / 17 | 423 / 33 | 459 / 90 | 604 / 44 | 690 / 38 |
+| tone at the output, dark / 5 uA of light, uV | 2.44 / 1.11 | 3.15 / 2.38 | 2.34 / 2.18 | 3.76 / 1.53 | 3.14 / 4.03 |
+| the same through 1 nH and 0.5 Ohm, uV | 15.0 / 16.1 | 9.2 / 9.6 | 9.4 / 11.3 | 31.7 / 33.9 | 21.6 / 20.9 |
 
-Against the 200 mV swing of a 10 uA input the largest tone is 91 dB down, on the benches' ideal supply; through a
-bond wire's 1 nH and 0.5 Ohm (bench pump_supply, rows pump_tone_supply_*) it read 161 uV at ff_hot before gate_pump's
-supply filter (1 kOhm, 5 pF) went in and 8-21 uV at tt, ss_cold, ss_hot and ff_hot, 29 / 33 uV dark / lit at ff_cold
-with it (`signoff sim` runs pf_ps_*, psup_ff_cold; design notes, "The pump's tone through a real supply"); the table
-above is from before the filter. The tone bench's figure is good to a few
+Against the 200 mV swing of a 10 uA input the largest tone is 94 dB down on the benches' ideal supply; through a
+bond wire's 1 nH and 0.5 Ohm (bench pump_supply, rows pump_tone_supply_*, the table's last line) it is 8-32 uV with
+gate_pump's supply filter (1 kOhm, 5 pF), against 161 uV at ff_hot without it (design notes, "The pump's tone through
+a real supply"). The tone bench's figure is good to a few
 uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 13,336 um2
 of MIM (ring 238 um2, flying capacitors 2 x 3,872, reservoir 1,936, filter 968, supply filter 2,450), against 5,927 um2 at the
 earlier 4.6-8.3 MHz clock and 2,916 um2 for the 45 MHz pump before it, and Mclamp 288 um2 of 5 V gate. ngspice's devices are silent in transient, so the tone is
@@ -490,7 +538,7 @@ the pump's ripple alone, not its noise.
 
 Only tia_core is drawn: 40.5 x 24.5 um, 994 um2 (`signoff run signoff/tia_core.toml`, figure
 tia_core.area_um2). The other blocks are schematics and have no area yet; their MIM capacitors alone (W x L x m of
-their netlists) come to 22,996 um2, of which gate_pump's 13,336 um2 (its flying capacitors doubled with the slower clock, and its supply filter), bias_gen's
+their netlists) come to 31,678 um2, of which gain_cancel's 8,682 um2 (Cc 8,100), gate_pump's 13,336 um2 (its flying capacitors doubled with the slower clock, and its supply filter), bias_gen's
 filter on the cascode line 833 um2 and out_stage's drain capacitors 72 um2 (no floorplan is drawn yet).
 
 ## Layout of tia_core

@@ -1279,7 +1279,7 @@ Runs named are `signoff sim` runs on a copy of the project at b39eada with the c
   7.69 %); gain_peaking at ss_cold 0.457 dB (0.443; the W 54 stage read 0.550). out_noise at ss_hot 192.6 uV (194.9),
   out_bw 459 MHz (446), DCD at 1.5 x at ss_cold 3.27 / 3.17 / 2.79 % at steps 4 / 5 / 6.
 
-## The canceller, fourth cut: 19 devices, no fast-start pair (not in the TIA)
+## The canceller, fourth cut: 19 devices, no fast-start pair (in the TIA)
 The third round's cell (design notes above) rebuilt for the three faults that took it out: 18 MOSFETs and 6 passives
 a copy (45 MOSFETs before) plus MCOD, the dummy's copy of MCO's load on din. A five-transistor OTA (lvt pair MNA 1.5 x
 MNB, L 2, in weak inversion; mirror MPA, MPB W 2 L 2; cascode MNC on MNA's drain; 44 nA tail MNT) integrates the
@@ -1342,16 +1342,30 @@ settings.
   The up and down light sweeps (0-2 mA) read up to 1.3 mA apart at step 6 at tt, step 7 at ss_cold and both steps at
   ff_hot; at tt, step 6, the points at 1.5-1.9 mA had the input below ground on both sweeps; the others were not
   traced.
-- Not taken into the TIA (this revision): merged with the pump's supply filter, the re-centred out_stage and the
-  peak-light states, one run each on the merged tree (runs m4_*, m6_*): gain_steps at ss_cold met its rows and took 165 s
-  of CPU for its two runs (76 s without the canceller, run m0_gs_ssc), 340 dynamic gmin steppings in a run against 43
-  (72 of them in the coarse and 25 in the fine points of the tracking loop's vgs search, where the count moves with any
-  change to the netlist: that search with the canceller's subcircuit emptied still took 37); gain_cancel 130 s a corner; gain_cid 57 s at ss_cold (0
-  errors, creep 3.87 %); startup at ff_cold oxide 1.98 V (MNC's gate on vdd, the supply itself); the walk at tt within
-  1.31 %. With the running TIA's benches 11-16 % slower (above), the sign-off would come to about 10,500-11,000
-  CPU-seconds, over the 10,000 budget, so it was not run whole with it. An off-state pull-up on vgc (one PMOS on g6)
-  took the steppings from 340 to 243 but not the time (run m5_gs_ssc). Next: the gain_cancel bench's two long
-  transients (200 and 120 us) as a make target with the pm and leakage rows kept, and a cut whose DC solve is direct.
+- Merged with the pump's supply filter, the re-centred out_stage and the peak-light states, one run each on the merged
+  tree (runs m4_*, m6_* on a copy): gain_steps at ss_cold met its rows and took 165 s of CPU for its two runs (76 s
+  without the canceller, run m0_gs_ssc), 340 dynamic gmin steppings in a run against 43 (72 of them in the coarse and
+  25 in the fine points of the tracking loop's vgs search, where the count moves with any change to the netlist);
+  gain_cancel 130 s a corner; gain_cid 57 s at ss_cold (0 errors, creep 3.87 %); startup at ff_cold oxide 1.98 V (MNC's
+  gate on vdd, the supply itself); the walk at tt within 1.31 %. From the CI run of a59c48d (8,360 CPU-seconds) that
+  looked like 10,500-11,000 with it. An off-state pull-up on vgc (one PMOS on g6) took the steppings from 340 to 243
+  but not the time (run m5_gs_ssc; not kept).
+- The CI sign-off runs then read less than that estimate: 1414a6e, without the canceller, 660 s wall and 76.0 + 1.0 min
+  of CPU (about 4,620 CPU-seconds, against a59c48d's 137.9 + 1.4 min); b9de9f2, with it, 1002 s and 113.3 + 1.2 min
+  (about 6,870), both SIGNOFF PASS. What took the cost down between a59c48d and 1414a6e (the pump's supply filter, the
+  re-centred out_stage, the peak-light states; the same kind of machine, the ratio deck at tt about 1.1 ms a Newton
+  iteration as before) was not traced.
+- The top step against the design before the gain control, in b9de9f2's CI run: bandwidth 7.4-11.1 % low (dark and
+  lit, worst ff_hot dark) and Zt 0.53 % low at ff_hot, against 5 % and 0.5 %. Cause: RSO, 30 kOhm from out to CSO
+  (1 pF) and, through MND in the off state, nc (MCS's drain, about 140 um2 of junction, and MCO's well): above a few
+  MHz out sees 30 kOhm to AC ground, which cuts the core's open-loop gain. RSO at 300 kOhm read -3.7 / -1.7 % at
+  ff_hot and -3.8 / -0.9 % at ss_hot; CSO cut to 0.1 pF with RSO at 30 kOhm still -10.4 / -8.7 % (runs in copies,
+  ac_ff_hot, ac_ss_hot); Cf at 2.0 and 2.1 um left ff_hot's dark bandwidth 6.5 and 7.7 % low (runs cf_ac_*). Fix: RSO,
+  RSI 300 kOhm, CSO, CSI 0.1 pF (the same product): the CI sign-off run of 22a1cd8 reads the top step within -0.47 /
+  +0.30 % of Zt and -4.1 / +2.3 % of bandwidth at every corner (datasheet). The cost: the enabling settles within 2 %
+  in 19.9 us at tt and 18.4 us at ss_cold (7.3 and 7.6 before; ff_hot 7.2 against 19.0), the sense's pole now near the
+  fast start's crossover; gain_cancel, gain_cid, gain_prbs and the walk rows all met; that CI run took 1325 s and
+  134.6 + 1.3 min of CPU (about 8,150 CPU-seconds).
 - Where gain_steps' time goes (plain ngspice on copies of signoff's ss_cold deck with its start-up settings; the
   canceller's copy had the vgc pull-up above): Newton iterations by analysis with the canceller against without, op
   24,413 against 6,816 (111 against 109 ops, about 220 against 63 each), dc 51,177 against 13,812 (the four sweeps of
