@@ -691,7 +691,7 @@ specification, the plan, its review and a note of the departures, read the proje
 its benches and small decks (C: walks at ff_hot and ss_hot, a one-edge jump, a slow word edge, the passes' leakage,
 a light step at ff_hot; D: ac and noise against today's revision at three corners, 12 mismatch samples at ff_hot,
 gain_steps at ff_hot at 1.62 V and ss_cold at 1.98 V, the off branch's capacitance). This review came after the
-build, not before it. "Lead's runs" were made for the fix.
+build, not before it. The runs named in the fix column were made for the fix, on copies of the project.
 
 .. list-table::
    :header-rows: 1
