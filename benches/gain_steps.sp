@@ -98,6 +98,7 @@ foreach step 0 1 2 3 4 5 6 7
         alter vgs dc = $&vgs_try
         op
         let gate_err = $vgb_mean + $k_boot*(v(fb) - ($fb_mean)) - v(vgb)
+        * again: the op opened a plot of its own, where the last d_mid is not
         let d_mid = ($d_lo + $d_hi)/2
         if gate_err > 0
           set d_lo = "$&d_mid"
