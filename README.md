@@ -155,12 +155,12 @@ at a step) are met at every corner where they are asked; their tables are in the
 top step against the design before the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at
 every corner). Open in `signoff/pending`, and so not a release: the overload clamps (not in the TIA; four attempts
 recorded in the design notes) and -8 dBm at the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`),
-the lowest step's 3 mA aim (1 mA taken at every corner), steps 6-7 at their peak light on the block fixture, the drawn
+the lowest step's 3 mA aim (2 mA taken at every corner), steps 6-7 at their peak light on the block fixture, the drawn
 shunts, the model's word and the gain fault (the next step), and **cid_creep_aim** (8.0 % at ss_cold against the 5 %
 aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
-control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 1273fbc's and a3d4bdd's,
-before the pump, output-stage, cascode-line and canceller changes, and not since.
+control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 123c2a9's (the datasheet's
+gain section).
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 22a1cd8, alone on the
 machine: exit 0, both verdicts as above; 1325 s wall, about 8,150 CPU-seconds (bash times: 134.6 min user and 1.3

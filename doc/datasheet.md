@@ -251,7 +251,7 @@ supported):
   edges under 6 ns: both devices of a switch conduct while its pin crosses between about 0.6 V and 1.5 V, and a 1 us
   edge dipped the line 525 mV (design review, C3); a jump from the top step to step 7 in one edge dips it 169 mV and
   takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
-  input: up to 164-216 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
+  input: up to 162-226 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
   in a preamble.
 - Canceller (`gain_cancel`, steps 6-7, g6n low): MCS, an svt PMOS W 960, sources the mean photocurrent into the
   input through MCO, so that M1 keeps its current. A five-transistor OTA integrates the mean of out - in (the
@@ -318,19 +318,19 @@ headroom, and the thin oxide through every switch:
 Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
 when a shunt does.
 
-Settle times (`make gain-settle`: the same walk held 10 us at every switch, dark, at every corner; run on the
-circuit of 33f7e26, the gain cells as above): the time after each switch until the shunts' line (vgl - fb), Mfb's
+Settle times (`make gain-settle`: the same walk held 10 us at every switch, dark, at every corner; run
+build/gain_settle on 123c2a9's circuit, the canceller in; dark, it stays off at steps 6-7): the time after each switch until the shunts' line (vgl - fb), Mfb's
 gate (vgb - fb) and the differential output stay within 2 mV of their level at the end of the step. The load
 switches are those between steps 3 and 4, both ways; the output's glitch is the largest departure after any switch,
 for about 10 ns.
 
 | corner | line, after a shunt switch | line, after the load switches | Mfb's gate, after the load switches | output, after a shunt switch | output, after the load switches | output glitch |
 |---|---|---|---|---|---|---|
-| tt | 3.5 us | 6.3 us | 5.9 us | 13 ns | 4.3 us | 194 mV |
-| ss_cold | 3.9 us | 5.3 us | 4.6 us | 8 ns | 5.0 us | 164 mV |
-| ss_hot | 4.6 us | 8.2 us | 8.3 us | 12 ns | 5.5 us | 186 mV |
-| ff_cold | 2.7 us | 4.3 us | 4.0 us | 10 ns | 3.4 us | 165 mV |
-| ff_hot | 3.2 us | 8.2 us | 8.1 us | 12 ns | 3.7 us | 216 mV |
+| tt | 3.5 us | 6.3 us | 5.9 us | 10 ns | 4.3 us | 187 mV |
+| ss_cold | 3.9 us | 5.3 us | 4.6 us | 9 ns | 5.0 us | 162 mV |
+| ss_hot | 4.6 us | 8.2 us | 8.3 us | 11 ns | 5.5 us | 185 mV |
+| ff_cold | 2.7 us | 4.3 us | 4.0 us | 9 ns | 3.4 us | 168 mV |
+| ff_hot | 3.2 us | 8.2 us | 8.1 us | 11 ns | 3.7 us | 226 mV |
 
 Mfb's gate moves under 5 mV after a shunt switch and is back within 2 mV in 6 ns. The line's settle is the on
 shunt's gate drawing its charge from vgl; its error moves the step's Zt by about the error over the shunts' Vov
@@ -400,25 +400,26 @@ cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors
 | ss_cold | 0 | 1.72 | 3.74 | 189 | 1.62 |
 | ff_hot | 0 | 0.78 | 1.09 | 122 | 1.98 |
 
-Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run on
-1273fbc's circuit, without the canceller, and not run since): 1 mA is the largest input taken at every corner (0 errors), against the 3 mA aim. At 1.5 mA and
-above M1 (about 1.36 mA dark at step 7) cuts off on the ones, the output dies (64-68 errors) and the thin oxide
-reaches 1.80-2.25 V (1.5 mA) to 2.55-2.90 V (3 mA).
+Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run
+build/gain-overload on 123c2a9's circuit, with the canceller): 2 mA is the largest input taken at every corner (0
+errors, DCD 1.9-3.2 % UI, the thin oxide at most 1.98 V, M1's least current 108-275 uA, least at ss_cold), against
+the 3 mA aim; at 1.5 mA DCD 1.2-2.4 % and M1 at least 311 uA. At 3 mA the output dies at every corner (64 errors)
+and the thin oxide reaches 2.77-2.91 V. Without the canceller (1273fbc's circuit) 1 mA had been the largest.
 
 Light too strong for the top step, with no clamp in the TIA (`make overload`: PRBS7 at -8 dBm, 230 uA p-p, then
-10 uA p-p; run on 8fd16d2's circuit):
+10 uA p-p; run build/overload on 123c2a9's circuit):
 
 | corner | Mfb's gate-source, max | Mfb's Vds, max | the input's lowest | wrong bits at 10 uA p-p after it | last of them, after the strong light |
 |---|---|---|---|---|---|
 | tt | 3.24 V | 2.31 V | -0.65 V | 3 | 19 ns |
-| ss_cold | 2.96 V | 2.17 V | -0.69 V | 4 | 51 ns |
-| ss_hot | 3.31 V | 2.18 V | -0.69 V | 3 | 19 ns |
-| ff_cold | 3.12 V | 2.44 V | -0.61 V | 31 | 412 ns |
-| ff_hot | 3.71 V | 2.42 V | -0.60 V | 1 | 6 ns |
+| ss_cold | 2.95 V | 2.17 V | -0.69 V | 4 | 51 ns |
+| ss_hot | 3.30 V | 2.18 V | -0.69 V | 3 | 19 ns |
+| ff_cold | 3.12 V | 2.44 V | -0.61 V | 33 | 457 ns |
+| ff_hot | 3.70 V | 2.42 V | -0.60 V | 2 | 13 ns |
 
 So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every corner: the clamps are open
 (signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
-at the top step, 1.5 x at steps 1-6 and 1 mA p-p at the lowest step.
+at the top step, 1.5 x at steps 1-6 and 2 mA p-p at the lowest step.
 
 The top step against the revision before the gain control (the CI sign-off run of 22a1cd8 against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
