@@ -159,7 +159,7 @@ the lowest step's 3 mA aim (2 mA taken at every corner), steps 6-7 at their peak
 shunts, the model's word and the gain fault (the next step), and **cid_creep_aim** (8.0 % at ss_cold against the 5 %
 aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
-control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 123c2a9's (the datasheet's
+control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 0e229fc's (the datasheet's
 gain section).
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 22a1cd8, alone on the

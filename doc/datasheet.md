@@ -319,7 +319,7 @@ Mfb's gate moves when the raised load switches (the input rises 70-100 mV and th
 when a shunt does.
 
 Settle times (`make gain-settle`: the same walk held 10 us at every switch, dark, at every corner; run
-build/gain_settle on 123c2a9's circuit, the canceller in; dark, it stays off at steps 6-7): the time after each switch until the shunts' line (vgl - fb), Mfb's
+build/gain_settle on 0e229fc's circuit, the canceller in; dark, it stays off at steps 6-7): the time after each switch until the shunts' line (vgl - fb), Mfb's
 gate (vgb - fb) and the differential output stay within 2 mV of their level at the end of the step. The load
 switches are those between steps 3 and 4, both ways; the output's glitch is the largest departure after any switch,
 for about 10 ns.
@@ -401,13 +401,13 @@ cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors
 | ff_hot | 0 | 0.78 | 1.09 | 122 | 1.98 |
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run
-build/gain-overload on 123c2a9's circuit, with the canceller): 2 mA is the largest input taken at every corner (0
+build/gain-overload on 0e229fc's circuit, with the canceller): 2 mA is the largest input taken at every corner (0
 errors, DCD 1.9-3.2 % UI, the thin oxide at most 1.98 V, M1's least current 108-275 uA, least at ss_cold), against
 the 3 mA aim; at 1.5 mA DCD 1.2-2.4 % and M1 at least 311 uA. At 3 mA the output dies at every corner (64 errors)
 and the thin oxide reaches 2.77-2.91 V. Without the canceller (1273fbc's circuit) 1 mA had been the largest.
 
 Light too strong for the top step, with no clamp in the TIA (`make overload`: PRBS7 at -8 dBm, 230 uA p-p, then
-10 uA p-p; run build/overload on 123c2a9's circuit):
+10 uA p-p; run build/overload on 0e229fc's circuit):
 
 | corner | Mfb's gate-source, max | Mfb's Vds, max | the input's lowest | wrong bits at 10 uA p-p after it | last of them, after the strong light |
 |---|---|---|---|---|---|

@@ -941,7 +941,7 @@ Runs named below are `signoff sim` runs of this build's circuit or of block benc
   (make gain-overload).
 - Cause: M1's dark current at step 7 is about 1.36 mA, so a peak of light over it cuts M1 off on the ones; even
   with the mean cancelled, +-1.5 mA around it is over M1's current, so the 3 mA aim also needs more of it.
-- With the canceller in (make gain-overload on 123c2a9's circuit, run build/gain-overload in a clone): 2 mA p-p is
+- With the canceller in (make gain-overload on 0e229fc's circuit, run build/gain-overload in a clone): 2 mA p-p is
   taken at every corner (0 errors, DCD 1.9-3.2 %, M1's least current 108-275 uA), 3 mA at none (64 errors, thin
   oxide 2.77-2.91 V). The 3 mA aim still needs more of M1's current at step 7; not tried.
 
