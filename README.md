@@ -49,7 +49,7 @@ held at each step; the overload clamps are not in the TIA (`signoff/pending`).
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 22a1cd8):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 2b6683b):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -162,13 +162,16 @@ The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e
 control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 0e229fc's (the datasheet's
 gain section).
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 22a1cd8, alone on the
-machine: exit 0, both verdicts as above; 1325 s wall, about 8,150 CPU-seconds (bash times: 134.6 min user and 1.3
-min system for the script and everything it ran), under the 10,000 asked. Two clean-clone runs before it, alone:
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 2b6683b, alone on the
+machine: exit 0, both verdicts as above; 1182 s wall, about 8,470 CPU-seconds (bash times: 139.9 min user and 1.3
+min system for the script and everything it ran), under the 10,000 asked. Its circuit is 22a1cd8's, whose run read
+every figure the same (gain_cid's rows then at three corners) in 1325 s and 134.6 + 1.3 min. Two clean-clone runs
+before those, alone:
 1414a6e (no canceller) 660 s and 76.0 + 1.0 min, b9de9f2 (the canceller with its 30 kOhm sense) 1002 s and 113.3 +
 1.2 min, both exit 0; a59c48d had read 1156 s and 137.9 + 1.4 min. What took the cost down between a59c48d and
 1414a6e (the pump's supply filter, the re-centred out_stage and the peak-light states came in between) was not
-traced; the canceller's 300 kOhm sense (22a1cd8) added about 21 min of CPU over b9de9f2 (not traced either). On a
+traced; the canceller's 300 kOhm sense (22a1cd8) added about 21 min of CPU over b9de9f2 (not traced either), and
+the same circuit read 134.6 and 139.9 min in two runs. On a
 two-core machine CI would take about 70 minutes (not run).
 
 ## Tools

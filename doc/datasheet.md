@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 22a1cd8): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 2b6683b): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -144,8 +144,9 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of 22a1cd8, 2026-12-21, alone on the machine: 1325 s and about
-8,150 CPU-seconds, under the 10,000 asked; README, CI): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
+Verdicts of that run (`.ci/run` on a clean clone of 2b6683b, 2026-12-21, alone on the machine: 1182 s and about
+8,470 CPU-seconds, under the 10,000 asked; README, CI; every figure the same as in the run of 22a1cd8, whose circuit
+it is, with gain_cid's rows at five corners in place of three): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
 KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (76 of
 76 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's
 degeneration doubled by spec:model_zt). Open in `signoff/pending`, so no release: the overload clamps and -8 dBm at
@@ -264,7 +265,7 @@ supported):
 - Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps (four attempts; the
   fourth protects at -8 dBm at every corner and costs the top step nothing, but fails six of twelve mismatch samples).
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 22a1cd8, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 2b6683b, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark, at the step's mean
 light (5 uA x 2^s; at steps 6-7 the canceller carries it) and, at steps 0-5, at its peak (10 uA x 2^s) with the gate
@@ -338,7 +339,7 @@ shunt's gate drawing its charge from vgl; its error moves the step's Zt by about
 the load switches the input's level and the tracking loop take 4-8 us.
 
 PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
-to settle the light's mean and one scored; the CI sign-off run of 22a1cd8): each step between the top and the lowest at
+to settle the light's mean and one scored; the CI sign-off run of 2b6683b): each step between the top and the lowest at
 1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
 (recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
 its schematic size held at M1's terminal voltages).
@@ -398,6 +399,8 @@ cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors
 |---|---|---|---|---|---|
 | tt | 0 | 1.30 | 1.88 | 157 | 1.80 |
 | ss_cold | 0 | 1.72 | 3.74 | 189 | 1.62 |
+| ss_hot | 0 | 1.61 | 1.52 | 192 | 1.62 |
+| ff_cold | 0 | 0.96 | 2.26 | 125 | 1.98 |
 | ff_hot | 0 | 0.78 | 1.09 | 122 | 1.98 |
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run
@@ -421,7 +424,7 @@ So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every cor
 (signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
 at the top step, 1.5 x at steps 1-6 and 2 mA p-p at the lowest step.
 
-The top step against the revision before the gain control (the CI sign-off run of 22a1cd8 against runs of
+The top step against the revision before the gain control (the CI sign-off run of 2b6683b against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
 
 | corner | Zt | bandwidth | noise | 0-5 uA linearity |
@@ -514,7 +517,7 @@ dragged below ground; design notes); the startup bench's 10 us ramp, with light 
 gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
 cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8). The clock is
 the pump's tone: its fundamental and harmonics, 2.4-4.4 MHz, inside the data's band. pump_tone and pump_supply
-benches, CI sign-off run of 22a1cd8 (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
+benches, CI sign-off run of 2b6683b (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
 trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
