@@ -24,7 +24,7 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) v(iin) v(xdut.out) @m.xdut.xtop.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
 .include ../build/oxide/oxide_save.inc
-* settled 12 us from power-up, as gain_prbs (the canceller's fast start runs its first 4 us)
+* settled 12 us from power-up, as gain_prbs (the canceller's fast start runs its first 7-8 us)
 optran 0 0 0 10n 12u 0
 tran 100p 2.95u 0 100p
 let vdiff = v(outp) - v(outn)
