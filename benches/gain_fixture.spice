@@ -28,6 +28,10 @@ vgs vgs 0 dc 2.3
 * the gain control as in the TIA (cells/gain_ctrl.spice)
 .include ../cells/gain_ctrl.spice
 xgain in fb vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
+* Steps 6-7 at their peak: the canceller's slow loop (crossover 5.5-17.6 kHz) holds its gate at the mean's level
+* through a pattern's ones, so the deck ties vgc there through rhold_gc; 1 TOhm (open) in every other state.
+vhold_gc hold_gc 0 dc 0
+rhold_gc hold_gc xgain.xcancel.vgc 1e12
 * the dummy as in the TIA: its Mfb on vgu, its output low-passed to vref, its island junction and wire loads
 xdummy din outd outd vref vgu vcas vbp vdd 0 tia_dummy
 xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16

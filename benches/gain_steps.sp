@@ -10,16 +10,18 @@ itone_near in 0 dc 0 sin(0 0 100meg)
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
 save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(xgain.vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
+save v(xgain.xcancel.vgc)
 save i(vz) i(vm1)
 * The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
 set design_db_step = -6.020600
-* The light of each step: dark, its PRBS's mean (5 uA x 2^s) as DC, and at steps 0-5 its peak (10 uA x 2^s). Steps
-* 0-5 carry the mean through the feedback, steps 6-7 through the canceller (gain_cancel), which the DC solve sets at
-* the mean. At the peak the gate lines are held as the running circuit holds them: as DC they would take only their
-* divider's share of Vds (at ss_cold even the top step saturates at 10 uA DC, its DC capacity 11.3 uA), where in a
-* PRBS Cboot carries fb's rise from the mean onto them. full = 0 (the gain walk's run of this deck) leaves the light
-* and Tian's runs out: the walk reads only the dark Zt per step; so does a mismatch sample (the kit's MC_MM_SWITCH is
-* 1 there), whose row reads only the dark ratio.
+* The light of each step: dark, its PRBS's mean (5 uA x 2^s) as DC, and its peak (10 uA x 2^s). Steps 0-5 carry the
+* mean through the feedback, steps 6-7 through the canceller (gain_cancel), which the DC solve sets at the mean. At
+* the peak the gate lines are held as the running circuit holds them: as DC they would take only their divider's
+* share of Vds (at ss_cold even the top step saturates at 10 uA DC, its DC capacity 11.3 uA), where in a PRBS Cboot
+* carries fb's rise from the mean onto them; and at steps 6-7 the canceller's gate is held at the mean's level (the
+* fixture's rhold_gc), where as DC its loop would cancel the peak too. full = 0 (the gain walk's run of this deck)
+* leaves the light and Tian's runs out: the walk reads only the dark Zt per step; so does a mismatch sample (the
+* kit's MC_MM_SWITCH is 1 there), whose row reads only the dark ratio.
 set full = 1
 if mismatch_run > 0.5
   set full = 0
@@ -61,11 +63,8 @@ foreach step 0 1 2 3 4 5 6 7
   set lights = ( 0 )
   if $full = 1
     let i_mean = 5e-6*2^$step
-    set lights = ( 0 $&i_mean )
-    if $step <= 5
-      let i_peak = 10e-6*2^$step
-      set lights = ( 0 $&i_mean $&i_peak )
-    end
+    let i_peak = 10e-6*2^$step
+    set lights = ( 0 $&i_mean $&i_peak )
   end
   * state: 0 dark, 1 the mean, 2 the peak
   set state = 0
@@ -79,6 +78,10 @@ foreach step 0 1 2 3 4 5 6 7
       * (vgb over fb at 20 MHz in the mean's .ac), set by moving vgs (the gate's error falls as vgs rises): bisection
       * over 0-0.4 V, eight halvings, then the chord. The shunts' line moves with vgs by the same divider ratio.
       alter iph dc = $light
+      if $step >= 6
+        alter vhold_gc dc = $vgc_mean
+        alter rhold_gc = 1
+      end
       set d_lo = 0
       set d_hi = 0.4
       foreach end_d $d_lo $d_hi
@@ -141,6 +144,8 @@ foreach step 0 1 2 3 4 5 6 7
       if $state = 1
         set fb_mean = "$&fb_op"
         set vgb_mean = "$&vgb_op"
+        let vgc_op = v(xgain.xcancel.vgc)
+        set vgc_mean = "$&vgc_op"
       end
       * M1's current, and the canceller's into the input (zero at steps 0-5), before the .ac opens its plot
       let m1_ua = i(vm1)*1e6
@@ -275,9 +280,10 @@ foreach step 0 1 2 3 4 5 6 7
       end
       set zt_prev = "$zt_s"
     end
-    * the tracking loop's vgs back for the next step
+    * the tracking loop's vgs back for the next step, the canceller's gate free
     if $state = 2
       alter vgs dc = $vgs_v
+      alter rhold_gc = 1e12
     end
   end
 end

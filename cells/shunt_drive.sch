@@ -63,7 +63,7 @@ C {lab_pin.sym} 700 -180 0 0 {name=l29 sig_type=std_logic lab=g4n}
 C {lab_pin.sym} 740 -210 0 1 {name=l30 sig_type=std_logic lab=gate4}
 C {lab_pin.sym} 740 -150 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 -180 0 1 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -300 0 0 {name=MP5 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 -300 0 0 {name=MP5 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 940 -300 0 0 {name=l33 sig_type=std_logic lab=g5n}
 C {lab_pin.sym} 980 -330 0 1 {name=l34 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 980 -300 0 1 {name=l35 sig_type=std_logic lab=vgl}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 940 -180 0 0 {name=l37 sig_type=std_logic lab=g5n}
 C {lab_pin.sym} 980 -210 0 1 {name=l38 sig_type=std_logic lab=gate5}
 C {lab_pin.sym} 980 -150 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 -180 0 1 {name=l40 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -300 0 0 {name=MP6 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 -300 0 0 {name=MP6 L=0.5 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1180 -300 0 0 {name=l41 sig_type=std_logic lab=g6n}
 C {lab_pin.sym} 1220 -330 0 1 {name=l42 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 1220 -300 0 1 {name=l43 sig_type=std_logic lab=vgl}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 1180 -180 0 0 {name=l45 sig_type=std_logic lab=g6n}
 C {lab_pin.sym} 1220 -210 0 1 {name=l46 sig_type=std_logic lab=gate6}
 C {lab_pin.sym} 1220 -150 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 -180 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -300 0 0 {name=MP7 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -300 0 0 {name=MP7 L=0.5 W=2.52 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 -300 0 0 {name=l49 sig_type=std_logic lab=g7n}
 C {lab_pin.sym} 1460 -330 0 1 {name=l50 sig_type=std_logic lab=vgl}
 C {lab_pin.sym} 1460 -300 0 1 {name=l51 sig_type=std_logic lab=vgl}
@@ -97,6 +97,8 @@ T {Each channel: MP passes the line to the gate (5 V device: its source sits at 
 vdd, since vgl - vdd is at most 0.5 V at the locked corners against a |Vt| near 1 V; body on vgl, its own n-well;
 L 0.5: at L 2 its on-resistance, about 0.3 MOhm, lost the gate's bootstrap above 10 MHz and the middle steps
 peaked 1.3 dB at ss_cold); MN holds the off gate at vss
-(G9: an lvt shunt at Vgs = 0 leaks). W 0.42 L 0.5, the smallest: the gate charges through MP in ns, and their
-overlap while the pin crosses is under a nanosecond. No precharge: the gate takes its charge from the line (a dip
+(G9: an lvt shunt at Vgs = 0 leaks). L 0.5, W 0.42 (the smallest) for shunts 1-4 and with the shunt's fingers
+above (MP5 0.84, MP6 1.68, MP7 2.52 um), so each gate's RC stays near shunt 4's: at W 0.42 shunt 7's gate lost the
+bootstrap above about 100 MHz, and step 7 at its peak light peaked 1.01 dB at ss_cold. The gate charges through MP
+in ns; MN, which stays W 0.42, sets the overlap's current while the pin crosses, under a nanosecond. No precharge: the gate takes its charge from the line (a dip
 of the order of 50 mV for shunt 7, settling with the line's own time constant).} -560 -420 0 0 0.2 0.2 {}

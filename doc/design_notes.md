@@ -1376,3 +1376,21 @@ settings.
   or without gmin stepping. The option itl1 = 1000 (DC iteration limit; 100 by default) took the steppings from 243 to
   38 and the deck from 82 to 62 s with every figure the same, but the design without the canceller from 29 to 40 s, so
   it was not taken.
+
+## Steps 6-7 at their peak light: the passes of the largest shunts
+Runs named are `signoff sim` runs of gain_steps in build/runs/ of the project (pk67_*, pk67w), and plain-ngspice
+copies of pk67_ss_cold's deck.
+- Built: the block fixture now runs steps 6-7 at their peak too (10 uA x 2^s), with the canceller's gate held at the
+  mean's level (rhold_gc, a bench element in the fixture only: 1 Ohm to a source set to the mean's vgc at the peak,
+  1 TOhm otherwise), since in a PRBS the slow loop (crossover 5.5-17.6 kHz) holds it there, where as DC it would
+  cancel the peak; the gate lines as for steps 0-5.
+- Symptom: step 7 at its peak (1.28 mA, the canceller's 559 uA held) peaked 1.01 dB at ss_cold (row limit 1),
+  step 6 0.40 dB; at ff_hot 0.03 dB (runs pk67_ss_cold, pk67_ff_hot).
+- Cause: not the loop (Tian 67 degrees there). The core's output alone rose from 122 Ohm at 1 MHz to 142 Ohm from
+  300 MHz up, the value it has at 100 kHz: the largest shunts' gates lost Cbootl's bootstrap above about 100 MHz
+  through their W 0.42 pass (about 60 fF of shunt 7's gate behind a 5 V PMOS on vgl at 1.62 V), and at Vds 0.17 V
+  the unbootstrapped triode's conductance is lower. The same mechanism as L 2 passes on the middle steps, earlier.
+- Fix: MP5, MP6, MP7 at W 0.84, 1.68, 2.52 (with the shunts' 2, 4, 6 fingers), so each gate's RC stays near shunt
+  4's: step 7's peak 0.008 dB, step 6's 0, step 5's at its mean 0.22 dB (0.48 before) at ss_cold; over the corners
+  (run pk67w) every gain_steps row met, peaking at most 0.36 dB (ff_cold, step 3 at its peak, 0.34 before), Tian 54.3 degrees or more (ss_cold,
+  step 5 dark, as before), the dark Zt and so the ratios unchanged.
