@@ -1394,3 +1394,7 @@ copies of pk67_ss_cold's deck.
   4's: step 7's peak 0.008 dB, step 6's 0, step 5's at its mean 0.22 dB (0.48 before) at ss_cold; over the corners
   (run pk67w) every gain_steps row met, peaking at most 0.36 dB (ff_cold, step 3 at its peak, 0.34 before), Tian 54.3 degrees or more (ss_cold,
   step 5 dark, as before), the dark Zt and so the ratios unchanged.
+- Also run with the wider passes: gain_walk at ss_cold, ss_hot and ff_hot (runs wk_*): walk_zt 2.87, 2.71 and 1.20 %
+  against 2.74, 2.53 and 1.22 in the CI run of 2b6683b (step 7 the worst; the line's dip at the switch 39, 60 and
+  80 mV against 36, 51 and 73), the other walk rows as before; gain_prbs at ss_cold, steps 5 and 6 at 1.5 x (run
+  gp_ssc): DCD 3.16 and 2.36 % against 3.15 and 2.33, 0 errors. walk_zt's margin at ss_cold is now 0.13 points.
