@@ -19,7 +19,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input stage | Darlington Q1-Q4 (1 mA in Q4, 140 uA in Q1), load R1 10 kOhm, open-loop gain about 125 (section II, eq. 2) | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15) with a PMOS current-source load, 0.36 mA |
 | feedback element | diffused R_F1 28 kOhm with C2 32 fF, f-3dB = 1/(2 pi R_F1 C2) = 160 MHz (section II, eq. 1) | triode `nfet_01v8_lvt` Mfb (W 1.45 L 5) in its own deep-n-well island, body on the input, about 20 kOhm, with a 3 x 3 um MIM Cf |
 | setting the feedback resistance | M8's rds held at 3 x 8 x 1180 Ohm = 28.3 kOhm by a bipolar loop (Q33-Q35) against precision R20, R151/C44 filtering its gate (section III, Fig. 5) | eight replica units in series held at a split `res_high_po` Rref by a degenerated five-transistor CMOS OTA on a pumped rail (about 2 vdd), I_s 1.9 % under Iref; a low-Vt follower (gate_buf) drives two matched 1 : 4 dividers (fb_gate): Mfb's gate takes a fifth of its drain at DC and is bootstrapped from it by 1.2 pF above 200 kHz, the units' and the dummy's gate the same ratio to the dummy's output |
-| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.15 mA at tt (1.75-2.67 mA over the corners, operating-point bench, run build/runs/oppoint2) |
+| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.21 mA at tt (1.78-2.76 mA over the corners, dark at the top step, operating-point bench, run build/runs/oppoint3) |
 | transimpedance | 98 kOhm differential measured, 100 kOhm simulated (sections VI-VII) | 20 kOhm differential (16.3-24.6 kOhm over corners and light, ac bench, CI sign-off run) |
 | bandwidth | 128 MHz measured in its package; 160 MHz simulated at 1 pF source (sections VI-VII) | at least 119.9 MHz from 0.5 pF at every corner (ac bench, CI sign-off run) |
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
@@ -442,9 +442,9 @@ more than 1 nA over (it is 2.9-5.6 nA under, since the cascode line's filter wen
 
 ## Operating point
 
-`signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted; run
-build/runs/oppoint2 on revision a3d904e's circuit, before the gain control; not run again since, so gate_buf's
-follower source of 3.5 uA (2 uA then) and the gain cells' loads are not in it), dark, at the end of the 12 us settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
+`signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted, the gain cells in,
+the word at the top step; run build/runs/oppoint3 on revision 058d1d8's circuit), dark, at the end of the 12 us
+settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
 copy, the same device on an equal gate (vgu = vgb in the dark) at the dark level. Isat is the plain triode's
 Vov/(2 n r) with n = 1.25; with a fifth of Vds on the gate at DC the DC capacity is Vov/(2 (n - 2/5) r), 1.47
 times more. The bootstrap keeps the signal's conductance from falling towards it, but the DC light level must stay
@@ -453,25 +453,28 @@ under it.
 | quantity | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | input (and dark output) level, V | 0.648 | 0.724 | 0.650 | 0.642 | 0.573 |
-| vgfb, the OTA's output, V | 1.557 | 1.184 | 1.848 | 1.343 | 2.222 |
-| vgs, gate_buf's output / its headroom under vpump, V | 2.054 / 1.06 | 1.901 / 1.02 | 2.281 / 0.52 | 1.886 / 1.48 | 2.448 / 0.82 |
-| Mfb's gate vgb (= vgu dark), V | 1.773 | 1.665 | 1.953 | 1.638 | 2.072 |
-| Mfb Vgs / Vth / Vov, V | 1.125 / 0.443 / 0.682 | 0.942 / 0.520 / 0.422 | 1.304 / 0.397 / 0.906 | 0.996 / 0.479 / 0.516 | 1.499 / 0.356 / 1.143 |
+| vgfb, the OTA's output, V | 1.486 | 1.130 | 1.769 | 1.281 | 2.120 |
+| vgs, gate_buf's output / its headroom under vpump, V | 2.054 / 1.01 | 1.901 / 0.97 | 2.281 / 0.47 | 1.886 / 1.46 | 2.449 / 0.79 |
+| Mfb's gate vgb (= vgu dark), V | 1.773 | 1.665 | 1.953 | 1.638 | 2.073 |
+| Mfb Vgs / Vth / Vov, V | 1.125 / 0.443 / 0.682 | 0.942 / 0.520 / 0.421 | 1.304 / 0.397 / 0.906 | 0.996 / 0.479 / 0.517 | 1.500 / 0.356 / 1.143 |
 | Mfb small-signal resistance, kOhm | 20.0 | 21.8 | 23.8 | 16.6 | 18.1 |
-| Mfb Isat plain / with the DC share, uA | 13.6 / 20.1 | 7.7 / 11.4 | 15.2 / 22.4 | 12.5 / 18.3 | 25.3 / 37.1 |
-| vpump, the OTA's rail after its filter and clamp, V | 3.11 | 2.92 | 2.80 | 3.37 | 3.27 |
-| output pair tail Vsd (p / n side), V | 0.458 / 0.458 | 0.238 / 0.239 | 0.375 / 0.376 | 0.549 / 0.548 | 0.675 / 0.674 |
+| Mfb Isat plain / with the DC share, uA | 13.6 / 20.1 | 7.7 / 11.3 | 15.2 / 22.4 | 12.5 / 18.3 | 25.3 / 37.2 |
+| vpump, the OTA's rail after its filter and clamp, V | 3.07 | 2.87 | 2.75 | 3.35 | 3.24 |
+| output pair tail Vsd (p / n side), V | 0.487 / 0.487 | 0.267 / 0.269 | 0.394 / 0.395 | 0.588 / 0.587 | 0.701 / 0.700 |
 | cascode node n1, V | 0.268 | 0.300 | 0.321 | 0.219 | 0.222 |
-| supply current (dark, 0.2 us average), mA | 2.152 | 1.747 | 2.110 | 2.198 | 2.669 |
+| supply current (dark, 0.2 us average), mA | 2.208 | 1.781 | 2.166 | 2.255 | 2.757 |
 
 The thin-oxide rows (oxide_prbs, oxide_startup, oxide_cid, in the table above) give the largest voltage across
-any two terminals, over the run, of every 1.8 V device that shares a net with the pumped rail's domain: 24
-devices, listed from the netlists by scripts/oxide_list.tcl (`make oxide`), so a device added to the circuit is
-checked without a list to keep: the input stage, Mfb, the eight units, the dummy's devices, gate_buf's follower
-and its bias leg, track_ref's string mirrors, the OTA's tail and the output stage's level shifters. The rating is
+any two terminals, over the run, of every 1.8 V device that shares a net with the pumped rail's domain, and of
+the canceller, listed whole: 61 devices (build/oxide/oxide_meas.inc of this revision), listed from the netlists by
+scripts/oxide_list.tcl (`make oxide`), so a device added to the circuit is checked without a list to keep: the
+input stage, Mfb, the eight units, the feedback shunts, the dummy's devices, gate_buf's follower and its bias leg,
+track_ref's string mirrors, the OTA's tail, the pump's devices on its filtered rail, the output stage's level
+shifters and the canceller. The rating is
 the supply's maximum, 1.98 V. The run prints the worst pair and device. At ss_cold the DC Isat with the share (11.3 uA) is just over the 10 uA
 of a long run of ones: the creep on such runs (cid bench) is largest there. gate_buf's headroom under vpump is
-least at ss_hot, 0.52 V since the pump's rework (0.23 V before, which had bounded the DC share at a fifth).
+least at ss_hot: 0.47 V with the pump's supply filter, 0.52 V before it since the pump's rework, 0.23 V before that
+(which had bounded the DC share at a fifth).
 
 ### Supply current by block
 
@@ -484,13 +487,15 @@ DC current; track_ota and gate_buf run from the pump's rail, so their current is
 | tia_core (input stage) | 0.356 | 0.337 | 0.362 | 0.347 | 0.370 |
 | tia_dummy | 0.176 | 0.167 | 0.179 | 0.170 | 0.182 |
 | track_ref (string and reference currents) | 0.019 | 0.018 | 0.019 | 0.019 | 0.020 |
-| gate_pump (with track_ota and gate_buf) | 0.033 | 0.020 | 0.024 | 0.042 | 0.046 |
-| out_stage | 1.492 | 1.131 | 1.449 | 1.543 | 1.973 |
+| gate_pump (with track_ota and gate_buf) | 0.032 | 0.019 | 0.024 | 0.042 | 0.045 |
+| out_stage | 1.548 | 1.165 | 1.504 | 1.599 | 2.062 |
 | bias_gen | 0.077 | 0.075 | 0.077 | 0.077 | 0.079 |
-| total | 2.152 | 1.747 | 2.110 | 2.198 | 2.669 |
+| total | 2.208 | 1.781 | 2.166 | 2.255 | 2.757 |
 
-The output stage takes 70 %. Its constant-gm bias holds the pair's gm against the loads' poly, not its
-current, so its current moves most over the corners (1.13-1.97 mA).
+The output stage takes 70 % (1.55 of 2.21 mA at tt). Its constant-gm bias holds the pair's gm against the loads'
+poly, not its current, so its current moves most over the corners (1.17-2.06 mA). The gain cells' currents are in
+the core's (the raised load and the canceller, both off at the top step); the shunts' drivers run from their gate
+line, so theirs is in the pump's.
 
 ### Power-up
 
