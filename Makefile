@@ -7,7 +7,7 @@ LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload overload
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload overload gain-tables
 all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -122,6 +122,14 @@ plots: all
 	@command -v gnuplot >/dev/null || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
 	signoff sim $(CONFIG) ac prbs model --samples 0 --out build/plots-run
 	tclsh scripts/plots.tcl build/plots-run doc/plots
+
+# The datasheet's gain-control tables (scripts/gain_tables.tcl) from a sign-off run's folders, by default the last
+# `make signoff` or CI run; REF = a folder of reference runs (r_ac_C, r_nz_C, r_dc_C) adds the top step against them.
+SPEC_RUN ?= build/signoff/kotia/spec
+gain-tables:
+	tclsh tests/gain_tables.test
+	tclsh scripts/gain_tables.tcl $(SPEC_RUN) $(REF) > build/gain_tables.md
+	@echo "gain-tables: build/gain_tables.md"
 
 # Records too long for CI (scripts/sweeps.tcl): linearity to 10 uA at the corners, Zt against temperature from
 # the model, input noise to 1 GHz; tables in build/sweeps, PNGs in doc/plots, figures against their limits.

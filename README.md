@@ -226,6 +226,7 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 | `scripts/tone_fit.tcl` | the tone fit of the ac, noise, stability and sweep_noise benches (a post script): each tone's Zt from the running circuit against the deck's linearised value |
 | `scripts/oxide_list.tcl` | `make oxide`: from the netlists, every 1.8 V device on a net of the pumped rail's domain, and the ngspice lines that save and measure their terminal voltages (build/oxide, read by prbs, cid, startup and powerup) |
 | `scripts/plots.tcl`, `scripts/datasheet_table.tcl` | the datasheet's Zt and PRBS7 curves, and its specification table from a sign-off run's folders |
+| `scripts/gain_tables.tcl` | `make gain-tables`: the datasheet's gain-control tables (steps, walk, stepped PRBS, canceller, CID, overload, pump, the top step against a reference) from a sign-off run's folders |
 | `signoff/kotia.toml` | sign-off of the whole TIA; `kotia.limits.toml` is the locked specification part |
 | `signoff/tia_core.toml` | sign-off of the drawn core (kind analog); `tia_core.limits.toml` is locked |
 | `signoff/pending` | every row, cell and fault not yet met or built, with its reason |
