@@ -585,8 +585,8 @@ what the first build holds. "Open" items stand in signoff/pending.
      - each step's full scale is its saturation limit at ss_cold
      - high
      - the 1.5 x full-scale PRBS runs at steps 1-6 (ss_cold, ff_hot) with the canceller at steps 6-7
-     - gain_prbs_* (0 errors, DCD at most 3.27 %); the fixture's peak-light states at steps 0-5; open: steps 6-7 at
-       their peak on the fixture (gain_lit_low_steps)
+     - gain_prbs_* (0 errors, DCD at most 3.27 %); the fixture's peak-light states at every step (steps 6-7 with the
+       canceller's gate held at the mean's level), in gain_bw, gain_peaking, gain_tian and gain_bw_confirm
    * - G7
      - light too strong for the step puts thin oxide over 1.98 V
      - high

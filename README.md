@@ -148,7 +148,7 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
 core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (76 of 76 spec items met, both circuit faults caught).
-The gain rows (gain_*: each step on the core's block fixture, dark, at its mean light and at steps 0-5 at its peak,
+The gain rows (gain_*: each step on the core's block fixture, dark, at its mean light and at its peak,
 with a tone of its transient at each step's -3 dB frequency; gain_cancel_*: the canceller of steps 6-7; walk_*: the
 whole TIA walking the word through every step and back; gain_prbs_* and gain_cid_*: PRBS7 through the whole TIA held
 at a step) are met at every corner where they are asked; their tables are in the datasheet (Gain control), with the

@@ -241,7 +241,9 @@ supported):
   fb_gate's, so it follows fb above 200 kHz; never Mfb's vgb or the replicas' vgu. The shunts run at 10/9 of Mfb's
   Vgs, where short units track Mfb within about 1 % over the corners (design notes, the device bench).
 - Switches (`shunt_drive`): per shunt a 5 V PMOS pass from vgl and a 5 V NMOS pull-down to vss, both gated by the
-  word pin; no device on the pumped rail and no static current. There is no precharge: a shunt's gate takes its
+  word pin; no device on the pumped rail and no static current. The passes are W 0.42 L 0.5, and 0.84, 1.68 and
+  2.52 um for shunts 5-7 with their fingers, so that each shunt's gate follows the line's bootstrap to a few hundred
+  MHz (at W 0.42 step 7 at its peak light peaked 1.01 dB at ss_cold). There is no precharge: a shunt's gate takes its
   charge from vgl, which dips and recovers with its own time constant of about 1 us.
 - Load (`gain_load`): from step 4 three more copies of M3 on out and the dummy's half-size copy on its output, and a
   small PMOS that lifts vcas so that M2 at four times the current leaves M1 in saturation; their gate line comes and
@@ -268,8 +270,9 @@ supported):
 Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 2b6683b, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark, at the step's mean
-light (5 uA x 2^s; at steps 6-7 the canceller carries it) and, at steps 0-5, at its peak (10 uA x 2^s) with the gate
-lines where the running circuit's bootstrap holds them (row gain_peak_gate: within 0.01 mV). The dark state is the
+light (5 uA x 2^s; at steps 6-7 the canceller carries it) and at its peak (10 uA x 2^s), with the gate lines where
+the running circuit's bootstrap holds them (row gain_peak_gate: within 0.01 mV) and, at steps 6-7, the canceller's
+gate held at the mean's level, as its slow loop holds it through a pattern's ones. The dark state is the
 mean of .ac runs at 1 nA of light either way (design notes); a tone of the fixture's own transient at the whole MHz
 nearest each state's -3 dB frequency agrees with the .ac within 1.13 % (ff_cold; row gain_bw_confirm). The Zt at the
 peak is the incremental one there: with the gate following fb by about 0.95 it reads 3-20 % under the mean's.
