@@ -17,9 +17,11 @@ xword g1n g2n g3n g4n g5n g6n g7n gain_word step={step}
 xunit unit 0 prbs_unit
 vunit 0 unit 0
 fphoto iin 0 vunit {ipp}
-* At the canceller's steps (6-7) the light's mean (half of ipp) from power-up until the pattern starts, as under
-* steady light: the canceller's slow loop (about 10 kHz) takes the mean in the optran, not in the settling period
-imean iin 0 pwl(0 {step >= 6 ? ipp/2 : 0} 50n {step >= 6 ? ipp/2 : 0} 50.2n 0)
+* The light's mean (half of ipp) from power-up until the pattern starts, as under steady light: Mfb's gate takes
+* its DC share of the mean in about 1.4 us, the canceller's slow loop (about 10 kHz) at steps 6-7 in the optran.
+* With the light dark until the pattern, step 0's gate sat 29 mV high in the scored period at ss_cold and steps 4-5
+* read DCD 1.7 points low there (design review).
+imean iin 0 pwl(0 {ipp/2} 50n {ipp/2} 50.2n 0)
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 * M1's drain current, read from a copy of M1 (tia_core's schematic size) held at M1's gate and drain voltages by
 * ideal buffers that draw nothing from the circuit: the drawn M1 is sixteen extracted fingers with no fixed names

@@ -17,9 +17,10 @@ xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl vss shunt_dr
 xload out outd vbp vcas g4n vdd_core vss gain_load
 xcancel in out din g6n ibias vdd_core vss gain_cancel
 * Mfb's island grown by the shunts (about 140 um2 more, perimeter 54 um, a layout estimate) on the input; the
-* shunt drivers' PMOS n-wells on vgl (seven of about 3 x 3 um with their guards) to the substrate.
+* shunt drivers' PMOS n-wells on vgl (about 3 um tall with their guards, 3 um wide for the W 0.42 passes and 3.4,
+* 4.3 and 5.1 um for MP5-MP7) to the substrate.
 xisl_shunts in vdd junction_pw2dn area=140 pj=54 vr=1.15
-xwell_vgl vss vgl junction_ps2nw area=63 pj=84 vr=1.8
+xwell_vgl vss vgl junction_ps2nw area=75 pj=92 vr=1.8
 * the canceller's switch wells to the substrate, each on its switch's source: MCO's and MND's on nc (about 10 x 9 um with
 * the guard), MSI's and MHI's on xi (about 5 x 4 um); both stand at out's level off, nc at in + MCO's drop on
 xwell_cancel_nc vss xcancel.nc junction_ps2nw area=90 pj=38 vr=0.9

@@ -854,11 +854,11 @@ cascode, so the clamp no longer guards that leg} 5360 -200 0 0 0.2 0.2 {}
 T {Supply filter: RPF, CPF (1 kOhm, 5 pF, 5 ns) feed the ring, its drivers and the doubler from a rail of their own,
 so that the doubler's charging edges come from CPF and not through the package: through a 1 nH, 0.5 Ohm supply the
 output tone read 161 uV at ff_hot without it and 20 uV with it (pump_supply bench). R: 46 mV at ff_hot's 48 uA;
-C at 3 pF read 37 against 25 uV at ff_cold, 500 Ohm with 10 pF 26 uV there: the RC product sets it. Mclamp's gate stays on the pin.} 5600 -700 0 0 0.2 0.2 {}
+C at 3 pF read 37 against 25 uV at ff_cold, 500 Ohm with 10 pF 26 uV there: the RC product sets it. CPF is three 28.6 um MIM units: the kit's MIM generator stops at 30 um. Mclamp's gate stays on the pin.} 5600 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 5700 -460 0 0 {name=RPF W=1.41 L=3.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 5700 -490 0 1 {name=l150 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5700 -430 0 1 {name=l151 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 5680 -460 0 0 {name=l152 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5860 -460 0 0 {name=CPF model=cap_mim_m3_1 W=35 L=35 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5860 -460 0 0 {name=CPF model=cap_mim_m3_1 W=28.6 L=28.6 MF=3 spiceprefix=X}
 C {lab_pin.sym} 5860 -490 0 1 {name=l153 sig_type=std_logic lab=vddf}
 C {lab_pin.sym} 5860 -430 0 1 {name=l154 sig_type=std_logic lab=vss}

@@ -682,7 +682,7 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
   everything else through the bond wire, 4.7 uV (ptsup_sep_ff_hot): the pump's own supply current is the whole path.
   It draws 48 uA at ff_hot.
 - Fix: an RC filter inside gate_pump, RPF (res_high_po W 1.41 L 3.2, 1.0 kOhm) from the pin to a rail of its own for
-  the ring, its drivers and the doubler, and CPF (5 pF MIM, two 35 x 35 um) on that rail; Mclamp's gate stays on the
+  the ring, its drivers and the doubler, and CPF (5 pF MIM, two 35 x 35 um; now three 28.6 x 28.6 um, since the kit's MIM generator stops at 30 um) on that rail; Mclamp's gate stays on the
   pin. Through the bond wire the tone reads 8-21 uV at tt, ss_cold, ss_hot and ff_hot and 29 / 33 uV at ff_cold
   (the new bench pump_supply, runs pf_ps_*, psup_ff_cold), and on the ideal supply 2-4 uV as before (pt_ff_hot,
   pf_pt_ffc). Sizes, with ideal R and C first at ff_hot: 1 kOhm and 20 pF 7.7 uV, 1 kOhm and 5 pF 20.4, 300 Ohm and
@@ -1398,3 +1398,20 @@ copies of pk67_ss_cold's deck.
   against 2.74, 2.53 and 1.22 in the CI run of 2b6683b (step 7 the worst; the line's dip at the switch 39, 60 and
   80 mV against 36, 51 and 73), the other walk rows as before; gain_prbs at ss_cold, steps 5 and 6 at 1.5 x (run
   gp_ssc): DCD 3.16 and 2.36 % against 3.15 and 2.33, 0 errors. walk_zt's margin at ss_cold is now 0.13 points.
+
+## Two benches that read kinder than the running circuit (found in review R8)
+Runs named are `signoff sim` runs in build/runs/ of the project; the reviewer's own are in the design review.
+- gain_prbs started the light's mean with the pattern at steps 0-5 (from power-up only at steps 6-7). Symptom: in
+  the scored period Mfb's gate sat 29 mV over its DC share of the mean at step 0, ss_cold, and at 1.5 x full scale
+  steps 4 and 5 read DCD 3.26 and 3.16 % UI where under steady light they read 4.92 and 4.78. Cause: the gate takes
+  its DC share through fb_gate's divider in about 1.4 us, longer than the settling PRBS7 period. Fix: the mean from
+  power-up at every step. Run gpm_ssc (ss_cold, 1.5 x, steps 0-5): DCD 3.52, 2.97, 2.99, 2.51, 4.92, 4.78 % UI, 0
+  errors; the row gain_prbs_dcd is met with 0.085 points to spare at step 4. Not fixed: the DCD itself at steps 4-5
+  at ss_cold (out_stage's p-side tail on the ones, as in "The middle steps' duty-cycle distortion" above). prbs and
+  cid, the top step's own benches, still start dark with one PRBS7 period to settle; not rerun with the mean.
+- pump_supply fed only vdd through the bond wire, with vss ideal. With 1 nH and 0.5 Ohm on vss as well, the
+  photodiode returned to the board's ground, the ground pin's bounce (0.09 mV p-p) drove the photodiode's 0.5 pF
+  into the input: 214-346 uV at the fast corners against the 100 uV row. Fix: the bench has both bond wires and the
+  photodiode returned to the IP's vss pin, which the datasheet now asks of the application. Run psup_gnd: 16-68 uV
+  (ff_cold the worst, 66.7 / 67.6 uV dark / lit), the pins' ripple 0.02-0.09 mV p-p. CPF went to three 28.6 um MIM
+  units in the same change (the kit's MIM generator stops at 30 um).
