@@ -95,6 +95,8 @@ foreach step 0 1 2 3 4 5 6 7
           set e_hi = "$&gate_err"
         end
       end
+      * the bracket's ends, whose errors must differ in sign (a miss also leaves gain_peak_gate's residual large)
+      echo "peak_bracket_s{$step}: gate error $e_lo V at vgs + 0, $e_hi V at vgs + 0.4 V"
       foreach pass 1 2 3 4 5 6 7 8
         let d_mid = ($d_lo + $d_hi)/2
         let vgs_try = $vgs_v + d_mid

@@ -94,7 +94,8 @@ C {lab_pin.sym} 1460 -210 0 1 {name=l54 sig_type=std_logic lab=gate7}
 C {lab_pin.sym} 1460 -150 0 1 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 -180 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {Each channel: MP passes the line to the gate (5 V device: its source sits at vgl, 1.6-2.1 V; off with its gate at
-vdd, since vgl - vdd is at most 0.5 V at the locked corners against a |Vt| near 1 V; body on vgl, its own n-well;
+vdd: vgl - vdd is 0.5 V or less at 1.8 V and up to about 0.6 V at ff, 105 C, 1.62 V, where an off pass leaks about
+70 nA (W 0.42) to 140 nA (W 2.52) from vgl (device runs of the design review); body on vgl, its own n-well;
 L 0.5: at L 2 its on-resistance, about 0.3 MOhm, lost the gate's bootstrap above 10 MHz and the middle steps
 peaked 1.3 dB at ss_cold); MN holds the off gate at vss
 (G9: an lvt shunt at Vgs = 0 leaks). L 0.5, W 0.42 (the smallest) for shunts 1-4 and with the shunt's fingers

@@ -337,9 +337,11 @@ for about 10 ns.
 | ff_hot | 3.2 us | 8.2 us | 8.1 us | 11 ns | 3.7 us | 226 mV |
 
 Mfb's gate moves under 5 mV after a shunt switch and is back within 2 mV in 6 ns. The line's settle is the on
-shunt's gate drawing its charge from vgl; its error moves the step's Zt by about the error over the shunts' Vov
-(about 0.8 V), so by that estimate (not a run) a step is within 1 % of its Zt about 2 us after a shunt switch. After
-the load switches the input's level and the tracking loop take 4-8 us.
+shunt's gate drawing its charge from vgl; its error moves the step's Zt by about the error over the shunts'
+overdrive (about 0.53 V at ss_cold). In the walk's step 7 window, 2-3 us after the switch at ss_cold, vgl - fb is
+still about 10 mV under the fixture's (7 mV of it the dip's tail, 3 mV the tracking loop), about 1.3 % of Zt
+(review R8's reading of the walk's waveforms): most of walk_zt's 2.87 % there. After the load switches the input's
+level and the tracking loop take 4-8 us.
 
 PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
 to settle the light's mean and one scored; the CI sign-off run of 2b6683b): each step between the top and the lowest at

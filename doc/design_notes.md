@@ -1393,7 +1393,11 @@ copies of pk67_ss_cold's deck.
 - Fix: MP5, MP6, MP7 at W 0.84, 1.68, 2.52 (with the shunts' 2, 4, 6 fingers), so each gate's RC stays near shunt
   4's: step 7's peak 0.008 dB, step 6's 0, step 5's at its mean 0.22 dB (0.48 before) at ss_cold; over the corners
   (run pk67w) every gain_steps row met, peaking at most 0.36 dB (ff_cold, step 3 at its peak, 0.34 before), Tian 54.3 degrees or more (ss_cold,
-  step 5 dark, as before), the dark Zt and so the ratios unchanged.
+  step 5 dark, as before), the dark Zt and so the ratios unchanged at 1.8 V. At ff, 105 C, 1.62 V the off passes
+  leak more from vgl (137 against 73 nA a pass at W 2.52 against 0.42, vgl at 2.2 V; review R8's device runs): the
+  line sits 8-27 mV lower at steps 0-6 and the ratios there move 0.03-0.18 dB (the reviewer's fixture runs), the
+  low-supply row's worst unchanged (0.895 dB, step 7). L 1 at twice the width would leak 11 nA, at four times the gate
+  charge on the line's dip; not tried.
 - Also run with the wider passes: gain_walk at ss_cold, ss_hot and ff_hot (runs wk_*): walk_zt 2.87, 2.71 and 1.20 %
   against 2.74, 2.53 and 1.22 in the CI run of 2b6683b (step 7 the worst; the line's dip at the switch 39, 60 and
   80 mV against 36, 51 and 73), the other walk rows as before; gain_prbs at ss_cold, steps 5 and 6 at 1.5 x (run
