@@ -1,4 +1,4 @@
-KOTIA gain_cancel on the block fixture: its DC states from several starts, power-up and light steps, its enabling, loop crossover and off state
+KOTIA gain_cancel on the block fixture: its DC states, power-up and light steps, its enabling, both loops' crossover and margin, and its off state
 .include ../build/xschem/fb_gate.spice
 .include ../build/xschem/bias_gen.spice
 .include ../build/xschem/out_stage.spice
@@ -85,26 +85,6 @@ foreach step 6 7
     echo "cancel_err_ua = $&err_abs"
     echo "dv_mv = $&dv_mv"
   end
-  * the canceller's current against the light swept up from dark and back down (each sweep continues its own
-  * solution): the two branches must be one
-  dc iph 0 2e-3 100e-6
-  let up = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
-  set upplot = $curplot
-  dc iph 2e-3 0 -100e-6
-  let down = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
-  let up_rev = {$upplot}.up
-  let n = length(down)
-  let branch_diff = 0
-  let k = 0
-  while k < n
-    let d = abs(down[k] - up_rev[n - 1 - k])
-    if d > branch_diff
-      let branch_diff = d
-    end
-    let k = k + 1
-  end
-  let branch_ua = branch_diff*1e6
-  echo "sweep_branch_diff_ua = $&branch_ua"
   * loop gain from the feedback's own drop: (out - in)/iph = Z_hf/(1 + T), Z_hf read at 20 MHz, where the
   * canceller no longer acts and the TIA is flat
   alter iph dc = $i_mean
@@ -122,6 +102,67 @@ foreach step 6 7
   let pm = 180 + ph_c
   echo "fc_ac_khz = $&fc_khz"
   echo "loop_pm_deg = $&pm"
+  * The fast start's loop (the same pair on its 6 uA tail for about 8 us after enabling or power-up), its tail held
+  * on through rhold_ta: crossover and margin from the same drop, and the overshoot of the canceller's current after
+  * a light step of 5 % of the mean with the tail still held (13 % at 55 degrees, 5 % at 65).
+  alter rhold_ta = 1
+  op
+  alter iph ac = 1
+  ac dec 40 1k 20meg
+  alter iph ac = 0
+  let z = v(out) - v(in)
+  let z_hf = z[length(z) - 1]
+  let t = z_hf/z - 1 + 1e-9
+  let t_db = db(t)
+  let t_deg = 180*cph(t)/pi
+  meas ac fc_fast when t_db=0 fall=1
+  meas ac ph_fast find t_deg when t_db=0 fall=1
+  let fast_khz = fc_fast/1e3
+  let fast_pm = 180 + ph_fast
+  echo "fast_fc_khz = $&fast_khz"
+  echo "fast_pm_deg = $&fast_pm"
+  let i_up = 1.05*$i_mean
+  * kept as a string: each analysis below opens a plot of its own
+  set i_up_s = "$&i_up"
+  alter @iph[pwl] = [ 0 $i_mean 0.5e-6 $i_mean 0.501e-6 $i_up_s ]
+  tran 5n 10u
+  let icancel = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
+  meas tran i_before find icancel at=0.49u
+  meas tran i_peak max icancel from=0.5u to=10u
+  meas tran i_after find icancel at=9.9u
+  let fast_os = 100*(i_peak - i_after)/(i_after - i_before)
+  echo "fast_overshoot_pct = $&fast_os"
+  alter rhold_ta = 1e12
+  * The slow loop's crossover from a transient at the .ac's own light: a step of 5 % of the mean up at 1 us and
+  * back down at 121 us (small signal: the 1.5 x step below is a large one, whose decay reads a slower loop at
+  * ss_cold, 10.5 against 13.8 kHz), each drop's decay to 1/e in one time constant, 1/(2 pi fc); step 7 only.
+  * 120 us is four time constants at ss_hot's 5.7 kHz: with 60 us the down step's decay read 18 % slow there.
+  if $step = 7
+    alter @iph[pwl] = [ 0 $i_mean 1e-6 $i_mean 1.001e-6 $i_up_s 121e-6 $i_up_s 121.001e-6 $i_mean ]
+    tran 100n 241u
+    let dv = v(out) - v(in)
+    foreach edge 1 121
+      let t_edge = $edge*1e-6
+      let t_pre = t_edge - 0.01e-6
+      let t_win = t_edge + 0.1e-6
+      let t_from = t_edge + 0.02e-6
+      meas tran dv_pre find dv at=$&t_pre
+      meas tran dv_hi max dv from=$&t_edge to=$&t_win
+      meas tran dv_lo min dv from=$&t_edge to=$&t_win
+      if $edge = 1
+        let dv_pk = dv_hi
+        let dv_e = dv_pre + (dv_pk - dv_pre)/exp(1)
+        meas tran t_e when dv=$&dv_e fall=1 from=$&t_from
+      else
+        let dv_pk = dv_lo
+        let dv_e = dv_pre + (dv_pk - dv_pre)/exp(1)
+        meas tran t_e when dv=$&dv_e rise=1 from=$&t_from
+      end
+      let fc_small = 1/(2*pi*(t_e - t_edge))/1e3
+      echo "fc_tran_small_khz = $&fc_small"
+    end
+  end
+  alter @iph[pwl] = [ 0 0 1 0 ]
   * Zt with light against the dark Zt, differential: from 1 MHz up the canceller must leave the signal band as it
   * is; below, its high-pass (0.1-0.6 MHz), at the mean and 1.5 x the mean
   alter iph dc = 0

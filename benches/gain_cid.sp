@@ -24,20 +24,24 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) v(iin) v(xdut.out) @m.xdut.xtop.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
 .include ../build/oxide/oxide_save.inc
-* settled 12 us from power-up, as gain_prbs (the canceller's fast start runs its first 7-8 us)
-optran 0 0 0 10n 12u 0
+* settled 20 us from power-up, as gain_prbs at steps 6-7 (the canceller's fast start runs its first 15 us or so)
+optran 0 0 0 10n 20u 0
 tran 100p 2.95u 0 100p
 let vdiff = v(outp) - v(outn)
-* the canceller's current, its mean over the scored period and over the 72 ones (bits 190-261, from 1.522 us) and
-* the 72 zeros (to 2.448 us): how far it follows the runs, a share of ipp
+* the canceller's current: its mean over the scored period, and how far it moves across the 72 ones (bits 190-261,
+* 1.522-1.985 us) and across the 72 zeros (to 2.448 us), a share of ipp (the two runs' means would read an
+* integrator's ramp up and back down as no move)
 let icancel = @m.xdut.xtop.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
 meas tran cancel_avg avg icancel from=1.117u to=2.95u
-meas tran cancel_ones avg icancel from=1.522u to=1.985u
-meas tran cancel_zeros avg icancel from=1.985u to=2.448u
+meas tran cancel_ones_start find icancel at=1.522u
+meas tran cancel_ones_end find icancel at=1.985u
+meas tran cancel_zeros_end find icancel at=2.448u
 let cancel_ua = cancel_avg*1e6
-let cancel_follow_pct = (cancel_ones - cancel_zeros)/ipp*100
+let cancel_ones_move_pct = (cancel_ones_end - cancel_ones_start)/ipp*100
+let cancel_zeros_move_pct = (cancel_zeros_end - cancel_ones_end)/ipp*100
 echo "cancel_ua = $&cancel_ua"
-echo "cancel_follow_pct = $&cancel_follow_pct"
+echo "cancel_ones_move_pct = $&cancel_ones_move_pct"
+echo "cancel_zeros_move_pct = $&cancel_zeros_move_pct"
 .include ../build/oxide/oxide_meas.inc
 wrdata gain_cid.dat vdiff
 rusage all

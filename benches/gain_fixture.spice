@@ -32,6 +32,10 @@ xgain in fb vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 
 * through a pattern's ones, so the deck ties vgc there through rhold_gc; 1 TOhm (open) in every other state.
 vhold_gc hold_gc 0 dc 0
 rhold_gc hold_gc xgain.xcancel.vgc 1e12
+* gain_cancel holds the canceller's fast start on through rhold_ta (1 Ohm to vdd) for its loop's margin; 1 TOhm
+* (open) otherwise.
+vhold_ta hold_ta 0 dc {vdd}
+rhold_ta hold_ta xgain.xcancel.ta 1e12
 * the dummy as in the TIA: its Mfb on vgu, its output low-passed to vref, its island junction and wire loads
 xdummy din outd outd vref vgu vcas vbp vdd 0 tia_dummy
 xisl_dummy din vdd junction_pw2dn area={island_area} pj={island_perim} vr=1.16

@@ -8,6 +8,7 @@ KOTIA stepped PRBS7: the whole TIA held at gain step {step}, pump running, fs_sh
 .param fs_share=1
 .param ipp={fs_share*10u*2**step}
 .csparam ipp={ipp}
+.csparam step_n={step}
 xword g1n g2n g3n g4n g5n g6n g7n gain_word step={step}
 * PRBS7 of a unit amplitude (scripts/prbs.tcl, 200 ps edges), scaled to ipp: 0 before 50 ns, then 254 bits, the
 * first PRBS7 period to settle the light's mean, the second scored
@@ -38,7 +39,12 @@ save v(outp) v(outn) i(vsense_m1)
 * 0.14 V low at ff_hot. A 200 ps cap on the step took a third off the time but moved DCD 0.25 points at ss_cold; 100 ps
 * is within 0.14 points of 50 ps (runs build/runs/gp5_*, the optran's step capped at 5 ns; 10 ns as the other
 * benches of the running TIA).
-optran 0 0 0 10n 12u 0
+* At steps 6-7 the canceller's fast start runs about 15 us after power-up: their settling is 20 us.
+set settle = 12u
+if step_n >= 6
+  set settle = 20u
+end
+optran 0 0 0 10n $settle 0
 tran 100p 1.69u 0 100p
 let vdiff = v(outp) - v(outn)
 * from the dark start, so the light's first edges count

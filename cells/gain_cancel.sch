@@ -14,7 +14,7 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=g6n}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
-T {gain_cancel, fourth cut: steps 6-7 (g6n low) source the mean photocurrent into in through MCS and MCO, so that M1 keeps its current. Servo: a five-transistor OTA integrates the low-passed out - in onto vgc (MCS's gate, Cc to vdd). out - in is the feedback's DC drop, with the sign of its current whatever M1 does, so the loop has one DC state. Built-in offset: MNA 1.5 x MNB's width, nUT ln 1.5 and the mirror's share, so the canceller is off in the dark and leaves about 15-21 mV / Rf of the mean in the feedback (45-100 uA at steps 6-7). Slow loop: 44 nA tail, Gm about 0.6 uS into about 20 pF, crossover 7-14 kHz over the corners (over 72 identical bits its current moves 0.2-0.6 % of the p-p). Fast start: g6 rising (enabling, or power-up at steps 6-7) kicks ta up through CT; while MTK ramps ta down (about 8 us) MFS adds a 6 uA tail, the same pair, so the hand-over keeps the balance. Off (steps 0-5): MCO reverse-biased (gate at vdd, nc and its well tied to so, at out's level), MSI likewise, xi and so joined so that the OTA sits at its offset with vgc at vdd: every node biased, no switched gate on the word pin but the 5 V inverters'.} -400 -700 0 0 0.3 0.3 {}
+T {gain_cancel, fourth cut: steps 6-7 (g6n low) source the mean photocurrent into in through MCS and MCO, so that M1 keeps its current. Servo: a five-transistor OTA integrates the low-passed out - in onto vgc (MCS's gate, Cc to vdd). out - in is the feedback's DC drop, with the sign of its current whatever M1 does, so the loop has one DC state while the input stays above ground; light over the core's own capacity (about 1.3 mA) before the canceller holds its mean pulls the input below ground, MSI stops passing and the canceller latches off (design review R7-1). Built-in offset: MNA 1.5 x MNB's width, nUT ln 1.5 and the mirror's share, so the canceller is off in the dark and leaves about 15-21 mV / Rf of the mean in the feedback (45-100 uA at steps 6-7). Slow loop: 44 nA tail, Gm about 0.6 uS into about 20 pF, crossover 7-14 kHz over the corners (over 72 identical bits its current moves under about 1 % of the p-p, bounded by the tail's slew). Fast start: g6 rising (enabling, or power-up at steps 6-7) kicks ta up through CT; while MTK ramps ta down (about 8 us) MFS adds a 6 uA tail, the same pair (degenerated there by RDA, RDB), so the hand-over keeps the balance. Off (steps 0-5): MCO reverse-biased (gate at vdd, nc and its well tied to so, at out's level), MSI likewise, xi and so joined so that the OTA sits at its offset with vgc at vdd: every node biased, no switched gate on the word pin but the 5 V inverters'.} -400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCS L=0.5 W=960 nf=192 mult=1 ad=139.2 as=140.65 pd=1015.68 ps=1026.26 nrd=0.000302083 nrs=0.000302083 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgc}
@@ -49,7 +49,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RSO W=0.35 L=300 model=res_hig
 C {lab_pin.sym} 0 970 0 1 {name=l21 sig_type=std_logic lab=so}
 C {lab_pin.sym} 0 1030 0 1 {name=l22 sig_type=std_logic lab=out}
 C {lab_pin.sym} -20 1000 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {RSO, RSI: 300 kOhm (L 300), with CSO, CSI and the pair's gates the sense low-pass: RSO is the only load the off canceller puts on out, and at 30 kOhm (with CSO at 1 pF and nc behind MND) it took 7-11 % off the top step's bandwidth (ac at ff_hot, ss_hot); at 300 kOhm 1.7-3.8 %} 60 980 0 0 0.2 0.2 {}
+T {RSO, RSI: 300 kOhm (L 300), with CSO, CSI and the pair's gates the sense low-pass: RSO is the only load the off canceller puts on out, and at 30 kOhm (with CSO at 1 pF and nc behind MND) it took 7-11 % off the top step's bandwidth (ac at ff_hot, ss_hot); at 300 kOhm the whole canceller costs the top step about 1.1 % of bandwidth at ff_hot, RSO about 0.8 % of it (design review R7-8; the 1.7-3.8 % read before was the whole gain control's)} 60 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=RSI W=0.35 L=300 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 1 {name=l24 sig_type=std_logic lab=si}
 C {lab_pin.sym} 0 1230 0 1 {name=l25 sig_type=std_logic lab=xi}
@@ -64,13 +64,13 @@ C {lab_pin.sym} 800 30 0 1 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=MNA L=2 W=96 nf=12 mult=1 ad=13.92 as=16.24 pd=99.48 ps=116.06 nrd=0.00302083 nrs=0.00302083 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l31 sig_type=std_logic lab=dc}
 C {lab_pin.sym} 780 200 0 0 {name=l32 sig_type=std_logic lab=si}
-C {lab_pin.sym} 820 230 0 1 {name=l33 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 820 230 0 1 {name=l33 sig_type=std_logic lab=sa}
 C {lab_pin.sym} 820 200 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {MNA, MNB: lvt pair, MNA 1.5 x MNB (nUT ln 1.5 and the mirror's share, 15-21 mV in all; at 2 x 25-38 mV); wide so that it stays in weak inversion (IC under 0.05) at the fast start's 3 uA a side, so that the offset is the same at 22 nA and at 3 uA a side, and L 2 for less DIBL (at W 32/16 L 1 the fast start handed over 4 % off); 128-192 um2, about 0.5 mV of sigma} 860 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=MNB L=2 W=64 nf=8 mult=1 ad=9.28 as=11.6 pd=66.32 ps=82.9 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l35 sig_type=std_logic lab=vgc}
 C {lab_pin.sym} 780 400 0 0 {name=l36 sig_type=std_logic lab=so}
-C {lab_pin.sym} 820 430 0 1 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 820 430 0 1 {name=l37 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 820 400 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MPA L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l39 sig_type=std_logic lab=vdd}
@@ -100,19 +100,19 @@ C {lab_pin.sym} 820 1370 0 1 {name=l55 sig_type=std_logic lab=ft}
 C {lab_pin.sym} 780 1400 0 0 {name=l56 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 1430 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1400 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {MNTF: the fast start's tail, 6 uA (0.3 of MNREF): slews vgc at 0.3 V/us, crossover about 1 MHz at step 7} 860 1380 0 0 0.2 0.2 {}
+T {MNTF: the fast start's tail, 6 uA (0.3 of MNREF): slews vgc at up to 0.3 V/us; with RDA, RDB its loop crosses at 0.36-0.40 MHz at step 7} 860 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MFS L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1580 0 0 0 {name=l60 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1620 30 0 1 {name=l61 sig_type=std_logic lab=ft}
 C {lab_pin.sym} 1620 0 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {MFS: joins the fast tail while ta stands over about 0.4 V (lvt, its source near vss)} 1660 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MTK L=4 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MTK L=8 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l63 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1580 200 0 0 {name=l64 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1620 230 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {MTK: 175 nA from CT, ta from about vdd to MFS's cut-off (about 0.3 V) in 7-8 us, so that the slow loop takes over by 8 us; holds ta at vss after} 1660 180 0 0 0.2 0.2 {}
+T {MTK: L 8, about 90 nA from CT, ta from about vdd to MFS's cut-off (about 0.3 V) in about 15 us, then the slow loop alone; holds ta at vss after. At L 4 (7-8 us) the degenerated fast start left the canceller off 40 us into a lit power-up at ss_cold and ff_cold} 1660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CT model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l67 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1600 430 0 1 {name=l68 sig_type=std_logic lab=g6}
@@ -149,3 +149,12 @@ C {lab_pin.sym} 2380 0 0 0 {name=l88 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2420 30 0 1 {name=l89 sig_type=std_logic lab=din}
 C {lab_pin.sym} 2420 0 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {MCOD: the dummy's copy of MCO's load on in at half size (the dummy is half the core): junctions 2.2 um2 and 10 um of gate overlap against MCO's drain, 2.9 um2 and 20 um, held off, both ends on din} 2460 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2460 400 0 0 {name=RDA W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2460 370 0 1 {name=l190 sig_type=std_logic lab=sa}
+C {lab_pin.sym} 2460 430 0 1 {name=l191 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2440 400 0 0 {name=l192 sig_type=std_logic lab=vss}
+T {RDA, RDB: 25 kOhm in each side's source: at the fast start's 3 uA a side gm Rs is about 3, so the fast loop crosses at 0.36-0.40 MHz with 69-72 degrees at ss_cold and ff_cold, clear of the sense's pole (without them 0.8-0.94 MHz and 31-36 degrees at ss_cold, a step overshooting 36 %); at 40 kOhm the pair's current for a given error (about Vid / Rs) left a lit power-up's fast start too slow; at the slow tail's 22 nA gm Rs is about 0.02, so the slow loop is as before; equal drops, so the built-in offset is too} 2520 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2460 600 0 0 {name=RDB W=0.35 L=25 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2460 570 0 1 {name=l193 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 2460 630 0 1 {name=l194 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 2440 600 0 0 {name=l195 sig_type=std_logic lab=vss}

@@ -261,8 +261,14 @@ supported):
   feedback's own DC drop, whose sign holds whatever M1 does) through 300 kOhm / 0.1 pF a side onto vgc with 16.2 pF;
   its crossover is 5.5-17.6 kHz over the corners, so 72 identical bits at step 7 move the output under 4 % of its
   swing. A built-in offset of 15-21 mV keeps it off in the dark, so 45-140 uA of the mean stays in the feedback. A
-  fast start (the same pair on a 6 uA tail for about 8 us after g6n falls or the supply comes up) brings it within
-  2 % in 7-20 us after enabling. Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
+  fast start (the same pair, 25 kOhm in each source, on a 6 uA tail for about 15 us after g6 rises: g6n falling, or
+  the supply coming up at steps 6-7 within about 10 us) brings it within 2 % in 8-23 us after enabling; that loop
+  crosses at 0.26-0.40 MHz with 69 degrees or more (row gain_cancel_fast_pm). Light that arrives with the word
+  already at step 6 or 7, or after a slower supply ramp, gets no fast start: the slow loop then takes the mean in
+  about 0.35-0.5 ms (the review's estimate, R7-2), the core carrying it meanwhile up to its own capacity. Light over
+  that capacity (about 1.3 mA, M1's dark current) before the canceller holds its mean pulls the input below ground,
+  where the sense reads the wrong sign and the canceller latches off (R7-1): from dark the lowest step takes its full
+  scale, 1.28 mA p-p; the 2 mA below holds with the light's mean there from power-up. Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
   a half-size held-off copy of MCO on din. Its figures are below.
 - Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps (four attempts; the
   fourth protects at -8 dBm at every corner and costs the top step nothing, but fails six of twelve mismatch samples).
@@ -408,7 +414,8 @@ cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors
 | ff_cold | 0 | 0.96 | 2.26 | 125 | 1.98 |
 | ff_hot | 0 | 0.78 | 1.09 | 122 | 1.98 |
 
-Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners; run
+Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners, the
+light's mean on from power-up, as gain_prbs; run
 build/gain-overload on 0e229fc's circuit, with the canceller): 2 mA is the largest input taken at every corner (0
 errors, DCD 1.9-3.2 % UI, the thin oxide at most 1.98 V, M1's least current 108-275 uA, least at ss_cold), against
 the 3 mA aim; at 1.5 mA DCD 1.2-2.4 % and M1 at least 311 uA. At 3 mA the output dies at every corner (64 errors)

@@ -1419,3 +1419,26 @@ Runs named are `signoff sim` runs in build/runs/ of the project; the reviewer's 
   photodiode returned to the IP's vss pin, which the datasheet now asks of the application. Run psup_gnd: 16-68 uV
   (ff_cold the worst, 66.7 / 67.6 uV dark / lit), the pins' ripple 0.02-0.09 mV p-p. CPF went to three 28.6 um MIM
   units in the same change (the kit's MIM generator stops at 30 um).
+
+## The canceller's fast start: its own loop's margin (found in review R7)
+Runs named are `signoff sim` runs of gain_cancel in build/runs/ of the project (gc_*), and of gain_cid and gain_prbs.
+- Symptom: with the fast start's 6 uA tail held on, its loop crossed at 0.80-0.94 MHz with 31-36 degrees of margin at
+  ss_cold (the reviewer's probe decks), a step of 32 uA overshooting 36 %; no row read it.
+- Cause: at 3 uA a side the pair's gm puts that crossover past the sense's pole (RSO, RSI 300 kOhm with CSO, CSI and
+  the pair's own gate capacitance, about 0.3 MHz).
+- Fix: RDA, RDB, 25 kOhm in the pair's sources (gm Rs about 3 at the fast tail, 0.02 at the slow one): the fast loop
+  crosses at 0.26-0.40 MHz with 69.1-77.5 degrees over the five corners, a 5 % light step with the tail held on
+  overshooting 2.4 % or less (runs gc_d25k8_ss_cold, _ff_cold, gc_d25k8_rest, gc_fin); a new row, gain_cancel_fast_pm
+  (55 degrees or more, as the tracking loop's). The slow loop moved under 4 % (13.4 against 13.7 kHz at ss_cold).
+- On the way: 40 kOhm (gc_deg_*) read 75.5-78 degrees but the pair's current for a given error, about Vid / Rs, left
+  the fast start too slow for a lit power-up: the canceller still off 40 us in at ss_cold and ff_cold (639 uA of the
+  640 off) and enabling in 90 us at ff_cold; at 25 kOhm with MTK at L 4 still 602 uA at ss_cold (gc_d25_ssc). MTK at
+  L 8 (about 90 nA, the fast start about 15 us in place of 7-8) brings it: 83.7 uA at ss_cold (82.9 before), 99.6 at
+  ff_cold, enabling within 2 % in 7.9-22.6 us. gain_prbs at steps 6-7 and gain_cid now settle 20 us, not 12, so that
+  the fast start is over before the scored bits: gain_cid at ss_cold 0 errors, creep 3.66 % (3.74 before; run
+  gcid_d25_ssc), gain_prbs at step 7, 1 mA p-p, ss_cold DCD 1.59 % UI (gp7_d25_ssc).
+- The bench's slow-loop transient: a step of 5 % of step 7's mean up and, 120 us later, down, at the .ac's own light;
+  each decay agrees with the .ac's crossover within 2 % at every corner (the 1.5 x step's decay, a large signal on a
+  weak-inversion pair, read 10.5 against 13.8 kHz at ss_cold; with the down step 60 us after the up one, ss_hot's down
+  decay read 18 % slow, its tail still running). The DC sweep of the light up and back down was dropped: each point
+  re-solves, so the two branches could not show two states (review R7).
