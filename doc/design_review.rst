@@ -773,7 +773,7 @@ What C and D found sound: the shunts track Mfb within 0.1 % at every corner; the
 gate's edge alone (C: 0.2 mV at 312 Ohm).
 
 The canceller's departure from its plan: review before it is built into the TIA
-------------------------------------------------------------------------------
+-------------------------------------------------------------------------------
 
 The plan servoes the DC photocurrent canceller on the output's mean against vref; a first cut built so latched (design
 notes). The departure: sense the mean of out - in, the feedback's own DC drop, whose sign is that of the current
@@ -844,3 +844,160 @@ switches' n-well held 86-95 mV under vdd (at most 1.895 V across them through th
 (88 degrees), Zt under light within 0.5-1.9 % of the dark Zt from 1 MHz up in the snapshot, the dark margin against a
 forced pair offset (off up to 21 mV of it). Not run by either: mismatch samples, the walk, the stepped PRBS, the
 dummy's and the tracking loop's response to the held-off copy on din.
+
+Review of the canceller's fourth cut, the pump's supply filter and the fixture's peak states
+---------------------------------------------------------------------------------------------
+
+The changes built since the last review (the canceller's fourth cut with its 300 kOhm sense; the pump's RC supply
+filter and its package bench; the block fixture's peak-light states, with the canceller's gate held at steps 6-7; the
+wider passes of shunts 5-7) were reviewed after they were built, by two reviewers with no part in them, given the
+specification, the gain-control plan and its review, and the change, with runs of their own (R7: the canceller; R8:
+the filter, the peak states and the passes). The table holds what they showed and what became of it; the runs named
+outside the reviewers' own were made for the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 26 33
+
+   * - #
+     - failing case
+     - sev.
+     - fix in KOTIA
+     - covered by, and what it showed
+   * - R7-1
+     - light over the core's own capacity (M1's dark current, about 1.33 mA at ss_cold) before the canceller holds
+       its mean pulls the input to the photodiode's forward drop; the in-side tap MSI stops passing, the OTA reads
+       over-cancelled and the canceller latches off: from dark, 1.5 and 2 mA p-p square at step 7 left it at 27 nA
+       after 60 us (ss_cold, ff_hot, fixture with a photodiode junction on the input); 1.28 mA p-p acquires; whole TIA,
+       2 mA p-p from dark, ss_cold: the canceller under 1 uA for 40 us, the thin oxide 2.14 V
+     - high
+     - not fixed: light over step 7's full scale is the clamps' case (gain_clamps, pending); the datasheet says that
+       from dark the lowest step takes its 1.28 mA p-p and that make gain-overload's 2 mA holds with the light's mean
+       there from power-up; the cell's text no longer claims one DC state whatever the light. Suggested: a sense that
+       works with the input below ground, and an override that turns the canceller on while the input is starved
+     - the reviewer's probe decks (fixture and whole TIA at ss_cold; the fixture at ff_hot)
+   * - R7-2
+     - the fast start needs g6's edge: light that arrives with the word already at step 6 or 7, or after a supply ramp
+       slower than about 10 us, gets none, and the slow loop slews vgc at about 2.2 mV/us: about 0.35-0.5 ms to take
+       the mean, the core carrying it meanwhile (a 30 us supply ramp at 640 uA: 47 of 640 uA at 250 us)
+     - medium
+     - not fixed; the datasheet says so. Suggested: a fast start on a level (power-on, or enabled with a large error)
+       and vgc parked near MCS's turn-on while enabled in the dark
+     - the reviewer's probe deck at ss_cold
+   * - R7-3
+     - the fast start's own loop (6 uA tail) crossed at 0.80-0.94 MHz with 31-36 degrees at ss_cold, past the sense's
+       pole; a 32 uA step overshot 36 %; no row
+     - medium
+     - RDA, RDB (25 kOhm) in the pair's sources, MTK at L 8 (the fast start about 15 us, since the degenerated pair's
+       current for a given error is about Vid / Rs), gain_prbs at steps 6-7 and gain_cid settling 20 us; a new row,
+       gain_cancel_fast_pm, and the overshoot of a 5 % step with the tail held on
+     - gain_cancel at five corners (runs build/runs/gc_d25k8_*, gc_fin): 69.1-77.5 degrees, overshoot 2.4 % or
+       less, a lit power-up as before (83.7 uA left in the feedback at ss_cold), enabling in 7.9-22.6 us; gain_cid
+       and gain_prbs at step 7 at ss_cold (gcid_d25_ssc, gp7_d25_ssc); and the CI sign-off run
+   * - R7-4
+     - the bench's transient crossover came from the 1.5 x step, a large signal on a weak-inversion pair (77 mV
+       against 2 n UT of about 52 mV at -40 C): 10.5 against the .ac's 13.8 kHz at ss_cold; the agreement at the hot
+       corners was two errors cancelling
+     - low
+     - a step of 5 % of the mean each way at the .ac's own light, 120 us apart (fc_tran_small_khz)
+     - gain_cancel at five corners: each decay within 2 % of the .ac's crossover (the down step 60 us after the up
+       one read 18 % slow at ss_hot, the up step's tail still running)
+   * - R7-5
+     - the DC sweep of the light up and back down cannot see two states: each point re-solves, both sweeps alike
+     - low
+     - dropped from the bench
+     - the reviewer's sweep with a photodiode junction (off and on at 1.4-2 mA in both sweeps)
+   * - R7-6
+     - gain_cid's cancel_follow_pct (the mean over the ones less over the zeros) reads an integrator's ramp up and
+       back down as no move
+     - low
+     - the canceller's move across the 72 ones and across the 72 zeros, each from its start to its end
+     - gain_cid at ss_cold (run build/runs/gcid_d25_ssc): -0.35 % of the p-p across the ones, +1.92 % across the
+       zeros; 0 errors, creep 3.66 %
+   * - R7-7
+     - with light, Zt below 1 MHz sits over the dark Zt (+4.7 to +6.6 % at 0.1-0.3 MHz at ss_cold, +0.4 to +0.9 % at
+       ff_hot): past its crossover the slow loop's phase keeps falling and its sensitivity exceeds 1; no row reads
+       under 1 MHz
+     - low
+     - not fixed; the bench prints it at 0.1, 0.3 and 0.6 MHz; the CID rows hold the long runs
+     - gain_cancel's lit-against-dark figures in the CI sign-off run
+   * - R7-8
+     - the cell's text gave RSO's cost on the top step as 1.7-3.8 % of bandwidth, which was the whole gain
+       control's; the off-leakage row reads only Vds = 0 (1.0-1.5 pA at 0.1-0.3 V of out - in at ff_hot)
+     - low
+     - the text corrected (about 1.1 % for the whole canceller at ff_hot, 0.8 % of it RSO)
+     - the reviewer's removal runs at ff_hot
+   * - R8-1
+     - pump_supply fed only vdd through the bond wire, vss ideal: with 1 nH and 0.5 Ohm on vss too and the
+       photodiode returned to the board's ground, the ground pin's bounce (0.09 mV p-p) drives the photodiode's
+       0.5 pF into the input: 346 / 318 uV (ff_cold) and 214 / 209 uV (ff_hot) dark / lit, against the 100 uV row;
+       with the photodiode on the chip's vss pin 70 / 63 uV at ff_cold; without the RC filter 2.36 / 2.60 mV
+     - high
+     - the bench with a bond wire on each pin, the board's ground under the supply, bias source, word drivers and
+       loads, and the photodiode returned to the IP's vss pin, which the datasheet asks of the application
+     - pump_supply at five corners (run build/runs/psup_gnd): 16-68 uV, ff_cold the worst (66.7 / 67.6 uV); and the
+       CI sign-off run's rows
+   * - R8-2
+     - gain_prbs started the light's mean with the pattern at steps 0-5: Mfb's gate sat 29 mV over its DC share in
+       the scored period (step 0, ss_cold) and steps 4 and 5 at 1.5 x read DCD 3.26 and 3.16 % UI against 4.92 and
+       4.78 % with the mean from power-up (the reviewer's copies); ff_hot within 0.02 points
+     - high
+     - the mean from power-up at every step (benches/gain_prbs.sp); prbs and cid, the top step's benches, still
+       start dark (at 1 x full scale the reviewer's copy moved step 0's DCD 0.30 to 0.46 %); not rerun
+     - gain_prbs at ss_cold, steps 0-5 at 1.5 x (run build/runs/gpm_ssc): DCD 2.51-4.92 % UI, 0 errors; the row
+       gain_prbs_dcd met with 0.085 points to spare at step 4
+   * - R8-3
+     - the fixture has no state for a pattern's zeros, where the running circuit holds Mfb's gate about 90 mV under
+       the dark state: the top step there reads 115.7 MHz and 28.1 kOhm at ss_cold (least of the fixture's states
+       131.8 MHz) and 117.5 MHz at ss_hot (119.1); steps 6-7's zeros 457 MHz or more, peaking 0.18 dB or less
+     - medium
+     - not taken: the rows hold at the two corners run, and a fourth state costs about 45 % of the bench's time
+     - the reviewer's copy of gain_steps with the trough state at ss_cold and ss_hot
+   * - R8-4
+     - the off 5 V PMOS passes leak from vgl at ff, 105 C, 1.62 V, where vgl - vdd reaches about 0.6 V (the cell's
+       text said 0.5 V at most): 73 nA at W 0.42, 137 nA at W 2.52; the line sits 8-27 mV low at steps 0-6 and the
+       ratios there move 0.03-0.18 dB; the low-supply row's worst is unchanged (0.895 dB, step 7)
+     - medium
+     - the cell's text and the design notes corrected; L 1 at twice the width (11 nA) not tried, for its four
+       times the gate charge on the line's dip
+     - gain_ratio_low_supply in the CI sign-off run
+   * - R8-5
+     - walk_zt's margin at ss_cold (2.87 % against 3 %) is mostly the shunts' line still settling from its dip
+       in step 7's window (vgl - fb 10 mV under the fixture's, rising 5 mV across it), about 1.3 % of Zt at the
+       shunts' 0.53 V overdrive; the datasheet's "within 1 % 2 us after a switch" estimate used 0.8 V
+     - low
+     - the datasheet's estimate corrected; the walk keeps its 3 us dwell, shorter than the 5 us between steps that
+       the datasheet asks
+     - the reviewer's reading of the walk's waveforms at ss_cold
+   * - R8-6
+     - CPF's two 35 x 35 um units cannot be drawn: the kit's MIM generator stops at 30 um
+     - low
+     - three units of 28.6 um
+     - pump_supply (run build/runs/psup_gnd) and the CI sign-off run
+   * - R8-7
+     - the datasheet's operating point (gate_buf's headroom 0.52 V, vpump 2.80 V at ss_hot) was from before the
+       filter
+     - low
+     - the operating-point and supply tables rerun (run build/runs/oppoint3: 0.47 V, 2.75 V)
+     - the datasheet
+   * - R8-8
+     - vgl's n-well estimate kept seven 3 x 3 um wells after MP5-MP7 widened
+     - low
+     - 75 um2, 92 um (from 63 and 84); about 2 fF against Cbootl's 1.2 pF
+     - the CI sign-off run
+   * - R8-9
+     - rhold_gc is a fair hold for a block fixture, but also grounds vgc in the peak's .ac, tone and Tian runs; the
+       bisection does not print its bracket's signs
+     - low
+     - the row text says the loop is held at steps 6-7's peak; the deck prints both ends' errors
+     - gain_steps in the CI sign-off run
+
+What they found sound: the canceller's slow loop in small signal (86-88 degrees, small steps agreeing with the
+.ac), no wrong state within the core's own capacity, CID at step 7 with the mean held (0 errors at 1 and 2 mA p-p,
+the follow bounded by the slow tail's slew), the off state (vgc 1.924 V of 1.98 V at ff_hot, 7.8-8.4 fF, pA of
+leakage); the peak-light emulation against the running TIA's ones in steady state (step 0 at ss_cold: Vds 0.228-0.231
+against the fixture's 0.231 V; step 7 with the canceller running: 0.169-0.172 against 0.166 V), the bisection's
+bracket (the error monotonic in vgs, residual 0.01 mV or under), the shunts' line moved with vgs within about 1.3 mV,
+the pump_supply bench's time step (0.2 ns within a few uV of 2 ns), the filter's cost (gate_buf's headroom 0.471 V,
+vpump 2.752 V at ss_hot). Not run by either: mismatch samples of the canceller, enabling with data on, the latch at
+tt, ss_hot and ff_cold, the walk and the trough state at tt and ff_cold.
