@@ -10,6 +10,10 @@ xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 * 0 before 0.3 us, then one PRBS7 period to settle, 63 PRBS7 bits, the 72 ones and 72 zeros (463 ns each, the
 * SDH/SONET receiver test's length), and the rest of the period; bits 127 on are scored
 xphoto iin 0 cid_source
+* the light's mean (5 uA) from power-up until the pattern starts, as under steady light: Mfb's gate takes its DC
+* share of the mean in about 1.4 us, longer than the settling period; from a dark start the creep read 7.99 % at
+* ss_cold and 4.97 % at tt, with the mean 5.99 and 4.08 % (runs build/runs/cidm_*)
+imean iin 0 pwl(0 5u 0.3u 5u 0.3002u 0)
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vgu) v(xdut.xtop.vgs) v(xdut.xtop.xbuf.fdr) v(xdut.xtop.rbot) v(xdut.xtop.stop) v(xdut.xtop.din) v(xdut.outd)

@@ -1442,3 +1442,9 @@ Runs named are `signoff sim` runs of gain_cancel in build/runs/ of the project (
   weak-inversion pair, read 10.5 against 13.8 kHz at ss_cold; with the down step 60 us after the up one, ss_hot's down
   decay read 18 % slow, its tail still running). The DC sweep of the light up and back down was dropped: each point
   re-solves, so the two branches could not show two states (review R7).
+- The same for cid, the top step's CID bench (dark until the pattern, one PRBS7 period to settle): with the light's
+  mean from power-up the creep over 72 identical bits read 5.99 % at ss_cold and 4.08 % at tt, against 7.99 and
+  4.97 % from the dark start (runs cidm_ss_cold, cidm_tt; 0 errors, oxide as before). Part of what the creep's
+  earlier attempts on Cboot's time constant fought was the bench's own settling. cid now holds the mean from
+  power-up; prbs keeps its dark start, since its offset row reads the dark output before the pattern (at 1 x full
+  scale the mean from power-up moved the top step's DCD 0.30 to 0.46 % in the reviewer's gain_prbs copy).
