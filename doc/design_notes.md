@@ -1448,3 +1448,126 @@ Runs named are `signoff sim` runs of gain_cancel in build/runs/ of the project (
   earlier attempts on Cboot's time constant fought was the bench's own settling. cid now holds the mean from
   power-up; prbs keeps its dark start, since its offset row reads the dark output before the pattern (at 1 x full
   scale the mean from power-up moved the top step's DCD 0.30 to 0.46 % in the reviewer's gain_prbs copy).
+## The overload clamps, fifth attempt: the detector against its own held dark current (not in the TIA)
+Runs named are `signoff sim` runs on a copy of the project at 02cb0d2 with the clamp wired in (that copy's build/runs),
+device runs in its build/dev. The mismatch,
+gain walk, start-up and g_gp_ff_hot runs came before the clamp's wire loads and vsw well were added, the cost runs on
+an earlier cut (thin MPA2, no MNK, MVR, MVD, MX5); the table, ac, noise and g_gp_ss_cold after.
+- Built on the copy (ovl_clamp, in gain_ctrl: 23 thin-oxide MOSFETs, five 5 V ones on the word, 4 poly resistors, 3 MIM
+  capacitors; prbs at tt draws 2.255 against 2.205 mA): MDI, MDC as attempt 4 (a 3 um
+  copy of M1 and its cascode on the input), but det's pull-up is MLA, six of eight interdigitated 0.5 um fingers
+  whose gate vg a slow servo holds at det's dark level (MFZ, RS1 + RS2 0.5 MOhm, CS + CSL 1.9 pF MIM, RC about
+  1 us), and MLB, the other two fingers as a diode. In the dark MLA and MLB share MDI's own current 3 : 1; once MDI
+  falls under MLA's share, MLB turns off and det rises. The trip, at about 0.8 of MDI's dark current, rests on one
+  device's finger split (their mismatch enters at a(1-a) = 0.19), not on MDI matching another device. A pair, MND
+  against MNR (det against vg, W 1 : 2, mirror 1 : 2, a 40 uA tail at M1's density from din), trips x2 about
+  50 mV over vg; MP1 (lvt, with a weak sink from din), the inverter MP3/MN3 and the driver MPI/MNI, all on vsw
+  (0.945 vdd), close MSW (lvt W 4 from fb to the input, as attempt 4). MND2 (mirror 1 : 1) freezes the servo
+  (fz, MFZ off) once det is about 25 mV over vg, so that strong light and long runs of ones do not walk the hold.
+  The hold starts at 0.85 vdd (CS : CSL), above det's dark level (0.61-0.82 vdd) at every corner, so the power-up
+  comes from the side that does not trip. g1n arms the tail (MNA2); below the top step MVR holds vg and MVD det at
+  vdd, MX5 holds x5 near 1 V and MNK keeps 2 uA in the pair, so the lower steps' light swings nothing and the top
+  step re-arms from the side that does not trip. Every gate on the word is a 5 V device.
+- Overload (PRBS7 at -8 dBm, then 10 uA p-p; runs g_ovl_<corner>, h2_ovl_ss_hot; gear at 100 ps), against the unclamped 2.95-3.70 V:
+
+| corner | Mfb's gate-source | worst thin oxide, device | input's lowest | switch's gate at 0.5 V after the input first moves | the hold's walk over the strong light | wrong bits at 10 uA p-p after it |
+|---|---|---|---|---|---|---|
+| tt | 1.626 V | 1.800 V, xgain.xcancel.xmnc (0 to vdd) | 0.501 V | 0.54 ns (input 132 mV down) | +7.9 mV | 0 |
+| ss_cold | 1.769 V | 1.769 V, xcore.xmfb (iin to vgb) | 0.552 V | 0.62 ns (input 144 mV down) | +2.0 mV | 0 |
+| ss_hot | 1.973 V | 1.973 V, xcore.xmfb (iin to vgb) | 0.440 V | 0.85 ns (input 193 mV down) | +12.3 mV | 0 |
+| ff_cold | 1.334 V | 1.980 V, xgain.xcancel.xmnc (0 to vdd) | 0.541 V | 0.34 ns (input 92 mV down) | +5.3 mV | 0 |
+| ff_hot | 1.963 V | 1.980 V, xgain.xcancel.xmnc (0 to vdd) | 0.433 V | 0.50 ns (input 127 mV down) | +9.9 mV | 0 |
+
+  (ss_hot from run h2_ovl_ss_hot; at ff and tt the worst is the supply itself across the canceller's logic.)
+
+- Mismatch, 12 fixed-seed samples a corner (`signoff sim ... overload --corner C --samples 12`, runs mm_ovl_ss_hot,
+  mm_ovl_ff_cold; their circuit lacks MX5, off at the top step, and the clamp's wire loads): at ss_hot 9 of 12 held every thin oxide under 1.98 V (Mfb 1.926-1.977 V) and three did not
+  (1.984, 1.995 and 2.054 V, samples 12, 3 and 6), though they close the switch about as the nominal does (0.84-0.87
+  ns after the input first moves); what raises sample 6's Mfb by 80 mV was not traced. At ff_cold every sample holds
+  Mfb to 1.27-1.47 V, but four of twelve close the switch through the recovery's 10 uA p-p (samples 4, 5, 9, 10;
+  3, 64, 22 and 0 wrong bits; sample 5 also 1.981 V, fz 1 mV over vdd while frozen). In the dark the switch's gate
+  stays under 5 uV in all 24 samples and the hold is within 0.06 mV of det: the trip no longer rests on MDI
+  matching MDR (attempt 4: six of twelve on in the dark, on through the recovery or late). What is left at ff_cold
+  is the pair's own threshold: the recovery lifts det 26-47 mV over its hold (the spread from MLA's and MLB's split)
+  against the pair's 50 mV, and MND (W 1 L 0.15) against MNR moves that threshold by about 10 mV (sample 7 at
+  +42 mV stays off, sample 5 at +40 mV trips).
+- The top step (ac and noise benches, runs g_ac_*, g_noise_* against base_* of 02cb0d2, dark / 5 uA):
+  at ss_hot Zt +0.010 / +0.021 %, bandwidth +0.13 / +0.26 %, noise -0.20 / +0.06 nA; at ff_hot Zt +0.005 / +0.017 %,
+  bandwidth -0.003 / -0.13 %, noise +0.05 / +0.05 nA (the ss_hot dark noise down 0.20 nA is the frozen-pump
+  linearisation's, not traced).
+  Leak at ff_hot (device run build/dev/leak_ff_hot.sp, fb 0-0.3 V over the input): about 15 pA from the input and
+  fb to vss (junctions), 1 fA across the feedback.
+- gain_prbs at 1.5 x full scale (runs h_gp_*, g_gp_ff_hot, g_gp_ss_cold (this cut, with the wire loads); base_gp0_* of 02cb0d2 and the datasheet's
+  table for steps 3 and 5): steps 3 and 5 within 0.01 points of DCD and 1 mV of swing of the runs without the clamp,
+  0 errors, at ss_cold and ff_hot. Step 0 at ff_hot likewise (DCD 0.29 against 0.28 %, swing 278.8 against 278.3 mV);
+  at ss_cold the clamp clips step 0 at 1.5 x: DCD 4.19 % against 1.87 %, swing 261 against 297 mV, 0 errors (g_gp_ss_cold
+  against base_gp0_ss_cold): 15 uA p-p at ss_cold draws MDI under its 0.8 share. Below the top step the thin oxide at
+  ff_hot reads 1.982-1.984 V at steps 3 and 5 (x2, MND's drain, kicked over vdd; g_gp_ff_hot), over the rating
+  that the runs without the clamp meet. Start-up at ff_cold: ratio 0.213 %, thin oxide 1.98 V (the supply;
+  g_startup_ff_cold; 0.204 % and 1.789 V were attempt 4's on the older circuit). Gain walk at tt (g_walk_tt): walk_zt 1.314 %, walk_return 0.010 %, offset 1.861 mV,
+  oxide 1.815 V (the datasheet's tt: 1.317 %, offset 1.861 mV). prbs at tt: 0 errors, DCD 0.003 against 0.01 %,
+  swing 205.2 against 204.9 mV. prbs at tt with and without the clamp (the prbs deck with rusage, build/dev/cost_with,
+  cost_base, one after the other): 59.2 against 56.8 CPU-seconds, 71,512 against 70,789 Newton iterations, 28,675
+  accepted points each; the overload deck itself about 78 against 57 s at ss_hot (with gear).
+- The copy's oxide list takes the clamp whole (scripts/oxide_list.tcl), as the canceller: its logic nodes are kicked
+  past the rails, and attempt 4's figures listed only MSW and MDI. At ff the supply itself is the 1.98 V rating,
+  so a node kicked a millivolt past a rail next to a device on the other rail reads over it.
+- Met on the way (runs s1*, cut* in build/runs; each a step of this attempt):
+  - A split load with a current comparator after it (MLB's copy against a sink from din) was slow: Mfb 2.55 V at
+    ss_hot (s1a). The servo had not settled either: the clamp fired through the power-up while the input was low,
+    froze the hold where it started and left det 50-95 mV under vg at 8 us.
+  - The servo's resistor on det: the kit's res_high_po puts its capacitance at its ends, 20 fF of det's 25 fF at
+    1 GHz (device run build/dev/cdet.sp; 4 fF without it). A 100 kOhm first segment, then the switch at det's end,
+    brought det to 6 fF: Mfb 2.38 to 2.12 V at ss_hot (s1c, s1d).
+  - The pair's output stops at its tail, which follows det up: x2 fell only to 1.07-1.19 V at ff_hot and a CMOS
+    inverter after it never switched (3.58 V, s1b). Fix: MP1, a PMOS-threshold stage with a weak sink.
+  - A weak sink as MNI fought MPI: ctl reached 1.0 V at ff_hot and 1.42 V at ss_hot (s1e: 3.14 and 2.29 V).
+    Fix: MNI switched through the inverter (s1i: 1.86 V at ss_hot, 1.75 V at ff_hot, trapezoidal).
+  - The hold walked under the strong light: vg rose 29-55 mV over the 255 strong bits and the last edges read
+    2.11-2.30 V (s1c, s1f, s1g). Causes: with the switch at vg's end the resistor's far capacitance charged from
+    det while frozen and emptied into vg at each release, and det hovered under the trip, unfrozen, while the
+    clamp chattered. Fix: the switch at det's end (s1h: 8 mV at ss_hot), the freeze at 25 mV over the hold (MND2)
+    and a PMOS-threshold MP5 (at ff x5 does not fall far enough for an inverter; s1i: 0.6 mV at ff_hot). 1-10 mV
+    remain (table).
+  - Start-up at the cold corners: with a 0.9 vdd start and 1 MOhm the hold was 23-35 mV short of det at 8 us
+    (s1j ff_cold and ss_cold; device transient build/dev/su): MLA is off until vg comes within about |Vt| of det,
+    and at cold the pair's unequal drain voltages (x5 0.3-0.6 V under vdd in the dark) half froze the servo
+    through an lvt MP5. Fix: MP5 svt, a 0.85 vdd start and 0.5 MOhm: within 1 mV at every corner.
+  - Thin oxide at ff read 2.04-2.08 V on x3b's devices (MP3, MPI): trapezoidal ringing at the bench's 100 ps step
+    (x3b 65-100 mV under vss, s1k ff_cold); a 20 ps step and gear at 100 ps read 7 and 12 mV (build/dev/ring). The
+    copy's overload bench runs gear. The kicks left (x3b 8-12 mV, ctl 13-25 mV under vss) next to devices on vdd
+    still read 1.988-2.003 V (s1n): the chain from MP1 to MPI moved to vsw, which cost about 70 mV of Mfb at
+    ss_hot (1.880 V in s1n, 1.949 V in s1o). Then the word pin read 0.3 mV over vdd through MNA2's gate and fz
+    1.9 mV under vss through MP5 (make overload on cut A): MNA2 a 5 V device, MN5 into the tail's switch node.
+    At the power-up the word pins stand at their level before the supply, and a thin MPA2 read 1.9804 V
+    (h_startup_ff_cold): MPA2 a 5 V device too.
+  - Below the top step the tail was off and x5 floated: det's swings with the lower steps' light kicked it to
+    2.011-2.017 V at ff_hot at steps 3 and 5 (h_gp_ff_hot); with MNK, MVD and then MX5 x5 is held, but x2, held high by MPA2, still reads
+    1.982-1.984 V (g_gp_ff_hot): not fixed.
+  - The gain walk's returned top step latched on (walk_return 98.3 %, h_walk_tt): below the top step the hold had
+    followed another input level (the raised load lifts the input from step 4) and on re-arming det stood over
+    it, tripped, and the trip froze the hold. Fix: MVR holds vg at vdd below the top step (e_walk_tt: 0.0003 %).
+  - Faster pair: a larger mirror (W 2.5 / 5, s1m; lvt L 0.35, s1k) or a 60 uA tail (cutb) slowed the trip
+    (1.945-2.007 V at ss_hot): the mirror's node is on the signal path. Static loads in place of the mirror left
+    x2 0.3-0.4 V under vdd in the dark and a DC solution with the switch on at ff_cold (s1l). MVD's drain on det
+    cost 10 mV at ss_hot (1.963 to 1.973 V, e_ovl_ss_hot, f_ovl_ss_hot).
+  - The bench's 100 ps step reads Mfb's peak low: 1.429 V against 1.469 V with a 20 ps step at ff_cold (s1k's
+    deck, build/dev/ring). The table is at 100 ps (gear), as attempt 4's were (trapezoidal).
+  - A first mismatch run took signoff sim's default of every core (16 ngspice at once for about 1.5 min); it was
+    stopped and rerun with -j 1.
+- Not fixed: the three ss_hot samples over 1.98 V and the four ff_cold samples on through the recovery; the top step
+  clipped at 1.5 x full scale at ss_cold; steps 3 and 5 at ff_hot 2-4 mV over the rating. Next: raise the pair's
+  threshold (mirror 1 : 3, about 75 mV: after MLB is off det rises at about 0.5 V/ns, so it costs tens of ps) and
+  size MND and MNR for a smaller offset, which also takes the step-0 clipping at ss_cold further off; the speed at
+  ss_hot needs about 50 mV of Mfb back (MP1 on vdd was 70 mV faster but put 1.99-2.00 V across the inverter's devices,
+  so it needs that inverter's input kept under vsw another way); x2 held away from vdd below the top step as x5 is.
+- Lower steps: not as it stands. At step s the full scale draws M1's current down by 2.5 % x 2^s of its 400 uA, so
+  from about step 2 ordinary light already takes MDI under its 0.8 share (the top step at 1.5 x already does at
+  ss_cold). A lower step would need the overload sensed as it is, not through the input's fall: Mfb's Vds (fb -
+  in) against about 1.5 x the step's full-scale drop (each step's full scale puts about 0.2 V across the feedback),
+  with attempt 4's estimate of 110-160 ps between 1.5 x full scale and the rating at ff_hot; MSW sized for the step's
+  current (2 x full scale at step 5 is 640 uA); and a row per step at 2 x its full scale (overload --at step=s
+  --at light=... --at back=...). Not built.
+- Not taken into the TIA: the mismatch failures above, and the clipping and oxide regressions it brings to rows that
+  are met without it; the cell and its wiring are not in the project, this note holds its design. The five attempts
+  and the review of the lowest step's latch (design review R7-1) are the record for gain_clamps in signoff/pending.
