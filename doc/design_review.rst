@@ -590,9 +590,10 @@ what the first build holds. "Open" items stand in signoff/pending.
    * - G7
      - light too strong for the step puts thin oxide over 1.98 V
      - high
-     - not yet: a passive clamp cannot fit the window; four attempts on copies (design notes), the fourth protecting
-       at -8 dBm at every corner but failing six of twelve mismatch samples
-     - open (gain_clamps, gain_prbs_steps); walk_oxide through every switch, dark
+     - not yet: a passive clamp cannot fit the window; five attempts on copies (design notes), the fourth and fifth
+       protecting at -8 dBm at every corner but failing six of twelve and seven of twenty-four mismatch samples
+     - open (gain_clamps); rows gain_overload_oxide and gain_overload_recovery (-8 dBm at the top step, every corner,
+       unclamped: failing, pending); walk_oxide through every switch, dark
    * - G8
      - gate switches in the pumped domain cost gate_buf's headroom
      - medium
