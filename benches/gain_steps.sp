@@ -10,7 +10,7 @@ itone_near in 0 dc 0 sin(0 0 100meg)
 .csparam mismatch_run = {MC_MM_SWITCH}
 .control
 save v(vdd) v(outp) v(outn) v(in) v(out) v(fb) v(vgs) v(xgain.vgl) v(vgb) v(din) v(stop) v(rbot) v(rcopy) v(vref) v(xcore.n1)
-save v(xgain.xcancel.vgc)
+save v(xgain.xcancel.vgc) i(vhold_gc)
 save i(vz) i(vm1)
 * The word's design ratio: step s is 2^-s of the top step's Zt, -6.0206 s dB, typed here, not read from a corner.
 set design_db_step = -6.020600
@@ -72,6 +72,38 @@ foreach step 0 1 2 3 4 5 6 7
     if $light > 0
       let state_next = $state + 1
       set state = "$&state_next"
+    end
+    if $step >= 6
+      if $state = 1
+        * The canceller's DC state at the mean, found with its gate held through rhold_gc: vgc where the hold carries
+        * no current, its OTA balanced (the hold sources current while vgc sits low, the canceller over-cancelling).
+        * A free solve of this point needs gmin and source stepping, and where those fail ngspice's transient
+        * fallback stops with the integrator anywhere (at tt the canceller at 6 against 265 uA; design notes).
+        * Bisection over 0.2-1.8 V, twelve halvings (0.4 mV); the state's analyses keep the hold, which carries no
+        * DC current, so the canceller's loop (under 20 kHz) is out of its .ac, as at the peak.
+        alter iph dc = $light
+        alter rhold_gc = 1
+        set g_lo = 0.2
+        set g_hi = 1.8
+        foreach pass 1 2 3 4 5 6 7 8 9 10 11 12
+          let g_mid = ($g_lo + $g_hi)/2
+          alter vhold_gc dc = $&g_mid
+          op
+          let g_mid = ($g_lo + $g_hi)/2
+          if i(vhold_gc) < 0
+            set g_hi = "$&g_mid"
+          else
+            set g_lo = "$&g_mid"
+          end
+        end
+        let g_end = ($g_lo + $g_hi)/2
+        * kept as a string: the op opens a plot of its own
+        set g_end_s = "$&g_end"
+        alter vhold_gc dc = $g_end_s
+        op
+        let hold_na = i(vhold_gc)*1e9
+        echo "mean_gate_s{$step}: vgc $g_end_s V, the hold's current $&hold_na nA"
+      end
     end
     if $state = 2
       * The pattern's peak: Mfb's gate at the mean's level plus the bootstrap's share of fb's rise from the mean
@@ -141,6 +173,8 @@ foreach step 0 1 2 3 4 5 6 7
       op
       let n1_v = v(xcore.n1)
       set n1 = "$&n1_v"
+      let vgc_v = v(xgain.xcancel.vgc)
+      set vgc_state = "$&vgc_v"
       let fb_op = v(fb)
       let vgb_op = v(vgb)
       if $state = 1
@@ -197,11 +231,22 @@ foreach step 0 1 2 3 4 5 6 7
       op
       let n1_v = v(xcore.n1)
       set n1 = "$&n1_v"
+      let vgc_v = v(xgain.xcancel.vgc)
+      set vgc_state = "$&vgc_v"
       * and at the dark state itself
       let m1_ua = i(vm1)*1e6
       let cancel_ua = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]*1e6
       set m1_s = "$&m1_ua"
       set cancel_s = "$&cancel_ua"
+    end
+    * At steps 6-7 Tian's runs and the tone hold the canceller's gate at this state's level (its loop crosses under
+    * 20 kHz): each analysis solves its own operating point, and at step 6's mean at tt the tone's landed, by the
+    * transient fallback, with vgc 1.02 V against the state's 0.82 V (Zt 12 % off the .ac; design notes).
+    if $step >= 6
+      if $state = 0
+        alter vhold_gc dc = $vgc_state
+        alter rhold_gc = 1
+      end
     end
     if $full = 1
       * Tian's probe in the out-fb wire: Tv from the voltage run, Ti from the current run
@@ -247,6 +292,11 @@ foreach step 0 1 2 3 4 5 6 7
       set wave = tones_s{$step}_{$light_tag}na.dat
       wrdata $wave vdiff
       echo "bw_confirm_pct zt_near_tone_kohm $wave 15e-9 75e-9 $tone_amp_s $zt_near_s $f_near_s" >> tone_checks.txt
+    end
+    if $step >= 6
+      if $state < 2
+        alter rhold_gc = 1e12
+      end
     end
     let light_ua = $light*1e6
     echo "step $step light $&light_ua uA: zt $zt_s kOhm, bw $bw_s MHz, peaking $peaking_s dB, tian $tian_s deg, cascode node n1 $n1 V, M1 $m1_s uA, canceller $cancel_s uA"

@@ -1571,3 +1571,20 @@ an earlier cut (thin MPA2, no MNK, MVR, MVD, MX5); the table, ac, noise and g_gp
 - Not taken into the TIA: the mismatch failures above, and the clipping and oxide regressions it brings to rows that
   are met without it; the cell and its wiring are not in the project, this note holds its design. The five attempts
   and the review of the lowest step's latch (design review R7-1) are the record for gain_clamps in signoff/pending.
+
+## The block fixture's tone at step 6 landed in another operating point (CI sign-off run of 219243d)
+- Symptom: gain_bw_confirm read 14.2 % at tt (limit 3): step 6 at its mean light, the tone's Zt 0.195 against the
+  .ac's 0.223 kOhm at 656 MHz; every other state within 0.6 %.
+- Cause: each analysis solves its own operating point, and the tone's transient took ngspice's transient fallback to
+  a state with vgc at 1.02 V and out - in at 125 mV (the canceller mostly off), where the .ac's own point had vgc at
+  0.82 V and the canceller at 265 uA (a plain-ngspice copy of the run's deck printing vgc at the tone's start). The
+  canceller's integrator has no DC path of its own, so a fallback that stops early leaves it anywhere; the fast
+  start's degeneration had moved the solver's path.
+- First fix: at steps 6-7 Tian's runs and the tone held vgc at the state's own level through rhold_gc. The tone then
+  agreed, but the mean state's own solve at tt, now from another starting point, failed gmin and source stepping
+  and the fallback left the canceller at 6 against 265 uA (Zt 0.169 kOhm, peaking 2.24 dB; run gs_hold_tt): the
+  free solve of that state had only been lucky.
+- Fix: at steps 6-7 the mean's DC state is found with vgc held, by bisection on the hold's level to the point where
+  the hold carries no current (the OTA balanced; twelve halvings, 0.4 mV), and the state's analyses keep the hold
+  (no DC current in it, and the canceller's loop, under 20 kHz, out of the .ac, as at the peak); the dark states
+  hold vgc at their own level for Tian's runs and the tone.
