@@ -165,12 +165,13 @@ proc gaintables::by_step_corner {a b} {
     return 0
 }
 
-# The canceller: crossover from the .ac at step 7 and from the transient's decay, the least phase margin, the
-# settling, what the built-in offset leaves in the feedback at steps 6 and 7's mean light, the off load on the input.
+# The canceller: the slow loop's crossover at step 7 from the .ac and from a 5 % step's decay up and down, its least
+# margin, the fast start's loop (crossover and least margin), the settling, what the built-in offset leaves in the
+# feedback at steps 6 and 7's mean light, the off load on the input.
 proc gaintables::canceller {spec} {
     variable corners
     variable number
-    set out "| corner | crossover, .ac / transient, kHz | phase margin, deg | enabling, within 2 % | a light step, within 2 % | left in the feedback at the mean, uA | off: on the input, fF |\n|---|---|---|---|---|---|---|\n"
+    set out "| corner | slow loop: crossover, .ac / 5 % step up, down, kHz | its margin, deg | fast start: crossover, kHz / margin, deg | enabling, within 2 % | a 1.5 x light step, within 2 % | left in the feedback at the mean, uA | off: on the input, fF |\n|---|---|---|---|---|---|---|---|\n"
     foreach corner $corners {
         set log [file join $spec gain_cancel $corner run.log]
         set figs [figures $log]
@@ -183,9 +184,16 @@ proc gaintables::canceller {spec} {
         foreach step {6 7} {
             if {![dict exists $left $step]} { error "gain_tables: $log has no line at step $step's mean light" }
         }
-        if {![dict exists $figs fc_ac_khz] || ![dict exists $figs loop_pm_deg]} { error "gain_tables: $log prints no loop figures" }
-        append out [format "| %s | %.1f / %.1f | %.1f | %.1f us | %.0f us | %.0f / %.0f | %.1f |\n" $corner \
-            [lindex [dict get $figs fc_ac_khz] end] [first $figs fc_tran_khz $log] [lindex [minmax [dict get $figs loop_pm_deg]] 0] \
+        foreach name {fc_ac_khz loop_pm_deg fast_fc_khz fast_pm_deg} {
+            if {![dict exists $figs $name]} { error "gain_tables: $log prints no $name" }
+        }
+        if {![dict exists $figs fc_tran_small_khz] || [llength [dict get $figs fc_tran_small_khz]] != 2} {
+            error "gain_tables: $log prints no pair of fc_tran_small_khz (the step up and down)"
+        }
+        lassign [dict get $figs fc_tran_small_khz] small_up small_down
+        append out [format "| %s | %.1f / %.1f, %.1f | %.1f | %.0f-%.0f / %.1f | %.1f us | %.0f us | %.0f / %.0f | %.1f |\n" $corner \
+            [lindex [dict get $figs fc_ac_khz] end] $small_up $small_down [lindex [minmax [dict get $figs loop_pm_deg]] 0] \
+            {*}[minmax [dict get $figs fast_fc_khz]] [lindex [minmax [dict get $figs fast_pm_deg]] 0] \
             [first $figs enable_settle_us $log] [first $figs step_settle_us $log] [dict get $left 6] [dict get $left 7] \
             [first $figs off_cap_ff $log]]
     }

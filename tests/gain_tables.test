@@ -63,9 +63,17 @@ test steps-1.3 {a step with no ratio line fails} -body {
     gaintables::steps $folder
 } -returnCodes error -match glob -result {gain_tables: *tt/run.log prints no ratio_dev_s1_db}
 
-test canceller-1.0 {the mean's line, not 1.5 x, whatever its order; step 7's crossover; the least margin} -body {
+test canceller-1.0 {the mean's line, not 1.5 x, whatever its order; step 7's crossover; the least margins, either order} -body {
     lrange [split [gaintables::canceller $cases] \n] 2 3
-} -result {{| tt | 10.2 / 9.6 | 87.4 | 19.9 us | 48 us | 54 / 95 | 8.1 |} {| ss_cold | 13.7 / 9.6 | 86.2 | 19.9 us | 48 us | 45 / 82 | 8.1 |}}
+} -result {{| tt | 10.2 / 10.1, 10.3 | 87.4 | 262-265 / 75.5 | 19.9 us | 48 us | 54 / 95 | 8.1 |} {| ss_cold | 13.7 / 13.2, 13.4 | 86.2 | 290-300 / 69.6 | 19.9 us | 48 us | 45 / 82 | 8.1 |}}
+
+test canceller-1.2 {a run without the small step's two decays fails} -body {
+    set folder [copy_case no_small_step {
+        set log [file join $folder gain_cancel ss_cold run.log]
+        write_file $log [regsub {fc_tran_small_khz = 13.4\n} [gaintables::read_text $log] ""]
+    }]
+    gaintables::canceller $folder
+} -returnCodes error -match glob -result {gain_tables: *ss_cold/run.log prints no pair of fc_tran_small_khz*}
 
 test canceller-1.1 {no line at a step's mean light fails} -body {
     set folder [copy_case no_mean {

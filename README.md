@@ -49,7 +49,7 @@ held at each step; the overload clamps are not in the TIA (`signoff/pending`).
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 2b6683b):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision a237966):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -63,35 +63,35 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | zt | 16.31 | 19.92 / 20.52 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
-| bw | 118.9 | 167.1 / 154.1 | 214 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
+| bw | 118.8 | 166.7 / 154 | 213.4 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
 | peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise | 12.65 | 14.97 / 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6225 | 1.152 | 2.298 | % | ss_cold | at most 4 | 1.702 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.01 | 0.01 | 0.416 | % UI | ss_cold | at most 5 | 4.584 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07427 | 0.07686 | 1.073 | % | ff_cold | at most 6 | 4.927 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.006261 | - | 4.429 | % | ff_cold sample 9 | at most 6 | 1.571 | tia_core extracted, other leaves schematic | met |
+| noise | 12.64 | 15.15 / 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6227 | 1.153 | 2.3 | % | ss_cold | at most 4 | 1.7 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.005 | 0.005 | 0.395 | % UI | ss_cold | at most 5 | 4.605 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07241 | 0.07456 | 1.072 | % | ff_cold | at most 6 | 4.928 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.04228 | - | 4.548 | % | ff_cold sample 9 | at most 6 | 1.452 | tia_core extracted, other leaves schematic | met |
 | idd | 2.205 | 2.205 | 2.205 | mA | tt | at most 5.2 | 2.995 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 70.34 | 71.34 | 74.54 | deg | ff_hot | at least 45 | 25.34 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 69.32 | 71.27 | 74.63 | deg | ss_hot | at least 45 | 24.32 | tia_core extracted, other leaves schematic | met |
 | stability_dummy | 73.96 | 75.95 | 78.49 | deg | ff_cold | at least 45 | 28.96 | tia_core extracted, other leaves schematic | met |
-| stability_track | 66.92 | 74.8 | 79.8 | deg | ss_cold | at least 55 | 11.92 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2117 | 1.127 | 2.426 | % | ss_cold | at most 6 | 3.574 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.9122 | 1.063 | 1.154 | % | ss_cold | at most 10 | 8.846 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.743 | 4.743 | 4.743 | % | tt | at most 6 | 1.257 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.609 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.063 | 2.831 | 3.265 | % | ff_cold | at most 13 | 9.735 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.5565 | 1.576 | 1.576 | % | tt | at most 13 | 11.42 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.403 | 2.641 | % | ss_cold | at most 13 | 10.36 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.101 | - | 3.175 | % | ss_cold sample 4 | at most 13 | 9.825 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.93 | 74.8 | 79.81 | deg | ss_cold | at least 55 | 11.93 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2126 | 1.126 | 2.425 | % | ss_cold | at most 6 | 3.575 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.9157 | 1.02 | 1.088 | % | ss_cold | at most 10 | 8.912 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.741 | 4.741 | 4.741 | % | tt | at most 6 | 1.259 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.61 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.033 | 2.789 | 3.222 | % | ff_cold | at most 13 | 9.778 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.519 | 1.626 | 1.626 | % | tt | at most 13 | 11.37 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4189 | 2.603 | % | ss_cold | at most 13 | 10.4 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.142 | - | 3.204 | % | ss_cold sample 4 | at most 13 | 9.796 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 0.2119 | - | 0.2119 | % | ff_hot vdd=1.62 | at most 13 | 12.79 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.397 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 118.9 | 154.1 | 196.8 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 0.2622 | - | 0.2622 | % | ff_hot vdd=1.62 | at most 13 | 12.74 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.396 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 118.8 | 154 | 196.6 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 13.28 | 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.008445 | 0.02348 / 0.03028 | 0.25 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.03496 | 0.0501 / 0.05597 | 0.5486 | % | ss_cold | at most 3 | 2.451 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.01106 | 0.1654 / 0.06153 | 0.2524 | % | ff_cold | at most 3 | 2.748 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.009404 | 0.01689 | 0.03872 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 13.28 | 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.005421 | 0.01414 / 0.03573 | 0.2496 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.03844 | 0.04972 / 0.0559 | 0.5518 | % | ss_cold | at most 3 | 2.448 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.008086 | 0.1704 / 0.06346 | 0.2568 | % | ff_cold | at most 3 | 2.743 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.001068 | 0.01984 | 0.03941 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
 | dc_range | 1.234 | 2.553 | 5.63 | % | ss_cold | at most 6 | 0.3696 | tia_core extracted, other leaves schematic | met |
 | dc_monotonic | 0.7561 | 0.8712 | 0.9286 |  | ss_cold | at least 0 | 0.7561 | tia_core extracted, other leaves schematic | met |
 | oxide_prbs | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
@@ -99,11 +99,11 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.494 | 4.972 | 7.994 | % | ss_cold | at most 5 | -2.994 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 2.342 | 2.443 | 3.759 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.109 | 1.109 | 4.035 | uV | ff_hot | at most 100 | 95.97 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_dark | 9.244 | 14.97 | 31.71 | uV | ff_cold | at most 100 | 68.29 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_lit | 9.582 | 16.14 | 33.85 | uV | ff_cold | at most 100 | 66.15 | tia_core extracted, other leaves schematic | met |
+| cid_creep | 2.108 | 4.081 | 5.994 | % | ss_cold | at most 5 | -0.994 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 2.115 | 2.115 | 3.762 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.234 | 1.234 | 4.724 | uV | ff_hot | at most 100 | 95.28 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_dark | 16.43 | 30.15 | 61.35 | uV | ff_cold | at most 100 | 38.65 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_lit | 15.94 | 28.42 | 68.2 | uV | ff_cold | at most 100 | 31.8 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9904 | 1.006 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02041 | schematic | met |
 | out_gain_mismatch | 0.994 | - | 1.009 |  | tt sample 6 | at least 0.97, at most 1.03 | 0.02132 | schematic | met |
 | out_large_signal | 0.9918 | 0.9985 | 1.006 |  | ss_cold | at least 0.97, at most 1.03 | 0.02179 | schematic | met |
@@ -112,67 +112,72 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | out_noise | 127.5 | 157.5 | 192.6 | uV | ss_hot | at most 200 | 7.406 | schematic | met |
 | out_start | 1 | 1 | 1 |  | ss_cold | at least 0.99, at most 1.01 | 0.009998 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
-| model_bw_lit | 120.2 | 154.4 | 195 | MHz | ss_hot | at least 100 | 20.24 | model | met |
-| gain_cancel_pm | 86.25 | 87.42 / 87.61 | 88.43 | deg | ss_cold | at least 55 | 31.25 | tia_core extracted, other leaves schematic | met |
-| gain_cancel_off_leak | 0 | 0 | 8.778e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| model_bw_lit | 120.1 | 154.3 | 194.8 | MHz | ss_hot | at least 100 | 20.11 | model | met |
+| gain_cancel_pm | 86.2 | 87.4 / 87.57 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_fast_pm | 69.05 | 73.91 / 72.8 | 77.47 | deg | ss_cold | at least 55 | 14.05 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_off_leak | 0 | 0 | 8.882e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
 | gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.9345 | dB | ss_cold sample 11 | at most 1 | 0.06553 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.936 | dB | ss_cold sample 11 | at most 1 | 0.06399 | tia_core extracted, other leaves schematic | met |
 | gain_drop | 5.615 | - | 6.306 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 119.2 | - | 1042 | MHz | ss_hot | at least 100 | 19.23 | tia_core extracted, other leaves schematic | met |
-| gain_bw_confirm | 0.003697 | - | 1.13 | % | ff_cold | at most 3 | 1.87 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.5063 | dB | ss_cold | at most 1 | 0.4937 | tia_core extracted, other leaves schematic | met |
-| gain_peak_gate | 0.0001581 | - | 0.009742 | mV | ss_cold | at most 1 | 0.9903 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 54.18 | - | 76.09 | deg | ss_cold | at least 45 | 9.176 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 0.9958 | 1.317 | 2.74 | % | ss_cold | at most 3 | 0.2603 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.004386 | 0.004386 | 0.201 | % | ss_hot | at most 1 | 0.799 | tia_core extracted, other leaves schematic | met |
-| walk_offset | 1.861 | 1.861 | 4.394 | mV | ff_hot | at most 10 | 5.606 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 119.1 | - | 1032 | MHz | ss_hot | at least 100 | 19.14 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.004928 | - | 1.042 | % | ff_cold | at most 3 | 1.958 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.3761 | dB | ff_cold | at most 1 | 0.6239 | tia_core extracted, other leaves schematic | met |
+| gain_peak_gate | 0.0001625 | - | 0.009852 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 54.25 | - | 76.78 | deg | ss_cold | at least 45 | 9.253 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 0.9926 | 1.397 | 2.877 | % | ss_cold | at most 3 | 0.1226 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.001064 | 0.001064 | 0.2083 | % | ss_hot | at most 1 | 0.7917 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.86 | 1.86 | 4.393 | mV | ff_hot | at most 10 | 5.607 | tia_core extracted, other leaves schematic | met |
 | walk_oxide | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_low_supply | 0 | - | 0.8954 | dB | ff_hot vdd=1.62 | at most 1 | 0.1046 | tia_core extracted, other leaves schematic | met |
-| gain_drop_low_supply | 5.62 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.8953 | dB | ff_hot vdd=1.62 | at most 1 | 0.1047 | tia_core extracted, other leaves schematic | met |
+| gain_drop_low_supply | 5.554 | - | 7.051 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 0.9486 | tia_core extracted, other leaves schematic | met |
 | gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_cid_creep | 1.088 | - | 3.737 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.263 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_cid_creep | 1.072 | - | 3.656 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.344 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.057 | - | 3.255 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 1.745 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.072 | - | 4.922 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.078 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.097 | - | 2.33 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.67 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.063 | - | 2.343 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.657 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.726 | - | 1.597 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.403 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.685 | - | 1.587 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.413 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.34 | - | 0.808 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 4.192 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_dcd | 0.35 | - | 1.332 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.668 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_overload_oxide | 2.951 | 3.238 | 3.705 | V | ff_hot | at most 1.98 | -1.725 | tia_core extracted, other leaves schematic | missed |
+| gain_overload_recovery | 2 | 3 | 33 |  | ff_cold | at most 0 | -33 | tia_core extracted, other leaves schematic | missed |
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (76 of 76 spec items met, both circuit faults caught).
+core_bw, the layout fault caught). kotia.toml: SIGNOFF OPEN (77 of 79 spec items met, both circuit faults caught;
+the two missed are gain_overload_oxide and gain_overload_recovery, -8 dBm at the top step with no clamp in the TIA,
+both on the pending list). Only SIGNOFF PASS is signed off: this revision is not.
 The gain rows (gain_*: each step on the core's block fixture, dark, at its mean light and at its peak,
-with a tone of its transient at each step's -3 dB frequency; gain_cancel_*: the canceller of steps 6-7; walk_*: the
-whole TIA walking the word through every step and back; gain_prbs_* and gain_cid_*: PRBS7 through the whole TIA held
-at a step) are met at every corner where they are asked; their tables are in the datasheet (Gain control), with the
-top step against the design before the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at
-every corner). Open in `signoff/pending`, and so not a release: the overload clamps (not in the TIA; four attempts
-recorded in the design notes) and -8 dBm at the top step (3.7 V on Mfb's gate oxide with no clamp, `make overload`),
-the lowest step's 3 mA aim (2 mA taken at every corner), steps 6-7 at their peak light on the block fixture, the drawn
-shunts, the model's word and the gain fault (the next step), and **cid_creep_aim** (8.0 % at ss_cold against the 5 %
-aim of the stretch row).
+with a tone of its transient at each step's -3 dB frequency; gain_cancel_*: the canceller of steps 6-7, both its
+loops; walk_*: the whole TIA walking the word through every step and back; gain_prbs_* and gain_cid_*: PRBS7 through
+the whole TIA held at a step) are met at every corner where they are asked; their tables are in the datasheet (Gain
+control, generated from the run's folders by `scripts/gain_tables.tcl`), with the top step against the design before
+the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at every corner). Open in
+`signoff/pending`, and so not a release: the overload clamps (not in the TIA; five attempts recorded in the design
+notes) with the two -8 dBm rows (up to 3.7 V on Mfb's gate oxide), the lowest step's 3 mA aim (2 mA taken at every
+corner with the light's mean there from power-up), the drawn shunts, the model's word and the gain fault (the next
+step), and **cid_creep_aim** (5.99 % at ss_cold against the 5 % aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
-control, and not since; `make gain-settle`, `make gain-overload` and `make overload` on 0e229fc's (the datasheet's
-gain section).
+control, and not since; `make gain-overload` on 4ccb787's and `make gain-settle` on 65fa841's, both this circuit
+(the datasheet's gain section).
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 2b6683b, alone on the
-machine: exit 0, both verdicts as above; 1182 s wall, about 8,470 CPU-seconds (bash times: 139.9 min user and 1.3
-min system for the script and everything it ran), under the 10,000 asked. Its circuit is 22a1cd8's, whose run read
-every figure the same (gain_cid's rows then at three corners) in 1325 s and 134.6 + 1.3 min. Two clean-clone runs
-before those, alone:
-1414a6e (no canceller) 660 s and 76.0 + 1.0 min, b9de9f2 (the canceller with its 30 kOhm sense) 1002 s and 113.3 +
-1.2 min, both exit 0; a59c48d had read 1156 s and 137.9 + 1.4 min. What took the cost down between a59c48d and
-1414a6e (the pump's supply filter, the re-centred out_stage and the peak-light states came in between) was not
-traced; the canceller's 300 kOhm sense (22a1cd8) added about 21 min of CPU over b9de9f2 (not traced either), and
-the same circuit read 134.6 and 139.9 min in two runs. On a
-two-core machine CI would take about 70 minutes (not run).
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of a237966, alone on the
+machine: exit 0, both verdicts as above; 992 s wall, about 7,090 CPU-seconds (bash times: 116.95 min user and 1.16
+min system for the script and everything it ran), under the 10,000 asked. The run before it, of 219243d (the same
+circuit but for the block fixture's hold of the canceller's gate at steps 6-7), read 1246 s and 133.5 + 1.3 min, with
+gain_bw_confirm missed at tt (design notes) and the gain tables' test cases missing from the clone (ignored as
+*.log). Earlier clean-clone runs, alone: 2b6683b 1182 s and 139.9 + 1.3 min, 1414a6e (no canceller) 660 s and 76.0 +
+1.0 min. Per-bench CPU is not printed; from the run folders' file times (each run's first to last file) the largest shares
+in a237966's run were the ratio bench's 155 runs (about 960 s), gain_steps (900 s) and gain_prbs (550 s); against
+2b6683b's run gain_cancel fell from about 810 to 420 s (its DC sweeps dropped) and gain_steps from 1,280 to 900 s
+(the canceller's gate held at steps 6-7, so no solve there needs ngspice's fallbacks). On a two-core machine CI would take about 60 minutes (not
+run).
 
 ## Tools
 

@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 2b6683b): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision a237966): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -61,35 +61,35 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | zt | 16.31 | 19.92 / 20.52 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
-| bw | 118.9 | 167.1 / 154.1 | 214 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
+| bw | 118.8 | 166.7 / 154 | 213.4 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
 | peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise | 12.65 | 14.97 / 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6225 | 1.152 | 2.298 | % | ss_cold | at most 4 | 1.702 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.01 | 0.01 | 0.416 | % UI | ss_cold | at most 5 | 4.584 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07427 | 0.07686 | 1.073 | % | ff_cold | at most 6 | 4.927 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.006261 | - | 4.429 | % | ff_cold sample 9 | at most 6 | 1.571 | tia_core extracted, other leaves schematic | met |
+| noise | 12.64 | 15.15 / 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6227 | 1.153 | 2.3 | % | ss_cold | at most 4 | 1.7 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.005 | 0.005 | 0.395 | % UI | ss_cold | at most 5 | 4.605 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07241 | 0.07456 | 1.072 | % | ff_cold | at most 6 | 4.928 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.04228 | - | 4.548 | % | ff_cold sample 9 | at most 6 | 1.452 | tia_core extracted, other leaves schematic | met |
 | idd | 2.205 | 2.205 | 2.205 | mA | tt | at most 5.2 | 2.995 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 70.34 | 71.34 | 74.54 | deg | ff_hot | at least 45 | 25.34 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 69.32 | 71.27 | 74.63 | deg | ss_hot | at least 45 | 24.32 | tia_core extracted, other leaves schematic | met |
 | stability_dummy | 73.96 | 75.95 | 78.49 | deg | ff_cold | at least 45 | 28.96 | tia_core extracted, other leaves schematic | met |
-| stability_track | 66.92 | 74.8 | 79.8 | deg | ss_cold | at least 55 | 11.92 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2117 | 1.127 | 2.426 | % | ss_cold | at most 6 | 3.574 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.9122 | 1.063 | 1.154 | % | ss_cold | at most 10 | 8.846 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.743 | 4.743 | 4.743 | % | tt | at most 6 | 1.257 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.609 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.063 | 2.831 | 3.265 | % | ff_cold | at most 13 | 9.735 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.5565 | 1.576 | 1.576 | % | tt | at most 13 | 11.42 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.403 | 2.641 | % | ss_cold | at most 13 | 10.36 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.101 | - | 3.175 | % | ss_cold sample 4 | at most 13 | 9.825 | tia_core extracted, other leaves schematic | met |
+| stability_track | 66.93 | 74.8 | 79.81 | deg | ss_cold | at least 55 | 11.93 | tia_core extracted, other leaves schematic | met |
+| startup | 0.2126 | 1.126 | 2.425 | % | ss_cold | at most 6 | 3.575 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.9157 | 1.02 | 1.088 | % | ss_cold | at most 10 | 8.912 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.741 | 4.741 | 4.741 | % | tt | at most 6 | 1.259 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.61 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.033 | 2.789 | 3.222 | % | ff_cold | at most 13 | 9.778 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.519 | 1.626 | 1.626 | % | tt | at most 13 | 11.37 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4189 | 2.603 | % | ss_cold | at most 13 | 10.4 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.142 | - | 3.204 | % | ss_cold sample 4 | at most 13 | 9.796 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 0.2119 | - | 0.2119 | % | ff_hot vdd=1.62 | at most 13 | 12.79 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.397 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 118.9 | 154.1 | 196.8 | MHz | ss_hot | at least 100 | 18.91 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 0.2622 | - | 0.2622 | % | ff_hot vdd=1.62 | at most 13 | 12.74 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.396 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 118.8 | 154 | 196.6 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 13.28 | 15.44 | 18.43 | nA | ff_hot | at most 40 | 21.57 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.008445 | 0.02348 / 0.03028 | 0.25 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.03496 | 0.0501 / 0.05597 | 0.5486 | % | ss_cold | at most 3 | 2.451 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.01106 | 0.1654 / 0.06153 | 0.2524 | % | ff_cold | at most 3 | 2.748 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.009404 | 0.01689 | 0.03872 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 13.28 | 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.005421 | 0.01414 / 0.03573 | 0.2496 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.03844 | 0.04972 / 0.0559 | 0.5518 | % | ss_cold | at most 3 | 2.448 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.008086 | 0.1704 / 0.06346 | 0.2568 | % | ff_cold | at most 3 | 2.743 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.001068 | 0.01984 | 0.03941 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
 | dc_range | 1.234 | 2.553 | 5.63 | % | ss_cold | at most 6 | 0.3696 | tia_core extracted, other leaves schematic | met |
 | dc_monotonic | 0.7561 | 0.8712 | 0.9286 |  | ss_cold | at least 0 | 0.7561 | tia_core extracted, other leaves schematic | met |
 | oxide_prbs | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
@@ -97,11 +97,11 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.494 | 4.972 | 7.994 | % | ss_cold | at most 5 | -2.994 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 2.342 | 2.443 | 3.759 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.109 | 1.109 | 4.035 | uV | ff_hot | at most 100 | 95.97 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_dark | 9.244 | 14.97 | 31.71 | uV | ff_cold | at most 100 | 68.29 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_lit | 9.582 | 16.14 | 33.85 | uV | ff_cold | at most 100 | 66.15 | tia_core extracted, other leaves schematic | met |
+| cid_creep | 2.108 | 4.081 | 5.994 | % | ss_cold | at most 5 | -0.994 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 2.115 | 2.115 | 3.762 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.234 | 1.234 | 4.724 | uV | ff_hot | at most 100 | 95.28 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_dark | 16.43 | 30.15 | 61.35 | uV | ff_cold | at most 100 | 38.65 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_lit | 15.94 | 28.42 | 68.2 | uV | ff_cold | at most 100 | 31.8 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9904 | 1.006 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02041 | schematic | met |
 | out_gain_mismatch | 0.994 | - | 1.009 |  | tt sample 6 | at least 0.97, at most 1.03 | 0.02132 | schematic | met |
 | out_large_signal | 0.9918 | 0.9985 | 1.006 |  | ss_cold | at least 0.97, at most 1.03 | 0.02179 | schematic | met |
@@ -110,48 +110,51 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | out_noise | 127.5 | 157.5 | 192.6 | uV | ss_hot | at most 200 | 7.406 | schematic | met |
 | out_start | 1 | 1 | 1 |  | ss_cold | at least 0.99, at most 1.01 | 0.009998 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
-| model_bw_lit | 120.2 | 154.4 | 195 | MHz | ss_hot | at least 100 | 20.24 | model | met |
-| gain_cancel_pm | 86.25 | 87.42 / 87.61 | 88.43 | deg | ss_cold | at least 55 | 31.25 | tia_core extracted, other leaves schematic | met |
-| gain_cancel_off_leak | 0 | 0 | 8.778e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
+| model_bw_lit | 120.1 | 154.3 | 194.8 | MHz | ss_hot | at least 100 | 20.11 | model | met |
+| gain_cancel_pm | 86.2 | 87.4 / 87.57 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_fast_pm | 69.05 | 73.91 / 72.8 | 77.47 | deg | ss_cold | at least 55 | 14.05 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_off_leak | 0 | 0 | 8.882e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
 | gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.9345 | dB | ss_cold sample 11 | at most 1 | 0.06553 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.936 | dB | ss_cold sample 11 | at most 1 | 0.06399 | tia_core extracted, other leaves schematic | met |
 | gain_drop | 5.615 | - | 6.306 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 119.2 | - | 1042 | MHz | ss_hot | at least 100 | 19.23 | tia_core extracted, other leaves schematic | met |
-| gain_bw_confirm | 0.003697 | - | 1.13 | % | ff_cold | at most 3 | 1.87 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.5063 | dB | ss_cold | at most 1 | 0.4937 | tia_core extracted, other leaves schematic | met |
-| gain_peak_gate | 0.0001581 | - | 0.009742 | mV | ss_cold | at most 1 | 0.9903 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 54.18 | - | 76.09 | deg | ss_cold | at least 45 | 9.176 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 0.9958 | 1.317 | 2.74 | % | ss_cold | at most 3 | 0.2603 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.004386 | 0.004386 | 0.201 | % | ss_hot | at most 1 | 0.799 | tia_core extracted, other leaves schematic | met |
-| walk_offset | 1.861 | 1.861 | 4.394 | mV | ff_hot | at most 10 | 5.606 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 119.1 | - | 1032 | MHz | ss_hot | at least 100 | 19.14 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.004928 | - | 1.042 | % | ff_cold | at most 3 | 1.958 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.3761 | dB | ff_cold | at most 1 | 0.6239 | tia_core extracted, other leaves schematic | met |
+| gain_peak_gate | 0.0001625 | - | 0.009852 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 54.25 | - | 76.78 | deg | ss_cold | at least 45 | 9.253 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 0.9926 | 1.397 | 2.877 | % | ss_cold | at most 3 | 0.1226 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.001064 | 0.001064 | 0.2083 | % | ss_hot | at most 1 | 0.7917 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.86 | 1.86 | 4.393 | mV | ff_hot | at most 10 | 5.607 | tia_core extracted, other leaves schematic | met |
 | walk_oxide | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_low_supply | 0 | - | 0.8954 | dB | ff_hot vdd=1.62 | at most 1 | 0.1046 | tia_core extracted, other leaves schematic | met |
-| gain_drop_low_supply | 5.62 | - | 6.875 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 1.125 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.8953 | dB | ff_hot vdd=1.62 | at most 1 | 0.1047 | tia_core extracted, other leaves schematic | met |
+| gain_drop_low_supply | 5.554 | - | 7.051 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 0.9486 | tia_core extracted, other leaves schematic | met |
 | gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_cid_creep | 1.088 | - | 3.737 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.263 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_cid_creep | 1.072 | - | 3.656 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.344 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.057 | - | 3.255 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 1.745 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.072 | - | 4.922 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.078 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.097 | - | 2.33 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.67 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.063 | - | 2.343 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.657 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.726 | - | 1.597 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.403 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.685 | - | 1.587 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.413 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.34 | - | 0.808 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 4.192 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_dcd | 0.35 | - | 1.332 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.668 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_overload_oxide | 2.951 | 3.238 | 3.705 | V | ff_hot | at most 1.98 | -1.725 | tia_core extracted, other leaves schematic | missed |
+| gain_overload_recovery | 2 | 3 | 33 |  | ff_cold | at most 0 | -33 | tia_core extracted, other leaves schematic | missed |
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of 2b6683b, 2026-12-21, alone on the machine: 1182 s and about
-8,470 CPU-seconds, under the 10,000 asked; README, CI; every figure the same as in the run of 22a1cd8, whose circuit
-it is, with gain_cid's rows at five corners in place of three): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
-KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF PASS (76 of
-76 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's
-degeneration doubled by spec:model_zt). Open in `signoff/pending`, so no release: the overload clamps and -8 dBm at
-the top step, the lowest step's 3 mA aim, steps 6-7 at their peak light on the block fixture, drawn shunts, model word
-and fault, and the CID creep aim (stretch row cid_creep, 7.99 % at ss_cold). The sign-off notes, for the benches of
+Verdicts of that run (`.ci/run` on a clean clone of a237966, 2026-12-21, alone on the machine: exit 0, 992 s and
+about 7,090 CPU-seconds, under the 10,000 asked; README, CI): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
+KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF OPEN (77 of 79
+items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
+doubled by spec:model_zt; the two missed, gain_overload_oxide and gain_overload_recovery, -8 dBm at the top step with
+no clamp, are on the pending list). Open in `signoff/pending`, so no release: the overload clamps and those two rows,
+the lowest step's 3 mA aim, drawn shunts, model word and fault, and the CID creep aim (stretch row cid_creep, 5.99 %
+at ss_cold and 5.77 % at ff_cold, the bench now holding the light's mean from power-up). The sign-off notes, for the benches of
 the running TIA and tia_core's core_ac, that an operating point converged only by ngspice's transient fallback: that
 is their optran, by design (the running TIA has no DC state).
 
@@ -270,46 +273,53 @@ supported):
   where the sense reads the wrong sign and the canceller latches off (R7-1): from dark the lowest step takes its full
   scale, 1.28 mA p-p; the 2 mA below holds with the light's mean there from power-up. Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
   a half-size held-off copy of MCO on din. Its figures are below.
-- Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps (four attempts; the
-  fourth protects at -8 dBm at every corner and costs the top step nothing, but fails six of twelve mismatch samples).
+- Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps (five attempts; the
+  fourth and fifth protect at -8 dBm at every corner and cost the top step nothing, but fail six of twelve and seven
+  of twenty-four mismatch samples).
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 2b6683b, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of a237966, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark, at the step's mean
 light (5 uA x 2^s; at steps 6-7 the canceller carries it) and at its peak (10 uA x 2^s), with the gate lines where
 the running circuit's bootstrap holds them (row gain_peak_gate: within 0.01 mV) and, at steps 6-7, the canceller's
-gate held at the mean's level, as its slow loop holds it through a pattern's ones. The dark state is the
+gate held at the mean's level, as its slow loop holds it through a pattern's ones. At steps 6-7 the mean's own DC
+state is found with the canceller's gate held where the hold carries no current, and every state's analyses keep
+it held, so the canceller's loop (under 20 kHz) is out of these .ac runs (design notes). The dark state is the
 mean of .ac runs at 1 nA of light either way (design notes); a tone of the fixture's own transient at the whole MHz
-nearest each state's -3 dB frequency agrees with the .ac within 1.13 % (ff_cold; row gain_bw_confirm). The Zt at the
+nearest each state's -3 dB frequency agrees with the .ac within 1.04 % (ff_cold; row gain_bw_confirm). The Zt at the
 peak is the incremental one there: with the gate following fb by about 0.95 it reads 3-20 % under the mean's.
 
 | step | light, uA | Zt, kOhm (tt; min-max) | bw, MHz (min over corners) | peaking, dB (max) | Tian, deg (min) | ratio off design, dB (min / max over corners) |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 19.99 (16.49-23.65) | 128 | 0.00 | 67.0 | +0.00 / +0.00 |
-| 0 | 5 | 20.60 (16.97-24.56) | 119 | 0.00 | 70.4 |  |
-| 0 | 10 | 18.93 (15.40-23.20) | 123 | 0.00 | 69.4 |  |
-| 1 | 0 | 10.01 (8.224-11.93) | 207 | 0.04 | 58.4 | -0.09 / +0.13 |
-| 1 | 10 | 10.33 (8.488-12.41) | 197 | 0.00 | 61.4 |  |
-| 1 | 20 | 9.521 (7.739-11.84) | 202 | 0.11 | 60.6 |  |
-| 2 | 0 | 5.008 (4.102-5.995) | 225 | 0.00 | 62.3 | -0.16 / +0.22 |
-| 2 | 20 | 5.184 (4.245-6.251) | 219 | 0.00 | 64.2 |  |
-| 2 | 40 | 4.782 (3.878-5.990) | 226 | 0.00 | 63.5 |  |
-| 3 | 0 | 2.494 (2.034-2.994) | 349 | 0.00 | 57.4 | -0.30 / +0.26 |
-| 3 | 40 | 2.581 (2.103-3.122) | 341 | 0.11 | 59.1 |  |
-| 3 | 80 | 2.369 (1.912-2.975) | 340 | 0.34 | 58.1 |  |
-| 4 | 0 | 1.251 (1.036-1.513) | 486 | 0.00 | 59.5 | -0.24 / +0.35 |
-| 4 | 80 | 1.317 (1.089-1.641) | 523 | 0.00 | 61.5 |  |
-| 4 | 160 | 1.234 (1.009-1.670) | 542 | 0.00 | 60.2 |  |
-| 5 | 0 | 0.6292 (0.5200-0.7579) | 552 | 0.00 | 54.2 | -0.28 / +0.42 |
-| 5 | 160 | 0.6606 (0.5447-0.8192) | 615 | 0.48 | 56.9 |  |
-| 5 | 320 | 0.6132 (0.4998-0.8236) | 646 | 0.51 | 56.3 |  |
-| 6 | 0 | 0.3113 (0.2546-0.3747) | 524 | 0.00 | 57.0 | -0.56 / +0.39 |
-| 6 | 320 | 0.3148 (0.2587-0.3786) | 531 | 0.00 | 60.3 |  |
-| 7 | 0 | 0.1590 (0.1255-0.1911) | 523 | 0.00 | 58.5 | -0.83 / +0.79 |
-| 7 | 640 | 0.1587 (0.1238-0.1907) | 532 | 0.00 | 61.9 |  |
+| 0 | 0 | 19.99 (16.49-23.65) | 128 | 0.01 | 66.7 | +0.00 / +0.00 |
+| 0 | 5 | 20.60 (16.97-24.56) | 119 | 0.00 | 70.1 |  |
+| 0 | 10 | 18.93 (15.40-23.20) | 123 | 0.00 | 69.1 |  |
+| 1 | 0 | 10.01 (8.224-11.94) | 205 | 0.07 | 58.2 | -0.09 / +0.13 |
+| 1 | 10 | 10.34 (8.491-12.44) | 196 | 0.01 | 61.2 |  |
+| 1 | 20 | 9.525 (7.744-11.91) | 200 | 0.16 | 60.4 |  |
+| 2 | 0 | 5.008 (4.102-6.006) | 224 | 0.00 | 62.2 | -0.16 / +0.22 |
+| 2 | 20 | 5.186 (4.247-6.270) | 218 | 0.00 | 64.0 |  |
+| 2 | 40 | 4.786 (3.882-6.048) | 224 | 0.00 | 63.3 |  |
+| 3 | 0 | 2.494 (2.034-3.001) | 348 | 0.00 | 57.3 | -0.30 / +0.26 |
+| 3 | 40 | 2.582 (2.104-3.133) | 339 | 0.14 | 59.0 |  |
+| 3 | 80 | 2.371 (1.914-3.012) | 337 | 0.38 | 57.9 |  |
+| 4 | 0 | 1.251 (1.036-1.528) | 485 | 0.00 | 59.5 | -0.24 / +0.35 |
+| 4 | 80 | 1.318 (1.089-1.664) | 522 | 0.00 | 61.4 |  |
+| 4 | 160 | 1.235 (1.010-1.718) | 534 | 0.00 | 60.2 |  |
+| 5 | 0 | 0.6292 (0.5200-0.7650) | 551 | 0.00 | 54.3 | -0.27 / +0.42 |
+| 5 | 160 | 0.6609 (0.5451-0.8304) | 611 | 0.23 | 56.6 |  |
+| 5 | 320 | 0.6138 (0.5004-0.8484) | 635 | 0.03 | 55.6 |  |
+| 6 | 0 | 0.3113 (0.2546-0.3774) | 520 | 0.00 | 57.1 | -0.56 / +0.39 |
+| 6 | 320 | 0.3128 (0.2555-0.3804) | 528 | 0.00 | 60.3 |  |
+| 6 | 640 | 0.2860 (0.2283-0.3759) | 576 | 0.00 | 60.7 |  |
+| 7 | 0 | 0.1590 (0.1255-0.1911) | 517 | 0.00 | 58.7 | -0.83 / +0.79 |
+| 7 | 640 | 0.1577 (0.1232-0.1901) | 525 | 0.00 | 61.9 |  |
+| 7 | 1280 | 0.1115 (0.08151-0.1439) | 556 | 0.01 | 66.8 |  |
 
-12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.934 dB (sample 11, step 7); at ff, 105 C,
-1.62 V at most 0.895 dB with drops of 5.62-6.88 dB. The lowest step's spread over the corners (-0.83 to +0.80 dB) is
+12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.936 dB (sample 11, step 7); at ff, 105 C,
+1.62 V at most 0.895 dB with drops of 5.55-7.05 dB (the off passes of shunts 5-7 leak more from the line there since
+they widened; design review R8-4). The tables of this section that name the CI run are generated from its folders by
+scripts/gain_tables.tcl (`make gain-tables`). The lowest step's spread over the corners (-0.83 to +0.80 dB) is
 the 1/gm1 term's (design review, D1).
 
 The whole TIA walking the word (gain_walk; the same run): each step's Zt from a 1 MHz tone of the running circuit
@@ -319,11 +329,11 @@ headroom, and the thin oxide through every switch:
 
 | corner | Zt against the fixture, worst | returned top step | offset, worst | line dip | Mfb gate dip | vpump min | headroom min | thin oxide |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.32 % | 0.004 % | 1.86 mV | 47.3 mV | 25.9 mV | 3.05 V | 0.93 V | 1.80 V |
-| ss_cold | 2.74 % | 0.026 % | 2.80 mV | 36.0 mV | 18.5 mV | 2.85 V | 0.89 V | 1.62 V |
-| ss_hot | 2.53 % | 0.201 % | 2.73 mV | 51.1 mV | 24.0 mV | 2.74 V | 0.37 V | 1.62 V |
-| ff_cold | 1.00 % | 0.014 % | 4.08 mV | 48.3 mV | 22.0 mV | 3.33 V | 1.39 V | 1.98 V |
-| ff_hot | 1.22 % | 0.177 % | 4.39 mV | 72.9 mV | 26.3 mV | 3.21 V | 0.69 V | 1.98 V |
+| tt | 1.40 % | 0.001 % | 1.86 mV | 51.2 mV | 25.9 mV | 3.05 V | 0.93 V | 1.80 V |
+| ss_cold | 2.88 % | 0.016 % | 2.80 mV | 38.8 mV | 18.5 mV | 2.85 V | 0.89 V | 1.62 V |
+| ss_hot | 2.73 % | 0.208 % | 2.73 mV | 59.4 mV | 24.0 mV | 2.74 V | 0.38 V | 1.62 V |
+| ff_cold | 0.99 % | 0.023 % | 4.07 mV | 52.8 mV | 22.0 mV | 3.33 V | 1.39 V | 1.98 V |
+| ff_hot | 1.20 % | 0.177 % | 4.39 mV | 79.5 mV | 26.3 mV | 3.21 V | 0.69 V | 1.98 V |
 
 Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
 when a shunt does.
@@ -350,69 +360,75 @@ still about 10 mV under the fixture's (7 mV of it the dip's tail, 3 mV the track
 level and the tracking loop take 4-8 us.
 
 PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
-to settle the light's mean and one scored; the CI sign-off run of 2b6683b): each step between the top and the lowest at
+to settle the light's mean and one scored; the CI sign-off run of a237966): each step between the top and the lowest at
 1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
 (recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
 its schematic size held at M1's terminal voltages).
 
 | step | light, p-p | share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | M1's least current, uA |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 0.81 | 258 | 1.620 | 305 |
-| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.34 | 232 | 1.980 | 315 |
-| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 1.56 | 303 | 1.620 | 256 |
-| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.12 | 267 | 1.980 | 280 |
-| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 1.50 | 301 | 1.620 | 214 |
-| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.08 | 264 | 1.980 | 244 |
-| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 1.27 | 300 | 1.620 | 127 |
-| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.06 | 258 | 1.980 | 176 |
-| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 3.25 | 297 | 1.620 | 834 |
-| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.79 | 271 | 1.980 | 983 |
-| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 3.15 | 297 | 1.620 | 499 |
-| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 0.91 | 267 | 1.980 | 720 |
-| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 2.33 | 344 | 1.620 | 490 |
-| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.10 | 249 | 1.980 | 729 |
-| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.22 | 156 | 1.800 | 693 |
-| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.60 | 186 | 1.620 | 599 |
-| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.49 | 191 | 1.620 | 724 |
-| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 0.91 | 123 | 1.980 | 650 |
-| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.73 | 121 | 1.980 | 753 |
+| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.33 | 276 | 1.620 | 304 |
+| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.35 | 235 | 1.980 | 315 |
+| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 2.97 | 328 | 1.620 | 250 |
+| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.13 | 272 | 1.980 | 279 |
+| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 2.98 | 326 | 1.620 | 206 |
+| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.09 | 267 | 1.980 | 243 |
+| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 2.50 | 324 | 1.620 | 114 |
+| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.07 | 262 | 1.980 | 175 |
+| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 4.92 | 309 | 1.620 | 797 |
+| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.80 | 275 | 1.980 | 981 |
+| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 4.78 | 309 | 1.620 | 439 |
+| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 0.92 | 272 | 1.980 | 717 |
+| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 2.34 | 344 | 1.620 | 464 |
+| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.06 | 249 | 1.980 | 728 |
+| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.18 | 156 | 1.800 | 698 |
+| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.59 | 185 | 1.620 | 588 |
+| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.45 | 190 | 1.620 | 719 |
+| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 0.87 | 123 | 1.980 | 657 |
+| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.69 | 121 | 1.980 | 753 |
 
 - Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
   out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
-  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 2.34-3.27 %.
-- At steps 6 and 7 the canceller carries the mean: M1's least current is 503-762 uA (92-385 uA without it).
+  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 2.34-4.92 %,
+  the most at steps 4 and 5 (4.92 and 4.78 %, 0.08 points from the row's 5 %), since the bench holds the light's mean
+  from power-up at every step: with the mean only from the pattern's start Mfb's gate was still taking its DC share in
+  the scored bits, and those steps read 3.26 and 3.16 % (design review R8-2).
+- At steps 6 and 7 the canceller carries the mean: M1's least current is 464-753 uA (92-385 uA without it).
 - The thin oxide reads 1.980 V at ff_hot and ff_cold, 1.62 V at ss_cold: the canceller's cascode MNC, its gate on vdd
   against its body, the supply itself; the largest other pair at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to
   the input), under the rating with no clamp.
 
-The canceller on the block fixture (gain_cancel; the same run; rows gain_cancel_pm and gain_cancel_off_leak): its
-slow loop's crossover from the .ac at step 7's mean light and from the transient's decay after a light step (at step
-6 and 7 for the margin), the time to come within 2 % of its final current after the word enables it (step 6's mean on)
-and after a step of the light at step 7, what its built-in offset leaves in the feedback at steps 6 and 7, and its off
-load on the input:
+The canceller on the block fixture (gain_cancel; the same run; rows gain_cancel_pm, gain_cancel_fast_pm and
+gain_cancel_off_leak): its slow loop's crossover from the .ac at step 7's mean light and from the decay after a light
+step of 5 % of that mean, up and then down (the margin at steps 6 and 7), the fast start's loop with its tail held on
+(crossover and margin at steps 6 and 7), the time to come within 2 % of its final current after the word enables it
+(step 6's mean on) and after a step of the light to 1.5 x at step 7, what its built-in offset leaves in the feedback
+at steps 6 and 7, and its off load on the input:
 
-| corner | crossover, .ac / transient, kHz | phase margin, deg | enabling, within 2 % | a light step, within 2 % | left in the feedback at the mean, uA | off: on the input, fF |
-|---|---|---|---|---|---|---|
-| tt | 10.2 / 9.6 | 87.4 | 19.9 us | 48 us | 54 / 95 | 8.1 |
-| ss_cold | 13.7 / 10.8 | 86.2 | 18.4 us | 37 us | 45 / 82 | 8.4 |
-| ss_hot | 5.8 / 5.5 | 87.7 | 8.0 us | 70 us | 54 / 95 | 8.8 |
-| ff_cold | 17.6 / 16.3 | 86.9 | 18.8 us | 28 us | 56 / 98 | 7.4 |
-| ff_hot | 7.6 / 7.6 | 88.3 | 7.2 us | 60 us | 79 / 137 | 7.8 |
+| corner | slow loop: crossover, .ac / 5 % step up, down, kHz | its margin, deg | fast start: crossover, kHz / margin, deg | enabling, within 2 % | a 1.5 x light step, within 2 % | left in the feedback at the mean, uA | off: on the input, fF |
+|---|---|---|---|---|---|---|---|
+| tt | 10.0 / 9.9, 10.2 | 87.4 | 303-320 / 72.8 | 20.1 us | 49 us | 55 / 95 | 8.1 |
+| ss_cold | 13.4 / 13.2, 13.5 | 86.2 | 360-364 / 69.0 | 7.9 us | 38 us | 45 / 82 | 8.4 |
+| ss_hot | 5.7 / 5.7, 5.7 | 87.7 | 245-254 / 73.9 | 17.1 us | 70 us | 53 / 95 | 8.8 |
+| ff_cold | 17.2 / 17.2, 17.5 | 86.9 | 386-403 / 71.4 | 22.6 us | 29 us | 56 / 98 | 7.4 |
+| ff_hot | 7.4 / 7.4, 7.6 | 88.3 | 253-273 / 76.2 | 15.3 us | 60 us | 79 / 137 | 7.8 |
 
-The .ac's crossover and the transient's agree within 6 % at four corners and 21 % at ss_cold (13.7 against 10.8 kHz);
-the margin is the .ac's.
+The .ac's crossover and the small steps' decays agree within 2 % at every corner; the margins are the .ac's, the fast
+start's confirmed by the overshoot of a 5 % light step with its tail held on (2.4 % or less). The 1.5 x step's own decay
+is a large signal on a weak-inversion pair and read 10.5 against 13.8 kHz at ss_cold (design review R7-4).
 
 At 1.6 mA of DC light (the 3 mA aim's mean) at step 7 the fixture's DC solve finds a state with the canceller off and
-the input dragged below ground by the bench's ideal light source (design notes): not a row. CID at step 7 (gain_cid:
+the input below ground: with a photodiode junction on the input the review found it a real state, the latch of R7-1
+(light over the core's own capacity before the canceller holds its mean); not a row, and open with the clamps. CID at step 7 (gain_cid:
 cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors and the stretch gain_cid_creep):
 
 | corner | bit errors | DCD, % UI | creep over 72 bits, % of the swing | swing, mV | thin oxide, V |
 |---|---|---|---|---|---|
-| tt | 0 | 1.30 | 1.88 | 157 | 1.80 |
-| ss_cold | 0 | 1.72 | 3.74 | 189 | 1.62 |
-| ss_hot | 0 | 1.61 | 1.52 | 192 | 1.62 |
-| ff_cold | 0 | 0.96 | 2.26 | 125 | 1.98 |
-| ff_hot | 0 | 0.78 | 1.09 | 122 | 1.98 |
+| tt | 0 | 1.21 | 1.87 | 157 | 1.80 |
+| ss_cold | 0 | 1.64 | 3.66 | 189 | 1.62 |
+| ss_hot | 0 | 1.59 | 1.07 | 193 | 1.62 |
+| ff_cold | 0 | 0.89 | 2.25 | 125 | 1.98 |
+| ff_hot | 0 | 0.72 | 1.10 | 122 | 1.98 |
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners, the
 light's mean on from power-up, as gain_prbs; run
@@ -421,31 +437,32 @@ build/gain-overload on 4ccb787's circuit, in a clone): 2 mA is the largest input
 at 1.5 mA DCD 1.14-2.41 % and M1 at least 284 uA. At 3 mA the output dies at every corner (64 errors) and the thin
 oxide reaches 2.76-2.91 V. Without the canceller (1273fbc's circuit) 1 mA had been the largest.
 
-Light too strong for the top step, with no clamp in the TIA (`make overload`: PRBS7 at -8 dBm, 230 uA p-p, then
-10 uA p-p; run build/overload on 0e229fc's circuit):
+Light too strong for the top step, with no clamp in the TIA (bench overload, rows gain_overload_oxide and
+gain_overload_recovery, missed and pending; `make overload` runs the same: PRBS7 at -8 dBm, 230 uA p-p, then 10 uA p-p;
+the CI sign-off run of a237966):
 
-| corner | Mfb's gate-source, max | Mfb's Vds, max | the input's lowest | wrong bits at 10 uA p-p after it | last of them, after the strong light |
-|---|---|---|---|---|---|
-| tt | 3.24 V | 2.31 V | -0.65 V | 3 | 19 ns |
-| ss_cold | 2.95 V | 2.17 V | -0.69 V | 4 | 51 ns |
-| ss_hot | 3.30 V | 2.18 V | -0.69 V | 3 | 19 ns |
-| ff_cold | 3.12 V | 2.44 V | -0.61 V | 33 | 457 ns |
-| ff_hot | 3.70 V | 2.42 V | -0.60 V | 2 | 13 ns |
+| corner | Mfb's gate-source, max | thin oxide, max | Mfb's Vds, max | the input's lowest | wrong bits at 10 uA p-p after it | last of them, after the strong light |
+|---|---|---|---|---|---|---|
+| tt | 3.238 V | 3.238 V | 2.31 V | -0.65 V | 3 | 19 ns |
+| ss_cold | 2.951 V | 2.951 V | 2.17 V | -0.69 V | 4 | 51 ns |
+| ss_hot | 3.295 V | 3.295 V | 2.18 V | -0.69 V | 3 | 19 ns |
+| ff_cold | 3.119 V | 3.119 V | 2.44 V | -0.61 V | 33 | 457 ns |
+| ff_hot | 3.705 V | 3.705 V | 2.42 V | -0.60 V | 2 | 13 ns |
 
 So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every corner: the clamps are open
 (signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
 at the top step, 1.5 x at steps 1-6 and 2 mA p-p at the lowest step.
 
-The top step against the revision before the gain control (the CI sign-off run of 2b6683b against runs of
+The top step against the revision before the gain control (the CI sign-off run of a237966 against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
 
 | corner | Zt | bandwidth | noise | 0-5 uA linearity |
 |---|---|---|---|---|
-| tt | -0.01 / +0.30 % | -3.2 / -0.7 % | 14.97 / 15.44 against 18.96 / 19.18 nA | 1.152 against 1.122 % |
-| ss_cold | -0.09 / -0.37 % | -1.9 / +2.3 % | 12.65 / 13.28 against 15.58 / 16.13 nA | 2.298 against 2.325 % |
-| ss_hot | -0.30 / -0.08 % | -4.1 / -0.9 % | 17.27 / 17.46 against 20.33 / 20.57 nA | 1.040 against 1.015 % |
-| ff_cold | -0.00 / +0.22 % | -2.5 / -0.4 % | 13.74 / 14.09 against 17.80 / 18.02 nA | 1.290 against 1.267 % |
-| ff_hot | -0.47 / -0.22 % | -3.7 / -1.6 % | 18.40 / 18.43 against 24.02 / 23.89 nA | 0.622 against 0.601 % |
+| tt | -0.01 / +0.30 % | -3.4 / -0.7 % | 15.15 / 15.43 against 18.96 / 19.18 nA | 1.153 against 1.122 % |
+| ss_cold | -0.09 / -0.37 % | -2.0 / +2.4 % | 12.64 / 13.28 against 15.58 / 16.13 nA | 2.300 against 2.325 % |
+| ss_hot | -0.30 / -0.07 % | -4.1 / -0.9 % | 17.26 / 17.45 against 20.33 / 20.57 nA | 1.040 against 1.015 % |
+| ff_cold | -0.00 / +0.22 % | -2.8 / -0.5 % | 13.73 / 14.08 against 17.80 / 18.02 nA | 1.290 against 1.267 % |
+| ff_hot | -0.47 / -0.23 % | -3.9 / -1.8 % | 18.39 / 18.42 against 24.02 / 23.89 nA | 0.623 against 0.601 % |
 
 Every figure is within what the gain control was asked to leave: Zt within 0.5 %, bandwidth within 5 %, noise no
 more than 1 nA over (it is 2.9-5.6 nA under, since the cascode line's filter went in) and the 0-5 uA linearity within
@@ -534,24 +551,27 @@ dragged below ground; design notes); the startup bench's 10 us ramp, with light 
 gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
 cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8). The clock is
 the pump's tone: its fundamental and harmonics, 2.4-4.4 MHz, inside the data's band. pump_tone and pump_supply
-benches, CI sign-off run of 2b6683b (the tone at outp - outn and the ripples, peak to peak over four clock periods less the window's mean and
-trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV):
+benches, CI sign-off run of a237966 (the tone at outp - outn and the ripples, peak to peak over four clock periods less
+the window's mean and trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV; table by scripts/gain_tables.tcl):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | clock, MHz | 3.60 | 2.40 | 3.18 | 4.04 | 4.44 |
 | vpump, V | 3.07 | 2.87 | 2.75 | 3.36 | 3.23 |
-| ripple at vpump, mV | 20.6 | 22.5 | 14.2 | 30.6 | 26.2 |
-| ripple at vgu / vgb (Mfb's gate), dark, uV | 428 / 17 | 423 / 33 | 459 / 90 | 604 / 44 | 690 / 38 |
-| tone at the output, dark / 5 uA of light, uV | 2.44 / 1.11 | 3.15 / 2.38 | 2.34 / 2.18 | 3.76 / 1.53 | 3.14 / 4.03 |
-| the same through 1 nH and 0.5 Ohm, uV | 15.0 / 16.1 | 9.2 / 9.6 | 9.4 / 11.3 | 31.7 / 33.9 | 21.6 / 20.9 |
+| ripple at vpump, mV | 19.6 | 22.6 | 14.2 | 31.1 | 26.7 |
+| ripple at vgu / vgb (Mfb's gate), dark, uV | 422 / 11 | 415 / 43 | 440 / 73 | 610 / 41 | 668 / 49 |
+| tone at the output, dark / 5 uA of light, uV | 2.12 / 1.23 | 3.10 / 1.66 | 2.31 / 3.37 | 3.76 / 2.58 | 3.29 / 4.72 |
+| the same through 1 nH and 0.5 Ohm, uV | 30.1 / 28.4 | 16.4 / 19.4 | 16.5 / 15.9 | 61.3 / 68.2 | 44.2 / 44.5 |
 
 Against the 200 mV swing of a 10 uA input the largest tone is 94 dB down on the benches' ideal supply; through a
-bond wire's 1 nH and 0.5 Ohm (bench pump_supply, rows pump_tone_supply_*, the table's last line) it is 8-32 uV with
-gate_pump's supply filter (1 kOhm, 5 pF), against 161 uV at ff_hot without it (design notes, "The pump's tone through
-a real supply"). The tone bench's figure is good to a few
-uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 13,336 um2
-of MIM (ring 238 um2, flying capacitors 2 x 3,872, reservoir 1,936, filter 968, supply filter 2,450), against 5,927 um2 at the
+bond wire's 1 nH and 0.5 Ohm on each of vdd and vss (bench pump_supply, rows pump_tone_supply_*, the table's last
+line) it is 16-68 uV with gate_pump's supply filter (1 kOhm, 5 pF), with the photodiode returned to KOTIA's vss pin.
+Application: return the photodiode's AC ground to the vss pin, not to the board's ground; returned to the board's
+ground, the vss pin's bounce (about 0.09 mV p-p) drives its 0.5 pF into the input and the tone reads 214-346 uV at the
+fast corners (design review R8-1). Through vdd alone, before the filter, it was 161 uV at ff_hot (design notes, "The
+pump's tone through a real supply"). The tone bench's figure is good to a few
+uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 13,340 um2
+of MIM (ring 238 um2, flying capacitors 2 x 3,872, reservoir 1,936, filter 968, supply filter 2,454 in three 28.6 um units), against 5,927 um2 at the
 earlier 4.6-8.3 MHz clock and 2,916 um2 for the 45 MHz pump before it, and Mclamp 288 um2 of 5 V gate. ngspice's devices are silent in transient, so the tone is
 the pump's ripple alone, not its noise.
 
@@ -559,7 +579,7 @@ the pump's ripple alone, not its noise.
 
 Only tia_core is drawn: 40.5 x 24.5 um, 994 um2 (`signoff run signoff/tia_core.toml`, figure
 tia_core.area_um2). The other blocks are schematics and have no area yet; their MIM capacitors alone (W x L x m of
-their netlists) come to 31,678 um2, of which gain_cancel's 8,682 um2 (Cc 8,100), gate_pump's 13,336 um2 (its flying capacitors doubled with the slower clock, and its supply filter), bias_gen's
+their netlists) come to 31,682 um2, of which gain_cancel's 8,682 um2 (Cc 8,100), gate_pump's 13,340 um2 (its flying capacitors doubled with the slower clock, and its supply filter), bias_gen's
 filter on the cascode line 833 um2 and out_stage's drain capacitors 72 um2 (no floorplan is drawn yet).
 
 ## Layout of tia_core
