@@ -176,7 +176,7 @@ gain_bw_confirm missed at tt (design notes) and the gain tables' test cases miss
 1.0 min. Per-bench CPU is not printed; from the run folders' file times (each run's first to last file) the largest shares
 in a237966's run were the ratio bench's 155 runs (about 960 s), gain_steps (900 s) and gain_prbs (550 s); against
 2b6683b's run gain_cancel fell from about 810 to 420 s (its DC sweeps dropped) and gain_steps from 1,280 to 900 s
-(the canceller's gate held at steps 6-7, so no solve there needs ngspice's fallbacks). On a two-core machine CI would take about 60 minutes (not
+(at steps 6-7 the mean's state solved with the canceller's gate held; the cause of the saving was not traced). On a two-core machine CI would take about 60 minutes (not
 run).
 
 ## Tools
