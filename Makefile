@@ -146,6 +146,7 @@ gain-settle: all
 	rm -rf build/gain_settle
 	$(MAKE) --no-print-directory -j2 $(GAIN_SETTLE_CORNERS:%=build/gain_settle/%.txt)
 	@for c in $(GAIN_SETTLE_CORNERS); do echo "== $$c"; grep -h "settle_max_us\|: switch" build/gain_settle/$$c/spec/gain_settle/$$c/command.log; done
+	tclsh scripts/gain_tables.tcl -settle build/gain_settle
 
 build/gain_settle/%.txt:
 	@mkdir -p build/gain_settle

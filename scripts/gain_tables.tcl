@@ -252,6 +252,34 @@ proc gaintables::pump {spec} {
     return $out
 }
 
+# make gain-settle's folder (build/gain_settle): per corner the longest settle of the shunts' line after a shunt
+# switch and after the load's (the switches at 40 and 110 us, steps 3 to 4 and back), of Mfb's gate after the load's,
+# of the output after each kind, and the output's largest glitch.
+proc gaintables::settle {folder} {
+    variable corners
+    variable number
+    set out "| corner | line, after a shunt switch | line, after the load switches | Mfb's gate, after the load switches | output, after a shunt switch | output, after the load switches | output glitch |\n|---|---|---|---|---|---|---|\n"
+    foreach corner $corners {
+        set log [file join $folder $corner spec gain_settle $corner command.log]
+        set worst [dict create]
+        foreach line [split [read_text $log] \n] {
+            if {[regexp "^(line|gate|out): switch at +($number) us to step \\d, dip ($number) mV, settled in ($number) us" $line -> kind at dip settled]} {
+                set load [expr {abs($at - 40) < 1e-6 || abs($at - 110) < 1e-6}]
+                foreach {key value} [list $kind,$load $settled $kind,dip $dip] {
+                    if {![dict exists $worst $key] || $value > [dict get $worst $key]} { dict set worst $key $value }
+                }
+            }
+        }
+        foreach key {line,0 line,1 gate,1 out,0 out,1 out,dip} {
+            if {![dict exists $worst $key]} { error "gain_tables: $log has no $key switch lines" }
+        }
+        append out [format "| %s | %.1f us | %.1f us | %.1f us | %.0f ns | %.1f us | %.0f mV |\n" $corner \
+            [dict get $worst line,0] [dict get $worst line,1] [dict get $worst gate,1] [expr {1000 * [dict get $worst out,0]}] \
+            [dict get $worst out,1] [dict get $worst out,dip]]
+    }
+    return $out
+}
+
 # The top step against runs of an earlier revision: Zt and bandwidth dark / lit, noise, the 0-5 uA linearity.
 proc gaintables::top_step {spec ref} {
     variable corners
@@ -290,10 +318,15 @@ proc gaintables::all {spec {ref ""}} {
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "gain_tables.tcl: usage: tclsh scripts/gain_tables.tcl SPEC_DIR \[REFERENCE_RUNS_DIR\]"
+        puts stderr "gain_tables.tcl: usage: tclsh scripts/gain_tables.tcl SPEC_DIR \[REFERENCE_RUNS_DIR\] | -settle GAIN_SETTLE_DIR"
         exit 2
     }
-    if {[catch {puts -nonewline [gaintables::all {*}$argv]} message]} {
+    if {[lindex $argv 0] eq "-settle"} {
+        set job [list gaintables::settle [lindex $argv 1]]
+    } else {
+        set job [list gaintables::all {*}$argv]
+    }
+    if {[catch {puts -nonewline [{*}$job]} message]} {
         puts stderr $message
         exit 1
     }

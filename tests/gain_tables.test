@@ -101,6 +101,19 @@ test prbs-1.2 {a run with no post.log fails} -body {
     gaintables::prbs $folder
 } -returnCodes error -match glob -result {gain_tables: no file *ss_cold_fs_share_1.5_step_3/post.log}
 
+test settle-1.0 {the load's switches apart from the shunts', the longest of each, whichever comes first} -body {
+    lrange [split [gaintables::settle [file join $root tests cases gain_tables settle]] \n] 2 3
+} -result {{| tt | 3.6 us | 6.3 us | 5.9 us | 10 ns | 4.3 us | 187 mV |} {| ss_cold | 4.0 us | 5.3 us | 4.6 us | 9 ns | 5.0 us | 162 mV |}}
+
+test settle-1.1 {a corner with no line after a shunt switch fails} -body {
+    set folder [file join $::scratch settle_case]
+    file delete -force $folder
+    file copy [file join $root tests cases gain_tables settle] $folder
+    set log [file join $folder ss_cold spec gain_settle ss_cold command.log]
+    write_file $log [regsub {line: switch at  30.00[^\n]*\n} [gaintables::read_text $log] ""]
+    gaintables::settle $folder
+} -returnCodes error -match glob -result {gain_tables: *ss_cold/command.log has no line,0 switch lines}
+
 test script-1.0 {the script run on a folder that lacks a bench exits non-zero with the reason} -body {
     set code [catch {exec tclsh [file join $root scripts gain_tables.tcl] $cases} message]
     list $code [string match "*gain_tables: no file*" $message]

@@ -257,7 +257,7 @@ supported):
   edges under 6 ns: both devices of a switch conduct while its pin crosses between about 0.6 V and 1.5 V, and a 1 us
   edge dipped the line 525 mV (design review, C3); a jump from the top step to step 7 in one edge dips it 169 mV and
   takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
-  input: up to 162-226 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
+  input: up to 162-225 mV differential for about 10 ns, settle table below; C2): step the gain between packets or
   in a preamble.
 - Canceller (`gain_cancel`, steps 6-7, g6n low): MCS, an svt PMOS W 960, sources the mean photocurrent into the
   input through MCO, so that M1 keeps its current. A five-transistor OTA integrates the mean of out - in (the
@@ -339,18 +339,19 @@ Mfb's gate moves when the raised load switches (the input rises 70-100 mV and th
 when a shunt does.
 
 Settle times (`make gain-settle`: the same walk held 10 us at every switch, dark, at every corner; run
-build/gain_settle on 0e229fc's circuit, the canceller in; dark, it stays off at steps 6-7): the time after each switch until the shunts' line (vgl - fb), Mfb's
+build/gain_settle on 65fa841's circuit, in a clone, table by scripts/gain_tables.tcl -settle; the canceller in; dark,
+it stays off at steps 6-7): the time after each switch until the shunts' line (vgl - fb), Mfb's
 gate (vgb - fb) and the differential output stay within 2 mV of their level at the end of the step. The load
 switches are those between steps 3 and 4, both ways; the output's glitch is the largest departure after any switch,
 for about 10 ns.
 
 | corner | line, after a shunt switch | line, after the load switches | Mfb's gate, after the load switches | output, after a shunt switch | output, after the load switches | output glitch |
 |---|---|---|---|---|---|---|
-| tt | 3.5 us | 6.3 us | 5.9 us | 10 ns | 4.3 us | 187 mV |
-| ss_cold | 3.9 us | 5.3 us | 4.6 us | 9 ns | 5.0 us | 162 mV |
-| ss_hot | 4.6 us | 8.2 us | 8.3 us | 11 ns | 5.5 us | 185 mV |
-| ff_cold | 2.7 us | 4.3 us | 4.0 us | 9 ns | 3.4 us | 168 mV |
-| ff_hot | 3.2 us | 8.2 us | 8.1 us | 11 ns | 3.7 us | 226 mV |
+| tt | 3.6 us | 6.3 us | 5.9 us | 10 ns | 4.3 us | 187 mV |
+| ss_cold | 4.0 us | 5.3 us | 4.6 us | 9 ns | 5.0 us | 162 mV |
+| ss_hot | 4.9 us | 8.0 us | 8.3 us | 11 ns | 5.5 us | 185 mV |
+| ff_cold | 2.7 us | 4.3 us | 4.0 us | 9 ns | 3.4 us | 167 mV |
+| ff_hot | 3.3 us | 8.1 us | 8.1 us | 11 ns | 3.7 us | 225 mV |
 
 Mfb's gate moves under 5 mV after a shunt switch and is back within 2 mV in 6 ns. The line's settle is the on
 shunt's gate drawing its charge from vgl; its error moves the step's Zt by about the error over the shunts'
