@@ -943,8 +943,10 @@ outside the reviewers' own were made for the fix.
        the scored period (step 0, ss_cold) and steps 4 and 5 at 1.5 x read DCD 3.26 and 3.16 % UI against 4.92 and
        4.78 % with the mean from power-up (the reviewer's copies); ff_hot within 0.02 points
      - high
-     - the mean from power-up at every step (benches/gain_prbs.sp); prbs and cid, the top step's benches, still
-       start dark (at 1 x full scale the reviewer's copy moved step 0's DCD 0.30 to 0.46 %); not rerun
+     - the mean from power-up at every step (benches/gain_prbs.sp), and in cid, the top step's CID bench (its creep
+       5.99 % at ss_cold against 7.99 % from the dark start, runs build/runs/cidm_*, and the CI sign-off run of
+       a237966); prbs keeps its dark start, which its offset row reads (at 1 x full scale the reviewer's copy moved
+       step 0's DCD 0.30 to 0.46 %)
      - gain_prbs at ss_cold, steps 0-5 at 1.5 x (run build/runs/gpm_ssc): DCD 2.51-4.92 % UI, 0 errors; the row
        gain_prbs_dcd met with 0.085 points to spare at step 4
    * - R8-3
