@@ -169,7 +169,9 @@ control, and not since; `make gain-overload` on 4ccb787's and `make gain-settle`
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of a237966, alone on the
 machine: exit 0, both verdicts as above; 992 s wall, about 7,090 CPU-seconds (bash times: 116.95 min user and 1.16
-min system for the script and everything it ran), under the 10,000 asked. The run before it, of 219243d (the same
+min system for the script and everything it ran), under the 10,000 asked. A clean-clone run of 7d38e48, whose
+changes after a237966 are docs, tables and pending only, read every figure the same (values.csv alike): exit 0,
+1037 s, 120.7 + 1.1 min (about 7,310 CPU-seconds). The run before a237966's, of 219243d (the same
 circuit but for the block fixture's hold of the canceller's gate at steps 6-7), read 1246 s and 133.5 + 1.3 min, with
 gain_bw_confirm missed at tt (design notes) and the gain tables' test cases missing from the clone (ignored as
 *.log). Earlier clean-clone runs, alone: 2b6683b 1182 s and 139.9 + 1.3 min, 1414a6e (no canceller) 660 s and 76.0 +
