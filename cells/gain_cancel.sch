@@ -100,7 +100,7 @@ C {lab_pin.sym} 820 1370 0 1 {name=l55 sig_type=std_logic lab=ft}
 C {lab_pin.sym} 780 1400 0 0 {name=l56 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 1430 0 1 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1400 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {MNTF: the fast start's tail, 6 uA (0.3 of MNREF): slews vgc at up to 0.3 V/us; with RDA, RDB its loop crosses at 0.36-0.40 MHz at step 7} 860 1380 0 0 0.2 0.2 {}
+T {MNTF: the fast start's tail, 6 uA (0.3 of MNREF): slews vgc at up to 0.3 V/us; with RDA, RDB its loop crosses at 0.25-0.40 MHz at step 7 over the corners} 860 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=MFS L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l59 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1580 0 0 0 {name=l60 sig_type=std_logic lab=ta}

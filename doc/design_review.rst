@@ -892,7 +892,7 @@ outside the reviewers' own were made for the fix.
      - RDA, RDB (25 kOhm) in the pair's sources, MTK at L 8 (the fast start about 15 us, since the degenerated pair's
        current for a given error is about Vid / Rs), gain_prbs at steps 6-7 and gain_cid settling 20 us; a new row,
        gain_cancel_fast_pm, and the overshoot of a 5 % step with the tail held on
-     - gain_cancel at five corners (runs build/runs/gc_d25k8_*, gc_fin): 69.1-77.5 degrees, overshoot 2.4 % or
+     - gain_cancel at five corners (runs build/runs/gc_d25k8_*, gc_fin): 69.0-77.5 degrees, overshoot 2.4 % or
        less, a lit power-up as before (83.7 uA left in the feedback at ss_cold), enabling in 7.9-22.6 us; gain_cid
        and gain_prbs at step 7 at ss_cold (gcid_d25_ssc, gp7_d25_ssc); and the CI sign-off run
    * - R7-4

@@ -266,7 +266,7 @@ supported):
   swing. A built-in offset of 15-21 mV keeps it off in the dark, so 45-140 uA of the mean stays in the feedback. A
   fast start (the same pair, 25 kOhm in each source, on a 6 uA tail for about 15 us after g6 rises: g6n falling, or
   the supply coming up at steps 6-7 within about 10 us) brings it within 2 % in 8-23 us after enabling; that loop
-  crosses at 0.26-0.40 MHz with 69 degrees or more (row gain_cancel_fast_pm). Light that arrives with the word
+  crosses at 0.25-0.40 MHz with 69 degrees or more (row gain_cancel_fast_pm). Light that arrives with the word
   already at step 6 or 7, or after a slower supply ramp, gets no fast start: the slow loop then takes the mean in
   about 0.35-0.5 ms (the review's estimate, R7-2), the core carrying it meanwhile up to its own capacity. Light over
   that capacity (about 1.3 mA, M1's dark current) before the canceller holds its mean pulls the input below ground,

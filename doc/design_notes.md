@@ -1427,7 +1427,7 @@ Runs named are `signoff sim` runs of gain_cancel in build/runs/ of the project (
 - Cause: at 3 uA a side the pair's gm puts that crossover past the sense's pole (RSO, RSI 300 kOhm with CSO, CSI and
   the pair's own gate capacitance, about 0.3 MHz).
 - Fix: RDA, RDB, 25 kOhm in the pair's sources (gm Rs about 3 at the fast tail, 0.02 at the slow one): the fast loop
-  crosses at 0.26-0.40 MHz with 69.1-77.5 degrees over the five corners, a 5 % light step with the tail held on
+  crosses at 0.25-0.40 MHz with 69.0-77.5 degrees over the five corners, a 5 % light step with the tail held on
   overshooting 2.4 % or less (runs gc_d25k8_ss_cold, _ff_cold, gc_d25k8_rest, gc_fin); a new row, gain_cancel_fast_pm
   (55 degrees or more, as the tracking loop's). The slow loop moved under 4 % (13.4 against 13.7 kHz at ss_cold).
 - On the way: 40 kOhm (gc_deg_*) read 75.5-78 degrees but the pair's current for a given error, about Vid / Rs, left
