@@ -180,8 +180,7 @@ foreach step 0 1 2 3 4 5 6 7
       if $state = 1
         set fb_mean = "$&fb_op"
         set vgb_mean = "$&vgb_op"
-        let vgc_op = v(xgain.xcancel.vgc)
-        set vgc_mean = "$&vgc_op"
+        set vgc_mean = "$vgc_state"
       end
       * M1's current, and the canceller's into the input (zero at steps 0-5), before the .ac opens its plot
       let m1_ua = i(vm1)*1e6
@@ -240,8 +239,9 @@ foreach step 0 1 2 3 4 5 6 7
       set cancel_s = "$&cancel_ua"
     end
     * At steps 6-7 Tian's runs and the tone hold the canceller's gate at this state's level (its loop crosses under
-    * 20 kHz): each analysis solves its own operating point, and at step 6's mean at tt the tone's landed, by the
-    * transient fallback, with vgc 1.02 V against the state's 0.82 V (Zt 12 % off the .ac; design notes).
+    * 20 kHz; the mean and the peak hold it already, the dark state from here): each analysis solves its own operating
+    * point, and at step 6's mean at tt the tone's landed, by the transient fallback, with vgc 1.02 V against the
+    * state's 0.82 V (Zt 12 % off the .ac; design notes).
     if $step >= 6
       if $state = 0
         alter vhold_gc dc = $vgc_state
