@@ -102,37 +102,46 @@ foreach step 6 7
   let pm = 180 + ph_c
   echo "fc_ac_khz = $&fc_khz"
   echo "loop_pm_deg = $&pm"
-  * The fast start's loop (the same pair on its 6 uA tail for about 8 us after enabling or power-up), its tail held
-  * on through rhold_ta: crossover and margin from the same drop, and the overshoot of the canceller's current after
-  * a light step of 5 % of the mean with the tail still held (13 % at 55 degrees, 5 % at 65).
+  * The fast start's loop (the same pair on its 6 uA tail for 15-23 us after enabling or power-up), its tail held
+  * on through rhold_ta, at the step's mean and at 1.5 x it, where MCS's larger gm lifts the crossover towards the
+  * sense's pole and the margin is least (design review R9-1): crossover and margin from the same drop, and the
+  * overshoot of the canceller's current after a light step of 5 % with the tail still held (13 % at 55 degrees).
+  let i_fast15 = 1.5*$i_mean
+  set fast_lights = ( $i_mean $&i_fast15 )
   alter rhold_ta = 1
-  op
-  alter iph ac = 1
-  ac dec 40 1k 20meg
-  alter iph ac = 0
-  let z = v(out) - v(in)
-  let z_hf = z[length(z) - 1]
-  let t = z_hf/z - 1 + 1e-9
-  let t_db = db(t)
-  let t_deg = 180*cph(t)/pi
-  meas ac fc_fast when t_db=0 fall=1
-  meas ac ph_fast find t_deg when t_db=0 fall=1
-  let fast_khz = fc_fast/1e3
-  let fast_pm = 180 + ph_fast
-  echo "fast_fc_khz = $&fast_khz"
-  echo "fast_pm_deg = $&fast_pm"
-  let i_up = 1.05*$i_mean
-  * kept as a string: each analysis below opens a plot of its own
-  set i_up_s = "$&i_up"
-  alter @iph[pwl] = [ 0 $i_mean 0.5e-6 $i_mean 0.501e-6 $i_up_s ]
-  tran 5n 10u
-  let icancel = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
-  meas tran i_before find icancel at=0.49u
-  meas tran i_peak max icancel from=0.5u to=10u
-  meas tran i_after find icancel at=9.9u
-  let fast_os = 100*(i_peak - i_after)/(i_after - i_before)
-  echo "fast_overshoot_pct = $&fast_os"
+  foreach f_light $fast_lights
+    alter iph dc = $f_light
+    op
+    alter iph ac = 1
+    ac dec 40 1k 20meg
+    alter iph ac = 0
+    let z = v(out) - v(in)
+    let z_hf = z[length(z) - 1]
+    let t = z_hf/z - 1 + 1e-9
+    let t_db = db(t)
+    let t_deg = 180*cph(t)/pi
+    meas ac fc_fast when t_db=0 fall=1
+    meas ac ph_fast find t_deg when t_db=0 fall=1
+    let fast_khz = fc_fast/1e3
+    let fast_pm = 180 + ph_fast
+    echo "fast_fc_khz = $&fast_khz"
+    echo "fast_pm_deg = $&fast_pm"
+    let i_up = 1.05*$f_light
+    * kept as a string: each analysis below opens a plot of its own
+    set i_up_s = "$&i_up"
+    alter @iph[pwl] = [ 0 $f_light 0.5e-6 $f_light 0.501e-6 $i_up_s ]
+    tran 5n 10u
+    let icancel = @m.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
+    meas tran i_before find icancel at=0.49u
+    meas tran i_peak max icancel from=0.5u to=10u
+    meas tran i_after find icancel at=9.9u
+    let fast_os = 100*(i_peak - i_after)/(i_after - i_before)
+    echo "fast_overshoot_pct = $&fast_os"
+  end
   alter rhold_ta = 1e12
+  alter iph dc = $i_mean
+  let i_up = 1.05*$i_mean
+  set i_up_s = "$&i_up"
   * The slow loop's crossover from a transient at the .ac's own light: a step of 5 % of the mean up at 1 us and
   * back down at 121 us (small signal: the 1.5 x step below is a large one, whose decay reads a slower loop at
   * ss_cold, 10.5 against 13.8 kHz), each drop's decay to 1/e in one time constant, 1/(2 pi fc); step 7 only.

@@ -24,8 +24,8 @@ xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) v(iin) v(xdut.out) @m.xdut.xtop.xgain.xcancel.xmco.msky130_fd_pr__pfet_01v8_lvt[id]
 .include ../build/oxide/oxide_save.inc
-* settled 20 us from power-up, as gain_prbs at steps 6-7 (the canceller's fast start runs its first 15 us or so)
-optran 0 0 0 10n 20u 0
+* settled 25 us from power-up, as gain_prbs at steps 6-7 (the canceller's fast start runs its first 15-23 us)
+optran 0 0 0 10n 25u 0
 tran 100p 2.95u 0 100p
 let vdiff = v(outp) - v(outn)
 * the canceller's current: its mean over the scored period, and how far it moves across the 72 ones (bits 190-261,

@@ -39,10 +39,10 @@ save v(outp) v(outn) i(vsense_m1)
 * 0.14 V low at ff_hot. A 200 ps cap on the step took a third off the time but moved DCD 0.25 points at ss_cold; 100 ps
 * is within 0.14 points of 50 ps (runs build/runs/gp5_*, the optran's step capped at 5 ns; 10 ns as the other
 * benches of the running TIA).
-* At steps 6-7 the canceller's fast start runs about 15 us after power-up: their settling is 20 us.
+* At steps 6-7 the canceller's fast start runs 15-23 us after power-up (ff_cold to ss_hot): their settling is 25 us.
 set settle = 12u
 if step_n >= 6
-  set settle = 20u
+  set settle = 25u
 end
 optran 0 0 0 10n $settle 0
 tran 100p 1.69u 0 100p

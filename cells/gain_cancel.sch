@@ -14,7 +14,7 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=g6n}
 C {ipin.sym} -400 -320 0 0 {name=p5 lab=ibias}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
-T {gain_cancel, fourth cut: steps 6-7 (g6n low) source the mean photocurrent into in through MCS and MCO, so that M1 keeps its current. Servo: a five-transistor OTA integrates the low-passed out - in onto vgc (MCS's gate, Cc to vdd). out - in is the feedback's DC drop, with the sign of its current whatever M1 does, so the loop has one DC state while the input stays above ground; light over the core's own capacity (about 1.3 mA) before the canceller holds its mean pulls the input below ground, MSI stops passing and the canceller latches off (design review R7-1). Built-in offset: MNA 1.5 x MNB's width, nUT ln 1.5 and the mirror's share, so the canceller is off in the dark and leaves about 15-21 mV / Rf of the mean in the feedback (45-100 uA at steps 6-7). Slow loop: 44 nA tail, Gm about 0.6 uS into about 20 pF, crossover 7-14 kHz over the corners (over 72 identical bits its current moves under about 1 % of the p-p, bounded by the tail's slew). Fast start: g6 rising (enabling, or power-up at steps 6-7) kicks ta up through CT; while MTK ramps ta down (about 8 us) MFS adds a 6 uA tail, the same pair (degenerated there by RDA, RDB), so the hand-over keeps the balance. Off (steps 0-5): MCO reverse-biased (gate at vdd, nc and its well tied to so, at out's level), MSI likewise, xi and so joined so that the OTA sits at its offset with vgc at vdd: every node biased, no switched gate on the word pin but the 5 V inverters'.} -400 -700 0 0 0.3 0.3 {}
+T {gain_cancel, fourth cut: steps 6-7 (g6n low) source the mean photocurrent into in through MCS and MCO, so that M1 keeps its current. Servo: a five-transistor OTA integrates the low-passed out - in onto vgc (MCS's gate, Cc to vdd). out - in is the feedback's DC drop, with the sign of its current whatever M1 does, so the loop has one DC state while the input stays above ground; light over the core's own capacity (about 1.3 mA) before the canceller holds its mean pulls the input below ground, MSI stops passing and the canceller latches off (design review R7-1). Built-in offset: MNA 1.5 x MNB's width, nUT ln 1.5 and the mirror's share, so the canceller is off in the dark and leaves about 15-21 mV / Rf of the mean in the feedback (45-100 uA at steps 6-7). Slow loop: 44 nA tail, Gm about 0.6 uS into about 20 pF, crossover 7-14 kHz over the corners (over 72 identical bits its current moves under about 1 % of the p-p, bounded by the tail's slew). Fast start: g6 rising (enabling, or power-up at steps 6-7) kicks ta up through CT; while MTK ramps ta down (about 8 us) MFS adds a 6 uA tail for 15-23 us, the same pair (degenerated there by RDA, RDB), so the hand-over keeps the balance. Off (steps 0-5): MCO reverse-biased (gate at vdd, nc and its well tied to so, at out's level), MSI likewise, xi and so joined so that the OTA sits at its offset with vgc at vdd: every node biased, no switched gate on the word pin but the 5 V inverters'.} -400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MCS L=0.5 W=960 nf=192 mult=1 ad=139.2 as=140.65 pd=1015.68 ps=1026.26 nrd=0.000302083 nrs=0.000302083 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vgc}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 1620 170 0 1 {name=l63 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1580 200 0 0 {name=l64 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1620 230 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {MTK: L 8, about 90 nA from CT, ta from about vdd to MFS's cut-off (about 0.3 V) in about 15 us, then the slow loop alone; holds ta at vss after. At L 4 (7-8 us) the degenerated fast start left the canceller off 40 us into a lit power-up at ss_cold and ff_cold} 1660 180 0 0 0.2 0.2 {}
+T {MTK: L 8, about 90 nA from CT, ta from about vdd to MFS's cut-off (about 0.3 V) in 15-23 us (ff_cold to ss_hot; under 1 % of the fast tail left), then the slow loop alone; holds ta at vss after. At L 4 (7-8 us) the degenerated fast start left the canceller off 40 us into a lit power-up at ss_cold and ff_cold} 1660 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CT model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 370 0 1 {name=l67 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1600 430 0 1 {name=l68 sig_type=std_logic lab=g6}

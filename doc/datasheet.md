@@ -252,8 +252,9 @@ supported):
   small PMOS that lifts vcas so that M2 at four times the current leaves M1 in saturation; their gate line comes and
   goes through 1 MOhm (about 1 us). The input rises 70-100 mV and the tracking loop re-centres over 5-10 us. Supply
   current at steps 4-7: about 1.6 mA more (not yet run as a row).
-- Driving the word: one step at a time, at least 5 us apart (9 us across steps 3-4, where the load switches, and 20 us
-  after the step from 5 to 6, where the canceller comes on), with
+- Driving the word: one step at a time, at least 5 us apart (9 us across steps 3-4, where the load switches, and 25 us
+  after the step from 5 to 6, where the canceller comes on: while its fast start runs it acts as a high-pass of about
+  0.36 MHz on the data, and a 72-bit run moves its current by about a third of the p-p, design review R9-2), with
   edges under 6 ns: both devices of a switch conduct while its pin crosses between about 0.6 V and 1.5 V, and a 1 us
   edge dipped the line 525 mV (design review, C3); a jump from the top step to step 7 in one edge dips it 169 mV and
   takes 6 us to come within 1 % (C6). Each switch puts a glitch on the data (a shunt's channel charge into the
@@ -264,14 +265,17 @@ supported):
   feedback's own DC drop, whose sign holds whatever M1 does) through 300 kOhm / 0.1 pF a side onto vgc with 16.2 pF;
   its crossover is 5.5-17.6 kHz over the corners, so 72 identical bits at step 7 move the output under 4 % of its
   swing. A built-in offset of 15-21 mV keeps it off in the dark, so 45-140 uA of the mean stays in the feedback. A
-  fast start (the same pair, 25 kOhm in each source, on a 6 uA tail for about 15 us after g6 rises: g6n falling, or
-  the supply coming up at steps 6-7 within about 10 us) brings it within 2 % in 8-23 us after enabling; that loop
-  crosses at 0.25-0.40 MHz with 69 degrees or more (row gain_cancel_fast_pm). Light that arrives with the word
-  already at step 6 or 7, or after a slower supply ramp, gets no fast start: the slow loop then takes the mean in
-  about 0.35-0.5 ms (the review's estimate, R7-2), the core carrying it meanwhile up to its own capacity. Light over
+  fast start (the same pair, 25 kOhm in each source, on a 6 uA tail for 15-23 us after g6 rises: g6n falling, or
+  the supply coming up at steps 6-7) brings it within 2 % in 8-23 us after enabling; that loop crosses at 0.25-0.40
+  MHz with 69 degrees or more at the mean, and at up to 0.55 MHz with 63 degrees or more at 1.5 x the mean (row
+  gain_cancel_fast_pm, both; a 5 % step with its tail held on overshoots 6.5 % or less).
+  Light that arrives with the word already at step 6 or 7 gets no fast start, nor does a supply ramp much slower than
+  30 us: the slow loop then takes the mean in about 0.4-0.8 ms (ramps of 50 and 100 us at ss_cold, 640 uA: within 2 %
+  at 442 and 780 us; R7-2, R9-3), the core carrying it meanwhile up to its own capacity. Light over
   that capacity (about 1.3 mA, M1's dark current) before the canceller holds its mean pulls the input below ground,
   where the sense reads the wrong sign and the canceller latches off (R7-1): from dark the lowest step takes its full
-  scale, 1.28 mA p-p; the 2 mA below holds with the light's mean there from power-up. Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
+  scale, 1.28 mA p-p; the 2 mA below holds with the light's mean there from a power-up whose supply rises within about
+  30 us (at 1.5 mA a 100 us ramp left it latched off, R9-3). Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
   a half-size held-off copy of MCO on din. Its figures are below.
 - Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps (five attempts; the
   fourth and fifth protect at -8 dBm at every corner and cost the top step nothing, but fail six of twelve and seven

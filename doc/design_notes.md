@@ -1588,3 +1588,15 @@ an earlier cut (thin MPA2, no MNK, MVR, MVD, MX5); the table, ac, noise and g_gp
   the hold carries no current (the OTA balanced; twelve halvings, 0.4 mV), and the state's analyses keep the hold
   (no DC current in it, and the canceller's loop, under 20 kHz, out of the .ac, as at the peak); the dark states
   hold vgc at their own level for Tian's runs and the tone.
+
+## The fast start's margin above the mean, and its length (found in review R9)
+- Symptom: gain_cancel_fast_pm read the fast loop at each step's mean only; MCS's gm grows with the light, so the
+  crossover climbs towards the sense's pole (the reviewer's decks: 58.2-58.4 degrees at ff_cold, 1.6 mA, and at
+  ss_cold, step 6 at 480 uA). And the fast start ran 15-23 us (ff_cold to ss_hot, to under 1 % of its tail), longer
+  than the 15 us the texts said: at 20 us of settling 1.1 uA of it was still on at ss_cold in gain_cid.
+- Fix: the bench reads the fast loop and its step's overshoot at the mean and at 1.5 x it, both under the row: run
+  gc_r9 (five corners), 63.1-77.5 degrees, the crossover up to 547 kHz, the overshoot 6.5 % or less (ss_cold, 1.5 x);
+  gain_prbs at steps 6-7 and gain_cid settle 25 us. Not fixed: the fast start needs g6's edge (a supply ramp slower
+  than about 30 us gets none, and at 1.5 mA a 100 us ramp left the canceller latched off), and while it runs it is a
+  0.36 MHz high-pass on the data (R9-2, R9-3 in the design review; the datasheet says both).
+
