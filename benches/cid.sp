@@ -12,15 +12,16 @@ xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 xphoto iin 0 cid_source
 * the light's mean (5 uA) from power-up until the pattern starts, as under steady light: Mfb's gate takes its DC
 * share of the mean in about 1.4 us, longer than the settling period; from a dark start the creep read 7.99 % at
-* ss_cold and 4.97 % at tt, with the mean 5.99 and 4.08 % (runs build/runs/cidm_*)
+* ss_cold and 4.97 % at tt, with the mean 5.99 and 4.08 % at 8 us of settling (runs build/runs/cidm_*), 6.64 and
+* 4.09 % at 16 us (build/runs/cid16)
 imean iin 0 pwl(0 5u 0.3u 5u 0.3002u 0)
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
 .control
 save v(outp) v(outn) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.vgfb) v(xdut.xtop.vgu) v(xdut.xtop.vgs) v(xdut.xtop.xbuf.fdr) v(xdut.xtop.rbot) v(xdut.xtop.stop) v(xdut.xtop.din) v(xdut.outd)
 .include ../build/oxide/oxide_save.inc
-* settled 8 us from power-up, as the prbs bench: 16 us moved the creep 0.07 points and DCD 0.001 at ss_cold
-* (runs build/runs/x_cid_a_ss_cold, x_cid_b_ss_cold)
-optran 0 0 0 10n 8u 0
+* settled 16 us from power-up: with the light's mean on from power-up Mfb's gate still drifts at 8 us, which read the
+* creep 5.99 against 6.64 % at ss_cold (16 and 24 us alike; review R10's copies of the deck)
+optran 0 0 0 10n 16u 0
 tran 100p 2.95u 0 100p
 let vdiff = v(outp) - v(outn)
 * On the long run of ones Mfb's gate climbs with the output through its bootstrap

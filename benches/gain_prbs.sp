@@ -40,7 +40,9 @@ save v(outp) v(outn) i(vsense_m1)
 * is within 0.14 points of 50 ps (runs build/runs/gp5_*, the optran's step capped at 5 ns; 10 ns as the other
 * benches of the running TIA).
 * At steps 6-7 the canceller's fast start runs 15-23 us after power-up (ff_cold to ss_hot): their settling is 25 us.
-set settle = 12u
+* At steps 0-5, with the light's mean on from power-up, 12 us read step 4's DCD at ss_cold 4.92 against 4.74 % at 24 us
+* (review R10): 20 us.
+set settle = 20u
 if step_n >= 6
   set settle = 25u
 end

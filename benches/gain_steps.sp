@@ -76,7 +76,8 @@ foreach step 0 1 2 3 4 5 6 7
     if $step >= 6
       if $state = 1
         * The canceller's DC state at the mean, found with its gate held through rhold_gc: vgc where the hold carries
-        * no current, its OTA balanced (the hold sources current while vgc sits low, the canceller over-cancelling).
+        * no current, its OTA balanced (with vgc low the canceller over-cancels, the OTA drives vgc up and the hold
+        * sinks it: i(vhold_gc) >= 0, so the bracket moves up).
         * A free solve of this point needs gmin and source stepping, and where those fail ngspice's transient
         * fallback stops with the integrator anywhere (at tt the canceller at 6 against 265 uA; design notes).
         * Bisection over 0.2-1.8 V, twelve halvings (0.4 mV); the state's analyses keep the hold, which carries no
@@ -103,6 +104,9 @@ foreach step 0 1 2 3 4 5 6 7
         op
         let hold_na = i(vhold_gc)*1e9
         echo "mean_gate_s{$step}: vgc $g_end_s V, the hold's current $&hold_na nA"
+        * a root outside the bracket would end the search at its edge with a large current here (row gain_mean_hold)
+        let hold_abs_na = abs(hold_na)
+        echo "mean_hold_abs_na = $&hold_abs_na"
       end
     end
     if $state = 2

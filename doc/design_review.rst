@@ -944,7 +944,8 @@ outside the reviewers' own were made for the fix.
        4.78 % with the mean from power-up (the reviewer's copies); ff_hot within 0.02 points
      - high
      - the mean from power-up at every step (benches/gain_prbs.sp), and in cid, the top step's CID bench (its creep
-       5.99 % at ss_cold against 7.99 % from the dark start, runs build/runs/cidm_*, and the CI sign-off run of
+       6.64 % at ss_cold once settled 16 us, 5.99 % at 8 us, against 7.99 % from the dark start; runs build/runs/cidm_*,
+       cid16, and the CI sign-off run of
        a237966); prbs keeps its dark start, which its offset row reads (at 1 x full scale the reviewer's copy moved
        step 0's DCD 0.30 to 0.46 %)
      - gain_prbs at ss_cold, steps 0-5 at 1.5 x (run build/runs/gpm_ssc): DCD 2.51-4.92 % UI, 0 errors; the row
@@ -1004,3 +1005,96 @@ bracket (the error monotonic in vgs, residual 0.01 mV or under), the shunts' lin
 the pump_supply bench's time step (0.2 ns within a few uV of 2 ns), the filter's cost (gate_buf's headroom 0.471 V,
 vpump 2.752 V at ss_hot). Not run by either: mismatch samples of the canceller, enabling with data on, the latch at
 tt, ss_hot and ff_cold, the walk and the trough state at tt and ff_cold.
+
+
+Review of the fixes to R7 and R8
+--------------------------------
+
+The fixes above (the degenerated fast start, the fixture's held canceller states at steps 6-7, the benches' light
+mean from power-up, the package bench) were reviewed after they were built by two reviewers with no part in them,
+given the specification, the plan and the change, with runs of their own (R9: the fast start; R10: the held states
+and the benches). What became of each finding; runs named outside the reviewers' own were made for the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 26 33
+
+   * - #
+     - failing case
+     - sev.
+     - fix in KOTIA
+     - covered by, and what it showed
+   * - R9-1
+     - the fast loop's margin was read at the mean only; MCS's gm grows with the light and lifts its crossover
+       towards the sense's pole (58.2 degrees at ff_cold at 1.6 mA, 58.4 at ss_cold, step 6 at 480 uA, in the
+       reviewer's decks)
+     - medium
+     - the bench reads it, and a 5 % step's overshoot, at the mean and at 1.5 x the mean, both under
+       gain_cancel_fast_pm
+     - gain_cancel at five corners (run build/runs/gc_r9): 63.1-77.5 degrees, up to 547 kHz, overshoot 6.5 % or less
+   * - R9-2
+     - while the fast start runs (15-23 us after entering step 6) it is a 0.36 MHz high-pass on the data: a 72-bit
+       run moves the canceller's current by about a third of the p-p; no bench enables with data on
+     - medium
+     - not fixed; the datasheet asks 25 us after the step from 5 to 6. Suggested: end the fast start on acquisition
+     - the reviewer's fixture run at ss_cold
+   * - R9-3
+     - the fast start needs g6's edge: a supply ramp much slower than 30 us gets none (50 and 100 us ramps: within 2 %
+       at 442 and 780 us), and at 1.5 mA a 100 us ramp left the canceller latched off
+     - medium
+     - not fixed; the datasheet says so and qualifies the 2 mA figure. Suggested: a power-on or bias-good trigger
+     - the reviewer's ramp runs at ss_cold
+   * - R9-4
+     - 20 us of settling left 1.1 uA of the fast tail on at ss_cold (the fast start runs 15-23 us, not 15)
+     - low
+     - gain_prbs at steps 6-7 and gain_cid settle 25 us; the texts give 15-23 us
+     - gain_cid at ss_hot (run build/runs/gcid25_ssh) and the CI sign-off run
+   * - R9-5
+     - a stale comment (about 8 us) in gain_cancel.sp
+     - low
+     - corrected
+     - the file
+   * - R10-1
+     - cid kept its 8 us settling with the mean now on from power-up; Mfb's gate still drifted: creep 5.99 % at 8 us
+       against 6.64 % at 16 and 24 us (ss_cold)
+     - medium
+     - cid settles 16 us
+     - cid at five corners (run build/runs/cid16) and the CI sign-off run
+   * - R10-2
+     - pump_supply passes at 1 nH a pin only: 2 nH read 114-135 uV at ff_cold against the 100 uV row
+     - medium
+     - not fixed; the datasheet asks 1 nH or less on each of vdd and vss. Suggested: on-chip decoupling
+     - the reviewer's copies at ff_cold
+   * - R10-3
+     - light arriving at step 7 after power-up takes 592 us to come within 2 % at ss_cold (the datasheet said
+       0.35-0.5 ms), with M1 at about 28 uA at the 1.28 mA peak meanwhile
+     - medium
+     - not fixed (as R7-2); the datasheet's figures corrected
+     - the reviewer's fixture run at ss_cold
+   * - R10-4
+     - the held .ac at steps 6-7 leaves out the canceller's lift: up to about 0.7 points at 1 MHz, 6.6 % at 0.1 MHz
+     - low
+     - the datasheet says so; gain_cancel prints the free lift below 1 MHz (no row)
+     - gain_cancel's lit-against-dark figures
+   * - R10-5
+     - no row reads the hold's leftover current, so a root outside the bisection's bracket would pass unseen
+     - low
+     - a row, gain_mean_hold (at most 1 nA)
+     - gain_steps at tt (run build/runs/gs_row_tt) and the CI sign-off run
+   * - R10-6
+     - gain_prbs at steps 0-5 read step 4's DCD at ss_cold 4.92 % at 12 us of settling against 4.74 % at 24 us
+     - low
+     - 20 us at steps 0-5
+     - gain_prbs at ss_cold, steps 4-5 (run build/runs/gp20_ssc) and the CI sign-off run
+   * - R10-7
+     - the bisection's comment had the hold's sign backwards (the code was right)
+     - low
+     - corrected
+     - the file
+
+What they found sound: the fast loop is worst with its tail fully on (the margin rises as ta falls), holding ta at
+vdd through 1 Ohm is its first state, the tail's headroom and the offset with the degeneration, the slow loop
+unchanged; the held state equals the fixture's own free DC state where that converges (vgc within 0.11 mV at
+ss_cold), the bisection's direction and resolution, Tian's margin untouched by the hold, the photodiode's return to
+the IP's vss pin as a fair application condition, and the mean from power-up as the steady state of a running
+receiver. Not run by either: mismatch samples, the walk, the running TIA recording vgc.

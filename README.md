@@ -162,7 +162,7 @@ the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at ev
 `signoff/pending`, and so not a release: the overload clamps (not in the TIA; five attempts recorded in the design
 notes) with the two -8 dBm rows (up to 3.7 V on Mfb's gate oxide), the lowest step's 3 mA aim (2 mA taken at every
 corner with the light's mean there from power-up), the drawn shunts, the model's word and the gain fault (the next
-step), and **cid_creep_aim** (5.99 % at ss_cold against the 5 % aim of the stretch row).
+step), and **cid_creep_aim** (6.64 % at ss_cold against the 5 % aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
 control, and not since; `make gain-overload` on 4ccb787's and `make gain-settle` on 65fa841's, both this circuit
 (the datasheet's gain section).

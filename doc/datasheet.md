@@ -153,8 +153,8 @@ KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught
 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
 doubled by spec:model_zt; the two missed, gain_overload_oxide and gain_overload_recovery, -8 dBm at the top step with
 no clamp, are on the pending list). Open in `signoff/pending`, so no release: the overload clamps and those two rows,
-the lowest step's 3 mA aim, drawn shunts, model word and fault, and the CID creep aim (stretch row cid_creep, 5.99 %
-at ss_cold and 5.77 % at ff_cold, the bench now holding the light's mean from power-up). The sign-off notes, for the benches of
+the lowest step's 3 mA aim, drawn shunts, model word and fault, and the CID creep aim (stretch row cid_creep, 6.64 %
+at ss_cold and 5.78 % at ff_cold, the bench now holding the light's mean from power-up and settling 16 us). The sign-off notes, for the benches of
 the running TIA and tia_core's core_ac, that an operating point converged only by ngspice's transient fallback: that
 is their optran, by design (the running TIA has no DC state).
 
@@ -271,7 +271,8 @@ supported):
   gain_cancel_fast_pm, both; a 5 % step with its tail held on overshoots 6.5 % or less).
   Light that arrives with the word already at step 6 or 7 gets no fast start, nor does a supply ramp much slower than
   30 us: the slow loop then takes the mean in about 0.4-0.8 ms (ramps of 50 and 100 us at ss_cold, 640 uA: within 2 %
-  at 442 and 780 us; R7-2, R9-3), the core carrying it meanwhile up to its own capacity. Light over
+  at 442 and 780 us; light arriving at step 7 after power-up: within 2 % at 592 us; R7-2, R9-3, R10-3), the core
+  carrying it meanwhile up to its own capacity (at step 7's 1.28 mA peak M1 is then down to about 28 uA at ss_cold). Light over
   that capacity (about 1.3 mA, M1's dark current) before the canceller holds its mean pulls the input below ground,
   where the sense reads the wrong sign and the canceller latches off (R7-1): from dark the lowest step takes its full
   scale, 1.28 mA p-p; the 2 mA below holds with the light's mean there from a power-up whose supply rises within about
@@ -288,7 +289,9 @@ light (5 uA x 2^s; at steps 6-7 the canceller carries it) and at its peak (10 uA
 the running circuit's bootstrap holds them (row gain_peak_gate: within 0.01 mV) and, at steps 6-7, the canceller's
 gate held at the mean's level, as its slow loop holds it through a pattern's ones. At steps 6-7 the mean's own DC
 state is found with the canceller's gate held where the hold carries no current, and every state's analyses keep
-it held, so the canceller's loop (under 20 kHz) is out of these .ac runs (design notes). The dark state is the
+it held, so the canceller's loop (under 20 kHz) is out of these .ac runs (design notes): at 1 MHz its lift is up
+to about 0.7 points of Zt, and below 1 MHz up to 6.6 % (gain_cancel's lit-against-dark figures, design review R7-7,
+R10-4). The dark state is the
 mean of .ac runs at 1 nA of light either way (design notes); a tone of the fixture's own transient at the whole MHz
 nearest each state's -3 dB frequency agrees with the .ac within 1.04 % (ff_cold; row gain_bw_confirm). The Zt at the
 peak is the incremental one there: with the gate following fb by about 0.95 it reads 3-20 % under the mean's.
@@ -394,10 +397,10 @@ its schematic size held at M1's terminal voltages).
 
 - Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
   out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
-  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 2.34-4.92 %,
-  the most at steps 4 and 5 (4.92 and 4.78 %, 0.08 points from the row's 5 %), since the bench holds the light's mean
-  from power-up at every step: with the mean only from the pattern's start Mfb's gate was still taking its DC share in
-  the scored bits, and those steps read 3.26 and 3.16 % (design review R8-2).
+  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 2.34-4.74 %,
+  the most at steps 4 and 5 (4.74 and 4.69 %, 0.26 points from the row's 5 %), since the bench holds the light's mean
+  from power-up at every step and settles 20 us: with the mean only from the pattern's start Mfb's gate was still
+  taking its DC share in the scored bits, and those steps read 3.26 and 3.16 % (design review R8-2, R10-6).
 - At steps 6 and 7 the canceller carries the mean: M1's least current is 464-753 uA (92-385 uA without it).
 - The thin oxide reads 1.980 V at ff_hot and ff_cold, 1.62 V at ss_cold: the canceller's cascode MNC, its gate on vdd
   against its body, the supply itself; the largest other pair at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to
@@ -573,7 +576,9 @@ bond wire's 1 nH and 0.5 Ohm on each of vdd and vss (bench pump_supply, rows pum
 line) it is 16-68 uV with gate_pump's supply filter (1 kOhm, 5 pF), with the photodiode returned to KOTIA's vss pin.
 Application: return the photodiode's AC ground to the vss pin, not to the board's ground; returned to the board's
 ground, the vss pin's bounce (about 0.09 mV p-p) drives its 0.5 pF into the input and the tone reads 214-346 uV at the
-fast corners (design review R8-1). Through vdd alone, before the filter, it was 161 uV at ff_hot (design notes, "The
+fast corners (design review R8-1). Keep each of the vdd and vss bonds at 1 nH or less: the tone scales with the
+inductance, and 2 nH read 114-135 uV at ff_cold against the 100 uV row (R10-2); there is no on-chip decoupling
+between vdd and vss. Through vdd alone, before the filter, it was 161 uV at ff_hot (design notes, "The
 pump's tone through a real supply"). The tone bench's figure is good to a few
 uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 13,340 um2
 of MIM (ring 238 um2, flying capacitors 2 x 3,872, reservoir 1,936, filter 968, supply filter 2,454 in three 28.6 um units), against 5,927 um2 at the

@@ -1443,7 +1443,8 @@ Runs named are `signoff sim` runs of gain_cancel in build/runs/ of the project (
   decay read 18 % slow, its tail still running). The DC sweep of the light up and back down was dropped: each point
   re-solves, so the two branches could not show two states (review R7).
 - The same for cid, the top step's CID bench (dark until the pattern, one PRBS7 period to settle): with the light's
-  mean from power-up the creep over 72 identical bits read 5.99 % at ss_cold and 4.08 % at tt, against 7.99 and
+  mean from power-up (at 8 us of settling; 6.64 and 4.09 % settled 16 us, review R10) the creep over 72 identical bits
+  read 5.99 % at ss_cold and 4.08 % at tt, against 7.99 and
   4.97 % from the dark start (runs cidm_ss_cold, cidm_tt; 0 errors, oxide as before). Part of what the creep's
   earlier attempts on Cboot's time constant fought was the bench's own settling. cid now holds the mean from
   power-up; prbs keeps its dark start, since its offset row reads the dark output before the pattern (at 1 x full
