@@ -49,7 +49,7 @@ held at each step; the overload clamps are not in the TIA (`signoff/pending`).
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision a237966):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 8a142ac):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -99,7 +99,7 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.108 | 4.081 | 5.994 | % | ss_cold | at most 5 | -0.994 | tia_core extracted, other leaves schematic | missed (stretch) |
+| cid_creep | 2.132 | 4.088 | 6.64 | % | ss_cold | at most 5 | -1.64 | tia_core extracted, other leaves schematic | missed (stretch) |
 | pump_tone_dark | 2.115 | 2.115 | 3.762 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
 | pump_tone_lit | 1.234 | 1.234 | 4.724 | uV | ff_hot | at most 100 | 95.28 | tia_core extracted, other leaves schematic | met |
 | pump_tone_supply_dark | 16.43 | 30.15 | 61.35 | uV | ff_cold | at most 100 | 38.65 | tia_core extracted, other leaves schematic | met |
@@ -114,7 +114,7 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
 | model_bw_lit | 120.1 | 154.3 | 194.8 | MHz | ss_hot | at least 100 | 20.11 | model | met |
 | gain_cancel_pm | 86.2 | 87.4 / 87.57 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
-| gain_cancel_fast_pm | 69.05 | 73.91 / 72.8 | 77.47 | deg | ss_cold | at least 55 | 14.05 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_fast_pm | 63.14 | - | 77.47 | deg | ss_cold | at least 55 | 8.142 | tia_core extracted, other leaves schematic | met |
 | gain_cancel_off_leak | 0 | 0 | 8.882e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
 | gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
 | gain_ratio_mismatch | 0 | - | 0.936 | dB | ss_cold sample 11 | at most 1 | 0.06399 | tia_core extracted, other leaves schematic | met |
@@ -123,6 +123,7 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | gain_bw_confirm | 0.004928 | - | 1.042 | % | ff_cold | at most 3 | 1.958 | tia_core extracted, other leaves schematic | met |
 | gain_peaking | 0 | - | 0.3761 | dB | ff_cold | at most 1 | 0.6239 | tia_core extracted, other leaves schematic | met |
 | gain_peak_gate | 0.0001625 | - | 0.009852 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
+| gain_mean_hold | 0.01667 | 0.05497 / 0.2102 | 0.2102 | nA | tt | at most 1 | 0.7898 | tia_core extracted, other leaves schematic | met |
 | gain_tian | 54.25 | - | 76.78 | deg | ss_cold | at least 45 | 9.253 | tia_core extracted, other leaves schematic | met |
 | walk_zt | 0.9926 | 1.397 | 2.877 | % | ss_cold | at most 3 | 0.1226 | tia_core extracted, other leaves schematic | met |
 | walk_return | 0.001064 | 0.001064 | 0.2083 | % | ss_hot | at most 1 | 0.7917 | tia_core extracted, other leaves schematic | met |
@@ -131,18 +132,18 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | gain_ratio_low_supply | 0 | - | 0.8953 | dB | ff_hot vdd=1.62 | at most 1 | 0.1047 | tia_core extracted, other leaves schematic | met |
 | gain_drop_low_supply | 5.554 | - | 7.051 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 0.9486 | tia_core extracted, other leaves schematic | met |
 | gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_cid_creep | 1.072 | - | 3.656 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.344 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_cid_creep | 1.097 | - | 3.637 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.363 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.072 | - | 4.922 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.078 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.072 | - | 4.742 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.258 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.063 | - | 2.343 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.657 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.063 | - | 2.333 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.667 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.685 | - | 1.587 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.413 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.685 | - | 1.609 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.391 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.35 | - | 1.332 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.668 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_dcd | 0.349 | - | 1.302 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.698 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_overload_oxide | 2.951 | 3.238 | 3.705 | V | ff_hot | at most 1.98 | -1.725 | tia_core extracted, other leaves schematic | missed |
 | gain_overload_recovery | 2 | 3 | 33 |  | ff_cold | at most 0 | -33 | tia_core extracted, other leaves schematic | missed |
@@ -150,7 +151,7 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF OPEN (77 of 79 spec items met, both circuit faults caught;
+core_bw, the layout fault caught). kotia.toml: SIGNOFF OPEN (78 of 80 spec items met, both circuit faults caught;
 the two missed are gain_overload_oxide and gain_overload_recovery, -8 dBm at the top step with no clamp in the TIA,
 both on the pending list). Only SIGNOFF PASS is signed off: this revision is not.
 The gain rows (gain_*: each step on the core's block fixture, dark, at its mean light and at its peak,
@@ -167,19 +168,16 @@ The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e
 control, and not since; `make gain-overload` on 4ccb787's and `make gain-settle` on 65fa841's, both this circuit
 (the datasheet's gain section).
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of a237966, alone on the
-machine: exit 0, both verdicts as above; 992 s wall, about 7,090 CPU-seconds (bash times: 116.95 min user and 1.16
-min system for the script and everything it ran), under the 10,000 asked. A clean-clone run of 7d38e48, whose
-changes after a237966 are docs, tables and pending only, read every figure the same (values.csv alike): exit 0,
-1037 s, 120.7 + 1.1 min (about 7,310 CPU-seconds). The run before a237966's, of 219243d (the same
-circuit but for the block fixture's hold of the canceller's gate at steps 6-7), read 1246 s and 133.5 + 1.3 min, with
-gain_bw_confirm missed at tt (design notes) and the gain tables' test cases missing from the clone (ignored as
-*.log). Earlier clean-clone runs, alone: 2b6683b 1182 s and 139.9 + 1.3 min, 1414a6e (no canceller) 660 s and 76.0 +
-1.0 min. Per-bench CPU is not printed; from the run folders' file times (each run's first to last file) the largest shares
-in a237966's run were the ratio bench's 155 runs (about 960 s), gain_steps (900 s) and gain_prbs (550 s); against
-2b6683b's run gain_cancel fell from about 810 to 420 s (its DC sweeps dropped) and gain_steps from 1,280 to 900 s
-(at steps 6-7 the mean's state solved with the canceller's gate held; the cause of the saving was not traced). On a two-core machine CI would take about 60 minutes (not
-run).
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 8a142ac, alone on the
+machine: exit 0, both verdicts as above; 1051 s wall, about 7,360 CPU-seconds (bash times: 121.5 min user and 1.2 min
+system for the script and everything it ran), under the 10,000 asked. Earlier clean-clone runs this day, alone:
+a237966 (before the review R9 and R10 fixes) 992 s and 116.95 + 1.16 min, exit 0; 219243d 1246 s and 133.5 + 1.3 min,
+with gain_bw_confirm missed at tt (design notes) and the gain tables' test cases missing from the clone (ignored as
+*.log); 2b6683b 1182 s and 139.9 + 1.3 min. Per-bench CPU is not printed; from the run folders' file times (each
+run's first to last file) the largest shares in a237966's run were the ratio bench's 155 runs (about 960 s),
+gain_steps (900 s) and gain_prbs (550 s); against 2b6683b's run gain_cancel fell from about 810 to 420 s (its DC
+sweeps dropped) and gain_steps from 1,280 to 900 s (at steps 6-7 the mean's state solved with the canceller's gate
+held; the cause of the saving was not traced). On a two-core machine CI would take about 60 minutes (not run).
 
 ## Tools
 

@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision a237966): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 8a142ac): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -97,7 +97,7 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.108 | 4.081 | 5.994 | % | ss_cold | at most 5 | -0.994 | tia_core extracted, other leaves schematic | missed (stretch) |
+| cid_creep | 2.132 | 4.088 | 6.64 | % | ss_cold | at most 5 | -1.64 | tia_core extracted, other leaves schematic | missed (stretch) |
 | pump_tone_dark | 2.115 | 2.115 | 3.762 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
 | pump_tone_lit | 1.234 | 1.234 | 4.724 | uV | ff_hot | at most 100 | 95.28 | tia_core extracted, other leaves schematic | met |
 | pump_tone_supply_dark | 16.43 | 30.15 | 61.35 | uV | ff_cold | at most 100 | 38.65 | tia_core extracted, other leaves schematic | met |
@@ -112,7 +112,7 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
 | model_bw_lit | 120.1 | 154.3 | 194.8 | MHz | ss_hot | at least 100 | 20.11 | model | met |
 | gain_cancel_pm | 86.2 | 87.4 / 87.57 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
-| gain_cancel_fast_pm | 69.05 | 73.91 / 72.8 | 77.47 | deg | ss_cold | at least 55 | 14.05 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_fast_pm | 63.14 | - | 77.47 | deg | ss_cold | at least 55 | 8.142 | tia_core extracted, other leaves schematic | met |
 | gain_cancel_off_leak | 0 | 0 | 8.882e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
 | gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
 | gain_ratio_mismatch | 0 | - | 0.936 | dB | ss_cold sample 11 | at most 1 | 0.06399 | tia_core extracted, other leaves schematic | met |
@@ -121,6 +121,7 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | gain_bw_confirm | 0.004928 | - | 1.042 | % | ff_cold | at most 3 | 1.958 | tia_core extracted, other leaves schematic | met |
 | gain_peaking | 0 | - | 0.3761 | dB | ff_cold | at most 1 | 0.6239 | tia_core extracted, other leaves schematic | met |
 | gain_peak_gate | 0.0001625 | - | 0.009852 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
+| gain_mean_hold | 0.01667 | 0.05497 / 0.2102 | 0.2102 | nA | tt | at most 1 | 0.7898 | tia_core extracted, other leaves schematic | met |
 | gain_tian | 54.25 | - | 76.78 | deg | ss_cold | at least 45 | 9.253 | tia_core extracted, other leaves schematic | met |
 | walk_zt | 0.9926 | 1.397 | 2.877 | % | ss_cold | at most 3 | 0.1226 | tia_core extracted, other leaves schematic | met |
 | walk_return | 0.001064 | 0.001064 | 0.2083 | % | ss_hot | at most 1 | 0.7917 | tia_core extracted, other leaves schematic | met |
@@ -129,27 +130,27 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | gain_ratio_low_supply | 0 | - | 0.8953 | dB | ff_hot vdd=1.62 | at most 1 | 0.1047 | tia_core extracted, other leaves schematic | met |
 | gain_drop_low_supply | 5.554 | - | 7.051 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 0.9486 | tia_core extracted, other leaves schematic | met |
 | gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_cid_creep | 1.072 | - | 3.656 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.344 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_cid_creep | 1.097 | - | 3.637 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.363 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.072 | - | 4.922 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.078 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.072 | - | 4.742 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.258 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.063 | - | 2.343 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.657 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.063 | - | 2.333 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.667 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.685 | - | 1.587 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.413 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.685 | - | 1.609 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.391 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.35 | - | 1.332 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.668 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_dcd | 0.349 | - | 1.302 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.698 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_overload_oxide | 2.951 | 3.238 | 3.705 | V | ff_hot | at most 1.98 | -1.725 | tia_core extracted, other leaves schematic | missed |
 | gain_overload_recovery | 2 | 3 | 33 |  | ff_cold | at most 0 | -33 | tia_core extracted, other leaves schematic | missed |
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of a237966, 2026-12-21, alone on the machine: exit 0, 992 s and
-about 7,090 CPU-seconds, under the 10,000 asked; README, CI): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
-KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF OPEN (77 of 79
+Verdicts of that run (`.ci/run` on a clean clone of 8a142ac, 2026-12-21, alone on the machine: exit 0, 1051 s and
+about 7,360 CPU-seconds, under the 10,000 asked; README, CI): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
+KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF OPEN (78 of 80
 items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
 doubled by spec:model_zt; the two missed, gain_overload_oxide and gain_overload_recovery, -8 dBm at the top step with
 no clamp, are on the pending list). Open in `signoff/pending`, so no release: the overload clamps and those two rows,
@@ -282,7 +283,7 @@ supported):
   fourth and fifth protect at -8 dBm at every corner and cost the top step nothing, but fail six of twelve and seven
   of twenty-four mismatch samples).
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of a237966, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 8a142ac, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark, at the step's mean
 light (5 uA x 2^s; at steps 6-7 the canceller carries it) and at its peak (10 uA x 2^s), with the gate lines where
@@ -368,32 +369,32 @@ still about 10 mV under the fixture's (7 mV of it the dip's tail, 3 mV the track
 level and the tracking loop take 4-8 us.
 
 PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
-to settle the light's mean and one scored; the CI sign-off run of a237966): each step between the top and the lowest at
+to settle the light's mean and one scored; the CI sign-off run of 8a142ac): each step between the top and the lowest at
 1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
 (recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
 its schematic size held at M1's terminal voltages).
 
 | step | light, p-p | share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | M1's least current, uA |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.33 | 276 | 1.620 | 304 |
+| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.30 | 275 | 1.620 | 304 |
 | 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.35 | 235 | 1.980 | 315 |
-| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 2.97 | 328 | 1.620 | 250 |
+| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 2.75 | 326 | 1.620 | 251 |
 | 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.13 | 272 | 1.980 | 279 |
-| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 2.98 | 326 | 1.620 | 206 |
+| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 2.71 | 323 | 1.620 | 208 |
 | 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.09 | 267 | 1.980 | 243 |
-| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 2.50 | 324 | 1.620 | 114 |
+| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 2.30 | 322 | 1.620 | 117 |
 | 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.07 | 262 | 1.980 | 175 |
-| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 4.92 | 309 | 1.620 | 797 |
+| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 4.74 | 309 | 1.620 | 804 |
 | 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.80 | 275 | 1.980 | 981 |
-| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 4.78 | 309 | 1.620 | 439 |
+| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 4.69 | 309 | 1.620 | 446 |
 | 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 0.92 | 272 | 1.980 | 717 |
-| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 2.34 | 344 | 1.620 | 464 |
+| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 2.33 | 345 | 1.620 | 496 |
 | 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.06 | 249 | 1.980 | 728 |
-| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.18 | 156 | 1.800 | 698 |
-| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.59 | 185 | 1.620 | 588 |
-| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.45 | 190 | 1.620 | 719 |
-| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 0.87 | 123 | 1.980 | 657 |
-| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.69 | 121 | 1.980 | 753 |
+| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.18 | 156 | 1.800 | 700 |
+| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.61 | 186 | 1.620 | 612 |
+| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.45 | 190 | 1.620 | 728 |
+| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 0.87 | 123 | 1.980 | 661 |
+| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.69 | 121 | 1.980 | 752 |
 
 - Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
   out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
@@ -415,11 +416,11 @@ at steps 6 and 7, and its off load on the input:
 
 | corner | slow loop: crossover, .ac / 5 % step up, down, kHz | its margin, deg | fast start: crossover, kHz / margin, deg | enabling, within 2 % | a 1.5 x light step, within 2 % | left in the feedback at the mean, uA | off: on the input, fF |
 |---|---|---|---|---|---|---|---|
-| tt | 10.0 / 9.9, 10.2 | 87.4 | 303-320 / 72.8 | 20.1 us | 49 us | 55 / 95 | 8.1 |
-| ss_cold | 13.4 / 13.2, 13.5 | 86.2 | 360-364 / 69.0 | 7.9 us | 38 us | 45 / 82 | 8.4 |
-| ss_hot | 5.7 / 5.7, 5.7 | 87.7 | 245-254 / 73.9 | 17.1 us | 70 us | 53 / 95 | 8.8 |
-| ff_cold | 17.2 / 17.2, 17.5 | 86.9 | 386-403 / 71.4 | 22.6 us | 29 us | 56 / 98 | 7.4 |
-| ff_hot | 7.4 / 7.4, 7.6 | 88.3 | 253-273 / 76.2 | 15.3 us | 60 us | 79 / 137 | 7.8 |
+| tt | 10.0 / 9.9, 10.2 | 87.4 | 303-432 / 67.4 | 20.1 us | 49 us | 55 / 95 | 8.1 |
+| ss_cold | 13.4 / 13.2, 13.5 | 86.2 | 360-492 / 63.1 | 7.9 us | 38 us | 45 / 82 | 8.4 |
+| ss_hot | 5.7 / 5.7, 5.7 | 87.7 | 245-347 / 68.9 | 17.1 us | 70 us | 53 / 95 | 8.8 |
+| ff_cold | 17.2 / 17.2, 17.5 | 86.9 | 386-547 / 65.7 | 22.6 us | 29 us | 56 / 98 | 7.4 |
+| ff_hot | 7.4 / 7.4, 7.6 | 88.3 | 253-382 / 70.9 | 15.3 us | 60 us | 79 / 137 | 7.8 |
 
 The .ac's crossover and the small steps' decays agree within 2 % at every corner; the margins are the .ac's, the fast
 start's confirmed by the overshoot of a 5 % light step with its tail held on (2.4 % or less). The 1.5 x step's own decay
@@ -433,9 +434,9 @@ cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors
 | corner | bit errors | DCD, % UI | creep over 72 bits, % of the swing | swing, mV | thin oxide, V |
 |---|---|---|---|---|---|
 | tt | 0 | 1.21 | 1.87 | 157 | 1.80 |
-| ss_cold | 0 | 1.64 | 3.66 | 189 | 1.62 |
-| ss_hot | 0 | 1.59 | 1.07 | 193 | 1.62 |
-| ff_cold | 0 | 0.89 | 2.25 | 125 | 1.98 |
+| ss_cold | 0 | 1.63 | 3.64 | 189 | 1.62 |
+| ss_hot | 0 | 1.51 | 1.54 | 192 | 1.62 |
+| ff_cold | 0 | 0.89 | 2.24 | 125 | 1.98 |
 | ff_hot | 0 | 0.72 | 1.10 | 122 | 1.98 |
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners, the
@@ -447,7 +448,7 @@ oxide reaches 2.76-2.91 V. Without the canceller (1273fbc's circuit) 1 mA had be
 
 Light too strong for the top step, with no clamp in the TIA (bench overload, rows gain_overload_oxide and
 gain_overload_recovery, missed and pending; `make overload` runs the same: PRBS7 at -8 dBm, 230 uA p-p, then 10 uA p-p;
-the CI sign-off run of a237966):
+the CI sign-off run of 8a142ac):
 
 | corner | Mfb's gate-source, max | thin oxide, max | Mfb's Vds, max | the input's lowest | wrong bits at 10 uA p-p after it | last of them, after the strong light |
 |---|---|---|---|---|---|---|
@@ -461,7 +462,7 @@ So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every cor
 (signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
 at the top step, 1.5 x at steps 1-6 and 2 mA p-p at the lowest step.
 
-The top step against the revision before the gain control (the CI sign-off run of a237966 against runs of
+The top step against the revision before the gain control (the CI sign-off run of 8a142ac against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
 
 | corner | Zt | bandwidth | noise | 0-5 uA linearity |
@@ -559,7 +560,7 @@ dragged below ground; design notes); the startup bench's 10 us ramp, with light 
 gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
 cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8). The clock is
 the pump's tone: its fundamental and harmonics, 2.4-4.4 MHz, inside the data's band. pump_tone and pump_supply
-benches, CI sign-off run of a237966 (the tone at outp - outn and the ripples, peak to peak over four clock periods less
+benches, CI sign-off run of 8a142ac (the tone at outp - outn and the ripples, peak to peak over four clock periods less
 the window's mean and trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV; table by scripts/gain_tables.tcl):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
