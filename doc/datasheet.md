@@ -441,7 +441,7 @@ cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners, the
 light's mean on from power-up, as gain_prbs; run
-build/gain-overload on 4ccb787's circuit, in a clone): 2 mA is the largest input taken at every corner (0 errors, DCD
+build/gain-overload on 4ccb787's circuit, in a clone, with 20 us of settling where gain_prbs now has 25): 2 mA is the largest input taken at every corner (0 errors, DCD
 1.83-3.70 % UI, the thin oxide at most 1.98 V, M1's least current 86-277 uA, least at ss_cold), against the 3 mA aim;
 at 1.5 mA DCD 1.14-2.41 % and M1 at least 284 uA. At 3 mA the output dies at every corner (64 errors) and the thin
 oxide reaches 2.76-2.91 V. Without the canceller (1273fbc's circuit) 1 mA had been the largest.
