@@ -28,8 +28,9 @@ vgs vgs 0 dc 2.3
 * the gain control as in the TIA (cells/gain_ctrl.spice)
 .include ../cells/gain_ctrl.spice
 xgain in fb vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
-* Steps 6-7 at their peak: the canceller's slow loop (crossover 5.5-17.6 kHz) holds its gate at the mean's level
-* through a pattern's ones, so the deck ties vgc there through rhold_gc; 1 TOhm (open) in every other state.
+* The canceller's gate at steps 6-7: gain_steps ties vgc through rhold_gc (1 Ohm) to find the mean's DC state, at the
+* mean's level at the peak (the slow loop, crossover 5.5-17.6 kHz, holds it there through a pattern's ones) and at
+* each state's own level for Tian's runs and the tone; 1 TOhm (open) otherwise.
 vhold_gc hold_gc 0 dc 0
 rhold_gc hold_gc xgain.xcancel.vgc 1e12
 * gain_cancel holds the canceller's fast start on through rhold_ta (1 Ohm to vdd) for its loop's margin; 1 TOhm

@@ -34,8 +34,8 @@ xm1_copy m1_drain m1_gate 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=80 nf=16 ad=1
 .control
 save v(outp) v(outn) i(vsense_m1)
 .include ../build/oxide/oxide_save.inc
-* Operating point: the end of a 12 us transient from power-up at the step. At step 5, 1.5 x, at ss_cold and ff_hot,
-* 24 us moved DCD 0.008 points, the thin-oxide peak 0.6 mV and M1's least current 0.7 %; 4 us left the oxide peak
+* Operating point: the end of the settling transient from power-up at the step (below). When it was 12 us with the
+* light dark until the pattern: at step 5, 1.5 x, at ss_cold and ff_hot, 24 us moved DCD 0.008 points, the thin-oxide peak 0.6 mV and M1's least current 0.7 %; 4 us left the oxide peak
 * 0.14 V low at ff_hot. A 200 ps cap on the step took a third off the time but moved DCD 0.25 points at ss_cold; 100 ps
 * is within 0.14 points of 50 ps (runs build/runs/gp5_*, the optran's step capped at 5 ns; 10 ns as the other
 * benches of the running TIA).
@@ -49,7 +49,7 @@ end
 optran 0 0 0 10n $settle 0
 tran 100p 1.69u 0 100p
 let vdiff = v(outp) - v(outn)
-* from the dark start, so the light's first edges count
+* over the whole run, the pattern's first edges included
 meas tran m1_min_a min i(vsense_m1)
 .include ../build/oxide/oxide_meas.inc
 let m1_min_ua = m1_min_a*1e6
