@@ -1063,8 +1063,10 @@ and the benches). What became of each finding; runs named outside the reviewers'
    * - R10-2
      - pump_supply passes at 1 nH a pin only: 2 nH read 114-135 uV at ff_cold against the 100 uV row
      - medium
-     - not fixed; the datasheet asks 1 nH or less on each of vdd and vss. Suggested: on-chip decoupling
-     - the reviewer's copies at ff_cold
+     - not fixed; the datasheet asks 1 nH or less on each of vdd and vss. Suggested: on-chip decoupling. Tried
+       after the review: 10 and 20 pF of MIM between the pins read worse (151-169 uV), since the tone follows each
+       pin's bounce against the board (design notes, "On-chip decoupling against the package's 2 nH")
+     - the reviewer's copies at ff_cold; pump_supply at ff_cold with 2 nH, with and without the MIM (runs ps2n_*)
    * - R10-3
      - light arriving at step 7 after power-up takes 592 us to come within 2 % at ss_cold (the datasheet said
        0.35-0.5 ms), with M1 at about 28 uA at the 1.28 mA peak meanwhile

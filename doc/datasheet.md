@@ -579,7 +579,7 @@ Application: return the photodiode's AC ground to the vss pin, not to the board'
 ground, the vss pin's bounce (about 0.09 mV p-p) drives its 0.5 pF into the input and the tone reads 214-346 uV at the
 fast corners (design review R8-1). Keep each of the vdd and vss bonds at 1 nH or less: the tone scales with the
 inductance, and 2 nH read 114-135 uV at ff_cold against the 100 uV row (R10-2); there is no on-chip decoupling
-between vdd and vss. Through vdd alone, before the filter, it was 161 uV at ff_hot (design notes, "The
+between vdd and vss (10-20 pF of MIM between them read 151-169 uV at 2 nH, ff_cold: design notes). Through vdd alone, before the filter, it was 161 uV at ff_hot (design notes, "The
 pump's tone through a real supply"). The tone bench's figure is good to a few
 uV: twice its settling moved it at most 2.7 uV (ss_hot, lit; 2.4 at ss_cold, lit). The pump's capacitors are 13,340 um2
 of MIM (ring 238 um2, flying capacitors 2 x 3,872, reservoir 1,936, filter 968, supply filter 2,454 in three 28.6 um units), against 5,927 um2 at the

@@ -1601,3 +1601,17 @@ an earlier cut (thin MPA2, no MNK, MVR, MVD, MX5); the table, ac, noise and g_gp
   than about 30 us gets none, and at 1.5 mA a 100 us ramp left the canceller latched off), and while it runs it is a
   0.36 MHz high-pass on the data (R9-2, R9-3 in the design review; the datasheet says both).
 
+
+## On-chip decoupling against the package's 2 nH (design review R10-2; not taken)
+Runs are `signoff sim` runs of pump_supply at ff_cold on a copy of the project at 89445e1 with both bonds at 2 nH
+(that copy's build/runs).
+- Symptom: with 2 nH on each of vdd and vss the pump's tone reads 135.2 / 133.4 uV (dark / lit) against the 100 uV
+  row (ps2n_ffc); the pins ripple 0.153 mV p-p each against the board.
+- Tried: MIM decoupling between the IP's vdd and vss (cap_mim_m3_1, 28.6 um units; about 10 and 20 pF): worse, 151.3
+  / 169.1 and 167.4 / 167.8 uV (ps2n_dc6, ps2n_dc12), the pins' ripple only down to 0.146 and 0.132 mV.
+- Cause: the tone follows each pin's own bounce against the board, where the bias source, the word's drivers and the
+  next stage return, not the supply's difference across the chip: 2 nH on vdd alone reads 66.3 / 68.9 uV with vdd's
+  pin at 0.141 mV (ps2n_vddonly), on vss alone 60.1 / 61.2 uV with vss's pin at 0.151 mV (ps2n_vssonly). An undamped
+  capacitor between the pins adds a resonance with the two bonds and no path to the board.
+- Not fixed: the datasheet keeps its 1 nH a pin. Not tried: a damped (series-R) decoupling, or the next stage and
+  the bias returned to the pins.
