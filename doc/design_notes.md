@@ -1573,6 +1573,204 @@ an earlier cut (thin MPA2, no MNK, MVR, MVD, MX5); the table, ac, noise and g_gp
   are met without it; the cell and its wiring are not in the project, this note holds its design. The five attempts
   and the review of the lowest step's latch (design review R7-1) are the record for gain_clamps in signoff/pending.
 
+## The overload clamps, sixth attempt: a trip flat over the corners, the freeze from the trip itself (in the TIA)
+Runs named are `signoff sim` runs in the working copy's build/runs (89445e1 with the clamp wired in as attempt 5 was);
+device sweeps in its build/dev/pair: the pair, mirror, MP1 and the inverters alone, det swept over a held vg at each
+corner's dark levels (vdd, the hold and din from the overload runs), "trip" where x3b crosses half of vsw, and a chain
+transient (det ramped over vg at 0.5 V/ns, the time to MSW's gate at 0.5 V, MSW as 8 fF).
+- Kept from attempt 5: MDI, MDC, MLA : MLB 6 : 2 on the servo-held vg (MFZ, RS1 + RS2, CS, CSL), MVR and MVD, the
+  inverters on vsw and MSW (lvt W 4, fb to the input). Changed: the pair MND : MNR W 1 : 2 into a 1 : 1.67 mirror (MPR
+  W 1.5, MPO W 2.5); MP1 svt W 2 L 0.15 (was lvt W 1 L 0.35); no freeze pair on det: MP5 (on vsw, gate x3b) freezes
+  the servo while the switch is closed, and CFZ (8 fF) with MN5 (L 6) holds the freeze about 0.2 us; MPM holds pm and
+  MPA2 holds x2 at vsw below the top step (MND2, MPO2, MX5 gone); vsw at 0.959 vdd (RSW1 8 kOhm) on a 0.8 pF CSW. 21
+  thin-oxide MOSFETs, five 5 V ones on the word, 4 poly resistors, 4 MIM capacitors; prbs at tt draws 2.255 against
+  2.205 mA (v6c_prbs_tt, base_prbs_tt).
+- The trip against the corners (device sweep, det over its hold when x2 reaches MP1's turn-on, mV):
+
+| cell | tt | ss_cold | ss_hot | ff_cold | ff_hot | chain at ss_hot / ff_cold |
+|---|---|---|---|---|---|---|
+| attempt 5 (1 : 2 mirror, MND2 on the tail, lvt MP1 on vsw at 0.945 vdd) | 45 | 37.5 | 72.5 | 27.5 | 62.5 | 795 / 386 ps |
+| 1 : 3 mirror, no MND2, lvt MP1 on vsw at 0.945 vdd | 70 | 57.5 | 102.5 | 57.5 | 102.5 | 801 / 448 ps |
+| 1 : 1.5 mirror, svt MP1 on vsw at 0.959 vdd (the first cut) | 70 | 62.5 | 82.5 | 62.5 | 70 | 640 / 377 ps |
+| 1 : 1.67 mirror, svt MP1 on vsw at 0.959 vdd (built) | 75 | 67.5 | 90 | 72.5 | 80 | 660 / 395 ps |
+
+  The recovery's 10 uA p-p lifts det 27-47 mV over its hold (ss_hot 40-47, ff_cold 27-33 over the samples below).
+- make overload (build/overload, copied to build/runs/v6c_overload; PRBS7 at -8 dBm, then 10 uA p-p; gear at 100 ps),
+  against the unclamped 2.95-3.70 V and attempt 5's 1.33-1.97 V:
+
+| corner | Mfb's gate-source | worst thin oxide, device | input's lowest | switch's gate at 0.5 V after the input first moves | the hold's walk over the strong light | wrong bits at 10 uA p-p after it |
+|---|---|---|---|---|---|---|
+| tt | 1.538 V | 1.800 V, xgain.xcancel.xmnc (0 to vdd) | 0.521 V | 0.51 ns (input 126 mV down) | +0.7 mV | 0 |
+| ss_cold | 1.749 V | 1.749 V, xcore.xmfb (iin to vgb) | 0.576 V | 0.57 ns (input 134 mV down) | +0.2 mV | 0 |
+| ss_hot | 1.815 V | 1.815 V, xcore.xmfb (iin to vgb) | 0.487 V | 0.67 ns (input 162 mV down) | +0.9 mV | 0 |
+| ff_cold | 1.337 V | 1.980 V, xgain.xcancel.xmnc (0 to vdd) | 0.541 V | 0.39 ns (input 101 mV down) | +0.6 mV | 0 |
+| ff_hot | 1.825 V | 1.980 V, xgain.xcancel.xmnc (0 to vdd) | 0.460 V | 0.45 ns (input 105 mV down) | +1.6 mV | 0 |
+
+- Mismatch, 12 fixed-seed samples a corner (`signoff sim signoff/kotia.toml overload --corner C --samples 12 -j 2`,
+  runs d25m_mm_ovl_ss_hot and d25m_mm_ovl_ff_cold, the built cell): every row met. ss_hot: Mfb 1.763-1.877 V (sample 6
+  the highest, as in attempt 5), 0 wrong bits, the switch's gate at most 5.1 uV dark and 0.14 mV through the recovery.
+  ff_cold: every thin oxide 1.980 V (the canceller's MNC, the supply), Mfb 1.25-1.40 V, 0 wrong bits, the gate at most
+  0.09 uV dark and 0.07 mV through the recovery; x3 reaches at most 0.69 V there (sample 11, whose x2 stands 0.18 V
+  under the nominal's in the dark), against the turning point near half of vsw (0.95 V) of the inverter that closes
+  the switch: the margin left.
+- The top step against the runs without the clamp (ac and noise, runs v6c_ac_*, v6c_noise_* against base_ac_*,
+  base_noise_* of 89445e1, dark / 5 uA): ss_hot Zt +0.002 / +0.019 %, bandwidth -0.31 / +0.23 %, noise +0.065 / +0.057
+  nA; ff_hot Zt +0.006 / +0.017 %, bandwidth -0.44 / -0.15 %, noise +0.048 / +0.045 nA (the first cut, v6_ac_*: -0.04
+  / -0.15 % at ff_hot; the linearised figure moves by a few tenths from cut to cut); linear_ac_bw 0.10 and 0.09 %
+  (limit 3). Leak at ff_hot (device run build/dev/leak/leak_ff_hot.sp, the first cut's cell, whose MPO does not touch
+  the input: fb 0-0.3 V over the input): 15 pA from the input, 11 pA from fb (junctions), 1 fA across the feedback.
+- gain_prbs (runs v6c_gp0_125, v6c_gp35, v6c_gp0_150_ss_cold; without the clamp: the datasheet's table from the CI
+  sign-off run of 8a142ac, the same circuit, and base_gp0_150_ss_cold):
+
+| step, share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | without the clamp: DCD, swing |
+|---|---|---|---|---|---|---|
+| 0, 1.25 x | ss_cold | 0 | 1.288 | 275.3 | 1.62 | 1.30, 275 |
+| 0, 1.25 x | ff_hot | 0 | 0.364 | 235.6 | 1.98 | 0.35, 235 |
+| 0, 1.5 x | ss_cold | 0 | 3.343 | 314.4 | 1.62 | 3.358, 313.8 (base_gp0_150_ss_cold) |
+| 3, 1.5 x | ss_cold | 0 | 2.282 | 321.4 | 1.62 | 2.30, 322 |
+| 3, 1.5 x | ff_hot | 0 | 0.087 | 261.9 | 1.98 | 0.07, 262 |
+| 5, 1.5 x | ss_cold | 0 | 4.674 | 309.0 | 1.62 | 4.69, 309 |
+| 5, 1.5 x | ff_hot | 0 | 0.914 | 271.7 | 1.98 | 0.92, 272 |
+
+  The thin oxide at ff_hot is the canceller's MNC on the supply at every step (steps 3 and 5 read 1.982-1.984 V in
+  attempt 5, x2 kicked over vdd). The top step at 1.5 x at ss_cold no longer clips (attempt 5: 4.19 % against 1.87 %
+  on 02cb0d2). Start-up at ff_cold (v6c_startup_ff_cold): ratio 0.212 %, thin oxide 1.98 V (the supply). Gain walk
+  (v6c_walk_*): at tt walk_zt 1.398 %, walk_return 0.004 %, offset 1.860 mV, oxide 1.8003 V (x2 on MND, 0.3 mV over
+  vdd; when in the walk was not read); at ff_cold 0.996 %, 0.010 %, 4.07 mV, 1.98 V (the supply); at ff_hot 1.202 %,
+  0.177 %, 4.39 mV, 1.98 V (the supply); the datasheet's tt 1.397 % and 1.86 mV, its largest offset 4.393 mV at
+  ff_hot. prbs at tt: 0 errors, DCD 0.018 against 0.005 %, swing 206.0 against 205.5 mV, 43.7 against 40.0 CPU-seconds
+  (signoff sim under /usr/bin/time, each beside one other run, the machine loaded by other work; the prbs deck prints
+  no iteration count).
+- Also with the clamp (the first cut, 1 : 1.5, whose pins and loads are the built cell's): stability at ss_hot
+  (v6b_stability_ss_hot): the TIA's Tian margin 72.7 degrees (the datasheet's ss_hot without it: 69.3), the dummy's
+  78.4, the tracking loop's 78.9; gain_steps at ss_cold (v6b_gain_steps_ss_cold, the block fixture carries the clamp):
+  its ten rows met, gain_tian 55.4 degrees (54.25 without), gain_drop 5.615 dB and gain_peak_gate 0.0099 mV as
+  without.
+- Met on the way (overload at ss_hot unless named; runs <name>_<corner> in build/runs, the cell from build/dev/v6.py):
+  - An lvt PMOS at L 0.15 has no model in the kit (lvt PMOS from L 0.35): ngspice stopped, "could not find a valid
+    modelname" (a_ovl_ss_hot).
+  - A freeze from a fixed sink (MPO2, half of MNR's current, against MNF from din) in place of MND2: the comparison
+    has little gain at L 0.15 and sat near balance in the dark, so the servo froze in the dark at ff_cold (fz 0.94 V,
+    c2_ff_cold) and ff_hot (sweep). With MPR at W 1 (1 : 3 mirror) MNR starved (pm 0.2 V over tl) and the servo held
+    det 59 mV under vg (b_ss_hot). Dropped.
+  - MND2 on the pair's tail (attempt 5's freeze) cost 48 mV of Mfb (f 2.002 V against c 1.954 V); a freeze pair on its
+    own tail still read 1.993 V (p1): the third device on det. A wider pair (W 2 : 4) at the same tail starves MNR and
+    tripped at 20 mV at ff_cold (sweep); L 0.3 read 2.044 V (e).
+  - The freeze from the trip (MP5 on x3b) let the hold walk 30 mV up over the strong light (q1): it followed the count
+    of freezes, 64 (one per run of ones) for 30 mV and 32 for 18 mV, about 0.5 mV a freeze (MFZ's charge left on vr at
+    each turn-off is the likely path, not traced). A walked hold lowers det's dark level further (MLA weaker) and the
+    last edges after runs of zeros read 2.10 V at ff_hot (r1_ff_hot, det 54 mV under vg). MN5 at L 6 halved the
+    freezes (z6: 18 mV, 1.952 V); CFZ holds the freeze over the runs of zeros: 1-2 mV.
+  - A 50 fF CFZ charged from vsw sagged MSW's on-state gate to 1.39 V and read 2.120 V (y4): with the switch closed,
+    out - in is the switch's drop at the amplifier's pull-up current, and Mfb's gate follows out on Cboot, so Mfb
+    creeps up while the switch is on (the worst peaks came 1-2 ns after closing). vsw at 0.959 vdd and CSW 0.8 pF:
+    1.933 V (r1). The higher vsw moved an lvt MP1's turn-on up at ff_cold (x3 at 0.22 V through the recovery,
+    r25_ff_cold), which the svt MP1 takes back.
+  - MSW at W 6 and W 8: 2.049 and 2.080 V, on the last strong edge (s6, s8, before the freeze's hold; not traced).
+    Hysteresis (MLH, two or four more of MLA's fingers while the switch is on): 1.972 and 1.985 V (h2, h4): the switch
+    already holds through each run of ones. Half-size MLA/MLB: 1.965 V, det's recovery lift 35.5 mV (q2). MVD off det:
+    1 mV (q1 against t2b); kept.
+  - The 1 : 3 mirror with the lvt MP1 tripped late at the hot corners: 1.982 V at ff_hot (r3) against 1.934 V at 1 :
+    1.67 (r25). An svt MP1 at L 0.15 flattens the trip over the corners (the sweep's table; why was not traced) and
+    switches 0.1 ns sooner at ss_hot: 1.794 V at ss_hot and 1.823 V at ff_hot (d2, 1 : 1.5, without MVD).
+  - MPM held pm at vdd: the word's edge kicked pm 4.5 mV over vdd in the gain walk at tt (walk_oxide 1.804 V on MNR,
+    v6_walk_tt); the same kick at ff would be over the rating (not run before the fix). Fix: MPM to vsw (v6b_walk_tt:
+    1.8003 V, x2 then 0.3 mV over vdd at tt; v6b_walk_ff_cold and v6b_walk_ff_hot: 1.98 V, the supply on the
+    canceller).
+  - The first cut (1 : 1.5 mirror; runs mm_ovl_ss_hot, mm_ovl_ff_cold, v6_*, v6b_*) met every check above (ss_hot
+    samples 1.755-1.879 V, five corners 1.30-1.83 V), but through the recovery at ff_cold sample 11 took x3 to 0.82 V
+    and MSW's gate to 26 mV. The 1 : 1.67 mirror over the same samples: 0.69 V and 0.07 mV, the ss_hot samples
+    1.763-1.877 V.
+- Not run or not done: mismatch at the other corners; wire loads on the clamp's own nodes (det, x2, x3, ctl); the
+  lower steps at 2 x full scale (the clamp is armed at the top step only); model_fit with this cell; the ac and noise
+  benches at tt, ss_cold and ff_cold; stability and gain_steps with the built cell; the CI sign-off run.
+
+## The overload clamps, sixth attempt beside it: Mfb's drain-source against a poly drop (not taken)
+Built beside the sixth attempt above, on its own copy; the sixth attempt's detector was taken instead. Runs named are `signoff sim` runs on a copy of the project at 89445e1 with this clamp wired in (that copy's build/runs; base_* from a clean
+worktree of 89445e1; c2_* are the cell as it stands, c1_* the same with the pair's bodies on vdd, v*_ the cuts
+before); device runs of the cell alone, on the unclamped TIA's waveforms as sources, in build/dev.
+- Built (on the copy, as cells/ovl_clamp.sch in gain_ctrl; 16 thin-oxide MOSFETs, six 5 V ones on the word, 3 poly resistors, 2 MIM
+  capacitors): MNS (half of bias_gen's MNREF, on ibias) pulls 10 uA through RTR (res_high_po, 0.35 x 32 um) from fb
+  to fbs, MPS puts the same 10 uA back into fb, and CTR (0.39 pF) carries fb's edges across RTR. The drop follows Rf
+  (the reference current does not follow poly): 0.27-0.36 V in the dark (clamp_drop_dark_v). An lvt PMOS pair
+  (W 8 L 0.35, 240 uA tail, bodies on vsw) compares fbs with the input into an lvt NMOS mirror; x drives an lvt
+  inverter and the driver on vsw (0.945 vdd) and MSW (attempt 4's, lvt W 4 from fb to the input). Below the top
+  step MPBU, MNBC and MNSC switch every current off and MNK holds x at vss. Standing current at the top step 260 uA
+  at tt (232-270 uA over corners, device runs; prbs at tt draws 2.456 mA, run c1_prbs_tt).
+- Full scale is not a fixed 0.2 V across the feedback: Rf follows the poly corner, and the 1.25 x row peaks at
+  Vds 0.241 V at ff_hot and 0.310 V at ss_hot (overload --at light=12.5e-6 with an earlier cut in, runs
+  v7b_fs125_*). The DC trip (the switch gate at 0.5 V, device runs at each corner's dark input level) sits
+  0.263 / 0.347 V at ff_hot / ss_hot, 0.305 at tt, 0.327 at ss_cold, 0.260 at ff_cold: 1.1 x the 1.25 x peak.
+- make overload (build/overload, kept as build/runs/c2_ovl_5corners), against 2.95-3.71 V unclamped (base_ovl_*):
+
+| corner | Mfb's gate-source | worst thin oxide | input's lowest | switch gate, dark / recovery | wrong bits after |
+|---|---|---|---|---|---|
+| tt | 1.650 V | 1.800 V, the supply (xcancel.xmnc) | 0.503 V | 0.2 uV / 44 uV | 0 |
+| ss_cold | 1.741 V | 1.741 V, Mfb | 0.559 V | 0.001 uV / 48 uV | 0 |
+| ss_hot | 1.883 V | 1.883 V, Mfb | 0.463 V | 1.8 uV / 60 uV | 0 |
+| ff_cold | 1.456 V | 1.980 V, the supply | 0.509 V | 0.03 uV / 33 uV | 0 |
+| ff_hot | 1.955 V | 1.980 V, the supply | 0.426 V | 121 uV / 163 uV | 0 |
+
+  The same with the bodies on vdd (c1_ovl_5corners): within 13 mV of Mfb at every corner.
+
+- Mismatch, 12 fixed-seed samples (runs c2_mm_ss_hot, c2_mm_ff_cold): ss_hot Mfb 1.862-1.909 V, the switch gate at
+  most 2 uV dark and 60 uV through the recovery, 0 wrong bits; ff_cold Mfb 1.410-1.479 V, the gate at most 35 nV /
+  33 uV, 0 wrong bits, the supply's 1.98 V in 11 samples but 1.986 V in sample 7, ctl to y across MPI and MNI (the
+  driver's drain against its gate); the same deck with gear reads the supply's 1.98 V (build/dev/gear_s7), so it is
+  the trapezoidal rule ringing at the bench's 100 ps step, as attempt 5 found; the bench is not changed. With the
+  bodies on vdd (c1_mm_ss_hot, c1_mm_ff_cold) every ff_cold sample read the supply's 1.98 V and ss_hot 1.865-1.914 V.
+  At ff_hot (not among the ss_hot and ff_cold samples) the DC trip spreads 0.223-0.276 V over 12 seeds (device runs
+  trip_finmm_ff_hot_*, bodies on vdd), against the 1.25 x row's 0.241 V: two of twelve would close the switch there.
+- Failed: the top step's bandwidth and noise (ac and noise benches, c1_* against base_*, dark / 5 uA; c2_ac_ff_hot and
+  c2_noise_ff_hot read the same within 0.01 MHz and 0.001 nA): ss_hot Zt
+  -0.02 / +0.03 %, bandwidth 114.9 / 110.3 against 127.7 / 118.8 MHz (-10.0 / -7.2 %), noise 17.65 / 17.82 against
+  17.26 / 17.45 nA; ff_hot Zt +0.01 / +0.02 %, bandwidth 160.9 / 155.1 against 177.1 / 168.1 MHz (-9.2 / -7.8 %),
+  noise 18.60 / 18.68 against 18.39 / 18.42 nA. Cause: in the dark MPA carries the whole tail, so the tail follows
+  fbs, which follows fb through CTR; MPB's gate-source capacitance (off, mostly overlap) then stands from the input
+  to fb, 3.7 fF dark and 4.5 fF at 5 uA beside Cf's and the off shunts' 23.5 fF, and fb carries 62 fF through CTR,
+  MPA and the tail's source (device run cap_final_ff_hot, 100 MHz). With MPB's gate moved to din the bandwidth
+  loss at ff_hot is 4.8 / 1.9 % (xa_ac_ff_hot), with the fb side moved to din 0.55 / 0.24 % (xb_ac_ff_hot): the
+  fb side costs it all. Not fixed. Next: the input and fb each behind a small PMOS follower and the pair an NMOS
+  one at the followers' level, so that the input's side is the one conducting in the dark. A first cut of that in
+  the cell alone (device runs cap_v20_ff_hot, et_v20_*): fb to the input 0.02 fF, the input 2.4 fF, fb still 34 fF
+  (not traced), and the switch gate 345 ps later at ff_hot than this cut's (the followers lag about 80 ps and the
+  lvt PMOS mirror, W 16 L 0.35, turns off slowly); its headroom at ss_cold is not checked.
+- Steps 3 and 5 at 1.5 x at ff_hot read 1.9812 / 1.9813 V with the pair's bodies on vdd (c1_gp3_ff_hot, c1_gp5_ff_hot;
+  1.98 V without the clamp, base_gp*): while disarmed, MPA's and MPB's drains are kicked a millivolt under vss. Fix:
+  the bodies on vsw, 0.1 V under vdd (c2_gp3_ff_hot, c2_gp5_ff_hot: 1.98 V, the supply; the switch gate's delay the
+  same within 1 ps, device runs et_final2_*).
+- gain_prbs otherwise (c1_gp* against base_gp*): steps 0 (1.25 x), 3 and 5 (1.5 x) at ss_cold and ff_hot, 0 errors,
+  DCD within 0.16 points (step 0 at ff_hot 0.509 against 0.349 %; 0.494 % in c2_gp0_ff_hot), swing within 1.3 mV;
+  step 0's delay is 129 ps longer at ff_hot and 64 ps at ss_cold, the bandwidth above. Leak at ff_hot (device run
+  build/dev/leak_ff_hot, fb 0-0.24 V over the input): 3.9 pA from the input; 0.13-0.40 uA net into fb (MPS against
+  MNS).
+- Met on the way (runs v*_ovl_*; device runs et_*, fs_*, trip_* in build/dev):
+  - A plain 5-transistor comparator (pair W 2-4, 40-80 uA, NMOS mirror) and a NAND with a 5 V series device: Mfb
+    2.02-2.09 V at ss_hot and 2.09-2.23 V at ff_hot (v1-v3). At ff_hot the lvt PMOS's threshold is about 0.05 V, so
+    the tail stands only about 0.6 V over fbs (0.28 V in the dark) and a mirror at 0.6-0.9 V leaves MPA in triode (x
+    0.14 V in the dark); the mirror's diode (W 4 L 0.5, about 34 fF of gate) turns off slowly as MPA lets go. A
+    fixed half-tail sink in place of the mirror never tripped (2.31-2.64 V, v4, v5b): the tail gave 69 of 80 uA at
+    ss_hot. Fix: W 8 pair, a small mirror (W 6 L 0.25), the bodies off the tail (on vdd, now vsw), whose body
+    effect lifts the tail at ff_hot: at 1.25 x the inverter's dip fell from 0.38 V to 37 mV (fs_v7b_ff_hot,
+    fs_v7e_ff_hot; 0.12 V in the final cut with its 240 uA tail, fs_v7u_ff_hot).
+  - Latch loads (diodes and cross-coupled pairs) and folded cascodes (v8-v16): the latches never regenerated (the
+    pair in triode, as above); a folded cascode with an L 0.15 PMOS mirror sat 0.54 V over its low level in the dark
+    (the mirror gave 2.1 x at unequal drains), with L 0.35 it was hard but 100 ps slower at ss_hot and tripped at
+    1.25 x at ff_hot (fs_v15a_ff_hot). Not taken.
+  - MPI's body on vdd: 2.073 V, vdd to ctl kicked under vss (v7a_ovl_ff_hot); MPI's well on vsw. Then 2.014 V, MNI's
+    gate (y, on vdd) over ctl's undershoot (v7g_ovl_ff_hot); MPX on vsw too.
+  - A lead from the input's fall (a half-size pair, din against the input, into the same mirror): 100 ps faster at
+    ff_hot, but at 1.25 x the inverter fell to 0.96 V and the switch gate rose to 0.12 V (fs_v7p_ff_hot). Not taken.
+  - Positive feedback from y to x (a weak PMOS, MPF) and a quarter-tail cross device on the mirror (MNC): no faster.
+  - A device deck without signoff's .spiceinit (ngbehavior hsa) stopped on the kit's lvt NMOS at ff, 105 C ("Pclm is
+    not positive", W 2 a finger, L 0.15); the decks in build/dev copy it.
+- Also with the clamp: startup at ff_cold, ratio 0.217 %, oxide 1.98 V, the supply (c1_startup_ff_cold); gain_walk at
+  tt, walk_zt 1.401 %, walk_return 0.006 %, offset 1.860 mV, oxide 1.839 V (c1_walk_tt; the datasheet's tt walk_zt
+  1.397 %); prbs at tt, 0 errors, DCD 0.101 against 0.005 %, swing 204.5 against 205.5 mV, delay 64 ps longer,
+  2.456 against 2.205 mA, 43.2 against 38.2 CPU-seconds (c1_prbs_tt and base_prbs_tt, side by side). Not run: ac and
+  noise at the other corners, the c2 cut's startup, gain_walk and prbs. Not taken into the TIA: the bandwidth and
+  noise above, and the trip's mismatch margin at ff_hot at 1.25 x full scale. The cell and its wiring are not in the project; this note holds its design.
+
 ## The block fixture's tone at step 6 landed in another operating point (CI sign-off run of 219243d)
 - Symptom: gain_bw_confirm read 14.2 % at tt (limit 3): step 6 at its mean light, the tone's Zt 0.195 against the
   .ac's 0.223 kOhm at 656 MHz; every other state within 0.6 %.
@@ -1615,3 +1813,149 @@ Runs are `signoff sim` runs of pump_supply at ff_cold on a copy of the project a
   capacitor between the pins adds a resonance with the two bonds and no path to the board.
 - Not fixed: the datasheet keeps its 1 nH a pin. Not tried: a damped (series-R) decoupling, or the next stage and
   the bias returned to the pins.
+
+## The canceller, fifth cut: a fast start on the error, and an override for a starved input (design review R7-1, R7-2, R9-2, R9-3, R10-3; not taken)
+The fourth cut's fast start ran only on g6's rising edge (CT from g6 into ta, MTK ramping it down over 15-23 us), and
+light over the core's own capacity before the canceller held its mean latched it off. The fifth cut keeps the slow
+loop (the five-transistor OTA, MCS, MCO, the sense, Cc) and the fast start's tail (MNTF, 6 uA, RDA, RDB) and replaces
+what switches that tail on (the copy's cells/gain_cancel.sch):
+- A window detector on the same so, si: two equal lvt PMOS pairs (MDA, MDB; MDC, MDD) on one 0.25 uA tail from ibias
+  (MBN, MBP, MDT), in their own well on td. ta rises on CT (1 pF) while out - in stands over nUT ln 4 (the 1 : 4
+  mirror MDNA, MDNB), 15-35 mV over the main pair's balance; tb on CT2 (1 pF) while in - out stands over nUT ln 2
+  (1 : 2, MDNC, MDND), 40-60 mV under it. Either joins the fast tail to the pair (MFS, MFS2, svt W 8). Light arriving
+  at any time, enabling, any supply ramp, and a canceller over the mean start it; it ends a few us after the error is
+  back inside the window. CT's kick from g6 and MTK are gone.
+- An override for a starved input: MRA, a copy of M1 on its own 5 V tap of the input (MSN to xm; MXP, 5 V, holds xm
+  at vdd off), against MRB, a quarter copy on din (the dummy's input, the dark input level), mirrored by MRP, MRL:
+  stv rises once M1 carries under about a quarter of its dark current (in about 0.17 V under din). MINV takes stn
+  down (held about 1 us by CS against MRL2) and MFO lifts so, so that the pairs read a large out - in, the sign of
+  the feedback's current, where so and out would be below ground and si left at MSI's |Vt| (the latch of R7-1).
+  MTBK holds tb at vss meanwhile; MRK clamps stv at an svt Vgs, so MRA's drain stays within 1.7 V of its gate with
+  xm below ground.
+- 23 MOSFETs (two of them 5 V) and 2 MIM (CT2, CS) added, MTK taken out; the oxide list now holds 81 thin-oxide
+  devices (61 before); one more well junction in gain_ctrl.spice (td) and in gain_cancel's lone copy. Off (steps
+  0-5) xm sits at vdd, so and si are joined, ta, tb and stv at vss, stn at vdd.
+
+Runs named are in build/runs/ of the working copy: `signoff sim` runs (gc_*, cid_*, gp6_*, gp7_*, su_*, pu_*,
+ac_ff_hot, noise_ff_hot; base_* of 89445e1 from a worktree), and probe decks made from the benches' run.sp with the
+fifth cut's netlist swapped in: the block fixture with the photodiode written as the kit's pw2nd junction (440 um2,
+about 0.5 pF) in place of cpd (r71f_*, ramp*, late_*, en_*), and the whole TIA from gain_cid's deck, settled dark 25 us
+at step 7 (r71t_*). Bits there are sliced at the output's mean over the run's last 20 us. The fixture probes set vgs
+from the gain_cancel run and leave vrbot at the fixture's 0.4 V (the replica string only).
+
+gain_cancel at five corners (runs gc_*; the fourth cut's figures from the datasheet in brackets):
+
+| corner | slow crossover, .ac / 5 % steps, kHz | margin, deg | fast loop, kHz / deg | its 5 % step | enabling, 2 % | 1.5 x step, 2 % | off on the input |
+|---|---|---|---|---|---|---|---|
+| tt | 9.3, 10.0 / 9.9, 10.2 | 87.4 (87.4) | 302-430 / 66.9 (67.4) | 3.6 % | 29.4 us (20.1) | 49 us (49) | 8.42 fF, 0.65 pA |
+| ss_cold | 13.3, 13.4 / 13.2, 13.5 | 86.2 (86.2) | 360-491 / 62.8 (63.1) | 6.8 % | 30.9 us (7.9) | 38 us (38) | 8.67 fF, 0.72 pA |
+| ss_hot | 5.4, 5.7 / 5.7, 5.7 | 87.7 (87.7) | 244-346 / 68.5 (68.9) | 2.4 % | 19.0 us (17.1) | 70 us (70) | 9.17 fF, 1.23 pA |
+| ff_cold | 16.3, 17.2 / 17.2, 17.5 | 86.9 (86.9) | 385-544 / 65.1 (65.7) | 5.0 % | 28.0 us (22.6) | 29 us (29) | 7.68 fF, 0.64 pA |
+| ff_hot | 6.7, 7.4 / 7.4, 7.6 | 88.3 (88.3) | 252-381 / 70.4 (70.9) | 1.4 % | 42.9 us (15.3) | 60 us (60) | 8.11 fF, 1.15 pA |
+
+The 1.6 mA DC state at step 7, the DC latch of the fourth cut, now solves with the canceller on (1408 uA at ss_cold,
+1456 at ff_hot). The off input load is 0.27-0.37 fF more and its leak 0.6-1.2 pA against under 1 fA (MSN's drain, with xm held at
+vdd behind it; row gain_cancel_off_leak 1 nA; the dummy's copy MCOD is not grown for it, as it was not for MSI). The top step at ff_hot (ac_ff_hot, noise_ff_hot against base_ac_ff_hot, base_noise_ff_hot,
+dark / lit): Zt 17.634 / 18.163 against 17.633 / 18.163 kOhm, bandwidth 177.27 / 168.17 against 177.06 / 168.14 MHz,
+noise 18.389 / 18.419 against 18.391 / 18.417 nA: nothing measurable.
+
+gain_cid (step 7, 1 mA p-p, runs cid_*; cid_ss_cold and cid3_ss_cold the same netlist): 0 errors at every corner;
+creep 1.87 / 3.58 / 1.55 / 2.25 / 1.11 % at tt / ss_cold / ss_hot / ff_cold / ff_hot (1.87 / 3.64 / 1.54 / 2.24 /
+1.10 before); the canceller moves 0.3-3.5 % of the p-p across the runs; oxide 1.80 / 1.62 / 1.62 / 1.98 / 1.98 V.
+gain_prbs at step 7, 1 mA p-p (gp7_*): 0 errors, DCD 1.18 / 1.60 / 1.45 / 0.87 / 0.69 % UI, oxide 1.80 / 1.62 / 1.62
+/ 1.98 / 1.98 V; at step 6, 1.5 x (gp6_*): 0 errors, DCD 1.89 / 2.34 / 2.33 / 1.35 / 1.06 % UI (ss_cold and ff_hot
+as before, 2.333 and 1.063), oxide 1.80 / 1.62 / 1.642 / 1.98 / 1.98 V (ss_hot: shunt 6's gate to the input, no
+row there, not compared). startup (su_*): ratio 2.43 / 0.21 % at ss_cold / ff_cold (2.43 / 0.21 before), oxide
+1.679 / 1.98 V (1.700 / 1.98); powerup (pu_*): to 0.1 % in 12.33 / 5.51 us (12.18 / 5.41), oxide 1.750 / 2.475 V
+(1.849 / 1.98; not fixed, below).
+
+Light over step 7's full scale from dark (R7-1), the canceller's current per light period (uA) at 11, 16, 21, 30,
+58 us, the last wrong bit, the input's lowest late in the run (after 40 us on the fixture, 30 us on the whole TIA),
+the thin oxide over the run and after 30 us:
+
+| run | 11 | 16 | 21 | 30 | 58 us | last wrong bit | input, late | oxide: run / after 30 us |
+|---|---|---|---|---|---|---|---|---|
+| fixture, 2 mA square, ss_cold (r71f_2m_ss_cold) | 0.6 | 1.5 | 249 | 1447 | 853 | 21.8 us | 0.665 V | 2.09 / 1.62 V |
+| fixture, 2 mA square, ff_hot (r71f_2m_ff_hot) | 2644 | 1674 | 1068 | 1019 | 961 | 11.6 us | 0.548 V | 2.61 / 1.98 V |
+| fixture, 1.5 mA square, ss_cold (r71f_1m5_ss_cold) | 0.6 | 8.6 | 521 | 545 | 587 | 17.1 us | 0.712 V | 1.99 / 1.62 V |
+| fixture, 1.5 mA square, ff_hot (r71f_1m5_ff_hot) | 1149 | 1032 | 942 | 832 | 710 | 7.8 us | 0.573 V | 2.43 / 1.98 V |
+| fixture, PRBS7 2 mA, ss_cold (r71f_p2m_ss_cold) | 8.6 | 138 | 765 | 782 | 793 | 15.9 us | 0.648 V | 1.68 / 1.62 V |
+| fixture, PRBS7 2 mA, ff_hot (r71f_p2m_ff_hot) | 14.5 | 14.7 | 15.4 | 15.0 | 15.1 | never | -0.548 V | 2.10 / 2.10 V |
+| whole TIA, 2 mA square, ss_cold (r71t_2m_ss_cold) | 0.5 | 39 (17 us) | 325 | 1277 (32 us) | 965 (43 us) | 22.7 us | 0.688 V | 2.21 / 1.62 V |
+| whole TIA, 2 mA square, ff_hot (r71t_2m_ff_hot) | 225 (9 us) | 1780 (13 us) | 1256 | 1075 (32 us) | 1016 (43 us) | 10.6 us | 0.556 V | 2.63 / 1.98 V |
+| whole TIA, PRBS7 2 mA, ss_cold (r71t_p2m_ss_cold) | - | - | - | - | 788 (46 us) | 16.2 us | 0.644 V | 2.20 / 1.62 V |
+
+The fourth cut, the same fixture deck (old_r71f_2m_ss_cold): the input at -0.77 V to the end, M1 at -69 uA, thin
+oxide 2.15 V. Where the whole TIA's oxide is over 1.98 V it is before acquisition: out under ground against the
+loads on vdd (2.21 V, ss_cold), MNA's drain (2.63 V, ff_hot, below). Once acquired every run reads the supply itself
+or less; no light level tried here (to 2 mA p-p) puts a thin oxide over 1.98 V once the canceller has acquired.
+
+Supply ramps with the light on from the start (ss_cold, square 1.28 / 1.5 mA p-p; time from the start to within 2 % of
+the canceller's end current, bits wrong until): 30 us ramp 95 / 87 us (wrong to 30 / 40 us); 50 us ramp 111 / 104 us
+(49 / 56 us); 100 us ramp 149 / 147 us (96 / 100 us) (ramp*_ss_cold; the fourth cut 442 and 780 us at 50 and 100 us,
+640 uA DC, and latched off at 100 us, 1.5 mA). At ff_hot, 100 us ramp, 1.5 mA p-p (ramp100g_1.5e-3_ff_hot, gear, the lone
+off copy left out): 129 us, bits wrong to 69 us, oxide 1.98005 V (stn 0.05 mV over vdd). Light arriving 50 us after the word is at step 7 (1.28 mA p-p square):
+within 2 % 81 us after the light at ss_cold, 109 us at ff_hot (late_*; 592 us before), bits wrong for 29 us at
+ss_cold, none at ff_hot, M1 never starved (input 0.61 / 0.49 V least). The fast start itself runs 14-24 us in these
+cases; the rest is the slow loop closing the last 10-30 %.
+
+Enabling with data on (R9-2; step 5 to 6 at 11 us, 640 uA p-p PRBS7 from 1 us, en_*): 0 wrong bits of 12286 at
+ss_cold and at ff_hot; the fast start runs 17.8-36.5 us and 19.3-30.8 us (7 and 8 us after the edge, for 19 and 12
+us); the canceller within 2 % of its end 36.5 and 39.3 us after the edge.
+
+Met on the way (each a probe run on the fixture, 2 mA p-p square at step 7 from dark, ss_cold and ff_hot, unless
+said):
+- An override on vgc (MST, its source on xi through a 5 V tap, its gate on ibias) let go with the input at about
+  0 V, under the pairs' common-mode range: the canceller stopped at 609-631 uA with every one still starved (half
+  the bits wrong at ss_cold), and xi below ground put 2.35 V across MHI (gate on g6). Its gate then on din, with a
+  5 V cascode MSTC: the node between them floated between two off devices and read 5.8-6.8 V. Both dropped.
+- A starved-current comparison against a long PMOS on vss (MRA against MRL alone): at ff_hot the threshold sat over
+  the dark input level and the DC solve found the canceller on in the dark (575 uA, in 0.70 V). Fix: MRB on din.
+- MRA on xi: xi is held at MSI's |Vt| once in falls under it, so the override came half a period late each cycle and
+  the square never acquired at ss_cold. Fix: MSN, a tap of its own. An lvt NMOS joiner for xm on g6b then dragged xi
+  below ground (2.37 V across MHI); MXP, 5 V, to vdd in its place.
+- The override steering the fast tail from vgc (MOV on stv): with 2 pF on stv it overshot to 1.75 mA and only the
+  slow loop took it back; with 0.1 pF it came too late; xi's edges kicked stv 11 mV under vss (1.991 V to vdd at
+  ff_hot). Fix: MFO lifting so, so that the pairs read the right sign and the fast loop does the work, the hold on
+  stn, tb for what overshoots, and MTBK: tb read the starved halves as over-cancelled and fought the override.
+- The hold: 1 pF on stn (about 2 us) overshot to 1.7 mA and rang for 25 us at ss_cold; 0.5 pF did not. MFO at L 2 (4
+  uA at ss_cold) lifted so only to 0.7 V and the override failed there; L 0.5. CS to vdd instead of vss (stn high at
+  power-up) took the ff_cold powerup's oxide back to 1.983 V but left a lit power-up short at 25 us: gain_cid creep
+  5.44 % at ss_cold (run cid2_ss_cold); kept to vss.
+- The detector's tail as a long PMOS on vss: 0.26 uA at ss_cold (in triode, td 0.24 V under vdd), 1.05 uA at ff_hot;
+  ta took about 150 us at ss_cold; L 40 had no model (the kit's bins stop at L 20). Fix: 0.25 uA from ibias.
+- The detector's threshold as a width ratio in the pair (W 0.5 : 4, then 1 : 4) shrank in moderate inversion: in the
+  lit DC state at ff_cold ta sat at 0.44-0.50 V and MFS added 7-59 nA to the 44 nA slow tail (slow crossover 35-46
+  kHz against 17), and at ss_cold the fast start was still on 25 us after power-up: gain_cid's creep 52.8 % (the
+  canceller moving +29 / -35 % of the p-p across the runs). Fix: an equal pair, the threshold in the NMOS mirror: ta
+  at 16 mV, MFS 4 fA in the same state.
+- MFS as the fourth cut's lvt W 2 leaked nA into the slow tail from ta's low level (20-50 mV) at ff_hot; svt W 8.
+
+Not fixed:
+- PRBS7 at 2 mA p-p at ff_hot (fixture, r71f_p2m_ff_hot): the canceller stays at 15 uA for the whole 60 us, the input
+  at -0.55 V, every bit wrong. Cause: the override needs stv to climb for about 0.1-0.3 us to reach MINV, and PRBS7's
+  runs of ones last 6-45 ns, so it never fires, while tb reads the starved ones as over-cancelled (MFS2 1.3 uA). The
+  square of the same level, and PRBS7 at ss_cold, acquire. The whole TIA at ff_hot with PRBS7 was not run. Next: an
+  override that integrates the starved duty (stv charged faster than MRA discharges it), not a delay.
+- The fast start ends once the error is inside the detector's window (15-35 mV over the balance, 50-115 uA of the
+  mean at step 6), and the slow loop takes the rest: enabling within 2 % now takes 19-43 us against 8-23 us, and the
+  other cases above close their last 10-30 % at the slow loop's rate; the bits are right meanwhile. Next: a release
+  nearer the balance (hysteresis), which the CID runs and the slow crossover bound.
+- MNA's drain (dc), floating between MNA and MNC while MFO holds so high, reads 2.25-2.63 V at ff_hot before
+  acquisition in every override above, and 2.475 V in the powerup run at ff_cold (pu_ff_cold; 1.98 V before), where
+  CS starts stn low and MFO lifts so for about 1 us at the top step. Not a row (powerup's row is the bias leg), but
+  over the rating. Other kicks past the rails: stv 0.1 V under vss at the word's edge in en_ff_hot (2.086 V across
+  MRL), stn 0.45 mV over vdd in late_1.28e-3_ff_hot (1.9805 V), rp 2.9 mV over vdd in the ff_cold powerup with CS to
+  vdd.
+- Overshoot after the override: the canceller reaches 1.5-2.9 mA for a few us before the fast loop or the slow loop
+  takes it back (table above).
+- The 100 us supply ramp at ff_hot stalls ngspice with the trapezoidal rule ("timestep too small" at 25.1 us, on the
+  lone off copy's din source and, with it left out, on the fixture's Tian probe); with gear it runs (above). Not
+  traced.
+- Cost: gain_cancel takes 146-256 s of CPU a corner (gc_*; 120 s at ss_cold and 136 at ff_hot before, base_gc_*):
+  its DC solves step through dynamic gmin more often (the probe decks' vgs search took minutes, hence set from the
+  benches' runs); gain_cid and gain_prbs 31-71 s a run (about as before). gain_steps, gain_walk and the CI run were not run.
+- Not taken into the TIA: the power-up's 2.475 V over the rating at ff_cold and the over-rating before acquisition
+  (MNA's drain), PRBS7 at 2 mA at ff_hot still left off, the slower enabling (19-43 against 8-23 us), 23 more
+  devices and gain_cancel's longer solves. The fourth cut stays; R7-1, R7-2, R9-2, R9-3 and R10-3 stay open. This
+  note holds the fifth cut's design; its patch is not in the project.
