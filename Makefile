@@ -3,7 +3,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen gain_shunts shunt_gate shunt_drive gain_load gain_cancel ovl_clamp
+LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen gain_shunts shunt_gate shunt_drive gain_load gain_cancel
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
@@ -105,7 +105,7 @@ gain-overload: all
 	tclsh scripts/gain_overload.tcl build/gain-overload.log $(OVERLOAD_CORNERS) $(OVERLOAD_UA)
 
 # Light too strong for the selected step (benches/overload.sp): the top step at -8 dBm, then 10 uA p-p, at the five
-# corners, two at a time: Mfb's gate-source, the thin oxide, the clamp's state and the recovery.
+# corners, two at a time: Mfb's gate-source, the thin oxide and the recovery (no clamp is in the TIA yet).
 overload: all
 	tclsh tests/overload.test
 	-signoff sim -j 2 $(CONFIG) overload --samples 0 --out build/overload > build/overload.log

@@ -6,9 +6,7 @@
 * - shunt_drive: each shunt's gate switch between vgl and vss;
 * - gain_load: the raised load of steps 4-7 on the core's output and the dummy's, on the core's supply pin;
 * - gain_cancel: the DC photocurrent canceller of steps 6-7 into the input, on the core's supply pin, its off copy
-*   on the dummy's input;
-* - ovl_clamp: the top step's overload clamp, fb shorted to the input once the input falls (light too strong for
-*   the step), with the dummy's copy of its input load on din.
+*   on the dummy's input.
 * Ports: in fb (Mfb's source and drain sides), vgs (gate_buf's output), out outd (the core's and the dummy's
 * outputs), din (the dummy's input), ibias (bias_gen's reference line), vbp vcas (the shared load and cascode
 * bias), the word, vdd_core (the core's supply pin), vdd (the deep n-well's bias) and vss.
@@ -18,7 +16,6 @@ xsgate vgs vgl fb vss shunt_gate
 xsdrive g1n g2n g3n g4n g5n g6n g7n sg1 sg2 sg3 sg4 sg5 sg6 sg7 vgl vss shunt_drive
 xload out outd vbp vcas g4n vdd_core vss gain_load
 xcancel in out din g6n ibias vdd_core vss gain_cancel
-xclamp in fb din g1n vcas vdd_core vss ovl_clamp
 * Mfb's island grown by the shunts (about 140 um2 more, perimeter 54 um, a layout estimate) on the input; the
 * shunt drivers' PMOS n-wells on vgl (about 3 um tall with their guards, 3 um wide for the W 0.42 passes and 3.4,
 * 4.3 and 5.1 um for MP5-MP7) to the substrate.
@@ -28,8 +25,6 @@ xwell_vgl vss vgl junction_ps2nw area=75 pj=92 vr=1.8
 * the guard), MSI's and MHI's on xi (about 5 x 4 um); both stand at out's level off, nc at in + MCO's drop on
 xwell_cancel_nc vss xcancel.nc junction_ps2nw area=90 pj=38 vr=0.9
 xwell_cancel_xi vss xcancel.xi junction_ps2nw area=20 pj=18 vr=0.8
-* the overload clamp's vsw n-well (MP1, MP3, MP5, MPI: about 6 x 5 um with its guard) to the substrate
-xwell_clamp_vsw vss xclamp.vsw junction_ps2nw area=30 pj=22 vr=1.7
 * Estimated wire loads, 0.1 fF/um: the shunts' input and fb taps, the line vgl (about 50 um), and each shunt's
 * gate wire from its driver (about 20 um).
 cw_shunt_in in vss 3f
@@ -46,16 +41,4 @@ cw_sg7 sg7 vss 2f
 cw_cancel_in in vss 2f
 cw_cancel_out out vss 2f
 cw_cancel_din din vss 1f
-* the overload clamp's taps: MDI and MSW at the input and MSW at fb (about 20 um each), its din copies (10 um)
-cw_clamp_in in vss 2f
-cw_clamp_fb fb vss 2f
-cw_clamp_din din vss 1f
-* the clamp's own fast nodes, 0.1 fF/um in a cell about 15 x 12 um: det (six devices, about 8 um), the pair's tail
-* (4 um), x2 to MP1 (6 um), the inverter's in and out (4 and 6 um), and ctl out to MSW beside the input (15 um)
-cw_clamp_det xclamp.det vss 0.8f
-cw_clamp_tl xclamp.tl vss 0.4f
-cw_clamp_x2 xclamp.x2 vss 0.6f
-cw_clamp_x3 xclamp.x3 vss 0.4f
-cw_clamp_x3b xclamp.x3b vss 0.6f
-cw_clamp_ctl xclamp.ctl vss 1.5f
 .ends gain_ctrl

@@ -590,8 +590,10 @@ what the first build holds. "Open" items stand in signoff/pending.
    * - G7
      - light too strong for the step puts thin oxide over 1.98 V
      - high
-     - not yet: a passive clamp cannot fit the window; five attempts on copies (design notes), the fourth and fifth
-       protecting at -8 dBm at every corner but failing six of twelve and seven of twenty-four mismatch samples
+     - not yet: a passive clamp cannot fit the window; six attempts on copies (design notes). The sixth (the input's
+       fall against the detector's own servo-held dark level, a switch from fb to the input) met -8 dBm at every
+       corner and in 36 mismatch samples, but in its CI run tripled the DC solves' iterations (about 14,400
+       CPU-seconds) and moved gain_cancel's free DC solve to another state; taken back out
      - open (gain_clamps); rows gain_overload_oxide and gain_overload_recovery (-8 dBm at the top step, every corner,
        unclamped: failing, pending); walk_oxide through every switch, dark
    * - G8
@@ -876,7 +878,9 @@ outside the reviewers' own were made for the fix.
        from dark the lowest step takes its 1.28 mA p-p and that make gain-overload's 2 mA holds with the light's mean
        there from power-up; the cell's text no longer claims one DC state whatever the light. Suggested: a sense that
        works with the input below ground, and an override that turns the canceller on while the input is starved
-     - the reviewer's probe decks (fixture and whole TIA at ss_cold; the fixture at ff_hot)
+     - the reviewer's probe decks (fixture and whole TIA at ss_cold; the fixture at ff_hot). A fifth cut of the
+       canceller (a fast start on the error, an override for a starved input; design notes) acquired in five of
+       six such cases but put 2.475 V on a thin oxide at power-up and was not taken
    * - R7-2
      - the fast start needs g6's edge: light that arrives with the word already at step 6 or 7, or after a supply ramp
        slower than about 10 us, gets none, and the slow loop slews vgc at about 2.2 mV/us: about 0.35-0.5 ms to take

@@ -160,7 +160,7 @@ loops; walk_*: the whole TIA walking the word through every step and back; gain_
 the whole TIA held at a step) are met at every corner where they are asked; their tables are in the datasheet (Gain
 control, generated from the run's folders by `scripts/gain_tables.tcl`), with the top step against the design before
 the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at every corner). Open in
-`signoff/pending`, and so not a release: the overload clamps (not in the TIA; five attempts recorded in the design
+`signoff/pending`, and so not a release: the overload clamps (not in the TIA; six attempts recorded in the design
 notes) with the two -8 dBm rows (up to 3.7 V on Mfb's gate oxide), the lowest step's 3 mA aim (2 mA taken at every
 corner with the light's mean there from power-up), the drawn shunts, the model's word and the gain fault (the next
 step), and **cid_creep_aim** (6.64 % at ss_cold against the 5 % aim of the stretch row).

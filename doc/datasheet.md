@@ -25,7 +25,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
 | single-ended to differential | identical dummy stage with on-chip filtering of V_REF1 (section II) | half-scale dummy TIA, its output through a 200 kOhm / 3.3 pF low-pass to the output pair's inn |
 | output | emitter followers with 50 Ohm back-termination (section II, Fig. 2) | resistively loaded `pfet_01v8` pair of unity gain (constant-gm bias) with `pfet_01v8_lvt` source followers, for 150 fF |
-| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | eight steps of 6 dB, 20 kOhm to 156 Ohm, by seven triode shunts across Mfb on a gate line of their own, switched by a thermometer word, with a DC photocurrent canceller at the two lowest steps (Gain control below); the overload clamps are not built yet (signoff/pending) |
+| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | eight steps of 6 dB, 20 kOhm to 156 Ohm, by seven triode shunts across Mfb on a gate line of their own, switched by a thermometer word, with a DC photocurrent canceller at the two lowest steps (Gain control below); the overload clamps are not in the TIA (signoff/pending) |
 | supply bypass | active supply bypass (section V, Fig. 7) | none; supply rejection at 1 MHz 40 dB (psrr bench) |
 
 ## Pins
@@ -279,9 +279,12 @@ supported):
   scale, 1.28 mA p-p; the 2 mA below holds with the light's mean there from a power-up whose supply rises within about
   30 us (at 1.5 mA a 100 us ramp left it latched off, R9-3). Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
   a half-size held-off copy of MCO on din. Its figures are below.
-- Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps (five attempts; the
-  fourth and fifth protect at -8 dBm at every corner and cost the top step nothing, but fail six of twelve and seven
-  of twenty-four mismatch samples).
+- Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps. Six attempts; the
+  sixth (the input's fall against the detector's own servo-held dark level, a switch from fb to the input) holds
+  every thin oxide to 1.98 V at -8 dBm at the five corners and in 36 fixed-seed mismatch samples with 0 wrong bits
+  after it, at a cost to the top step of at most 0.44 % of bandwidth; but in the CI sign-off run of 4409086 it
+  tripled the DC solves' Newton iterations (about 14,400 CPU-seconds against the 10,000 asked) and moved
+  gain_cancel's free DC solve to another state at tt and ss_hot, so it was taken back out.
 
 Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 8a142ac, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
@@ -789,4 +792,4 @@ eye is `make eye15`.
   switches are two 5 V devices a shunt with no precharge, no level shifter and nothing on the pumped rail (the
   plan's drivers, built first at 27 devices a shunt, tripled the simulation's cost), so the word is active low and
   the line dips when a shunt joins it; the damping switch sits on the input side in Mfb's island, gated by shunt 2's
-  gate; the raised load lifts vcas; the canceller, the clamps and the stepped PRBS runs are not built yet.
+  gate; the raised load lifts vcas; the overload clamps are not in the TIA.

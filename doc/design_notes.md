@@ -1573,9 +1573,9 @@ an earlier cut (thin MPA2, no MNK, MVR, MVD, MX5); the table, ac, noise and g_gp
   are met without it; the cell and its wiring are not in the project, this note holds its design. The five attempts
   and the review of the lowest step's latch (design review R7-1) are the record for gain_clamps in signoff/pending.
 
-## The overload clamps, sixth attempt: a trip flat over the corners, the freeze from the trip itself (in the TIA)
-Runs named are `signoff sim` runs in the working copy's build/runs (89445e1 with the clamp wired in as attempt 5 was);
-device sweeps in its build/dev/pair: the pair, mirror, MP1 and the inverters alone, det swept over a held vg at each
+## The overload clamps, sixth attempt: a trip flat over the corners, the freeze from the trip itself (not in the TIA)
+Runs named are `signoff sim` runs on a copy of the project at 89445e1 with the clamp wired in as attempt 5 was (that
+copy's build/runs; the wire-load runs wl*_ below on the project at 4409086's circuit); device sweeps in its build/dev/pair: the pair, mirror, MP1 and the inverters alone, det swept over a held vg at each
 corner's dark levels (vdd, the hold and din from the overload runs), "trip" where x3b crosses half of vsw, and a chain
 transient (det ramped over vg at 0.5 V/ns, the time to MSW's gate at 0.5 V, MSW as 8 fF).
 - Kept from attempt 5: MDI, MDC, MLA : MLB 6 : 2 on the servo-held vg (MFZ, RS1 + RS2, CS, CSL), MVR and MVD, the
@@ -1681,9 +1681,44 @@ transient (det ramped over vg at 0.5 V/ns, the time to MSW's gate at 0.5 V, MSW 
     samples 1.755-1.879 V, five corners 1.30-1.83 V), but through the recovery at ff_cold sample 11 took x3 to 0.82 V
     and MSW's gate to 26 mV. The 1 : 1.67 mirror over the same samples: 0.69 V and 0.07 mV, the ss_hot samples
     1.763-1.877 V.
-- Not run or not done: mismatch at the other corners; wire loads on the clamp's own nodes (det, x2, x3, ctl); the
-  lower steps at 2 x full scale (the clamp is armed at the top step only); model_fit with this cell; the ac and noise
-  benches at tt, ss_cold and ff_cold; stability and gain_steps with the built cell; the CI sign-off run.
+- Wire loads on the clamp's own nodes (gain_ctrl, 0.1 fF/um in a cell about 15 x 12 um: det 0.8, the tail 0.4, x2
+  0.6, x3 0.4, x3b 0.6, ctl 1.5 fF out to MSW): they cost about 57 mV of Mfb at the hot corners, 1.872 V at ss_hot
+  and 1.881 V at ff_hot against 1.815 and 1.825 V (runs wl2_ovl_ss_hot, wl2_ovl_ff_hot). A first, larger estimate
+  (det 1.5, the tail 1, x2 1, x3 0.5, x3b 1, ctl 1.5 fF) read 1.897 and 1.907 V (wl_ovl_*). det is the slow node.
+- Mismatch with the wire loads, 12 fixed-seed samples (runs wl2_mm_ff_hot, wl2_mm_ss_hot): ff_hot Mfb 1.837-1.953 V
+  (sample 7 the highest; the same samples without the wire loads, a clone's run a_mm_ff_hot: 1.796-1.911 V), every
+  thin oxide at most 1.98 V (the supply), 0 wrong bits, the switch's gate at most 0.30 mV dark and 0.39 mV through the
+  recovery; ss_hot Mfb 1.799-1.929 V (sample 7), 0 wrong bits. ff_hot spreads most and reads highest, so the
+  mismatch rows run ff_hot and ff_cold (closing through the recovery); ss_hot is not in CI.
+- The bench's time step: the first 0.7 us of the overload deck (the highest peak is on the first strong edge) with
+  gear at 20 ps against 100 ps reads Mfb 8.7 mV higher at ff_hot (1.8899 against 1.8812 V) and 8.4 mV higher in
+  sample 7 (1.9609 against 1.9525 V): copies of the wl2_mm_ff_hot run decks, plain ngspice. So the worst sample's
+  margin to the rating is about 19 mV. (Attempt 5's 40 mV under-read was the trapezoidal rule's.)
+- The CI sign-off run of 4409086 (the clamp wired in as above, clean clone, `.ci/run`, alone on the machine but for one
+  reviewer's single ngspice from 15:20): exit 1, kotia SIGNOFF FAIL, 81 of 84 items met; 2003 s and about 14,400
+  CPU-seconds (238.0 + 1.7 min) against the 10,000 asked (8a142ac without the clamp: 1051 s, about 7,360). Every
+  overload row met: Mfb 1.358-1.882 V at the five corners, 1.29-1.45 V over ff_cold's 12 samples and 1.84-1.95 V
+  over ff_hot's, every thin oxide at most 1.98 V and 0 wrong bits after it in all 29 runs. Every other row met
+  but three of gain_cancel's (gain_cancel_pm, gain_cancel_fast_pm, gain_cancel_off_leak: no value at tt and ss_hot).
+  - gain_cancel: at step 6's 320 uA mean its free DC solve failed source stepping and ngspice's transient fallback
+    left the canceller at 6.3 uA with out - in at 126 mV (vgc 1.04 V; its run.log at tt), the state of the fixture's
+    tone at step 6 in 219243d (section below), so the slow loop's .ac found no crossover.
+  - The cost: per bench from its run folders' file times, against 8a142ac's: overload 2,845 s (29 runs) against 345
+    (5); gain_steps 2,090 against 900; gain_cancel 1,080 against 511; gain_walk 880 against 429; model_fit 812
+    against 236; model 694 against 357; ratio 1,209 against 946. gain_steps' runs logged 12-139 failed dynamic
+    gmin steps each against 0-3. Cause, from its first operating point at ss_cold (a copy of its run deck cut after
+    that op, plain ngspice): 1,242 Newton iterations with the clamp against 240 without; 894 with MSW taken out,
+    1,516 without the inverter chain, 272 with MFZ (the servo's switch) replaced by 1 kOhm, 702 with a 1 GOhm
+    resistor across MFZ, 728 with MFZ's gate on vss; a .nodeset on vg, vr and det changed nothing (1,397). So the
+    servo's island (vg, RS1, RS2, vr), reached only through MFZ, is most of it, and the cell adds about three times
+    the iterations of the circuit without it besides. Not fixed.
+- Taken back out of the TIA: its CI cost and gain_cancel's wrong state. The design (cells/ovl_clamp.sch and its
+  wiring with the wire loads above) is not in the project; this note holds it. Next: a DC path for the servo's
+  island that the freeze can stand (or a servo whose hold is not a floating island), the cell's iterations against
+  the circuit's measured op by op, gain_cancel's mean states found as gain_steps finds them (vgc held, bisection),
+  and fewer mismatch runs in CI (at about 98 s a run under the sign-off's load, 24 runs cost 2,350 s).
+- Not run or not done: mismatch at ss_cold and tt; the lower steps at 2 x full scale (the clamp is armed at the top
+  step only); ac and noise at tt, ss_cold and ff_cold outside the CI run.
 
 ## The overload clamps, sixth attempt beside it: Mfb's drain-source against a poly drop (not taken)
 Built beside the sixth attempt above, on its own copy; the sixth attempt's detector was taken instead. Runs named are `signoff sim` runs on a copy of the project at 89445e1 with this clamp wired in (that copy's build/runs; base_* from a clean
