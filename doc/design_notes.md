@@ -1709,9 +1709,10 @@ transient (det ramped over vg at 0.5 V/ns, the time to MSW's gate at 0.5 V, MSW 
     gmin steps each against 0-3. Cause, from its first operating point at ss_cold (a copy of its run deck cut after
     that op, plain ngspice): 1,242 Newton iterations with the clamp against 240 without; 894 with MSW taken out,
     1,516 without the inverter chain, 272 with MFZ (the servo's switch) replaced by 1 kOhm, 702 with a 1 GOhm
-    resistor across MFZ, 728 with MFZ's gate on vss; a .nodeset on vg, vr and det changed nothing (1,397). So the
-    servo's island (vg, RS1, RS2, vr), reached only through MFZ, is most of it, and the cell adds about three times
-    the iterations of the circuit without it besides. Not fixed.
+    resistor across MFZ, 728 with MFZ's gate on vss, 382 with an NMOS (gate on vdd) across MFZ; a .nodeset on vg, vr
+    and det changed nothing (1,397). So the servo's island (vg, RS1, RS2, vr), reached only through MFZ, which is off
+    while Newton starts from zero, is most of it. Not fixed; a transmission gate in MFZ's place (its NMOS on the
+    freeze's complement) is the next cut to try, its charge on the hold to be measured.
 - Taken back out of the TIA: its CI cost and gain_cancel's wrong state. The design (cells/ovl_clamp.sch and its
   wiring with the wire loads above) is not in the project; this note holds it. Next: a DC path for the servo's
   island that the freeze can stand (or a servo whose hold is not a floating island), the cell's iterations against
