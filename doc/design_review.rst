@@ -1104,3 +1104,89 @@ unchanged; the held state equals the fixture's own free DC state where that conv
 ss_cold), the bisection's direction and resolution, Tian's margin untouched by the hold, the photodiode's return to
 the IP's vss pin as a fair application condition, and the mean from power-up as the steady state of a running
 receiver. Not run by either: mismatch samples, the walk, the running TIA recording vgc.
+
+
+Review of the sixth overload clamp (not in the TIA)
+---------------------------------------------------
+
+The sixth clamp attempt, wired into the TIA at 4409086 and taken back out at a818e2f for its CI cost (design notes,
+"The overload clamps, sixth attempt"), was reviewed on 4409086 by one reviewer with no part in it, given the
+specification, the plan, its review and the change, with runs of its own in its copy (R11). Nothing below is fixed:
+the clamp is not in the TIA, and the findings stand for the next attempt (gain_clamps in signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 6 26 33
+
+   * - #
+     - failing case
+     - sev.
+     - next attempt
+     - covered by, and what it showed
+   * - R11-1
+     - the switch closes on full-scale data: the trip's mismatch spread (about 20 mV of det, mostly the W 1 : 2 L 0.15
+       pair and the L 0.15 mirror) is as large as the gap between full scale's lift and the trip, least at ss_cold
+       (66.7 against 41-44 mV), which no mismatch row ran
+     - high
+     - a larger pair and mirror (about W 4 L 0.5), a trip at 3 x full scale or more at every corner; mismatch rows at
+       ss_cold and tt on a margin figure, and a 1.25 x recovery with samples
+     - the reviewer's overload run with 12 samples at ss_cold (r11_mm_ss_cold): gain_overload_clamp_back missed in
+       samples 4 and 11 (the switch's gate 1.56 V, 32 closures, 0 wrong bits); a deck of the detector chain with 120
+       mismatch copies: at ss_cold it trips at an input fall of 8.35 +- 2.32 mV against full scale's 5.4-6.8 mV
+   * - R11-2
+     - slow or steady light is followed by the servo, not clamped, or makes the clamp chatter
+     - high
+     - the hold tied to a dark reference the TIA has (din), or bounded in how far it follows; hysteresis while closed;
+       rows with a steady-light ramp and a slowly growing PRBS
+     - the reviewer's decks at ff_cold: 50 uA from power-up ramped to 150 uA over 10 us, the switch never closes, Mfb
+       2.28 V, the thin oxide 2.38 V; 0-230 uA over 5 us, about 1,520 closures near 450 MHz, vsw down to 1.68 V, x2
+       1.991 V
+   * - R11-3
+     - blind after entering the top step: MVR presets the hold at vdd, so light present at arming goes unclamped for
+       about 1.3 us
+     - medium
+     - the hold preset at arming to a din-referenced dark level; a row for arming under light
+     - the reviewer's deck at ff_cold (step 1 to the top step, -8 dBm 40 ns later): Mfb 3.05 V, over 1.98 V for 832 ns
+   * - R11-4
+     - the lower steps are unprotected, and an AGC stepping down out of an overload disarms the clamp; -8 dBm at steps
+       1-4 is far more than 2 x their full scale
+     - high
+     - armed at every step with a scaled trip, or held through the step down
+     - the reviewer's overload run at step 1, ff_hot (r11_ovl_step1_ff_hot): Mfb 3.38 V
+   * - R11-5
+     - the notes and pending text named ss_hot and ff_cold mismatch runs made before the wire loads, while the rows ran
+       ff_hot and ff_cold on the loaded netlist
+     - medium
+     - every row run on the committed netlist
+     - the reviewer's runs with the wire loads (ff_hot 1.881, ff_cold 1.3585 V); runs on the loaded netlist had been
+       made (ff_hot and ss_hot, 12 samples each, wl2_mm_*) and the CI run of 4409086 ran the rows' ff_hot and ff_cold
+       samples, but at 4409086 neither the notes nor the pending text named them; they do now
+   * - R11-6
+     - the bench reads the clamp safer than a settled part: after 8 us the hold stands 0.1-16.5 mV from det at ss_cold
+       (the cell's text: within 1 mV); the rows read a logic level with no margin; -8 dBm alone misses 65-200 uA
+     - medium
+     - a longer settle or a settled start, a row on the servo's error, a row on a margin figure
+     - r11_ovl_ss_cold (servo_dark_v -2.96 mV), r11_mm_ss_cold (-16.5 mV in sample 10)
+   * - R11-7
+     - a long overload walks the hold (+0.2 to +1.7 mV over 1.6 us; tens of mV over tens of us by hand extrapolation)
+     - low
+     - a long-overload bench
+     - the reviewer's runs; the extrapolation not run
+   * - R11-8
+     - a fast supply step: the hold follows 85 % of a vdd step and det all of it, so +0.17 V with full-scale data
+       would close the switch at ss_cold
+     - low
+     - CS wholly to vdd, vg preset another way
+     - hand analysis only
+   * - R11-9
+     - the claim that the trip rests on one device's fingers and not on two devices matching is wrong: MLA and MLB are
+       two pfet_01v8_lvt devices (about 21 mV of sigma); and MVD does not hold det at vdd at step 1 (1.69 V at ff_cold)
+     - low
+     - the cell's text corrected with the next cut
+     - read; the reviewer's arm_ff_cold deck
+
+What it found sound: -8 dBm at the top step at nominal (ff_cold 1.3585, ss_cold 1.752, ff_hot 1.881 V; 0 recovery
+errors) and over 12 samples at ss_cold (1.728-1.780 V, 0 wrong bits); the switch off in the dark in every run (at
+most 0.26 mV on its gate); 100 uA p-p PRBS at ff_cold, one closure a run of ones; the oxide list taking the clamp
+whole; by hand, about 10 fF on the input, 4 fF on fb and 50-66 uA of supply. Run by the reviewer: six overload
+runs (one of 12 samples) and its own decks; only read: the rest.

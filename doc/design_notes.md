@@ -1720,6 +1720,11 @@ transient (det ramped over vg at 0.5 V/ns, the time to MSW's gate at 0.5 V, MSW 
   and fewer mismatch runs in CI (at about 98 s a run under the sign-off's load, 24 runs cost 2,350 s).
 - Not run or not done: mismatch at ss_cold and tt; the lower steps at 2 x full scale (the clamp is armed at the top
   step only); ac and noise at tt, ss_cold and ff_cold outside the CI run.
+- Its review (design review R11, on 4409086) found what the runs above did not: 2 of 12 samples at ss_cold close the
+  switch on full-scale data (the trip's spread, about 20 mV of det, against a 66.7 mV trip and a 41-44 mV lift),
+  slow light is followed by the servo and not clamped (a 10 us ramp to 150 uA at ff_cold: Mfb 2.28 V) or makes it
+  chatter, and after entering the top step the clamp is blind for about 1.3 us (the hold preset at vdd). The next
+  cut starts from those.
 
 ## The overload clamps, sixth attempt beside it: Mfb's drain-source against a poly drop (not taken)
 Built beside the sixth attempt above, on its own copy; the sixth attempt's detector was taken instead. Runs named are `signoff sim` runs on a copy of the project at 89445e1 with this clamp wired in (that copy's build/runs; base_* from a clean
