@@ -170,9 +170,9 @@ control, and not since; `make gain-overload` on 4ccb787's and `make gain-settle`
 
 CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 8a142ac, alone on the
 machine: exit 0, both verdicts as above; 1051 s wall, about 7,360 CPU-seconds (bash times: 121.5 min user and 1.2 min
-system for the script and everything it ran), under the 10,000 asked. The same circuit on a clean clone of d1d89e2 (only docs and
+system for the script and everything it ran), under the 10,000 asked. The same circuit on a clean clone of d1d89e2 (only docs, comments and
 pending text changed since), alone on the machine: exit 0, the same verdicts, 1295 s and about 9,030 CPU-seconds
-(149.0 + 1.4 min): every bench 5-50 % slower by its run folders' file times (the ratio bench 1,214 against 946 s,
+(149.0 + 1.4 min): most benches 5-50 % slower by its run folders' file times (the ratio bench 1,214 against 946 s,
 gain_steps 1,117 against 900 s), not traced to anything in the project. Earlier clean-clone runs, alone:
 a237966 (before the review R9 and R10 fixes) 992 s and 116.95 + 1.16 min, exit 0; 219243d 1246 s and 133.5 + 1.3 min,
 with gain_bw_confirm missed at tt (design notes) and the gain tables' test cases missing from the clone (ignored as
