@@ -1877,7 +1877,7 @@ what switches that tail on (the copy's cells/gain_cancel.sch):
   devices (61 before); one more well junction in gain_ctrl.spice (td) and in gain_cancel's lone copy. Off (steps
   0-5) xm sits at vdd, so and si are joined, ta, tb and stv at vss, stn at vdd.
 
-Runs named are in build/runs/ of the working copy: `signoff sim` runs (gc_*, cid_*, gp6_*, gp7_*, su_*, pu_*,
+Runs named are in build/runs/ of a copy of the project at 89445e1 with the fifth cut wired in: `signoff sim` runs (gc_*, cid_*, gp6_*, gp7_*, su_*, pu_*,
 ac_ff_hot, noise_ff_hot; base_* of 89445e1 from a worktree), and probe decks made from the benches' run.sp with the
 fifth cut's netlist swapped in: the block fixture with the photodiode written as the kit's pw2nd junction (440 um2,
 about 0.5 pF) in place of cpd (r71f_*, ramp*, late_*, en_*), and the whole TIA from gain_cid's deck, settled dark 25 us
