@@ -3,11 +3,11 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen gain_shunts shunt_gate shunt_drive gain_load gain_cancel
+LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_stage bias_gen gain_shunts shunt_gate shunt_drive gain_load gain_cancel ovl_clamp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload overload gain-tables
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload overload overload-mismatch gain-tables
 all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -27,7 +27,7 @@ build/xschem/%.spice: cells/%.sch
 # The thin-oxide check of the benches of the running TIA: every 1.8 V device on a net of the pumped rail's domain,
 # and every one in the canceller (gain_cancel, on the word's edges), found in the netlists, so that a device added
 # to the circuit is checked without a list to keep.
-OXIDE_SOURCES := cells/kotia.spice cells/gain_ctrl.spice cells/junctions.spice cells/out_stage_wells.spice $(NETLISTS)
+OXIDE_SOURCES := cells/kotia.spice cells/gain_ctrl.spice cells/ovl_clamp_wired.spice cells/junctions.spice cells/out_stage_wells.spice $(NETLISTS)
 oxide: build/oxide/oxide_meas.inc
 build/oxide/oxide_meas.inc: scripts/oxide_list.tcl $(OXIDE_SOURCES)
 	tclsh scripts/oxide_list.tcl build/oxide $(OXIDE_SOURCES)
@@ -105,11 +105,19 @@ gain-overload: all
 	tclsh scripts/gain_overload.tcl build/gain-overload.log $(OVERLOAD_CORNERS) $(OVERLOAD_UA)
 
 # Light too strong for the selected step (benches/overload.sp): the top step at -8 dBm, then 10 uA p-p, at the five
-# corners, two at a time: Mfb's gate-source, the thin oxide and the recovery (no clamp is in the TIA yet).
+# corners, two at a time: Mfb's gate-source, the thin oxide, the clamp's state and the recovery.
 overload: all
 	tclsh tests/overload.test
 	-signoff sim -j 2 $(CONFIG) overload --samples 0 --out build/overload > build/overload.log
 	@grep -h "^overload\|^row" build/overload.log || { echo "overload: no result line (see build/overload.log)"; exit 1; }
+
+# The same -8 dBm case over 12 fixed-seed mismatch samples a corner (not in CI, about 90 s of CPU a sample): the
+# switch's gate in the dark and through the recovery, Mfb and the oxide, sample by sample; two at a time.
+OVERLOAD_MISMATCH_CORNERS ?= ss_cold,ss_hot,ff_cold,ff_hot
+overload-mismatch: all
+	tclsh tests/overload.test
+	-signoff sim -j 2 $(CONFIG) overload --corner $(OVERLOAD_MISMATCH_CORNERS) --samples 12 --out build/overload-mismatch > build/overload-mismatch.log
+	@grep -h "^row" build/overload-mismatch.log || { echo "overload-mismatch: no row line (see build/overload-mismatch.log)"; exit 1; }
 
 signoff: all
 	signoff run $(CONFIG)

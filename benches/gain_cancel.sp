@@ -14,6 +14,11 @@ vcout cout 0 dc 0.7
 vcdin cdin 0 dc 0.7
 * Every DC solve starts from the first cut's latched state (the canceller full on, the input at 1.5 V), so a
 * second state, if there were one, would be the one found.
+* 200 Newton iterations a continuation step (50 by default): with the whole overload clamp in the fixture the mean
+* of step 6 failed gmin and source stepping and fell back on a transient's point with the canceller off (canceller
+* 6.2 against 265.5 uA at tt); with 200 it solved, and stayed solved with any one of the clamp's devices taken out.
+* The solve is on an edge: kept for the load model that the fixture now carries.
+.option itl2=200
 .nodeset v(xgain.xcancel.vgc)=0.2 v(in)=1.5 v(out)=1.6 v(fb)=1.6
 .control
 save v(vdd) v(in) v(out) v(outp) v(outn) v(fb) v(din) v(stop) v(rbot) v(rcopy) v(vgs) v(xgain.xcancel.vgc) i(vcin) i(vm1)

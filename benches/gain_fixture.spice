@@ -25,9 +25,16 @@ vz fb out dc 0 ac 0
 iz 0 fb dc 0 ac 0
 xgate vgs vgb vgu fb outd 0 fb_gate
 vgs vgs 0 dc 2.3
+* Most of this fixture's DC solves miss in ngspice's first plain Newton pass and go on to gmin stepping: start
+* there (the same points to 6-7 digits; gain_steps at ss_cold, steps 0-2 without its tones, 30 against 33 s, and
+* 42 against 57 s with the whole overload clamp in the fixture)
+.option noopiter
 * the gain control as in the TIA (cells/gain_ctrl.spice)
 .include ../cells/gain_ctrl.spice
 xgain in fb vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
+* the overload clamp's load on in, fb, din and vcas (its logic and servo are in the TIA's benches only)
+.include ovl_clamp_load.spice
+xclamp in fb din g1n vcas vdd 0 ovl_clamp_load
 * The canceller's gate at steps 6-7: gain_steps ties vgc through rhold_gc (1 Ohm) to find the mean's DC state, at the
 * mean's level at the peak (the slow loop, crossover 5.5-17.6 kHz, holds it there through a pattern's ones) and at
 * each state's own level for Tian's runs and the tone; 1 TOhm (open) otherwise.

@@ -17,6 +17,9 @@ cw_outn outn 0 15f
 * switches, the off raised load on out and the dummy's output, the word pins at vdd through 1 kOhm
 .include ../cells/gain_ctrl.spice
 xgain in out vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd vdd 0 gain_ctrl
+* the overload clamp's load on in, out (its fb), din and vcas (its logic and servo are in the TIA's benches only)
+.include ovl_clamp_load.spice
+xclamp in out din g1n vcas vdd 0 ovl_clamp_load
 xword g1n g2n g3n g4n g5n g6n g7n gain_word step=0
 .include gain_word.spice
 .control

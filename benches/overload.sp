@@ -23,8 +23,13 @@ vback back_a 0 0
 fstrong 0 iin vstrong {light/230e-6}
 fback 0 iin vback {back/10e-6}
 xdut iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd 0 kotia
+* gear: with the trapezoidal rule at the 100 ps step the clamp's logic nodes rang after their sub-100 ps edges
+* (0.1 V under vss at ff_cold, 2.08 V read across the driver's PMOS); gear and a 20 ps step both read 12 mV or less
+.option method=gear
 .control
 save v(outp) v(outn) v(iin) v(xdut.xtop.vgb) v(xdut.out) v(xdut.outd) v(xdut.xtop.xgain.vgl)
+save v(xdut.xtop.din) v(xdut.xtop.xclamp.xclamp.pm) v(xdut.xtop.xclamp.xclamp.tl)
+save v(xdut.xtop.xclamp.xclamp.det) v(xdut.xtop.xclamp.xclamp.ctl) v(xdut.xtop.xclamp.xclamp.vg) v(xdut.xtop.xclamp.xclamp.x2) v(xdut.xtop.xclamp.xclamp.fz) v(xdut.xtop.xclamp.xclamp.x3b) v(xdut.xtop.xclamp.xclamp.x3)
 .include ../build/oxide/oxide_save.inc
 * settled 8 us from power-up, as the prbs bench
 optran 0 0 0 10n 8u 0
@@ -41,10 +46,26 @@ meas tran line_vgs_max_v max line_vgs from=0.3u to=1.94u
 meas tran in_min_v min v(iin) from=0.3u to=1.94u
 meas tran in_dark_v avg v(iin) from=0.1u to=0.29u
 meas tran vgs_dark_v avg mfb_vgs from=0.1u to=0.29u
+* the clamp's detector and switch gate: off in the dark and through the recovery's 10 uA p-p
+meas tran clamp_gate_dark_v max v(xdut.xtop.xclamp.xclamp.ctl) from=0.1u to=0.29u
+meas tran clamp_gate_back_v max v(xdut.xtop.xclamp.xclamp.ctl) from=2.0u to=3.58u
+meas tran clamp_det_dark_v avg v(xdut.xtop.xclamp.xclamp.det) from=0.1u to=0.29u
+meas tran clamp_det_back_v max v(xdut.xtop.xclamp.xclamp.det) from=2.0u to=3.58u
+* the servo: det against its held level in the dark (settled from the power-up), and how far the hold moved
+* through the strong light
+let servo_err = v(xdut.xtop.xclamp.xclamp.det) - v(xdut.xtop.xclamp.xclamp.vg)
+meas tran servo_dark_v avg servo_err from=0.1u to=0.29u
+* the pair's tail bias, its common source and the mirror in the dark
+meas tran clamp_din_dark_v avg v(xdut.xtop.din) from=0.1u to=0.29u
+meas tran clamp_pm_dark_v avg v(xdut.xtop.xclamp.xclamp.pm) from=0.1u to=0.29u
+meas tran clamp_tl_dark_v avg v(xdut.xtop.xclamp.xclamp.tl) from=0.1u to=0.29u
+meas tran servo_hold_dark_v avg v(xdut.xtop.xclamp.xclamp.vg) from=0.1u to=0.29u
+meas tran servo_hold_end_v find v(xdut.xtop.xclamp.xclamp.vg) at=1.94u
+meas tran servo_hold_back_v avg v(xdut.xtop.xclamp.xclamp.vg) from=3.4u to=3.58u
 .include ../build/oxide/oxide_meas.inc
 wrdata overload.dat vdiff
 * Mfb, the input and the output beside the data, for the edge-by-edge record
-wrdata overload_nodes.dat mfb_vgs mfb_vds v(iin) v(xdut.out)
+wrdata overload_nodes.dat mfb_vgs mfb_vds v(iin) v(xdut.out) v(xdut.xtop.xclamp.xclamp.det) v(xdut.xtop.xclamp.xclamp.ctl) v(xdut.xtop.xclamp.xclamp.vg) v(xdut.xtop.xclamp.xclamp.x2) v(xdut.xtop.xclamp.xclamp.fz) v(xdut.xtop.xclamp.xclamp.x3b) v(xdut.xtop.xclamp.xclamp.x3)
 rusage all
 .endc
 .end

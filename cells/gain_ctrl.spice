@@ -7,6 +7,8 @@
 * - gain_load: the raised load of steps 4-7 on the core's output and the dummy's, on the core's supply pin;
 * - gain_cancel: the DC photocurrent canceller of steps 6-7 into the input, on the core's supply pin, its off copy
 *   on the dummy's input.
+* The top step's overload clamp is not in here: cells/ovl_clamp_wired.spice, beside gain_ctrl in the TIA, with a
+* load model of it in the block benches (benches/ovl_clamp_load.spice).
 * Ports: in fb (Mfb's source and drain sides), vgs (gate_buf's output), out outd (the core's and the dummy's
 * outputs), din (the dummy's input), ibias (bias_gen's reference line), vbp vcas (the shared load and cascode
 * bias), the word, vdd_core (the core's supply pin), vdd (the deep n-well's bias) and vss.

@@ -6,6 +6,7 @@
 .include junctions.spice
 .include out_stage_wells.spice
 .include gain_ctrl.spice
+.include ovl_clamp_wired.spice
 .subckt kotia_wired iin outp outn ibias g1n g2n g3n g4n g5n g6n g7n vdd vss out fb outd fbd vota vgfb park vdd_core vdd_dummy vdd_ref vdd_pump
 + vdd_out vdd_bias
 * tia_core's port vgu is the units' gate line, driven from fb_gate's vgu
@@ -22,6 +23,8 @@ xbias ibias vbp vcas ibp_ref ibn_ota ibn_pump ibp_out vdd_bias vss bias_gen
 * gate switches, the raised load of steps 4-7 for the core and the dummy, and the canceller of steps 6-7 (both on
 * the core's supply pin).
 xgain iin fb vgs out outd din ibias vbp vcas g1n g2n g3n g4n g5n g6n g7n vdd_core vdd vss gain_ctrl
+* The top step's overload clamp (cells/ovl_clamp_wired.spice), on the core's supply pin
+xclamp iin fb din g1n vcas vdd_core vss ovl_clamp_wired
 * p-well/deep-n-well junctions (DNW on vdd) of the islands, as drawn: tia_core's ten (cells/junctions.spice) and the
 * dummy feedback MOSFET's on din, each its kit junction's capacitance at its reverse bias vr at the typical corner.
 xislands iin rbot xcore.s1 xcore.s2 xcore.s3 xcore.s4 xcore.s5 xcore.s6 xcore.s7 vdd tia_core_islands

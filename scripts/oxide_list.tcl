@@ -8,8 +8,9 @@ namespace eval oxide {
     # kit devices and their node counts; anything else instantiated must be a subcircuit read from the files
     variable kit_nodes {mos 4 res 3 cap 2}
     # blocks listed whole, off the pumped domain too: the canceller's logic and amplifier stand the word's edges
-    # (Miller overshoot past both rails) and sit near the rails when off
-    variable whole_blocks {xdut.xtop.xgain.xcancel}
+    # (Miller overshoot past both rails) and sit near the rails when off; the overload clamp's switch and logic are
+    # kicked by the input's and fb's fast edges
+    variable whole_blocks {xdut.xtop.xgain.xcancel xdut.xtop.xclamp}
 }
 
 # Subcircuits of a SPICE text: name -> {ports elements}, an element {name nodes model}

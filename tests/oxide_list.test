@@ -132,8 +132,8 @@ test main-1.3 {a missing file fails} -body {
     oxide::main [list [file join $::scratch out] [file join $::cases no_such.spice]]
 } -returnCodes error -match glob -result {couldn't open*}
 
-test main-1.4 {the project's netlists (make netlists first): the feedback devices, the gain shunts, gate_buf's follower and the canceller's amplifier are picked} -body {
-    set files [list [file join $root cells kotia.spice] [file join $root cells gain_ctrl.spice] [file join $root cells junctions.spice] \
+test main-1.4 {the project's netlists (make netlists first): the feedback devices, the gain shunts, gate_buf's follower, the canceller's amplifier and the overload clamp's switch, detector and logic are picked} -body {
+    set files [list [file join $root cells kotia.spice] [file join $root cells gain_ctrl.spice] [file join $root cells ovl_clamp_wired.spice] [file join $root cells junctions.spice] \
         [file join $root cells out_stage_wells.spice] {*}[glob [file join $root build xschem *.spice]]]
     set subckts [dict create]
     foreach file $files { set h [open $file]; oxide::read_subckts [read $h] subckts; close $h }
@@ -143,8 +143,9 @@ test main-1.4 {the project's netlists (make netlists first): the feedback device
     set paths [lmap device [oxide::thin_devices $devices $domain $oxide::whole_blocks] {lindex $device 0}]
     lmap want {xdut.xtop.xcore.xmfb xdut.xtop.xcore.xr1 xdut.xtop.xcore.xr8 xdut.xtop.xdummy.xmfb
         xdut.xtop.xbuf.xmpf xdut.xtop.xgain.xshunts.xs1a xdut.xtop.xgain.xshunts.xs7
-        xdut.xtop.xgain.xcancel.xmcs xdut.xtop.xgain.xcancel.xmpa} { expr {$want in $paths} }
-} -result {1 1 1 1 1 1 1 1 1}
+        xdut.xtop.xgain.xcancel.xmcs xdut.xtop.xgain.xcancel.xmpa xdut.xtop.xclamp.xclamp.xmsw
+        xdut.xtop.xclamp.xclamp.xmdi xdut.xtop.xclamp.xclamp.xmpi} { expr {$want in $paths} }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1}
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)

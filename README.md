@@ -18,7 +18,7 @@ The gain steps down from 20 kOhm in eight steps of 6 dB to 156 Ohm by a thermome
 5 V pass and pull-down; the core's load rises from step 4. Built so far: the shunts, their line and switches, the
 damping of the middle steps, the raised load and the DC photocurrent canceller of the two lowest steps, judged per
 step on the core's block fixture, by a walk of the whole TIA through every step and by PRBS7 through the whole TIA
-held at each step; the overload clamps are not in the TIA (`signoff/pending`).
+held at each step; an overload clamp at the top step (the lower steps unprotected, and other open cases: `signoff/pending`).
 
 ```
                   Cf (MIM)            tia_core (drawn)              out_stage
@@ -224,10 +224,11 @@ in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.
 | `cells/dimensions.spice`, `cells/out_stage_wells.spice` | dimensions that several files read (Rref's half length, the core's island size, the gain shunts' sizes) and out_stage's well junctions, each held in one place |
 | `layout/tia_core.tcl` | tia_core drawn with the kit's Magic device generators; `layout/plot_tia_core.tcl` draws its picture |
 | `model/kotia.va` | the Verilog-A model (OpenVAF); `doc/model.md` says where each parameter comes from |
-| `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide; gain_steps: each gain step on the block fixture; gain_walk: the whole TIA walking the word; gain_prbs: PRBS7 through the whole TIA held at a gain step; gain_unit: the shunt unit's device bench); `common.spice`, `core_fixture.spice`, `gain_fixture.spice`, `gain_word.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
+| `benches/*.sp` | ngspice decks, one a bench (pump_tone: the pump's tone at the output; powerup: the power-up time and a fast start's thin oxide; gain_steps: each gain step on the block fixture; gain_walk: the whole TIA walking the word; gain_prbs: PRBS7 through the whole TIA held at a gain step; gain_unit: the shunt unit's device bench); `common.spice`, `core_fixture.spice`, `gain_fixture.spice`, `gain_vgfb.spice`, `gain_word.spice`, `ovl_clamp_load.spice`, `out_wells.spice` and `park_drive.spice` are shared fixtures; `model_*.sp` are the model bench's block decks |
 | `scripts/prbs.tcl`, `scripts/prbs_measure.tcl` | PRBS7 / PRBS15 stimulus (with inserted runs of identical digits) and the bit-error, DCD and creep measurement |
 | `scripts/model_bench.tcl`, `scripts/model_fit.tcl` | the model bench (block runs, fit, model, transistors) and the fit |
 | `cells/gain_ctrl.spice` | the gain control's wiring (shunts, their line and switches, the raised load, junctions and wire loads), shared by the TIA and the block benches |
+| `cells/ovl_clamp_wired.spice` | the top step's overload clamp with its well and wire loads, beside gain_ctrl in the TIA; the block benches carry `benches/ovl_clamp_load.spice`, its devices on the input, fb, din and vcas at its dark state |
 | `scripts/gain_walk.tcl`, `scripts/run_deck.tcl` | the gain walk (a command bench: the block fixture's Zt per step, the whole TIA's tone per step, the returned top step, offsets and the lines' dips; with `settle`, each switch's settle time) and the deck runner it shares with the model bench |
 | `scripts/eye15.tcl`, `scripts/eye_measure.tcl`, `scripts/sweeps.tcl` | `make eye15` and `make sweeps` |
 | `scripts/gain_overload.tcl` | `make gain-overload`: per corner, the largest amplitude the lowest step takes with every smaller one |

@@ -2000,3 +2000,98 @@ Not fixed:
   (MNA's drain), PRBS7 at 2 mA at ff_hot still left off, the slower enabling (19-43 against 8-23 us), 23 more
   devices and gain_cancel's longer solves. The fourth cut stays; R7-1, R7-2, R9-2, R9-3 and R10-3 stay open. This
   note holds the fifth cut's design; its patch is not in the project.
+## The block fixture's DC sweeps: every point a gmin-stepping solve (simulation cost, third round)
+- Symptom: with the overload clamp's sixth attempt in the TIA, gain_steps, gain_cancel and gain_walk took about
+  twice their CPU; the first DC solve of gain_steps at ss_cold took 1,242 Newton iterations against 240 without the
+  cell.
+- Cause, from plain-ngspice copies of gain_steps' deck at ss_cold (steps 0-2 without the tones, and whole):
+  - every point of the fixture's DC sweeps (gain_vgfb.spice: 121 points of 10 mV, then 41 of 0.5 mV, at the top
+    step and again at step 4) misses its Newton pass from the point before and goes on to gmin stepping, as a lone
+    solve does: a 3-point sweep at the operating point's own vgs took 4 gmin-stepping solves. Without out_stage and
+    the canceller a short sweep continues; the wide one still fails about 40 % of its points. Not traced further.
+    Those sweeps were about 70 % of the fixture's DC time;
+  - the clamp's servo, vg held on CS through about 0.46 MOhm and a switch that is off as every solve starts from
+    zero: with MLA's and MNR's gates on det instead (no servo; a test copy only) steps 0-2 took 32.9 s against
+    42.1 s with the cell and 29.7 s without it;
+  - most of the fixture's solves miss their first Newton pass anyway (319 of them in gain_steps at ss_cold without
+    the clamp).
+- Fix (the whole cell then moved out of the block benches: next section):
+  - gain_vgfb.spice sets vgs by bisection: two solves at the window's ends (it fails with a message if they do not
+    bracket the crossing), 14 more, then a straight line between the last two. Against the sweeps, on a copy of the
+    project without the clamp: gain_steps at ss_cold reads the same figures (gain_ratio 0.795094 against 0.794935
+    dB, bw_confirm 0.966859 against 0.96686 %), gain_cancel at tt the same margins (87.4004 and 67.3906 degrees);
+    CPU, the same copy against the project before (d1d89e2's clone), side by side: gain_steps at ss_cold (its two
+    runs) 111.5 against 172.5 s, gain_cancel at tt 51.8 against 91.8 s, gain_walk at tt 61 s with the same four
+    figures as its CI run;
+  - gain_fixture.spice starts each solve at gmin stepping (.option noopiter): the same points to 6-7 digits, steps
+    0-2 42 against 57 s with the clamp;
+  - the servo's switch is a transmission gate (MFZ with MFZN): 394 iterations for the first solve, and no
+    dynamic-gmin failure left in gain_steps at ss_cold (16 against 139).
+  - core_vgfb.spice, the same sweep on tia_core's own fixture, continues from point to point (core_ac at tt: 2.6 s
+    in all) and is left as it was.
+- gain_cancel's step 6 at its mean (320 uA) failed gmin and source stepping with the clamp in and fell back on a
+  transient's point with the canceller off (6.2 against 265.5 uA at tt, so its margins had no value): the solve is
+  on an edge, and taking out any one of the clamp's devices put it back. With 200 Newton iterations a continuation
+  step (.option itl2=200, 50 by default) it solves with the clamp, and with any one of those devices out.
+
+## The overload clamps, seventh attempt: in the TIA (the sixth's detector, a transmission gate, a hold bounded against din)
+Runs named are `signoff sim` runs (build/runs of the copy named) or plain-ngspice copies of their decks. The cell is
+the sixth attempt's (design notes above, and design review R11) with three changes; it went into the TIA with the
+block benches carrying a load model of it.
+- The servo's switch a transmission gate (MFZN, with MFZP and MFZI for fzb). With MFZ alone the servo's island (vr,
+  RS1, RS2, vg) was reached only through a device that is off as a DC solve starts from zero: gain_steps' first solve
+  at ss_cold took 1,242 Newton iterations against 240 without the cell, 394 with the gate (plain-ngspice copies of its
+  deck). Single-solve counts are chaotic (another copy of the same cell read 517, one device moved in the netlist
+  714 and then 1,477), so the cost was judged from whole runs below.
+- The hold bounded against din and preset at the bound (a helper's design, on a copy at de77d99, runs in that copy;
+  design review R11-2, R11-3, R11-6):
+  - MLAC, a copy of MLA on the hold, against MNBR under MNBC, a cascoded copy of MDI/MDC at 0.42 on din; past the
+    bound bnd falls and MBD (lvt, L 2) holds vg, so slow or steady light that the servo follows, and a long
+    overload's walk, cannot take the hold past it. The bound's onset stands 88-147 mV over the dark hold at the five
+    corners, 79 +- 26 mV at ff_cold over 30 mismatch seeds (device sweeps).
+  - MVR (5 V, L 20, under 1 uA) pulls RS2's far end up below the top step, so vg waits at the bound and the top
+    step arms on the side that does not trip; CS and CSL wholly to vdd; RS2 0.3 MOhm (RC about 0.8 us).
+  - The 10 us ramp from 50 to 150 uA (R11-2's case): Mfb 1.740 V at ff_cold, 1.395 V at ss_cold (2.28 and 2.38 V
+    before, the switch never closing). Arming under light (step 1 to the top step, -8 dBm 40 ns later, ff_cold):
+    Mfb 2.248 V, over 1.98 V for 0.53 ns on the first strong edge, later edges at most 1.972 V (3.05 V and 832 ns
+    before). The hold against det after the benches' 8 us at ss_cold: -0.40 mV (-2.88 before); over 12 samples -4.33
+    to -0.03 mV, 7 of 12 beyond 1 mV.
+  - Met on the way: uncascoded, MNBR's drain at 1.2 V doubled its current per um (DIBL) and the bound sat on the dark
+    hold at ff_cold (fix: MNBC); lvt MBD at L 0.35 leaked 80-120 nA into vg at ff_hot (40-60 mV of hold error; L 2:
+    0.4-0.8 nA); a tighter bound (MLAC at 4 of 6 fingers) put one seed of 30 inside the dark hold at ff_cold; MVR at
+    L 0.5 preset vg 23 mV higher and read 2.365 V on arming at ff_cold.
+- The detector chain's sizes unchanged. A second helper traced the trip's spread (R11-1) with a chain deck (the cell
+  at each corner's dark levels, 120 mismatch copies, the switch's gate at 0.3 V as the trip): at ss_cold it trips at
+  8.75 +- 2.40 mV of input fall against 1.25 x full scale's 8.5 mV; the pair and mirror carry 83 % of the variance
+  (MND 45 %, MNR 21 %, MPR/MPO 17 %), MLA/MLB 13 %, MDI under 1 %. MNR W 4 with MPO W 1.6 moved ss_cold to 1.46 sigma
+  but read Mfb 1.926 V at ss_hot and 1.977 V in one of 12 samples there (3 mV under the rating, against the 9 mV
+  that gear at 20 ps reads over 100 ps): not taken. A longer pair and mirror (L 0.45 / 0.3) cut the sigma to about
+  1.7 mV and read 2.115 V at ss_hot; MLA/MLB at L 0.8 doubled det's gain and put the trip under full scale. Next:
+  cancel the pair's offset in the servo (hold vg where x2 sits at MP1's turn-on, not at det).
+- The freeze holds the servo open for as long as the switch is closed, so a DC solve of the whole cell can land in a
+  state with the switch on and the hold adrift: the block fixture found one at tt (gain_walk's fixture run,
+  walk_vs_steps 6411 %; gain_steps' peak search at the top step 68 mV off its target, the switch's gate at 1.68 V).
+  A freeze that ends by itself (MP5 from a 16 fF CQ recharged while the switch is open, instead of from vsw) took
+  those states out of the fixture but sagged during the overload: Mfb 2.005 V at ff_hot and 1.864 V at ss_cold
+  (1.896 and 1.753 V with MP5 on vsw; overload runs l_ovl and m2_ovl on a copy of the project): taken back out. In the running TIA the state
+  needs the hold taken more than the trip (67-90 mV) under det while the switch is closed; the walk in a long
+  overload goes the other way (+0.9 mV/us at ff_hot) and MBD's leak lifts the hold. Open: a freeze bounded in time
+  that does not sag.
+- The block benches' cost. With the whole cell in gain_fixture.spice and model_core.sp, gain_steps at tt took 318 s
+  of CPU against 127 s without the cell (both with the bisection below): the cell's many weakly driven nodes (the
+  hold through 0.4 MOhm, fz on tens of nA, the bound) make every gmin-stepping solve longer, and single-device
+  ablations moved the time both ways. gmin stepping from 1 (gminsteps=1), source stepping first (gminsteps=0) and a
+  1 TOhm shunt on every node were each slower or no faster. Fix: the block benches carry ovl_clamp_load
+  (benches/ovl_clamp_load.spice), the cell's devices on the input, fb, din and vcas at its dark state (MDI, MDC into
+  MLB and MLA as a diode, MVD, MSW off, MSWd, the gates on din and vcas) with the cell's wire loads on those nodes;
+  the TIA's benches carry the whole cell (cells/ovl_clamp_wired.spice, beside gain_ctrl). gain_steps at tt with the
+  load model against the whole cell: gain_ratio 0.158625 against 0.159062 dB, gain_bw 153.083 against 153.071 MHz,
+  gain_tian 56.143 against 56.150 degrees, gain_peaking 0.27187 against 0.27163 dB (runs l_gst, q_gst); without
+  the clamp 153.311 MHz.
+- Results with the cell in the TIA: see the datasheet's overload table (the CI sign-off run) and `make
+  overload-mismatch` for 12 samples at ss_cold, ss_hot and ff_cold.
+- Open, with the clamp in: R11-1 (the trip's spread against 1.25 x full scale at ss_cold; the reviewer's 12 samples
+  at 10 uA closed in 2, this cell's 12 at ss_cold in none), arming under light (0.53 ns over 1.98 V at ff_cold),
+  R11-4 (the lower steps unprotected), the hold's settle in mismatch at ss_cold, the walk in a long overload
+  (bounded), chatter under a slow ramp (the switch closes about 4,650 times in the ff_cold ramp, x2 1.990-1.992 V
+  across MND: no hysteresis while closed), and the freeze's DC states above.
