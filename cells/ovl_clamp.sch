@@ -33,13 +33,13 @@ C {lab_pin.sym} 20 370 0 1 {name=l_MLA_t sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=l_MLA_g sig_type=std_logic lab=vg}
 C {lab_pin.sym} 20 430 0 1 {name=l_MLA_b sig_type=std_logic lab=det}
 C {lab_pin.sym} 20 400 0 1 {name=l_MLA_w sig_type=std_logic lab=vdd}
-T {MLA: six of eight 0.5 um fingers (interdigitated with MLB), gate held on CS: a set 3/4 share of MDI's own dark current, so the trip rests on this split, not on two devices matching} 60 380 0 0 0.2 0.2 {}
+T {MLA: 3 um in six 0.5 um fingers beside MLB, L 0.35 as MLB, gate on the hold vg: 3/4 of MDI's dark current. MLA and MLB are two devices, so their Vt mismatch moves the split and the trip: 0.43 and 0.72 mV of the trip's 2.32 mV sigma at ss_cold (chain deck, one device at a time by its kit sigma); at L 0.8, the same area, that part fell 3 to 4 times but det's lift per mV of input doubled and the trip fell under full scale} 60 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=MLB L=0.35 W=1 nf=2 mult=1 ad=0.145 as=0.29 pd=1.58 ps=3.16 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l_MLB_t sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 600 0 0 {name=l_MLB_g sig_type=std_logic lab=det}
 C {lab_pin.sym} 20 630 0 1 {name=l_MLB_b sig_type=std_logic lab=det}
 C {lab_pin.sym} 20 600 0 1 {name=l_MLB_w sig_type=std_logic lab=vdd}
-T {MLB: the other two fingers as a diode: carries the rest of MDI's dark current; once MDI falls under MLA's share it is off and det rises (about 0.5 V/ns at ss_hot)} 60 580 0 0 0.2 0.2 {}
+T {MLB: W 1 (two 0.5 um fingers) L 0.35, a diode: carries the rest of MDI's dark current; once MDI falls under MLA's share it is off and det rises (about 0.5 V/ns at ss_hot); gate and drain on det, so kept small} 60 580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MFZ L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l_MFZ_t sig_type=std_logic lab=det}
 C {lab_pin.sym} -20 800 0 0 {name=l_MFZ_g sig_type=std_logic lab=fz}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l_MVD_t sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1400 0 0 {name=l_MVD_g sig_type=std_logic lab=g1n}
 C {lab_pin.sym} 20 1430 0 1 {name=l_MVD_b sig_type=std_logic lab=det}
 C {lab_pin.sym} 20 1400 0 1 {name=l_MVD_w sig_type=std_logic lab=vdd}
-T {MVD: below the top step holds det at vdd, so that the lower steps' light does not swing it} 60 1380 0 0 0.2 0.2 {}
+T {MVD: below the top step pulls det up towards vdd, so that the lower steps' light swings it less (it does not reach vdd: 1.69 V at step 1 at ff_cold, the sixth attempt's review)} 60 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CS model=cap_mim_m3_1 W=28.5 L=28.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 1 {name=l_CS_t sig_type=std_logic lab=vg}
 C {lab_pin.sym} 0 1830 0 1 {name=l_CS_b sig_type=std_logic lab=vdd}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 20 2170 0 1 {name=l_MND_t sig_type=std_logic lab=x2}
 C {lab_pin.sym} -20 2200 0 0 {name=l_MND_g sig_type=std_logic lab=det}
 C {lab_pin.sym} 20 2230 0 1 {name=l_MND_b sig_type=std_logic lab=tl}
 C {lab_pin.sym} 20 2200 0 1 {name=l_MND_w sig_type=std_logic lab=vss}
-T {MND, MNR: pair of det against its hold vg, W 1 : 2 with the mirror's 1 : 1.67: x2 reaches MP1's turn-on once det is 67-90 mV over vg at the five corners (device sweep), against the 27-47 mV that the recovery's full scale lifts det (1 : 1.5 left one ff_cold sample's x3 at 0.82 V through the recovery); L 0.15 and W 1 for speed (L 0.3 read 90 mV more of Mfb at ss_hot, a wider pair at this tail starves MNR at ff_cold)} 60 2180 0 0 0.2 0.2 {}
+T {MND, MNR: pair of det against its hold vg, W 1 : 2 with the mirror's 1 : 1.67: x2 reaches MP1's turn-on once det is 67-90 mV over vg at the five corners (device sweep), against the 27-47 mV that the recovery's full scale lifts det (1 : 1.5 left one ff_cold sample's x3 at 0.82 V through the recovery); L 0.15 and W 1 for speed (L 0.3 read 90 mV more of Mfb at ss_hot, a wider pair at this tail starves MNR at ff_cold). Their Vt mismatch and the mirror's are 83 % of the trip's variance at ss_cold (MND 1.56, MNR 1.06, MPR 0.70, MPO 0.66 mV of 2.32 mV sigma, chain deck); MNR W 4 with MPO W 1.6 raised the trip and read 1.926 V of Mfb at ss_hot, 1.977 V in one of 12 samples there, so not taken} 60 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MNR L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l_MNR_t sig_type=std_logic lab=pm}
 C {lab_pin.sym} -20 2400 0 0 {name=l_MNR_g sig_type=std_logic lab=vg}

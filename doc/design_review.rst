@@ -1190,3 +1190,51 @@ errors) and over 12 samples at ss_cold (1.728-1.780 V, 0 wrong bits); the switch
 most 0.26 mV on its gate); 100 uA p-p PRBS at ff_cold, one closure a run of ones; the oxide list taking the clamp
 whole; by hand, about 10 fF on the input, 4 fF on fb and 50-66 uA of supply. Run by the reviewer: six overload
 runs (one of 12 samples) and its own decks; only read: the rest.
+
+The seventh attempt, in the TIA (design notes, "The overload clamps, seventh attempt"), against these findings.
+Not reviewed again: the states below are the runs named in the notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 20 72
+
+   * - #
+     - state
+     - what was done and run
+   * - R11-1
+     - open
+     - traced by a chain deck (120 copies a corner): the pair and mirror carry 83 % of the trip's variance, MLA/MLB
+       13 %; at ss_cold the trip is 0.1 sigma over 1.25 x full scale. MNR W 4 with MPO W 1.6 (1.46 sigma there) read
+       1.977 V in one of 12 samples at ss_hot: not taken. 12 samples at ss_cold with 10 uA p-p: no closure. Next:
+       the pair's offset cancelled in the servo
+   * - R11-2
+     - fixed for the ramp; chatter open
+     - the hold bounded against din (MLAC, MNBR, MNBC, MBD): the 10 us ramp from 50 to 150 uA reads Mfb 1.740 V at
+       ff_cold and 1.395 V at ss_cold; the switch chatters through it (about 4,650 closures at ff_cold) and x2
+       reads 1.990-1.992 V across MND, over the rating
+   * - R11-3
+     - partly fixed
+     - the hold preset at the bound (MVR on RS2's far end): arming under -8 dBm at ff_cold reads Mfb 2.248 V, over
+       1.98 V for 0.53 ns on the first edge (3.05 V and 832 ns before)
+   * - R11-4
+     - open
+     - the clamp is armed at the top step only
+   * - R11-5
+     - done
+     - the rows run the committed netlist; 12-sample runs are `make overload-mismatch`
+   * - R11-6
+     - partly fixed
+     - the hold 0.40 mV from det after 8 us at ss_cold (2.88 before); 7 of 12 samples there still over 1 mV
+   * - R11-7
+     - bounded
+     - about 0.9 mV/us at ff_hot through a 9.8 us overload, and never past the bound
+   * - R11-8
+     - changed, not run
+     - CS and CSL wholly to vdd, so the hold follows a supply step as det does
+   * - R11-9
+     - done
+     - the cell's text corrected (MLA and MLB two devices; MVD's level at step 1)
+
+New with the seventh attempt: the freeze holds the servo open while the switch is closed, so a DC solve of the whole
+cell can land with the switch on and the hold adrift (the block fixture found one at tt); a freeze bounded in time
+sagged (Mfb 2.005 V at ff_hot) and was taken back out; the block benches carry a load model of the clamp.
