@@ -49,7 +49,7 @@ held at each step; an overload clamp at the top step (the lower steps unprotecte
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 8a142ac):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision c61a62d):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -62,48 +62,48 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.31 | 19.92 / 20.52 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
-| bw | 118.8 | 166.7 / 154 | 213.4 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise | 12.64 | 15.15 / 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6227 | 1.153 | 2.3 | % | ss_cold | at most 4 | 1.7 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.005 | 0.005 | 0.395 | % UI | ss_cold | at most 5 | 4.605 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07241 | 0.07456 | 1.072 | % | ff_cold | at most 6 | 4.928 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.04228 | - | 4.548 | % | ff_cold sample 9 | at most 6 | 1.452 | tia_core extracted, other leaves schematic | met |
-| idd | 2.205 | 2.205 | 2.205 | mA | tt | at most 5.2 | 2.995 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 69.32 | 71.27 | 74.63 | deg | ss_hot | at least 45 | 24.32 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 73.96 | 75.95 | 78.49 | deg | ff_cold | at least 45 | 28.96 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.92 / 20.52 | 24.61 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
+| bw | 118.7 | 166.3 / 154 | 212.6 | MHz | ss_hot | at least 100 | 18.73 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0 | 0.0019 | dB | ff_cold | at most 1 | 0.9981 | tia_core extracted, other leaves schematic | met |
+| noise | 12.68 | 15.19 / 15.47 | 18.47 | nA | ff_hot | at most 40 | 21.53 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6228 | 1.152 | 2.298 | % | ss_cold | at most 4 | 1.702 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.018 | 0.018 | 0.378 | % UI | ss_cold | at most 5 | 4.622 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07338 | 0.07373 | 1.071 | % | ff_cold | at most 6 | 4.929 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.05131 | - | 4.638 | % | ff_cold sample 9 | at most 6 | 1.362 | tia_core extracted, other leaves schematic | met |
+| idd | 2.259 | 2.259 | 2.259 | mA | tt | at most 5.2 | 2.941 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 69.73 | 70.91 | 74.28 | deg | ff_hot | at least 45 | 24.73 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 73.88 | 75.83 | 78.35 | deg | ff_cold | at least 45 | 28.88 | tia_core extracted, other leaves schematic | met |
 | stability_track | 66.93 | 74.8 | 79.81 | deg | ss_cold | at least 55 | 11.93 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2126 | 1.126 | 2.425 | % | ss_cold | at most 6 | 3.575 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.9157 | 1.02 | 1.088 | % | ss_cold | at most 10 | 8.912 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.741 | 4.741 | 4.741 | % | tt | at most 6 | 1.259 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.61 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.033 | 2.789 | 3.222 | % | ff_cold | at most 13 | 9.778 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.519 | 1.626 | 1.626 | % | tt | at most 13 | 11.37 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4189 | 2.603 | % | ss_cold | at most 13 | 10.4 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.142 | - | 3.204 | % | ss_cold sample 4 | at most 13 | 9.796 | tia_core extracted, other leaves schematic | met |
+| startup | 0.213 | 1.127 | 2.425 | % | ss_cold | at most 6 | 3.575 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.9621 | 1.033 | 1.098 | % | ss_cold | at most 10 | 8.902 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.743 | 4.743 | 4.743 | % | tt | at most 6 | 1.257 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.61 | 37.72 | 39.08 | dB | ss_hot | at least 30 | 5.609 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.045 | 2.791 | 3.221 | % | ff_cold | at most 13 | 9.779 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.5782 | 1.559 | 1.559 | % | tt | at most 13 | 11.44 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4258 | 2.611 | % | ss_cold | at most 13 | 10.39 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.141 | - | 3.212 | % | ss_cold sample 4 | at most 13 | 9.788 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 0.2622 | - | 0.2622 | % | ff_hot vdd=1.62 | at most 13 | 12.74 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.396 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 118.8 | 154 | 196.6 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.76 | 20.52 | 24.61 | kOhm | ss_hot | at least 15, at most 26 | 1.394 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 118.7 | 154 | 196.3 | MHz | ss_hot | at least 100 | 18.73 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 13.28 | 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.005421 | 0.01414 / 0.03573 | 0.2496 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.03844 | 0.04972 / 0.0559 | 0.5518 | % | ss_cold | at most 3 | 2.448 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.008086 | 0.1704 / 0.06346 | 0.2568 | % | ff_cold | at most 3 | 2.743 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.001068 | 0.01984 | 0.03941 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.234 | 2.553 | 5.63 | % | ss_cold | at most 6 | 0.3696 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7561 | 0.8712 | 0.9286 |  | ss_cold | at least 0 | 0.7561 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 13.31 | 15.47 | 18.47 | nA | ff_hot | at most 40 | 21.53 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.006 | 0.008183 / 0.03524 | 0.2083 | % | ss_cold | at most 3 | 2.792 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.03915 | 0.0532 / 0.06096 | 0.4415 | % | ss_cold | at most 3 | 2.559 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.007026 | 0.1734 / 0.056 | 0.2629 | % | ff_cold | at most 3 | 2.737 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.001013 | 0.01842 | 0.03982 | % | ss_cold | at most 3 | 2.96 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.234 | 2.552 | 5.63 | % | ss_cold | at most 6 | 0.37 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.756 | 0.8711 | 0.9286 |  | ss_cold | at least 0 | 0.756 | tia_core extracted, other leaves schematic | met |
 | oxide_prbs | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_startup | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7191 | 0.8559 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.132 | 4.088 | 6.64 | % | ss_cold | at most 5 | -1.64 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 2.115 | 2.115 | 3.762 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.234 | 1.234 | 4.724 | uV | ff_hot | at most 100 | 95.28 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_dark | 16.43 | 30.15 | 61.35 | uV | ff_cold | at most 100 | 38.65 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_lit | 15.94 | 28.42 | 68.2 | uV | ff_cold | at most 100 | 31.8 | tia_core extracted, other leaves schematic | met |
+| cid_creep | 2.13 | 4.082 | 6.634 | % | ss_cold | at most 5 | -1.634 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 2.098 | 2.098 | 3.801 | uV | ff_cold | at most 100 | 96.2 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.381 | 3.081 | 3.3 | uV | ss_cold | at most 100 | 96.7 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_dark | 16.6 | 29.7 | 62.68 | uV | ff_cold | at most 100 | 37.32 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_lit | 15.99 | 29.31 | 64.96 | uV | ff_cold | at most 100 | 35.04 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9904 | 1.006 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02041 | schematic | met |
 | out_gain_mismatch | 0.994 | - | 1.009 |  | tt sample 6 | at least 0.97, at most 1.03 | 0.02132 | schematic | met |
 | out_large_signal | 0.9918 | 0.9985 | 1.006 |  | ss_cold | at least 0.97, at most 1.03 | 0.02179 | schematic | met |
@@ -112,72 +112,79 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | out_noise | 127.5 | 157.5 | 192.6 | uV | ss_hot | at most 200 | 7.406 | schematic | met |
 | out_start | 1 | 1 | 1 |  | ss_cold | at least 0.99, at most 1.01 | 0.009998 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
-| model_bw_lit | 120.1 | 154.3 | 194.8 | MHz | ss_hot | at least 100 | 20.11 | model | met |
-| gain_cancel_pm | 86.2 | 87.4 / 87.57 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
-| gain_cancel_fast_pm | 63.14 | - | 77.47 | deg | ss_cold | at least 55 | 8.142 | tia_core extracted, other leaves schematic | met |
+| model_bw_lit | 120 | 154.1 | 194.4 | MHz | ss_hot | at least 100 | 20.01 | model | met |
+| gain_cancel_pm | 86.2 | 87.4 / 87.56 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_fast_pm | 63.14 | - | 77.47 | deg | ss_cold | at least 55 | 8.139 | tia_core extracted, other leaves schematic | met |
 | gain_cancel_off_leak | 0 | 0 | 8.882e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
 | gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.936 | dB | ss_cold sample 11 | at most 1 | 0.06399 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.954 | dB | ss_cold sample 11 | at most 1 | 0.04604 | tia_core extracted, other leaves schematic | met |
 | gain_drop | 5.615 | - | 6.306 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 119.1 | - | 1032 | MHz | ss_hot | at least 100 | 19.14 | tia_core extracted, other leaves schematic | met |
-| gain_bw_confirm | 0.004928 | - | 1.042 | % | ff_cold | at most 3 | 1.958 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.3761 | dB | ff_cold | at most 1 | 0.6239 | tia_core extracted, other leaves schematic | met |
-| gain_peak_gate | 0.0001625 | - | 0.009852 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
-| gain_mean_hold | 0.01667 | 0.05497 / 0.2102 | 0.2102 | nA | tt | at most 1 | 0.7898 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 54.25 | - | 76.78 | deg | ss_cold | at least 45 | 9.253 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 0.9926 | 1.397 | 2.877 | % | ss_cold | at most 3 | 0.1226 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.001064 | 0.001064 | 0.2083 | % | ss_hot | at most 1 | 0.7917 | tia_core extracted, other leaves schematic | met |
-| walk_offset | 1.86 | 1.86 | 4.393 | mV | ff_hot | at most 10 | 5.607 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 119 | - | 1034 | MHz | ss_hot | at least 100 | 19.03 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.004862 | - | 1.059 | % | ff_cold | at most 3 | 1.941 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.4001 | dB | ff_cold | at most 1 | 0.5999 | tia_core extracted, other leaves schematic | met |
+| gain_peak_gate | 9.494e-05 | - | 0.009853 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
+| gain_mean_hold | 0.01666 | 0.05497 / 0.2102 | 0.2102 | nA | tt | at most 1 | 0.7898 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 55.4 | - | 76.8 | deg | ss_cold | at least 45 | 10.4 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 0.9937 | 1.404 | 2.881 | % | ss_cold | at most 3 | 0.1187 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.001975 | 0.001975 | 0.2034 | % | ss_hot | at most 1 | 0.7966 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.86 | 1.86 | 4.394 | mV | ff_hot | at most 10 | 5.606 | tia_core extracted, other leaves schematic | met |
 | walk_oxide | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_low_supply | 0 | - | 0.8953 | dB | ff_hot vdd=1.62 | at most 1 | 0.1047 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.8952 | dB | ff_hot vdd=1.62 | at most 1 | 0.1048 | tia_core extracted, other leaves schematic | met |
 | gain_drop_low_supply | 5.554 | - | 7.051 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 0.9486 | tia_core extracted, other leaves schematic | met |
 | gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_cid_creep | 1.097 | - | 3.637 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.363 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_cid_creep | 1.095 | - | 3.633 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.367 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.072 | - | 4.742 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.258 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.087 | - | 4.729 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.271 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.063 | - | 2.333 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.667 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.056 | - | 2.324 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.676 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.685 | - | 1.609 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.391 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.682 | - | 1.602 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.398 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.349 | - | 1.302 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.698 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_dcd | 0.366 | - | 1.288 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.712 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_overload_oxide | 2.951 | 3.238 | 3.705 | V | ff_hot | at most 1.98 | -1.725 | tia_core extracted, other leaves schematic | missed |
-| gain_overload_recovery | 2 | 3 | 33 |  | ff_cold | at most 0 | -33 | tia_core extracted, other leaves schematic | missed |
+| gain_overload_oxide | 1.753 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_overload_recovery | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_overload_clamp_dark | 1.776e-09 | 3.849e-7 | 0.0002605 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
+| gain_overload_clamp_back | 6.812e-05 | 9.139e-5 | 0.0003485 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF OPEN (78 of 80 spec items met, both circuit faults caught;
-the two missed are gain_overload_oxide and gain_overload_recovery, -8 dBm at the top step with no clamp in the TIA,
-both on the pending list). Only SIGNOFF PASS is signed off: this revision is not.
+core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (82 of 82 spec items met, both circuit faults caught),
+with the overload clamp in the TIA at the top step. Only SIGNOFF PASS is signed off; the open items below keep this
+revision from a release.
 The gain rows (gain_*: each step on the core's block fixture, dark, at its mean light and at its peak,
 with a tone of its transient at each step's -3 dB frequency; gain_cancel_*: the canceller of steps 6-7, both its
 loops; walk_*: the whole TIA walking the word through every step and back; gain_prbs_* and gain_cid_*: PRBS7 through
 the whole TIA held at a step) are met at every corner where they are asked; their tables are in the datasheet (Gain
 control, generated from the run's folders by `scripts/gain_tables.tcl`), with the top step against the design before
 the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at every corner). Open in
-`signoff/pending`, and so not a release: the overload clamps (not in the TIA; six attempts recorded in the design
-notes) with the two -8 dBm rows (up to 3.7 V on Mfb's gate oxide), the lowest step's 3 mA aim (2 mA taken at every
+`signoff/pending`, and so not a release: the overload clamp's open cases (the lower steps unprotected, light present
+when the top step is entered, chatter under a slow ramp with x2 at 1.99 V, the trip's spread at 1.25 x full scale
+at ss_cold; seven attempts in the design notes), the lowest step's 3 mA aim (2 mA taken at every
 corner with the light's mean there from power-up), the drawn shunts, the model's word and the gain fault (the next
-step), and **cid_creep_aim** (6.64 % at ss_cold against the 5 % aim of the stretch row).
+step), and **cid_creep_aim** (6.63 % at ss_cold against the 5 % aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
 control, and not since; `make gain-overload` on 4ccb787's and `make gain-settle` on 65fa841's, both this circuit
 (the datasheet's gain section).
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 8a142ac, alone on the
-machine: exit 0, both verdicts as above; 1051 s wall, about 7,360 CPU-seconds (bash times: 121.5 min user and 1.2 min
-system for the script and everything it ran), under the 10,000 asked. The same circuit on a clean clone of d1d89e2 (only docs, comments and
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of c61a62d, alone on the
+machine: both verdicts as above and make test passed (the script's exit code was not captured); 1195 s wall, about
+8,380 CPU-seconds (bash times: 138.25 min user and 1.35 min system for the script and everything it ran), under the
+10,000 asked: the clamp's devices cost the whole TIA's transients about 20 % (prbs at tt, 44.1 against 36.5 s of
+analysis, the same time points), and the block fixture's vgs by bisection saved 35-44 % of gain_steps' and
+gain_cancel's CPU at one corner each (design notes). Before the clamp, a clean clone of 8a142ac, alone: exit 0, 1051 s wall, about 7,360
+CPU-seconds (121.5 min user and 1.2 min system). The same circuit on a clean clone of d1d89e2 (only docs, comments and
 pending text changed since), alone on the machine: exit 0, the same verdicts, 1295 s and about 9,030 CPU-seconds
 (149.0 + 1.4 min): most benches 5-50 % slower by its run folders' file times (the ratio bench 1,214 against 946 s,
 gain_steps 1,117 against 900 s), not traced to anything in the project. Earlier clean-clone runs, alone:
 a237966 (before the review R9 and R10 fixes) 992 s and 116.95 + 1.16 min, exit 0; 219243d 1246 s and 133.5 + 1.3 min,
 with gain_bw_confirm missed at tt (design notes) and the gain tables' test cases missing from the clone (ignored as
 *.log); 2b6683b 1182 s and 139.9 + 1.3 min. Per-bench CPU is not printed; from the run folders' file times (each
-run's first to last file) the largest shares in a237966's run were the ratio bench's 155 runs (about 960 s),
+run's first to last file, which also counts the time a run waited for a free job slot, so these overstate) the largest shares in a237966's run were the ratio bench's 155 runs (about 960 s),
 gain_steps (900 s) and gain_prbs (550 s); against 2b6683b's run gain_cancel fell from about 810 to 420 s (its DC
 sweeps dropped) and gain_steps from 1,280 to 900 s (at steps 6-7 the mean's state solved with the canceller's gate
 held; the cause of the saving was not traced). On a two-core machine CI would take about 60 minutes (not run).

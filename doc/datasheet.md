@@ -25,7 +25,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
 | single-ended to differential | identical dummy stage with on-chip filtering of V_REF1 (section II) | half-scale dummy TIA, its output through a 200 kOhm / 3.3 pF low-pass to the output pair's inn |
 | output | emitter followers with 50 Ohm back-termination (section II, Fig. 2) | resistively loaded `pfet_01v8` pair of unity gain (constant-gm bias) with `pfet_01v8_lvt` source followers, for 150 fF |
-| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | eight steps of 6 dB, 20 kOhm to 156 Ohm, by seven triode shunts across Mfb on a gate line of their own, switched by a thermometer word, with a DC photocurrent canceller at the two lowest steps (Gain control below); the overload clamps are not in the TIA (signoff/pending) |
+| gain control | five MOSFETs in a monotonic sequence, 100 kOhm to 40 Ohm (section IV) | eight steps of 6 dB, 20 kOhm to 156 Ohm, by seven triode shunts across Mfb on a gate line of their own, switched by a thermometer word, with a DC photocurrent canceller at the two lowest steps and an overload clamp at the top step (Gain control below; the clamp's open cases in signoff/pending) |
 | supply bypass | active supply bypass (section V, Fig. 7) | none; supply rejection at 1 MHz 40 dB (psrr bench) |
 
 ## Pins
@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 8a142ac): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision c61a62d): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -60,48 +60,48 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 |---|---|---|---|---|---|---|---|---|---|
 | function_tt | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | function | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| zt | 16.31 | 19.92 / 20.52 | 24.6 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
-| bw | 118.8 | 166.7 / 154 | 213.4 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
-| peaking | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise | 12.64 | 15.15 / 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
-| linearity | 0.6227 | 1.153 | 2.3 | % | ss_cold | at most 4 | 1.7 | tia_core extracted, other leaves schematic | met |
-| dcd | 0.005 | 0.005 | 0.395 | % UI | ss_cold | at most 5 | 4.605 | tia_core extracted, other leaves schematic | met |
-| ratio | 0.07241 | 0.07456 | 1.072 | % | ff_cold | at most 6 | 4.928 | tia_core extracted, other leaves schematic | met |
-| ratio_mismatch | 0.04228 | - | 4.548 | % | ff_cold sample 9 | at most 6 | 1.452 | tia_core extracted, other leaves schematic | met |
-| idd | 2.205 | 2.205 | 2.205 | mA | tt | at most 5.2 | 2.995 | tia_core extracted, other leaves schematic | met |
-| stability_tia | 69.32 | 71.27 | 74.63 | deg | ss_hot | at least 45 | 24.32 | tia_core extracted, other leaves schematic | met |
-| stability_dummy | 73.96 | 75.95 | 78.49 | deg | ff_cold | at least 45 | 28.96 | tia_core extracted, other leaves schematic | met |
+| zt | 16.31 | 19.92 / 20.52 | 24.61 | kOhm | ff_cold | at least 15, at most 26 | 1.311 | tia_core extracted, other leaves schematic | met |
+| bw | 118.7 | 166.3 / 154 | 212.6 | MHz | ss_hot | at least 100 | 18.73 | tia_core extracted, other leaves schematic | met |
+| peaking | 0 | 0 | 0.0019 | dB | ff_cold | at most 1 | 0.9981 | tia_core extracted, other leaves schematic | met |
+| noise | 12.68 | 15.19 / 15.47 | 18.47 | nA | ff_hot | at most 40 | 21.53 | tia_core extracted, other leaves schematic | met |
+| linearity | 0.6228 | 1.152 | 2.298 | % | ss_cold | at most 4 | 1.702 | tia_core extracted, other leaves schematic | met |
+| dcd | 0.018 | 0.018 | 0.378 | % UI | ss_cold | at most 5 | 4.622 | tia_core extracted, other leaves schematic | met |
+| ratio | 0.07338 | 0.07373 | 1.071 | % | ff_cold | at most 6 | 4.929 | tia_core extracted, other leaves schematic | met |
+| ratio_mismatch | 0.05131 | - | 4.638 | % | ff_cold sample 9 | at most 6 | 1.362 | tia_core extracted, other leaves schematic | met |
+| idd | 2.259 | 2.259 | 2.259 | mA | tt | at most 5.2 | 2.941 | tia_core extracted, other leaves schematic | met |
+| stability_tia | 69.73 | 70.91 | 74.28 | deg | ff_hot | at least 45 | 24.73 | tia_core extracted, other leaves schematic | met |
+| stability_dummy | 73.88 | 75.83 | 78.35 | deg | ff_cold | at least 45 | 28.88 | tia_core extracted, other leaves schematic | met |
 | stability_track | 66.93 | 74.8 | 79.81 | deg | ss_cold | at least 55 | 11.93 | tia_core extracted, other leaves schematic | met |
-| startup | 0.2126 | 1.126 | 2.425 | % | ss_cold | at most 6 | 3.575 | tia_core extracted, other leaves schematic | met |
-| model_bw | 0.9157 | 1.02 | 1.088 | % | ss_cold | at most 10 | 8.912 | model vs tia_core extracted, other leaves schematic | met |
-| drift | 4.741 | 4.741 | 4.741 | % | tt | at most 6 | 1.259 | tia_core extracted, other leaves schematic | met (stretch) |
-| psrr | 35.61 | 37.71 | 39.05 | dB | ss_hot | at least 30 | 5.61 | tia_core extracted, other leaves schematic | met (stretch) |
-| loop_steps_tia | 2.033 | 2.789 | 3.222 | % | ff_cold | at most 13 | 9.778 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy | 0.519 | 1.626 | 1.626 | % | tt | at most 13 | 11.37 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track | 0 | 0.4189 | 2.603 | % | ss_cold | at most 13 | 10.4 | tia_core extracted, other leaves schematic | met |
-| loop_steps_track_mismatch | 2.142 | - | 3.204 | % | ss_cold sample 4 | at most 13 | 9.796 | tia_core extracted, other leaves schematic | met |
+| startup | 0.213 | 1.127 | 2.425 | % | ss_cold | at most 6 | 3.575 | tia_core extracted, other leaves schematic | met |
+| model_bw | 0.9621 | 1.033 | 1.098 | % | ss_cold | at most 10 | 8.902 | model vs tia_core extracted, other leaves schematic | met |
+| drift | 4.743 | 4.743 | 4.743 | % | tt | at most 6 | 1.257 | tia_core extracted, other leaves schematic | met (stretch) |
+| psrr | 35.61 | 37.72 | 39.08 | dB | ss_hot | at least 30 | 5.609 | tia_core extracted, other leaves schematic | met (stretch) |
+| loop_steps_tia | 2.045 | 2.791 | 3.221 | % | ff_cold | at most 13 | 9.779 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy | 0.5782 | 1.559 | 1.559 | % | tt | at most 13 | 11.44 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track | 0 | 0.4258 | 2.611 | % | ss_cold | at most 13 | 10.39 | tia_core extracted, other leaves schematic | met |
+| loop_steps_track_mismatch | 2.141 | - | 3.212 | % | ss_cold sample 4 | at most 13 | 9.788 | tia_core extracted, other leaves schematic | met |
 | loop_steps_track_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
-| loop_steps_dummy_low_supply | 0.2622 | - | 0.2622 | % | ff_hot vdd=1.62 | at most 13 | 12.74 | tia_core extracted, other leaves schematic | met |
-| zt_lit | 16.76 | 20.52 | 24.6 | kOhm | ss_hot | at least 15, at most 26 | 1.396 | tia_core extracted, other leaves schematic | met |
-| bw_lit | 118.8 | 154 | 196.6 | MHz | ss_hot | at least 100 | 18.83 | tia_core extracted, other leaves schematic | met |
+| loop_steps_dummy_low_supply | 0 | - | 0 | % | ff_hot vdd=1.62 | at most 13 | 13 | tia_core extracted, other leaves schematic | met |
+| zt_lit | 16.76 | 20.52 | 24.61 | kOhm | ss_hot | at least 15, at most 26 | 1.394 | tia_core extracted, other leaves schematic | met |
+| bw_lit | 118.7 | 154 | 196.3 | MHz | ss_hot | at least 100 | 18.73 | tia_core extracted, other leaves schematic | met |
 | peaking_lit | 0 | 0 | 0 | dB | tt | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
-| noise_lit | 13.28 | 15.43 | 18.42 | nA | ff_hot | at most 40 | 21.58 | tia_core extracted, other leaves schematic | met |
-| linear_noise | 0.005421 | 0.01414 / 0.03573 | 0.2496 | % | ss_cold | at most 3 | 2.75 | tia_core extracted, other leaves schematic | met |
-| linear_ac_zt | 0.03844 | 0.04972 / 0.0559 | 0.5518 | % | ss_cold | at most 3 | 2.448 | tia_core extracted, other leaves schematic | met |
-| linear_ac_bw | 0.008086 | 0.1704 / 0.06346 | 0.2568 | % | ff_cold | at most 3 | 2.743 | tia_core extracted, other leaves schematic | met |
-| linear_stability | 0.001068 | 0.01984 | 0.03941 | % | ss_cold | at most 3 | 2.961 | tia_core extracted, other leaves schematic | met |
-| dc_range | 1.234 | 2.553 | 5.63 | % | ss_cold | at most 6 | 0.3696 | tia_core extracted, other leaves schematic | met |
-| dc_monotonic | 0.7561 | 0.8712 | 0.9286 |  | ss_cold | at least 0 | 0.7561 | tia_core extracted, other leaves schematic | met |
+| noise_lit | 13.31 | 15.47 | 18.47 | nA | ff_hot | at most 40 | 21.53 | tia_core extracted, other leaves schematic | met |
+| linear_noise | 0.006 | 0.008183 / 0.03524 | 0.2083 | % | ss_cold | at most 3 | 2.792 | tia_core extracted, other leaves schematic | met |
+| linear_ac_zt | 0.03915 | 0.0532 / 0.06096 | 0.4415 | % | ss_cold | at most 3 | 2.559 | tia_core extracted, other leaves schematic | met |
+| linear_ac_bw | 0.007026 | 0.1734 / 0.056 | 0.2629 | % | ff_cold | at most 3 | 2.737 | tia_core extracted, other leaves schematic | met |
+| linear_stability | 0.001013 | 0.01842 | 0.03982 | % | ss_cold | at most 3 | 2.96 | tia_core extracted, other leaves schematic | met |
+| dc_range | 1.234 | 2.552 | 5.63 | % | ss_cold | at most 6 | 0.37 | tia_core extracted, other leaves schematic | met |
+| dc_monotonic | 0.756 | 0.8711 | 0.9286 |  | ss_cold | at least 0 | 0.756 | tia_core extracted, other leaves schematic | met |
 | oxide_prbs | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_startup | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | oxide_cid | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
-| oxide_bias_leg | 0.7191 | 0.8558 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
+| oxide_bias_leg | 0.7191 | 0.8559 | 1.153 | V | ff_hot | at most 1.98 | 0.8265 | tia_core extracted, other leaves schematic | met |
 | cid | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| cid_creep | 2.132 | 4.088 | 6.64 | % | ss_cold | at most 5 | -1.64 | tia_core extracted, other leaves schematic | missed (stretch) |
-| pump_tone_dark | 2.115 | 2.115 | 3.762 | uV | ff_cold | at most 100 | 96.24 | tia_core extracted, other leaves schematic | met |
-| pump_tone_lit | 1.234 | 1.234 | 4.724 | uV | ff_hot | at most 100 | 95.28 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_dark | 16.43 | 30.15 | 61.35 | uV | ff_cold | at most 100 | 38.65 | tia_core extracted, other leaves schematic | met |
-| pump_tone_supply_lit | 15.94 | 28.42 | 68.2 | uV | ff_cold | at most 100 | 31.8 | tia_core extracted, other leaves schematic | met |
+| cid_creep | 2.13 | 4.082 | 6.634 | % | ss_cold | at most 5 | -1.634 | tia_core extracted, other leaves schematic | missed (stretch) |
+| pump_tone_dark | 2.098 | 2.098 | 3.801 | uV | ff_cold | at most 100 | 96.2 | tia_core extracted, other leaves schematic | met |
+| pump_tone_lit | 1.381 | 3.081 | 3.3 | uV | ss_cold | at most 100 | 96.7 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_dark | 16.6 | 29.7 | 62.68 | uV | ff_cold | at most 100 | 37.32 | tia_core extracted, other leaves schematic | met |
+| pump_tone_supply_lit | 15.99 | 29.31 | 64.96 | uV | ff_cold | at most 100 | 35.04 | tia_core extracted, other leaves schematic | met |
 | out_gain | 0.9904 | 1.006 | 1.006 |  | ff_hot | at least 0.97, at most 1.03 | 0.02041 | schematic | met |
 | out_gain_mismatch | 0.994 | - | 1.009 |  | tt sample 6 | at least 0.97, at most 1.03 | 0.02132 | schematic | met |
 | out_large_signal | 0.9918 | 0.9985 | 1.006 |  | ss_cold | at least 0.97, at most 1.03 | 0.02179 | schematic | met |
@@ -110,54 +110,57 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | out_noise | 127.5 | 157.5 | 192.6 | uV | ss_hot | at most 200 | 7.406 | schematic | met |
 | out_start | 1 | 1 | 1 |  | ss_cold | at least 0.99, at most 1.01 | 0.009998 | schematic | met |
 | model_zt | 17.1 | 20.61 | 24.34 | kOhm | ss_hot | at least 15, at most 26 | 1.663 | model | met |
-| model_bw_lit | 120.1 | 154.3 | 194.8 | MHz | ss_hot | at least 100 | 20.11 | model | met |
-| gain_cancel_pm | 86.2 | 87.4 / 87.57 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
-| gain_cancel_fast_pm | 63.14 | - | 77.47 | deg | ss_cold | at least 55 | 8.142 | tia_core extracted, other leaves schematic | met |
+| model_bw_lit | 120 | 154.1 | 194.4 | MHz | ss_hot | at least 100 | 20.01 | model | met |
+| gain_cancel_pm | 86.2 | 87.4 / 87.56 | 88.41 | deg | ss_cold | at least 55 | 31.2 | tia_core extracted, other leaves schematic | met |
+| gain_cancel_fast_pm | 63.14 | - | 77.47 | deg | ss_cold | at least 55 | 8.139 | tia_core extracted, other leaves schematic | met |
 | gain_cancel_off_leak | 0 | 0 | 8.882e-07 | nA | ss_hot | at most 1 | 1 | tia_core extracted, other leaves schematic | met |
 | gain_ratio | 0 | - | 0.8323 | dB | ff_hot | at most 1 | 0.1677 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_mismatch | 0 | - | 0.936 | dB | ss_cold sample 11 | at most 1 | 0.06399 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_mismatch | 0 | - | 0.954 | dB | ss_cold sample 11 | at most 1 | 0.04604 | tia_core extracted, other leaves schematic | met |
 | gain_drop | 5.615 | - | 6.306 | dB | ss_cold | at least 4, at most 8 | 1.615 | tia_core extracted, other leaves schematic | met |
-| gain_bw | 119.1 | - | 1032 | MHz | ss_hot | at least 100 | 19.14 | tia_core extracted, other leaves schematic | met |
-| gain_bw_confirm | 0.004928 | - | 1.042 | % | ff_cold | at most 3 | 1.958 | tia_core extracted, other leaves schematic | met |
-| gain_peaking | 0 | - | 0.3761 | dB | ff_cold | at most 1 | 0.6239 | tia_core extracted, other leaves schematic | met |
-| gain_peak_gate | 0.0001625 | - | 0.009852 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
-| gain_mean_hold | 0.01667 | 0.05497 / 0.2102 | 0.2102 | nA | tt | at most 1 | 0.7898 | tia_core extracted, other leaves schematic | met |
-| gain_tian | 54.25 | - | 76.78 | deg | ss_cold | at least 45 | 9.253 | tia_core extracted, other leaves schematic | met |
-| walk_zt | 0.9926 | 1.397 | 2.877 | % | ss_cold | at most 3 | 0.1226 | tia_core extracted, other leaves schematic | met |
-| walk_return | 0.001064 | 0.001064 | 0.2083 | % | ss_hot | at most 1 | 0.7917 | tia_core extracted, other leaves schematic | met |
-| walk_offset | 1.86 | 1.86 | 4.393 | mV | ff_hot | at most 10 | 5.607 | tia_core extracted, other leaves schematic | met |
+| gain_bw | 119 | - | 1034 | MHz | ss_hot | at least 100 | 19.03 | tia_core extracted, other leaves schematic | met |
+| gain_bw_confirm | 0.004862 | - | 1.059 | % | ff_cold | at most 3 | 1.941 | tia_core extracted, other leaves schematic | met |
+| gain_peaking | 0 | - | 0.4001 | dB | ff_cold | at most 1 | 0.5999 | tia_core extracted, other leaves schematic | met |
+| gain_peak_gate | 9.494e-05 | - | 0.009853 | mV | ss_cold | at most 1 | 0.9901 | tia_core extracted, other leaves schematic | met |
+| gain_mean_hold | 0.01666 | 0.05497 / 0.2102 | 0.2102 | nA | tt | at most 1 | 0.7898 | tia_core extracted, other leaves schematic | met |
+| gain_tian | 55.4 | - | 76.8 | deg | ss_cold | at least 45 | 10.4 | tia_core extracted, other leaves schematic | met |
+| walk_zt | 0.9937 | 1.404 | 2.881 | % | ss_cold | at most 3 | 0.1187 | tia_core extracted, other leaves schematic | met |
+| walk_return | 0.001975 | 0.001975 | 0.2034 | % | ss_hot | at most 1 | 0.7966 | tia_core extracted, other leaves schematic | met |
+| walk_offset | 1.86 | 1.86 | 4.394 | mV | ff_hot | at most 10 | 5.606 | tia_core extracted, other leaves schematic | met |
 | walk_oxide | 1.62 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_ratio_low_supply | 0 | - | 0.8953 | dB | ff_hot vdd=1.62 | at most 1 | 0.1047 | tia_core extracted, other leaves schematic | met |
+| gain_ratio_low_supply | 0 | - | 0.8952 | dB | ff_hot vdd=1.62 | at most 1 | 0.1048 | tia_core extracted, other leaves schematic | met |
 | gain_drop_low_supply | 5.554 | - | 7.051 | dB | ff_hot vdd=1.62 | at least 4, at most 8 | 0.9486 | tia_core extracted, other leaves schematic | met |
 | gain_cid_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_cid_creep | 1.097 | - | 3.637 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.363 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_cid_creep | 1.095 | - | 3.633 | % | ss_cold fs_share=0.78125 step=7 | at most 5 | 1.367 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=1 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_dcd | 0.072 | - | 4.742 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.258 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_dcd | 0.087 | - | 4.729 | % UI | ss_cold fs_share=1.5 step=4 | at most 5 | 0.271 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=1 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_errors | 0 | - | 0 |  | ss_cold fs_share=1.5 step=6 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs6_dcd | 1.063 | - | 2.333 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.667 | tia_core extracted, other leaves schematic | met |
+| gain_prbs6_dcd | 1.056 | - | 2.324 | % UI | ss_cold fs_share=1.5 step=6 | at most 5 | 2.676 | tia_core extracted, other leaves schematic | met |
 | gain_prbs6_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.5 step=6 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_errors | 0 | - | 0 |  | tt fs_share=0.78125 step=7 | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
-| gain_prbs_low_dcd | 0.685 | - | 1.609 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.391 | tia_core extracted, other leaves schematic | met |
+| gain_prbs_low_dcd | 0.682 | - | 1.602 | % UI | ss_cold fs_share=0.78125 step=7 | at most 5 | 3.398 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_low_oxide | 1.62 | - | 1.98 | V | ff_cold fs_share=0.78125 step=7 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_prbs_top_errors | 0 | - | 0 |  | ss_cold fs_share=1.25 step=0 | at most 0 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_prbs_top_dcd | 0.349 | - | 1.302 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.698 | tia_core extracted, other leaves schematic | met (stretch) |
+| gain_prbs_top_dcd | 0.366 | - | 1.288 | % UI | ss_cold fs_share=1.25 step=0 | at most 5 | 3.712 | tia_core extracted, other leaves schematic | met (stretch) |
 | gain_prbs_top_oxide | 1.62 | - | 1.98 | V | ff_hot fs_share=1.25 step=0 | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met (stretch) |
-| gain_overload_oxide | 2.951 | 3.238 | 3.705 | V | ff_hot | at most 1.98 | -1.725 | tia_core extracted, other leaves schematic | missed |
-| gain_overload_recovery | 2 | 3 | 33 |  | ff_cold | at most 0 | -33 | tia_core extracted, other leaves schematic | missed |
+| gain_overload_oxide | 1.753 | 1.8 | 1.98 | V | ff_cold | at most 1.98 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_overload_recovery | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
+| gain_overload_clamp_dark | 1.776e-09 | 3.849e-7 | 0.0002605 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
+| gain_overload_clamp_back | 6.812e-05 | 9.139e-5 | 0.0003485 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of 8a142ac, 2026-12-21, alone on the machine: exit 0, 1051 s and
-about 7,360 CPU-seconds, under the 10,000 asked; README, CI): tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's
-KLayout deck and Magic's full rules, LVS match, core_bw, the layout fault caught); kotia.toml SIGNOFF OPEN (78 of 80
-items met, both circuit faults caught: the string current doubled by spec:ratio, the output stage's degeneration
-doubled by spec:model_zt; the two missed, gain_overload_oxide and gain_overload_recovery, -8 dBm at the top step with
-no clamp, are on the pending list). Open in `signoff/pending`, so no release: the overload clamps and those two rows,
-the lowest step's 3 mA aim, drawn shunts, model word and fault, and the CID creep aim (stretch row cid_creep, 6.64 %
-at ss_cold and 5.78 % at ff_cold, the bench now holding the light's mean from power-up and settling 16 us). The sign-off notes, for the benches of
-the running TIA and tia_core's core_ac, that an operating point converged only by ngspice's transient fallback: that
-is their optran, by design (the running TIA has no DC state).
+Verdicts of that run (`.ci/run` on a clean clone of c61a62d, 2026-12-21, alone on the machine: 1195 s and about
+8,380 CPU-seconds, under the 10,000 asked; every step it gates passed, its exit code not captured; README, CI):
+tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, core_bw, the
+layout fault caught); kotia.toml SIGNOFF PASS (82 of 82 items met, both circuit faults caught: the string current
+doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt). Open in `signoff/pending`, so no
+release: the overload clamp's open cases (the lower steps unprotected, arming under light, chatter under a slow ramp,
+and the rest listed there), the lowest step's 3 mA aim, drawn shunts, model word and fault, and the CID creep aim
+(stretch row cid_creep, 6.63 % at ss_cold and 5.77 % at ff_cold, the bench holding the light's mean from power-up and
+settling 16 us). The sign-off notes, for the benches of the running TIA and tia_core's core_ac, that an operating
+point converged only by ngspice's transient fallback: that is their optran, by design (the running TIA has no DC
+state).
 
 ## Before and after the simulation-cost rework
 
@@ -279,14 +282,13 @@ supported):
   scale, 1.28 mA p-p; the 2 mA below holds with the light's mean there from a power-up whose supply rises within about
   30 us (at 1.5 mA a 100 us ramp left it latched off, R9-3). Off (steps 0-5) it loads the input with 7.4-8.8 fF and under 1 fA. The dummy carries
   a half-size held-off copy of MCO on din. Its figures are below.
-- Not in the TIA (signoff/pending, with the attempts in the design notes): the overload clamps. Six attempts; the
-  sixth (the input's fall against the detector's own servo-held dark level, a switch from fb to the input) holds
-  every thin oxide to 1.98 V at -8 dBm at the five corners and in 36 fixed-seed mismatch samples with 0 wrong bits
-  after it, at a cost to the top step of at most 0.44 % of bandwidth; but in the CI sign-off run of 4409086 it
-  tripled the DC solves' Newton iterations (about 14,400 CPU-seconds against the 10,000 asked) and moved
-  gain_cancel's free DC solve to another state at tt and ss_hot, so it was taken back out.
+- The overload clamp at the top step (ovl_clamp, the seventh attempt, design notes): a 3 um copy of M1 on the input
+  against its own dark current, held by a slow servo bounded against the dummy's input, closes a switch from fb to
+  the input once the input falls; -8 dBm holds Mfb at 1.37-1.90 V at the five corners (table below). 43 devices, on
+  the core's supply pin; the block fixture carries its load on the input, fb, din and vcas, the TIA's benches the
+  whole cell. Its open cases (the lower steps, arming under light, a slow ramp's chatter) are in signoff/pending.
 
-Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of 8a142ac, every corner, tia_core
+Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of c61a62d, every corner, tia_core
 extracted, other leaves schematic): Zt at 1 MHz (differential), -3 dB bandwidth and peaking from a 0.5 pF source,
 Tian's margin of the TIA loop, and the step's ratio to the top step off its design 2^-s, dark, at the step's mean
 light (5 uA x 2^s; at steps 6-7 the canceller carries it) and at its peak (10 uA x 2^s), with the gate lines where
@@ -302,32 +304,32 @@ peak is the incremental one there: with the gate following fb by about 0.95 it r
 
 | step | light, uA | Zt, kOhm (tt; min-max) | bw, MHz (min over corners) | peaking, dB (max) | Tian, deg (min) | ratio off design, dB (min / max over corners) |
 |---|---|---|---|---|---|---|
-| 0 | 0 | 19.99 (16.49-23.65) | 128 | 0.01 | 66.7 | +0.00 / +0.00 |
-| 0 | 5 | 20.60 (16.97-24.56) | 119 | 0.00 | 70.1 |  |
-| 0 | 10 | 18.93 (15.40-23.20) | 123 | 0.00 | 69.1 |  |
-| 1 | 0 | 10.01 (8.224-11.94) | 205 | 0.07 | 58.2 | -0.09 / +0.13 |
-| 1 | 10 | 10.34 (8.491-12.44) | 196 | 0.01 | 61.2 |  |
-| 1 | 20 | 9.525 (7.744-11.91) | 200 | 0.16 | 60.4 |  |
-| 2 | 0 | 5.008 (4.102-6.006) | 224 | 0.00 | 62.2 | -0.16 / +0.22 |
-| 2 | 20 | 5.186 (4.247-6.270) | 218 | 0.00 | 64.0 |  |
-| 2 | 40 | 4.786 (3.882-6.048) | 224 | 0.00 | 63.3 |  |
-| 3 | 0 | 2.494 (2.034-3.001) | 348 | 0.00 | 57.3 | -0.30 / +0.26 |
-| 3 | 40 | 2.582 (2.104-3.133) | 339 | 0.14 | 59.0 |  |
-| 3 | 80 | 2.371 (1.914-3.012) | 337 | 0.38 | 57.9 |  |
-| 4 | 0 | 1.251 (1.036-1.528) | 485 | 0.00 | 59.5 | -0.24 / +0.35 |
-| 4 | 80 | 1.318 (1.089-1.664) | 522 | 0.00 | 61.4 |  |
-| 4 | 160 | 1.235 (1.010-1.718) | 534 | 0.00 | 60.2 |  |
-| 5 | 0 | 0.6292 (0.5200-0.7650) | 551 | 0.00 | 54.3 | -0.27 / +0.42 |
-| 5 | 160 | 0.6609 (0.5451-0.8304) | 611 | 0.23 | 56.6 |  |
-| 5 | 320 | 0.6138 (0.5004-0.8484) | 635 | 0.03 | 55.6 |  |
-| 6 | 0 | 0.3113 (0.2546-0.3774) | 520 | 0.00 | 57.1 | -0.56 / +0.39 |
-| 6 | 320 | 0.3128 (0.2555-0.3804) | 528 | 0.00 | 60.3 |  |
-| 6 | 640 | 0.2860 (0.2283-0.3759) | 576 | 0.00 | 60.7 |  |
-| 7 | 0 | 0.1590 (0.1255-0.1911) | 517 | 0.00 | 58.7 | -0.83 / +0.79 |
+| 0 | 0 | 19.99 (16.49-23.65) | 128 | 0.01 | 70.4 | +0.00 / +0.00 |
+| 0 | 5 | 20.60 (16.97-24.56) | 119 | 0.00 | 69.7 |  |
+| 0 | 10 | 18.93 (15.40-23.20) | 123 | 0.00 | 68.7 |  |
+| 1 | 0 | 10.01 (8.224-11.94) | 204 | 0.10 | 61.6 | -0.09 / +0.13 |
+| 1 | 10 | 10.34 (8.491-12.44) | 195 | 0.04 | 60.9 |  |
+| 1 | 20 | 9.525 (7.744-11.91) | 199 | 0.19 | 60.1 |  |
+| 2 | 0 | 5.008 (4.102-6.006) | 224 | 0.00 | 64.2 | -0.16 / +0.22 |
+| 2 | 20 | 5.186 (4.247-6.270) | 218 | 0.00 | 63.8 |  |
+| 2 | 40 | 4.786 (3.882-6.048) | 223 | 0.00 | 63.1 |  |
+| 3 | 0 | 2.494 (2.034-3.001) | 346 | 0.01 | 59.2 | -0.30 / +0.26 |
+| 3 | 40 | 2.582 (2.104-3.133) | 337 | 0.16 | 58.8 |  |
+| 3 | 80 | 2.371 (1.914-3.012) | 335 | 0.40 | 57.7 |  |
+| 4 | 0 | 1.251 (1.036-1.528) | 486 | 0.00 | 61.8 | -0.24 / +0.35 |
+| 4 | 80 | 1.318 (1.090-1.664) | 523 | 0.00 | 61.3 |  |
+| 4 | 160 | 1.235 (1.010-1.718) | 535 | 0.00 | 60.0 |  |
+| 5 | 0 | 0.6292 (0.5200-0.7650) | 552 | 0.00 | 56.5 | -0.27 / +0.42 |
+| 5 | 160 | 0.6610 (0.5451-0.8304) | 612 | 0.24 | 56.5 |  |
+| 5 | 320 | 0.6138 (0.5004-0.8484) | 636 | 0.05 | 55.4 |  |
+| 6 | 0 | 0.3113 (0.2546-0.3774) | 521 | 0.00 | 57.1 | -0.56 / +0.39 |
+| 6 | 320 | 0.3128 (0.2555-0.3804) | 529 | 0.00 | 60.3 |  |
+| 6 | 640 | 0.2860 (0.2283-0.3759) | 577 | 0.00 | 60.6 |  |
+| 7 | 0 | 0.1590 (0.1255-0.1911) | 517 | 0.00 | 58.7 | -0.83 / +0.80 |
 | 7 | 640 | 0.1577 (0.1232-0.1901) | 525 | 0.00 | 61.9 |  |
 | 7 | 1280 | 0.1115 (0.08151-0.1439) | 556 | 0.01 | 66.8 |  |
 
-12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.936 dB (sample 11, step 7); at ff, 105 C,
+12 fixed-seed mismatch samples at ss_cold: the ratio off design at most 0.954 dB (sample 11, step 7); at ff, 105 C,
 1.62 V at most 0.895 dB with drops of 5.55-7.05 dB (the off passes of shunts 5-7 leak more from the line there since
 they widened; design review R8-4). The tables of this section that name the CI run are generated from its folders by
 scripts/gain_tables.tcl (`make gain-tables`). The lowest step's spread over the corners (-0.83 to +0.80 dB) is
@@ -340,11 +342,11 @@ headroom, and the thin oxide through every switch:
 
 | corner | Zt against the fixture, worst | returned top step | offset, worst | line dip | Mfb gate dip | vpump min | headroom min | thin oxide |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.40 % | 0.001 % | 1.86 mV | 51.2 mV | 25.9 mV | 3.05 V | 0.93 V | 1.80 V |
-| ss_cold | 2.88 % | 0.016 % | 2.80 mV | 38.8 mV | 18.5 mV | 2.85 V | 0.89 V | 1.62 V |
-| ss_hot | 2.73 % | 0.208 % | 2.73 mV | 59.4 mV | 24.0 mV | 2.74 V | 0.38 V | 1.62 V |
-| ff_cold | 0.99 % | 0.023 % | 4.07 mV | 52.8 mV | 22.0 mV | 3.33 V | 1.39 V | 1.98 V |
-| ff_hot | 1.20 % | 0.177 % | 4.39 mV | 79.5 mV | 26.3 mV | 3.21 V | 0.69 V | 1.98 V |
+| tt | 1.40 % | 0.002 % | 1.86 mV | 51.2 mV | 25.9 mV | 3.05 V | 0.93 V | 1.80 V |
+| ss_cold | 2.88 % | 0.017 % | 2.81 mV | 38.8 mV | 18.5 mV | 2.85 V | 0.89 V | 1.63 V |
+| ss_hot | 2.73 % | 0.203 % | 2.74 mV | 59.4 mV | 24.0 mV | 2.74 V | 0.37 V | 1.62 V |
+| ff_cold | 0.99 % | 0.012 % | 4.07 mV | 52.8 mV | 22.0 mV | 3.33 V | 1.39 V | 1.98 V |
+| ff_hot | 1.20 % | 0.180 % | 4.39 mV | 79.5 mV | 26.4 mV | 3.21 V | 0.69 V | 1.98 V |
 
 Mfb's gate moves when the raised load switches (the input rises 70-100 mV and the tracking loop re-centres), not
 when a shunt does.
@@ -372,32 +374,32 @@ still about 10 mV under the fixture's (7 mV of it the dip's tail, 3 mV the track
 level and the tracking loop take 4-8 us.
 
 PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
-to settle the light's mean and one scored; the CI sign-off run of 8a142ac): each step between the top and the lowest at
+to settle the light's mean and one scored; the CI sign-off run of c61a62d): each step between the top and the lowest at
 1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
 (recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
 its schematic size held at M1's terminal voltages).
 
 | step | light, p-p | share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | M1's least current, uA |
 |---|---|---|---|---|---|---|---|---|
-| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.30 | 275 | 1.620 | 304 |
-| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.35 | 235 | 1.980 | 315 |
-| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 2.75 | 326 | 1.620 | 251 |
-| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.13 | 272 | 1.980 | 279 |
-| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 2.71 | 323 | 1.620 | 208 |
-| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.09 | 267 | 1.980 | 243 |
-| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 2.30 | 322 | 1.620 | 117 |
-| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.07 | 262 | 1.980 | 175 |
-| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 4.74 | 309 | 1.620 | 804 |
-| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.80 | 275 | 1.980 | 981 |
-| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 4.69 | 309 | 1.620 | 446 |
-| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 0.92 | 272 | 1.980 | 717 |
-| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 2.33 | 345 | 1.620 | 496 |
-| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.06 | 249 | 1.980 | 728 |
-| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.18 | 156 | 1.800 | 700 |
-| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.61 | 186 | 1.620 | 612 |
-| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.45 | 190 | 1.620 | 728 |
-| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 0.87 | 123 | 1.980 | 661 |
-| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.69 | 121 | 1.980 | 752 |
+| 0 | 12.5 uA | 1.25 x | ss_cold | 0 | 1.29 | 275 | 1.620 | 303 |
+| 0 | 12.5 uA | 1.25 x | ff_hot | 0 | 0.37 | 235 | 1.980 | 315 |
+| 1 | 30.0 uA | 1.5 x | ss_cold | 0 | 2.75 | 326 | 1.620 | 250 |
+| 1 | 30.0 uA | 1.5 x | ff_hot | 0 | 0.15 | 272 | 1.980 | 279 |
+| 2 | 60.0 uA | 1.5 x | ss_cold | 0 | 2.70 | 323 | 1.620 | 207 |
+| 2 | 60.0 uA | 1.5 x | ff_hot | 0 | 0.10 | 267 | 1.980 | 242 |
+| 3 | 120.0 uA | 1.5 x | ss_cold | 0 | 2.28 | 321 | 1.620 | 116 |
+| 3 | 120.0 uA | 1.5 x | ff_hot | 0 | 0.09 | 262 | 1.980 | 175 |
+| 4 | 240.0 uA | 1.5 x | ss_cold | 0 | 4.73 | 309 | 1.620 | 801 |
+| 4 | 240.0 uA | 1.5 x | ff_hot | 0 | 0.79 | 275 | 1.980 | 979 |
+| 5 | 480.0 uA | 1.5 x | ss_cold | 0 | 4.67 | 309 | 1.620 | 443 |
+| 5 | 480.0 uA | 1.5 x | ff_hot | 0 | 0.91 | 272 | 1.980 | 716 |
+| 6 | 960.0 uA | 1.5 x | ss_cold | 0 | 2.32 | 345 | 1.620 | 496 |
+| 6 | 960.0 uA | 1.5 x | ff_hot | 0 | 1.06 | 249 | 1.980 | 727 |
+| 7 | 1.00 mA | 0.78125 x | tt | 0 | 1.17 | 156 | 1.800 | 698 |
+| 7 | 1.00 mA | 0.78125 x | ss_cold | 0 | 1.60 | 186 | 1.620 | 609 |
+| 7 | 1.00 mA | 0.78125 x | ss_hot | 0 | 1.44 | 190 | 1.620 | 727 |
+| 7 | 1.00 mA | 0.78125 x | ff_cold | 0 | 0.87 | 123 | 1.980 | 659 |
+| 7 | 1.00 mA | 0.78125 x | ff_hot | 0 | 0.68 | 121 | 1.980 | 751 |
 
 - Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
   out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
@@ -408,7 +410,7 @@ its schematic size held at M1's terminal voltages).
 - At steps 6 and 7 the canceller carries the mean: M1's least current is 464-753 uA (92-385 uA without it).
 - The thin oxide reads 1.980 V at ff_hot and ff_cold, 1.62 V at ss_cold: the canceller's cascode MNC, its gate on vdd
   against its body, the supply itself; the largest other pair at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to
-  the input), under the rating with no clamp.
+  the input), under the rating (the clamp is armed at the top step only).
 
 The canceller on the block fixture (gain_cancel; the same run; rows gain_cancel_pm, gain_cancel_fast_pm and
 gain_cancel_off_leak): its slow loop's crossover from the .ac at step 7's mean light and from the decay after a light
@@ -419,7 +421,7 @@ at steps 6 and 7, and its off load on the input:
 
 | corner | slow loop: crossover, .ac / 5 % step up, down, kHz | its margin, deg | fast start: crossover, kHz / margin, deg | enabling, within 2 % | a 1.5 x light step, within 2 % | left in the feedback at the mean, uA | off: on the input, fF |
 |---|---|---|---|---|---|---|---|
-| tt | 10.0 / 9.9, 10.2 | 87.4 | 303-432 / 67.4 | 20.1 us | 49 us | 55 / 95 | 8.1 |
+| tt | 10.0 / 9.9, 10.2 | 87.4 | 303-432 / 67.4 | 20.2 us | 49 us | 55 / 95 | 8.1 |
 | ss_cold | 13.4 / 13.2, 13.5 | 86.2 | 360-492 / 63.1 | 7.9 us | 38 us | 45 / 82 | 8.4 |
 | ss_hot | 5.7 / 5.7, 5.7 | 87.7 | 245-347 / 68.9 | 17.1 us | 70 us | 53 / 95 | 8.8 |
 | ff_cold | 17.2 / 17.2, 17.5 | 86.9 | 386-547 / 65.7 | 22.6 us | 29 us | 56 / 98 | 7.4 |
@@ -437,10 +439,10 @@ cid's 72 ones and 72 zeros in PRBS7 at 1 mA p-p, whole TIA, rows gain_cid_errors
 | corner | bit errors | DCD, % UI | creep over 72 bits, % of the swing | swing, mV | thin oxide, V |
 |---|---|---|---|---|---|
 | tt | 0 | 1.21 | 1.87 | 157 | 1.80 |
-| ss_cold | 0 | 1.63 | 3.64 | 189 | 1.62 |
-| ss_hot | 0 | 1.51 | 1.54 | 192 | 1.62 |
+| ss_cold | 0 | 1.62 | 3.63 | 189 | 1.62 |
+| ss_hot | 0 | 1.50 | 1.54 | 192 | 1.62 |
 | ff_cold | 0 | 0.89 | 2.24 | 125 | 1.98 |
-| ff_hot | 0 | 0.72 | 1.10 | 122 | 1.98 |
+| ff_hot | 0 | 0.72 | 1.09 | 122 | 1.98 |
 
 Overload of the lowest step (`make gain-overload`: PRBS7 at step 7 at 1, 1.5, 2 and 3 mA p-p, five corners, the
 light's mean on from power-up, as gain_prbs; run
@@ -449,32 +451,45 @@ build/gain-overload on 4ccb787's circuit, in a clone, with 20 us of settling whe
 at 1.5 mA DCD 1.14-2.41 % and M1 at least 284 uA. At 3 mA the output dies at every corner (64 errors) and the thin
 oxide reaches 2.76-2.91 V. Without the canceller (1273fbc's circuit) 1 mA had been the largest.
 
-Light too strong for the top step, with no clamp in the TIA (bench overload, rows gain_overload_oxide and
-gain_overload_recovery, missed and pending; `make overload` runs the same: PRBS7 at -8 dBm, 230 uA p-p, then 10 uA p-p;
-the CI sign-off run of 8a142ac):
+Light too strong for the top step, with the overload clamp (ovl_clamp) in the TIA (bench overload, rows
+gain_overload_oxide, gain_overload_recovery, gain_overload_clamp_dark and gain_overload_clamp_back; `make overload`
+runs the same: PRBS7 at -8 dBm, 230 uA p-p, then 10 uA p-p; the CI sign-off run of c61a62d). The thin oxide's 1.80
+and 1.98 V are the supply across a logic device; the switch's gate stays at most 0.26 mV in the dark and 0.35 mV
+through the 10 uA p-p recovery:
 
 | corner | Mfb's gate-source, max | thin oxide, max | Mfb's Vds, max | the input's lowest | wrong bits at 10 uA p-p after it | last of them, after the strong light |
 |---|---|---|---|---|---|---|
-| tt | 3.238 V | 3.238 V | 2.31 V | -0.65 V | 3 | 19 ns |
-| ss_cold | 2.951 V | 2.951 V | 2.17 V | -0.69 V | 4 | 51 ns |
-| ss_hot | 3.295 V | 3.295 V | 2.18 V | -0.69 V | 3 | 19 ns |
-| ff_cold | 3.119 V | 3.119 V | 2.44 V | -0.61 V | 33 | 457 ns |
-| ff_hot | 3.705 V | 3.705 V | 2.42 V | -0.60 V | 2 | 13 ns |
+| tt | 1.587 V | 1.800 V | 0.48 V | 0.51 V | 0 | 0 ns |
+| ss_cold | 1.753 V | 1.753 V | 0.87 V | 0.57 V | 0 | 0 ns |
+| ss_hot | 1.879 V | 1.879 V | 0.62 V | 0.47 V | 0 | 0 ns |
+| ff_cold | 1.365 V | 1.980 V | 0.39 V | 0.53 V | 0 | 0 ns |
+| ff_hot | 1.896 V | 1.980 V | 0.42 V | 0.45 V | 0 | 0 ns |
 
-So at -8 dBm Mfb's oxide stands up to 3.7 V, over its 1.98 V rating at every corner: the clamps are open
-(signoff/pending, gain_clamps). Until they are in, the light must stay within what was run above: 1.25 x full scale
-at the top step, 1.5 x at steps 1-6 and 2 mA p-p at the lowest step.
+With no clamp (the CI sign-off run of 8a142ac) the same light put 2.95-3.71 V on Mfb's gate oxide and 2-33 bits
+wrong after it. Over 12 fixed-seed mismatch samples a corner (`make overload-mismatch`; runs m2_mm_ss and m2_mm_ffh on
+a copy of c61a62d's circuit, ff_cold on a copy with the same cell): Mfb 1.729-1.775 V at ss_cold, 1.821-1.940 V at
+ss_hot, 1.287-1.442 V at ff_cold and 1.855-1.934 V at ff_hot, 0 wrong bits after it, the switch's gate at most 0.38
+mV in the dark and through the recovery. The clamp costs the top step at most 0.2 % of its bandwidth (the block
+fixture, gain_steps at tt: 153.08 against 153.31 MHz without it).
 
-The top step against the revision before the gain control (the CI sign-off run of 8a142ac against runs of
+Not covered, and open (signoff/pending, gain_clamps; design review R11): the lower steps are unprotected (-8 dBm at
+step 1 read 3.38 V on Mfb with the sixth attempt's cell, disarmed there as this one is); light already there when the
+word enters the top step puts Mfb at 2.248 V for 0.53 ns on its first edge at ff_cold; a slow ramp (50 to 150 uA over
+10 us at ff_cold) is clamped (Mfb 1.740 V) but the switch chatters and x2 reads 1.990-1.992 V across MND; at 1.25 x
+full scale the trip's spread at ss_cold leaves some parts closing the switch on data. Until those are met, keep the
+light within what was run: 1.5 x full scale at steps 1-6 (ss_cold and ff_hot), 2 mA p-p at the lowest step, and
+-8 dBm at the top step only, with the step reached before the light.
+
+The top step against the revision before the gain control (the CI sign-off run of c61a62d against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
 
 | corner | Zt | bandwidth | noise | 0-5 uA linearity |
 |---|---|---|---|---|
-| tt | -0.01 / +0.30 % | -3.4 / -0.7 % | 15.15 / 15.43 against 18.96 / 19.18 nA | 1.153 against 1.122 % |
-| ss_cold | -0.09 / -0.37 % | -2.0 / +2.4 % | 12.64 / 13.28 against 15.58 / 16.13 nA | 2.300 against 2.325 % |
-| ss_hot | -0.30 / -0.07 % | -4.1 / -0.9 % | 17.26 / 17.45 against 20.33 / 20.57 nA | 1.040 against 1.015 % |
-| ff_cold | -0.00 / +0.22 % | -2.8 / -0.5 % | 13.73 / 14.08 against 17.80 / 18.02 nA | 1.290 against 1.267 % |
-| ff_hot | -0.47 / -0.23 % | -3.9 / -1.8 % | 18.39 / 18.42 against 24.02 / 23.89 nA | 0.623 against 0.601 % |
+| tt | -0.01 / +0.30 % | -3.6 / -0.7 % | 15.19 / 15.47 against 18.96 / 19.18 nA | 1.152 against 1.122 % |
+| ss_cold | -0.09 / -0.39 % | -2.2 / +2.5 % | 12.68 / 13.31 against 15.58 / 16.13 nA | 2.298 against 2.325 % |
+| ss_hot | -0.30 / -0.06 % | -4.3 / -1.0 % | 17.32 / 17.52 against 20.33 / 20.57 nA | 1.040 against 1.015 % |
+| ff_cold | -0.00 / +0.22 % | -3.1 / -0.7 % | 13.75 / 14.10 against 17.80 / 18.02 nA | 1.290 against 1.267 % |
+| ff_hot | -0.47 / -0.22 % | -4.3 / -2.1 % | 18.44 / 18.47 against 24.02 / 23.89 nA | 0.623 against 0.601 % |
 
 Every figure is within what the gain control was asked to leave: Zt within 0.5 %, bandwidth within 5 %, noise no
 more than 1 nA over (it is 2.9-5.6 nA under, since the cascode line's filter went in) and the 0-5 uA linearity within
@@ -563,17 +578,17 @@ dragged below ground; design notes); the startup bench's 10 us ramp, with light 
 gate_pump makes vpump, the rail of the tracking OTA and gate_buf: a three-stage current-starved ring into a
 cross-coupled MIM doubler, a 20 kOhm / 2 pF filter and a clamp at vdd + Vsg (5 V PMOS, W 36 L 8). The clock is
 the pump's tone: its fundamental and harmonics, 2.4-4.4 MHz, inside the data's band. pump_tone and pump_supply
-benches, CI sign-off run of 8a142ac (the tone at outp - outn and the ripples, peak to peak over four clock periods less
+benches, CI sign-off run of c61a62d (the tone at outp - outn and the ripples, peak to peak over four clock periods less
 the window's mean and trend; rows pump_tone_dark and pump_tone_lit, 100 uV, aim 20 uV; table by scripts/gain_tables.tcl):
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | clock, MHz | 3.60 | 2.40 | 3.18 | 4.04 | 4.44 |
 | vpump, V | 3.07 | 2.87 | 2.75 | 3.36 | 3.23 |
-| ripple at vpump, mV | 19.6 | 22.6 | 14.2 | 31.1 | 26.7 |
-| ripple at vgu / vgb (Mfb's gate), dark, uV | 422 / 11 | 415 / 43 | 440 / 73 | 610 / 41 | 668 / 49 |
-| tone at the output, dark / 5 uA of light, uV | 2.12 / 1.23 | 3.10 / 1.66 | 2.31 / 3.37 | 3.76 / 2.58 | 3.29 / 4.72 |
-| the same through 1 nH and 0.5 Ohm, uV | 30.1 / 28.4 | 16.4 / 19.4 | 16.5 / 15.9 | 61.3 / 68.2 | 44.2 / 44.5 |
+| ripple at vpump, mV | 19.9 | 22.9 | 13.0 | 31.3 | 25.4 |
+| ripple at vgu / vgb (Mfb's gate), dark, uV | 440 / 28 | 425 / 42 | 410 / 79 | 641 / 31 | 648 / 42 |
+| tone at the output, dark / 5 uA of light, uV | 2.10 / 3.08 | 2.88 / 3.30 | 2.42 / 1.38 | 3.80 / 2.04 | 3.38 / 2.45 |
+| the same through 1 nH and 0.5 Ohm, uV | 29.7 / 29.3 | 16.9 / 16.0 | 16.6 / 17.1 | 62.7 / 65.0 | 41.3 / 45.8 |
 
 Against the 200 mV swing of a 10 uA input the largest tone is 94 dB down on the benches' ideal supply; through a
 bond wire's 1 nH and 0.5 Ohm on each of vdd and vss (bench pump_supply, rows pump_tone_supply_*, the table's last
@@ -792,4 +807,4 @@ eye is `make eye15`.
   switches are two 5 V devices a shunt with no precharge, no level shifter and nothing on the pumped rail (the
   plan's drivers, built first at 27 devices a shunt, tripled the simulation's cost), so the word is active low and
   the line dips when a shunt joins it; the damping switch sits on the input side in Mfb's island, gated by shunt 2's
-  gate; the raised load lifts vcas; the overload clamps are not in the TIA.
+  gate; the raised load lifts vcas; the overload clamp guards the top step only, and the block fixture carries its load, not its logic.

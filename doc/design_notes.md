@@ -2088,7 +2088,7 @@ block benches carrying a load model of it.
   load model against the whole cell: gain_ratio 0.158625 against 0.159062 dB, gain_bw 153.083 against 153.071 MHz,
   gain_tian 56.143 against 56.150 degrees, gain_peaking 0.27187 against 0.27163 dB (runs l_gst, q_gst); without
   the clamp 153.311 MHz.
-- Results with the cell in the TIA: see the datasheet's overload table (the CI sign-off run) and `make
+- Results with the cell in the TIA: the datasheet's overload table (the CI sign-off run of c61a62d) and `make
   overload-mismatch` for 12 samples at ss_cold, ss_hot and ff_cold.
 - Open, with the clamp in: R11-1 (the trip's spread against 1.25 x full scale at ss_cold; the reviewer's 12 samples
   at 10 uA closed in 2, this cell's 12 at ss_cold in none), arming under light (0.53 ns over 1.98 V at ff_cold),
