@@ -8,7 +8,7 @@ let vrbot_set = v(din) - vref_r/2
 alter vrbot dc = $&vrbot_set
 * vgs by bisection: 2 + 14 solves (to 1.2 V/2^14, 73 uV, in the widest window), then a straight line between the
 * last two. Each point of a DC sweep of this fixture misses its Newton pass and goes on to gmin stepping, as a
-* lone solve does, so the 121- and 41-point sweeps that this replaces cost ten times as much.
+* lone solve does, so the 121- and 41-point sweeps that this replaces took about ten times as many such solves.
 set g_lo = $vgs_lo
 set g_hi = $vgs_hi
 alter vgs dc = $g_lo
