@@ -176,7 +176,8 @@ machine: both verdicts as above and make test passed (the script's exit code was
 8,380 CPU-seconds (bash times: 138.25 min user and 1.35 min system for the script and everything it ran), under the
 10,000 asked: the clamp's devices cost the whole TIA's transients about 20 % (prbs at tt, 44.1 against 36.5 s of
 analysis, the same time points), and the block fixture's vgs by bisection saved 35-44 % of gain_steps' and
-gain_cancel's CPU at one corner each (design notes). Before the clamp, a clean clone of 8a142ac, alone: exit 0, 1051 s wall, about 7,360
+gain_cancel's CPU at one corner each (design notes). The same circuit on a clean clone of 118ff63 (only docs and a
+comment since), alone: exit 0, the same verdicts, 1132 s wall and about 7,880 CPU-seconds (129.9 + 1.3 min). Before the clamp, a clean clone of 8a142ac, alone: exit 0, 1051 s wall, about 7,360
 CPU-seconds (121.5 min user and 1.2 min system). The same circuit on a clean clone of d1d89e2 (only docs, comments and
 pending text changed since), alone on the machine: exit 0, the same verdicts, 1295 s and about 9,030 CPU-seconds
 (149.0 + 1.4 min): most benches 5-50 % slower by its run folders' file times (the ratio bench 1,214 against 946 s,
