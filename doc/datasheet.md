@@ -466,7 +466,7 @@ through the 10 uA p-p recovery:
 | ff_hot | 1.896 V | 1.980 V | 0.42 V | 0.45 V | 0 | 0 ns |
 
 With no clamp (the CI sign-off run of 8a142ac) the same light put 2.95-3.71 V on Mfb's gate oxide and 2-33 bits
-wrong after it. Over 12 fixed-seed mismatch samples a corner (`make overload-mismatch`; runs m2_mm_ss and m2_mm_ffh on
+wrong after it. Over 12 fixed-seed mismatch samples a corner (`make overload-mismatch`, tia_core extracted, other leaves schematic; runs m2_mm_ss and m2_mm_ffh on
 a copy of c61a62d's circuit, ff_cold b5_mm_ff_cold on a copy with the same cell): Mfb 1.729-1.775 V at ss_cold, 1.821-1.940 V at
 ss_hot, 1.287-1.442 V at ff_cold and 1.855-1.934 V at ff_hot, 0 wrong bits after it, the switch's gate at most 0.38
 mV in the dark and through the recovery. The clamp's load costs the top step about 0.15 % of its bandwidth at tt (the

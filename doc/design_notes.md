@@ -2023,6 +2023,9 @@ Not fixed:
     CPU, the same copy against the project before (d1d89e2's clone), side by side: gain_steps at ss_cold (its two
     runs) 111.5 against 172.5 s, gain_cancel at tt 51.8 against 91.8 s, gain_walk at tt 61 s with the same four
     figures as its CI run;
+  - met on the way: the first cut tested the bracket with `let ok = ($e_lo > 0) & ...`, where ngspice takes ">"
+    as an output redirection; signoff failed the run on ngspice's "RHS invalid" error (gain_steps at ss_cold gave no
+    value). Fix: the tests are `if` lines;
   - gain_fixture.spice starts each solve at gmin stepping (.option noopiter): the same points to 6-7 digits, steps
     0-2 42 against 57 s with the clamp;
   - the servo's switch is a transmission gate (MFZ with MFZN): 394 iterations for the first solve, and no
