@@ -7,7 +7,7 @@ LEAVES := tia_core fb_gate gate_buf tia_dummy track_ref track_ota gate_pump out_
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 CONFIG := signoff/kotia.toml
 
-.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload overload overload-mismatch gain-tables
+.PHONY: all setup netlists stim oxide layout layout-plot test prbs-tt signoff plots clean sweeps eye15 powerup gain-settle gain-overload overload overload-mismatch overload-steps gain-tables
 all: setup netlists stim oxide layout
 
 # Tools: the EDA tools and signoff come with the machine; tclsh and make are Debian's.
@@ -118,6 +118,17 @@ overload-mismatch: all
 	tclsh tests/overload.test
 	-signoff sim -j 2 $(CONFIG) overload --corner $(OVERLOAD_MISMATCH_CORNERS) --samples 12 --out build/overload-mismatch > build/overload-mismatch.log
 	@grep -h "^row" build/overload-mismatch.log || { echo "overload-mismatch: no row line (see build/overload-mismatch.log)"; exit 1; }
+
+# Light too strong for the lower steps, where the clamp is not armed (design notes, "The overload clamp at the lower
+# steps"): -8 dBm at steps 1-3 and 2 x full scale (20 uA x 2^s p-p) at steps 1-5, at ff_hot and ss_hot, two at a time;
+# about 90 s of CPU a run. Not in CI: the lower steps are open (gain_clamps in signoff/pending).
+overload-steps: all
+	tclsh tests/overload.test
+	-signoff sim -j 2 $(CONFIG) overload --corner ff_hot,ss_hot --samples 0 --at step=1,2,3 \
+	  --out build/overload-steps/dbm8 > build/overload-steps-dbm8.log
+	-for s in 1 2 3 4 5; do signoff sim -j 2 $(CONFIG) overload --corner ff_hot,ss_hot --samples 0 --at step=$$s \
+	  --at light=$$((20 << s))e-6 --out build/overload-steps/fs2_$$s > build/overload-steps-fs2_$$s.log; done
+	@grep -h "^overload" build/overload-steps-*.log || { echo "overload-steps: no result line (see build/overload-steps-*.log)"; exit 1; }
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1218,7 +1218,10 @@ Not reviewed again: the states below are the runs named in the notes.
        1.98 V for 0.53 ns on the first edge (3.05 V and 832 ns before)
    * - R11-4
      - open
-     - the clamp is armed at the top step only
+     - the clamp is armed at the top step only. Armed at every step with the top step's trip (two cuts, design notes,
+       "The overload clamp at the lower steps"): -8 dBm at steps 1 and 3 at ff_hot read Mfb 1.862 and 1.752 V, but
+       the switch closed on the 1.5 x rows' data (48 and 35 bit errors at step 3 at ff_hot) and latched in the gain
+       walk. Unclamped, the lower steps reach the rating at 1.75-2 x full scale at ff_hot (`make overload-steps`)
    * - R11-5
      - done
      - the rows run the committed netlist; 12-sample runs are `make overload-mismatch`

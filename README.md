@@ -218,6 +218,10 @@ from source:
                      # (about 11 minutes, two runs at a time)
     make gain-settle    # the gain walk held 10 us a switch, dark, five corners: each switch's settle time
                      # (about 25 minutes, two runs at a time)
+    make overload    # -8 dBm at the top step, then 10 uA p-p, five corners: the clamp's rows
+    make overload-mismatch  # the same over 12 fixed-seed samples at ss_cold, ss_hot, ff_cold and ff_hot
+    make overload-steps  # -8 dBm at steps 1-3 and 2 x full scale at steps 1-5, ff_hot and ss_hot, where the
+                     # clamp is not armed (16 runs, about 12 minutes two at a time)
 
 `make signoff` runs the whole sign-off; `.ci/run` builds everything, runs `signoff run` on each configuration
 in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.

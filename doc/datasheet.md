@@ -472,9 +472,21 @@ ss_hot, 1.287-1.442 V at ff_cold and 1.855-1.934 V at ff_hot, 0 wrong bits after
 mV in the dark and through the recovery. The clamp's load costs the top step about 0.15 % of its bandwidth at tt (the
 block fixture, gain_steps: 153.08 against 153.31 MHz without it; other corners not compared alone).
 
-Not covered, and open (signoff/pending, gain_clamps; design review R11): the lower steps are unprotected (-8 dBm at
-step 1 read 3.38 V on Mfb with the sixth attempt's cell, disarmed there as this one is); light already there when the
-word enters the top step puts Mfb at 2.248 V for 0.53 ns on its first edge at ff_cold; a slow ramp (50 to 150 uA over
+Not covered, and open (signoff/pending, gain_clamps; design review R11): the lower steps are unprotected. With the
+clamp not armed there, the thin oxide's peak over the light too strong for steps 1-5 (`make overload-steps` on
+e5654c6's circuit, build/overload-steps; PRBS7, then 10 uA p-p; the device is the step's largest on shunt, its gate
+to the input or, at step 2 at 2 x, to the damping switch's node, and Mfb at -8 dBm at steps 1-2; at 1.75 x at step 3,
+ff_hot, 1.987 V, design notes):
+
+| step | 2 x full scale, ff_hot | 2 x full scale, ss_hot | -8 dBm, ff_hot | -8 dBm, ss_hot |
+|---|---|---|---|---|
+| 1 | 1.998 V | 1.839 V | 3.382 V | 3.135 V |
+| 2 | 2.003 V | 1.853 V | 2.657 V | 2.594 V |
+| 3 | 2.034 V | 1.904 V | 2.192 V | 2.085 V |
+| 4 | 2.003 V | 1.855 V | not run (1.44 x full scale) | not run |
+| 5 | 2.023 V | 1.900 V | not run (0.72 x) | not run |
+
+Further: light already there when the word enters the top step puts Mfb at 2.248 V for 0.53 ns on its first edge at ff_cold; a slow ramp (50 to 150 uA over
 10 us at ff_cold) is clamped (Mfb 1.740 V) but the switch chatters and x2 reads 1.990-1.992 V across MND; at 1.25 x
 full scale the trip's spread at ss_cold leaves some parts closing the switch on data. Until those are met, keep the
 light within what was run: 1.5 x full scale at steps 1-6 (ss_cold and ff_hot), 2 mA p-p at the lowest step, and

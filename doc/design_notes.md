@@ -2098,3 +2098,53 @@ block benches carrying a load model of it.
   R11-4 (the lower steps unprotected), the hold's settle in mismatch at ss_cold, the walk in a long overload
   (bounded), chatter under a slow ramp (the switch closes about 4,650 times in the ff_cold ramp, x2 1.990-1.992 V
   across MND: no hysteresis while closed), and the freeze's DC states above.
+
+## The overload clamp at the lower steps (design review R11-4): their margin, and the clamp armed at every step (not taken)
+Runs named are `signoff sim` runs of the overload and gain_prbs benches: b_* on the project at e5654c6 (the clamp
+armed at the top step only, so unclamped below it), a_* and h_* on a copy of it (build/runs of that copy).
+- The margin (-8 dBm and 2 x: `make overload-steps` on e5654c6, build/overload-steps, the same figures as runs b_ovl*
+  and b_2x*; 1.75 x and 2.5 x: runs b_map1, b_map3): the thin oxide's peak with PRBS7 at a share
+  of the step's full scale, then 10 uA p-p; the device over the rating is the step's largest on shunt, its gate to
+  the input (sg1 at step 1, sg3 at step 3, sg5 at step 5; at step 2 sg2 to the damping switch's node, xsdamp), not
+  Mfb, except at -8 dBm at steps 1-2:
+
+| step | 1.75 x | 2 x | 2.5 x | -8 dBm (230 uA p-p), Mfb's gate-source |
+|---|---|---|---|---|
+| 1, ff_hot | 1.980 V | 1.998 V | 2.081 V | 3.38 V (11.5 x) |
+| 1, ss_hot | | 1.839 V | | 3.14 V |
+| 2, ff_hot | | 2.003 V | | 2.66 V (5.75 x) |
+| 2, ss_hot | | 1.853 V | | 2.59 V |
+| 3, ff_hot | 1.987 V | 2.034 V | 2.126 V | 2.05 V, the thin oxide 2.19 V (2.9 x) |
+| 3, ss_hot | 1.844 V | 1.904 V | 2.013 V | 2.05 V, the thin oxide 2.08 V |
+| 4, ff_hot | | 2.003 V | | (1.44 x) |
+| 4, ss_hot | | 1.855 V | | |
+| 5, ff_hot | | 2.023 V | | |
+| 5, ss_hot | | 1.900 V | | |
+
+  At ff_hot the on shunt's gate already stands 1.91-1.96 V over the input in gain_prbs' 1.5 x rows (the datasheet's
+  stepped PRBS table), reads 1.987 V at 1.75 x at step 3 (at step 1 the line 1.974 V under the supply's 1.980 V on
+  the canceller) and is over the rating at 2 x at every step 1-5: in the dark
+  the line stands about 1.59 V over the input there (Mfb's gate 1.49 V; step 3's deck below), which the tracking sets
+  for the shunts' conductance. So a clamp that holds the lower steps under the rating at ff_hot has to act between
+  1.5 and about 1.75 x full scale, a window of about 15 %, where the top step's trip spreads about 27 % (one sigma, the chain deck at ss_cold, R11-1); and
+  whatever closes there closes on the 1.5 x rows' data.
+- First cut, the clamp armed at every step with the top step's trip (the cell's g1n tied high; runs a_*): -8 dBm at
+  steps 1 and 3 at ff_hot reads Mfb 1.862 and 1.752 V, the thin oxide 1.98 V (the supply). But the switch closes on
+  the 1.5 x rows' data: at ss_cold at steps 1-7 (the switch's gate at 1.6 V) with 0 errors and DCD 0.5-4.6 % (a_gpss;
+  the swing 269-344 mV), at ff_hot at steps 3, 5, 6 and 7 (a_gpff) with 48 bit errors at step 3 (swing 106 mV: the
+  switch chatters, 356 closures in the run, opening and closing within a bit, a plain-ngspice copy of its deck), the
+  driver over the rating at steps 5-7 (ctl to x3b across MPI and MNI, 2.013-2.044 V) and DCD 5.16 % at step 6. In
+  gain_walk at ff_hot (a_walk) the switch closed when the raised load went off (the input falls 85 mV in a step, det
+  rises to 1.85 V) and stayed closed with the servo frozen at the raised load's level: the returned top step read
+  136 Ohm, step 7's Zt. CID at step 7 at ss_cold: 0 errors, creep 3.63 % (6.64 % unclamped), with the switch
+  clipping the ones.
+- Second cut, the first with hysteresis (MLH, one more 0.5 um finger of MLA switched in by MHS while x3b is low;
+  runs h_*): step 3 at 1.5 x at ff_hot 35 bit errors (swing 96 mV), steps 5 and 7 the driver at 2.006 and 2.029 V,
+  the walk latched as before, and -8 dBm at the top step at ff_hot Mfb 1.908 against 1.896 V. A switch from fb to
+  the input that closes on the data takes the ones down to its on-resistance (by hand about 0.2 kOhm at ff_hot, against the
+  step's 2.5 kOhm at step 3), so the ones fall to the threshold.
+- Not taken; the lower steps stay unprotected (gain_clamps in signoff/pending). What the analysis above asks of a
+  next attempt: more room under the rating at ff_hot at the lower steps (the line's dark level, which the shunts'
+  width sets against their conductance), or a clamp that limits softly, keeping the data, rather than a switch; a
+  detector referred to the dummy's input so that the raised load's 85 mV move is not a trip; and a freeze that
+  cannot hold the switch closed in the dark.
