@@ -111,23 +111,29 @@ overload: all
 	-signoff sim -j 2 $(CONFIG) overload --samples 0 --out build/overload > build/overload.log
 	@grep -h "^overload\|^row" build/overload.log || { echo "overload: no result line (see build/overload.log)"; exit 1; }
 
-# The same -8 dBm case over 12 fixed-seed mismatch samples a corner (not in CI, about 90 s of CPU a sample): the
-# switch's gate in the dark and through the recovery, Mfb and the oxide, sample by sample; two at a time.
+# The same -8 dBm case over 12 fixed-seed mismatch samples a corner (not in CI, about 90 s of CPU a sample), two at a
+# time. The overload rows have no samples of their own, so the row lines judge each corner's nominal run only; the
+# samples' ranges (Mfb, the oxide, the switch's gate, the margin) are the "overload ... mismatch:" lines, printed here
+# to be read, not judged, and every sample's log is under build/overload-mismatch/spec/overload.
 OVERLOAD_MISMATCH_CORNERS ?= ss_cold,ss_hot,ff_cold,ff_hot
 overload-mismatch: all
 	tclsh tests/overload.test
 	-signoff sim -j 2 $(CONFIG) overload --corner $(OVERLOAD_MISMATCH_CORNERS) --samples 12 --out build/overload-mismatch > build/overload-mismatch.log
-	@grep -h "^row" build/overload-mismatch.log || { echo "overload-mismatch: no row line (see build/overload-mismatch.log)"; exit 1; }
+	@grep -h "^overload .* mismatch:" build/overload-mismatch.log || { echo "overload-mismatch: no mismatch line (see build/overload-mismatch.log)"; exit 1; }
+	@grep -h "^row" build/overload-mismatch.log
 
 # Light too strong for the lower steps, where the clamp is not armed (design notes, "The overload clamp at the lower
-# steps"): -8 dBm at steps 1-3 and 2 x full scale (20 uA x 2^s p-p) at steps 1-5, at ff_hot and ss_hot, two at a time;
-# about 90 s of CPU a run. Not in CI: the lower steps are open (gain_clamps in signoff/pending).
+# steps"): -8 dBm at steps 1-3 and 2 x full scale (20 uA x 2^s p-p) at steps 1-5, at ff_hot and ss_hot; and the top
+# step at 2-7 x full scale at ff_hot, between its full scale and -8 dBm. Two at a time, about 90 s of CPU a run (23
+# runs). Not in CI: these cases are open (gain_clamps in signoff/pending).
 overload-steps: all
 	tclsh tests/overload.test
 	-signoff sim -j 2 $(CONFIG) overload --corner ff_hot,ss_hot --samples 0 --at step=1,2,3 \
 	  --out build/overload-steps/dbm8 > build/overload-steps-dbm8.log
 	-for s in 1 2 3 4 5; do signoff sim -j 2 $(CONFIG) overload --corner ff_hot,ss_hot --samples 0 --at step=$$s \
 	  --at light=$$((20 << s))e-6 --out build/overload-steps/fs2_$$s > build/overload-steps-fs2_$$s.log; done
+	-signoff sim -j 2 $(CONFIG) overload --corner ff_hot --samples 0 --at step=0 \
+	  --at light=20e-6,25e-6,30e-6,35e-6,40e-6,45e-6,70e-6 --out build/overload-steps/top_mid > build/overload-steps-top_mid.log
 	@grep -h "^overload" build/overload-steps-*.log || { echo "overload-steps: no result line (see build/overload-steps-*.log)"; exit 1; }
 
 signoff: all

@@ -17,7 +17,7 @@ vcdin cdin 0 dc 0.7
 * 200 Newton iterations a continuation step (50 by default): with the whole overload clamp in the fixture the mean
 * of step 6 failed gmin and source stepping and fell back on a transient's point with the canceller off (canceller
 * 6.2 against 265.5 uA at tt); with 200 it solved, and stayed solved with any one of the clamp's devices taken out.
-* The solve is on an edge: kept for the load model that the fixture now carries.
+* The solve is on an edge, so the loop below stops on a state with the canceller off.
 .option itl2=200
 .nodeset v(xgain.xcancel.vgc)=0.2 v(in)=1.5 v(out)=1.6 v(fb)=1.6
 .control
@@ -89,6 +89,14 @@ foreach step 6 7
     echo "step $step light $&light_ua uA: canceller $&icancel_ua uA (off the light $&err_ua uA), out - in $&dv_mv mV, M1 $&m1_ua uA, in $&vin V, vgc $&vgc V"
     echo "cancel_err_ua = $&err_abs"
     echo "dv_mv = $&dv_mv"
+    * the mean and 1.5 x it solve on an edge (itl2 above): a state with the canceller off is a failed solve, not a
+    * figure (the 3 mA aim's mean at step 7 is the latch of design review R7-1, and prints its error)
+    if ($light > 0) & ($light < 1.5e-3)
+      if icancel < 0.5*$light
+        echo "gain_cancel: step $step at $&light_ua uA the canceller carries $&icancel_ua uA: a DC state with it off"
+        quit 1
+      end
+    end
   end
   * loop gain from the feedback's own drop: (out - in)/iph = Z_hf/(1 + T), Z_hf read at 20 MHz, where the
   * canceller no longer acts and the TIA is flat

@@ -55,6 +55,8 @@ meas tran clamp_det_back_v max v(xdut.xtop.xclamp.xclamp.det) from=2.0u to=3.58u
 * through the strong light
 let servo_err = v(xdut.xtop.xclamp.xclamp.det) - v(xdut.xtop.xclamp.xclamp.vg)
 meas tran servo_dark_v avg servo_err from=0.1u to=0.29u
+* det's largest lift over its hold through the recovery: the switch's margin to its trip (67-90 mV), not its state
+meas tran clamp_lift_back_v max servo_err from=2.0u to=3.58u
 * the pair's tail bias, its common source and the mirror in the dark
 meas tran clamp_din_dark_v avg v(xdut.xtop.din) from=0.1u to=0.29u
 meas tran clamp_pm_dark_v avg v(xdut.xtop.xclamp.xclamp.pm) from=0.1u to=0.29u

@@ -1,11 +1,6 @@
-* ovl_clamp_load: the overload clamp's load on the input, fb, din and vcas, for the block benches (gain_fixture.spice,
-* model_core.sp), in place of cells/ovl_clamp_wired.spice, whose DC solve took 2.5 times those benches' CPU (gain_steps
-* at tt, 318 against 127 s, on a copy with the whole cell in the fixture). The devices that touch those nodes, as sized in
-* the cell (build/xschem/ovl_clamp.spice), at the cell's dark state: the detector MDI, MDC into MLB and MLA with MLA's
-* gate on det (the servo's DC state, vg = det), MVD; the switch MSW off (ctl at vss) and the dummy's copy MSWd; the
-* gates on din (MNT, MN5, MNK, MN1, MNBR) and on vcas (MDC, MNBC) with their drains where the cell holds them in the
-* dark; and the cell's wire loads on in, fb and din. The logic, the servo and the switch's drive are not here: the
-* TIA's benches carry the whole cell. Ports as ovl_clamp_wired.
+* ovl_clamp_load: the overload clamp's dark-state load on the input, fb, din and vcas for the block benches, in place
+* of the whole cell, whose DC solves cost gain_steps 2.5 times its CPU (design notes). The cell's devices on those nodes
+* as sized in cells/ovl_clamp.sch, MLA's gate on det (the servo's DC state), MSW off; ports as ovl_clamp_wired.
 .subckt ovl_clamp_load in fb din g1n vcas vdd_core vss
 XMDI dn in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 mult=1 m=1
 XMDC det vcas dn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 mult=1 m=1

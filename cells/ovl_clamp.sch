@@ -45,7 +45,7 @@ C {lab_pin.sym} 20 770 0 1 {name=l_MFZ_t sig_type=std_logic lab=det}
 C {lab_pin.sym} -20 800 0 0 {name=l_MFZ_g sig_type=std_logic lab=fz}
 C {lab_pin.sym} 20 830 0 1 {name=l_MFZ_b sig_type=std_logic lab=vr}
 C {lab_pin.sym} 20 800 0 1 {name=l_MFZ_w sig_type=std_logic lab=vdd}
-T {MFZ, MFZN: the servo's switch at det's end, so that the resistor's end capacitance stays off det (det read 25 fF with the resistor on it); off while fz is high. A transmission gate: with MFZ alone the servo's island (vr, RS1, RS2, vg) was reached only through an off device as the DC solve starts from zero, and the block fixture's first solve took 1,242 Newton iterations against 240 without the cell (394 with MFZN; 517 on another copy of the same cell, a count that moves by hundreds with one device's size or netlist order); the two gates' charge kicks on vr are of opposite sign. Frozen, fz sags under det between closures and MFZ leaks det's high level into vr (2 nA at ff_hot with det 1.86 V, fz 1.81 V): the hold walks about 0.9 mV/us through a long overload there (build/decks/b5_long_ff_hot), up to the bound at most. At ss_cold MFZ conducts only about 0.5 MOhm (device sweep, build/dev/tg); L 0.3 cuts the leak 160 x but gives 4.6 MOhm there} 60 780 0 0 0.2 0.2 {}
+T {MFZ, MFZN: the servo's switch at det's end, so that the resistor's end capacitance stays off det (det read 25 fF with the resistor on it); off while fz is high. A transmission gate, so that the servo's island (vr, RS1, RS2, vg) has a conducting path as a DC solve starts from zero (with MFZ alone the block fixture's first solve took about three times the Newton iterations: design notes), and the two gates' kicks on vr are of opposite sign. Minimum size: frozen, MFZ leaks det's high level into vr (2 nA at ff_hot), so the hold walks about 0.9 mV/us through a long overload there, up to the bound at most; L 0.3 cuts the leak 160 x but conducts only 4.6 MOhm at ss_cold} 60 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1000 0 0 {name=RS1 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 970 0 0 {name=l_RS1_t sig_type=std_logic lab=vr}
 C {lab_pin.sym} 0 1030 0 0 {name=l_RS1_b sig_type=std_logic lab=rsm}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 20 2170 0 1 {name=l_MND_t sig_type=std_logic lab=x2}
 C {lab_pin.sym} -20 2200 0 0 {name=l_MND_g sig_type=std_logic lab=det}
 C {lab_pin.sym} 20 2230 0 1 {name=l_MND_b sig_type=std_logic lab=tl}
 C {lab_pin.sym} 20 2200 0 1 {name=l_MND_w sig_type=std_logic lab=vss}
-T {MND, MNR: pair of det against its hold vg, W 1 : 2 with the mirror's 1 : 1.67: x2 reaches MP1's turn-on once det is 67-90 mV over vg at the five corners (device sweep), against the 27-47 mV that the recovery's full scale lifts det (1 : 1.5 left one ff_cold sample's x3 at 0.82 V through the recovery); L 0.15 and W 1 for speed (L 0.3 read 90 mV more of Mfb at ss_hot, a wider pair at this tail starves MNR at ff_cold). Their Vt mismatch and the mirror's are 83 % of the trip's variance at ss_cold (MND 1.56, MNR 1.06, MPR 0.70, MPO 0.66 mV of 2.32 mV sigma, chain deck); MNR W 4 with MPO W 1.6 raised the trip and read 1.926 V of Mfb at ss_hot, 1.977 V in one of 12 samples there, so not taken} 60 2180 0 0 0.2 0.2 {}
+T {MND, MNR: pair of det against its hold vg, W 1 : 2 with the mirror's 1 : 1.67: x2 reaches MP1's turn-on once det is 67-90 mV over vg at the five corners (device sweep), against the 27-47 mV that the recovery's full scale lifts det; L 0.15 and W 1 for speed (L 0.3 read 90 mV more of Mfb at ss_hot; a wider pair at this tail starves MNR at ff_cold). Their Vt mismatch and the mirror's are 83 % of the trip's variance at ss_cold (chain deck)} 60 2180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=MNR L=0.15 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l_MNR_t sig_type=std_logic lab=pm}
 C {lab_pin.sym} -20 2400 0 0 {name=l_MNR_g sig_type=std_logic lab=vg}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 20 3570 0 1 {name=l_MP5_t sig_type=std_logic lab=vsw}
 C {lab_pin.sym} -20 3600 0 0 {name=l_MP5_g sig_type=std_logic lab=x3b}
 C {lab_pin.sym} 20 3630 0 1 {name=l_MP5_b sig_type=std_logic lab=fz}
 C {lab_pin.sym} 20 3600 0 1 {name=l_MP5_w sig_type=std_logic lab=vsw}
-T {MP5: fz to vsw (servo frozen) once the switch closes, x3b low: the freeze from the trip itself, nothing more on det; on vsw, as x3b is kicked under vss. The freeze lasts while the switch is closed: taken from CQ's charge instead (MQ, CQ, about 16 fF), so as to end it in about 0.2 us, it sagged and read Mfb 2.005 V at ff_hot} 60 3580 0 0 0.2 0.2 {}
+T {MP5: fz to vsw (servo frozen) once the switch closes, x3b low: the freeze from the trip itself, nothing more on det; on vsw, as x3b is kicked under vss. The freeze lasts while the switch is closed (a freeze that ends by itself sagged through the overload: design notes)} 60 3580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3800 0 0 {name=CFZ model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3770 0 1 {name=l_CFZ_t sig_type=std_logic lab=fz}
 C {lab_pin.sym} 0 3830 0 1 {name=l_CFZ_b sig_type=std_logic lab=vss}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 820 1370 0 1 {name=l_MLAC_t sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 1400 0 0 {name=l_MLAC_g sig_type=std_logic lab=vg}
 C {lab_pin.sym} 820 1430 0 1 {name=l_MLAC_b sig_type=std_logic lab=bnd}
 C {lab_pin.sym} 820 1400 0 1 {name=l_MLAC_w sig_type=std_logic lab=vdd}
-T {MLAC, MNBR, MBD: the hold's bound against the dark reference din. MLAC, a copy of MLA (to be resized with it), on the hold, against MNBR under MNBC, a cascoded copy of MDI and MDC at 0.42 of them on din: inside the bound MLAC carries more and bnd sits near vdd; once the hold rises so far that MLAC's current falls under MNBR's, bnd falls and MBD holds vg there, so slow or steady light that the servo follows, or a long overload's walk, cannot take the hold past it. MLAC at MLA's full size: with 4 of its 6 fingers and MNBR at W 1.2 the bound's onset stood 50 +- 28 mV over the dark hold at ff_cold over 30 mismatch seeds, one under it (device sweeps, build/dev/bound)} 860 1380 0 0 0.2 0.2 {}
+T {MLAC, MNBR, MBD: the hold's bound against the dark reference din. MLAC, a copy of MLA (to be resized with it), on the hold, against MNBR under MNBC, a cascoded copy of MDI and MDC at 0.42 of them on din: inside the bound MLAC carries more and bnd sits near vdd; once the hold rises so far that MLAC's current falls under MNBR's, bnd falls and MBD holds vg there, so slow or steady light that the servo follows, or a long overload's walk, cannot take the hold past it. MLAC at MLA's full size: at 4 of its 6 fingers the bound's onset reached into the dark hold in one of 30 mismatch seeds at ff_cold} 860 1380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1600 0 0 {name=MNBR L=0.15 W=1.26 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=l_MNBR_t sig_type=std_logic lab=nb}
 C {lab_pin.sym} 780 1600 0 0 {name=l_MNBR_g sig_type=std_logic lab=din}
@@ -243,10 +243,10 @@ C {lab_pin.sym} 820 1770 0 1 {name=l_MBD_t sig_type=std_logic lab=vg}
 C {lab_pin.sym} 780 1800 0 0 {name=l_MBD_g sig_type=std_logic lab=bnd}
 C {lab_pin.sym} 820 1830 0 1 {name=l_MBD_b sig_type=std_logic lab=bnd}
 C {lab_pin.sym} 820 1800 0 1 {name=l_MBD_w sig_type=std_logic lab=vdd}
-T {MBD: a diode from vg to bnd, off (bnd over vg) inside the bound; past it bnd falls and MBD takes MNBR's excess from vg, so vg sees MLAC's transconductance there; below the top step it is the preset (MVR). lvt for headroom at ss_cold (an svt MBD needs bnd about 0.85 V under vg, the sink goes triode and the bound stood 230-750 mV over the dark hold); L 2: at L 0.35 it leaked 80-120 nA from bnd into vg at ff_hot (40-60 mV of hold error), 0.4-0.8 nA at L 2} 860 1780 0 0 0.2 0.2 {}
+T {MBD: a diode from vg to bnd, off (bnd over vg) inside the bound; past it bnd falls and MBD takes MNBR's excess from vg, so vg sees MLAC's transconductance there; below the top step it is the preset (MVR). lvt for headroom at ss_cold (an svt MBD needs bnd about 0.85 V under vg, and the bound stood 230-750 mV over the dark hold); L 2 for its leak into vg at ff_hot, 0.4-0.8 nA (80-120 nA at L 0.35, 40-60 mV of hold error)} 860 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2000 0 0 {name=MVR L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1970 0 1 {name=l_MVR_t sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 2000 0 0 {name=l_MVR_g sig_type=std_logic lab=g1n}
 C {lab_pin.sym} 820 2030 0 1 {name=l_MVR_b sig_type=std_logic lab=rsm}
 C {lab_pin.sym} 820 2000 0 1 {name=l_MVR_w sig_type=std_logic lab=vdd}
-T {MVR: below the top step pulls the servo's resistor up from its midpoint, and MBD takes it, so vg waits at the bound whatever det does and the top step arms on the side that does not trip (MVR on vg preset vdd and left the clamp blind about 1.3 us after arming); L 20, weak (under 1 uA), so that the preset sits near the bound's onset: at L 0.5 (about 1.1 uA through RS2) vg waited 23 mV higher and light 40 ns after arming read Mfb 2.36 V against 2.25 V at ff_cold (build/decks/b4_arm_ff_cold, b5_arm_ff_cold); it also reaches the hold from vdd as a DC solve starts from zero; a 5 V device, as every gate on the word} 860 1980 0 0 0.2 0.2 {}
+T {MVR: below the top step pulls the servo's resistor up from its midpoint, and MBD takes it, so vg waits at the bound whatever det does and the top step arms on the side that does not trip; L 20, weak (under 1 uA), so that the preset sits near the bound's onset (at L 0.5 vg waited 23 mV higher, and light 40 ns after arming read Mfb 2.36 V against 2.25 V at ff_cold); a 5 V device, as every gate on the word} 860 1980 0 0 0.2 0.2 {}

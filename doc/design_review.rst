@@ -1210,8 +1210,8 @@ Not reviewed again: the states below are the runs named in the notes.
    * - R11-2
      - fixed for the ramp; chatter open
      - the hold bounded against din (MLAC, MNBR, MNBC, MBD): the 10 us ramp from 50 to 150 uA reads Mfb 1.740 V at
-       ff_cold and 1.395 V at ss_cold; the switch chatters through it (about 4,650 closures at ff_cold) and x2
-       reads 1.990-1.992 V across MND, over the rating
+       ff_cold and 1.395 V at ss_cold; the switch chatters through it (3,856 closures at ff_cold, a deck of the
+       committed cell, review R12) and x2 reads 1.990 V against vss across MND, over the rating
    * - R11-3
      - partly fixed
      - the hold preset at the bound (MVR on RS2's far end): arming under -8 dBm at ff_cold reads Mfb 2.248 V, over

@@ -221,7 +221,8 @@ from source:
     make overload    # -8 dBm at the top step, then 10 uA p-p, five corners: the clamp's rows
     make overload-mismatch  # the same over 12 fixed-seed samples at ss_cold, ss_hot, ff_cold and ff_hot
     make overload-steps  # -8 dBm at steps 1-3 and 2 x full scale at steps 1-5, ff_hot and ss_hot, where the
-                     # clamp is not armed (16 runs, about 12 minutes two at a time)
+                     # clamp is not armed, and the top step at 2-7 x full scale at ff_hot (23 runs, about
+                     # 18 minutes two at a time)
 
 `make signoff` runs the whole sign-off; `.ci/run` builds everything, runs `signoff run` on each configuration
 in `signoff/` (side by side), prints `signoff/pending` and runs `make test`.

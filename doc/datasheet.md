@@ -19,7 +19,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 | input stage | Darlington Q1-Q4 (1 mA in Q4, 140 uA in Q1), load R1 10 kOhm, open-loop gain about 125 (section II, eq. 2) | cascoded `nfet_01v8_lvt` common-source stage (M1 W 80 L 0.15) with a PMOS current-source load, 0.36 mA |
 | feedback element | diffused R_F1 28 kOhm with C2 32 fF, f-3dB = 1/(2 pi R_F1 C2) = 160 MHz (section II, eq. 1) | triode `nfet_01v8_lvt` Mfb (W 1.45 L 5) in its own deep-n-well island, body on the input, about 20 kOhm, with a 3 x 3 um MIM Cf |
 | setting the feedback resistance | M8's rds held at 3 x 8 x 1180 Ohm = 28.3 kOhm by a bipolar loop (Q33-Q35) against precision R20, R151/C44 filtering its gate (section III, Fig. 5) | eight replica units in series held at a split `res_high_po` Rref by a degenerated five-transistor CMOS OTA on a pumped rail (about 2 vdd), I_s 1.9 % under Iref; a low-Vt follower (gate_buf) drives two matched 1 : 4 dividers (fb_gate): Mfb's gate takes a fifth of its drain at DC and is bootstrapped from it by 1.2 pF above 200 kHz, the units' and the dummy's gate the same ratio to the dummy's output |
-| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.21 mA at tt (1.78-2.76 mA over the corners, dark at the top step, operating-point bench, run build/runs/oppoint3) |
+| supply | 5 V, 22 mA (section VI) | 1.62-1.98 V, 2.26 mA at tt (1.82-2.85 mA over the corners, dark at the top step, operating-point bench, run build/runs/oppoint4) |
 | transimpedance | 98 kOhm differential measured, 100 kOhm simulated (sections VI-VII) | 20 kOhm differential (16.3-24.6 kOhm over corners and light, ac bench, CI sign-off run) |
 | bandwidth | 128 MHz measured in its package; 160 MHz simulated at 1 pF source (sections VI-VII) | at least 119.9 MHz from 0.5 pF at every corner (ac bench, CI sign-off run) |
 | input noise | 1.17 pA/rtHz measured midband (section VII); 2 q I_B1 + 4 kT/R_F (eq. 5) | 1.31 pA/rtHz white term of the model's fit at tt, 5 uA (model bench) |
@@ -284,8 +284,8 @@ supported):
   a half-size held-off copy of MCO on din. Its figures are below.
 - The overload clamp at the top step (ovl_clamp, the seventh attempt, design notes): a 3 um copy of M1 on the input
   against its own dark current, held by a slow servo bounded against the dummy's input, closes a switch from fb to
-  the input once the input falls; -8 dBm holds Mfb at 1.37-1.90 V at the five corners (table below). 43 devices, on
-  the core's supply pin; the block fixture carries its load on the input, fb, din and vcas, the TIA's benches the
+  the input once the input falls; -8 dBm holds Mfb at 1.37-1.90 V at the five corners (table below). 41 devices (33 MOSFETs, five of them 5 V
+  devices on the word; 4 poly resistors, 4 MIM capacitors), on the core's supply pin; the block fixture carries its load on the input, fb, din and vcas, the TIA's benches the
   whole cell. Its open cases (the lower steps, arming under light, a slow ramp's chatter) are in signoff/pending.
 
 Per step, on the block fixture at a true DC point (gain_steps; the CI sign-off run of c61a62d, every corner, tia_core
@@ -466,11 +466,14 @@ through the 10 uA p-p recovery:
 | ff_hot | 1.896 V | 1.980 V | 0.42 V | 0.45 V | 0 | 0 ns |
 
 With no clamp (the CI sign-off run of 8a142ac) the same light put 2.95-3.71 V on Mfb's gate oxide and 2-33 bits
-wrong after it. Over 12 fixed-seed mismatch samples a corner (`make overload-mismatch`, tia_core extracted, other leaves schematic; runs m2_mm_ss and m2_mm_ffh on
+wrong after it. Over 12 fixed-seed mismatch samples a corner (`make overload-mismatch`, whose rows judge the nominal run only: these
+figures are the samples' ranges in signoff's mismatch summary lines; tia_core extracted, other leaves schematic; runs m2_mm_ss and m2_mm_ffh on
 a copy of c61a62d's circuit, ff_cold b5_mm_ff_cold on a copy with the same cell): Mfb 1.729-1.775 V at ss_cold, 1.821-1.940 V at
 ss_hot, 1.287-1.442 V at ff_cold and 1.855-1.934 V at ff_hot, 0 wrong bits after it, the switch's gate at most 0.38
-mV in the dark and through the recovery. The clamp's load costs the top step about 0.15 % of its bandwidth at tt (the
-block fixture, gain_steps: 153.08 against 153.31 MHz without it; other corners not compared alone).
+mV in the dark and through the recovery. The clamp costs the top step 0.11-0.44 % of its dark bandwidth over the corners (the ac bench, the
+CI sign-off runs of c61a62d against 8a142ac, whose circuits differ by the clamp alone: 166.26 against 166.71 MHz at
+tt, 176.28 against 177.06 at ff_hot; lit, +0.09 to -0.33 %); on the block fixture at tt, about 0.15 % (gain_steps:
+153.08 against 153.31 MHz).
 
 Not covered, and open (signoff/pending, gain_clamps; design review R11): the lower steps are unprotected. With the
 clamp not armed there, the thin oxide's peak over the light too strong for steps 1-5 (`make overload-steps` on
@@ -487,10 +490,14 @@ ff_hot, 1.987 V, design notes):
 | 5 | 2.023 V | 1.900 V | not run (0.72 x) | not run |
 
 Further: light already there when the word enters the top step puts Mfb at 2.248 V for 0.53 ns on its first edge at ff_cold; a slow ramp (50 to 150 uA over
-10 us at ff_cold) is clamped (Mfb 1.740 V) but the switch chatters and x2 reads 1.990-1.992 V across MND; at 1.25 x
-full scale the trip's spread at ss_cold leaves some parts closing the switch on data. Until those are met, keep the
-light within what was run: 1.5 x full scale at steps 1-6 (ss_cold and ff_hot), 2 mA p-p at the lowest step, and
--8 dBm at the top step only, with the step reached before the light.
+10 us at ff_cold) is clamped (Mfb 1.740 V) but the switch chatters (3,856 closures) and x2 reads 1.990 V against vss across MND; at 1.25 x
+full scale the trip's spread at ss_cold leaves some parts closing the switch on data. And between its full scale and
+-8 dBm the top step is not clamped in time at ff_hot (design review R12; `make overload-steps`, build/overload-steps
+on e5654c6's circuit): Mfb reads 1.846, 1.930, 2.023, 2.074, 1.915, 1.918 and 1.910 V at 20, 25, 30, 35, 40, 45 and
+70 uA p-p, over the rating at 3-3.5 x full scale, where the switch chatters (the review's sweeps read 1.69-1.72 V at
+ss_hot and 1.29 V at ff_cold there). Until those are met, keep the light within what was run and held: 1.5 x full
+scale at steps 1-6 (ss_cold and ff_hot), 2 mA p-p at the lowest step, and at the top step 2.5 x full scale or
+-8 dBm, with the step reached before the light.
 
 The top step against the revision before the gain control (the CI sign-off run of c61a62d against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):
@@ -511,7 +518,7 @@ more than 1 nA over (it is 2.9-5.6 nA under, since the cascode line's filter wen
 ## Operating point
 
 `signoff sim signoff/kotia.toml oppoint --samples 0` (all five corners, tia_core extracted, the gain cells in,
-the word at the top step; run build/runs/oppoint3 on revision 058d1d8's circuit), dark, at the end of the 12 us
+the word at the top step; run build/runs/oppoint4 on revision 85467d1's circuit, the overload clamp in), dark, at the end of the 12 us
 settling transient; Mfb's Vth and small-signal resistance are read from the dummy's
 copy, the same device on an equal gate (vgu = vgb in the dark) at the dark level. Isat is the plain triode's
 Vov/(2 n r) with n = 1.25; with a fifth of Vds on the gate at DC the DC capacity is Vov/(2 (n - 2/5) r), 1.47
@@ -530,15 +537,15 @@ under it.
 | vpump, the OTA's rail after its filter and clamp, V | 3.07 | 2.87 | 2.75 | 3.35 | 3.24 |
 | output pair tail Vsd (p / n side), V | 0.487 / 0.487 | 0.267 / 0.269 | 0.394 / 0.395 | 0.588 / 0.587 | 0.701 / 0.700 |
 | cascode node n1, V | 0.268 | 0.300 | 0.321 | 0.219 | 0.222 |
-| supply current (dark, 0.2 us average), mA | 2.208 | 1.781 | 2.166 | 2.255 | 2.757 |
+| supply current (dark, 0.2 us average), mA | 2.263 | 1.817 | 2.209 | 2.341 | 2.848 |
 
 The thin-oxide rows (oxide_prbs, oxide_startup, oxide_cid, in the table above) give the largest voltage across
 any two terminals, over the run, of every 1.8 V device that shares a net with the pumped rail's domain, and of
-the canceller, listed whole: 61 devices (build/oxide/oxide_meas.inc of this revision), listed from the netlists by
+the canceller and the overload clamp, each listed whole: 89 devices (build/oxide/oxide_meas.inc of this revision), listed from the netlists by
 scripts/oxide_list.tcl (`make oxide`), so a device added to the circuit is checked without a list to keep: the
 input stage, Mfb, the eight units, the feedback shunts, the dummy's devices, gate_buf's follower and its bias leg,
 track_ref's string mirrors, the OTA's tail, the pump's devices on its filtered rail, the output stage's level
-shifters and the canceller. The rating is
+shifters, the canceller and the overload clamp. The rating is
 the supply's maximum, 1.98 V. The run prints the worst pair and device. At ss_cold the DC Isat with the share (11.3 uA) is just over the 10 uA
 of a long run of ones: the creep on such runs (cid bench) is largest there. gate_buf's headroom under vpump is
 least at ss_hot: 0.47 V with the pump's supply filter, 0.52 V before it since the pump's rework, 0.23 V before that
@@ -552,17 +559,18 @@ DC current; track_ota and gate_buf run from the pump's rail, so their current is
 
 | block | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tia_core (input stage) | 0.356 | 0.337 | 0.362 | 0.347 | 0.370 |
+| tia_core (input stage and the overload clamp) | 0.411 | 0.373 | 0.405 | 0.433 | 0.462 |
 | tia_dummy | 0.176 | 0.167 | 0.179 | 0.170 | 0.182 |
 | track_ref (string and reference currents) | 0.019 | 0.018 | 0.019 | 0.019 | 0.020 |
-| gate_pump (with track_ota and gate_buf) | 0.032 | 0.019 | 0.024 | 0.042 | 0.045 |
+| gate_pump (with track_ota and gate_buf) | 0.032 | 0.019 | 0.024 | 0.043 | 0.044 |
 | out_stage | 1.548 | 1.165 | 1.504 | 1.599 | 2.062 |
 | bias_gen | 0.077 | 0.075 | 0.077 | 0.077 | 0.079 |
-| total | 2.208 | 1.781 | 2.166 | 2.255 | 2.757 |
+| total | 2.263 | 1.817 | 2.209 | 2.341 | 2.848 |
 
-The output stage takes 70 % (1.55 of 2.21 mA at tt). Its constant-gm bias holds the pair's gm against the loads'
+The output stage takes 68 % (1.55 of 2.26 mA at tt). Its constant-gm bias holds the pair's gm against the loads'
 poly, not its current, so its current moves most over the corners (1.17-2.06 mA). The gain cells' currents are in
-the core's (the raised load and the canceller, both off at the top step); the shunts' drivers run from their gate
+the core's (the raised load and the canceller, both off at the top step), and so is the overload clamp's: the core's
+pin reads 36-92 uA more over the corners than on 058d1d8's circuit, before the clamp (oppoint3: 0.337-0.370 mA); the shunts' drivers run from their gate
 line, so theirs is in the pump's.
 
 ### Power-up

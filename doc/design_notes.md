@@ -2063,8 +2063,9 @@ block benches carrying a load model of it.
     hold at ff_cold (fix: MNBC); lvt MBD at L 0.35 leaked 80-120 nA into vg at ff_hot (40-60 mV of hold error; L 2:
     0.4-0.8 nA); a tighter bound (MLAC at 4 of 6 fingers) put one seed of 30 inside the dark hold at ff_cold; MVR at
     L 0.5 preset vg 23 mV higher and read 2.365 V on arming at ff_cold.
-- The detector chain's sizes unchanged. A second helper traced the trip's spread (R11-1) with a chain deck (the cell
-  at each corner's dark levels, 120 mismatch copies, the switch's gate at 0.3 V as the trip): at ss_cold it trips at
+- The detector chain's sizes unchanged. A second helper traced the trip's spread (R11-1) with a chain deck (a Tcl
+  deck writer on that helper's copy, not in the project: the cell at each corner's dark levels, 120 mismatch copies,
+  the switch's gate at 0.3 V as the trip): at ss_cold it trips at
   8.75 +- 2.40 mV of input fall against 1.25 x full scale's 8.5 mV; the pair and mirror carry 83 % of the variance
   (MND 45 %, MNR 21 %, MPR/MPO 17 %), MLA/MLB 13 %, MDI under 1 %. MNR W 4 with MPO W 1.6 moved ss_cold to 1.46 sigma
   but read Mfb 1.926 V at ss_hot and 1.977 V in one of 12 samples there (3 mV under the rating, against the 9 mV
@@ -2090,13 +2091,21 @@ block benches carrying a load model of it.
   the TIA's benches carry the whole cell (cells/ovl_clamp_wired.spice, beside gain_ctrl). gain_steps at tt with the
   load model against the whole cell: gain_ratio 0.158625 against 0.159062 dB, gain_bw 153.083 against 153.071 MHz,
   gain_tian 56.143 against 56.150 degrees, gain_peaking 0.27187 against 0.27163 dB (runs l_gst, q_gst); without
-  the clamp 153.311 MHz.
-- Results with the cell in the TIA: the datasheet's overload table (the CI sign-off run of c61a62d) and `make
-  overload-mismatch` for 12 samples at ss_cold, ss_hot and ff_cold.
+  the clamp 153.311 MHz. (Review R12 found that this q_gst's whole cell was the cut with the freeze from CQ, not the
+  committed one; the comparison against the committed cell is in the review's section below.) The load model's
+  devices also moved the fixture's fixed-seed mismatch samples, the nominal unchanged: gain_ratio_mismatch's worst,
+  ss_cold sample 11, reads 0.954 against 0.936 dB (its top-step Zt 21.77 against 21.35 kOhm; R12, from the CI runs
+  of c61a62d and the one before).
+- Results with the cell in the TIA: the datasheet's overload table (the CI sign-off run of c61a62d) and 12 samples a
+  corner at ss_cold, ss_hot and ff_hot (runs m2_mm_ss, m2_mm_ffh on a copy of c61a62d's circuit) and ff_cold (run
+  b5_mm_ff_cold on a helper's copy at de77d99 with the same devices inside gain_ctrl; its samples 1-2 read the same
+  on the committed netlist, review R12). `make overload-mismatch` runs the four; its rows judge the nominal run only,
+  and the samples' figures are read from signoff's mismatch summary lines (found in review R12).
 - Open, with the clamp in: R11-1 (the trip's spread against 1.25 x full scale at ss_cold; the reviewer's 12 samples
   at 10 uA closed in 2, this cell's 12 at ss_cold in none), arming under light (0.53 ns over 1.98 V at ff_cold),
   R11-4 (the lower steps unprotected), the hold's settle in mismatch at ss_cold, the walk in a long overload
-  (bounded), chatter under a slow ramp (the switch closes about 4,650 times in the ff_cold ramp, x2 1.990-1.992 V
+  (bounded), chatter under a slow ramp (the switch closes 3,856 times in the ff_cold ramp on the committed cell, review R12's
+  deck, and about 4,650 on the helper's cut with MVR at L 0.5; x2 1.990 V
   across MND: no hysteresis while closed), and the freeze's DC states above.
 
 ## The overload clamp at the lower steps (design review R11-4): their margin, and the clamp armed at every step (not taken)
