@@ -2157,3 +2157,29 @@ armed at the top step only, so unclamped below it), a_* and h_* on a copy of it 
   width sets against their conductance), or a clamp that limits softly, keeping the data, rather than a switch; a
   detector referred to the dummy's input so that the raised load's 85 mV move is not a trip; and a freeze that
   cannot hold the switch closed in the dark.
+
+## The top step between full scale and -8 dBm (found in design review R12; not fixed)
+Runs: `make overload-steps` (build/overload-steps/top_mid, the top step at 20-70 uA p-p at ff_hot, ae5736f's
+circuit) and hy_mid on two copies with hysteresis added.
+- Symptom: at ff_hot Mfb reads 1.846, 1.930, 2.023, 2.074, 1.915, 1.918 and 1.910 V at 20, 25, 30, 35, 40, 45 and
+  70 uA p-p (-8 dBm: 1.896 V); at 35 uA it is over 1.98 V for 191 ns of the 1.6 us of light (the review's count),
+  with 255 closures.
+- Cause (the node record of the 35 uA run, overload_nodes.dat): at 3-3.5 x full scale the TIA is still close to
+  linear, the input only 16-28 mV down and Mfb's drain-source 0.65 V, and at ff_hot 0.55 V of it already puts its
+  gate-source at the rating (1.495 V in the dark). det stands 70-130 mV over the hold, past the trip, but MLB is not
+  off, so det stays near 1.7-1.76 V; the pair's common source then sits about 1.25 V and x2 falls only to 1.27-1.29 V,
+  which turns the svt MP1 on weakly: x3 moves 0.1-0.86 V, under the inverter's threshold, and the switch's gate only
+  pulses to 0.14-0.9 V. At -8 dBm the input falls 120 mV, MLB turns off, det reaches 1.84-1.89 V and x2 1.07 V, and
+  the chain switches hard. So the chain switches fully only once det is near vdd; between the trip and that, the
+  switch is driven weakly.
+- Hysteresis (MLH with MHS on x3b, the lower steps' second cut, at the top step): one 0.5 um finger read 2.015 V at
+  30 uA and 1.950 V at 35 uA; two fingers 2.015 and 1.983 V (the positive feedback acts through det, which the
+  weak drive hardly moves). Not taken.
+- MP1 lvt (L 0.35, W 2; an lvt PMOS has no model under L 0.35; run lv_mid and lv_ovl on a copy): 30 and 35 uA at
+  ff_hot read 1.736 and 1.733 V, but the switch closed through the 10 uA p-p recovery at ss_cold and ff_cold (its
+  gate 1.56 and 1.84 V, 14 wrong bits at ff_cold), the trip falling at the cold corners as the sixth attempt's
+  device sweep had shown with an lvt MP1 (with a 1 : 3 mirror: 57.5 mV at ss_cold and ff_cold against 102.5 at the
+  hot ones). Not taken.
+- Next: a chain that switches fully at the trip, not at det's top: a comparator whose low output is not held by its
+  common source near vdd (a pair at a lower common mode, or a gain stage on det), with its own mismatch against
+  R11-1.
