@@ -15,7 +15,7 @@ C {ipin.sym} -400 -340 0 0 {name=p4 lab=g1n}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=vcas}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -280 0 0 {name=p7 lab=vss}
-T {ovl_clamp: the top step's overload clamp. MDI, a 3 um copy of M1 on the input, works against MLA, a 3/4 share of its own dark current held by a slow servo (RS1, RS2, CS, CSL through MFZ) within a bound set against din (MLAC, MNBR, MBD), and MLB, a diode that carries the rest; light too strong for the step cuts MDI under MLA's share, MLB turns off and det rises. The pair MND/MNR against the hold vg pulls x2 down once det is 67-90 mV over it, MP1 (svt, on vsw) and the inverters on vsw close MSW from fb to the input until the input is back, and the closed switch freezes the servo (MP5, fz) while it is closed and about 0.2 us after, so that the strong light walks the hold little (about 0.9 mV/us at ff_hot, and never past the bound). g1n arms it at the top step only; below it the hold waits at the bound.} -400 -700 0 0 0.3 0.3 {}
+T {ovl_clamp: the top step's overload clamp. MDI, a 3 um copy of M1 on the input, works against MLA, a 3/4 share of its own dark current held by a slow servo (RS1, RS2, CS, CSL through MFZ) within a bound set against din (MLAC, MNBR, MBD), and MLB, a diode that carries the rest; light too strong for the step cuts MDI under MLA's share, MLB turns off and det rises. The pair MND/MNR against the hold vg pulls x2 down once det is 67-90 mV over it, MP1 (svt, on vsw) and the inverters on vsw close MSW from fb to the input until the input is back, and the closed switch freezes the servo (MP5, fz) while it is closed and 40-60 ns after, so that the strong light walks the hold little (about 0.9 mV/us at ff_hot, up to the bound at most). g1n arms it at the top step only; below it the hold waits at the bound. Between 3 and 4 x full scale at ff_hot, and armed under light at the hot corners, it does not hold Mfb under the rating (design notes, signoff/pending).} -400 -700 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MDI L=0.15 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_MDI_t sig_type=std_logic lab=dn}
 C {lab_pin.sym} -20 0 0 0 {name=l_MDI_g sig_type=std_logic lab=in}
@@ -121,7 +121,7 @@ T {MP5: fz to vsw (servo frozen) once the switch closes, x3b low: the freeze fro
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3800 0 0 {name=CFZ model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 3770 0 1 {name=l_CFZ_t sig_type=std_logic lab=fz}
 C {lab_pin.sym} 0 3830 0 1 {name=l_CFZ_b sig_type=std_logic lab=vss}
-T {CFZ, MN5: the freeze holds about 0.2 us, longer than PRBS7's longest run of zeros, so the servo freezes once per overload, not once per run of ones (each freeze's charge on vr walked the hold about 0.5 mV up: 30 mV over the 255 strong bits at ss_hot, the last edges then 2.10 V at ff_hot)} 60 3780 0 0 0.2 0.2 {}
+T {CFZ, MN5: the freeze outlasts the closure by 40-60 ns (43 ns at ss_cold, 60 ns at ff_hot, design review R12), so the servo freezes once per run of ones, not once per closure; at ff_hot fz sags to 1.30 V inside PRBS7's six-bit run of zeros, and longer runs unfreeze the servo (each freeze's charge on vr walks the hold about 0.5 mV up)} 60 3780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 4000 0 0 {name=MN5 L=6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 3970 0 1 {name=l_MN5_t sig_type=std_logic lab=fz}
 C {lab_pin.sym} -20 4000 0 0 {name=l_MN5_g sig_type=std_logic lab=din}
@@ -231,7 +231,7 @@ C {lab_pin.sym} 820 1570 0 1 {name=l_MNBR_t sig_type=std_logic lab=nb}
 C {lab_pin.sym} 780 1600 0 0 {name=l_MNBR_g sig_type=std_logic lab=din}
 C {lab_pin.sym} 820 1630 0 1 {name=l_MNBR_b sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1600 0 1 {name=l_MNBR_w sig_type=std_logic lab=vss}
-T {MNBR: 0.42 of MDI (about 4.6 uA), L 0.15 at M1's density as MDI, so the bound follows MDI's dark current over the corners; the bound's onset (1 nA into MBD) stands 88-147 mV over the dark hold at the five corners, 79 +- 26 mV at ff_cold over 30 mismatch seeds (110 +- 25 ss_cold, 106 +- 24 ff_hot), the bound at 0.5 uA 123-196 mV (device sweeps, build/dev/bound)} 860 1580 0 0 0.2 0.2 {}
+T {MNBR: 0.42 of MDI's width, L 0.15 at M1's density as MDI, so the bound follows MDI's dark current over the corners; the bound's onset (1 nA into MBD) stands 88-147 mV over the dark hold at the five corners, 79 +- 26 mV at ff_cold over 30 mismatch seeds (110 +- 25 ss_cold, 106 +- 24 ff_hot), the bound at 0.5 uA 123-196 mV (device sweeps)} 860 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 2200 0 0 {name=MNBC L=0.15 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 2170 0 1 {name=l_MNBC_t sig_type=std_logic lab=bnd}
 C {lab_pin.sym} 780 2200 0 0 {name=l_MNBC_g sig_type=std_logic lab=vcas}

@@ -1208,14 +1208,15 @@ Not reviewed again: the states below are the runs named in the notes.
        1.977 V in one of 12 samples at ss_hot: not taken. 12 samples at ss_cold with 10 uA p-p: no closure. Next:
        the pair's offset cancelled in the servo
    * - R11-2
-     - fixed for the ramp; chatter open
+     - open (the ramp clamped, its chatter over the rating)
      - the hold bounded against din (MLAC, MNBR, MNBC, MBD): the 10 us ramp from 50 to 150 uA reads Mfb 1.740 V at
        ff_cold and 1.395 V at ss_cold; the switch chatters through it (3,856 closures at ff_cold, a deck of the
        committed cell, review R12) and x2 reads 1.990 V against vss across MND, over the rating
    * - R11-3
-     - partly fixed
+     - open
      - the hold preset at the bound (MVR on RS2's far end): arming under -8 dBm at ff_cold reads Mfb 2.248 V, over
-       1.98 V for 0.53 ns on the first edge (3.05 V and 832 ns before)
+       1.98 V for 0.53 ns on the first edge (3.05 V and 832 ns before); at the hot corners it fails through the whole
+       burst, 2.780 V at ff_hot and 2.308 V at ss_hot (review R12, R12-2)
    * - R11-4
      - open
      - the clamp is armed at the top step only. Armed at every step with the top step's trip (two cuts, design notes,
@@ -1223,14 +1224,18 @@ Not reviewed again: the states below are the runs named in the notes.
        the switch closed on the 1.5 x rows' data (48 and 35 bit errors at step 3 at ff_hot) and latched in the gain
        walk. Unclamped, the lower steps reach the rating at 1.75-2 x full scale at ff_hot (`make overload-steps`)
    * - R11-5
-     - done
-     - the rows run the committed netlist; 12-sample runs are `make overload-mismatch`
+     - partly done
+     - the rows run the committed netlist; `make overload-mismatch` runs 12 samples a corner, but no row judges a
+       sample (review R12, R12-6): its figures are read from signoff's mismatch summary lines
    * - R11-6
      - partly fixed
-     - the hold 0.40 mV from det after 8 us at ss_cold (2.88 before); 7 of 12 samples there still over 1 mV
+     - the hold 0.40 mV from det after 8 us at ss_cold (2.88 before); 7 of 12 samples there still over 1 mV; rows on
+       the servo's dark error and on det's lift through the recovery against the least trip added after review R12
+       (nominal runs only)
    * - R11-7
-     - bounded
-     - about 0.9 mV/us at ff_hot through a 9.8 us overload, and never past the bound
+     - open
+     - about 0.9 mV/us at ff_hot through a 9.8 us overload; the bound it ends at is the preset of R11-3, which fails
+       at the hot corners (review R12); not run to the bound
    * - R11-8
      - changed, not run
      - CS and CSL wholly to vdd, so the hold follows a supply step as det does
@@ -1241,3 +1246,111 @@ Not reviewed again: the states below are the runs named in the notes.
 New with the seventh attempt: the freeze holds the servo open while the switch is closed, so a DC solve of the whole
 cell can land with the switch on and the hold adrift (the block fixture found one at tt); a freeze bounded in time
 sagged (Mfb 2.005 V at ff_hot) and was taken back out; the block benches carry a load model of the clamp.
+
+
+Review of the seventh overload clamp, in the TIA
+------------------------------------------------
+
+The seventh clamp (design notes, "The overload clamps, seventh attempt"), in the TIA at e5654c6, was reviewed by two
+reviewers with no part in it, each given the specification, the plan, its review and the change, and each working
+alone with runs of its own in its copy (R12): one for the clamp's function and its departure from the plan (an
+active switch from fb to the input, armed at the top step only, where the plan has passive clamps at every step),
+one for its integration and the evidence behind the documents. Their findings, merged where both found the same, and
+what was done with each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 6 54
+
+   * - #
+     - failing case
+     - sev.
+     - state, and what was done and run
+   * - R12-1
+     - between full scale and -8 dBm the top step is not clamped in time at ff_hot: 30-36 uA p-p read Mfb 2.02-2.07 V,
+       over the rating for about 150-190 ns of the burst; the rows run -8 dBm only (both reviewers)
+     - high
+     - open. Reproduced (`make overload-steps`, top step 20-70 uA at ff_hot: 2.023 V at 30 uA, 2.074 V at 35 uA).
+       Cause, from the node record: the chain is driven weakly until det nears vdd (design notes, "The top step between
+       full scale and -8 dBm"). Hysteresis (one and two fingers), an lvt MP1 and a snap on x3 were tried on copies and
+       not taken. In the pending list and the datasheet's limits of use; no row (it would fail)
+   * - R12-2
+     - armed under light (step 1 to the top step, -8 dBm 38 ns later) it fails through the whole burst at the hot
+       corners: 2.780 V at ff_hot, 2.308 V at ss_hot; R11-3's "partly fixed" rested on ff_cold alone
+     - high
+     - open; R11-3's state restated; in the pending list
+   * - R12-3
+     - 1.5 x full scale from dark at ss_cold closes the switch on every run of ones in 2 of 12 samples (DCD 7.32 and
+       5.29 %, 0 errors)
+     - high-medium
+     - open; in the pending list (the top step's rows run 1.25 x, at which none of 12 closed)
+   * - R12-4
+     - the freeze lasts 40-60 ns after the closure, not about 0.2 us as the cell's text said; fz sags inside a six-bit
+       run of zeros at ff_hot
+     - medium
+     - the cell's text corrected; not changed in the circuit
+   * - R12-5
+     - the design review's states of R11-2, R11-3, R11-5 and R11-7 overstated
+     - medium
+     - restated in the table above
+   * - R12-6
+     - `make overload-mismatch` judges no sample: the rows have no samples, so its row lines judge the nominal run
+     - high
+     - the target now prints signoff's mismatch summary lines and says that they are read, not judged; the notes,
+       datasheet and pending say the same. No mismatch row in CI (about 90 s of CPU a sample)
+   * - R12-7
+     - the clamp rows read a logic level with no margin; R11-6's rows on the margin and the servo's error were not
+       added
+     - medium
+     - rows gain_overload_clamp_margin (det's lift over the hold through the recovery, at most 65 mV, under the
+       least nominal trip of 67.5 mV) and gain_overload_servo (the hold's dark error within 1 mV) added, nominal
+       runs: 43.4 mV at ss_cold and 29.8 mV at ff_hot, -0.40 and -0.22 mV (a copy of the change, runs o_rows)
+   * - R12-8
+     - gain_overload_oxide reads the supply across a logic device at tt and the ff corners, so Mfb's margin does not
+       show
+     - low
+     - row gain_overload_mfb on Mfb's own gate-source added (1.753 V at ss_cold, 1.896 V at ff_hot, run o_rows)
+   * - R12-9
+     - gain_cancel's step-6 mean solve depends on itl2 = 200, and nothing stops a state with the canceller off
+     - medium
+     - the deck now stops (quit 1) when the canceller carries under half the light at the mean or 1.5 x it; without
+       itl2 it stops at step 6 with 5.84 uA against 320 uA (run g_noitl2 on a copy), with it the rows read as before
+       (g_tt)
+   * - R12-10
+     - the load model was compared against a whole cell that was not the committed one, at tt only
+     - low-medium
+     - rerun against the committed cell at tt and ff_hot (gain_steps with the whole wired cell in the fixture, run
+       w_gst on a copy, against the CI sign-off run of c61a62d): ratio errors within 0.0006 dB, bandwidths within
+       0.042 MHz (0.01 %), Tian's margin within 0.011 degrees, peaking within 0.00024 dB, over 48 values a corner
+   * - R12-11
+     - the ramp's figures came from a helper's cell with MVR at L 0.5; figures not tied to a run or copy
+     - low-medium
+     - the committed cell's ramp (the reviewer's deck): Mfb 1.7405 V, 3,856 closures, x2 1.990 V against vss; the
+       documents now cite it and name the copies of the other runs
+   * - R12-12
+     - stale or wrong numbers: the supply current before the clamp, the oxide list's 61 devices, the cell's 43
+       devices, the clamp's bandwidth cost at tt only; the fixture's mismatch samples re-drawn by the load model
+       without a word
+     - low
+     - the operating-point bench rerun (oppoint4: 2.263 mA at tt, 1.817-2.848 mA over the corners); 89 devices; 41;
+       the bandwidth cost at every corner from the CI runs (0.11-0.44 % dark); the re-drawn samples in the notes
+   * - R12-13
+     - house style: the load model's long header, run histories in the cell's texts; MNBR's current in its text
+       inconsistent with MDI's
+     - low
+     - trimmed; MNBR's text gives its width ratio
+   * - R12-14
+     - the lower steps (R11-4): the rating is crossed at under 2 x full scale at steps 1-5 at ff_hot, inside the range
+       an AGC leaves the input in, so a trip scaled by the step has no room and a switch from fb to the input costs
+       the data
+     - high
+     - open. The reviewer's recommendation, not built: a limiter that senses each gate line against the input and
+       clips it gradually near 1.9 V, at steps 1-3 (and the top step), with no hold, servo, freeze or arming; its leak
+       kept off the input at ff_hot (the second and third attempts' failure)
+
+What they found sound: -8 dBm at the top step at nominal reproduces the CI figures; the switch stays off in the dark
+and through every recovery, samples included (at most 0.47 mV); no closure at full scale or 1.25 x from dark at
+ss_cold (12 samples) nor at 1.5 x at tt (12 samples); the bisection in gain_vgfb (its bracket and stop); the load
+model's devices and nodes against the cell's netlist; the oxide list taking the cell whole; the mismatch figures in
+the datasheet against their logs; CI's CPU under 10,000 seconds. Run by the reviewers: 14 sets of runs and three
+plain-ngspice decks (function), 7 sets and two decks (integration); only read: the rest.

@@ -489,15 +489,18 @@ ff_hot, 1.987 V, design notes):
 | 4 | 2.003 V | 1.855 V | not run (1.44 x full scale) | not run |
 | 5 | 2.023 V | 1.900 V | not run (0.72 x) | not run |
 
-Further: light already there when the word enters the top step puts Mfb at 2.248 V for 0.53 ns on its first edge at ff_cold; a slow ramp (50 to 150 uA over
+Further: light already there when the word enters the top step puts Mfb over the rating through the whole burst at
+the hot corners (2.780 V at ff_hot, 2.308 V at ss_hot) and at 2.248 V for 0.53 ns on its first edge at ff_cold
+(design review R12); at 1.5 x full scale from dark, 2 of 12 samples at ss_cold close the switch on every run of ones
+(DCD 7.32 and 5.29 %, 0 errors); a slow ramp (50 to 150 uA over
 10 us at ff_cold) is clamped (Mfb 1.740 V) but the switch chatters (3,856 closures) and x2 reads 1.990 V against vss across MND; at 1.25 x
-full scale the trip's spread at ss_cold leaves some parts closing the switch on data. And between its full scale and
+full scale none of 12 samples at ss_cold closed the switch, but the trip's margin there is small (R11-1). And between its full scale and
 -8 dBm the top step is not clamped in time at ff_hot (design review R12; `make overload-steps`, build/overload-steps
 on e5654c6's circuit): Mfb reads 1.846, 1.930, 2.023, 2.074, 1.915, 1.918 and 1.910 V at 20, 25, 30, 35, 40, 45 and
 70 uA p-p, over the rating at 3-3.5 x full scale, where the switch chatters (the review's sweeps read 1.69-1.72 V at
 ss_hot and 1.29 V at ff_cold there). Until those are met, keep the light within what was run and held: 1.5 x full
-scale at steps 1-6 (ss_cold and ff_hot), 2 mA p-p at the lowest step, and at the top step 2.5 x full scale or
--8 dBm, with the step reached before the light.
+scale at steps 1-6 (ss_cold and ff_hot), 2 mA p-p at the lowest step, and at the top step 1.25 x full scale for
+clean data (2.5 x within the rating) or -8 dBm, with the step reached before the light.
 
 The top step against the revision before the gain control (the CI sign-off run of c61a62d against runs of
 61ba598's circuit at the five corners, ac, noise and dc benches; dark / lit):

@@ -1581,7 +1581,8 @@ transient (det ramped over vg at 0.5 V/ns, the time to MSW's gate at 0.5 V, MSW 
 - Kept from attempt 5: MDI, MDC, MLA : MLB 6 : 2 on the servo-held vg (MFZ, RS1 + RS2, CS, CSL), MVR and MVD, the
   inverters on vsw and MSW (lvt W 4, fb to the input). Changed: the pair MND : MNR W 1 : 2 into a 1 : 1.67 mirror (MPR
   W 1.5, MPO W 2.5); MP1 svt W 2 L 0.15 (was lvt W 1 L 0.35); no freeze pair on det: MP5 (on vsw, gate x3b) freezes
-  the servo while the switch is closed, and CFZ (8 fF) with MN5 (L 6) holds the freeze about 0.2 us; MPM holds pm and
+  the servo while the switch is closed, and CFZ (8 fF) with MN5 (L 6) holds the freeze about 0.2 us (40-60 ns in design review R12's runs of the
+  seventh cell); MPM holds pm and
   MPA2 holds x2 at vsw below the top step (MND2, MPO2, MX5 gone); vsw at 0.959 vdd (RSW1 8 kOhm) on a 0.8 pF CSW. 21
   thin-oxide MOSFETs, five 5 V ones on the word, 4 poly resistors, 4 MIM capacitors; prbs at tt draws 2.255 against
   2.205 mA (v6c_prbs_tt, base_prbs_tt).
@@ -2180,6 +2181,11 @@ circuit) and hy_mid on two copies with hysteresis added.
   gate 1.56 and 1.84 V, 14 wrong bits at ff_cold), the trip falling at the cold corners as the sixth attempt's
   device sweep had shown with an lvt MP1 (with a 1 : 3 mirror: 57.5 mV at ss_cold and ff_cold against 102.5 at the
   hot ones). Not taken.
+- A snap on x3 (MPF1 on x3b feeding x3 from MPF2, a PMOS mirror of a copy of MN1, runs sn_* and sn2_* on a copy):
+  with the mirror's reference an lvt NMOS at L 0.3 the snap out-pulled MN1 at ss_cold (0.60 against 0.11 uA at L
+  0.15, a device deck at each corner's din: lvt at L 0.15 is not lvt at L 0.3), and every corner started with the
+  switch latched on (its gate 1.53-1.82 V in the dark); with MN1's own size and a 2 : 1 PMOS mirror (0.25-0.51 of
+  MN1 over the corners) 30 and 35 uA at ff_hot read 2.018 and 2.083 V. Not taken.
 - Next: a chain that switches fully at the trip, not at det's top: a comparator whose low output is not held by its
   common source near vdd (a pair at a lower common mode, or a gain stage on det), with its own mismatch against
   R11-1.
