@@ -49,7 +49,7 @@ held at each step; an overload clamp at the top step (the lower steps unprotecte
 
 ## Results
 
-From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision c61a62d):
+From the CI run on a clean clone (`.ci/run`: `signoff run` on both configurations, 2026-12-21, revision 59e2098):
 the same table as the datasheet's, generated from the run's folders by `scripts/datasheet_table.tcl`. Every row of
 `signoff/kotia.toml` except the output stage's and the model's runs the whole TIA with every analog block on
 transistors and tia_core from its extracted layout (capacitance only, "extracted core"); the other leaves are
@@ -149,11 +149,14 @@ fitted from block runs at each corner; model_bw compares its bandwidth with the 
 | gain_overload_recovery | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_overload_clamp_dark | 1.776e-09 | 3.849e-7 | 0.0002605 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
 | gain_overload_clamp_back | 6.812e-05 | 9.139e-5 | 0.0003485 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
+| gain_overload_mfb | 1.365 | 1.587 | 1.896 | V | ff_hot | at most 1.98 | 0.08392 | tia_core extracted, other leaves schematic | met |
+| gain_overload_clamp_margin | 0.02899 | 0.03449 | 0.0434 | V | ss_cold | at most 0.065 | 0.0216 | tia_core extracted, other leaves schematic | met |
+| gain_overload_servo | -0.0003995 | -1.105e-6 | -6.066e-08 | V | ss_cold | at least -0.001, at most 0.001 | 0.0006005 | tia_core extracted, other leaves schematic | met |
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
 tia_core.toml: SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match,
-core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (82 of 82 spec items met, both circuit faults caught),
+core_bw, the layout fault caught). kotia.toml: SIGNOFF PASS (85 of 85 spec items met, both circuit faults caught),
 with the overload clamp in the TIA at the top step. Only SIGNOFF PASS is signed off; the open items below keep this
 revision from a release.
 The gain rows (gain_*: each step on the core's block fixture, dark, at its mean light and at its peak,
@@ -162,19 +165,22 @@ loops; walk_*: the whole TIA walking the word through every step and back; gain_
 the whole TIA held at a step) are met at every corner where they are asked; their tables are in the datasheet (Gain
 control, generated from the run's folders by `scripts/gain_tables.tcl`), with the top step against the design before
 the gain control (within 0.5 % of Zt, 5 % of bandwidth and under its noise at every corner). Open in
-`signoff/pending`, and so not a release: the overload clamp's open cases (the lower steps unprotected, light present
-when the top step is entered, chatter under a slow ramp with x2 at 1.99 V, the trip's spread at 1.25 x full scale
-at ss_cold; seven attempts in the design notes), the lowest step's 3 mA aim (2 mA taken at every
+`signoff/pending`, and so not a release: the overload clamp's open cases (the lower steps unprotected, the top step not
+clamped in time between full scale and -8 dBm at ff_hot, light present when the top step is entered at the hot
+corners, chatter under a slow ramp with x2 at 1.99 V, the trip's spread at ss_cold; eight attempts in the design
+notes, design reviews R11 and R12), the lowest step's 3 mA aim (2 mA taken at every
 corner with the light's mean there from power-up), the drawn shunts, the model's word and the gain fault (the next
 step), and **cid_creep_aim** (6.63 % at ss_cold against the 5 % aim of the stretch row).
 The long runs in the datasheet (`make eye15`, `make sweeps`) were run on a3d904e's circuit, before the gain
 control, and not since; `make gain-overload` on 4ccb787's and `make gain-settle` on 65fa841's, both this circuit
 (the datasheet's gain section).
 
-CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of c61a62d, alone on the
-machine: both verdicts as above and make test passed (the script's exit code was not captured); 1195 s wall, about
-8,380 CPU-seconds (bash times: 138.25 min user and 1.35 min system for the script and everything it ran), under the
-10,000 asked: the clamp's devices cost the whole TIA's transients about 20 % (prbs at tt, 44.1 against 36.5 s of
+CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean clone of 59e2098, alone on the
+machine: exit 0, both verdicts as above and make test passed; 816 s wall, about 5,780 CPU-seconds (bash times: 95.4
+min user and 1.0 min system for the script and everything it ran), under the 10,000 asked. Its circuit is c61a62d's
+(three rows added on the same runs, and a stop in gain_cancel's deck); why it took 31 % less CPU than c61a62d's run
+was not traced (both alone on the machine). After it came only this text and the datasheet's tables from its run. On a clean clone of c61a62d, alone: 1195 s wall, about 8,380
+CPU-seconds (138.25 min user and 1.35 min system), both verdicts as above, the exit code not captured: the clamp's devices cost the whole TIA's transients about 20 % (prbs at tt, 44.1 against 36.5 s of
 analysis, the same time points), and the block fixture's vgs by bisection saved 35-44 % of gain_steps' and
 gain_cancel's CPU at one corner each (design notes). The same circuit on a clean clone of 118ff63 (only docs and a
 comment since), alone: exit 0, the same verdicts, 1132 s wall and about 7,880 CPU-seconds (129.9 + 1.3 min). Before the clamp, a clean clone of 8a142ac, alone: exit 0, 1051 s wall, about 7,360

@@ -45,7 +45,7 @@ to vss; the pump runs.
 ## Specification table
 
 Every row of `signoff/kotia.toml` (the locked rows of `signoff/kotia.limits.toml` and the project's) and of
-`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision c61a62d): min, typical (tt; two values where a bench
+`signoff/tia_core.toml`, from the CI sign-off run on a clean clone (2026-12-21, revision 59e2098): min, typical (tt; two values where a bench
 prints dark, then lit) and max over the row's runs (five corners, or the mismatch samples), the worst's
 corner, the limit, the margin (nearest distance to a bound, in the row's unit), what was simulated and the
 status. Source "tia_core extracted, other leaves schematic": the whole TIA on transistors with tia_core from its
@@ -147,16 +147,20 @@ build/signoff/tia_core/spec tia_core` from the run's table.md and values.csv.
 | gain_overload_recovery | 0 | 0 | 0 |  | tt | at most 0 | 0 | tia_core extracted, other leaves schematic | met |
 | gain_overload_clamp_dark | 1.776e-09 | 3.849e-7 | 0.0002605 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
 | gain_overload_clamp_back | 6.812e-05 | 9.139e-5 | 0.0003485 | V | ff_hot | at most 0.3 | 0.2997 | tia_core extracted, other leaves schematic | met |
+| gain_overload_mfb | 1.365 | 1.587 | 1.896 | V | ff_hot | at most 1.98 | 0.08392 | tia_core extracted, other leaves schematic | met |
+| gain_overload_clamp_margin | 0.02899 | 0.03449 | 0.0434 | V | ss_cold | at most 0.065 | 0.0216 | tia_core extracted, other leaves schematic | met |
+| gain_overload_servo | -0.0003995 | -1.105e-6 | -6.066e-08 | V | ss_cold | at least -0.001, at most 0.001 | 0.0006005 | tia_core extracted, other leaves schematic | met |
 | core_bw | 156.5 | 241.1 | 298.9 | MHz | ss_hot | at least 100 | 56.55 | extracted | met |
 <!-- end of generated table -->
 
-Verdicts of that run (`.ci/run` on a clean clone of c61a62d, 2026-12-21, alone on the machine: 1195 s and about
-8,380 CPU-seconds, under the 10,000 asked; every step it gates passed, its exit code not captured; README, CI):
+Verdicts of that run (`.ci/run` on a clean clone of 59e2098, 2026-12-21, alone on the machine: exit 0, 816 s and
+about 5,780 CPU-seconds, under the 10,000 asked; README, CI):
 tia_core.toml SIGNOFF PASS (zero DRC errors in the kit's KLayout deck and Magic's full rules, LVS match, core_bw, the
-layout fault caught); kotia.toml SIGNOFF PASS (82 of 82 items met, both circuit faults caught: the string current
+layout fault caught); kotia.toml SIGNOFF PASS (85 of 85 items met, both circuit faults caught: the string current
 doubled by spec:ratio, the output stage's degeneration doubled by spec:model_zt). Open in `signoff/pending`, so no
-release: the overload clamp's open cases (the lower steps unprotected, arming under light, chatter under a slow ramp,
-and the rest listed there), the lowest step's 3 mA aim, drawn shunts, model word and fault, and the CID creep aim
+release: the overload clamp's open cases (the lower steps unprotected, the top step between full scale and -8 dBm
+at ff_hot, arming under light at the hot corners, chatter under a slow ramp, and the rest listed there; design
+reviews R11 and R12), the lowest step's 3 mA aim, drawn shunts, model word and fault, and the CID creep aim
 (stretch row cid_creep, 6.63 % at ss_cold and 5.77 % at ff_cold, the bench holding the light's mean from power-up and
 settling 16 us). The sign-off notes, for the benches of the running TIA and tia_core's core_ac, that an operating
 point converged only by ngspice's transient fallback: that is their optran, by design (the running TIA has no DC
