@@ -179,7 +179,7 @@ CI on this 8-core machine, `CI=true HOME=$(mktemp -d) bash .ci/run` on a clean c
 machine: exit 0, both verdicts as above and make test passed; 816 s wall, about 5,780 CPU-seconds (bash times: 95.4
 min user and 1.0 min system for the script and everything it ran), under the 10,000 asked. Its circuit is c61a62d's
 (three rows added on the same runs, and a stop in gain_cancel's deck); why it took 31 % less CPU than c61a62d's run
-was not traced (both alone on the machine). After it came only this text and the datasheet's tables from its run. On a clean clone of c61a62d, alone: 1195 s wall, about 8,380
+was not traced (both alone on the machine). After it came only documents: this text, the datasheet's tables from its run, and the datasheet's statements on light at power-up and the PRBS stimulus's edges. On a clean clone of c61a62d, alone: 1195 s wall, about 8,380
 CPU-seconds (138.25 min user and 1.35 min system), both verdicts as above, the exit code not captured: the clamp's devices cost the whole TIA's transients about 20 % (prbs at tt, 44.1 against 36.5 s of
 analysis, the same time points), and the block fixture's vgs by bisection saved 35-44 % of gain_steps' and
 gain_cancel's CPU at one corner each (design notes). The same circuit on a clean clone of 118ff63 (only docs and a

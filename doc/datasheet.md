@@ -32,7 +32,7 @@ original's figures are the paper's; KOTIA's are named by run below (tt unless a 
 
 | pin | function |
 |---|---|
-| iin | photodiode input; the photocurrent is drawn from it, so the output rises with light |
+| iin | photodiode input; the photocurrent is drawn from it, so the output rises with light; light only once vdd and ibias are up (Power-up) |
 | outp, outn | differential output, for 150 fF each |
 | ibias | bias current input, 20 uA from a source of 1 MOhm or more |
 | g1n..g7n | gain word, 1.8 V CMOS, active low: step s has g1n..g<s>n at vss and the rest at vdd (the top step, 20 kOhm, all at vdd); only thermometer words are supported |
@@ -377,11 +377,11 @@ still about 10 mV under the fixture's (7 mV of it the dip's tail, 3 mV the track
 (review R8's reading of the walk's waveforms): most of walk_zt's 2.87 % there. After the load switches the input's
 level and the tracking loop take 4-8 us.
 
-PRBS7 through the whole TIA held at a step (gain_prbs: the word set from power-up, pump running, one PRBS7 period
-to settle the light's mean and one scored; the CI sign-off run of c61a62d): each step between the top and the lowest at
-1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA p-p at every corner, and the top step at 1.25 x
-(recorded, not judged). M1's least current is the input device's lowest drain current over the run (a copy of M1 at
-its schematic size held at M1's terminal voltages).
+PRBS7 through the whole TIA held at a step (gain_prbs: 155.52 Mb/s with 200 ps optical edges, the word set from
+power-up, pump running, one PRBS7 period to settle the light's mean and one scored; the CI sign-off run of c61a62d):
+each step between the top and the lowest at 1.5 x its full scale at ss_cold and ff_hot, the lowest step at 1 mA
+p-p at every corner, and the top step at 1.25 x (recorded, not judged). M1's least current is the input device's
+lowest drain current over the run (a copy of M1 at its schematic size held at M1's terminal voltages).
 
 | step | light, p-p | share of full scale | corner | bit errors | DCD, % UI | swing, mV | thin oxide, V | M1's least current, uA |
 |---|---|---|---|---|---|---|---|---|
@@ -407,10 +407,11 @@ its schematic size held at M1's terminal voltages).
 
 - Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
   out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
-  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now 2.34-4.74 %,
-  the most at steps 4 and 5 (4.74 and 4.69 %, 0.26 points from the row's 5 %), since the bench holds the light's mean
-  from power-up at every step and settles 20 us: with the mean only from the pattern's start Mfb's gate was still
-  taking its DC share in the scored bits, and those steps read 3.26 and 3.16 % (design review R8-2, R10-6).
+  0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now
+  2.32-4.73 %, the most at steps 4 and 5 (4.73 and 4.67 % in the table, 0.27 points from the row's 5 %, with the
+  stimulus's 200 ps edges; with 1 ns edges steps 4 and 5 fail the 5 % row at ss_cold, design notes), since the bench
+  holds the light's mean from power-up at every step and settles 20 us: with the mean only from the pattern's start
+  Mfb's gate was still taking its DC share in the scored bits, and those steps read 3.26 and 3.16 % (design review R8-2, R10-6).
 - At steps 6 and 7 the canceller carries the mean: M1's least current is 464-753 uA (92-385 uA without it).
 - The thin oxide reads 1.980 V at ff_hot and ff_cold, 1.62 V at ss_cold: the canceller's cascode MNC, its gate on vdd
   against its body, the supply itself; the largest other pair at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to
@@ -503,7 +504,8 @@ full scale none of 12 samples at ss_cold closed the switch, but the trip's margi
 on e5654c6's circuit): Mfb reads 1.846, 1.930, 2.023, 2.074, 1.915, 1.918 and 1.910 V at 20, 25, 30, 35, 40, 45 and
 70 uA p-p, over the rating at 3-3.5 x full scale, where the switch chatters (the review's sweeps read 1.69-1.72 V at
 ss_hot and 1.29 V at ff_cold there). Until those are met, keep the light within what was run and held: 1.5 x full
-scale at steps 1-6 (ss_cold and ff_hot), 2 mA p-p at the lowest step, and at the top step 1.25 x full scale for
+scale at steps 1-6 (ss_cold and ff_hot) with 200 ps edges (with 1 ns edges steps 4 and 5 fail the 5 % DCD row at
+ss_cold), 2 mA p-p at the lowest step, and at the top step 1.25 x full scale for
 clean data (2.5 x within the rating) or -8 dBm, with the step reached before the light.
 
 The top step against the revision before the gain control (the CI sign-off run of c61a62d against runs of
@@ -595,10 +597,18 @@ startup bench's row (startup, 6 %) is the ratio 20 us after a 10 us supply and b
 The slow corners wait on the tracking loop (its 71-76 kHz crossover at the hot corners, the OTA's slew at the
 cold ones) and on Mfb's gate through its divider and Cboot (design notes, "The power-up could not be brought to 5
 us"). The benches settle 8-16 us, each as its figure needs (notes below). Through that fast start gate_buf's bias
-leg stays under 1.0 V (row oxide_bias_leg); the output stage's level shifters stand across the whole supply until
-their bias arrives (1.98002 V at ff_cold, the supply's 1.98 V and 20 uV of coupling). With light on the photodiode
-while a supply rises in well under a microsecond, the input stage's PMOS load sees up to 2.08 V at ff_cold (out
-dragged below ground; design notes); the startup bench's 10 us ramp, with light from the start, stays within 1.79 V.
+leg stays within 1.153 V (row oxide_bias_leg, at ff_hot; the CI sign-off run of 59e2098); the output stage's level
+shifters stand across the whole supply until their bias arrives (1.98002 V at ff_cold, the supply's 1.98 V and 20 uV
+of coupling).
+
+Light on the photodiode while ibias is absent, or while the supply and ibias rise faster than the startup bench's
+10 us, drags the input and out below ground and puts 1.8 V devices over the 1.98 V rating (seen failing at the
+PRBS's 5 uA mean; design notes); the TIA still starts. Keep the photodiode dark until vdd and ibias are up, or ramp
+both over 10 us or more. The startup bench's 10 us ramp, with 1 uA of light from the start, puts the supply itself
+on the thin oxide that its row reads (row oxide_startup: 1.62-1.98 V over the corners, 1.98 V at ff_cold, the CI
+sign-off run of 59e2098; every 1.8 V device that shares a net with the pumped rail's domain, and every one in the
+canceller and the overload clamp, listed from the netlists). No bench runs light on the input with ibias absent or
+with a start faster than 10 us: the powerup bench's light comes on after the supply is up.
 
 ### Charge pump
 
@@ -779,8 +789,10 @@ eye is `make eye15`.
 - The ac and noise benches run twice, dark and with 5 uA of DC light (the PRBS's mean), each state settled
   from power-up; both print under the specification's names, and the project's rows zt_lit, bw_lit,
   peaking_lit and noise_lit hold the lit state alone.
-- The PRBS run's scored window starts 0.8 us after the light comes on, about one time constant of Mfb's gate
-  bootstrap (0.78 us), so its eye and DCD include the gate's return to vgfb.
+- The PRBS runs (prbs, cid, gain_prbs, gain_cid, overload) drive PRBS7 at 155.52 Mb/s with 200 ps linear optical
+  edges (scripts/prbs.tcl): the conditions of the dcd rows. The PRBS run's scored window starts 0.8 us after the
+  light comes on, about one time constant of Mfb's gate bootstrap (0.78 us), so its eye and DCD include the gate's
+  return to vgfb.
 - The mismatch row draws 30 fixed-seed samples at each corner; the bench copy of Rref draws its own sample,
   so its deviation is included in the error printed.
 
@@ -819,7 +831,7 @@ eye is `make eye15`.
   stiff doubler's rail from following 2 vdd up at the fast corners. The ring runs at 2.4-4.3 MHz, not tens of MHz,
   so that it does not set the simulator's step (design notes). The OTA's tail is 3 uA, not 1.5 uA, for the hot
   corners' settling; a larger tail loads the pump and did not shorten the power-up (design notes).
-- The ratio bench reads Mfb's resistance from the in-phase part of a 0.5 uA, 2 MHz tone, not from DC steps:
+- The ratio bench reads Mfb's resistance from the in-phase part of a 0.5 uA, 4 MHz tone, not from DC steps:
   with the bootstrap, a step leaves the gate recovering for microseconds.
 - The second circuit fault is out_stage's degeneration resistor at twice its length, not a doubled Cf: Cf is in
   the drawn core, and every bench runs the core from its extraction, which a schematic patch does not reach.

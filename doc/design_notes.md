@@ -701,10 +701,10 @@ folders are not kept. "CI sign-off run" is `signoff run` in .ci/run on a clean c
 - Cause: light before the supply is up forward-biases the photodiode (the input near -0.45 to -0.63 V) and Mfb
   drags out below ground while vdd is already at 1.98 V; with the bias late, the level shifter's source stands at
   ground, so the device holds the whole supply and a few tens of uV of coupling.
-- Fix: the powerup bench (row oxide_powerup) brings the supply and the bias up together in 0.1 us with the light
-  from 0.5 us; the startup bench's 10 us ramp holds the light from the start (row oxide_startup). A supply that
-  rises in well under a microsecond with light on the photodiode is outside what the rows cover: the datasheet says
-  so.
+- Fix: the powerup bench (its thin-oxide list printed, no row; row oxide_bias_leg holds gate_buf's bias leg) brings
+  the supply and the bias up together in 0.1 us with the light from 0.5 us; the startup bench's 10 us ramp holds the
+  light from the start (row oxide_startup). A supply that rises in well under a microsecond with light on the
+  photodiode is outside what the rows cover: the datasheet says so.
 
 ## Every row before and after the simulation-cost rework
 Every row's figure at its worst corner, before (the CI sign-off run of 8bb86c3, the 45 MHz pump, the table of the
@@ -2189,3 +2189,21 @@ circuit) and hy_mid on two copies with hysteresis added.
 - Next: a chain that switches fully at the trip, not at det's top: a comparator whose low output is not held by its
   common source near vdd (a pair at a lower common mode, or a gain stage on det), with its own mismatch against
   R11-1.
+
+## Light at power-up or with the bias absent, and the stepped PRBS's edges (datasheet statements wider than their runs)
+- Symptom: the datasheet's Power-up section bounded light during a fast supply rise by the powerup runs' 2.08 V
+  (1 uA of light) and gave the startup bench's 10 us ramp as within 1.79 V; the gain_prbs table's DCD at steps 4
+  and 5 (1.5 x full scale, ss_cold, 4.73 and 4.67 % against the 5 % row) did not name its edges. Runs outside the
+  project's benches, not repeated here and so given without figures (the whole TIA with tia_core extracted, the
+  photodiode's junction on iin, the top step): 5 uA of light (the PRBS's mean) from the start of a supply and ibias
+  rise of 0.1-1 us, or ibias removed for 10 us with the supply up and the light on, held the input below ground and
+  put the canceller's MCO (drain to gate) and the core's PMOS load over the 1.98 V rating at ff_cold, tt and ss_cold
+  for as long as it lasted; the TIA started or returned each time. With 1 ns linear edges in place of 200 ps, steps 4
+  and 5 at that light and corner read DCD over the 5 % row with no bit errors, steps 1-3 well under it.
+- Cause: no bench reaches those cases. powerup turns its 1 uA on after the supply is up, startup ramps over 10 us
+  with 1 uA, and every PRBS stimulus from scripts/prbs.tcl has 200 ps edges. The startup bench's row, oxide_startup,
+  reads the supply itself (1.98 V at ff_cold, the CI sign-off run of 59e2098), not 1.79 V.
+- Fix (documents): the datasheet's Power-up section and the iin pin say that light waits for vdd and ibias, or both
+  ramp over 10 us or more, and that 1.8 V devices go over the rating otherwise; the gain_prbs table, its DCD note,
+  the notes on the figures and the limits of use name the 200 ps edges and that 1 ns edges fail the DCD row at steps
+  4 and 5 at ss_cold. No circuit, bench or row changed.
