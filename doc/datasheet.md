@@ -408,10 +408,10 @@ lowest drain current over the run (a copy of M1 at its schematic size held at M1
 - Duty-cycle distortion at ss_cold from step 4 down read 7.44, 7.72 and 6.57 % UI at steps 4, 5 and 6 until
   out_stage's pair was shortened to L 0.3: from step 4 the raised load lifts the input and 1.5 x full scale put
   0.44 V across the feedback, which left the pair's p-side tail 43 mV of Vsd on the ones (design notes); now
-  2.32-4.73 %, the most at steps 4 and 5 (4.73 and 4.67 % in the table, 0.27 points from the row's 5 %, with the
-  stimulus's 200 ps edges; with 1 ns edges steps 4 and 5 fail the 5 % row at ss_cold, design notes), since the bench
-  holds the light's mean from power-up at every step and settles 20 us: with the mean only from the pattern's start
-  Mfb's gate was still taking its DC share in the scored bits, and those steps read 3.26 and 3.16 % (design review R8-2, R10-6).
+  2.32-4.73 %, the most at steps 4 and 5 (4.73 and 4.67 % in the table, 0.27 points from the row's 5 %), since the
+  bench holds the light's mean from power-up at every step and settles 20 us: with the mean only from the pattern's
+  start Mfb's gate was still taking its DC share in the scored bits, and those steps read 3.26 and 3.16 % (design
+  review R8-2, R10-6).
 - At steps 6 and 7 the canceller carries the mean: M1's least current is 464-753 uA (92-385 uA without it).
 - The thin oxide reads 1.980 V at ff_hot and ff_cold, 1.62 V at ss_cold: the canceller's cascode MNC, its gate on vdd
   against its body, the supply itself; the largest other pair at ff_hot at 1.5 x is 1.91-1.96 V (shunt 3's gate to
@@ -505,7 +505,7 @@ on e5654c6's circuit): Mfb reads 1.846, 1.930, 2.023, 2.074, 1.915, 1.918 and 1.
 70 uA p-p, over the rating at 3-3.5 x full scale, where the switch chatters (the review's sweeps read 1.69-1.72 V at
 ss_hot and 1.29 V at ff_cold there). Until those are met, keep the light within what was run and held: 1.5 x full
 scale at steps 1-6 (ss_cold and ff_hot) with 200 ps edges (with 1 ns edges steps 4 and 5 fail the 5 % DCD row at
-ss_cold), 2 mA p-p at the lowest step, and at the top step 1.25 x full scale for
+ss_cold; design notes), 2 mA p-p at the lowest step, and at the top step 1.25 x full scale for
 clean data (2.5 x within the rating) or -8 dBm, with the step reached before the light.
 
 The top step against the revision before the gain control (the CI sign-off run of c61a62d against runs of

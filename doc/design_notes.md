@@ -2197,13 +2197,13 @@ circuit) and hy_mid on two copies with hysteresis added.
   project's benches, not repeated here and so given without figures (the whole TIA with tia_core extracted, the
   photodiode's junction on iin, the top step): 5 uA of light (the PRBS's mean) from the start of a supply and ibias
   rise of 0.1-1 us, or ibias removed for 10 us with the supply up and the light on, held the input below ground and
-  put the canceller's MCO (drain to gate) and the core's PMOS load over the 1.98 V rating at ff_cold, tt and ss_cold
-  for as long as it lasted; the TIA started or returned each time. With 1 ns linear edges in place of 200 ps, steps 4
+  put the canceller's MCO (drain to gate) and the core's PMOS load over the 1.98 V rating for as long as it lasted
+  (the fast rise at ff_cold and tt, the bias removed at ff_cold, tt and ss_cold); the TIA started or returned each time. With 1 ns linear edges in place of 200 ps, steps 4
   and 5 at that light and corner read DCD over the 5 % row with no bit errors, steps 1-3 well under it.
 - Cause: no bench reaches those cases. powerup turns its 1 uA on after the supply is up, startup ramps over 10 us
   with 1 uA, and every PRBS stimulus from scripts/prbs.tcl has 200 ps edges. The startup bench's row, oxide_startup,
   reads the supply itself (1.98 V at ff_cold, the CI sign-off run of 59e2098), not 1.79 V.
 - Fix (documents): the datasheet's Power-up section and the iin pin say that light waits for vdd and ibias, or both
-  ramp over 10 us or more, and that 1.8 V devices go over the rating otherwise; the gain_prbs table, its DCD note,
-  the notes on the figures and the limits of use name the 200 ps edges and that 1 ns edges fail the DCD row at steps
+  ramp over 10 us or more, and that 1.8 V devices go over the rating otherwise; the gain_prbs table, the notes on
+  the figures and the limits of use name the 200 ps edges and that 1 ns edges fail the DCD row at steps
   4 and 5 at ss_cold. No circuit, bench or row changed.
