@@ -597,7 +597,7 @@ startup bench's row (startup, 6 %) is the ratio 20 us after a 10 us supply and b
 The slow corners wait on the tracking loop (its 71-76 kHz crossover at the hot corners, the OTA's slew at the
 cold ones) and on Mfb's gate through its divider and Cboot (design notes, "The power-up could not be brought to 5
 us"). The benches settle 8-16 us, each as its figure needs (notes below). Through that fast start gate_buf's bias
-leg stays within 1.153 V (row oxide_bias_leg, at ff_hot; the CI sign-off run of 59e2098); the output stage's level
+leg stays within 1.153 V (row oxide_bias_leg, at ff_hot; the CI sign-off run of 59e2098, tia_core extracted, other leaves schematic); the output stage's level
 shifters stand across the whole supply until their bias arrives (1.98002 V at ff_cold, the supply's 1.98 V and 20 uV
 of coupling).
 
@@ -606,7 +606,7 @@ Light on the photodiode while ibias is absent, or while the supply and ibias ris
 PRBS's 5 uA mean; design notes); the TIA still starts. Keep the photodiode dark until vdd and ibias are up, or ramp
 both over 10 us or more. The startup bench's 10 us ramp, with 1 uA of light from the start, puts the supply itself
 on the thin oxide that its row reads (row oxide_startup: 1.62-1.98 V over the corners, 1.98 V at ff_cold, the CI
-sign-off run of 59e2098; every 1.8 V device that shares a net with the pumped rail's domain, and every one in the
+sign-off run of 59e2098, tia_core extracted, other leaves schematic; every 1.8 V device that shares a net with the pumped rail's domain, and every one in the
 canceller and the overload clamp, listed from the netlists). No bench runs light on the input with ibias absent or
 with a start faster than 10 us: the powerup bench's light comes on after the supply is up.
 
